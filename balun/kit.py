@@ -1,0 +1,202 @@
+"""The kit's metal stack, read from the kit's own Magic technology file.
+
+Every figure the model uses from the process comes from
+$PDK_ROOT/<kit>/libs.tech/magic/<kit>.tech, section `extract` (and `drc` for the via4
+pitch).  Nothing here is a typed-in copy: each value is parsed and its file, line and text
+are kept in `MetalStack.sources` so the report can cite them.
+
+  met4/met5 height above substrate and thickness   extract: `height allm4|allm5 <h> <t>`
+  via4 height (the met4-met5 oxide)                extract: `height v4 <h> <t>`
+  sheet resistance, mOhm/sq                        extract: `resist (allm4)/metal4 <r>`
+  via4 resistance per cut, mOhm                    extract: `contact via4 <r>`
+  p-well/substrate sheet resistance, mOhm/sq       extract: `resist (pwell,isosub)/well <r>`
+  met4 area and fringe capacitance to substrate    extract: `defaultareacap|defaultperimeter allm4`
+  met5 and met4 sidewall coupling, aF*um/um, offset extract: `defaultsidewall allm5|allm4 <c> <o>`
+  met5-over-met4 overlap, aF/um^2                  extract: `defaultoverlap allm5 metal5 allm4 metal4`
+  via4 cut pitch                                   drc: `width v4/m4` + `spacing v4 v4` (nm)
+  oxide relative permittivity                      derived: areacap(met4) * height(met4) / eps0
+
+Magic counts a sidewall coupling as cap * length / (separation + offset) (its extractor's
+extSideCommon), so the same form is used here.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import BalunError
+
+EPS0 = 8.8541878128e-12  # F/m
+
+# Magic extract-style variants: nominal, high R and high C, low R and low C.
+CORNER_VARIANT = {"nom": "", "high": "hrhc", "low": "lrlc"}
+
+
+@dataclass
+class MetalStack:
+    kit: str
+    corner: str
+    tech_file: Path
+    m4_height_um: float
+    m4_thick_um: float
+    m5_height_um: float
+    m5_thick_um: float
+    v4_height_um: float
+    v4_thick_um: float
+    m4_sheet_ohm: float
+    m5_sheet_ohm: float
+    via4_ohm: float
+    pwell_sheet_ohm: float
+    m4_area_af_um2: float
+    m4_fringe_af_um: float
+    m5_sidewall_af: float
+    m5_sidewall_offset_um: float
+    m4_sidewall_af: float
+    m4_sidewall_offset_um: float
+    m5_m4_overlap_af_um2: float
+    via4_pitch_um: float
+    sources: dict = field(default_factory=dict)
+
+    @property
+    def strap_sheet_ohm(self) -> float:
+        """met5 and met4 in parallel (strapped by via4 arrays): 1/(1/R5 + 1/R4)."""
+        return 1.0 / (1.0 / self.m5_sheet_ohm + 1.0 / self.m4_sheet_ohm)
+
+    @property
+    def eps_ox(self) -> float:
+        """Relative permittivity of the inter-metal oxide, from met4's area cap and height."""
+        return self.m4_area_af_um2 * 1e-18 / 1e-12 * self.m4_height_um * 1e-6 / EPS0
+
+    @property
+    def strap_thick_um(self) -> float:
+        """Bottom of met4 to top of met5: the strapped conductor's thickness."""
+        return self.m5_height_um + self.m5_thick_um - self.m4_height_um
+
+    @property
+    def strap_centre_um(self) -> float:
+        """Height of the strapped conductor's centre above the substrate."""
+        return self.m4_height_um + 0.5 * self.strap_thick_um
+
+    def sidewall_af_per_um(self, spacing_um: float) -> float:
+        """Same-layer coupling between two strapped tracks spacing_um apart, aF per um of facing edge.
+
+        met5 and met4 both face the neighbour: the two Magic sidewall terms add.
+        """
+        return (self.m5_sidewall_af / (spacing_um + self.m5_sidewall_offset_um)
+                + self.m4_sidewall_af / (spacing_um + self.m4_sidewall_offset_um))
+
+
+def _tech_path(kit: str, pdk_root: str | None) -> Path:
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        raise BalunError("PDK_ROOT is not set: cannot find the kit's files")
+    kit_dir = Path(root) / kit
+    if not kit_dir.is_dir():
+        raise BalunError(f"kit '{kit}' not found: no directory {kit_dir}")
+    tech = kit_dir / "libs.tech" / "magic" / f"{kit}.tech"
+    if not tech.is_file():
+        raise BalunError(f"kit '{kit}': Magic technology file {tech} not found")
+    return tech
+
+
+def _sections(lines):
+    """Yield (section name, [(line number, stripped text)]) for the tech file's top-level sections."""
+    name, body = None, []
+    for num, raw in enumerate(lines, 1):
+        text = raw.split("#", 1)[0].strip()
+        if not text:
+            continue
+        if name is None:
+            name, body = text.split()[0], []
+        elif text == "end":
+            yield name, body
+            name = None
+        else:
+            body.append((num, text))
+
+
+def _variant_lines(body, variant):
+    """The lines of an extract section that apply to one style variant ('' is the nominal)."""
+    active = True
+    for num, text in body:
+        if text.startswith("variants"):
+            spec = text.split(None, 1)[1].strip()
+            if spec == "*":
+                active = True
+            else:
+                names = [v.strip().strip("()") for v in spec.split(",")]
+                active = variant in names
+            continue
+        if active:
+            yield num, text
+
+
+def read_metal_stack(kit: str, corner: str = "nom", pdk_root: str | None = None) -> MetalStack:
+    """Parse the kit's Magic tech file for the figures the balun model needs."""
+    if corner not in CORNER_VARIANT:
+        raise BalunError(f"unknown RC corner '{corner}': use one of {sorted(CORNER_VARIANT)}")
+    tech = _tech_path(kit, pdk_root)
+    lines = tech.read_text(errors="replace").splitlines()
+    sections = {}
+    for name, body in _sections(lines):
+        sections.setdefault(name, body)
+    if "extract" not in sections or "drc" not in sections:
+        raise BalunError(f"{tech}: no 'extract' or 'drc' section")
+
+    wanted = {
+        "m4_height": (r"height\s+allm4\s+(\S+)\s+(\S+)$", 2),
+        "m5_height": (r"height\s+allm5\s+(\S+)\s+(\S+)$", 2),
+        "v4_height": (r"height\s+v4\s+(\S+)\s+(\S+)$", 2),
+        "m4_sheet": (r"resist\s+\(allm4\)/metal4\s+(\S+)$", 1),
+        "m5_sheet": (r"resist\s+\(allm5\)/metal5\s+(\S+)$", 1),
+        "via4": (r"contact\s+via4\s+(\S+)$", 1),
+        "pwell": (r"resist\s+\(pwell,isosub\)/well\s+(\S+)$", 1),
+        "m4_area": (r"defaultareacap\s+allm4\s+metal4\s+(\S+)$", 1),
+        "m4_fringe": (r"defaultperimeter\s+allm4\s+metal4\s+(\S+)$", 1),
+        "m5_side": (r"defaultsidewall\s+allm5\s+metal5\s+(\S+)\s+(\S+)$", 2),
+        "m4_side": (r"defaultsidewall\s+allm4\s+metal4\s+(\S+)\s+(\S+)$", 2),
+        "m5_m4_ov": (r"defaultoverlap\s+allm5\s+metal5\s+allm4\s+metal4\s+(\S+)$", 1),
+    }
+    found, sources = {}, {}
+    for num, text in _variant_lines(sections["extract"], CORNER_VARIANT[corner]):
+        for key, (pattern, _n) in wanted.items():
+            if key in found:
+                continue
+            m = re.match(pattern, text)
+            if m:
+                found[key] = [float(g) for g in m.groups()]
+                sources[key] = f"{tech}:{num}: {text}"
+    for key, (pattern, _n) in {"v4_width": (r"width\s+v4/m4\s+(\S+)", 1),
+                               "v4_space": (r"spacing\s+v4\s+v4\s+(\S+)", 1)}.items():
+        for num, text in sections["drc"]:
+            m = re.match(pattern, text)
+            if m:
+                found[key] = [float(m.group(1))]
+                sources[key] = f"{tech}:{num}: {text}"
+                break
+    missing = [k for k in list(wanted) + ["v4_width", "v4_space"] if k not in found]
+    if missing:
+        raise BalunError(f"{tech}: cannot find {', '.join(missing)} in the tech file")
+
+    return MetalStack(
+        kit=kit, corner=corner, tech_file=tech,
+        m4_height_um=found["m4_height"][0], m4_thick_um=found["m4_height"][1],
+        m5_height_um=found["m5_height"][0], m5_thick_um=found["m5_height"][1],
+        v4_height_um=found["v4_height"][0], v4_thick_um=found["v4_height"][1],
+        m4_sheet_ohm=found["m4_sheet"][0] * 1e-3,      # file unit: mOhm/sq
+        m5_sheet_ohm=found["m5_sheet"][0] * 1e-3,
+        via4_ohm=found["via4"][0] * 1e-3,              # mOhm per cut
+        pwell_sheet_ohm=found["pwell"][0] * 1e-3,
+        m4_area_af_um2=found["m4_area"][0],
+        m4_fringe_af_um=found["m4_fringe"][0],
+        m5_sidewall_af=found["m5_side"][0], m5_sidewall_offset_um=found["m5_side"][1],
+        m4_sidewall_af=found["m4_side"][0], m4_sidewall_offset_um=found["m4_side"][1],
+        m5_m4_overlap_af_um2=found["m5_m4_ov"][0],
+        # drc values are in nm (met5.1 reads 1600 = 1.6 um); the v4 box holds the cut and
+        # its met4 enclosure, so box width + box spacing is the cut pitch.
+        via4_pitch_um=(found["v4_width"][0] + found["v4_space"][0]) * 1e-3,
+        sources=sources,
+    )

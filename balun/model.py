@@ -1,0 +1,365 @@
+"""The balun's three-port lumped model, one function per part.
+
+Per winding section (primary; secondary halves A = S1-CT and B = CT-S2):
+    RQ -- R1 -- L1 -- (R11 || L11)
+R1 and L1 are the series resistance and inductance, R11 || L11 the skin/proximity branch:
+at low frequency L11 shorts R11 (L = L1 + L11 = L_dc, R = R1 = R_dc), at high frequency the
+current is pushed through R11 (R -> R1 + R11, L -> L1).  The branch obeys the constraint
+L1 / L11 = 0.315 R11 / R1.  RQ is the series resistance that sets the winding's Q to the
+target (10 at 2.44 GHz); the physical R1, L1, R11, L11 keep their values and the constraint.
+
+Between the windings: mutual inductances (L1-L2A, L1-L2B, L2A-L2B) and the proximity
+mutuals between the skin branches (L11-L22A, L11-L22B, L22A-L22B); coupling capacitors
+CK1..CK4 (primary ends to secondary ends) and CKT1, CKT2 (primary ends to the centre tap),
+CSS (the crossover, S1-S2).  To the substrate, per port: Cox in series with Rsub || Csub.
+Eddy currents: two closed loops under the coil, LSUB0-RSUB0 in the p-well surface layer and
+LSUB-RSUB in the bulk, coupled to L1, L2A, L2B by M1S0..M3S0 and M1S..M3S.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import inductance as ind
+from .errors import BalunError
+from .geometry import Geometry, crossover_leg_um, eddy_ring_segments, winding_segments
+from .kit import EPS0, MetalStack
+from .network import Circuit, one_port
+
+SKIN_CONSTANT = 0.315      # L1/L11 = 0.315 R11/R1
+EPS_SI = 11.9              # relative permittivity of silicon (a physical constant, not a kit figure)
+PWELL_THICK_UM = 1.0       # thickness given to the p-well eddy ring in the bar formula; its
+                           # width (the coil footprint, ~90 um) dominates (w + t)
+UM = 1e-6
+
+
+# ----------------------------------------------------------------------------- windings
+def skin_constraint_ratio(l1: float, l11: float, r1: float, r11: float) -> float:
+    """(L1/L11) / (0.315 R11/R1): 1 when the skin branch meets the constraint."""
+    return (l1 / l11) / (SKIN_CONSTANT * r11 / r1)
+
+
+def skin_factor(sheet_ohm: float, thick_um: float, f: float) -> float:
+    """R_ac/R_dc of one metal layer: t / (delta (1 - exp(-t/delta))), delta = sqrt(rho/(pi f mu0)),
+    rho = sheet * t (the current flows in an effective depth delta (1 - e^(-t/delta)))."""
+    t = thick_um * UM
+    delta = math.sqrt(sheet_ohm * t / (math.pi * f * ind.MU0))
+    return (t / delta) / (1.0 - math.exp(-t / delta))
+
+
+def via_array_ohm(st: MetalStack, width_um: float) -> float:
+    """One via4 array landing a track of width w: floor(w/pitch)^2 cuts in parallel."""
+    n = max(1, int(width_um // st.via4_pitch_um)) ** 2
+    return st.via4_ohm / n
+
+
+@dataclass
+class TrackPieces:
+    """Lengths (um) of a winding section by layer: strapped, met5 alone, met4 alone; transitions."""
+    strapped: float
+    m5_only: float
+    m4_only: float
+    width: float
+    via_arrays: int
+
+    def resistance(self, st: MetalStack, f: float | None = None) -> float:
+        k5 = skin_factor(st.m5_sheet_ohm, st.m5_thick_um, f) if f else 1.0
+        k4 = skin_factor(st.m4_sheet_ohm, st.m4_thick_um, f) if f else 1.0
+        r5, r4 = st.m5_sheet_ohm * k5, st.m4_sheet_ohm * k4
+        strap = 1.0 / (1.0 / r5 + 1.0 / r4)
+        return ((strap * self.strapped + r5 * self.m5_only + r4 * self.m4_only) / self.width
+                + self.via_arrays * via_array_ohm(st, self.width))
+
+
+def primary_pieces(g: Geometry) -> TrackPieces:
+    """The primary ring: strapped except met5 alone over X2 and X3 (two via transitions each)."""
+    over = 2 * g.x2_length_primary_um
+    return TrackPieces(g.primary_length_um - over, over, 0.0, g.wp_um, 4)
+
+
+def half_pieces(g: Geometry, half: str) -> TrackPieces:
+    """A secondary half: under the primary in met4 (X2 or X3); at X1 half A passes over in met5
+    alone, half B under in met4 alone."""
+    under, x1 = g.x2_length_secondary_um, g.x1_length_um
+    strapped = g.half_length_um - under - x1
+    if half == "A":
+        return TrackPieces(strapped, x1, under, g.ws_um, 4)
+    return TrackPieces(strapped, 0.0, under + x1, g.ws_um, 4)
+
+
+def skin_branch(l_dc: float, r_dc: float, r_ac: float, f: float):
+    """R1, L1, R11, L11 with R1 = R_dc, L1 + L11 = L_dc, L1/L11 = 0.315 R11/R1 and the branch's
+    resistance at f equal to R_ac.  Of the two R11 that fit, the larger is taken: the branch's
+    corner R11/L11 then lies above f, as the skin effect at f has only begun (t ~ delta)."""
+    w = 2 * math.pi * f
+    target = r_ac - r_dc
+    if target <= 0:
+        raise BalunError(f"skin branch: R_ac {r_ac} is not above R_dc {r_dc}")
+
+    def l11_of(u):
+        return l_dc * r_dc / (r_dc + SKIN_CONSTANT * u)
+
+    def extra(u):
+        x = w * l11_of(u)
+        return u * x * x / (u * u + x * x)
+
+    grid = np.logspace(-4, 6, 2001) * r_dc
+    vals = np.array([extra(u) for u in grid])
+    k = int(np.argmax(vals))
+    if vals[k] < target:
+        raise BalunError(f"skin branch: R_ac - R_dc = {target:.4g} ohm exceeds what the branch can "
+                         f"give ({vals[k]:.4g} ohm) under the 0.315 constraint")
+    r11 = brentq(lambda u: extra(u) - target, grid[k], grid[-1], xtol=1e-12 * r_dc, rtol=1e-12)
+    l11 = l11_of(r11)
+    l1 = l_dc - l11
+    return r_dc, l1, r11, l11
+
+
+def series_impedance(r1, l1, r11, l11, f, rq=0.0):
+    w = 2 * math.pi * f
+    zb = (r11 * 1j * w * l11) / (r11 + 1j * w * l11)
+    return rq + r1 + 1j * w * l1 + zb
+
+
+# ----------------------------------------------------------------------------- inductances
+def winding_inductances(g: Geometry):
+    """L_dc of the primary (N = 1) and of the whole secondary (N = 2) from the paper's formula,
+    with each winding's own outer and average diameters."""
+    odp, adp = g.primary_od_ad_um
+    ods, ads = g.secondary_od_ad_um
+    return ind.l_dc(1, odp * UM, adp * UM), ind.l_dc(2, ods * UM, ads * UM)
+
+
+def greenhouse(g: Geometry, st: MetalStack):
+    """Greenhouse segment sums over the layout: pieces P, A, B and the two eddy rings.
+    Returns (owners, matrix in H)."""
+    z = st.strap_centre_um * UM
+    t = st.strap_thick_um * UM
+    segs = winding_segments(g, z, t)
+    segs += eddy_ring_segments(g, 0.0, PWELL_THICK_UM * UM, "W")        # p-well surface layer
+    depth = g.sub_depth_um * UM
+    segs += eddy_ring_segments(g, -0.5 * depth, depth, "S")              # bulk, mid-depth
+    owners = ["P", "A", "B", "W", "S"]
+    m = ind.piece_matrix(segs, owners)
+    ind.check_positive_definite(m, "Greenhouse segment sums")
+    return owners, m
+
+
+def model_inductance_matrix(g: Geometry, st: MetalStack):
+    """Self inductances: L_dc for the primary; the secondary's L_dc shared between its halves
+    through their Greenhouse coupling, L_half = L_s / (2 (1 + k_AB)); Greenhouse for the eddy
+    rings.  Couplings: the Greenhouse k of every pair."""
+    owners, m = greenhouse(g, st)
+    k = ind.coupling_from(m)
+    lp, ls = winding_inductances(g)
+    kab = k[1, 2]
+    lhalf = ls / (2 * (1 + kab))
+    selfs = np.array([lp, lhalf, lhalf, m[3, 3], m[4, 4]])
+    return owners, selfs, k, m
+
+
+# ----------------------------------------------------------------------------- capacitances
+def sidewall_caps(g: Geometry, st: MetalStack):
+    """Primary ring to the outer and to the inner secondary ring, per half ring (F): the Magic
+    sidewall terms of met5 and met4 at spacing s, times the facing edge length (half of the
+    primary's outer edge, 2 (a_p + w_p), and of its inner edge, 2 (a_p - w_p))."""
+    c_um = st.sidewall_af_per_um(g.s_um) * 1e-18
+    c_outer = c_um * 2 * (g.side_primary_um + g.wp_um)
+    c_inner = c_um * 2 * (g.side_primary_um - g.wp_um)
+    return c_outer, c_inner
+
+
+def crossing_caps(g: Geometry, st: MetalStack):
+    """met5 over met4 plates: X1 at 45 degrees (sqrt(2) ws^2), X2 and X3 at 90 degrees (wp ws)."""
+    ov = st.m5_m4_overlap_af_um2 * 1e-18
+    return ov * math.sqrt(2) * g.ws_um ** 2, ov * g.wp_um * g.ws_um, ov * g.wp_um * g.ws_um
+
+
+def coupling_caps(g: Geometry, st: MetalStack):
+    """CK1..CK4, CKT1, CKT2, CSS from the distributed capacitance, lumped to the ends.
+
+    Each facing run of primary and secondary puts half its capacitance at each end.  Top ends
+    are the ports: (P1,S1) outer-left, (P1,CT) inner-left, (P2,S2) outer-right, (P2,CT)
+    inner-right.  The bottom ends are the windings' electrical midpoints, where X2 and X3 also
+    sit; a capacitor there is split in four between the end pairs around it.  X1 joins the two
+    secondary halves' midpoints, whose difference is (V(S1) - V(S2))/2 whatever CT does, so it
+    is C_X1/4 between S1 and S2.
+    """
+    co, ci = sidewall_caps(g, st)
+    cx1, cx2, cx3 = crossing_caps(g, st)
+    c_bottom = co + ci + cx2 + cx3          # both halves' bottom ends plus X2, X3
+    q = c_bottom / 8                         # half to each secondary midpoint, then in four
+    return {
+        "CK1": ("P1", "S1", 0.5 * co + q),
+        "CK2": ("P1", "S2", q),
+        "CK3": ("P2", "S1", q),
+        "CK4": ("P2", "S2", 0.5 * co + q),
+        "CKT1": ("P1", "CT", 0.5 * ci + 2 * q),
+        "CKT2": ("P2", "CT", 0.5 * ci + 2 * q),
+        "CSS": ("S1", "S2", 0.25 * cx1),
+    }
+
+
+def oxide_caps(g: Geometry, st: MetalStack):
+    """Cox of each winding (F): met4's area cap under the strapped track (met4 is the bottom
+    plate) and met4's fringe on the free edges (the outer ring's outer edge and the inner
+    ring's inner edge; the primary has none, both its edges face the secondary)."""
+    area = st.m4_area_af_um2 * 1e-18
+    fringe = st.m4_fringe_af_um * 1e-18
+    c_p = area * g.primary_length_um * g.wp_um
+    c_s = area * 2 * g.half_length_um * g.ws_um + fringe * 4 * (g.od_um + g.id_um)
+    return c_p, c_s
+
+
+def substrate_rc(area_um2: float, g: Geometry):
+    """Yue-Wong substrate pair for one end of a section of conductor area A:
+    Csub = A Csub'/2, Rsub = 2/(A Gsub'), with Csub' = eps_si eps0/d and Gsub' = 1/(rho d), d the
+    effective depth of the substrate current under the coil (geometry.toml [substrate]; the
+    kit's files give no bulk resistivity)."""
+    d = g.sub_depth_um * UM
+    a = area_um2 * UM * UM
+    c_per = EPS_SI * EPS0 / d
+    g_per = 1.0 / (g.rho_sub_ohm_m * d)
+    return 2.0 / (a * g_per), 0.5 * a * c_per
+
+
+# ----------------------------------------------------------------------------- eddy loops
+def eddy_loop_resistances(g: Geometry, st: MetalStack):
+    """Ring resistances: p-well surface layer, kit sheet * length / width; bulk, rho * length /
+    (width * d).  Length: the ring's centre-line perimeter; width: the coil's footprint."""
+    side = 0.5 * (g.od_um + g.id_um)
+    length = 4 * side
+    width = 0.5 * (g.od_um - g.id_um)
+    r_w = st.pwell_sheet_ohm * length / width
+    r_s = g.rho_sub_ohm_m * (length * UM) / (width * UM * g.sub_depth_um * UM)
+    return r_w, r_s
+
+
+# ----------------------------------------------------------------------------- assembly
+@dataclass
+class Parts:
+    geometry: Geometry
+    stack: MetalStack
+    sections: dict          # name -> dict(r1, l1, r11, l11, rdc, rac, ldc)
+    selfs: np.ndarray
+    k: np.ndarray
+    greenhouse: np.ndarray
+    lp_dc: float
+    ls_dc: float
+    caps: dict
+    cox: tuple
+    eddy_r: tuple
+
+
+def build_parts(g: Geometry, st: MetalStack) -> Parts:
+    owners, selfs, k, gh = model_inductance_matrix(g, st)
+    lp, ls = winding_inductances(g)
+    f = g.f0
+    sections = {}
+    for name, pieces, ldc in (("P", primary_pieces(g), selfs[0]),
+                              ("A", half_pieces(g, "A"), selfs[1]),
+                              ("B", half_pieces(g, "B"), selfs[2])):
+        rdc = pieces.resistance(st)
+        rac = pieces.resistance(st, f)
+        r1, l1, r11, l11 = skin_branch(ldc, rdc, rac, f)
+        sections[name] = dict(r1=r1, l1=l1, r11=r11, l11=l11, rdc=rdc, rac=rac, ldc=ldc,
+                              pieces=pieces)
+    return Parts(g, st, sections, selfs, k, gh, lp, ls, coupling_caps(g, st), oxide_caps(g, st),
+                 eddy_loop_resistances(g, st))
+
+
+def build_circuit(parts: Parts, rq=None) -> Circuit:
+    """The network of the subcircuit skobal_balun P1 P2 S1 S2 CT SUB."""
+    g, st = parts.geometry, parts.stack
+    rq = rq or {"P": 0.0, "A": 0.0, "B": 0.0}
+    c = Circuit(ports=("P1", "P2", "S1", "S2", "CT", "SUB"))
+    ends = {"P": ("P1", "P2", "1", "p"), "A": ("S1", "CT", "2A", "sa"), "B": ("CT", "S2", "2B", "sb")}
+    for sec, (na, nb, tag, pre) in ends.items():
+        s = parts.sections[sec]
+        first = na
+        if rq[sec] > 0:
+            c.add("R", f"RQ{tag}", na, f"{pre}_q", rq[sec], "sets Q to the target at f0")
+            first = f"{pre}_q"
+        c.add("R", f"R{tag}", first, f"{pre}_r", s["r1"], "series R (dc, skin branch below)")
+        c.add("L", f"L{tag}", f"{pre}_r", f"{pre}_l", s["l1"], "series L")
+        skin = "11" if sec == "P" else "22" + sec
+        c.add("R", f"R{skin}", f"{pre}_l", nb, s["r11"], "skin/proximity branch R")
+        c.add("L", f"L{skin}", f"{pre}_l", nb, s["l11"], "skin/proximity branch L")
+    k = parts.k
+    c.couple("KP_A", "L1", "L2A", k[0, 1], "primary - secondary half A")
+    c.couple("KP_B", "L1", "L2B", k[0, 2], "primary - secondary half B")
+    c.couple("KA_B", "L2A", "L2B", k[1, 2], "secondary half A - half B")
+    c.couple("KXP_A", "L11", "L22A", k[0, 1], "proximity mutual, skin branches, same k")
+    c.couple("KXP_B", "L11", "L22B", k[0, 2], "proximity mutual")
+    c.couple("KXA_B", "L22A", "L22B", k[1, 2], "proximity mutual")
+    for name, (a, b, val) in parts.caps.items():
+        c.add("C", name, a, b, val, "coupling")
+    # oxide + substrate per port
+    cp, cs = parts.cox
+    area_p = g.primary_length_um * g.wp_um
+    area_h = g.half_length_um * g.ws_um
+    share = {"P1": (0.5 * cp, area_p), "P2": (0.5 * cp, area_p),
+             "S1": (0.25 * cs, area_h), "S2": (0.25 * cs, area_h), "CT": (0.5 * cs, 2 * area_h)}
+    for port, (cox, area) in share.items():
+        rsub, csub = substrate_rc(area, g)
+        node = f"x_{port.lower()}"
+        c.add("C", f"COX_{port}", port, node, cox, "oxide")
+        c.add("R", f"RSUB_{port}", node, "SUB", rsub, "substrate R")
+        c.add("C", f"CSUB_{port}", node, "SUB", csub, "substrate C")
+    # eddy loops: closed rings through SUB
+    r_w, r_s = parts.eddy_r
+    c.add("L", "LSUB0", "SUB", "e0", parts.selfs[3], "p-well eddy ring")
+    c.add("R", "RSUB0", "e0", "SUB", r_w, "p-well eddy ring")
+    c.add("L", "LSUB", "SUB", "e1", parts.selfs[4], "bulk eddy ring")
+    c.add("R", "RSUB", "e1", "SUB", r_s, "bulk eddy ring")
+    for i, lw in ((0, "L1"), (1, "L2A"), (2, "L2B")):
+        c.couple(f"KM{i + 1}S0", lw, "LSUB0", k[i, 3], "winding - p-well ring")
+        c.couple(f"KM{i + 1}S", lw, "LSUB", k[i, 4], "winding - bulk ring")
+    c.couple("KS0S", "LSUB0", "LSUB", k[3, 4], "p-well ring - bulk ring")
+    return c
+
+
+# ----------------------------------------------------------------------------- measurements
+PRIMARY_Q = ("P1", ("P2", "CT", "SUB"))      # drive P1; P2, CT, SUB grounded; S1, S2 open
+SECONDARY_Q = ("S1", ("S2", "P2", "SUB"))    # drive S1; S2, P2, SUB grounded; P1, CT open
+
+
+def winding_q(circuit: Circuit, f, which):
+    port, grounded = PRIMARY_Q if which == "P" else SECONDARY_Q
+    z = one_port(circuit, f, port, grounded)
+    return z.imag / z.real
+
+
+def set_q(parts: Parts, q_target: float, f: float, iterations: int = 6):
+    """RQ for the primary and for each secondary half such that the primary's and the
+    secondary's one-port Q at f equal q_target.  The halves get the same RQ (the secondary
+    is measured end to end).  Returns (rq dict, physical Qs, final Qs)."""
+    base = build_circuit(parts)
+    q_phys = {w: float(winding_q(base, f, w)[0]) for w in ("P", "S")}
+    rq = {"P": 0.0, "A": 0.0, "B": 0.0}
+    for w in ("P", "S"):
+        if q_phys[w] < q_target:
+            raise BalunError(f"winding {'primary' if w == 'P' else 'secondary'}: Q at {f / 1e9:.3g} GHz "
+                             f"is {q_phys[w]:.2f} before any added R, below the target {q_target}; "
+                             "widen the tracks or change the geometry")
+    for _ in range(iterations):
+        for w in ("P", "S"):
+            def err(x, w=w):
+                trial = dict(rq)
+                if w == "P":
+                    trial["P"] = x
+                else:
+                    trial["A"] = trial["B"] = x
+                return float(winding_q(build_circuit(parts, trial), f, w)[0]) - q_target
+            x = brentq(err, 0.0, 50.0, xtol=1e-9)
+            if w == "P":
+                rq["P"] = x
+            else:
+                rq["A"] = rq["B"] = x
+    final = build_circuit(parts, rq)
+    q_final = {w: float(winding_q(final, f, w)[0]) for w in ("P", "S")}
+    return rq, q_phys, q_final

@@ -1,0 +1,44 @@
+skobal_ctl wake-up timing, sequencer as RTL (Verilator in d_cosim)
+* The control wrapper with the behavioural sequencer (ip/skobal_seq_cosim.spice; build it with
+* make -C rtl cosim). benches/ctl_cells.sp is the same bench on the synthesised kit cells.
+* CLK: 32 MHz from a source through 50 ohm, 1 ns edges. EN rises at the worst phase, 1 ns
+* after a rising clock edge (CLK already high, so the gated clock starts with a runt edge).
+* POR low. Each output loaded by 20 fF.
+* Prints t_ready_ns, t_core_ns, t_servo_ns, t_ref_ns: EN crossing VDD/2 (rising) to the
+* output crossing VDD/2 (rising). Expected: ready 13 periods (406.25 ns) less the 1 ns phase,
+* plus the gates' delays; core and servo 8 periods before ready; ref 3 periods before those.
+
+.include ../ip/skobal_seq_cosim.spice
+.include ../ip/skobal_ctl.spice
+
+.param vdd=1.8
+.param tclk=31.25n
+* EN starts to rise at ten. The fifth rising clock edge crosses VDD/2 at 4*tclk + 0.5 ns
+* = 125.5 ns; EN, starting at 126 ns, crosses VDD/2 at 126.5 ns, 1 ns later.
+.param ten=126n
+
+Vdd vddd 0 {vdd}
+Vclk clk_s 0 PULSE(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+Rclk clk_s clk 50
+Ven en_s 0 PULSE(0 {vdd} {ten} 1n 1n 1 2)
+Ren en_s en 50
+Vpor por_s 0 0
+Rpor por_s por 50
+
+Xctl vddd 0 clk en por ref_en servo_en core_en ready skobal_ctl
+Cref ref_en 0 20f
+Cservo servo_en 0 20f
+Ccore core_en 0 20f
+Cready ready 0 20f
+
+.tran 20p 600n 0 50p
+
+.meas tran t_ref_s TRIG v(en) VAL={vdd/2} RISE=1 TARG v(ref_en) VAL={vdd/2} RISE=1
+.meas tran t_servo_s TRIG v(en) VAL={vdd/2} RISE=1 TARG v(servo_en) VAL={vdd/2} RISE=1
+.meas tran t_core_s TRIG v(en) VAL={vdd/2} RISE=1 TARG v(core_en) VAL={vdd/2} RISE=1
+.meas tran t_ready_s TRIG v(en) VAL={vdd/2} RISE=1 TARG v(ready) VAL={vdd/2} RISE=1
+.meas tran t_ref_ns PARAM='t_ref_s*1e9'
+.meas tran t_servo_ns PARAM='t_servo_s*1e9'
+.meas tran t_core_ns PARAM='t_core_s*1e9'
+.meas tran t_ready_ns PARAM='t_ready_s*1e9'
+.end

@@ -1,0 +1,99 @@
+* skobal_core: inductively degenerated differential cascode LNA with its replica current servo.
+* Sizes in um (the kit's models set scale = 1e-6). Coils (Ld, centre-tapped Ls) and the balun sit
+* outside, in skobal_afe; everything here is a kit device. Estimated wire loads (Cw*) stand for the
+* routing until the block is drawn.
+*
+* Ports
+*   VDDA VDDRF VSS     bias supply, RF load supply (feeds only Rq and, outside, the Ld coils), ground
+*   INP INN            gates of the pair (from the balun secondary ends S1/S2)
+*   SP SN LSCT         sources of the pair to the centre-tapped Ls coil; LSCT = its centre tap
+*   OUTP OUTN          cascode drains; outside, Ld coils to VDDRF and the 200 fF mixer loads
+*   VGO VG             op-amp output and the net it drives (replica gate, Riso): one node in skobal_afe,
+*                      kept as two ports so that the loop bench can break the servo loop between them
+*   CT                 balun centre tap: the pair's DC gate bias, fed from VG through Riso, held by Cct
+*   IREF               sinking bias current from skobal_ref (into the PMOS mirror diode here)
+*   SERVO_EN CORE_EN   logic enables (kit buffers on VDDD); low = sleep
+*
+* Servo: the mirror pushes I_rep = 10 IREF into the replica's top node T. The op-amp compares T with
+* VREF_T = PG, the mirror's gate, and drives VG until the replica sinks exactly I_rep. A starved replica
+* lets T rise, so the error always has a sign and VG = 0 is no equilibrium. RT (T to VREF_T) sets the
+* replica stage's gain so that the op-amp's integrator is the loop's one dominant pole; at equilibrium
+* T = VREF_T, so RT carries no current and costs no accuracy. The replica copies one side of the pair at
+* 1/N = 1/32 (M1r, M3r, Rr = 2 N Rcm), so the pair carries 2 x 32 x I_rep.
+.subckt skobal_core VDDA VDDRF VSS INP INN SP SN LSCT OUTP OUTN VGO VG CT IREF SERVO_EN CORE_EN
+
+* ---- RF pair: 320 um, 64 fingers of 5 um: 3.2 mA per side at Vov ~0.1 V (moderate inversion, best
+* gm/Id for the noise); Cgs ~0.25 pF, with Cex 0.5 pF gives ~0.75 pF per side: input Q ~1.2 (DR1, DR2)
+XM1 D1 INP SP VSS sky130_fd_pr__nfet_01v8 W=320 L=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
+XM2 D2 INN SN VSS sky130_fd_pr__nfet_01v8 W=320 L=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
+* Cex: kit MIM gate to source, 16 x 16 um = 0.52 pF, sets Q_in and Re(Zin) = gm Ls / (Cgs + Cex)
+XCex1 INP SP sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCex2 INN SN sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+* ---- cascodes: L 0.25 um for sleep leakage (stacked under a 0 V gate), 3/4 of the pair's width
+XM3 OUTP VCAS D1 VSS sky130_fd_pr__nfet_01v8 W=240 L=0.25 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+XM4 OUTN VCAS D2 VSS sky130_fd_pr__nfet_01v8 W=240 L=0.25 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+* ---- Rq: de-Q the Ld tanks to Q ~4 (gain to spare, flatter phase across the band and corners)
+XRq1 VDDRF OUTP VSS sky130_fd_pr__res_high_po_5p73 L=8
+XRq2 VDDRF OUTN VSS sky130_fd_pr__res_high_po_5p73 L=8
+* ---- Rcm: under the Ls centre tap, ~30 ohm of wide poly (6.4 mA): common-mode degeneration
+* 1 + 2 gm Rcm ~ 3.2 (10 dB) of common-mode rejection (DR5)
+XRcm LSCT VSS sky130_fd_pr__res_generic_po W=40 L=25
+
+* ---- cascode gate VCAS: VDDA when awake (PMOS switch), 0 V in sleep (NMOS), 4 pF MIM holds it at RF
+XMcs VCAS CORE_ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMcz VCAS CORE_ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCcas VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=50
+
+* ---- enable inverters on VDDA (the enables come from kit buffers on VDDD)
+XMia CORE_ENB CORE_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMib CORE_ENB CORE_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMic SERVO_ENB SERVO_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMid SERVO_ENB SERVO_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- PMOS mirror: IREF (sinking) into the diode MP0; L = 1 um for matching and output resistance;
+* low-Vt PMOS (|Vgs| ~0.6 V at 10 uA, against ~1.1 V for pfet_01v8) leaves the reference's sink headroom at 1.62 V.
+* Asleep, MPoff pulls the mirror gate to VDDA so no copy conducts.
+XMP0 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPi IREF SERVO_ENB PG VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPoff PG SERVO_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* I_rep = 10 x IREF into T: ten unit devices
+XMP1 T PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=10 ad=5.8 as=6.38 pd=50.9 ps=56.0
+* 1 x IREF into the op-amp's IBIAS
+XMP2 IB PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- replica of one side at 1/32: M1r 10 um (2 x 5 um fingers as in the pair), M3r 7.5 um,
+* Rr = 2 x 32 x Rcm plus 32 x the Ls half-coil's DC resistance (~1.2 ohm at Q = 10), ~1.97 kohm, so M1r
+* sees the pair's source voltage; the same 48 ohm/sq poly as Rcm, so both follow one corner and TC
+* (1 um wide: L 38.6 rather than 40 for the kit's narrow-width correction, from a .op of the two)
+XM3r T VCAS DR VSS sky130_fd_pr__nfet_01v8 W=7.5 L=0.25 nf=2 ad=1.088 as=2.175 pd=8.08 ps=16.16
+XM1r DR VG SR VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRr SR VSS sky130_fd_pr__res_generic_po W=1 L=38.6
+
+* ---- servo reference: VREF_T is the mirror's own gate PG, so MP1 copies at the same VDS as the diode
+* MP0 (VSD = VSG ~0.6 V at every supply): the LNA current then follows IREF alone, not VDDA, so it is
+* already final when the power-on reset releases on a slow ramp. T = VDDA - 0.6 V keeps M3r saturated
+* (T > VCAS - Vt) and lies inside the op-amp's NMOS input range. Cpg (1 pF MIM) takes RT's AC current.
+XCpg PG VDDA sky130_fd_pr__cap_mim_m3_1 W=20 L=25
+* RT: replica stage gain ~gm_eff RT ~ 1; no DC current at equilibrium
+XRT T PG VSS sky130_fd_pr__res_high_po_1p41 L=8
+
+* ---- servo op-amp: T against VREF_T = PG, drives VG (0 V when disabled)
+Xop VDDA VSS T PG VGO IB SERVO_EN skobal_opamp
+
+* ---- VG to the balun centre tap: Riso x Cct ~ 15 ns settles outside the loop; Cct puts the op-amp's
+* noise in common mode (DR5). Cct ~6 pF: two 40 x 40 um MIMs.
+XRiso VG CT VSS sky130_fd_pr__res_high_po_1p41 L=8
+XCct1 CT VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XCct2 CT VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+* asleep, the centre tap (and so both gates) is pulled to VSS
+XMct CT CORE_ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- estimated wire loads (not drawn yet): pair drains, outputs, gates, T
+Cw1 D1 VSS 20f
+Cw2 D2 VSS 20f
+Cw3 OUTP VSS 30f
+Cw4 OUTN VSS 30f
+Cw5 INP VSS 15f
+Cw6 INN VSS 15f
+Cw7 T VSS 10f
+.ends skobal_core

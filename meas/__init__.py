@@ -1,0 +1,1 @@
+"""skobal bench measurements: figures computed from what the ngspice decks write (wrdata files)."""

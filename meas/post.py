@@ -1,0 +1,148 @@
+"""Figures of the skobal benches, from the files their decks write in $SIGNOFF_DIR.
+
+    python3 -m meas.post BENCH [DIR]      BENCH: rf noise loop whole sleep powerup
+
+Prints "name = value" lines for signoff; any missing or garbled input stops with a message and exit 1,
+so no figure is ever printed from a run that did not give it.
+"""
+import os
+import sys
+
+import numpy as np
+
+from . import loop, noise, rf, wake
+from .data import MeasurementError, at, read_columns
+
+F0 = 2.44e9                 # the specification's frequency
+BAND = (2.40e9, 2.48e9)     # S11 band
+T_CLK = 31.25e-9            # 32 MHz clock period
+
+
+def _say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def post_rf(d):
+    f, v = read_columns(os.path.join(d, "rf.txt"), ["v(rfin)", "v(outp)", "v(outn)"], complex_=True)
+    vp, vn = at(f, v["v(outp)"], F0), at(f, v["v(outn)"], F0)
+    ph, amp = rf.imbalance(vp, vn)
+    _say("gain_db", rf.gain_db(vp, vn))
+    _say("s11_db", rf.worst_s11_db(f, v["v(rfin)"], *BAND))
+    _say("phase_imb_deg", ph)
+    _say("amp_imb_db", amp)
+
+
+def post_noise(d):
+    f, v = read_columns(os.path.join(d, "noise.txt"), ["inoise_spectrum"])
+    _say("nf_db", noise.nf_db(at(f, v["inoise_spectrum"], F0)))
+
+
+def post_loop(d):
+    f1, a = read_columns(os.path.join(d, "loop_v.txt"), ["v(x)", "i(vi)"], complex_=True)
+    f2, b = read_columns(os.path.join(d, "loop_i.txt"), ["v(x)", "i(vi)"], complex_=True)
+    if f1.shape != f2.shape or not np.allclose(f1, f2):
+        raise MeasurementError("the two probe runs have different frequencies")
+    t = loop.tian(a["v(x)"], a["i(vi)"], b["v(x)"], b["i(vi)"])
+    pm, gm, fu = loop.margins(f1, t)
+    _say("pm_deg", pm)
+    _say("gm_db", gm if np.isfinite(gm) else 99.0)
+    _say("f_unity_mhz", fu / 1e6)
+    vg, e = read_columns(os.path.join(d, "loop_dc.txt"), ["err"])
+    _say("crossings", loop.zero_crossings(e["err"]))
+
+
+def _edges(t, v, level, rising=True):
+    t = np.asarray(t)
+    v = np.asarray(v)
+    if rising:
+        k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        k = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
+    return [float(t[j] + (level - v[j]) * (t[j + 1] - t[j]) / (v[j + 1] - v[j])) for j in k]
+
+
+def post_whole(d, vdd):
+    names = ["v(en)", "v(ready)", "i_lna", "p_tot", "v(src)", "vout"]
+    t, v = read_columns(os.path.join(d, "whole.txt"), names)
+    rises = _edges(t, v["v(en)"], vdd / 2, True)
+    falls = _edges(t, v["v(en)"], vdd / 2, False)
+    if len(rises) != 3 or len(falls) != 2:
+        raise MeasurementError(f"expected EN to rise 3 and fall 2 times, saw {len(rises)} and {len(falls)}")
+    src_on = np.nonzero(np.abs(v["v(src)"]) > 1e-9)[0]
+    if src_on.size == 0:
+        raise MeasurementError("no tone at the input")
+    t_tone = float(t[src_on[0]])
+    i_min = 1e-3   # a live LNA draws mA; leakage is nA
+    # wake 1, from settled sleep: from the first rise to the first fall
+    w1 = wake.wake(t, v["i_lna"], v["v(ready)"], rises[0], falls[0] - 1e-9,
+                   (falls[0] - 200e-9, falls[0] - 1e-9), vdd, i_min)
+    # wake 2 is cut by a short EN-low pulse; the restart runs to the tone
+    if not rises[1] < falls[1] < rises[2] < t_tone:
+        raise MeasurementError("the interrupted wake's EN pulse is not where the bench puts it")
+    w2 = wake.wake(t, v["i_lna"], v["v(ready)"], rises[2], t_tone - 1e-9,
+                   (t_tone - 200e-9, t_tone - 1e-9), vdd, i_min)
+    _say("t_wake_ns", max(w1["t_wake_ns"], w2["t_wake_ns"]))
+    _say("ready_margin_ns", min(w1["ready_margin_ns"], w2["ready_margin_ns"]))
+    _say("t_settle_ns", max(w1["t_settle_ns"], w2["t_settle_ns"]))
+    _say("i_lna_ma", w1["i_final"] * 1e3)
+    _say("i_lna_restart_ma", w2["i_final"] * 1e3)
+    # active power over ten whole clock periods ending 10 ns before wake 1 ends
+    p = wake.mean_over(t, v["p_tot"], falls[0] - 10e-9 - 10 * T_CLK, falls[0] - 10e-9)
+    _say("p_active_mw", p * 1e3)
+    # the tone: the last 40 periods of the run against the source's own amplitude
+    t_end = float(t[-1])
+    n = 40
+    a_out = wake.tone_amplitude(t, v["vout"], F0, t_end - n / F0, t_end)
+    a_src = wake.tone_amplitude(t, v["v(src)"], F0, t_end - n / F0, t_end)
+    _say("rf_gain_db", 20 * np.log10(a_out / (a_src / 2)))
+
+
+def post_sleep(d):
+    t, v = read_columns(os.path.join(d, "sleep.txt"), ["i_tot"])
+    t_end = float(t[-1])
+    _say("i_sleep_ua", wake.mean_over(t, v["i_tot"], t_end - 10 * T_CLK, t_end) * 1e6)
+
+
+def post_powerup(d, vdd):
+    worst = None
+    for tag in ("a", "b"):
+        t, v = read_columns(os.path.join(d, f"powerup_{tag}.txt"), ["ready", "i_lna"])
+        t_end = float(t[-1])
+        w = wake.wake(t, v["i_lna"], v["ready"], 0.0, t_end, (t_end - 200e-9, t_end), vdd, 1e-3)
+        _say(f"ready_margin_{tag}_ns", w["ready_margin_ns"])
+        worst = w["ready_margin_ns"] if worst is None else min(worst, w["ready_margin_ns"])
+    _say("ready_margin_ns", worst)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        print(__doc__, file=sys.stderr)
+        return 2
+    bench = argv[0]
+    d = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        if bench == "rf":
+            post_rf(d)
+        elif bench == "noise":
+            post_noise(d)
+        elif bench == "loop":
+            post_loop(d)
+        elif bench == "whole":
+            post_whole(d, vdd)
+        elif bench == "sleep":
+            post_sleep(d)
+        elif bench == "powerup":
+            post_powerup(d, vdd)
+        else:
+            print(f"meas.post: unknown bench {bench}", file=sys.stderr)
+            return 2
+    except MeasurementError as e:
+        print(f"meas.post {bench}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+"""Wake-up figures from a transient: LNA settling, READY, the wake time and the margin.
+
+Settling is the LAST exit from the +-2% band around the final current (a first entry would hide
+ringing). The final current is the mean over a window at the end of the wake; a final current under
+`i_min` is a dead bias and fails (a flat leakage current would otherwise "settle" at once).
+  t_wake   = max(settling time, READY time) - EN time: enable to current within 2% with READY high
+  margin   = READY time - settling time: READY must not rise before the bias has settled
+"""
+import numpy as np
+
+from .data import MeasurementError
+
+
+def mean_over(t, y, t0, t1):
+    """Time-weighted mean of y over [t0, t1] (trapezoids on the simulator's own points)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise MeasurementError(f"window {t0:g}..{t1:g} s is outside the run {t[0]:g}..{t[-1]:g} s")
+    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    yy = np.interp(grid, t, y)
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(grid)) / 2 / (t1 - t0))
+
+
+def rise_time(t, v, level, t_from):
+    """First time after t_from at which v rises through `level` (linear interpolation)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    idx = np.nonzero((t >= t_from))[0]
+    if idx.size < 2:
+        raise MeasurementError(f"no samples after {t_from:g} s")
+    tt, vv = t[idx], v[idx]
+    if vv[0] >= level:
+        return float(tt[0])
+    up = np.nonzero((vv[:-1] < level) & (vv[1:] >= level))[0]
+    if up.size == 0:
+        raise MeasurementError(f"the signal never rises through {level:g} after {t_from:g} s")
+    k = up[0]
+    return float(tt[k] + (level - vv[k]) * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k]))
+
+
+def settle_time(t, i, t_start, t_end, final, band=0.02):
+    """Last time in [t_start, t_end] at which i lies outside final*(1 +- band); t_start if never."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    sel = (t >= t_start) & (t <= t_end)
+    if np.count_nonzero(sel) < 2:
+        raise MeasurementError("too few samples in the settling window")
+    tt, ii = t[sel], i[sel]
+    out = np.abs(ii - final) > band * abs(final)
+    if out[-1]:
+        raise MeasurementError("the current is outside the band at the end of the window: not settled")
+    if not out.any():
+        return float(t_start)
+    k = np.nonzero(out)[0][-1]
+    # interpolate the exit between sample k (outside) and k+1 (inside)
+    edge = final * (1 + band) if ii[k] > final else final * (1 - band)
+    return float(tt[k] + (edge - ii[k]) * (tt[k + 1] - tt[k]) / (ii[k + 1] - ii[k]))
+
+
+def wake(t, i_lna, ready, t_en, t_end, final_window, vdd, i_min):
+    """Figures of one wake: dict with t_wake_ns, ready_margin_ns, i_final, t_settle_ns, t_ready_ns."""
+    final = mean_over(t, i_lna, *final_window)
+    if final < i_min:
+        raise MeasurementError(f"final LNA current {final:.3g} A is below {i_min:.3g} A: dead bias")
+    ts = settle_time(t, i_lna, t_en, t_end, final)
+    tr = rise_time(t, ready, vdd / 2, t_en)
+    if tr > t_end:
+        raise MeasurementError("READY rose after the end of the wake window")
+    return {
+        "i_final": final,
+        "t_settle_ns": (ts - t_en) * 1e9,
+        "t_ready_ns": (tr - t_en) * 1e9,
+        "t_wake_ns": (max(ts, tr) - t_en) * 1e9,
+        "ready_margin_ns": (tr - ts) * 1e9,
+    }
+
+
+def tone_amplitude(t, v, freq, t0, t1):
+    """Amplitude of the component of v at freq over [t0, t1] (a whole number of periods), by
+    projection on a uniform grid of 64 points a period."""
+    n_per = round((t1 - t0) * freq)
+    if n_per < 4 or abs((t1 - t0) * freq - n_per) > 1e-3:
+        raise MeasurementError("the tone window must hold a whole number (>= 4) of periods")
+    grid = t0 + np.arange(64 * n_per) / (64 * freq)
+    t = np.asarray(t, dtype=float)
+    if grid[0] < t[0] or grid[-1] > t[-1]:
+        raise MeasurementError("the tone window is outside the run")
+    y = np.interp(grid, t, np.asarray(v, dtype=float))
+    y = y - y.mean()
+    c = 2 * np.mean(y * np.exp(-2j * np.pi * freq * grid))
+    return float(np.abs(c))

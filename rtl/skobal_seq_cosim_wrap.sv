@@ -1,0 +1,22 @@
+// skobal_seq_cosim_wrap: skobal_seq with one input vector and one output vector, for
+// ngspice's d_cosim. The vlnggen script orders a model's ports its own way; within one
+// vector, d_cosim takes the first node of the A-element's list as the most significant bit.
+// So the SPICE element lists  [clk rst_n]  and  [ref_en servo_en core_en ready].
+
+`timescale 1ns / 1ps
+
+module skobal_seq_cosim_wrap (
+    input  logic [1:0] in_v,   // {clk, rst_n}
+    output logic [3:0] out_v   // {ref_en, servo_en, core_en, ready}
+);
+
+  skobal_seq u_seq (
+      .clk     (in_v[1]),
+      .rst_n   (in_v[0]),
+      .ref_en  (out_v[3]),
+      .servo_en(out_v[2]),
+      .core_en (out_v[1]),
+      .ready   (out_v[0])
+  );
+
+endmodule
