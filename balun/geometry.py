@@ -1,25 +1,41 @@
 """The balun's geometry: read and check geometry.toml, then lay the windings out.
 
-Layout (square, interleaved 1:2, all widths and spacings on the track centre lines):
+Layout: square, interleaved N:2N (primary N turns, secondary 2N turns, centre-tapped), N = 1
+or more.  The rings, outer to inner, are N copies of the triplet secondary - primary -
+secondary, all centre lines on a common centre:
 
-    ring 0 (outer)   secondary, turn 1      width ws
-    ring 1 (middle)  primary, its one turn  width wp
-    ring 2 (inner)   secondary, turn 2      width ws
+    N = 1:  ring 0 S (sec. ring s0)  ring 1 P (p0)  ring 2 S (s1)
+    N = 2:  ring 0 S (s0)  ring 1 P (p0)  ring 2 S (s1)  ring 3 S (s2)  ring 4 P (p1)  ring 5 S (s3)
 
-All five leads leave at the top, in the order S1, P1, CT, P2, S2: the outer ring is open at
-the top between S1 and S2, the primary ring is open between P1 and P2 and the centre tap
-leaves the inner ring's top-middle through both gaps, so no lead crosses a winding.  The
-secondary changes ring at the bottom (its crossover): half A runs S1 -> outer left half ->
-crossover -> inner right half -> CT, half B runs CT -> inner left half -> crossover -> outer
-right half -> S2, both counter-clockwise, so the two halves are mirror images and each
-primary half faces equal lengths of both secondary halves.
+so every primary ring has a secondary ring on each side.  Each winding is symmetric: its
+path from one end covers the left half (top to bottom) of its outermost ring, changes ring at
+the bottom to the right half (bottom to top) of its next ring, changes ring at the top to the
+left half of the next, and so on to its innermost ring, where it reaches its electrical
+midpoint; the way back to the other end is the mirror image (the other half of each ring,
+innermost to outermost).  Every half ring is run counter-clockwise.  Secondary: half A runs
+S1 -> midpoint = CT, half B runs CT -> S2, so A and B are mirror images.  Primary: P1 -> P2.
 
-Crossings (the only places where met5 and met4 are not strapped by via4 arrays):
-  X1  secondary A over secondary B (45 degrees): B in met4 alone for sqrt(2) ws + 2 s,
-      A in met5 alone for the same length.
-  X2, X3  the primary over secondary A and over secondary B (90 degrees): A and B each in
-      met4 alone for wp + 2 s; the primary in met5 alone for ws + 2 s at each.
-The single-turn primary, whose Q is the lowest, keeps met4 under it except over X2 and X3.
+Leads: S1 and S2 leave the outermost ring's top gap, P1 and P2 the primary's outer ring's top
+gap (between S1 and S2), both outward with nothing to cross.  CT is the top middle of the
+innermost ring (secondary turns 2N); for N >= 2 its lead runs outward under the rings in met3
+(below the met5 + met4 strap, so no strap is broken) -- not modelled, like all leads.
+
+Ring changes (legs) sit on the vertical axis, at the bottom or top middle; a set of legs at
+one side is a permutation of the lanes (rings), and two of them cross when their order
+reverses.  A ring that runs straight through that side (a winding's midpoint, or CT) crosses
+every leg that jumps over its lane.  At each crossing one conductor stays in met5 alone (over)
+and the other in met4 alone (under); everywhere else met5 is strapped by met4 with via4 arrays.
+Who goes over:
+  primary over secondary (the primary keeps its strap except where it crosses itself);
+  primary over primary: the part nearer P1;
+  secondary half A and half B alternate, A over at the first (bottom, outermost first, then top);
+  a half over itself: the part nearer its first end.
+Angles: a leg over or under a straight ring, 90 degrees; two legs, 45 degrees (as drawn
+in a symmetric crossover).  For N = 1 this gives the three crossings X1 (A over B, 45 deg),
+X2, X3 (the primary ring over each secondary leg, 90 deg); for N = 2, seven at the bottom
+and one at the top (see crossings(); the report lists them).
+
+Lengths are on the track centre lines; a leg is counted by its radial run.
 """
 
 from __future__ import annotations
@@ -36,12 +52,17 @@ REQUIRED = {
     "primary": ["turns", "width_um"],
     "secondary": ["turns", "width_um", "centre_tap"],
     "layers": ["top", "strap", "via"],
-    "substrate": ["resistivity_ohm_cm", "effective_depth_um"],
-    "model": ["frequency_hz", "q_target"],
+    "substrate": ["resistivity_ohm_cm"],
+    "model": ["frequency_hz", "q_target", "srf_min_hz"],
+    "targets": ["lp_nh", "l_half_nh", "k_primary_half", "k_halves", "ls_nh"],
 }
 POSITIVE = [("coil", "outer_diameter_um"), ("coil", "spacing_um"), ("primary", "width_um"),
             ("secondary", "width_um"), ("substrate", "resistivity_ohm_cm"),
-            ("substrate", "effective_depth_um"), ("model", "frequency_hz"), ("model", "q_target")]
+            ("model", "frequency_hz"), ("model", "q_target"), ("model", "srf_min_hz")]
+MAX_PRIMARY_TURNS = 4
+
+# nodes at the two ends of each section: the primary, and the secondary's halves
+SECTION_NODES = {"P": ("P1", "P2"), "A": ("S1", "CT"), "B": ("CT", "S2")}
 
 
 @dataclass
@@ -62,6 +83,89 @@ class Segment:
         return math.dist(self.a, self.b)
 
 
+@dataclass(frozen=True)
+class HalfRing:
+    """Half of ring `lane` ("left": top middle to bottom middle; "right": bottom to top), run
+    by `section` from electrical position t_start to t_end (0 at the section's first node)."""
+    section: str
+    lane: int
+    half: str
+    t_start: float
+    t_end: float
+
+    @property
+    def t_top(self) -> float:
+        return self.t_start if self.half == "left" else self.t_end
+
+    @property
+    def t_bottom(self) -> float:
+        return self.t_end if self.half == "left" else self.t_start
+
+
+@dataclass(frozen=True)
+class Leg:
+    """A ring change at the top or bottom middle: `section` leaves lane `lane_from` for
+    `lane_to` at electrical position t."""
+    section: str
+    side: str        # "top" or "bottom"
+    lane_from: int
+    lane_to: int
+    t: float
+
+    @property
+    def left_lane(self) -> int:
+        """The lane on the left of the axis (legs at the bottom run left to right, at the top
+        right to left)."""
+        return self.lane_from if self.side == "bottom" else self.lane_to
+
+    @property
+    def right_lane(self) -> int:
+        return self.lane_to if self.side == "bottom" else self.lane_from
+
+
+@dataclass(frozen=True)
+class Through:
+    """A ring that runs straight through the top or bottom middle (a winding's midpoint)."""
+    section: str
+    side: str
+    lane: int
+    t: float
+
+    @property
+    def left_lane(self) -> int:
+        return self.lane
+
+    @property
+    def right_lane(self) -> int:
+        return self.lane
+
+
+@dataclass(frozen=True)
+class Crossing:
+    """One conductor over another: `over` in met5 alone, `under` in met4 alone."""
+    name: str
+    side: str
+    over: object     # Leg or Through
+    under: object
+    angle_deg: float
+
+    def over_run_um(self, g) -> float:
+        """Length of the over conductor left without its met4: the under track's width across
+        the angle, plus a spacing each side."""
+        return g.width_of_lane(_lane_of(self.under)) / math.sin(math.radians(self.angle_deg)) + 2 * g.s_um
+
+    def under_run_um(self, g) -> float:
+        return g.width_of_lane(_lane_of(self.over)) / math.sin(math.radians(self.angle_deg)) + 2 * g.s_um
+
+    def overlap_um2(self, g) -> float:
+        return (g.width_of_lane(_lane_of(self.over)) * g.width_of_lane(_lane_of(self.under))
+                / math.sin(math.radians(self.angle_deg)))
+
+
+def _lane_of(piece) -> int:
+    return piece.lane if isinstance(piece, Through) else piece.lane_from
+
+
 @dataclass
 class Geometry:
     path: Path
@@ -73,65 +177,149 @@ class Geometry:
     turns_s: int
     layers: tuple
     rho_sub_ohm_m: float
-    sub_depth_um: float
     f0: float
     q_target: float
+    srf_min_hz: float
+    targets: dict
 
-    # --- ring centre-line sides (um) ---
+    # --- rings ---
     @property
-    def side_outer_um(self) -> float:
-        return self.od_um - self.ws_um
+    def lanes(self) -> list:
+        """Ring kinds outer to inner: 'S' secondary, 'P' primary."""
+        return ["S", "P", "S"] * self.turns_p
+
+    def width_of_lane(self, lane: int) -> float:
+        return self.wp_um if self.lanes[lane] == "P" else self.ws_um
 
     @property
-    def side_primary_um(self) -> float:
-        return self.od_um - 2 * self.ws_um - 2 * self.s_um - self.wp_um
-
-    @property
-    def side_inner_um(self) -> float:
-        return self.od_um - 2 * (self.ws_um + self.s_um + self.wp_um + self.s_um) - self.ws_um
+    def sides_um(self) -> list:
+        """Centre-line side of each ring (um): the outermost at OD - w, each next one smaller
+        by twice the centre-to-centre pitch (w_i + w_j)/2 + s."""
+        out = [self.od_um - self.width_of_lane(0)]
+        for i in range(1, len(self.lanes)):
+            out.append(out[-1] - (self.width_of_lane(i - 1) + 2 * self.s_um + self.width_of_lane(i)))
+        return out
 
     @property
     def id_um(self) -> float:
-        """Inner diameter: the inner edge of the inner ring."""
-        return self.side_inner_um - self.ws_um
+        """Inner diameter: the inner edge of the innermost ring."""
+        return self.sides_um[-1] - self.width_of_lane(len(self.lanes) - 1)
 
-    # --- per-winding diameters for the L_dc formula ---
-    @property
-    def primary_od_ad_um(self):
-        od = self.od_um - 2 * (self.ws_um + self.s_um)
-        return od, od - self.wp_um
+    def winding_lanes(self, kind: str) -> list:
+        return [i for i, k in enumerate(self.lanes) if k == kind]
 
-    @property
-    def secondary_od_ad_um(self):
-        return self.od_um, 0.5 * (self.od_um + self.id_um)
+    def winding_od_ad_um(self, kind: str):
+        """A winding's own outer diameter (outer edge of its outermost ring) and average
+        diameter (mean of that and the inner edge of its innermost ring), for L_dc."""
+        lanes = self.winding_lanes(kind)
+        sides = self.sides_um
+        od = sides[lanes[0]] + self.width_of_lane(lanes[0])
+        idw = sides[lanes[-1]] - self.width_of_lane(lanes[-1])
+        return od, 0.5 * (od + idw)
 
-    # --- track lengths (um) ---
+    # --- paths ---
+    def half_rings(self) -> list:
+        """Every half ring with its section and electrical positions."""
+        out = []
+        for kind, first, second in (("P", "P", "P"), ("S", "A", "B")):
+            lanes = self.winding_lanes(kind)
+            n = len(lanes)
+            # the primary is one section (t over both half paths), the secondary two
+            span = 2 * n if kind == "P" else n
+            for k, lane in enumerate(lanes):
+                half = "left" if k % 2 == 0 else "right"
+                out.append(HalfRing(first, lane, half, k / span, (k + 1) / span))
+            off = n if kind == "P" else 0
+            for k in range(n):
+                lane = lanes[n - 1 - k]
+                half = "right" if (n - 1 - k) % 2 == 0 else "left"
+                out.append(HalfRing(second, lane, half, (off + k) / span, (off + k + 1) / span))
+        return out
+
+    def legs(self) -> list:
+        out = []
+        for kind, first, second in (("P", "P", "P"), ("S", "A", "B")):
+            lanes = self.winding_lanes(kind)
+            n = len(lanes)
+            span = 2 * n if kind == "P" else n
+            off = n if kind == "P" else 0
+            for k in range(n - 1):
+                side = "bottom" if k % 2 == 0 else "top"
+                out.append(Leg(first, side, lanes[k], lanes[k + 1], (k + 1) / span))
+                # the way back: from lanes[n-1-k] to lanes[n-2-k], at the same side as the way in
+                j = n - 2 - k
+                side_back = "bottom" if j % 2 == 0 else "top"
+                out.append(Leg(second, side_back, lanes[j + 1], lanes[j], (off + k + 1) / span))
+        return out
+
+    def throughs(self) -> list:
+        """Midpoint rings: the primary's innermost ring (t = 1/2) and the secondary's (CT)."""
+        out = []
+        for kind, t in (("P", 0.5), ("S", 1.0)):
+            lanes = self.winding_lanes(kind)
+            n = len(lanes)
+            side = "bottom" if (n - 1) % 2 == 0 else "top"
+            out.append(Through("P" if kind == "P" else "A", side, lanes[-1], t))
+        return out
+
+    def crossings(self) -> list:
+        """Every crossing at the top and bottom middle, named X1, X2, ... bottom first, outer
+        lanes first."""
+        pieces = self.legs() + self.throughs()
+        found = []
+        for side in ("bottom", "top"):
+            here = [p for p in pieces if p.side == side]
+            for i, p in enumerate(here):
+                for q in here[i + 1:]:
+                    if (p.left_lane - q.left_lane) * (p.right_lane - q.right_lane) < 0:
+                        found.append((side, p, q))
+        order = {"bottom": 0, "top": 1}
+        found.sort(key=lambda c: (order[c[0]], min(_lane_of(c[1]), _lane_of(c[2])),
+                                  max(_lane_of(c[1]), _lane_of(c[2])), c[1].t, c[2].t))
+        out, ab_count = [], 0
+        for n, (side, p, q) in enumerate(found, 1):
+            secs = {p.section, q.section}
+            if secs == {"A", "B"}:
+                a_first = ab_count % 2 == 0
+                ab_count += 1
+                over = p if (p.section == "A") == a_first else q
+            elif "P" in secs and secs != {"P"}:
+                over = p if p.section == "P" else q
+            else:
+                over = p if p.t < q.t else q
+            under = q if over is p else p
+            angle = 90.0 if isinstance(p, Through) or isinstance(q, Through) else 45.0
+            out.append(Crossing(f"X{n}", side, over, under, angle))
+        return out
+
+    # --- lengths (um) ---
+    def leg_run_um(self, leg: Leg) -> float:
+        sides = self.sides_um
+        return 0.5 * abs(sides[leg.lane_from] - sides[leg.lane_to])
+
+    def section_length_um(self, section: str) -> float:
+        sides = self.sides_um
+        rings = sum(2 * sides[h.lane] for h in self.half_rings() if h.section == section)
+        legs = sum(self.leg_run_um(l) for l in self.legs() if l.section == section)
+        return rings + legs
+
     @property
     def primary_length_um(self) -> float:
-        return 4 * self.side_primary_um
+        return self.section_length_um("P")
 
     @property
     def half_length_um(self) -> float:
-        """One secondary half: half the outer ring, half the inner ring, one crossover leg."""
-        return 2 * self.side_outer_um + 2 * self.side_inner_um + crossover_leg_um(self)
-
-    # --- crossings (um) ---
-    @property
-    def x1_length_um(self) -> float:
-        return math.sqrt(2) * self.ws_um + 2 * self.s_um
-
-    @property
-    def x2_length_secondary_um(self) -> float:
-        return self.wp_um + 2 * self.s_um
-
-    @property
-    def x2_length_primary_um(self) -> float:
-        return self.ws_um + 2 * self.s_um
+        """One secondary half (A; B is its mirror image)."""
+        return self.section_length_um("A")
 
 
-def crossover_leg_um(g: Geometry) -> float:
-    """Radial run of one crossover leg, outer ring centre line to inner ring centre line."""
-    return 0.5 * (g.side_outer_um - g.side_inner_um)
+def _range(path, section, key, value):
+    if (not isinstance(value, list) or len(value) != 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in value)
+            or not value[0] < value[1]):
+        raise BalunError(f"geometry file {path}: [{section}] {key} must be a range [low, high] "
+                         f"with low < high, got {value!r}")
+    return (float(value[0]), float(value[1]))
 
 
 def load_geometry(path) -> Geometry:
@@ -156,12 +344,15 @@ def load_geometry(path) -> Geometry:
         if value <= 0:
             raise BalunError(f"geometry file {path}: [{section}] {key} must be positive, got {value}")
     tp, ts = data["primary"]["turns"], data["secondary"]["turns"]
-    if (tp, ts) != (1, 2) or data["secondary"]["centre_tap"] is not True:
-        raise BalunError(f"geometry file {path}: only the interleaved 1:2 layout is modelled "
-                         f"(primary turns = 1, secondary turns = 2, centre_tap = true); got {tp}:{ts}")
+    if (not isinstance(tp, int) or isinstance(tp, bool) or not isinstance(ts, int) or isinstance(ts, bool)
+            or not 1 <= tp <= MAX_PRIMARY_TURNS or ts != 2 * tp or data["secondary"]["centre_tap"] is not True):
+        raise BalunError(f"geometry file {path}: only the interleaved N:2N layout is modelled "
+                         f"(primary turns N = 1..{MAX_PRIMARY_TURNS}, secondary turns 2N, "
+                         f"centre_tap = true); got {tp!r}:{ts!r}")
     layers = (data["layers"]["top"], data["layers"]["strap"], data["layers"]["via"])
     if layers != ("met5", "met4", "via4"):
         raise BalunError(f"geometry file {path}: layers must be met5 strapped by met4 with via4, got {layers}")
+    targets = {key: _range(path, "targets", key, data["targets"][key]) for key in REQUIRED["targets"]}
     g = Geometry(
         path=path,
         od_um=float(data["coil"]["outer_diameter_um"]),
@@ -170,25 +361,29 @@ def load_geometry(path) -> Geometry:
         ws_um=float(data["secondary"]["width_um"]),
         turns_p=tp, turns_s=ts, layers=layers,
         rho_sub_ohm_m=float(data["substrate"]["resistivity_ohm_cm"]) * 1e-2,
-        sub_depth_um=float(data["substrate"]["effective_depth_um"]),
         f0=float(data["model"]["frequency_hz"]),
         q_target=float(data["model"]["q_target"]),
+        srf_min_hz=float(data["model"]["srf_min_hz"]),
+        targets=targets,
     )
     if g.id_um <= 2 * g.ws_um:
         raise BalunError(f"geometry file {path}: the windings do not fit: inner diameter "
-                         f"{g.id_um:.1f} um for outer diameter {g.od_um} um")
+                         f"{g.id_um:.1f} um for outer diameter {g.od_um:g} um")
+    for leg in g.legs():
+        if leg.side == "top" and min(leg.lane_from, leg.lane_to) < 2:
+            raise BalunError(f"geometry file {path}: a top leg reaches the terminal rings")  # layout invariant
     return g
 
 
-def check_kit_rules(g: Geometry, min_width_um: float = 1.6, min_space_um: float = 1.6):
-    """met5.1/met5.2 minimum width and spacing (1.6 um each in the kit's drc section)."""
-    if min(g.wp_um, g.ws_um) < min_width_um:
-        raise BalunError(f"geometry {g.path}: width below met5 minimum {min_width_um} um")
-    if g.s_um < min_space_um:
-        raise BalunError(f"geometry {g.path}: spacing below met5 minimum {min_space_um} um")
+def check_kit_rules(g: Geometry, st):
+    """met5 minimum width and spacing, as the kit's Magic drc section gives them."""
+    if min(g.wp_um, g.ws_um) < st.m5_min_width_um:
+        raise BalunError(f"geometry {g.path}: width below the met5 minimum {st.m5_min_width_um:g} um")
+    if g.s_um < st.m5_min_space_um:
+        raise BalunError(f"geometry {g.path}: spacing below the met5 minimum {st.m5_min_space_um:g} um")
 
 
-def _ring_half(side_um, z, w, t, owner, half, reverse=False):
+def _ring_half(side_um, z, w, t, owner, half):
     """Half of a square ring (counter-clockwise), left (from top-middle to bottom-middle) or right
     (from bottom-middle to top-middle).  Coordinates in metres."""
     h = 0.5 * side_um * 1e-6
@@ -196,25 +391,22 @@ def _ring_half(side_um, z, w, t, owner, half, reverse=False):
         pts = [(0.0, h), (-h, h), (-h, -h), (0.0, -h)]
     else:
         pts = [(0.0, -h), (h, -h), (h, h), (0.0, h)]
-    segs = [Segment((p[0], p[1], z), (q[0], q[1], z), w, t, owner) for p, q in zip(pts, pts[1:])]
-    return segs
+    return [Segment((p[0], p[1], z), (q[0], q[1], z), w, t, owner) for p, q in zip(pts, pts[1:])]
 
 
 def winding_segments(g: Geometry, z: float, thick: float):
-    """Centre-line segments of the primary (P) and the secondary halves (A, B), counter-clockwise."""
-    wp, ws = g.wp_um * 1e-6, g.ws_um * 1e-6
+    """Centre-line segments of the primary (P) and the secondary halves (A, B), counter-clockwise;
+    each leg a radial segment on the axis (x = 0) from its ring to the next."""
+    sides = g.sides_um
     segs = []
-    segs += _ring_half(g.side_primary_um, z, wp, thick, "P", "left")
-    segs += _ring_half(g.side_primary_um, z, wp, thick, "P", "right")
-    yo, yi = -0.5 * g.side_outer_um * 1e-6, -0.5 * g.side_inner_um * 1e-6
-    # half A: S1 at the outer top-middle, outer left half, crossover leg (up, x ~ 0), inner right half
-    segs += _ring_half(g.side_outer_um, z, ws, thick, "A", "left")
-    segs.append(Segment((0.0, yo, z), (0.0, yi, z), ws, thick, "A"))
-    segs += _ring_half(g.side_inner_um, z, ws, thick, "A", "right")
-    # half B: CT at the inner top-middle, inner left half, crossover leg (down), outer right half
-    segs += _ring_half(g.side_inner_um, z, ws, thick, "B", "left")
-    segs.append(Segment((0.0, yi, z), (0.0, yo, z), ws, thick, "B"))
-    segs += _ring_half(g.side_outer_um, z, ws, thick, "B", "right")
+    for h in g.half_rings():
+        segs += _ring_half(sides[h.lane], z, g.width_of_lane(h.lane) * 1e-6, thick, h.section, h.half)
+    for leg in g.legs():
+        sign = -1.0 if leg.side == "bottom" else 1.0
+        y0 = sign * 0.5 * sides[leg.lane_from] * 1e-6
+        y1 = sign * 0.5 * sides[leg.lane_to] * 1e-6
+        segs.append(Segment((0.0, y0, z), (0.0, y1, z), g.width_of_lane(leg.lane_from) * 1e-6, thick,
+                            leg.section))
     return segs
 
 

@@ -14,7 +14,10 @@ are kept in `MetalStack.sources` so the report can cite them.
   met5 and met4 sidewall coupling, aF*um/um, offset extract: `defaultsidewall allm5|allm4 <c> <o>`
   met5-over-met4 overlap, aF/um^2                  extract: `defaultoverlap allm5 metal5 allm4 metal4`
   via4 cut pitch                                   drc: `width v4/m4` + `spacing v4 v4` (nm)
+  met5 minimum width and spacing                   drc: `width allm5,...`, `spacing allm5 ...`
   oxide relative permittivity                      derived: areacap(met4) * height(met4) / eps0
+  substrate time constant Rsub * Cox                the kit's spiral inductor models (see
+                                                   read_inductor_substrate)
 
 Magic counts a sidewall coupling as cap * length / (separation + offset) (its extractor's
 extSideCommon), so the same form is used here.
@@ -26,6 +29,8 @@ import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from .errors import BalunError
 
@@ -58,6 +63,8 @@ class MetalStack:
     m4_sidewall_offset_um: float
     m5_m4_overlap_af_um2: float
     via4_pitch_um: float
+    m5_min_width_um: float
+    m5_min_space_um: float
     sources: dict = field(default_factory=dict)
 
     @property
@@ -169,15 +176,18 @@ def read_metal_stack(kit: str, corner: str = "nom", pdk_root: str | None = None)
             if m:
                 found[key] = [float(g) for g in m.groups()]
                 sources[key] = f"{tech}:{num}: {text}"
-    for key, (pattern, _n) in {"v4_width": (r"width\s+v4/m4\s+(\S+)", 1),
-                               "v4_space": (r"spacing\s+v4\s+v4\s+(\S+)", 1)}.items():
+    drc_wanted = {"v4_width": (r"width\s+v4/m4\s+(\S+)", 1),
+                  "v4_space": (r"spacing\s+v4\s+v4\s+(\S+)", 1),
+                  "m5_width": (r"width\s+allm5\S*\s+(\S+)", 1),
+                  "m5_space": (r"spacing\s+allm5\s+\S+\s+(\S+)", 1)}
+    for key, (pattern, _n) in drc_wanted.items():
         for num, text in sections["drc"]:
             m = re.match(pattern, text)
             if m:
                 found[key] = [float(m.group(1))]
                 sources[key] = f"{tech}:{num}: {text}"
                 break
-    missing = [k for k in list(wanted) + ["v4_width", "v4_space"] if k not in found]
+    missing = [k for k in list(wanted) + list(drc_wanted) if k not in found]
     if missing:
         raise BalunError(f"{tech}: cannot find {', '.join(missing)} in the tech file")
 
@@ -198,5 +208,68 @@ def read_metal_stack(kit: str, corner: str = "nom", pdk_root: str | None = None)
         # drc values are in nm (met5.1 reads 1600 = 1.6 um); the v4 box holds the cut and
         # its met4 enclosure, so box width + box spacing is the cut pitch.
         via4_pitch_um=(found["v4_width"][0] + found["v4_space"][0]) * 1e-3,
+        m5_min_width_um=found["m5_width"][0] * 1e-3,
+        m5_min_space_um=found["m5_space"][0] * 1e-3,
         sources=sources,
     )
+
+
+@dataclass
+class SubstrateFit:
+    """The substrate time constant Rsub * Cox of the kit's own spiral inductor models."""
+    tau_s: float
+    entries: list          # (file, subckt, Rsub, Cox, tau)
+    source: Path
+
+
+def _spice_value(text: str) -> float:
+    text = text.strip().strip("'\"{}")
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
+    if not m:
+        raise ValueError(text)
+    scale = {"": 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+             "p": 1e-12, "f": 1e-15}
+    return float(m.group(1)) * scale[m.group(2).lower()]
+
+
+def read_inductor_substrate(kit: str, pdk_root: str | None = None) -> SubstrateFit:
+    """Rsub * Cox of each spiral inductor model the kit's ngspice library includes
+    (libs.tech/ngspice/sky130_fd_pr__model__inductors.model.spice and the files it includes):
+    per model, each resistor to the `sub` pin in series with the capacitor at its other node.
+    Their median is the substrate time constant tau; the balun's substrate conductance per area
+    is then its own oxide capacitance per area over tau (Yue-Wong: Rsub Cox = Cox'/Gsub')."""
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    _tech_path(kit, pdk_root)  # the same clear failure for a missing kit
+    lib = Path(root) / kit / "libs.tech" / "ngspice" / "sky130_fd_pr__model__inductors.model.spice"
+    if not lib.is_file():
+        raise BalunError(f"kit '{kit}': inductor model library {lib} not found")
+    files = [(lib.parent / m.group(1)).resolve()
+             for m in re.finditer(r'^\s*\.include\s+"?([^"\s]+)"?', lib.read_text(), re.M | re.I)]
+    entries = []
+    for path in files:
+        if not path.is_file():
+            raise BalunError(f"{lib}: included file {path} not found")
+        name, res, caps = None, [], []
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+            elif words[0][0] in "Rr" and len(words) >= 4:
+                val = words[3].split("=", 1)[-1]
+                res.append((words[1].lower(), words[2].lower(), _spice_value(val)))
+            elif words[0][0] in "Cc" and len(words) >= 4:
+                val = words[3].split("=", 1)[-1]
+                caps.append((words[1].lower(), words[2].lower(), _spice_value(val)))
+        for a, b, r in res:
+            if "sub" not in (a, b):
+                continue
+            node = b if a == "sub" else a
+            for ca, cb, c in caps:
+                if node in (ca, cb):
+                    entries.append((path, name, r, c, r * c))
+    if not entries:
+        raise BalunError(f"kit '{kit}': no substrate resistor found in the inductor models of {lib}")
+    taus = sorted(e[4] for e in entries)
+    return SubstrateFit(tau_s=float(np.median(taus)), entries=entries, source=lib)

@@ -26,14 +26,14 @@ from scipy.optimize import brentq
 
 from . import inductance as ind
 from .errors import BalunError
-from .geometry import Geometry, crossover_leg_um, eddy_ring_segments, winding_segments
+from .geometry import Geometry, eddy_ring_segments, winding_segments
 from .kit import EPS0, MetalStack
 from .network import Circuit, one_port
 
 SKIN_CONSTANT = 0.315      # L1/L11 = 0.315 R11/R1
 EPS_SI = 11.9              # relative permittivity of silicon (a physical constant, not a kit figure)
 PWELL_THICK_UM = 1.0       # thickness given to the p-well eddy ring in the bar formula; its
-                           # width (the coil footprint, ~90 um) dominates (w + t)
+                           # width (the coil's footprint, over 100 um) dominates (w + t)
 UM = 1e-6
 
 
@@ -45,7 +45,10 @@ def skin_constraint_ratio(l1: float, l11: float, r1: float, r11: float) -> float
 
 def skin_factor(sheet_ohm: float, thick_um: float, f: float) -> float:
     """R_ac/R_dc of one metal layer: t / (delta (1 - exp(-t/delta))), delta = sqrt(rho/(pi f mu0)),
-    rho = sheet * t (the current flows in an effective depth delta (1 - e^(-t/delta)))."""
+    rho = sheet * t (the current flows in an effective depth delta (1 - e^(-t/delta)), the form
+    used for spiral inductors over a substrate).  met5 and met4 of the strap each get their own
+    factor and are put in parallel.  Current crowding across the width (proximity) is not in
+    this figure: the R11 || L11 branch and its proximity mutuals carry it."""
     t = thick_um * UM
     delta = math.sqrt(sheet_ohm * t / (math.pi * f * ind.MU0))
     return (t / delta) / (1.0 - math.exp(-t / delta))
@@ -141,8 +144,8 @@ def greenhouse(g: Geometry, st: MetalStack):
     t = st.strap_thick_um * UM
     segs = winding_segments(g, z, t)
     segs += eddy_ring_segments(g, 0.0, PWELL_THICK_UM * UM, "W")        # p-well surface layer
-    depth = g.sub_depth_um * UM
-    segs += eddy_ring_segments(g, -0.5 * depth, depth, "S")              # bulk, mid-depth
+    depth = eddy_depth_um(g) * UM
+    segs += eddy_ring_segments(g, -0.5 * depth, depth, "S")              # bulk, centred mid-depth
     owners = ["P", "A", "B", "W", "S"]
     m = ind.piece_matrix(segs, owners)
     ind.check_positive_definite(m, "Greenhouse segment sums")
@@ -160,6 +163,17 @@ def model_inductance_matrix(g: Geometry, st: MetalStack):
     lhalf = ls / (2 * (1 + kab))
     selfs = np.array([lp, lhalf, lhalf, m[3, 3], m[4, 4]])
     return owners, selfs, k, m
+
+
+def proximity_k(k_windings: float) -> float:
+    """Coupling of two windings' skin/proximity branches (L11 with L22): the windings' own
+    geometric k.  L11 is the part of a winding's inductance that its current leaves as it
+    crowds; what crowds it at f is the field of the neighbouring turns, the same field that
+    couples the windings, so the branches are linked with the same k.  With equal L11/L1 in
+    both windings this also keeps the total low-frequency mutual at k sqrt(L_dc L_dc'):
+    k sqrt(L1 L2) + k sqrt(L11 L22) = k sqrt((L1 + L11)(L2 + L22)).  An estimate: the paper's
+    fitted proximity mutuals could not be read."""
+    return k_windings
 
 
 # ----------------------------------------------------------------------------- capacitances
@@ -215,27 +229,37 @@ def oxide_caps(g: Geometry, st: MetalStack):
     return c_p, c_s
 
 
-def substrate_rc(area_um2: float, g: Geometry):
-    """Yue-Wong substrate pair for one end of a section of conductor area A:
-    Csub = A Csub'/2, Rsub = 2/(A Gsub'), with Csub' = eps_si eps0/d and Gsub' = 1/(rho d), d the
-    effective depth of the substrate current under the coil (geometry.toml [substrate]; the
-    kit's files give no bulk resistivity)."""
-    d = g.sub_depth_um * UM
+def substrate_rc(area_um2: float, g: Geometry, st: MetalStack, tau_s: float):
+    """Yue-Wong substrate pair under one end of a section of conductor area A:
+    Rsub = 2 / (A Gsub'), Csub = A Csub' / 2.
+    Gsub' = Cox' / tau: the kit's own spiral inductor models put Rsub * Cox = tau at each end
+    (kit.read_inductor_substrate), which in Yue-Wong's form is Cox'/Gsub' whatever the area, so
+    with the balun's own Cox' (met4's area cap) the conductance per area follows.
+    Csub' = Gsub' rho eps_si eps0: the bulk's conductance and capacitance share its dielectric
+    relaxation time rho eps (rho from geometry.toml [substrate]; the kit gives none)."""
     a = area_um2 * UM * UM
-    c_per = EPS_SI * EPS0 / d
-    g_per = 1.0 / (g.rho_sub_ohm_m * d)
+    cox_per = st.m4_area_af_um2 * 1e-18 / (UM * UM)
+    g_per = cox_per / tau_s
+    c_per = g_per * g.rho_sub_ohm_m * EPS_SI * EPS0
     return 2.0 / (a * g_per), 0.5 * a * c_per
 
 
 # ----------------------------------------------------------------------------- eddy loops
+def eddy_depth_um(g: Geometry) -> float:
+    """Depth of the bulk eddy ring: the coil's mean radius AD/2 (a loop's field falls off over
+    about its radius below it, so that is where the induced current flows)."""
+    return 0.25 * (g.od_um + g.id_um)
+
+
 def eddy_loop_resistances(g: Geometry, st: MetalStack):
-    """Ring resistances: p-well surface layer, kit sheet * length / width; bulk, rho * length /
-    (width * d).  Length: the ring's centre-line perimeter; width: the coil's footprint."""
+    """Ring resistances: p-well surface layer, kit sheet * length / width; bulk,
+    rho * length / (width * depth), depth = eddy_depth_um.  Length: the ring's centre-line
+    perimeter; width: the coil's footprint."""
     side = 0.5 * (g.od_um + g.id_um)
     length = 4 * side
     width = 0.5 * (g.od_um - g.id_um)
     r_w = st.pwell_sheet_ohm * length / width
-    r_s = g.rho_sub_ohm_m * (length * UM) / (width * UM * g.sub_depth_um * UM)
+    r_s = g.rho_sub_ohm_m * (length * UM) / (width * UM * eddy_depth_um(g) * UM)
     return r_w, r_s
 
 
@@ -253,9 +277,10 @@ class Parts:
     caps: dict
     cox: tuple
     eddy_r: tuple
+    tau_s: float
 
 
-def build_parts(g: Geometry, st: MetalStack) -> Parts:
+def build_parts(g: Geometry, st: MetalStack, tau_s: float) -> Parts:
     owners, selfs, k, gh = model_inductance_matrix(g, st)
     lp, ls = winding_inductances(g)
     f = g.f0
@@ -269,7 +294,7 @@ def build_parts(g: Geometry, st: MetalStack) -> Parts:
         sections[name] = dict(r1=r1, l1=l1, r11=r11, l11=l11, rdc=rdc, rac=rac, ldc=ldc,
                               pieces=pieces)
     return Parts(g, st, sections, selfs, k, gh, lp, ls, coupling_caps(g, st), oxide_caps(g, st),
-                 eddy_loop_resistances(g, st))
+                 eddy_loop_resistances(g, st), tau_s)
 
 
 def build_circuit(parts: Parts, rq=None) -> Circuit:
@@ -293,9 +318,9 @@ def build_circuit(parts: Parts, rq=None) -> Circuit:
     c.couple("KP_A", "L1", "L2A", k[0, 1], "primary - secondary half A")
     c.couple("KP_B", "L1", "L2B", k[0, 2], "primary - secondary half B")
     c.couple("KA_B", "L2A", "L2B", k[1, 2], "secondary half A - half B")
-    c.couple("KXP_A", "L11", "L22A", k[0, 1], "proximity mutual, skin branches, same k")
-    c.couple("KXP_B", "L11", "L22B", k[0, 2], "proximity mutual")
-    c.couple("KXA_B", "L22A", "L22B", k[1, 2], "proximity mutual")
+    c.couple("KXP_A", "L11", "L22A", proximity_k(k[0, 1]), "proximity mutual (skin branches), same k")
+    c.couple("KXP_B", "L11", "L22B", proximity_k(k[0, 2]), "proximity mutual")
+    c.couple("KXA_B", "L22A", "L22B", proximity_k(k[1, 2]), "proximity mutual")
     for name, (a, b, val) in parts.caps.items():
         c.add("C", name, a, b, val, "coupling")
     # oxide + substrate per port
@@ -305,7 +330,7 @@ def build_circuit(parts: Parts, rq=None) -> Circuit:
     share = {"P1": (0.5 * cp, area_p), "P2": (0.5 * cp, area_p),
              "S1": (0.25 * cs, area_h), "S2": (0.25 * cs, area_h), "CT": (0.5 * cs, 2 * area_h)}
     for port, (cox, area) in share.items():
-        rsub, csub = substrate_rc(area, g)
+        rsub, csub = substrate_rc(area, g, st, parts.tau_s)
         node = f"x_{port.lower()}"
         c.add("C", f"COX_{port}", port, node, cox, "oxide")
         c.add("R", f"RSUB_{port}", node, "SUB", rsub, "substrate R")
@@ -320,30 +345,58 @@ def build_circuit(parts: Parts, rq=None) -> Circuit:
         c.couple(f"KM{i + 1}S0", lw, "LSUB0", k[i, 3], "winding - p-well ring")
         c.couple(f"KM{i + 1}S", lw, "LSUB", k[i, 4], "winding - bulk ring")
     c.couple("KS0S", "LSUB0", "LSUB", k[3, 4], "p-well ring - bulk ring")
+    ind.check_positive_definite(c.inductance_matrix()[1], "balun model")
     return c
 
 
 # ----------------------------------------------------------------------------- measurements
-PRIMARY_Q = ("P1", ("P2", "CT", "SUB"))      # drive P1; P2, CT, SUB grounded; S1, S2 open
-SECONDARY_Q = ("S1", ("S2", "P2", "SUB"))    # drive S1; S2, P2, SUB grounded; P1, CT open
+PRIMARY = ("P1", ("P2", "CT", "SUB"))      # drive P1; P2, CT, SUB grounded; S1, S2 open
+SECONDARY = ("S1", ("S2", "P2", "SUB"))    # drive S1; S2, P2, SUB grounded; P1, CT open
 
 
-def winding_q(circuit: Circuit, f, which):
-    port, grounded = PRIMARY_Q if which == "P" else SECONDARY_Q
-    z = one_port(circuit, f, port, grounded)
+def series_network(circuit: Circuit) -> Circuit:
+    """The windings without their capacitances: R, L, K and the eddy loops (a winding's own
+    loss and inductance, before the oxide, substrate and coupling capacitors load it)."""
+    c = Circuit(ports=circuit.ports)
+    c.elements = [e for e in circuit.elements if e.kind != "C"]
+    c.couplings = list(circuit.couplings)
+    return c
+
+
+def winding_impedance(circuit: Circuit, f, which, series=False):
+    """One-port impedance of the primary ("P") or the secondary ("S", end to end), the other
+    winding open; with series=True, of the winding alone (capacitors removed)."""
+    port, grounded = PRIMARY if which == "P" else SECONDARY
+    net = series_network(circuit) if series else circuit
+    return one_port(net, f, port, grounded)
+
+
+def winding_q(circuit: Circuit, f, which, series=False):
+    z = winding_impedance(circuit, f, which, series)
     return z.imag / z.real
 
 
+def self_resonance(circuit: Circuit, which, f_lo=1e8, f_hi=1e11, points=400):
+    """First frequency where the winding's one-port reactance falls through zero (Hz), or None."""
+    fs = np.logspace(math.log10(f_lo), math.log10(f_hi), points)
+    x = winding_impedance(circuit, fs, which).imag
+    for i in range(len(fs) - 1):
+        if x[i] > 0 >= x[i + 1]:
+            return brentq(lambda f: float(winding_impedance(circuit, f, which).imag[0]),
+                          fs[i], fs[i + 1], xtol=1e3)
+    return None
+
+
 def set_q(parts: Parts, q_target: float, f: float, iterations: int = 6):
-    """RQ for the primary and for each secondary half such that the primary's and the
-    secondary's one-port Q at f equal q_target.  The halves get the same RQ (the secondary
-    is measured end to end).  Returns (rq dict, physical Qs, final Qs)."""
+    """RQ for the primary and for each secondary half such that each winding's series Q at f
+    (its R, L and eddy loops, capacitors removed: Im Z / Re Z) equals q_target.  The halves get
+    the same RQ; the secondary is measured end to end.  Returns (rq, physical Q, final Q)."""
     base = build_circuit(parts)
-    q_phys = {w: float(winding_q(base, f, w)[0]) for w in ("P", "S")}
+    q_phys = {w: float(winding_q(base, f, w, series=True)[0]) for w in ("P", "S")}
     rq = {"P": 0.0, "A": 0.0, "B": 0.0}
     for w in ("P", "S"):
         if q_phys[w] < q_target:
-            raise BalunError(f"winding {'primary' if w == 'P' else 'secondary'}: Q at {f / 1e9:.3g} GHz "
+            raise BalunError(f"{'primary' if w == 'P' else 'secondary'}: series Q at {f / 1e9:.3g} GHz "
                              f"is {q_phys[w]:.2f} before any added R, below the target {q_target}; "
                              "widen the tracks or change the geometry")
     for _ in range(iterations):
@@ -354,12 +407,12 @@ def set_q(parts: Parts, q_target: float, f: float, iterations: int = 6):
                     trial["P"] = x
                 else:
                     trial["A"] = trial["B"] = x
-                return float(winding_q(build_circuit(parts, trial), f, w)[0]) - q_target
-            x = brentq(err, 0.0, 50.0, xtol=1e-9)
+                return float(winding_q(build_circuit(parts, trial), f, w, series=True)[0]) - q_target
+            x = brentq(err, 0.0, 100.0, xtol=1e-10)
             if w == "P":
                 rq["P"] = x
             else:
                 rq["A"] = rq["B"] = x
     final = build_circuit(parts, rq)
-    q_final = {w: float(winding_q(final, f, w)[0]) for w in ("P", "S")}
+    q_final = {w: float(winding_q(final, f, w, series=True)[0]) for w in ("P", "S")}
     return rq, q_phys, q_final

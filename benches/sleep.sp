@@ -1,6 +1,7 @@
 skobal sleep bench: supply current asleep, clock running, transient
 * skobal_top with the sequencer as synthesised kit cells; EN low from t = 0 resets the logic through
 * its inputs (no reliance on an operating point), the 32 MHz clock runs throughout (50 ohm, 1 ns edges).
+* gmin is lowered to 1e-15 S: the default 1e-12 S across every junction draws more than the cells leak.
 * meas/post.py (sleep) averages the current of all three supplies over the last ten clock periods.
 .include ../ip/skobal_balun.spice
 .include ../ip/skobal_coil.spice
@@ -24,6 +25,7 @@ X1 rfin outp outn en clk ready vdda vddd vddrf 0 skobal_top
 Clp outp 0 200f
 Cln outn 0 200f
 Crdy ready 0 20f
+.option gmin=1e-15
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,10 +1,11 @@
 skobal whole bench: the IP wakes from sleep, raises READY and amplifies a 2.44 GHz tone, transient
 * skobal_top with every analog block as transistors and the sequencer's RTL in d_cosim (Verilator) behind
 * kit buffers. Supplies rise at t = 0 with EN low (sleep, clock running). Then:
-*   wake 1   EN rises at 1011.5 ns, 1.5 ns after a clock edge (the worst phase), from settled sleep;
-*            EN falls at 2511.5 ns (1 us of settled sleep follows)
-*   wake 2   EN rises at 3511.5 ns and is cut by a 50 ns EN-low pulse at 3711.5 ns (mid-wake), then
-*            rises again at 3761.5 ns, again just after a clock edge
+*   wake 1   EN rises at 1027.125 ns, 0.5 ns after a falling clock edge (the slowest phase: a rise while
+*            CLK is high gives a runt first edge that the synchroniser takes), from settled sleep;
+*            EN falls at 2527.125 ns (1 us of settled sleep follows)
+*   wake 2   EN rises at 3527.125 ns and is cut by a 50 ns EN-low pulse at 3727.125 ns (mid-wake), then
+*            rises again at 3777.125 ns, again 0.5 ns after a falling clock edge
 *   tone     2 mV (EMF) at 2.44 GHz from 4400 ns, so 1 mV available, through 50 ohm
 * meas/post.py (whole) prints the larger t_wake_ns and the smaller ready_margin_ns of wake 1 and of the
 * restart of wake 2, the final LNA current, the active power over ten clock periods at the end of wake 1,
@@ -23,12 +24,12 @@ skobal whole bench: the IP wakes from sleep, raises READY and amplifies a 2.44 G
 Vdda vdda 0 PWL(0 0 {tr} {vdd})
 Vddd vddd 0 PWL(0 0 {tr} {vdd})
 Vddrf vddrf 0 PWL(0 0 {tr} {vdd})
-* 32 MHz clock through 50 ohm, 1 ns edges; rising edges start at 10 ns + k 31.25 ns
+* 32 MHz clock through 50 ohm, 1 ns edges; rising edges start at 10 ns + k 31.25 ns, falling at 25.625 ns + k 31.25 ns
 Vclk clk_s 0 PULSE(0 {vdd} 10n 1n 1n 14.625n 31.25n)
 Rclk clk_s clk 50
 * EN through 1 kohm, 1 ns edges
-Ven en_s 0 PWL(0 0 1011.5n 0 1012.5n {vdd} 2511.5n {vdd} 2512.5n 0 3511.5n 0 3512.5n {vdd}
-+ 3711.5n {vdd} 3712.5n 0 3761.5n 0 3762.5n {vdd})
+Ven en_s 0 PWL(0 0 1027.125n 0 1028.125n {vdd} 2527.125n {vdd} 2528.125n 0 3527.125n 0 3528.125n {vdd}
++ 3727.125n {vdd} 3728.125n 0 3777.125n 0 3778.125n {vdd})
 Ren en_s en 1k
 Vs src 0 SIN(0 2m 2.44G 4400n)
 Rs src rfin 50

@@ -14,8 +14,8 @@
 *   IREF               sinking bias current from skobal_ref (into the PMOS mirror diode here)
 *   SERVO_EN CORE_EN   logic enables (kit buffers on VDDD); low = sleep
 *
-* Servo: the mirror pushes I_rep = 10 IREF into the replica's top node T. The op-amp compares T with
-* VREF_T = PG, the mirror's gate, and drives VG until the replica sinks exactly I_rep. A starved replica
+* Servo: the mirror pushes I_rep = 7 IREF into the replica's top node T. The op-amp compares T with
+* VREF_T = IREF, the mirror's gate, and drives VG until the replica sinks exactly I_rep. A starved replica
 * lets T rise, so the error always has a sign and VG = 0 is no equilibrium. RT (T to VREF_T) sets the
 * replica stage's gain so that the op-amp's integrator is the loop's one dominant pole; at equilibrium
 * T = VREF_T, so RT carries no current and costs no accuracy. The replica copies one side of the pair at
@@ -52,14 +52,15 @@ XMid SERVO_ENB SERVO_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=
 
 * ---- PMOS mirror: IREF (sinking) into the diode MP0; L = 1 um for matching and output resistance;
 * low-Vt PMOS (|Vgs| ~0.6 V at 10 uA, against ~1.1 V for pfet_01v8) leaves the reference's sink headroom at 1.62 V.
-* Asleep, MPoff pulls the mirror gate to VDDA so no copy conducts.
-XMP0 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPi IREF SERVO_ENB PG VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPoff PG SERVO_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* I_rep = 10 x IREF into T: ten unit devices
-XMP1 T PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=10 ad=5.8 as=6.38 pd=50.9 ps=56.0
+* Asleep, MPoff pulls the mirror gate to VDDA so no copy conducts (the reference's sink is off then too;
+* between REF_EN and SERVO_EN the reference sinks its current from MPoff). No series switch: a pfet_01v8
+* in series was off at ss_cold (VSG 0.93 V under a ~1.1 V threshold) and starved the whole bias.
+XMP0 IREF IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPoff IREF SERVO_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* I_rep = 7 x IREF into T: seven unit devices (LNA ~5.5 mA at tt with the reference's 13.7 uA)
+XMP1 T IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=28 L=1 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 * 1 x IREF into the op-amp's IBIAS
-XMP2 IB PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 IB IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- replica of one side at 1/32: M1r 10 um (2 x 5 um fingers as in the pair), M3r 7.5 um,
 * Rr = 2 x 32 x Rcm plus 32 x the Ls half-coil's DC resistance (~1.2 ohm at Q = 10), ~1.97 kohm, so M1r
@@ -69,16 +70,16 @@ XM3r T VCAS DR VSS sky130_fd_pr__nfet_01v8 W=7.5 L=0.25 nf=2 ad=1.088 as=2.175 p
 XM1r DR VG SR VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XRr SR VSS sky130_fd_pr__res_generic_po W=1 L=38.6
 
-* ---- servo reference: VREF_T is the mirror's own gate PG, so MP1 copies at the same VDS as the diode
+* ---- servo reference: VREF_T is the mirror's own gate (the IREF node), so MP1 copies at the same VDS as the diode
 * MP0 (VSD = VSG ~0.6 V at every supply): the LNA current then follows IREF alone, not VDDA, so it is
 * already final when the power-on reset releases on a slow ramp. T = VDDA - 0.6 V keeps M3r saturated
 * (T > VCAS - Vt) and lies inside the op-amp's NMOS input range. Cpg (1 pF MIM) takes RT's AC current.
-XCpg PG VDDA sky130_fd_pr__cap_mim_m3_1 W=20 L=25
+XCpg IREF VDDA sky130_fd_pr__cap_mim_m3_1 W=20 L=25
 * RT: replica stage gain ~gm_eff RT ~ 1; no DC current at equilibrium
-XRT T PG VSS sky130_fd_pr__res_high_po_1p41 L=8
+XRT T IREF VSS sky130_fd_pr__res_high_po_1p41 L=8
 
-* ---- servo op-amp: T against VREF_T = PG, drives VG (0 V when disabled)
-Xop VDDA VSS T PG VGO IB SERVO_EN skobal_opamp
+* ---- servo op-amp: T against VREF_T = IREF, drives VG (0 V when disabled)
+Xop VDDA VSS T IREF VGO IB SERVO_EN skobal_opamp
 
 * ---- VG to the balun centre tap: Riso x Cct ~ 15 ns settles outside the loop; Cct puts the op-amp's
 * noise in common mode (DR5). Cct ~6 pF: two 40 x 40 um MIMs.

@@ -4,8 +4,9 @@
 #   cosim   build/rtl/skobal_seq_cosim.so     Verilator library for ngspice's d_cosim (vlnggen)
 #   cells   build/rtl/skobal_seq_cells.spice  Yosys onto sky130_fd_sc_hd (tt Liberty), as a SPICE subcircuit
 #   test    Verilator lint, then the self-checking Icarus bench (prints failures, reset_unknowns)
-#   lint    Verilator lint, -Wall, of the sequencer and its d_cosim wrapper
-#   all     cosim cells test
+#   test-gates  the same bench on the synthesised netlist, on the kit's Verilog cell models
+#   lint    Verilator lint: -Wall on the sequencer and its d_cosim wrapper, default on the bench
+#   all     cosim cells test test-gates
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -24,8 +25,8 @@ SEQ  := $(RTL)/skobal_seq.sv
 WRAP := $(RTL)/skobal_seq_cosim_wrap.sv
 TB   := $(RTL)/tb_skobal_seq.sv
 
-.PHONY: all cosim cells test lint clean
-all: cosim cells test
+.PHONY: all cosim cells test test-gates lint clean
+all: cosim cells test test-gates
 
 # --- cosim: vlnggen names its library after a source ending in .v; with .sv sources it
 # writes ".so" (no base name) into its working folder, so the build copies that out.
@@ -74,9 +75,18 @@ test: lint
 	vvp -n $(OUT)/tb_skobal_seq.vvp | tee $(OUT)/tb_skobal_seq.log
 	@grep -q '^failures = 0$$' $(OUT)/tb_skobal_seq.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq.log
 
+# The synthesised netlist keeps no parameters, so the bench checks the default counts only.
+test-gates: $(OUT)/skobal_seq_cells.spice
+	iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY= -s tb_skobal_seq -o $(OUT)/tb_skobal_seq_gates.vvp \
+	    $(TB) $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v $(OUT)/skobal_seq_cells.v
+	vvp -n $(OUT)/tb_skobal_seq_gates.vvp | tee $(OUT)/tb_skobal_seq_gates.log
+	@grep -q '^failures = 0$$' $(OUT)/tb_skobal_seq_gates.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq_gates.log
+
+# The bench is linted with Verilator's default warnings (-Wall's style rules are for synthesisable code).
 lint:
 	verilator --lint-only -Wall --top-module skobal_seq $(SEQ)
 	verilator --lint-only -Wall --top-module skobal_seq_cosim_wrap $(WRAP) $(SEQ)
+	verilator --lint-only --timing --top-module tb_skobal_seq $(TB) $(SEQ)
 
 clean:
 	rm -rf $(OUT)

@@ -10,9 +10,10 @@
 //   count 3                : servo_en, core_en   the replica servo and the LNA core
 //   count 11               : ready     the front end may be used
 //
-// EN rising just after a clock edge (the worst phase) reaches count 0 on the second full
-// edge after EN, so ready follows EN by (2 + READY_COUNT) * T = 13 * 31.25 ns = 406 ns
-// plus a clock-to-output delay, inside the 500 ns wake-up budget.
+// Count 0 is the second clock edge that the first synchroniser flop takes after EN, so ready
+// follows EN by (1 + READY_COUNT) periods plus the wait for that first edge: at most
+// (2 + READY_COUNT) * T = 13 * 31.25 ns = 406 ns (a runt first edge lost), plus the gates'
+// delays, inside the 500 ns wake-up budget. docs/sequencer.md gives the phases simulated.
 
 `timescale 1ns / 1ps
 

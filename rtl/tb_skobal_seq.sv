@@ -8,6 +8,8 @@
 // rise only at a clock edge and fall only as rst_n falls. Known answers: ready follows EN by
 // exactly 13 periods less the EN phase, for EN just after a clock edge.
 // Prints "failures = N" and "reset_unknowns = N" and exits non-zero unless both are 0.
+// With +define+GATES (make -C rtl test-gates) it runs the synthesised netlist on the kit's
+// Verilog cell models, at the default counts only.
 
 `timescale 1ns / 1ps
 
@@ -107,6 +109,19 @@ module tb_skobal_seq;
       .clk(clk), .rst_n(rst_n),
       .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]), .ready(out_a[0])
   );
+
+`ifdef GATES
+  // The synthesised netlist (kit cell models) has no parameters left: the default counts.
+  seq_check check_a (
+      .REF(0), .SERVO(3), .CORE(3), .READY(11),
+      .clk(clk), .rst_n(rst_n), .sample(clk_free), .doubt(doubt), .out(out_a),
+      .fails(fails_a), .unknowns(unk_a), .t_ready(ready_a)
+  );
+  initial begin
+    fails_b = 0;
+    unk_b   = 0;
+  end
+`else
   skobal_seq #(.REF_COUNT(1), .SERVO_COUNT(2), .CORE_COUNT(4), .READY_COUNT(6)) dut_b (
       .clk(clk), .rst_n(rst_n),
       .ref_en(out_b[3]), .servo_en(out_b[2]), .core_en(out_b[1]), .ready(out_b[0])
@@ -124,6 +139,7 @@ module tb_skobal_seq;
       .clk(clk), .rst_n(rst_n), .sample(clk_free), .doubt(doubt), .out(out_b),
       .fails(fails_b), .unknowns(unk_b), .t_ready(ready_b)
   );
+`endif
 
   // A known answer: ready rises at want_ns after t_en_ns (default counts).
   task automatic expect_ready(string what, realtime t_en_ns, realtime want_ns);
@@ -216,7 +232,7 @@ module tb_skobal_seq;
         wake(3.0, 0.05, t_en);
         repeat (stop) @(posedge clk_free);
         #(7.3 + 0.9 * stop);  // at some phase within the period
-        if (by_por) begin
+        if (by_por != 0) begin
           por = 1'b1;
           #(2 * T + 1.7) por = 1'b0;  // released with the clock running: restarts from count 0
           #(20 * T);

@@ -1,0 +1,56 @@
+# skobal: build from source, run the typical corner, run the tests and the whole sign-off.
+#   make main    builds everything and runs every bench at the typical corner (the main job)
+#   make test    builds everything, runs the project's tests and `signoff run` on every configuration
+SHELL := /bin/bash
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := rf noise loop startup whole sleep powerup
+
+.PHONY: all build balun balun-check rtl main test pytest rtl-test signoff clean
+
+all: build
+
+build: balun-check rtl
+
+# the balun's lumped model, generated from its geometry and the kit's metal stack
+build/balun/skobal_balun.spice: balun/geometry.toml $(wildcard balun/*.py)
+	@mkdir -p build/balun
+	$(PYTHON) -m balun generate --geometry balun/geometry.toml --kit sky130A \
+	  --out $@ --report build/balun/report.txt --touchstone build/balun/skobal_balun.s3p
+
+# regenerate ip/skobal_balun.spice (the committed, generated file)
+balun: build/balun/skobal_balun.spice
+	cp $< ip/skobal_balun.spice
+
+# the committed model must be what the tool makes now
+balun-check: build/balun/skobal_balun.spice
+	@cmp -s $< ip/skobal_balun.spice || { echo "ip/skobal_balun.spice differs from the balun tool's output: run make balun"; exit 1; }
+	@echo "ip/skobal_balun.spice is the balun tool's output"
+
+# the sequencer: Verilator library for d_cosim and the kit-cell netlist
+rtl:
+	$(MAKE) -C rtl cosim cells
+
+rtl-test:
+	$(MAKE) -C rtl test
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every bench once at the typical corner (schematic), for the results table
+main: build
+	@mkdir -p build/main
+	@for b in $(BENCHES); do \
+	  echo "== $$b (tt)"; \
+	  signoff sim signoff/skobal.toml $$b --corner tt 2>&1 | tee build/main/$$b.tt.log || exit 1; \
+	done
+
+signoff:
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+test: build pytest rtl-test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,226 @@
+"""Command line of the balun tool.
+
+    python3 -m balun generate --geometry balun/geometry.toml --kit sky130A \\
+        --out ip/skobal_balun.spice --report build/balun/report.txt \\
+        --touchstone build/balun/skobal_balun.s3p [--corner nom|high|low] [--load 100] [--source-ohm 50]
+    python3 -m balun report --touchstone build/balun/skobal_balun.s3p [--load 40-90j]
+    python3 -m balun coilcheck --netlist ip/skobal_coil.spice
+
+Every error is one line on stderr and exit status 2.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import shlex
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import figures as fg
+from .errors import BalunError
+from .geometry import check_kit_rules, load_geometry
+from .kit import read_inductor_substrate, read_metal_stack
+from .model import (build_circuit, build_parts, self_resonance, set_q, skin_constraint_ratio,
+                    winding_q)
+from .network import z_matrix
+from .spice import ngspice_terminated, write_subckt
+
+
+def touchstone_grid():
+    """0.1 to 9.99 GHz in 20 MHz steps (2.44 GHz is a grid point)."""
+    return np.array([(5 + n) * 2e7 for n in range(495)])
+
+
+def parse_load(text: str) -> complex:
+    try:
+        z = complex(text.replace(" ", ""))
+    except ValueError as exc:
+        raise BalunError(f"load '{text}' is not a number like 100 or 40-90j") from exc
+    if z.real <= 0:
+        raise BalunError(f"load '{text}' needs a positive resistance")
+    return z
+
+
+def fmt_z(z: complex) -> str:
+    return f"{z.real:.2f} {'+' if z.imag >= 0 else '-'} j{abs(z.imag):.2f} ohm"
+
+
+def termination_lines(z3, f, zs, zl, label):
+    t = fg.terminated(z3, zs, zl)
+    return t, [
+        f"Termination ({label}): source {zs:g} ohm at P1 (P2 grounded); S1 and S2 each into "
+        f"{fmt_z(zl)} to ground; CT and SUB grounded",
+        f"  insertion loss (transducer: available power over power in both loads) = {t['il_db']:.3f} dB",
+        f"  input impedance at P1 = {fmt_z(t['zin'])}, S11 = {t['s11_db']:.2f} dB "
+        f"(mismatch loss at P1 {-10 * math.log10(1 - 10 ** (t['s11_db'] / 10)):.3f} dB of it)",
+        f"  amplitude imbalance = {t['amp_db']:.3f} dB, phase imbalance = {t['phase_deg']:.3f} deg "
+        "(r = -V(S1)/V(S2))",
+    ]
+
+
+def generate(args) -> str:
+    command = "python3 -m balun " + " ".join(shlex.quote(a) for a in args.argv)
+    g = load_geometry(args.geometry)
+    st = read_metal_stack(args.kit, args.corner, args.pdk_root)
+    check_kit_rules(g, st)
+    sub = read_inductor_substrate(args.kit, args.pdk_root)
+    zl = parse_load(args.load)
+    zs = args.source_ohm
+    f0 = g.f0
+    parts = build_parts(g, st, sub.tau_s)
+    rq, q_phys, q_model = set_q(parts, g.q_target, f0)
+    circuit = build_circuit(parts, rq)
+
+    # netlist
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    header = [f"geometry: OD {g.od_um:g} um, primary 1 turn {g.wp_um:g} um, secondary 2 turns "
+              f"{g.ws_um:g} um (centre-tapped, interleaved), spacing {g.s_um:g} um, met5 + met4 strap",
+              f"kit: {st.kit} ({st.tech_file}), RC corner {st.corner}",
+              f"each winding's series Q = {g.q_target:g} at {f0 / 1e9:g} GHz (RQ*); see docs/balun.md"]
+    out.write_text(write_subckt(circuit, command, header))
+
+    # three-port network, Touchstone out and back in
+    freqs = touchstone_grid()
+    ntwk = fg.to_network(freqs, fg.three_port_z(circuit, freqs))
+    fg.write_touchstone(ntwk, Path(args.touchstone))
+    back = fg.read_touchstone(args.touchstone)
+    z3 = fg.z_at(back, f0)
+
+    lines = [f"skobal_balun report, made by: {command}", ""]
+    lines += [f"Kit {st.kit}, RC corner {st.corner} (Magic extract variant), from {st.tech_file}:"]
+    lines += [f"  {key}: {src.split(': ', 1)[1]}  [line {src.split(':')[1]}]"
+              for key, src in st.sources.items()]
+    lines += [f"  => strapped met5+met4 sheet {st.strap_sheet_ohm * 1e3:.2f} mOhm/sq, thickness "
+              f"{st.strap_thick_um:.3f} um, oxide eps_r {st.eps_ox:.2f} (areacap x height / eps0), "
+              f"via4 pitch {st.via4_pitch_um:.2f} um", ""]
+    lines += [f"Geometry {g.path}: OD {g.od_um:g} um, ID {g.id_um:g} um, spacing {g.s_um:g} um; "
+              f"primary 1 turn, {g.wp_um:g} um; secondary 2 turns, {g.ws_um:g} um, centre tap",
+              f"  track length: primary {g.primary_length_um:.0f} um, each secondary half "
+              f"{g.half_length_um:.0f} um; substrate resistivity {g.rho_sub_ohm_m * 100:g} ohm cm (assumed)",
+              f"Substrate time constant Rsub*Cox = {sub.tau_s * 1e9:.4g} ns: median over the kit's inductor models "
+              f"({sub.source}):"]
+    seen = set()
+    for path, name, r, c, tau in sub.entries:
+        if (name, r, c) not in seen:
+            seen.add((name, r, c))
+            lines.append(f"  {name}: Rsub {r:g} ohm, Cox {c * 1e15:g} fF, tau {tau * 1e9:.4g} ns  [{path.name}]")
+    lines += [""]
+    lines += ["Winding sections (R1, L1, R11 || L11, RQ):"]
+    for name, tag in (("P", "primary"), ("A", "secondary half A (S1-CT)"), ("B", "secondary half B (CT-S2)")):
+        s = parts.sections[name]
+        ratio = skin_constraint_ratio(s["l1"], s["l11"], s["r1"], s["r11"])
+        lines.append(f"  {tag}: L_dc {s['ldc'] * 1e9:.4f} nH, R_dc {s['rdc']:.4f} ohm, R_ac({f0 / 1e9:g} GHz) "
+                     f"{s['rac']:.4f} ohm -> R1 {s['r1']:.4f} ohm, L1 {s['l1'] * 1e9:.4f} nH, "
+                     f"R11 {s['r11']:.3f} ohm, L11 {s['l11'] * 1e9:.4f} nH "
+                     f"(L1/L11 over 0.315 R11/R1 = {ratio:.6f}); RQ {rq[name]:.4f} ohm")
+    lines += ["",
+              f"Inductance, L_dc formula: primary {parts.lp_dc * 1e9:.4f} nH, secondary {parts.ls_dc * 1e9:.4f} nH; "
+              f"Greenhouse segment sums: primary {parts.greenhouse[0, 0] * 1e9:.4f} nH, secondary "
+              f"{parts.greenhouse[1:3, 1:3].sum() * 1e9:.4f} nH",
+              f"  Greenhouse couplings: k(P,A) = k(P,B) = {parts.k[0, 1]:.4f}, k(A,B) = {parts.k[1, 2]:.4f}, "
+              f"k(P, p-well ring) = {parts.k[0, 3]:.4f}, k(P, bulk ring) = {parts.k[0, 4]:.4f}"]
+    for f, label in ((f0 / 10, "low frequency"), (f0, "design frequency")):
+        z2 = fg.differential_two_port(z_matrix(circuit, [f], fg.PORT_NODES, ("P2", "SUB"))[0])
+        lp, ls, m, k = fg.coupling(z2, f)
+        lines.append(f"  at {f / 1e9:.3g} GHz ({label}; secondary end to end, CT open): Lp {lp * 1e9:.4f} nH, "
+                     f"Ls {ls * 1e9:.4f} nH, M {m * 1e9:.4f} nH, k {k:.4f}; leakage Lp(1-k^2) "
+                     f"{lp * (1 - k * k) * 1e9:.4f} nH, Ls(1-k^2) {ls * (1 - k * k) * 1e9:.4f} nH")
+    srf_p, srf_s = self_resonance(circuit, "P"), self_resonance(circuit, "S")
+    q1p = {w: float(winding_q(circuit, f0, w)[0]) for w in ("P", "S")}
+    lines += ["",
+              f"Q at {f0 / 1e9:g} GHz, series (winding R, L, eddy loops; no capacitors): primary "
+              f"{q_model['P']:.3f}, secondary {q_model['S']:.3f} (before RQ: {q_phys['P']:.3f}, {q_phys['S']:.3f})",
+              f"Q at {f0 / 1e9:g} GHz, one-port with oxide, substrate and coupling capacitors (other winding "
+              f"open): primary {q1p['P']:.3f}, secondary {q1p['S']:.3f}",
+              f"Self-resonance (one-port, other winding open): primary "
+              + (f"{srf_p / 1e9:.3f} GHz" if srf_p else "none below 100 GHz")
+              + ", secondary " + (f"{srf_s / 1e9:.3f} GHz" if srf_s else "none below 100 GHz"),
+              ""]
+    def verdict(ok):
+        return "met" if ok else "NOT MET"
+    lines += [f"Checks: series Q = {g.q_target:g} at {f0 / 1e9:g} GHz: "
+              f"{verdict(abs(q_model['P'] - g.q_target) < 1e-3 and abs(q_model['S'] - g.q_target) < 1e-3)}; "
+              f"self-resonance above {g.srf_min_hz / 1e9:g} GHz: "
+              f"{verdict(all(s is None or s > g.srf_min_hz for s in (srf_p, srf_s)))}", ""]
+    t, tl = termination_lines(z3, f0, zs, zl, f"at {f0 / 1e9:g} GHz, from the Touchstone file read back")
+    lines += tl
+    z2 = fg.differential_two_port(z3)
+    kr, mag = fg.max_gain(z2)
+    zs_opt, zl_opt = fg.conjugate_match(z2)
+    lines += [f"Differential two-port P1 | S1-S2 (CT open): Rollett K {kr:.3f}, maximum available gain "
+              f"{10 * math.log10(mag):.3f} dB (least insertion loss, both ends conjugate-matched)",
+              f"  matched terminations: source at P1 {fmt_z(zs_opt)}, differential load at S1-S2 {fmt_z(zl_opt)}",
+              ""]
+    # ngspice against numpy, same termination
+    vp, v1, v2 = ngspice_terminated(out, f0, zs, zl)
+    z3_exact = fg.three_port_z(circuit, [f0])[0]
+    tn = fg.terminated(z3_exact, zs, zl)
+    diff = max(abs(a - b) / abs(b) for a, b in ((v1, tn["v"][1]), (v2, tn["v"][2]), (vp, tn["v"][0])))
+    amp_n, ph_n = fg.imbalance(v1, v2)
+    lines += [f"ngspice ({args.out}, .ac at {f0 / 1e9:g} GHz, same termination) against the numpy solve:",
+              f"  V(S1) ngspice {v1:.6g}, numpy {tn['v'][1]:.6g}; V(S2) ngspice {v2:.6g}, numpy {tn['v'][2]:.6g}",
+              f"  largest relative difference of V(P1), V(S1), V(S2): {diff:.2e}; ngspice imbalance "
+              f"{amp_n:.3f} dB, {ph_n:.3f} deg"]
+    if diff > 1e-3:
+        raise BalunError(f"ngspice and the numpy solve differ by {diff:.2e} (more than 1e-3)")
+    lines += ["", f"Touchstone: {args.touchstone} (P1, S1, S2 against ground, 50 ohm, "
+              f"{freqs[0] / 1e9:g}-{freqs[-1] / 1e9:g} GHz, {len(freqs)} points; P2, CT, SUB grounded)"]
+    text = "\n".join(lines) + "\n"
+    rep = Path(args.report)
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(text)
+    return text
+
+
+def report(args) -> str:
+    ntwk = fg.read_touchstone(args.touchstone)
+    z3 = fg.z_at(ntwk, args.frequency)
+    zl = parse_load(args.load)
+    _, lines = termination_lines(z3, args.frequency, args.source_ohm, zl,
+                                 f"at {args.frequency / 1e9:g} GHz, from {args.touchstone}")
+    z2 = fg.differential_two_port(z3)
+    kr, mag = fg.max_gain(z2)
+    lines.append(f"  differential two-port: K {kr:.3f}, maximum available gain {10 * math.log10(mag):.3f} dB")
+    return "\n".join(lines) + "\n"
+
+
+def coilcheck(args) -> str:
+    from .coil import coil_q_lines
+    return "\n".join(coil_q_lines(Path(args.netlist), args.frequency)) + "\n"
+
+
+def main(argv=None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    ap = argparse.ArgumentParser(prog="python3 -m balun", description="skobal_balun lumped model tool")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    gen = sub.add_parser("generate", help="netlist, report and Touchstone from a geometry and the kit")
+    gen.add_argument("--geometry", required=True)
+    gen.add_argument("--kit", required=True)
+    gen.add_argument("--out", required=True)
+    gen.add_argument("--report", required=True)
+    gen.add_argument("--touchstone", required=True)
+    gen.add_argument("--corner", default="nom", help="RC corner: nom, high or low (Magic variants)")
+    gen.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
+    gen.add_argument("--source-ohm", type=float, default=50.0)
+    gen.add_argument("--load", default="100", help="per secondary end, to ground, e.g. 100 or 40-90j")
+    rep = sub.add_parser("report", help="terminated figures from a three-port Touchstone file")
+    rep.add_argument("--touchstone", required=True)
+    rep.add_argument("--frequency", type=float, default=2.44e9)
+    rep.add_argument("--source-ohm", type=float, default=50.0)
+    rep.add_argument("--load", default="100")
+    coil = sub.add_parser("coilcheck", help="ngspice Q of the hand-written coil models")
+    coil.add_argument("--netlist", default="ip/skobal_coil.spice")
+    coil.add_argument("--frequency", type=float, default=2.44e9)
+    args = ap.parse_args(argv)
+    args.argv = argv
+    try:
+        text = {"generate": generate, "report": report, "coilcheck": coilcheck}[args.cmd](args)
+    except BalunError as exc:
+        print(f"balun: error: {exc}", file=sys.stderr)
+        return 2
+    sys.stdout.write(text)
+    return 0

@@ -1,0 +1,234 @@
+"""Tests of the balun tool (balun/) and the coil models (ip/skobal_coil.spice)."""
+
+import cmath
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from balun import figures as fg
+from balun import inductance as ind
+from balun.coil import coil_q_lines
+from balun.errors import BalunError
+from balun.geometry import load_geometry
+from balun.kit import read_inductor_substrate, read_metal_stack
+from balun.model import (build_circuit, build_parts, series_impedance, set_q,
+                         skin_branch, skin_constraint_ratio)
+from balun.network import Circuit, one_port, z_matrix
+from balun.spice import ngspice_terminated, write_subckt
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+GEOMETRY = ROOT / "balun" / "geometry.toml"
+F0 = 2.44e9
+
+
+def polar(mag, deg):
+    return cmath.rect(mag, math.radians(deg))
+
+
+@pytest.fixture(scope="module")
+def model():
+    g = load_geometry(GEOMETRY)
+    st = read_metal_stack("sky130A")
+    parts = build_parts(g, st, read_inductor_substrate("sky130A").tau_s)
+    rq, q_phys, q_final = set_q(parts, g.q_target, g.f0)
+    return g, st, parts, rq, q_phys, q_final, build_circuit(parts, rq)
+
+
+# --- the paper's published 3:2 balun values -------------------------------------------------
+def test_published_skin_values_meet_constraint():
+    # section 4 of the paper: L1 = 1.77 nH, L11 = 0.28 nH, R1 = 0.95 ohm, R11 = 19.2 ohm
+    ratio = skin_constraint_ratio(1.77e-9, 0.28e-9, 0.95, 19.2)
+    assert abs(ratio - 1) < 0.01
+    # R1 and R11 swapped must not pass
+    assert abs(skin_constraint_ratio(1.77e-9, 0.28e-9, 19.2, 0.95) - 1) > 0.5
+
+
+def test_skin_branch_fit_meets_constraint_and_resistance():
+    r1, l1, r11, l11 = skin_branch(2.05e-9, 0.95, 1.40, F0)
+    assert abs(skin_constraint_ratio(l1, l11, r1, r11) - 1) < 1e-9
+    assert l1 + l11 == pytest.approx(2.05e-9, rel=1e-12)
+    assert series_impedance(r1, l1, r11, l11, F0).real == pytest.approx(1.40, rel=1e-9)
+    # at low frequency the branch is inductive: R -> R1, L -> L1 + L11
+    z = series_impedance(r1, l1, r11, l11, 1e6)
+    assert z.real == pytest.approx(0.95, rel=1e-4)
+    assert z.imag / (2 * math.pi * 1e6) == pytest.approx(2.05e-9, rel=1e-4)
+
+
+# --- imbalance -------------------------------------------------------------------------------
+def test_imbalance_either_order():
+    a, b = polar(1.0, 10.0), polar(0.8, -165.0)   # unequal on purpose
+    amp1, ph1 = fg.imbalance(a, b)
+    amp2, ph2 = fg.imbalance(b, a)
+    assert amp1 == pytest.approx(amp2, abs=1e-12) and ph1 == pytest.approx(ph2, abs=1e-12)
+    assert amp1 == pytest.approx(20 * math.log10(1 / 0.8), abs=1e-9)   # 1.938 dB
+    assert ph1 == pytest.approx(5.0, abs=1e-9)                           # 10 - (-165) = 175
+
+
+@pytest.mark.parametrize("p_deg, n_deg", [(-179.0, 4.0), (-179.0, -2.0), (179.0, -4.0)])
+def test_phase_across_the_cut(p_deg, n_deg):
+    # a pair either side of +-180: difference 183 or 177 (or -183), i.e. 3 degrees off opposite;
+    # amplitudes 0.3 dB apart
+    outp, outn = polar(1.0, p_deg), polar(10 ** (-0.3 / 20), n_deg)
+    for x, y in ((outp, outn), (outn, outp)):
+        amp, ph = fg.imbalance(x, y)
+        assert ph == pytest.approx(3.0, abs=0.01)
+        assert amp == pytest.approx(0.3, abs=0.01)
+
+
+def test_imbalance_of_zero_output_fails():
+    with pytest.raises(BalunError, match="zero"):
+        fg.imbalance(1.0, 0.0)
+
+
+# --- Touchstone ------------------------------------------------------------------------------
+def test_garbled_touchstone_fails_clearly():
+    with pytest.raises(BalunError, match="cannot read Touchstone file .*balun_garbled.s3p"):
+        fg.read_touchstone(CASES / "balun_garbled.s3p")
+
+
+def test_missing_touchstone_fails_clearly(tmp_path):
+    with pytest.raises(BalunError, match="not found"):
+        fg.read_touchstone(tmp_path / "absent.s3p")
+
+
+def test_touchstone_round_trip(model, tmp_path):
+    circuit = model[-1]
+    freqs = np.array([1e9, F0, 4e9])
+    ntwk = fg.to_network(freqs, fg.three_port_z(circuit, freqs))
+    path = tmp_path / "b.s3p"
+    fg.write_touchstone(ntwk, path)
+    back = fg.read_touchstone(path)
+    assert np.allclose(back.s, ntwk.s, rtol=1e-9, atol=1e-12)
+    assert np.allclose(fg.z_at(back, F0), fg.three_port_z(circuit, [F0])[0], rtol=1e-6)
+
+
+# --- formulas against hand values --------------------------------------------------------------
+def test_l_dc_hand_value():
+    # N = 2, OD = 400 um, AD = 300 um:
+    # 9.375 * mu0 = 9.375 * 1.2566371e-6 = 1.1780972e-5; * N^2 = 4.7123890e-5;
+    # * AD^2 = 4.7123890e-5 * 9e-8 = 4.2411501e-12;
+    # 11 OD - 7 AD = 4.4e-3 - 2.1e-3 = 2.3e-3 m;  L = 4.2411501e-12 / 2.3e-3 = 1.8439783e-9 H
+    assert ind.l_dc(2, 400e-6, 300e-6) == pytest.approx(1.8439783e-9, rel=1e-6)
+
+
+def test_q_of_known_rl_pair():
+    # R = 2 pi 2.44e9 * 1 nH / 10 = 1.5330972 ohm: Q = 10, not 5 or 20
+    r = 2 * math.pi * F0 * 1e-9 / 10
+    assert fg.q_of(r, 2 * math.pi * F0 * 1e-9) == pytest.approx(10.0, rel=1e-12)
+    c = Circuit(ports=("a",))
+    c.add("R", "R1", "a", "m", r)
+    c.add("L", "L1", "m", "0", 1e-9)
+    z = one_port(c, F0, "a", ())[0]
+    assert z.imag / z.real == pytest.approx(10.0, rel=1e-9)
+    assert z.imag == pytest.approx(2 * math.pi * F0 * 1e-9, rel=1e-9)
+
+
+def test_coupled_inductors_shorted_secondary():
+    # Zin = j w L1 (1 - k^2) with the secondary shorted: catches a wrong sign or factor on M
+    c = Circuit(ports=("a",))
+    c.add("L", "L1", "a", "0", 2e-9)
+    c.add("L", "L2", "b", "0", 3e-9)
+    c.add("R", "RS", "b", "0", 1e-9)
+    c.couple("K", "L1", "L2", 0.6)
+    z = one_port(c, F0, "a", ())[0]
+    assert z.imag == pytest.approx(2 * math.pi * F0 * 2e-9 * (1 - 0.36), rel=1e-6)
+
+
+def test_insertion_loss_known_answers():
+    # P1, S1, S2 tied by 1 mOhm links, 1 GOhm to ground: 50 ohm source into 100 || 100 = 50 ohm
+    # is matched, IL = 0 dB, and the outputs are in phase (180 degrees off antiphase)
+    c = Circuit(ports=("P1", "S1", "S2"))
+    c.add("R", "R1", "P1", "S1", 1e-3)
+    c.add("R", "R2", "P1", "S2", 1e-3)
+    c.add("R", "RG", "P1", "0", 1e9)
+    z3 = z_matrix(c, [F0], ("P1", "S1", "S2"))[0]
+    t = fg.terminated(z3, 50.0, 100 + 0j)
+    assert t["il_db"] == pytest.approx(0.0, abs=1e-4)
+    assert t["phase_deg"] == pytest.approx(180.0, abs=1e-6)
+    # 200 ohm per side: 100 ohm total from 50 ohm, |Gamma| = 1/3, IL = -10 log10(8/9) = 0.5115 dB
+    t = fg.terminated(z3, 50.0, 200 + 0j)
+    assert t["il_db"] == pytest.approx(-10 * math.log10(8 / 9), abs=1e-4)
+
+
+# --- the kit -----------------------------------------------------------------------------------
+def test_kit_variants_read_from_magic_tech():
+    nom, high, low = (read_metal_stack("sky130A", c) for c in ("nom", "high", "low"))
+    assert (nom.m5_sheet_ohm, high.m5_sheet_ohm, low.m5_sheet_ohm) == pytest.approx((0.029, 0.036, 0.021))
+    assert nom.strap_sheet_ohm == pytest.approx(1 / (1 / 0.029 + 1 / 0.047))
+    assert 3.5 < nom.eps_ox < 4.2
+    assert all("sky130A.tech" in s for s in nom.sources.values())
+
+
+def test_nokit_fails_in_library():
+    with pytest.raises(BalunError, match="kit 'nokit' not found"):
+        read_metal_stack("nokit")
+
+
+# --- the model ---------------------------------------------------------------------------------
+def test_model_q_and_srf(model):
+    g, st, parts, rq, q_phys, q_final, circuit = model
+    assert q_final["P"] == pytest.approx(10.0, abs=1e-6)
+    assert q_final["S"] == pytest.approx(10.0, abs=1e-6)
+    assert q_phys["P"] >= 10 and q_phys["S"] >= 10
+    for name in ("P", "A", "B"):
+        s = parts.sections[name]
+        assert skin_constraint_ratio(s["l1"], s["l11"], s["r1"], s["r11"]) == pytest.approx(1.0, abs=1e-9)
+    from balun.model import self_resonance
+    assert self_resonance(circuit, "P") > 4.5e9 and self_resonance(circuit, "S") > 4.5e9
+
+
+def test_wheeler_and_greenhouse_agree(model):
+    parts = model[2]
+    assert parts.greenhouse[0, 0] == pytest.approx(parts.lp_dc, rel=0.05)
+    assert parts.greenhouse[1:3, 1:3].sum() == pytest.approx(parts.ls_dc, rel=0.05)
+
+
+def test_ngspice_matches_numpy(model, tmp_path):
+    circuit = model[-1]
+    net = tmp_path / "skobal_balun.spice"
+    net.write_text(write_subckt(circuit, "test"))
+    for zl in (100 + 0j, 40 - 90j):
+        vp, v1, v2 = ngspice_terminated(net, F0, 50.0, zl)
+        t = fg.terminated(fg.three_port_z(circuit, [F0])[0], 50.0, zl)
+        for a, b in ((vp, t["v"][0]), (v1, t["v"][1]), (v2, t["v"][2])):
+            assert abs(a - b) / abs(b) < 1e-4
+
+
+# --- command line: failures with a clear message and a non-zero exit ----------------------------
+def run_cli(*args):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "balun", *args], capture_output=True, text=True,
+                          cwd=ROOT, env=env, timeout=120)
+
+
+@pytest.mark.parametrize("geometry, kit, message", [
+    (CASES / "balun_missing_key.toml", "sky130A", "missing key 'width_um' in [primary]"),
+    (CASES / "balun_negative_width.toml", "sky130A", "[secondary] width_um must be positive"),
+    (GEOMETRY, "nokit", "kit 'nokit' not found"),
+])
+def test_cli_refuses_bad_input(tmp_path, geometry, kit, message):
+    proc = run_cli("generate", "--geometry", str(geometry), "--kit", kit,
+                   "--out", str(tmp_path / "b.spice"), "--report", str(tmp_path / "r.txt"),
+                   "--touchstone", str(tmp_path / "b.s3p"))
+    assert proc.returncode != 0
+    assert message in proc.stderr
+    assert not (tmp_path / "b.spice").exists()
+
+
+def test_cli_refuses_garbled_touchstone():
+    proc = run_cli("report", "--touchstone", str(CASES / "balun_garbled.s3p"))
+    assert proc.returncode != 0
+    assert "cannot read Touchstone file" in proc.stderr
+
+
+# --- the hand-written coil models --------------------------------------------------------------
+def test_coil_models_q_in_ngspice():
+    lines = coil_q_lines(ROOT / "ip" / "skobal_coil.spice", F0)   # raises if a judged Q is off
+    judged = [l for l in lines if "pass" in l]
+    assert len(judged) == 2

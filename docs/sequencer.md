@@ -1,0 +1,127 @@
+# The wake-up sequencer and its control wrapper
+
+`rtl/skobal_seq.sv` raises the front end's enables in order after EN, on the 32 MHz clock
+(T = 31.25 ns). `ip/skobal_ctl.spice` wraps it in kit standard cells: the clock gate, the reset
+gate and the pin drivers.
+
+## Timing, in words
+
+- EN low (or POR high): RST_N = EN and not POR is low, every flop is held at 0, all outputs are 0.
+  The clock gate (one `and2` at the root, CLKG = CLK and EN) holds the sequencer's clock at 0, so
+  in sleep the clock toggles that one gate's input only.
+- EN rises: RST_N rises one gate later. A two-flop synchroniser (D tied high) takes the release
+  onto CLKG. If EN rises while CLK is high, CLKG starts with a runt edge; the first flop may take
+  it or not, and the second flop absorbs the doubt.
+- The edge at which the second synchroniser flop rises is **count 0**: `ref_en` rises there.
+- **Count 3** (3 edges later): `servo_en` and `core_en` rise.
+- **Count 11** (8 edges after that): `ready` rises. The counter saturates; outputs stay high.
+- EN falls or POR rises at any time: all outputs fall at once (asynchronous reset). The next
+  release starts again from count 0.
+
+## Counts, and why
+
+| parameter     | value | time after count 0 | intent (first cut) |
+|---------------|-------|--------------------|--------|
+| `REF_COUNT`   | 0     | 0                  | the reference starts first, as soon as the release is clean |
+| `SERVO_COUNT` | 3     | 93.75 ns           | time for the reference current to start before the servo and core take it |
+| `CORE_COUNT`  | 3     | 93.75 ns           | the core is biased by the servo, so they start together |
+| `READY_COUNT` | 11    | 343.75 ns          | 8 periods (250 ns) for the servo and LNA bias to settle |
+
+These are first-cut values: they are parameters so that the analog settling, once simulated,
+can move them. The wake-up budget is 500 ns from EN. From EN to count 0 is one to two periods
+(the synchroniser) plus the EN phase, so ready follows EN by 12 to 13 periods:
+
+- EN just after a falling clock edge (CLK low, no runt): the first full edge is T/2 later, so
+  ready comes 12.5 T = 390.6 ns after EN, less the phase. This is the worst phase seen in the
+  simulations below.
+- EN while CLK is high: the runt edge is taken (RST_N, through `and2b`, is released before the
+  runt reaches the flops, as simulated at tt in both views), so ready comes 12 T after EN.
+- Bound: a runt that lands inside the first flop's recovery window could be lost; then ready
+  comes up to 13 T = 406.25 ns after EN, still inside the budget.
+
+## What each build makes
+
+`make -C rtl TARGET`, or from the project's root `make -f rtl/Makefile TARGET` (both work: the
+Makefile finds the project from its own place). Everything goes to `build/rtl/`.
+
+| target       | makes | how |
+|--------------|-------|-----|
+| `cosim`      | `build/rtl/skobal_seq_cosim.so` | ngspice's `vlnggen` script runs Verilator on `rtl/skobal_seq_cosim_wrap.sv` (one input vector {clk, rst_n}, one output vector {ref_en, servo_en, core_en, ready}) and `rtl/skobal_seq.sv` |
+| `cells`      | `build/rtl/skobal_seq_cells.spice` (and `.v`, `.json`, `.stat`) | Yosys (`read_slang`) onto sky130_fd_sc_hd, tt Liberty; `rtl/cells_to_spice.py` writes `.subckt skobal_seq VDDD VSS CLK RST_N REF_EN SERVO_EN CORE_EN READY` |
+| `test`       | `build/rtl/tb_skobal_seq.log` | lint, then the Icarus bench `rtl/tb_skobal_seq.sv`; prints `failures = N` and `reset_unknowns = N`, exits non-zero unless both are 0 |
+| `test-gates` | `build/rtl/tb_skobal_seq_gates.log` | the same bench on the synthesised netlist, with the kit's Verilog cell models (default counts only) |
+| `lint`       | - | Verilator `-Wall` on the sequencer and the wrapper; default warnings on the bench |
+
+The synthesis keeps one flop per register (the `keep` attribute is set on the flops before
+`synth`, which would otherwise merge `servo_en` and `core_en` into one flop and put two ports on
+one net), leaves out the kit's `lpflow`, clock and probe cells, and takes the synchroniser's
+constant D from a `conb_1` tie cell. It fails on a latch or a flop without reset. The netlist:
+30 cells (10 `dfrtp_1`, 1 `conb_1`, 19 logic cells), 367.9 um2 by the tt Liberty.
+
+## The SPICE views and benches
+
+- `ip/skobal_seq_cosim.spice`: the RTL in `d_cosim`. Inputs read as a fraction of VDDD
+  (threshold VDDD/2), outputs VDDD times the 0/1 state, so both follow the supply pin. The
+  XSPICE bridges and `d_cosim` default to 1 ns delays; all are set to 1 ps, with 20 ps output
+  edges, so this view has no clock-to-output delay. The library path is
+  `$ROOT/build/rtl/skobal_seq_cosim.so`: signoff writes the project's root for `$ROOT` in the deck
+  and in every file the deck includes, since each run has its own folder.
+- `build/rtl/skobal_seq_cells.spice`: the synthesised kit cells (same ports).
+- `ip/skobal_ctl.spice`: `and2_1` clock gate, `and2b_1` reset gate (RST_N = EN and not POR), the
+  sequencer, four `buf_2` drivers. It includes the kit's standard-cell SPICE; under signoff
+  the kit cells' bodies in that file are dropped and signoff supplies each used kit cell from the
+  kit itself, so the include only matters for plain ngspice.
+- `benches/ctl.sp` (cosim view) and `benches/ctl_cells.sp` (cells view): CLK 32 MHz through
+  50 ohm with 1 ns edges, EN 0.5 ns after a falling clock edge, POR low, 20 fF on each output.
+  They print `t_ref_ns`, `t_servo_ns`, `t_core_ns`, `t_ready_ns` (EN at VDD/2 to the output at
+  VDD/2), and `core_to_ready_periods`, `ref_to_core_periods`.
+- `benches/ctl_sleep.sp` (cells view): EN low, clock running, prints `i_ctl_sleep_ua`, the
+  VDDD current averaged over 10 whole clock periods, and `v_ready_sleep_mv`. It sets
+  `gmin=1e-15`: at ngspice's default 1e-12 S the gmin current alone (about 0.3 nA) was larger
+  than the cells' leakage at tt.
+
+## What was run, and what it printed
+
+    make -C rtl clean
+    make -C rtl all                      # cosim cells test test-gates (lint inside test)
+    signoff sim dev/seq.toml ctl --corner C
+    signoff sim dev/seq.toml ctl_cells --corner C
+    signoff sim dev/seq.toml ctl_sleep --corner C
+
+Icarus bench, RTL and gate level alike: `failures = 0`, `reset_unknowns = 0`. Its known answers:
+EN high from t = 0 (1 ps power-on pulse): ready 406.250 ns; EN 0.1 ns after a rising edge with
+the clock gate first: 406.150 ns; with the reset first: 374.900 ns; EN 0.1 ns before an edge:
+375.100 ns. Each of these mutants of the RTL made it fail (exit 1): ready at count 10, servo
+and core counts swapped, one synchroniser flop, ready without reset (also reset_unknowns = 2),
+no saturation. Leaving the counter's own reset out went unseen: it is cleared by the
+synchroniser's first edge anyway; `make cells` fails on it (both as a reset branch that holds
+the count and as a flop with no reset branch at all).
+
+Wake-up timing, ns from EN (ff_hot 1.98 V 85 C, ss 1.62 V, tt 1.80 V 27 C):
+
+| corner  | view  | t_ref | t_core = t_servo | t_ready | periods ref-core, core-ready |
+|---------|-------|-------|------------------|---------|------------------------------|
+| tt      | cosim | 46.64 | 140.39 | 390.39 | 3, 8 |
+| tt      | cells | 46.97 | 140.72 | 390.72 | 3, 8 |
+| ss_cold | cosim | 46.88 | 140.63 | 390.63 | 3, 8 |
+| ss_cold | cells | 47.43 | 141.18 | 391.18 | 3, 8 |
+| ss_hot  | cosim | 46.85 | 140.60 | 390.60 | 3, 8 |
+| ss_hot  | cells | 47.33 | 141.08 | 391.08 | 3, 8 |
+| ff_hot  | cosim | 46.57 | 140.32 | 390.32 | 3, 8 |
+| ff_hot  | cells | 46.82 | 140.56 | 390.56 | 3, 8 |
+
+The cosim view's delay beyond 12.5 T - 0.5 ns (390.125 ns) is the wrapper's kit gates and
+buffers; the cells view adds the flops' clock-to-output, 0.2 to 0.6 ns more.
+
+EN phase swept at tt (`--at ten=...`), t_ready_ns: cosim 375.07 (EN start 125.2 ns, during the
+rising edge) to 361.27 (139 ns), then 391.02 (140.5 ns, just after the falling edge) to
+375.52 (156 ns); cells 376.6 (124 ns) to 375.3 (125.3 ns), 360.3 (140.3 ns: a short runt still
+taken), 391.25 (140.6 ns: runt too short, not taken), 390.85 (141 ns).
+
+Sleep, cells view, `i_ctl_sleep_ua` (gmin 1e-15): tt 0.00029, ff_hot 0.0041, ss_hot 0.00020,
+ss_cold 0.00016 (uA). With the clock stopped, tt 0.00012 and ff_hot 0.0039, so the running
+clock costs about 0.2 nA. The sum of the cells' Liberty leakage at tt 25 C is 0.11 nA, beside
+the 0.12 nA simulated with the clock stopped. The kit's Liberty at ff 100 C 1.95 V sums to
+about 270 nA, some 70 times the simulation at ff_hot; the same ratio holds for one `inv_1` at
+tt 100 C (Liberty 0.64 nA, kit SPICE 0.010 nA), so it lies between the kit's Liberty and its
+SPICE models, not in the bench. Either figure is far below the 2 uA sleep budget.
