@@ -22,9 +22,9 @@ import numpy as np
 from . import figures as fg
 from .errors import BalunError
 from .geometry import check_kit_rules, load_geometry
-from .kit import read_inductor_substrate, read_metal_stack
-from .model import (build_circuit, build_parts, self_resonance, set_q, skin_constraint_ratio,
-                    winding_q)
+from .kit import CORNER_VARIANT, read_inductor_substrate, read_metal_stack
+from .model import (build_circuit, build_parts, physical_q, self_resonance, set_q,
+                    skin_constraint_ratio, winding_q)
 from .network import z_matrix
 from .spice import ngspice_terminated, write_subckt
 
@@ -61,6 +61,54 @@ def termination_lines(z3, f, zs, zl, label):
     ]
 
 
+OUTPUT_OPTIONS = ("--out", "--report", "--touchstone")
+
+
+def netlist_command(argv) -> str:
+    """The generate command as the netlist names it: the arguments that shape the model, without
+    the output paths (so the netlist's bytes do not depend on where it is written)."""
+    words, skip = [], False
+    for a in argv:
+        if skip:
+            skip = False
+            continue
+        if a in OUTPUT_OPTIONS:
+            skip = True
+            continue
+        if a.split("=", 1)[0] in OUTPUT_OPTIONS:
+            continue
+        words.append(a)
+    return "python3 -m balun " + " ".join(shlex.quote(a) for a in words)
+
+
+def turns_text(n: int) -> str:
+    return f"{n} turn" + ("" if n == 1 else "s")
+
+
+def layout_lines(g) -> list:
+    """The rings and the crossings, as the model lays them out (balun/geometry.py)."""
+    sides = g.sides_um
+    lines = ["Rings, outer to inner (centre-line side, width; section on the left half / right half, "
+             "electrical position at top -> bottom, 0 at P1 / S1 / CT):"]
+    halves = {(h.lane, h.half): h for h in g.half_rings()}
+    for i, kind in enumerate(g.lanes):
+        hl, hr = halves[(i, "left")], halves[(i, "right")]
+        lines.append(f"  ring {i} {'primary' if kind == 'P' else 'secondary'}: side {sides[i]:g} um, "
+                     f"width {g.width_of_lane(i):g} um; left {hl.section} {hl.t_top:.3g}->{hl.t_bottom:.3g}, "
+                     f"right {hr.section} {hr.t_top:.3g}->{hr.t_bottom:.3g}")
+    lines.append("Crossings (over in met5 alone, under in met4 alone; strapped everywhere else):")
+
+    def name(p):
+        if hasattr(p, "lane_from"):
+            return f"{p.section} leg ring {p.lane_from}->{p.lane_to}"
+        return f"{p.section if p.section == 'P' else 'CT'} ring {p.lane} (midpoint)"
+    for x in g.crossings():
+        lines.append(f"  {x.name} {x.side} middle, {x.angle_deg:g} deg: {name(x.over)} over {name(x.under)}; "
+                     f"met5 alone {x.over_run_um(g):.1f} um, met4 alone {x.under_run_um(g):.1f} um, "
+                     f"overlap {x.overlap_um2(g):.0f} um^2")
+    return lines
+
+
 def generate(args) -> str:
     command = "python3 -m balun " + " ".join(shlex.quote(a) for a in args.argv)
     g = load_geometry(args.geometry)
@@ -73,15 +121,22 @@ def generate(args) -> str:
     parts = build_parts(g, st, sub.tau_s)
     rq, q_phys, q_model = set_q(parts, g.q_target, f0)
     circuit = build_circuit(parts, rq)
+    # each winding's Q before RQ at every RC corner (same geometry)
+    q_corners = {}
+    for corner in CORNER_VARIANT:
+        st_c = st if corner == st.corner else read_metal_stack(args.kit, corner, args.pdk_root)
+        q_corners[corner] = physical_q(build_parts(g, st_c, sub.tau_s), f0)
 
     # netlist
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    header = [f"geometry: OD {g.od_um:g} um, primary 1 turn {g.wp_um:g} um, secondary 2 turns "
-              f"{g.ws_um:g} um (centre-tapped, interleaved), spacing {g.s_um:g} um, met5 + met4 strap",
+    n = g.turns_p
+    header = [f"geometry: OD {g.od_um:g} um, primary {turns_text(n)} {g.wp_um:g} um, secondary "
+              f"{turns_text(g.turns_s)} {g.ws_um:g} um (centre-tapped, interleaved), spacing {g.s_um:g} um, "
+              "met5 + met4 strap",
               f"kit: {st.kit} ({st.tech_file}), RC corner {st.corner}",
               f"each winding's series Q = {g.q_target:g} at {f0 / 1e9:g} GHz (RQ*); see docs/balun.md"]
-    out.write_text(write_subckt(circuit, command, header))
+    out.write_text(write_subckt(circuit, netlist_command(args.argv), header, f"{n}:{g.turns_s}"))
 
     # three-port network, Touchstone out and back in
     freqs = touchstone_grid()
@@ -97,12 +152,14 @@ def generate(args) -> str:
     lines += [f"  => strapped met5+met4 sheet {st.strap_sheet_ohm * 1e3:.2f} mOhm/sq, thickness "
               f"{st.strap_thick_um:.3f} um, oxide eps_r {st.eps_ox:.2f} (areacap x height / eps0), "
               f"via4 pitch {st.via4_pitch_um:.2f} um", ""]
-    lines += [f"Geometry {g.path}: OD {g.od_um:g} um, ID {g.id_um:g} um, spacing {g.s_um:g} um; "
-              f"primary 1 turn, {g.wp_um:g} um; secondary 2 turns, {g.ws_um:g} um, centre tap",
+    lines += [f"Geometry {g.path}: interleaved {n}:{g.turns_s}, OD {g.od_um:g} um, ID {g.id_um:g} um, "
+              f"spacing {g.s_um:g} um; primary {turns_text(n)}, {g.wp_um:g} um; secondary "
+              f"{turns_text(g.turns_s)}, {g.ws_um:g} um, centre tap",
               f"  track length: primary {g.primary_length_um:.0f} um, each secondary half "
-              f"{g.half_length_um:.0f} um; substrate resistivity {g.rho_sub_ohm_m * 100:g} ohm cm (assumed)",
-              f"Substrate time constant Rsub*Cox = {sub.tau_s * 1e9:.4g} ns: median over the kit's inductor models "
-              f"({sub.source}):"]
+              f"{g.half_length_um:.0f} um; substrate resistivity {g.rho_sub_ohm_m * 100:g} ohm cm (assumed)"]
+    lines += ["  " + line for line in layout_lines(g)]
+    lines += [f"Substrate time constant Rsub*Cox = {sub.tau_s * 1e9:.4g} ns: median over the kit's inductor "
+              f"models ({sub.source}):"]
     seen = set()
     for path, name, r, c, tau in sub.entries:
         if (name, r, c) not in seen:
@@ -113,10 +170,15 @@ def generate(args) -> str:
     for name, tag in (("P", "primary"), ("A", "secondary half A (S1-CT)"), ("B", "secondary half B (CT-S2)")):
         s = parts.sections[name]
         ratio = skin_constraint_ratio(s["l1"], s["l11"], s["r1"], s["r11"])
+        pc = s["pieces"]
         lines.append(f"  {tag}: L_dc {s['ldc'] * 1e9:.4f} nH, R_dc {s['rdc']:.4f} ohm, R_ac({f0 / 1e9:g} GHz) "
                      f"{s['rac']:.4f} ohm -> R1 {s['r1']:.4f} ohm, L1 {s['l1'] * 1e9:.4f} nH, "
                      f"R11 {s['r11']:.3f} ohm, L11 {s['l11'] * 1e9:.4f} nH "
                      f"(L1/L11 over 0.315 R11/R1 = {ratio:.6f}); RQ {rq[name]:.4f} ohm")
+        lines.append(f"    track: strapped {pc.strapped:.1f} um, met5 alone {pc.m5_only:.1f} um, met4 alone "
+                     f"{pc.m4_only:.1f} um, {pc.via_arrays} via4 arrays")
+    lines.append("Coupling capacitors: " + ", ".join(f"{k} {v[2] * 1e15:.2f} fF" for k, v in parts.caps.items())
+                 + f"; Cox primary {parts.cox[0] * 1e15:.1f} fF, secondary {parts.cox[1] * 1e15:.1f} fF")
     lines += ["",
               f"Inductance, L_dc formula: primary {parts.lp_dc * 1e9:.4f} nH, secondary {parts.ls_dc * 1e9:.4f} nH; "
               f"Greenhouse segment sums: primary {parts.greenhouse[0, 0] * 1e9:.4f} nH, secondary "
@@ -129,11 +191,32 @@ def generate(args) -> str:
         lines.append(f"  at {f / 1e9:.3g} GHz ({label}; secondary end to end, CT open): Lp {lp * 1e9:.4f} nH, "
                      f"Ls {ls * 1e9:.4f} nH, M {m * 1e9:.4f} nH, k {k:.4f}; leakage Lp(1-k^2) "
                      f"{lp * (1 - k * k) * 1e9:.4f} nH, Ls(1-k^2) {ls * (1 - k * k) * 1e9:.4f} nH")
+    tg = g.targets
+    lp_m, lh_m, ls_m = parts.selfs[0], parts.selfs[1], parts.ls_dc
+    kpa, kpb, kab = parts.k[0, 1], parts.k[0, 2], parts.k[1, 2]
+
+    def within(x, rng):
+        return rng[0] <= x <= rng[1]
+    target_checks = [
+        ("primary L", lp_m * 1e9, "nH", tg["lp_nh"]),
+        ("each secondary half L", lh_m * 1e9, "nH", tg["l_half_nh"]),
+        ("secondary L end to end", ls_m * 1e9, "nH", tg["ls_nh"]),
+        ("k primary - half A", kpa, "", tg["k_primary_half"]),
+        ("k primary - half B", kpb, "", tg["k_primary_half"]),
+        ("k half A - half B", kab, "", tg["k_halves"]),
+    ]
+    lines += ["", "Targets (geometry.toml [targets]; the model's L and K elements, L = L1 + L11):"]
+    for label, val, unit, rng in target_checks:
+        lines.append(f"  {label} {val:.4f}{' ' + unit if unit else ''} in {rng[0]:g}..{rng[1]:g}: "
+                     f"{'met' if within(val, rng) else 'NOT MET'}")
     srf_p, srf_s = self_resonance(circuit, "P"), self_resonance(circuit, "S")
     q1p = {w: float(winding_q(circuit, f0, w)[0]) for w in ("P", "S")}
+    q_low = min(min(q.values()) for q in q_corners.values())
     lines += ["",
               f"Q at {f0 / 1e9:g} GHz, series (winding R, L, eddy loops; no capacitors): primary "
               f"{q_model['P']:.3f}, secondary {q_model['S']:.3f} (before RQ: {q_phys['P']:.3f}, {q_phys['S']:.3f})",
+              "  before RQ at each RC corner (same geometry): "
+              + "; ".join(f"{c} primary {q['P']:.3f}, secondary {q['S']:.3f}" for c, q in q_corners.items()),
               f"Q at {f0 / 1e9:g} GHz, one-port with oxide, substrate and coupling capacitors (other winding "
               f"open): primary {q1p['P']:.3f}, secondary {q1p['S']:.3f}",
               f"Self-resonance (one-port, other winding open): primary "
@@ -145,7 +228,9 @@ def generate(args) -> str:
     lines += [f"Checks: series Q = {g.q_target:g} at {f0 / 1e9:g} GHz: "
               f"{verdict(abs(q_model['P'] - g.q_target) < 1e-3 and abs(q_model['S'] - g.q_target) < 1e-3)}; "
               f"self-resonance above {g.srf_min_hz / 1e9:g} GHz: "
-              f"{verdict(all(s is None or s > g.srf_min_hz for s in (srf_p, srf_s)))}", ""]
+              f"{verdict(all(s is None or s > g.srf_min_hz for s in (srf_p, srf_s)))}; "
+              f"Q before RQ at least {g.q_target:g} at every RC corner: {verdict(q_low >= g.q_target)}; "
+              f"targets: {verdict(all(within(v, r) for _, v, _, r in target_checks))}", ""]
     t, tl = termination_lines(z3, f0, zs, zl, f"at {f0 / 1e9:g} GHz, from the Touchstone file read back")
     lines += tl
     z2 = fg.differential_two_port(z3)

@@ -181,23 +181,31 @@ class Geometry:
     q_target: float
     srf_min_hz: float
     targets: dict
+    rings: str = ""
+    s_ss_um: float = 0.0     # spacing between two secondary rings (0: spacing_um)
 
     # --- rings ---
     @property
     def lanes(self) -> list:
         """Ring kinds outer to inner: 'S' secondary, 'P' primary."""
-        return ["S", "P", "S"] * self.turns_p
+        return list(self.rings) if self.rings else ["S", "P", "S"] * self.turns_p
 
     def width_of_lane(self, lane: int) -> float:
         return self.wp_um if self.lanes[lane] == "P" else self.ws_um
 
+    def gap_um(self, lane: int) -> float:
+        """Spacing between ring `lane` and the next ring in."""
+        if self.s_ss_um and self.lanes[lane] == "S" and self.lanes[lane + 1] == "S":
+            return self.s_ss_um
+        return self.s_um
+
     @property
     def sides_um(self) -> list:
         """Centre-line side of each ring (um): the outermost at OD - w, each next one smaller
-        by twice the centre-to-centre pitch (w_i + w_j)/2 + s."""
+        by twice the centre-to-centre pitch (w_i + w_j)/2 + s (gap_um)."""
         out = [self.od_um - self.width_of_lane(0)]
         for i in range(1, len(self.lanes)):
-            out.append(out[-1] - (self.width_of_lane(i - 1) + 2 * self.s_um + self.width_of_lane(i)))
+            out.append(out[-1] - (self.width_of_lane(i - 1) + 2 * self.gap_um(i - 1) + self.width_of_lane(i)))
         return out
 
     @property
@@ -263,8 +271,8 @@ class Geometry:
         return out
 
     def crossings(self) -> list:
-        """Every crossing at the top and bottom middle, named X1, X2, ... bottom first, outer
-        lanes first."""
+        """Every crossing at the top and bottom middle, named X1, X2, ... bottom first, then by
+        the outer lane, the wider jump first."""
         pieces = self.legs() + self.throughs()
         found = []
         for side in ("bottom", "top"):
@@ -275,7 +283,7 @@ class Geometry:
                         found.append((side, p, q))
         order = {"bottom": 0, "top": 1}
         found.sort(key=lambda c: (order[c[0]], min(_lane_of(c[1]), _lane_of(c[2])),
-                                  max(_lane_of(c[1]), _lane_of(c[2])), c[1].t, c[2].t))
+                                  -max(_lane_of(c[1]), _lane_of(c[2])), c[1].t, c[2].t))
         out, ab_count = [], 0
         for n, (side, p, q) in enumerate(found, 1):
             secs = {p.section, q.section}
@@ -365,6 +373,8 @@ def load_geometry(path) -> Geometry:
         q_target=float(data["model"]["q_target"]),
         srf_min_hz=float(data["model"]["srf_min_hz"]),
         targets=targets,
+        rings=data["coil"].get("rings", ""),
+        s_ss_um=float(data["coil"].get("spacing_ss_um", 0.0)),
     )
     if g.id_um <= 2 * g.ws_um:
         raise BalunError(f"geometry file {path}: the windings do not fit: inner diameter "
@@ -394,18 +404,33 @@ def _ring_half(side_um, z, w, t, owner, half):
     return [Segment((p[0], p[1], z), (q[0], q[1], z), w, t, owner) for p, q in zip(pts, pts[1:])]
 
 
+def leg_offsets_um(g: Geometry) -> dict:
+    """x of each leg's radial segment (um): the two legs that swap a pair of lanes (an X) sit
+    either side of the axis, half a pitch (w + s)/2 out, the one leaving the outer lane on the
+    left (the legs run diagonally through the crossing region; this keeps their mean place and
+    their opposite radial currents side by side)."""
+    out = {}
+    for l in g.legs():
+        lo = min(l.lane_from, l.lane_to)
+        sign = -1.0 if l.left_lane == lo else 1.0
+        out[l] = sign * 0.5 * (g.width_of_lane(lo) + g.s_um)
+    return out
+
+
 def winding_segments(g: Geometry, z: float, thick: float):
     """Centre-line segments of the primary (P) and the secondary halves (A, B), counter-clockwise;
-    each leg a radial segment on the axis (x = 0) from its ring to the next."""
+    each leg a radial segment near the axis (leg_offsets_um) from its ring to the next."""
     sides = g.sides_um
     segs = []
     for h in g.half_rings():
         segs += _ring_half(sides[h.lane], z, g.width_of_lane(h.lane) * 1e-6, thick, h.section, h.half)
+    xs = leg_offsets_um(g)
     for leg in g.legs():
         sign = -1.0 if leg.side == "bottom" else 1.0
+        x = xs[leg] * 1e-6
         y0 = sign * 0.5 * sides[leg.lane_from] * 1e-6
         y1 = sign * 0.5 * sides[leg.lane_to] * 1e-6
-        segs.append(Segment((0.0, y0, z), (0.0, y1, z), g.width_of_lane(leg.lane_from) * 1e-6, thick,
+        segs.append(Segment((x, y0, z), (x, y1, z), g.width_of_lane(leg.lane_from) * 1e-6, thick,
                             leg.section))
     return segs
 

@@ -43,7 +43,9 @@ def filament_mutual(a1: float, b1: float, a2: float, b2: float, d: float) -> flo
 def gmd(s1, s2, n_w: int = 8, n_t: int = 3) -> float:
     """Geometric mean distance of two parallel bars' rectangular cross-sections (Greenhouse's
     d for the mutual of non-filamentary conductors): exp(mean ln distance), by the midpoint
-    rule over n_w points across each width and n_t through each thickness."""
+    rule over n_w points across each width and n_t through each thickness.  Where the two
+    cross-sections overlap (legs side by side in the crossing region), a distance below a grid
+    cell's own GMD, 0.2235 (cell width + cell thickness), is taken as that."""
     other = 1 - s1.axis
     u = (np.arange(n_w) + 0.5) / n_w - 0.5
     v = (np.arange(n_t) + 0.5) / n_t - 0.5
@@ -52,7 +54,8 @@ def gmd(s1, s2, n_w: int = 8, n_t: int = 3) -> float:
     y2, z2 = (s2.a[other] + s2.width * uu).ravel(), (s2.a[2] + s2.thick * vv).ravel()
     dy = y1[:, None] - y2[None, :]
     dz = z1[:, None] - z2[None, :]
-    return float(np.exp(np.mean(0.5 * np.log(dy * dy + dz * dz))))
+    cell = 0.2235 * (min(s1.width, s2.width) / n_w + min(s1.thick, s2.thick) / n_t)
+    return float(np.exp(np.mean(0.5 * np.log(np.maximum(dy * dy + dz * dz, cell * cell)))))
 
 
 def segment_mutual(s1, s2) -> float:

@@ -10,8 +10,9 @@ target (10 at 2.44 GHz); the physical R1, L1, R11, L11 keep their values and the
 
 Between the windings: mutual inductances (L1-L2A, L1-L2B, L2A-L2B) and the proximity
 mutuals between the skin branches (L11-L22A, L11-L22B, L22A-L22B); coupling capacitors
-CK1..CK4 (primary ends to secondary ends) and CKT1, CKT2 (primary ends to the centre tap),
-CSS (the crossover, S1-S2).  To the substrate, per port: Cox in series with Rsub || Csub.
+CK1..CK4 (primary ends to secondary ends), CKT1, CKT2 (primary ends to the centre tap), CSS
+(S1-S2) and, where the layout puts capacitance there (N >= 2: neighbouring secondary rings, the
+primary crossing itself), CSA (S1-CT), CSB (CT-S2), CPP (P1-P2).  To the substrate, per port: Cox in series with Rsub || Csub.
 Eddy currents: two closed loops under the coil, LSUB0-RSUB0 in the p-well surface layer and
 LSUB-RSUB in the bulk, coupled to L1, L2A, L2B by M1S0..M3S0 and M1S..M3S.
 """
@@ -26,7 +27,7 @@ from scipy.optimize import brentq
 
 from . import inductance as ind
 from .errors import BalunError
-from .geometry import Geometry, eddy_ring_segments, winding_segments
+from .geometry import SECTION_NODES, Geometry, eddy_ring_segments, winding_segments
 from .kit import EPS0, MetalStack
 from .network import Circuit, one_port
 
@@ -78,20 +79,22 @@ class TrackPieces:
                 + self.via_arrays * via_array_ohm(st, self.width))
 
 
-def primary_pieces(g: Geometry) -> TrackPieces:
-    """The primary ring: strapped except met5 alone over X2 and X3 (two via transitions each)."""
-    over = 2 * g.x2_length_primary_um
-    return TrackPieces(g.primary_length_um - over, over, 0.0, g.wp_um, 4)
-
-
-def half_pieces(g: Geometry, half: str) -> TrackPieces:
-    """A secondary half: under the primary in met4 (X2 or X3); at X1 half A passes over in met5
-    alone, half B under in met4 alone."""
-    under, x1 = g.x2_length_secondary_um, g.x1_length_um
-    strapped = g.half_length_um - under - x1
-    if half == "A":
-        return TrackPieces(strapped, x1, under, g.ws_um, 4)
-    return TrackPieces(strapped, 0.0, under + x1, g.ws_um, 4)
+def section_pieces(g: Geometry, section: str) -> TrackPieces:
+    """A section's track by layer.  At each crossing the over conductor is in met5 alone and
+    the under one in met4 alone, each for the other's width across the angle plus a spacing
+    either side (Crossing.over_run_um, under_run_um), with a via4 array at each end of the
+    piece; the rest of the track is strapped."""
+    m5 = m4 = 0.0
+    pieces = 0
+    for x in g.crossings():
+        if x.over.section == section:
+            m5 += x.over_run_um(g)
+            pieces += 1
+        if x.under.section == section:
+            m4 += x.under_run_um(g)
+            pieces += 1
+    width = g.wp_um if section == "P" else g.ws_um
+    return TrackPieces(g.section_length_um(section) - m5 - m4, m5, m4, width, 2 * pieces)
 
 
 def skin_branch(l_dc: float, r_dc: float, r_ac: float, f: float):
@@ -130,11 +133,12 @@ def series_impedance(r1, l1, r11, l11, f, rq=0.0):
 
 # ----------------------------------------------------------------------------- inductances
 def winding_inductances(g: Geometry):
-    """L_dc of the primary (N = 1) and of the whole secondary (N = 2) from the paper's formula,
-    with each winding's own outer and average diameters."""
-    odp, adp = g.primary_od_ad_um
-    ods, ads = g.secondary_od_ad_um
-    return ind.l_dc(1, odp * UM, adp * UM), ind.l_dc(2, ods * UM, ads * UM)
+    """L_dc of the primary (N turns) and of the whole secondary (2N turns) from the paper's
+    formula, with each winding's own outer and average diameters (its outermost ring's outer
+    edge, its innermost ring's inner edge; the other winding's rings between count as fill)."""
+    odp, adp = g.winding_od_ad_um("P")
+    ods, ads = g.winding_od_ad_um("S")
+    return ind.l_dc(g.turns_p, odp * UM, adp * UM), ind.l_dc(g.turns_s, ods * UM, ads * UM)
 
 
 def greenhouse(g: Geometry, st: MetalStack):
@@ -177,45 +181,80 @@ def proximity_k(k_windings: float) -> float:
 
 
 # ----------------------------------------------------------------------------- capacitances
-def sidewall_caps(g: Geometry, st: MetalStack):
-    """Primary ring to the outer and to the inner secondary ring, per half ring (F): the Magic
-    sidewall terms of met5 and met4 at spacing s, times the facing edge length (half of the
-    primary's outer edge, 2 (a_p + w_p), and of its inner edge, 2 (a_p - w_p))."""
-    c_um = st.sidewall_af_per_um(g.s_um) * 1e-18
-    c_outer = c_um * 2 * (g.side_primary_um + g.wp_um)
-    c_inner = c_um * 2 * (g.side_primary_um - g.wp_um)
-    return c_outer, c_inner
+CAP_NAMES = {("P1", "S1"): "CK1", ("P1", "S2"): "CK2", ("P2", "S1"): "CK3", ("P2", "S2"): "CK4",
+             ("P1", "CT"): "CKT1", ("P2", "CT"): "CKT2", ("S1", "S2"): "CSS",
+             ("P1", "P2"): "CPP", ("S1", "CT"): "CSA", ("CT", "S2"): "CSB"}
 
 
-def crossing_caps(g: Geometry, st: MetalStack):
-    """met5 over met4 plates: X1 at 45 degrees (sqrt(2) ws^2), X2 and X3 at 90 degrees (wp ws)."""
-    ov = st.m5_m4_overlap_af_um2 * 1e-18
-    return ov * math.sqrt(2) * g.ws_um ** 2, ov * g.wp_um * g.ws_um, ov * g.wp_um * g.ws_um
+def node_weights(section: str, t: float) -> dict:
+    """A point at electrical position t along a section, as weights on its two end nodes (the
+    voltage along a section taken linear in its turns)."""
+    a, b = SECTION_NODES[section]
+    return {a: 1.0 - t, b: t}
+
+
+def lump_cap(c: float, x, y, out: dict):
+    """Put a capacitance c between points x and y ((section, t) each) on the model's nodes.
+
+    gamma = weights(x) - weights(y) gives the capacitor's voltage as sum gamma_n V_n.  When
+    gamma has two non-zero entries (+g, -g), c g^2 between those nodes stores the same energy
+    exactly (so a crossing between the two secondary halves' midpoints is c/4 from S1 to S2).
+    Otherwise (a point inside the primary against one inside the secondary) no set of positive
+    capacitors can, and c is split bilinearly: c w_i w_j between node i of x and node j of y;
+    a share landing on one node at both ends stores nothing and is dropped."""
+    wx, wy = node_weights(*x), node_weights(*y)
+    gamma = {n: wx.get(n, 0.0) - wy.get(n, 0.0) for n in set(wx) | set(wy)}
+    nz = sorted((n, v) for n, v in gamma.items() if abs(v) > 1e-12)
+    if not nz:
+        return
+    if len(nz) == 2:
+        _add_cap(out, nz[0][0], nz[1][0], c * nz[0][1] ** 2)
+        return
+    for n1, a in wx.items():
+        for n2, b in wy.items():
+            if n1 != n2 and a * b > 0:
+                _add_cap(out, n1, n2, c * a * b)
+
+
+def _add_cap(out, n1, n2, value):
+    key = (n1, n2) if (n1, n2) in CAP_NAMES else (n2, n1)
+    if key not in CAP_NAMES:
+        raise BalunError(f"capacitance between {n1} and {n2}: no element for that pair")
+    out[key] = out.get(key, 0.0) + value
+
+
+def sidewall_runs(g: Geometry, st: MetalStack):
+    """Facing half rings of neighbouring lanes: (half, lane i, lane i+1, C in F).  C is the Magic
+    sidewall terms of met5 and met4 at spacing s times the facing length, half the perimeter of
+    the gap's centre line, 2 (a + w + s) for the inner ring's side a and width w."""
+    sides = g.sides_um
+    runs = []
+    for i in range(len(g.lanes) - 1):
+        c_um = st.sidewall_af_per_um(g.gap_um(i)) * 1e-18
+        length = 2 * (sides[i + 1] + g.width_of_lane(i + 1) + g.gap_um(i))
+        for half in ("left", "right"):
+            runs.append((half, i, i + 1, c_um * length))
+    return runs
 
 
 def coupling_caps(g: Geometry, st: MetalStack):
-    """CK1..CK4, CKT1, CKT2, CSS from the distributed capacitance, lumped to the ends.
+    """The coupling capacitors between the model's nodes, from the distributed capacitance.
 
-    Each facing run of primary and secondary puts half its capacitance at each end.  Top ends
-    are the ports: (P1,S1) outer-left, (P1,CT) inner-left, (P2,S2) outer-right, (P2,CT)
-    inner-right.  The bottom ends are the windings' electrical midpoints, where X2 and X3 also
-    sit; a capacitor there is split in four between the end pairs around it.  X1 joins the two
-    secondary halves' midpoints, whose difference is (V(S1) - V(S2))/2 whatever CT does, so it
-    is C_X1/4 between S1 and S2.
-    """
-    co, ci = sidewall_caps(g, st)
-    cx1, cx2, cx3 = crossing_caps(g, st)
-    c_bottom = co + ci + cx2 + cx3          # both halves' bottom ends plus X2, X3
-    q = c_bottom / 8                         # half to each secondary midpoint, then in four
-    return {
-        "CK1": ("P1", "S1", 0.5 * co + q),
-        "CK2": ("P1", "S2", q),
-        "CK3": ("P2", "S1", q),
-        "CK4": ("P2", "S2", 0.5 * co + q),
-        "CKT1": ("P1", "CT", 0.5 * ci + 2 * q),
-        "CKT2": ("P2", "CT", 0.5 * ci + 2 * q),
-        "CSS": ("S1", "S2", 0.25 * cx1),
-    }
+    Each facing run of neighbouring half rings (sidewall_runs) puts half its capacitance at its
+    top end and half at its bottom end; each crossing's met5-over-met4 plate (overlap area times
+    the kit's overlap cap) sits at the crossing.  Each is put on the nodes by lump_cap at the two
+    conductors' electrical positions there (a half ring's top end at a terminal ring is that
+    terminal).  Returns {name: (node, node, C)} in a fixed order; empty pairs are left out."""
+    halves = {(h.lane, h.half): h for h in g.half_rings()}
+    acc = {}
+    for half, i, j, c in sidewall_runs(g, st):
+        hi, hj = halves[(i, half)], halves[(j, half)]
+        lump_cap(0.5 * c, (hi.section, hi.t_top), (hj.section, hj.t_top), acc)
+        lump_cap(0.5 * c, (hi.section, hi.t_bottom), (hj.section, hj.t_bottom), acc)
+    ov = st.m5_m4_overlap_af_um2 * 1e-18
+    for x in g.crossings():
+        lump_cap(ov * x.overlap_um2(g), (x.over.section, x.over.t), (x.under.section, x.under.t), acc)
+    return {CAP_NAMES[key]: (key[0], key[1], acc[key]) for key in CAP_NAMES if acc.get(key, 0.0) > 0}
 
 
 def oxide_caps(g: Geometry, st: MetalStack):
@@ -285,9 +324,9 @@ def build_parts(g: Geometry, st: MetalStack, tau_s: float) -> Parts:
     lp, ls = winding_inductances(g)
     f = g.f0
     sections = {}
-    for name, pieces, ldc in (("P", primary_pieces(g), selfs[0]),
-                              ("A", half_pieces(g, "A"), selfs[1]),
-                              ("B", half_pieces(g, "B"), selfs[2])):
+    for name, pieces, ldc in (("P", section_pieces(g, "P"), selfs[0]),
+                              ("A", section_pieces(g, "A"), selfs[1]),
+                              ("B", section_pieces(g, "B"), selfs[2])):
         rdc = pieces.resistance(st)
         rac = pieces.resistance(st, f)
         r1, l1, r11, l11 = skin_branch(ldc, rdc, rac, f)
@@ -387,12 +426,17 @@ def self_resonance(circuit: Circuit, which, f_lo=1e8, f_hi=1e11, points=400):
     return None
 
 
+def physical_q(parts: Parts, f: float) -> dict:
+    """Each winding's series Q at f before any RQ: {"P": primary, "S": secondary end to end}."""
+    base = build_circuit(parts)
+    return {w: float(winding_q(base, f, w, series=True)[0]) for w in ("P", "S")}
+
+
 def set_q(parts: Parts, q_target: float, f: float, iterations: int = 6):
     """RQ for the primary and for each secondary half such that each winding's series Q at f
     (its R, L and eddy loops, capacitors removed: Im Z / Re Z) equals q_target.  The halves get
     the same RQ; the secondary is measured end to end.  Returns (rq, physical Q, final Q)."""
-    base = build_circuit(parts)
-    q_phys = {w: float(winding_q(base, f, w, series=True)[0]) for w in ("P", "S")}
+    q_phys = physical_q(parts, f)
     rq = {"P": 0.0, "A": 0.0, "B": 0.0}
     for w in ("P", "S"):
         if q_phys[w] < q_target:

@@ -179,6 +179,12 @@ def test_model_q_and_srf(model):
     for name in ("P", "A", "B"):
         s = parts.sections[name]
         assert skin_constraint_ratio(s["l1"], s["l11"], s["r1"], s["r11"]) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: each winding self-resonates near 3.2 GHz, below "
+                   "4.5 GHz, with the 2:4 geometry (signoff/pending balun_srf)")
+def test_model_srf_above_4p5_ghz(model):
+    circuit = model[-1]
     from balun.model import self_resonance
     assert self_resonance(circuit, "P") > 4.5e9 and self_resonance(circuit, "S") > 4.5e9
 

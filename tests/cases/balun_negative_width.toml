@@ -24,3 +24,10 @@ resistivity_ohm_cm = 10
 frequency_hz = 2.44e9
 q_target = 10
 srf_min_hz = 4.5e9
+
+[targets]
+lp_nh = [1.4, 2.4]
+l_half_nh = [2.0, 3.6]
+ls_nh = [5.0, 12.0]
+k_primary_half = [0.55, 0.85]
+k_halves = [0.3, 0.75]
