@@ -3,7 +3,7 @@ skobal loop bench: stability of the current servo and the sign of its error
 * both the replica gate and Riso (VG), by Tian's two-sided probe: Vi (+ on the load side x) and Ii into
 * x. Two .ac runs (ac 1 on Vi, then on Ii) give the loop gain; meas/post.py (loop) prints pm_deg and
 * gm_db. Then a .dc sweep of VG with the op-amp's output cut off: err = V(T) - VREF_T must change sign
-* exactly once (no dead equilibrium at VG = 0); VREF_T is the mirror gate, the IREF node.
+* exactly once (no dead equilibrium at VG = 0); VREF_T is the core's node VRT.
 .include ../ip/skobal_balun.spice
 .include ../ip/skobal_coil.spice
 .include ../ip/skobal_opamp.spice
@@ -49,7 +49,7 @@ alter ii acmag=1
 ac dec 20 1e3 10e9
 wrdata loop_i.txt v(x) i(vi)
 dc vsw 0 1.6 0.01
-let err = v(xcore2.t) - v(iref2)
+let err = v(xcore2.t) - v(xcore2.vrt)
 wrdata loop_dc.txt err
 .endc
 .end

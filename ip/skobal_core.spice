@@ -15,8 +15,8 @@
 *   SERVO_EN CORE_EN   logic enables (kit buffers on VDDD); low = sleep
 *
 * Servo: the mirror pushes I_rep = 7 IREF into the replica's top node T. The op-amp compares T with
-* VREF_T = IREF, the mirror's gate, and drives VG until the replica sinks exactly I_rep. A starved replica
-* lets T rise, so the error always has a sign and VG = 0 is no equilibrium. RT (T to VREF_T) sets the
+* VREF_T = VRT, a copy of the mirror's gate voltage, and drives VG until the replica sinks exactly I_rep. A starved replica
+* lets T rise, so the error always has a sign and VG = 0 is no equilibrium. RT (T to VRT) sets the
 * replica stage's gain so that the op-amp's integrator is the loop's one dominant pole; at equilibrium
 * T = VREF_T, so RT carries no current and costs no accuracy. The replica copies one side of the pair at
 * 1/N = 1/32 (M1r, M3r, Rr = 2 N Rcm), so the pair carries 2 x 32 x I_rep.
@@ -70,16 +70,27 @@ XM3r T VCAS DR VSS sky130_fd_pr__nfet_01v8 W=7.5 L=0.25 nf=2 ad=1.088 as=2.175 p
 XM1r DR VG SR VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XRr SR VSS sky130_fd_pr__res_generic_po W=1 L=38.6
 
-* ---- servo reference: VREF_T is the mirror's own gate (the IREF node), so MP1 copies at the same VDS as the diode
-* MP0 (VSD = VSG ~0.6 V at every supply): the LNA current then follows IREF alone, not VDDA, so it is
-* already final when the power-on reset releases on a slow ramp. T = VDDA - 0.6 V keeps M3r saturated
-* (T > VCAS - Vt) and lies inside the op-amp's NMOS input range. Cpg (1 pF MIM) takes RT's AC current.
-XCpg IREF VDDA sky130_fd_pr__cap_mim_m3_1 W=20 L=25
+* ---- servo reference VRT: a copy of the mirror's gate voltage, made by a second lvt diode MP0b at the
+* same current density as MP0 (eight units carrying 8 IREF: MPx copies IREF into the NMOS diode MNx, MNy
+* sinks 8 IREF from MP0b). At equilibrium T = VRT, the gate voltage of MP0, so MP1 copies at the same VSD
+* as the diode (~0.6 V at every supply): the LNA current follows IREF alone, not VDDA. RT returns to VRT,
+* not to the mirror's gate: when the replica is off at wake-up, all of MP1's 7 IREF flows through RT, and
+* on the mirror's own gate it would have left MP0 only IREF/8 (starving MP1, MP2 and so the op-amp). On
+* VRT it is less than the 8 IREF there, so VRT stays put and T rises only 7 IREF x RT (~0.2 V) above it,
+* inside the op-amp's input range (with IREF alone on MP0b, T and VRT both rose near VDDA, out of the
+* NMOS pair's range, and the wake-up took 460 ns; docs/failures.md). T - VRT = RT x I_RT > 0 keeps its sign.
+XMPx NX IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNx NX NX VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMNy VRT NX VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XMP0b VRT VRT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* asleep, VRT is pulled to VDDA like the mirror's gate
+XMPoffb VRT SERVO_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCpg VRT VDDA sky130_fd_pr__cap_mim_m3_1 W=20 L=25
 * RT: replica stage gain ~gm_eff RT ~ 1; no DC current at equilibrium
-XRT T IREF VSS sky130_fd_pr__res_high_po_1p41 L=8
+XRT T VRT VSS sky130_fd_pr__res_high_po_1p41 L=8
 
-* ---- servo op-amp: T against VREF_T = IREF, drives VG (0 V when disabled)
-Xop VDDA VSS T IREF VGO IB SERVO_EN skobal_opamp
+* ---- servo op-amp: T against VREF_T = VRT, drives VG (0 V when disabled)
+Xop VDDA VSS T VRT VGO IB SERVO_EN skobal_opamp
 
 * ---- VG to the balun centre tap: Riso x Cct ~ 15 ns settles outside the loop; Cct puts the op-amp's
 * noise in common mode (DR5). Cct ~6 pF: two 40 x 40 um MIMs.

@@ -11,3 +11,7 @@ were not kept.
 | 3 | skobal_core | pair current 7% under 32 x the replica's (dev run, .op) | replica source resistor in res_high_po against Rcm in 48 ohm/sq poly, and the Ls coil's DC resistance left out: 5 mV of VGS at gm/Id ~15 | Rr in the same poly as Rcm, sized for 2 N Rcm + N R_Ls: 0.3% |
 | 4 | skobal_core | I_rep moved with VDDA (plan review, then dev run) | VREF_T from a 0.75 VDDA divider gave MP1 a VDS unlike the diode's, so the LNA current followed the supply and would settle only at the top of a slow power-up ramp | VREF_T = the mirror's gate PG: MP1 copies at the diode's VDS |
 | 5 | skobal_afe | gain 13.8 dB at 2.44 GHz with Ld = 10 nH (dev run, .ac) | each output carries ~0.85 pF (mixer, cascode drain, Rq, wires), not the 0.4 pF guessed; the tank resonated below the band | Ld = 5 nH; Rq 510 ohm de-Qs the tank to Q ~4 |
+| 6 | skobal_core | whole circuit dead at ss_cold (dev op bench): LNA current near zero | a pfet_01v8 switch in series with the mirror diode had VSG 0.93 V against a ~1.1 V threshold at ss_cold, 1.62 V, and starved the whole bias | no series switch: MPoff pulls the mirror's gate to VDDA in sleep |
+| 7 | skobal_balun | S11 -0.5 dB and gain 5.6 dB with the LNA (balun tool, 1:2 turns at OD 420 um; rf bench, tt) | one primary turn gave 0.60 nH and each secondary half 0.64 nH, far too little inductance to tune the gate network | interleaved 2:4 turns at OD 550 um: 2.09 nH and 2.24 nH per half, k 0.65; S11 -17.5 dB, gain 18.2 dB (rf, tt). Its self-resonance is now 3.2 GHz, under the 4.5 GHz aimed at (listed in signoff/pending) |
+| 8 | skobal_core | wake-up still in progress after 1.2 us; after an interrupted wake the LNA stayed near 0 mA (whole bench, tt, first run) | RT (T to VREF_T) returned to the mirror's own gate: with the replica off, MP1's current flowed back through RT into the diode node and left MP0 only IREF/8, starving the op-amp's bias | VREF_T made by a second lvt diode MP0b (node VRT) carrying its own copy of IREF |
+| 9 | skobal_core | READY 25 to 70 ns before the LNA current settled (whole bench, tt, second run) | with IREF alone in MP0b, RT's current turned MP0b off and both op-amp inputs rose to ~1.75 V, out of the NMOS pair's range, so the op-amp slewed at a fraction of its rate | MP0b eight units carrying 8 IREF: VRT stays at the diode voltage and T rises only ~0.2 V above it; settling 290 ns, margin 99 ns (whole, tt) |
