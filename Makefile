@@ -8,11 +8,17 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := rf noise loop startup whole sleep powerup
 
-.PHONY: all build balun balun-check rtl main test pytest rtl-test signoff clean
+.PHONY: all setup build balun balun-check rtl main test pytest rtl-test signoff clean
 
 all: build
 
-build: balun-check rtl
+# set-up on a fresh machine: the Python packages the project imports (and patch, for the planted faults)
+setup:
+	@if ! command -v patch >/dev/null && [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
+	  apt-get update -qq >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch >/dev/null; fi
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+build: setup balun-check rtl
 
 # the balun's lumped model, generated from its geometry and the kit's metal stack
 build/balun/skobal_balun.spice: balun/geometry.toml $(wildcard balun/*.py)

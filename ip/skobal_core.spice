@@ -57,7 +57,7 @@ XMid SERVO_ENB SERVO_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=
 * in series was off at ss_cold (VSG 0.93 V under a ~1.1 V threshold) and starved the whole bias.
 XMP0 IREF IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPoff IREF SERVO_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* I_rep = 7 x IREF into T: seven unit devices (LNA ~5.5 mA at tt with the reference's 13.7 uA)
+* I_rep = 7 x IREF into T: seven unit devices (the LNA carries 448 IREF: 6.55 mA at tt with the reference's ~14.6 uA)
 XMP1 T IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=28 L=1 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 * 1 x IREF into the op-amp's IBIAS
 XMP2 IB IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -3,7 +3,7 @@
 #
 #   cosim   build/rtl/skobal_seq_cosim.so     Verilator library for ngspice's d_cosim (vlnggen)
 #   cells   build/rtl/skobal_seq_cells.spice  Yosys onto sky130_fd_sc_hd (tt Liberty), as a SPICE subcircuit
-#   test    Verilator lint, then the self-checking Icarus bench (prints failures, reset_unknowns)
+#   test    Verilator lint, then the self-checking Icarus bench (prints seq_failures, reset_unknowns)
 #   test-gates  the same bench on the synthesised netlist, on the kit's Verilog cell models
 #   lint    Verilator lint: -Wall on the sequencer and its d_cosim wrapper, default on the bench
 #   all     cosim cells test test-gates
@@ -73,14 +73,14 @@ test: lint
 	mkdir -p $(OUT)
 	iverilog -g2012 -Wall -o $(OUT)/tb_skobal_seq.vvp $(TB) $(SEQ)
 	vvp -n $(OUT)/tb_skobal_seq.vvp | tee $(OUT)/tb_skobal_seq.log
-	@grep -q '^failures = 0$$' $(OUT)/tb_skobal_seq.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq.log
+	@grep -q '^seq_failures = 0$$' $(OUT)/tb_skobal_seq.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq.log
 
 # The synthesised netlist keeps no parameters, so the bench checks the default counts only.
 test-gates: $(OUT)/skobal_seq_cells.spice
 	iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY= -s tb_skobal_seq -o $(OUT)/tb_skobal_seq_gates.vvp \
 	    $(TB) $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v $(OUT)/skobal_seq_cells.v
 	vvp -n $(OUT)/tb_skobal_seq_gates.vvp | tee $(OUT)/tb_skobal_seq_gates.log
-	@grep -q '^failures = 0$$' $(OUT)/tb_skobal_seq_gates.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq_gates.log
+	@grep -q '^seq_failures = 0$$' $(OUT)/tb_skobal_seq_gates.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq_gates.log
 
 # The bench is linted with Verilator's default warnings (-Wall's style rules are for synthesisable code).
 lint:

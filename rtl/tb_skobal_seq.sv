@@ -7,7 +7,7 @@
 // edge of the free clock, compares the four outputs with what that count makes; outputs may
 // rise only at a clock edge and fall only as rst_n falls. Known answers: ready follows EN by
 // exactly 13 periods less the EN phase, for EN just after a clock edge.
-// Prints "failures = N" and "reset_unknowns = N" and exits non-zero unless both are 0.
+// Prints "seq_failures = N" and "reset_unknowns = N" and exits non-zero unless both are 0.
 // With +define+GATES (make -C rtl test-gates) it runs the synthesised netlist on the kit's
 // Verilog cell models, at the default counts only.
 
@@ -255,7 +255,7 @@ module tb_skobal_seq;
     #(20 * T);
 
     sleep(2 * T);
-    $display("failures = %0d", fails_a + fails_b + fails_tb);
+    $display("seq_failures = %0d", fails_a + fails_b + fails_tb);
     $display("reset_unknowns = %0d", unk_a + unk_b);
     if (fails_a + fails_b + fails_tb != 0 || unk_a + unk_b != 0) $fatal(1, "the sequencer failed its bench");
     $finish;

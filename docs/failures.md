@@ -15,3 +15,4 @@ were not kept.
 | 7 | skobal_balun | S11 -0.5 dB and gain 5.6 dB with the LNA (balun tool, 1:2 turns at OD 420 um; rf bench, tt) | one primary turn gave 0.60 nH and each secondary half 0.64 nH, far too little inductance to tune the gate network | interleaved 2:4 turns at OD 550 um: 2.09 nH and 2.24 nH per half, k 0.65; S11 -17.5 dB, gain 18.2 dB (rf, tt). Its self-resonance is now 3.2 GHz, under the 4.5 GHz aimed at (listed in signoff/pending) |
 | 8 | skobal_core | wake-up still in progress after 1.2 us; after an interrupted wake the LNA stayed near 0 mA (whole bench, tt, first run) | RT (T to VREF_T) returned to the mirror's own gate: with the replica off, MP1's current flowed back through RT into the diode node and left MP0 only IREF/8, starving the op-amp's bias | VREF_T made by a second lvt diode MP0b (node VRT) carrying its own copy of IREF |
 | 9 | skobal_core | READY 25 to 70 ns before the LNA current settled (whole bench, tt, second run) | with IREF alone in MP0b, RT's current turned MP0b off and both op-amp inputs rose to ~1.75 V, out of the NMOS pair's range, so the op-amp slewed at a fraction of its rate | MP0b eight units carrying 8 IREF: VRT stays at the diode voltage and T rises only ~0.2 V above it; settling 290 ns, margin 99 ns (whole, tt) |
+| 10 | skobal_ref | READY 644 ns before the LNA current settled when all supplies ramp together over 10 us (powerup bench, tt, case a) | the LNA current follows IREF, and IREF rose 7.3% from 1.45 V to 1.8 V (9.6% to 1.9 V): the beta multiplier's mirror drains followed VDDA (K = 4 turns a mirror error e into 1.0 e of current), and so did the output's VDS. READY rises about 0.4 us after the power-on reset releases at ~1.47 V, with the supply still far from its final value | dev sweeps of VDDA at tt, IREF change 1.5 -> 1.9 V: longer PMOS (L 4) 7.4%; longer NMOS (L 4) 7.0%; K = 16 with long devices 2.9%; plus cascodes on MN2 and the output 2.2%; low-voltage cascode PMOS mirror, lvt cascodes on MN2 and the output, K = 16 (kept): 0.6% |

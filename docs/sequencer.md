@@ -48,7 +48,7 @@ Makefile finds the project from its own place). Everything goes to `build/rtl/`.
 |--------------|-------|-----|
 | `cosim`      | `build/rtl/skobal_seq_cosim.so` | ngspice's `vlnggen` script runs Verilator on `rtl/skobal_seq_cosim_wrap.sv` (one input vector {clk, rst_n}, one output vector {ref_en, servo_en, core_en, ready}) and `rtl/skobal_seq.sv` |
 | `cells`      | `build/rtl/skobal_seq_cells.spice` (and `.v`, `.json`, `.stat`) | Yosys (`read_slang`) onto sky130_fd_sc_hd, tt Liberty; `rtl/cells_to_spice.py` writes `.subckt skobal_seq VDDD VSS CLK RST_N REF_EN SERVO_EN CORE_EN READY` |
-| `test`       | `build/rtl/tb_skobal_seq.log` | lint, then the Icarus bench `rtl/tb_skobal_seq.sv`; prints `failures = N` and `reset_unknowns = N`, exits non-zero unless both are 0 |
+| `test`       | `build/rtl/tb_skobal_seq.log` | lint, then the Icarus bench `rtl/tb_skobal_seq.sv`; prints `seq_failures = N` and `reset_unknowns = N`, exits non-zero unless both are 0 |
 | `test-gates` | `build/rtl/tb_skobal_seq_gates.log` | the same bench on the synthesised netlist, with the kit's Verilog cell models (default counts only) |
 | `lint`       | - | Verilator `-Wall` on the sequencer and the wrapper; default warnings on the bench |
 
@@ -88,7 +88,7 @@ constant D from a `conb_1` tie cell. It fails on a latch or a flop without reset
     signoff sim dev/seq.toml ctl_cells --corner C
     signoff sim dev/seq.toml ctl_sleep --corner C
 
-Icarus bench, RTL and gate level alike: `failures = 0`, `reset_unknowns = 0`. Its known answers:
+Icarus bench, RTL and gate level alike: `seq_failures = 0`, `reset_unknowns = 0`. Its known answers:
 EN high from t = 0 (1 ps power-on pulse): ready 406.250 ns; EN 0.1 ns after a rising edge with
 the clock gate first: 406.150 ns; with the reset first: 374.900 ns; EN 0.1 ns before an edge:
 375.100 ns. Each of these mutants of the RTL made it fail (exit 1): ready at count 10, servo
