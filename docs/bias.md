@@ -1,0 +1,175 @@
+# Bias: the reference, the servo op-amp and the power-on reset
+
+Three blocks set up the front end's bias and hold it off until the supplies can carry it:
+`skobal_ref` makes IREF, `skobal_opamp` closes the servo that turns IREF into the LNA current, and
+`skobal_por` holds the sequencer in reset until all three supplies are high enough for that current
+to be final. Every figure below is from the schematic (no block is drawn yet), printed by
+`signoff sim signoff/skobal.toml BENCH --corner CORNER --samples 0` unless a line says otherwise.
+Corners: tt 1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V 85 C.
+
+## skobal_ref: constant-gm current reference
+
+`.subckt skobal_ref VDDA VSS IREF EN`. IREF sinks the core's current from an outside
+diode-connected PMOS.
+
+Topology: a beta multiplier. MN1 (one unit, W = 8 L = 2) and MN2 (K = 16 units) carry equal
+currents set by the low-Vt PMOS 1:1 mirror MP1/MP2; RS in MN2's source sets
+
+    I = 2 / (beta1 RS^2) (1 - 1/sqrt(K))^2
+
+Sizing reasons:
+
+- K = 16, not 4: the LNA current follows IREF, and READY may rise soon after the power-on reset
+  releases on a slow supply ramp, so IREF must already be near its value at the full supply there.
+  A mirror error e moves I by e (1/sqrt(K)) / (1 - 1/sqrt(K)): 1.0 e at K = 4, 0.33 e at K = 16.
+- Low-voltage cascodes keep e from following VDDA: MP1c/MP2c (low-Vt PMOS, W = 40 L = 1) on the
+  mirror, biased at VBP = VDDA - VSG of a narrow low-Vt diode MPB (W/L = 1, about 20 times the mirror's
+  current density, fed by MNB, one unit on NG), which leaves the mirror devices about 0.2 V of VSD;
+  MC2 (low-Vt NMOS, W = 64 L = 1, gate on NG) holds MN2's drain near NG - 0.5 V.
+- The mirror is low-Vt (VSG about 0.7 V) so that the cascode fits above MN1 and MC2 at 1.45 V.
+- RS: res_high_po_0p35, l = 7.8 (about 9.6 kohm at tt), for about 14 uA at tt.
+- Output: MNO (one unit, 1:1 with MN1) cascoded by MNOc (low-Vt, W = 32 L = 1), so that its VDS
+  does not follow the IREF node, which sits a PMOS VSG below VDDA in the core.
+- Power-down: EN low pulls PG to VDDA and NG (with IREF's mirror) to VSS.
+- Start-up, current-sensing and with no memory: MSS (W = 1 L = 2, gate on NG) pulls X low once the
+  core runs; a weak pull-up of eight W = 0.42 L = 20 PMOS in series holds X high in the dead state;
+  while X is high MSU (W = 2 L = 0.5) pulls PG down and MSU2 pulls VBP down, so the cascodes conduct
+  from the first instant; MSUE cuts that path while EN is low, and MXR sets X high while EN is low so
+  that the start-up fires at the next EN rise however short the sleep.
+
+### Figures: startup bench, schematic
+
+Three starts into the core's load from every node at 0 V (ramp, long sleep, 20 ns and 50 ns EN-low
+pulses); rows ref_start (iref_ua at least 1 uA), iref_err (at most 2 %) and startup_leak (at most 1 %).
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| iref_ua (uA) | 14.498 | 10.741 | 14.190 | 19.375 |
+| iref_err_pct (%) | 2.8e-5 | 7.8e-5 | 2.6e-5 | 2.3e-7 |
+| startup_pct (%) | 0.462 | 0.361 | 0.265 | 0.533 |
+| t_ref_ns, EN rise to IREF within 2 % (ns) | 87.0 | 94.1 | 93.8 | 71.0 |
+| t_ramp_ns, supply ramp end to IREF within 2 % (ns) | 143.6 | 1424.6 | 1363.4 | 0 |
+| i_sleep_na, EN low (nA) | 2.89 | 2.64 | 3.32 | 9.18 |
+
+All three rows are met at every corner. t_ref_ns at ss_cold (94.1 ns) is 0.35 ns longer than the
+sequencer's 93.75 ns from ref_en to servo_en and core_en; no row judges that gap on its own.
+
+### Planted fault ref_start_dead
+
+The fault ties XMSU's gate to VSS (MSU2 is left). Applied to a copy of the project, the startup
+bench printed iref_ua = 0.000598 uA at tt, 0.000192 uA at ss_cold and 0.000695 uA at ss_hot: row
+ref_start fails, so the fault is caught. At ff_hot the faulted reference still started
+(iref_ua = 19.375 uA, t_ref_ns = 990.9 ns): the low-Vt mirror's leakage at 85 C, with the cascodes
+opened by MSU2, carries the core out of its dead state in about 1 us. The start-up device is what
+starts the reference at the other three corners, and what starts it in tens of ns at ff_hot.
+
+## skobal_opamp: the servo's two-stage Miller op-amp
+
+`.subckt skobal_opamp VDDA VSS INP INN OUT IBIAS EN`. IBIAS: 10 uA into the pin from the outside PMOS
+mirror. EN low: no current, OUT at VSS (the LNA gate bias is then 0 V).
+
+Topology: low-Vt NMOS input pair M1/M2 with a low-Vt PMOS mirror load M3/M4, tail M5; second stage
+M6 (low-Vt PMOS) with M7 (NMOS) as its current source; Miller capacitor with a series resistor; one
+regular-Vt PMOS header for both stages.
+
+Sizing reasons:
+
+- Input common mode 0.9 to 1.3 V with VDDA down to 1.62 V. A PMOS pair would need its common mode
+  below about VDDA - VSG - Vdsat(tail) = 0.4 V at ss_cold (pfet_01v8 VSG is 1.0 to 1.2 V there). An
+  NMOS pair fits when both its VGS and the load's VSG are low: the low-Vt devices give 0.6 V and 0.8 V
+  at ss_cold, leaving the tail 0.28 V at 0.9 V and the pair 0.15 V of VDS at 1.3 V.
+- Bias unit: NMOS W = 4 L = 2 at 5 uA (Vov about 0.15 V); L = 2 for mirror accuracy and output
+  resistance. MB two units (10 uA), M5 eight units (40 uA), M7 twenty units (100 uA).
+- M1/M2: W/L = 40 (W = 40 L = 1) puts the pair near weak inversion (gm about 0.4 mS, low VGS); L = 1
+  for gain and offset. M3/M4: W = 20 L = 1 for output resistance (stage-1 gain about 47 to 50 at tt).
+- M6: five times M3 at the same L and current density, so X1 rests at M3's drain voltage (no
+  systematic offset). OUT reaches down to about M7's Vdsat, 0.2 V.
+- Cc about 1.0 pF (22 x 22 um MIM) sets GBW = gm1 / (2 pi Cc) near 30 MHz; RZ about 2 kohm, above
+  1/gm6, moves the zero into the left half plane.
+- Header MH (pfet_01v8, W = 80 L = 0.35): the low-Vt PMOS leak about 1 uA at ff_hot with VSG = 0, so
+  they must not see VDDA while EN is low; it drops 12 to 16 mV at 150 uA.
+
+### Figures: op-amp bench (benches/opamp.sp) and loop bench, schematic
+
+The op-amp bench is not one of the configuration's benches and no row judges it: it was run through a
+development configuration that includes signoff/skobal.toml and adds it as a bench. Open loop, the
+worst of five (common mode, output) points; IBIAS 10 uA ideal; load 100 fF plus 2 kohm and 6 pF.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| a0_db, open-loop gain at 1 Hz (dB) | 63.95 | 60.81 | 61.87 | 61.62 |
+| gbw_mhz (MHz) | 32.83 | 37.66 | 26.42 | 30.24 |
+| pm_deg, unity-gain feedback (deg) | 72.3 | 82.5 | 72.9 | 65.5 |
+| i_opamp_ua, supply plus IBIAS (uA) | 162.7 | 163.4 | 163.2 | 162.2 |
+| t_settle_ns, 0.2 V follower step to 2 % (ns) | 38.0 | 36.2 | 44.1 | 38.6 |
+| i_off_na, EN low (nA) | 0.0079 | 0.0051 | 0.0107 | 0.0178 |
+
+In its place in the servo (loop bench; rows servo_pm at least 45 deg, servo_crossings exactly 1):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| pm_deg (deg) | 78.41 | 80.35 | 80.20 | 75.02 |
+| gm_db (dB) | 19.71 | 19.56 | 20.07 | 19.60 |
+| f_unity_mhz (MHz) | 33.47 | 25.04 | 24.89 | 39.72 |
+| crossings | 1 | 1 | 1 | 1 |
+
+## skobal_por: power-on reset on three supplies
+
+`.subckt skobal_por VDDD VDDA VDDRF VSS POR`; POR is a logic level on VDDD, high = reset.
+
+Topology: one detector per supply, each powered by the supply it watches alone, so the supplies may
+come up in any order; POR is the NAND of the three detectors' GOOD outputs, on VDDD, so an absent or
+low supply holds reset. In each detector:
+
+- Threshold, a bandgap comparison: Q1 (one pnp unit) and Q2 (eight units) behind equal resistors RA
+  carry equal currents where X = E1, that is where I RB = VT ln 8; then
+  SP = Vbe1 + (RA/RB) VT ln 8, and RT over RSH lifts it to the supply:
+
+      trip = SP (1 + RT/RSH) + 2 RT VT ln(8) / RB    (plus the bias switch's drop, 5 mV)
+
+- Comparator: low-Vt NMOS pair (W = 4 L = 2, 8 um^2 for a small offset: the trip moves about six
+  times the comparator's offset) with a low-Vt PMOS mirror, so that it works from about 1.2 V at
+  ss_cold; its polarity makes a starved comparator read "not yet".
+- Latch, skewed (strong and weak inverters, 50 fF MIM to S on GB and to VSS on G) to come up with
+  GOOD low on any ramp; set once through two inverters on S.
+- The latch switches the detector's bias off (header MH, pfet_01v8 W = 40 L = 0.5): after release
+  only leakage flows. The latch forgets only when its supply collapses; a sag after release is not
+  watched.
+
+Sizing reasons for the trip: the LNA current is within 2 % of its value at the full supply from
+1.305 V (tt), 1.425 V (ss_cold), 1.215 V (ss_hot) and 1.36 V (ff_hot) up (linereg bench, schematic;
+row lna_supply holds it at 1.45 V or less), and every corner's supply is at least 1.62 V. RT,
+res_high_po_0p35 l = 30, puts the trip between the two: the lowest trip (ss_cold) is 54 mV above that
+corner's 2 % point, the highest (ss_hot) 94 mV under its 1.62 V supply. With l = 26 the trip was
+1.44 V at ss_cold, 18 mV above the 2 % point and under row por_trip's 1.45 V.
+
+One detector draws about 13 uA while it watches its supply (an operating point of one detector at
+tt and 1.45 V with the latch clear, not kept as a bench), so about 40 uA flows during a power-up
+and nothing but leakage once POR has released.
+
+### Figures: por bench, schematic
+
+Six copies: all three supplies together (1 us and 1 ms ramps), VDDD first (1 us; 1 ms), VDDA and
+VDDRF first (1 ms), VDDRF last (1 ms after 1 us ramps); every node at 0 V at the start. The 1 us case
+with all supplies together is judged on its own 40 us transient with a 2 ns step, the rest on a
+2.3 ms transient with a 50 ns step. Rows: por_ok (1), por_trip (1.45 to 1.6 V), por_current
+(at most 0.1 uA, ff_hot). About 2.5 minutes a corner.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| por_ok | 1 | 1 | 1 | 1 |
+| por_trip_v, least lowest supply at release (V) | 1.4947 | 1.4788 | 1.5255 | 1.5085 |
+| por_trip_hi_v, greatest over the 1 ms cases (V) | 1.4953 | 1.4793 | 1.5259 | 1.5090 |
+| t_por_us, 1 us ramp end to release (us) | -0.023 | 0.083 | 0.227 | -0.097 |
+| i_por_ua, all supplies after release (uA) | 6.6e-5 | 4.4e-5 | 7.2e-5 | 1.75e-4 |
+
+A negative t_por_us is a release before the 1 us ramp has ended (the supply already past the trip).
+
+## Not run
+
+- Mismatch: no block here was run with samples; the POR trip's spread from the comparator's offset
+  and the resistors' matching is not known from simulation.
+- The POR inside the whole chip: the powerup and sleep benches include it but were not run with the
+  trip above; the por bench drives ideal ramps through 10 ohm.
+- Supply sags and brown-out after release (not watched by design), ramps other than 1 us and 1 ms.
+- Layout: none of the three blocks is drawn; no extracted figure exists.
