@@ -6,7 +6,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := rf noise loop startup whole sleep powerup
+BENCHES := rf noise loop startup por linereg whole sleep powerup logic
 
 .PHONY: all setup build balun balun-check rtl main test pytest rtl-test signoff clean
 
