@@ -152,8 +152,8 @@ and nothing but leakage once POR has released.
 Six copies: all three supplies together (1 us and 1 ms ramps), VDDD first (1 us; 1 ms), VDDA and
 VDDRF first (1 ms), VDDRF last (1 ms after 1 us ramps); every node at 0 V at the start. The 1 us case
 with all supplies together is judged on its own 40 us transient with a 2 ns step, the rest on a
-2.3 ms transient with a 50 ns step. Rows: por_ok (1), por_trip (1.45 to 1.6 V), por_current
-(at most 0.1 uA, ff_hot). About 2.5 minutes a corner.
+2.3 ms transient with a 50 ns step. Rows: por_ok (1), por_trip (at least 1.45 V), por_trip_hi (at most
+1.6 V), por_current (at most 0.1 uA, ff_hot). About 2.5 minutes a corner.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -169,7 +169,8 @@ A negative t_por_us is a release before the 1 us ramp has ended (the supply alre
 
 - Mismatch: no block here was run with samples; the POR trip's spread from the comparator's offset
   and the resistors' matching is not known from simulation.
-- The POR inside the whole chip: the powerup and sleep benches include it but were not run with the
-  trip above; the por bench drives ideal ramps through 10 ohm.
+- The POR inside the whole chip was run in CI's `signoff run` (schematic): powerup bench READY margin
+  95.8 / 45.0 / 69.4 / 136 ns (tt / ss_cold / ss_hot / ff_hot; row powerup_ready), sleep bench 0.345 uA
+  at ff_hot; the por bench itself drives ideal ramps through 10 ohm.
 - Supply sags and brown-out after release (not watched by design), ramps other than 1 us and 1 ms.
 - Layout: none of the three blocks is drawn; no extracted figure exists.
