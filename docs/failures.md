@@ -15,7 +15,7 @@ were not kept.
 | 7 | skobal_balun | S11 -0.5 dB and gain 5.6 dB with the LNA (balun tool, 1:2 turns at OD 420 um; rf bench, tt) | one primary turn gave 0.60 nH and each secondary half 0.64 nH, far too little inductance to tune the gate network | interleaved 2:4 turns at OD 550 um: 2.09 nH and 2.24 nH per half, k 0.65; S11 -17.5 dB, gain 18.2 dB (rf, tt). Its self-resonance is now 3.2 GHz, under the 4.5 GHz aimed at (listed in signoff/pending) |
 | 8 | skobal_core | wake-up still in progress after 1.2 us; after an interrupted wake the LNA stayed near 0 mA (whole bench, tt, first run) | RT (T to VREF_T) returned to the mirror's own gate: with the replica off, MP1's current flowed back through RT into the diode node and left MP0 only IREF/8, starving the op-amp's bias | VREF_T made by a second lvt diode MP0b (node VRT) carrying its own copy of IREF |
 | 9 | skobal_core | READY 25 to 70 ns before the LNA current settled (whole bench, tt, second run) | with IREF alone in MP0b, RT's current turned MP0b off and both op-amp inputs rose to ~1.75 V, out of the NMOS pair's range, so the op-amp slewed at a fraction of its rate | MP0b eight units carrying 8 IREF: VRT stays at the diode voltage and T rises only ~0.2 V above it; settling 290 ns, margin 99 ns (whole, tt) |
-| 10 | skobal_ref | READY 644 ns before the LNA current settled when all supplies ramp together over 10 us (powerup bench, tt, case a) | the LNA current follows IREF, and IREF rose 7.3% from 1.45 V to 1.8 V (9.6% to 1.9 V): the beta multiplier's mirror drains followed VDDA (K = 4 turns a mirror error e into 1.0 e of current), and so did the output's VDS. READY rises about 0.4 us after the power-on reset releases at ~1.47 V, with the supply still far from its final value | dev sweeps of VDDA at tt, IREF change 1.5 -> 1.9 V: longer PMOS (L 4) 7.4%; longer NMOS (L 4) 7.0%; K = 16 with long devices 2.9%; plus cascodes on MN2 and the output 2.2%; low-voltage cascode PMOS mirror, lvt cascodes on MN2 and the output, K = 16 (kept): 0.6% |
+| 10 | skobal_ref | READY 644 ns before the LNA current settled when all supplies ramp together over 10 us (powerup bench, tt, case a) | the LNA current follows IREF, and IREF rose 8.9% from 1.45 V to 1.8 V (9.5% from 1.5 V to 1.9 V; dev .dc sweep, schematic): the beta multiplier's mirror drains followed VDDA (K = 4 turns a mirror error e into 1.0 e of current), and so did the output's VDS. READY rises about 0.4 us after the power-on reset releases at ~1.47 V, with the supply still far from its final value | dev .dc sweeps of VDDA at tt (schematic), IREF change 1.5 -> 1.9 V: longer PMOS (L 4) 7.4%; longer NMOS (L 4) 7.0%; K = 16 with long devices 2.9%; plus cascodes on MN2 and the output 2.2%; low-voltage cascode PMOS mirror, lvt cascodes on MN2 and the output, K = 16 (kept): 0.6% |
 | 11 | por bench | first run at tt: ERROR "case 1: too few samples with VDDD >= 1.0 V and a supply below 1.3 V" | the 1 us ramp crosses 1.0 to 1.3 V in about 170 ns: three samples at the 2.3 ms transient's 50 ns step | case 1 judged on its own 40 us transient with a 2 ns step |
 | 12 | por bench | second run at tt: ERROR "final supply 0.054 V is not a corner's VDD" | the supply check in the new short transient read a copy still on its 1 ms ramp | check the supply on copy 1, which is up by 11 us |
 | 13 | skobal_por | trip 1.443 V at ss_cold with RT l = 26 (por bench, all corners 1.443 to 1.479 V) | only 18 mV above the LNA current's 2% point at ss_cold (1.425 V, linereg bench), and under 1.45 V | RT l = 30: 1.479 to 1.526 V |
