@@ -1,6 +1,6 @@
 """skobal_balun: the lumped three-port model of the front end's 1:2 transformer balun.
 
-See docs/balun.md; the command line is `python3 -m balun --help`.
+See doc/balun.md; the command line is `python3 -m balun --help`.
 """
 
 import os

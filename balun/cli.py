@@ -135,7 +135,7 @@ def generate(args) -> str:
               f"{turns_text(g.turns_s)} {g.ws_um:g} um (centre-tapped, interleaved), spacing {g.s_um:g} um, "
               "met5 + met4 strap",
               f"kit: {st.kit} ({st.tech_file}), RC corner {st.corner}",
-              f"each winding's series Q = {g.q_target:g} at {f0 / 1e9:g} GHz (RQ*); see docs/balun.md"]
+              f"each winding's series Q = {g.q_target:g} at {f0 / 1e9:g} GHz (RQ*); see doc/balun.md"]
     out.write_text(write_subckt(circuit, netlist_command(args.argv), header, f"{n}:{g.turns_s}"))
 
     # three-port network, Touchstone out and back in

@@ -24,7 +24,7 @@
 *     sky130_fd_pr__ind_05_220 (5358 ohm, 223.7 fF; ind_05_125 gives 1.31 ns), and
 *     Csub = Cox_end * rho eps_si eps0 / tau with rho = 10 ohm cm assumed (the kit gives no bulk
 *     resistivity): rho eps_si eps0 = 0.1 * 11.9 * 8.854e-12 = 1.0536e-11 s.
-* This is the same substrate model as the balun tool's (docs/balun.md).
+* This is the same substrate model as the balun tool's (doc/balun.md).
 
 .subckt skobal_coil A B SUB L=1n
 .param rser = {2*3.141592653589793*2.44e9*L/10}

@@ -78,7 +78,7 @@ XRr SR VSS sky130_fd_pr__res_generic_po W=1 L=38.6
 * on the mirror's own gate it would have left MP0 only IREF/8 (starving MP1, MP2 and so the op-amp). On
 * VRT it is less than the 8 IREF there, so VRT stays put and T rises only 7 IREF x RT (~0.2 V) above it,
 * inside the op-amp's input range (with IREF alone on MP0b, T and VRT both rose near VDDA, out of the
-* NMOS pair's range, and the wake-up took 460 ns; docs/failures.md). T - VRT = RT x I_RT > 0 keeps its sign.
+* NMOS pair's range, and the wake-up took 460 ns; doc/failures.md). T - VRT = RT x I_RT > 0 keeps its sign.
 XMPx NX IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNx NX NX VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMNy VRT NX VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22

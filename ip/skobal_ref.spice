@@ -12,7 +12,7 @@
 * power-on reset releases (about 1.47 V) on a slow supply ramp, so IREF must already be within 2% of its
 * value at the full supply there. A mirror error e moves I by e (1/sqrt(K))/(1 - 1/sqrt(K)): 1.0 e at
 * K = 4, 0.33 e at K = 16; cascodes keep e from following VDDA. From 1.45 to 1.8 V at tt, IREF moved 8.9%
-* with the first cut (K = 4, no cascode) and 0.5% with this one (dev sweeps, docs/failures.md).
+* with the first cut (K = 4, no cascode) and 0.5% with this one (dev sweeps, doc/failures.md).
 * PMOS 1:1 mirror, low-Vt (VSG ~0.7 V) so that a cascode fits above MN1/MC2 at 1.45 V. Low-voltage cascode:
 * MP1c/MP2c hold both mirror drains (A1, A2) at VBP + VSG, equal whatever VDDA does; the diode connection
 * is taken from MP2c's drain (PG)

@@ -13,7 +13,7 @@
 // Count 0 is the second clock edge that the first synchroniser flop takes after EN, so ready
 // follows EN by (1 + READY_COUNT) periods plus the wait for that first edge: at most
 // (2 + READY_COUNT) * T = 13 * 31.25 ns = 406 ns (a runt first edge lost), plus the gates'
-// delays, inside the 500 ns wake-up budget. docs/sequencer.md gives the phases simulated.
+// delays, inside the 500 ns wake-up budget. doc/sequencer.md gives the phases simulated.
 
 `timescale 1ns / 1ps
 

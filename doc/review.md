@@ -9,7 +9,7 @@ filled in from the last whole `signoff run` (see the README's results table, whi
 |---|---|---|
 | DR1 no element resonates the gate capacitance | rf and noise benches (skobal_afe: Cex, Cp, the balun's leakage inductance) | see README table: gain, s11, nf rows |
 | DR2 S11 at the corners with input Q up to 4 | rf bench at tt, ss_cold, ss_hot, ff_hot, with the RFIN wire load and the primary MIM in every run | see README table: s11 row |
-| DR3 Q = 10 windings in met5 alone need OD ~530 um | balun tool report (python3 -m balun generate): each winding's Q, self-resonance and loss; tests/test_balun.py | see docs/balun.md |
+| DR3 Q = 10 windings in met5 alone need OD ~530 um | balun tool report (python3 -m balun generate): each winding's Q, self-resonance and loss; tests/test_balun.py | see doc/balun.md |
 | DR4 the servo has a dead equilibrium | loop bench: Tian probe at the op-amp output (pm_deg) and a .dc sweep of VG (crossings = 1, row servo_crossings); whole bench wakes from sleep | see README table: servo_pm, servo_crossings |
 | DR5 the centre tap floats at RF; the pair passes common mode | Cct 6.4 pF from CT to VSS, Riso 2 kohm; Rcm 30 ohm under the Ls centre tap; rf bench phase at four corners and 30 mismatch samples | see README table: phase, phase_mc |
 | DR6 clocking in sleep reaches the sleep limit | sleep bench at ff_hot, EN low, CLK running, sequencer in kit cells behind one kit and2 at the root of CLK | see README table: sleep row |
