@@ -53,8 +53,15 @@ main: build
 	  signoff sim signoff/skobal.toml $$b --corner tt 2>&1 | tee build/main/$$b.tt.log || exit 1; \
 	done
 
+# the configurations run side by side; each log is printed whole when all have ended
 signoff:
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build/logs
+	@pids=; for c in $(CONFIGS); do \
+	  ( start=$$(date +%s); signoff run $$c > build/logs/$$(basename $$c .toml).log 2>&1; rc=$$?; \
+	    echo "$$c: exit $$rc after $$(( $$(date +%s) - start )) s" >> build/logs/$$(basename $$c .toml).log; exit $$rc ) & pids="$$pids $$!"; \
+	done; fail=0; for p in $$pids; do wait $$p || fail=1; done; \
+	for c in $(CONFIGS); do echo "== signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; \
+	exit $$fail
 
 test: build pytest rtl-test signoff
 
