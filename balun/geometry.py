@@ -30,12 +30,16 @@ Who goes over:
   primary over primary: the part nearer P1;
   secondary half A and half B alternate, A over at the first (bottom, outermost first, then top);
   a half over itself: the part nearer its first end.
-Angles: a leg over or under a straight ring, 90 degrees; two legs, 45 degrees (as drawn
-in a symmetric crossover).  For N = 1 this gives the three crossings X1 (A over B, 45 deg),
-X2, X3 (the primary ring over each secondary leg, 90 deg); for N = 2, seven at the bottom
-and one at the top (see crossings(); the report lists them).
+Angles: each leg is drawn as a straight 45 degree ramp (layout/skobal_balun.py), so two legs,
+one rising and one falling, cross at 90 degrees, and a leg over or under a straight ring at
+45 degrees.  For N = 1 this gives the three crossings X1 (A over B, 90 deg), X2, X3 (the
+primary ring over each secondary leg, 45 deg); for N = 2, seven at the bottom and one at the
+top (see crossings(); the report lists them).
 
-Lengths are on the track centre lines; a leg is counted by its radial run.
+Lengths are on the track centre lines.  A leg's ramp covers its radial run dy diagonally, and
+the two ring arms that it joins stop dy short of the axis between them, so a leg adds
+dy (sqrt 2 - 1) to the rings' length.  The inductance keeps the Manhattan path of the rings
+to the axis and a radial leg (winding_segments).
 """
 
 from __future__ import annotations
@@ -296,19 +300,20 @@ class Geometry:
             else:
                 over = p if p.t < q.t else q
             under = q if over is p else p
-            angle = 90.0 if isinstance(p, Through) or isinstance(q, Through) else 45.0
+            angle = 45.0 if isinstance(p, Through) or isinstance(q, Through) else 90.0
             out.append(Crossing(f"X{n}", side, over, under, angle))
         return out
 
     # --- lengths (um) ---
     def leg_run_um(self, leg: Leg) -> float:
+        """The leg's radial run dy."""
         sides = self.sides_um
         return 0.5 * abs(sides[leg.lane_from] - sides[leg.lane_to])
 
     def section_length_um(self, section: str) -> float:
         sides = self.sides_um
         rings = sum(2 * sides[h.lane] for h in self.half_rings() if h.section == section)
-        legs = sum(self.leg_run_um(l) for l in self.legs() if l.section == section)
+        legs = sum((math.sqrt(2.0) - 1.0) * self.leg_run_um(l) for l in self.legs() if l.section == section)
         return rings + legs
 
     @property
