@@ -3,12 +3,13 @@
 #   make test    builds everything, runs the project's tests and `signoff run` on every configuration
 SHELL := /bin/bash
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := rf noise loop startup por linereg whole sleep powerup logic
 
-.PHONY: all setup build balun balun-check rtl main test pytest rtl-test signoff clean
+.PHONY: all setup build balun balun-check layout rtl main test pytest rtl-test signoff clean
 
 all: build
 
@@ -18,7 +19,7 @@ setup:
 	  apt-get update -qq >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch >/dev/null; fi
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 
-build: setup balun-check rtl
+build: setup balun-check layout rtl
 
 # the balun's lumped model, generated from its geometry and the kit's metal stack
 build/balun/skobal_balun.spice: balun/geometry.toml $(wildcard balun/*.py)
@@ -34,6 +35,12 @@ balun: build/balun/skobal_balun.spice
 balun-check: build/balun/skobal_balun.spice
 	@cmp -s $< ip/skobal_balun.spice || { echo "ip/skobal_balun.spice differs from the balun tool's output: run make balun"; exit 1; }
 	@echo "ip/skobal_balun.spice is the balun tool's output"
+
+# the balun's layout, drawn from the same geometry (KLayout's Python module)
+layout: build/gds/skobal_balun.gds
+
+build/gds/skobal_balun.gds: layout/skobal_balun.py balun/geometry.toml balun/geometry.py
+	$(KLAYOUT_PYTHON) layout/skobal_balun.py --geometry balun/geometry.toml --out $@
 
 # the sequencer: Verilator library for d_cosim and the kit-cell netlist
 rtl:
