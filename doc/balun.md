@@ -21,8 +21,8 @@ outside; S1, S2 secondary ends; CT centre tap; SUB substrate): plain R, L, C, K,
 | | value |
 |---|---|
 | outer diameter | 550 um (inner diameter 166 um) |
-| primary | 2 turns, 35 um wide, 3058 um of track |
-| secondary | 4 turns, 28 um wide, centre-tapped, 3028 um of track per half |
+| primary | 2 turns, 35 um wide, 2944 um of track |
+| secondary | 4 turns, 28 um wide, centre-tapped, 2932 um of track per half |
 | spacing | 2 um (met5 minimum 1.6 um) |
 | turns ratio | 2:4, i.e. 1:2 (impedance 1:4) |
 
@@ -35,24 +35,28 @@ ring (its electrical midpoint), and back as the mirror image. Half A runs S1 to 
 top gaps outward, crossing nothing; CT (top middle of the innermost ring) leaves in met3 under
 the rings.
 
-Ring changes (legs) sit on the vertical axis; at a crossing the one over is met5 alone, the one
-under met4 alone. Over: the primary over the secondary; over itself, its part nearer P1; A and
-B alternate, A over first. The report lists eight crossings of two legs at 45 degrees (rings 0
-outer to 5 inner):
+Ring changes (legs) sit at the top and bottom middle, each a straight 45 degree ramp between
+the arms of its two rings; at a crossing the one over is met5 alone, the one under met4 alone.
+Over: the primary over the secondary; over itself, its part nearer P1; A and B alternate, A over
+first. The report lists eight crossings of two legs, one rising and one falling, so each at 90
+degrees (rings 0 outer to 5 inner):
 * bottom middle: X1 P 4-1 over A 0-2; X2 A 0-2 over B 2-0; X3 P 1-4 over B 5-3; X4 P 1-4 over
   P 4-1; X5 P 1-4 over B 2-0; X6 B 5-3 over A 3-5; X7 P 4-1 over A 3-5;
-* top middle: X8 A 2-3 over B 3-2. Plates 1109 to 1732 um^2; a conductor alone runs 43.6 um
-  across a 28 um track, 53.5 um across a 35 um one. Track, strapped / met5 alone / met4 alone:
-  primary 2776.6 / 227.9 / 53.5 um, 12 via4 arrays; half A 2790.2 / 87.2 / 150.6 um, half B
-  2790.2 / 43.6 / 194.2 um, 10 arrays each.
+* top middle: X8 A 2-3 over B 3-2. Plates 784 to 1225 um^2; a conductor alone runs 32 um
+  across a 28 um track, 39 um across a 35 um one. Track, strapped / met5 alone / met4 alone:
+  primary 2738.4 / 167.0 / 39.0 um, 12 via4 arrays; half A 2757.9 / 64.0 / 110.0 um, half B
+  2757.9 / 32.0 / 142.0 um, 10 arrays each. A ramp covers its radial run dy diagonally while the
+  arms it joins stop dy short of the axis, so each leg adds dy (sqrt 2 - 1) to the rings' length.
+  The inductance keeps the Manhattan path through the axis.
 
 Why this size. The gate network's match (input Q 1 to 1.5 with Cgs + Cex and a MIM across the
 primary) needs, in `[targets]`, primary L 1.4 to 2.4 nH, each secondary half 2.0 to 3.6 nH
 (5 to 12 end to end), k primary to half 0.55 to 0.85, between halves 0.3 to 0.75; the tool
 checks the model's L1 + L11 and K against them. One turn each at OD 420 um gave 0.60 nH (Design
 failures, entry 7). Q before RQ at the high RC corner, primary / secondary (balun tool report,
-model, OD changed alone): 10.30 / 11.01 at 550 um, 10.13 / 10.83 at 540 um, 9.97 / 10.64 at
-530 um; 550 um keeps 0.3 of margin.
+model, OD changed alone): 10.87 / 11.60 at 550 um, 10.71 / 11.42 at 540 um, 10.55 / 11.24 at
+530 um. OD 550 um was chosen when the model still crossed the legs at 45 degrees and 530 um
+missed (9.97); with the drawn 90 degree crossings it keeps 0.87 of margin.
 
 ## Kit figures (read, never typed in)
 
@@ -103,49 +107,97 @@ and low rows: `--corner high|low`); 50 ohm at P1, P2 grounded, S1, S2 each 100 o
 
 | figure | value |
 |---|---|
-| primary L, L_dc / at 2.44 GHz | 2.094 / 3.387 nH (Greenhouse 2.186 nH) |
-| secondary L end to end, CT open, L_dc / at 2.44 GHz | 6.817 / 12.367 nH (Greenhouse 7.049 nH); 2.239 nH per half |
-| k: P-A = P-B, A-B (Greenhouse); P to S end to end at 0.244 / 2.44 GHz | 0.650, 0.522; 0.748 / 0.843 |
-| leakage Lp(1-k^2) / Ls(1-k^2), 0.244 GHz; 2.44 GHz | 0.926 / 3.015 nH; 0.983 / 3.589 nH |
-| R_dc / R_ac at 2.44 GHz | primary 1.694 / 2.208 ohm; half A 2.143 / 2.773; half B 2.171 / 2.802 |
-| one-port Q at 2.44 GHz, capacitors in, other winding open | primary 4.42, secondary 2.50 |
-| insertion loss (transducer); input impedance at P1 | 2.604 dB (1.123 dB mismatch at P1); 27.58 + j33.56 ohm, S11 -6.42 dB |
-| amplitude / phase imbalance | 0.806 dB / 0.792 deg |
-| maximum available gain, P1 to S1-S2, CT open | -1.276 dB (K 1.043); source 30.32 - j19.85 ohm, load 114.74 - j53.85 ohm differential |
-| ngspice against numpy, V(P1), V(S1), V(S2) | 1.03e-6 relative |
+| primary L, L_dc / at 2.44 GHz | 2.094 / 3.058 nH (Greenhouse 2.186 nH) |
+| secondary L end to end, CT open, L_dc / at 2.44 GHz | 6.817 / 10.972 nH (Greenhouse 7.049 nH); 2.239 nH per half |
+| k: P-A = P-B, A-B (Greenhouse); P to S end to end at 0.244 / 2.44 GHz | 0.650, 0.522; 0.747 / 0.825 |
+| leakage Lp(1-k^2) / Ls(1-k^2), 0.244 GHz; 2.44 GHz | 0.926 / 3.016 nH; 0.975 / 3.499 nH |
+| R_dc / R_ac at 2.44 GHz | primary 1.604 / 2.091 ohm; half A 2.031 / 2.631; half B 2.051 / 2.651 |
+| one-port Q at 2.44 GHz, capacitors in, other winding open | primary 5.27, secondary 3.10 |
+| insertion loss (transducer); input impedance at P1 | 2.953 dB (1.422 dB mismatch at P1); 23.57 + j33.58 ohm, S11 -5.54 dB |
+| amplitude / phase imbalance | 0.733 dB / 0.807 deg |
+| maximum available gain, P1 to S1-S2, CT open | -1.282 dB (K 1.044); source 29.36 - j20.92 ohm, load 109.79 - j60.49 ohm differential |
+| ngspice against numpy, V(P1), V(S1), V(S2) | 1.61e-6 relative |
 
 | RC corner | series Q before RQ, P / S | RQ, P / each half | series Q after RQ | self-resonance, P / S (one-port) |
 |---|---|---|---|---|
-| nom | 12.169 / 12.806 | 0.568 / 1.134 ohm | 10.000 / 10.000 | 3.239 / 3.131 GHz |
-| high | 10.297 / 11.009 | 0.092 / 0.474 ohm | 10.000 / 10.000 | 2.996 / 2.909 GHz |
-| low | 15.252 / 15.629 | 1.098 / 1.865 ohm | 10.000 / 10.000 | 4.217 / 4.078 GHz |
+| nom | 12.842 / 13.497 | 0.705 / 1.341 ohm | 10.000 / 10.000 | 3.515 / 3.388 GHz |
+| high | 10.867 / 11.600 | 0.254 / 0.714 ohm | 10.000 / 10.000 | 3.388 / 3.280 GHz |
+| low | 16.087 / 16.484 | 1.207 / 2.038 ohm | 10.000 / 10.000 | 4.660 / 4.494 GHz |
 
 L and k at 2.44 GHz are apparent values of the whole network, raised above L_dc by the
 capacitors near resonance. Imbalance: r = -V(S1)/V(S2); phase = |arg r| (no wrap at +-180),
 amplitude = |20 log10 |r|| dB. Insertion loss: available source power over power in both loads.
 
+## Layout (layout/skobal_balun.py)
+
+`make layout`, part of `make build`, draws the balun into `build/gds/skobal_balun.gds` with
+KLayout's Python module (`$PYTHON_EXE layout/skobal_balun.py --geometry balun/geometry.toml`).
+It reads the same geometry object as the model: ring sides and widths, half rings, legs,
+crossings and who goes over. Each ring is a square track of met5 over met4. At the bottom and
+top middle every leg is a straight 45 degree ramp from the arm of one ring to the arm of the
+next. The legs that must cross are placed as rounds of adjacent swaps, 30 um apart (three rounds
+at the bottom, one at the top), so every crossing is between a rising and a falling ramp, at 90
+degrees. The script collects the pairs of legs whose tracks overlap and stops if they differ from
+the model's crossings.
+
+At a crossing the conductor over loses its met4, and the one under its met5, wherever it comes
+within 2 um of the other. A via4 array (0.8 um cuts at 1.6 um pitch, 0.31 um inside met5) fills
+the strapped track for 4 um beside every single-metal piece. Every edge runs at a multiple of 45
+degrees with offsets on a 10 nm grid, so the vertices fall on the kit's 5 nm grid.
+
+| port | metal | place |
+|---|---|---|
+| S1, S2 | met5 | outer secondary ring's ends, leads 28 um wide at x = -71..-43 and 43..71 um |
+| P1, P2 | met5 | outer primary ring's ends, leads 35 um wide at x = -41..-6 and 6..41 um |
+| CT | met3 | innermost ring's top middle through a via3 array, 8 um wide between the P1 and P2 leads |
+
+The leads end 20 um beyond the outer diameter, with the port labelled on its last 4 um. The
+P1, S1 and S2 leads carry 4 um of met5 alone under the kit's met5 resistor marker just below
+the pin, so Magic extracts one sky130_fd_pr__res_generic_m5 in each section (w 35 or 28 um, l
+4 um). The LVS view `layout/skobal_balun_lvs.spice` holds those three resistors: P1 to P2, S1 to
+CT, CT to S2. The markers are not on crossing pieces because Magic extracts no resistor whose
+body is a 45 degree piece (Design failures, entry 14). The P2 pin is met5 alone as well.
+
+`signoff run signoff/skobal_balun.toml` (2026-12-25, extracted layout): DRC clean in the kit's
+KLayout deck (front end, back end and grid checks) and in Magic, LVS match, and bench `drawn`,
+which holds Magic's capacitance of the drawn windings against the model (`python3 -m meas.drawn`):
+
+| capacitance | extracted layout | model | difference |
+|---|---|---|---|
+| primary to secondary (model: CK1..CK4, CKT1, CKT2) | 857.8 fF | 832.5 fF | 3.0% (row coupling, at most 10%) |
+| primary to substrate (model: COX_P1, COX_P2) | 969.4 fF | 867.7 fF | 11.7% |
+| secondary to substrate (model: COX_S1, COX_S2, COX_CT) | 1764.7 fF | 1487.5 fF | 18.6% |
+
+The extraction includes the leads and CT's met3 run, which the model leaves out, and Magic adds
+met4 fringe on edges that face a neighbour, where the model takes fringe on the coil's free edges
+only. The oxide figures are printed (drawn.cox_p_err_pct, drawn.cox_s_err_pct) and gate nothing.
+The balun's area is 550 by 570 um with the leads.
+
 ## Open item: self-resonance below 4.5 GHz
 
-Each winding self-resonates at about 3.2 GHz (nom), short of the 4.5 GHz design target
-(geometry.toml `srf_min_hz`; the report's check: NOT MET). Why: the match needs about 2 nH per winding, and
-the met5 + met4 stack gives that with Q >= 10 before RQ at every RC corner only with wide tracks
-at OD 550 um; two and four turns add turn-to-turn and crossing capacitance (CKT1, CKT2 213 fF
-each, CSS 97 fF) and Cox of 0.90 pF (primary) and 1.53 pF (secondary). With 30 / 24 um tracks
-(report, model) Cox falls only 9%, the self-resonance does not rise (3.10 / 3.00 GHz: the rings
-move inward and L grows) and the primary's Q at the high corner falls to 9.88. Listed as open
-item balun_srf (signoff/pending); the test of the 4.5 GHz check is a strict expected failure.
+Each winding self-resonates at about 3.5 GHz (nom; 3.4 GHz at the high RC corner), short of the
+4.5 GHz design target (geometry.toml `srf_min_hz`; the report's check: NOT MET). Why: the match
+needs about 2 nH per winding, and the met5 + met4 stack gives that with Q >= 10 before RQ at
+every RC corner only with wide tracks; two and four turns add turn-to-turn and crossing
+capacitance (CKT1, CKT2 185 fF each, CSS 78 fF) and Cox of 0.87 pF (primary) and 1.49 pF
+(secondary). With 30 / 24 um tracks (report, model) Cox falls only 8%, and the self-resonance
+does not rise (3.31 / 3.20 GHz: the rings move inward and L grows). Magic finds 12% and 19% more
+capacitance to the substrate on the drawn windings than the model's Cox (Layout, below), so the
+drawn coil resonates lower still. Listed as open item balun-srf (signoff/pending); the test of
+the 4.5 GHz check is a strict expected failure.
 
 ## In the front end (schematic, balun model)
 
-`signoff sim signoff/skobal.toml rf|noise --corner C --samples 0` (schematic of skobal_core and
-skobal_ref, `ip/skobal_balun.spice` at RC nom, coils Q 10):
+`signoff sim signoff/skobal.toml rf|noise --corner C --samples 0` (2026-12-25, schematic of
+skobal_core and skobal_ref, `ip/skobal_balun.spice` at RC nom with the drawn 90 degree crossings,
+coils Q 10):
 
 | corner | gain | S11 | NF | phase imbalance | amplitude imbalance |
 |---|---|---|---|---|---|
-| tt | 18.26 dB | -17.58 dB | 3.40 dB | 1.15 deg | 0.10 dB |
-| ss_cold | 17.89 dB | -16.40 dB | 3.11 dB | 0.92 deg | 0.07 dB |
-| ss_hot | 17.84 dB | -16.45 dB | 4.39 dB | 0.85 deg | 0.07 dB |
-| ff_hot | 18.54 dB | -17.15 dB | 3.53 dB | 1.42 deg | 0.14 dB |
+| tt | 18.31 dB | -19.43 dB | 3.30 dB | 1.05 deg | 0.09 dB |
+| ss_cold | 17.98 dB | -20.81 dB | 3.00 dB | 0.83 deg | 0.07 dB |
+| ss_hot | 17.92 dB | -21.02 dB | 4.24 dB | 0.77 deg | 0.06 dB |
+| ff_hot | 18.56 dB | -15.78 dB | 3.45 dB | 1.29 deg | 0.13 dB |
 
 ## What changed from the paper's balun, and why
 
@@ -166,7 +218,7 @@ Q 9.843 (L=1n), 9.836 (one half of the ct coil), both within 10 +- 0.5; 9.950, 9
 
 ## Limits
 
-No GDS is drawn: the layout is the model's plan; no figure here is from an extracted layout.
-Not modelled: the leads (CT's met3 run too), current crowding beyond the skin branch and its
+Magic extracts no inductance, so every simulation uses the lumped model, and the extracted
+layout gives only the capacitance table above. Not modelled: the leads (CT's met3 run too), current crowding beyond the skin branch and its
 proximity mutuals. Estimates: the substrate time constant (the kit's models of other coils),
 the bulk resistivity (10 ohm cm: Csub, bulk eddy ring), the proximity mutuals' k.

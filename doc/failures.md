@@ -19,3 +19,5 @@ were not kept.
 | 11 | por bench | first run at tt: ERROR "case 1: too few samples with VDDD >= 1.0 V and a supply below 1.3 V" | the 1 us ramp crosses 1.0 to 1.3 V in about 170 ns: three samples at the 2.3 ms transient's 50 ns step | case 1 judged on its own 40 us transient with a 2 ns step |
 | 12 | por bench | second run at tt: ERROR "final supply 0.054 V is not a corner's VDD" | the supply check in the new short transient read a copy still on its 1 ms ramp | check the supply on copy 1, which is up by 11 us |
 | 13 | skobal_por | trip 1.443 V at ss_cold with RT l = 26 (por bench, all corners 1.443 to 1.479 V) | only 18 mV above the LNA current's 2% point at ss_cold (1.425 V, linereg bench), and under 1.45 V | RT l = 30: 1.479 to 1.526 V |
+| 14 | skobal_balun layout | LVS: no res_generic_m5 in the layout, the three resistor bodies left as nets of their own (signoff run signoff/skobal_balun.toml --only drc,lvs, first run) | the met5 resistor markers sat on three crossing pieces, which are 45 degree ramps, and Magic extracts no resistor whose body is not Manhattan | markers on 4 um of met5 alone at the ends of the P1, S1 and S2 leads: three res_generic_m5, LVS match |
+| 15 | skobal_balun model | crossing plates 41% larger than drawn and tracks 3.5% longer; the model's primary-secondary capacitance 943 fF against 858 fF extracted from the drawing (dev comparison of the balun tool's capacitors with signoff extract) | the model crossed two legs at 45 degrees and counted each leg by its radial run, while the drawn legs are 45 degree ramps that cross at 90 degrees | the model follows the drawing: leg crossings at 90 degrees, each leg adds dy (sqrt 2 - 1); 832 fF, 3.0% from the extraction (drawn bench); rf at tt S11 -19.4 dB, gain 18.3 dB, noise at tt NF 3.30 dB |

@@ -21,3 +21,4 @@ filled in from the last whole `signoff run` (see the README's results table, whi
 | R2-1 READY can rise with the LNA unpowered: the POR sensed VDDD only | skobal_por holds reset until all three supplies exceed its trip (por bench: six ramp orders and speeds, rows por_ok, por_trip at least 1.45 V); the reference's line regulation (K = 16, cascoded mirror and output) keeps the LNA current within 2% of final from 1.43 V up at every corner (linereg bench, row lna_supply at most 1.45 V); powerup bench, case a (all supplies over 10 us) and case b (VDDD first), row powerup_ready | see README table: por_trip, lna_supply, powerup_ready |
 | R2-2 binding rows can pass on the schematic core while the extracted core misses them | the core is not drawn yet. Rule for its layout configuration (signoff/pending, layout-core): the kind-analog configuration of the drawn core runs rf, noise, whole, sleep and loop with the extracted core inside skobal_afe / skobal_top against the same locked limits at every corner | not built yet |
 | R2-3 the whole bench completed only a wake that followed an interrupted one | whole bench: first an uninterrupted wake from settled sleep, then a separate wake cut by a 50 ns EN-low pulse; meas/post.py prints the larger t_wake_ns and the smaller ready_margin_ns of the two | see README table: wake, ready |
+| DR16 the balun's LVS can be served; a 'tool:' row and an own continuity check would be wrong | the kit's met5 resistor marker on met5 alone in the P1, S1 and S2 leads gives three res_generic_m5; LVS view layout/skobal_balun_lvs.spice (P1-P2, S1-CT, CT-S2); signoff run signoff/skobal_balun.toml | LVS match, DRC clean (doc/balun.md, Layout) |
