@@ -21,18 +21,28 @@ setup:
 
 build: setup balun-check layout rtl
 
-# the balun's lumped model, generated from its geometry and the kit's metal stack
+# the balun's lumped model, generated from its geometry and the kit's metal stack at the three
+# wiring corners, which ip/skobal_balun.spice holds in one subcircuit chosen by metal_rc
 build/balun/skobal_balun.spice: balun/geometry.toml $(wildcard balun/*.py)
 	@mkdir -p build/balun
 	$(PYTHON) -m balun generate --geometry balun/geometry.toml --kit sky130A \
 	  --out $@ --report build/balun/report.txt --touchstone build/balun/skobal_balun.s3p
 
+build/balun/skobal_balun_%.spice: balun/geometry.toml $(wildcard balun/*.py)
+	@mkdir -p build/balun
+	$(PYTHON) -m balun generate --geometry balun/geometry.toml --kit sky130A --corner $* \
+	  --out $@ --report build/balun/report_$*.txt --touchstone build/balun/skobal_balun_$*.s3p
+
+build/balun/skobal_balun_corners.spice: build/balun/skobal_balun.spice build/balun/skobal_balun_high.spice build/balun/skobal_balun_low.spice
+	$(PYTHON) -m balun combine --nom build/balun/skobal_balun.spice --high build/balun/skobal_balun_high.spice \
+	  --low build/balun/skobal_balun_low.spice --out $@
+
 # regenerate ip/skobal_balun.spice (the committed, generated file)
-balun: build/balun/skobal_balun.spice
+balun: build/balun/skobal_balun_corners.spice
 	cp $< ip/skobal_balun.spice
 
 # the committed model must be what the tool makes now
-balun-check: build/balun/skobal_balun.spice
+balun-check: build/balun/skobal_balun_corners.spice
 	@cmp -s $< ip/skobal_balun.spice || { echo "ip/skobal_balun.spice differs from the balun tool's output: run make balun"; exit 1; }
 	@echo "ip/skobal_balun.spice is the balun tool's output"
 

@@ -5,6 +5,7 @@
         --touchstone build/balun/skobal_balun.s3p [--corner nom|high|low] [--load 100] [--source-ohm 50]
     python3 -m balun report --touchstone build/balun/skobal_balun.s3p [--load 40-90j]
     python3 -m balun coilcheck --netlist ip/skobal_coil.spice
+    python3 -m balun combine --nom N.spice --high H.spice --low L.spice --out ip/skobal_balun.spice
 
 Every error is one line on stderr and exit status 2.
 """
@@ -26,7 +27,7 @@ from .kit import CORNER_VARIANT, read_inductor_substrate, read_metal_stack
 from .model import (build_circuit, build_parts, physical_q, self_resonance, set_q,
                     skin_constraint_ratio, winding_q)
 from .network import z_matrix
-from .spice import ngspice_terminated, write_subckt
+from .spice import combine_corners, ngspice_terminated, write_subckt
 
 
 def touchstone_grid():
@@ -278,6 +279,22 @@ def coilcheck(args) -> str:
     return "\n".join(coil_q_lines(Path(args.netlist), args.frequency)) + "\n"
 
 
+def combine(args) -> str:
+    texts = []
+    for path in (args.nom, args.high, args.low):
+        try:
+            texts.append(Path(path).read_text())
+        except OSError as exc:
+            raise BalunError(f"cannot read {path}: {exc.strerror}") from exc
+    command = "python3 -m balun combine " + " ".join(
+        f"--{name} {shlex.quote(path)}" for name, path in (("nom", args.nom), ("high", args.high), ("low", args.low)))
+    text = combine_corners(*texts, command)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return f"{args.out}: {sum(1 for ln in text.splitlines() if '?' in ln)} values chosen by metal_rc\n"
+
+
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     ap = argparse.ArgumentParser(prog="python3 -m balun", description="skobal_balun lumped model tool")
@@ -300,10 +317,16 @@ def main(argv=None) -> int:
     coil = sub.add_parser("coilcheck", help="ngspice Q of the hand-written coil models")
     coil.add_argument("--netlist", default="ip/skobal_coil.spice")
     coil.add_argument("--frequency", type=float, default=2.44e9)
+    comb = sub.add_parser("combine", help="the nom, high and low netlists in one subcircuit, chosen by metal_rc")
+    comb.add_argument("--nom", required=True)
+    comb.add_argument("--high", required=True)
+    comb.add_argument("--low", required=True)
+    comb.add_argument("--out", required=True)
     args = ap.parse_args(argv)
     args.argv = argv
     try:
-        text = {"generate": generate, "report": report, "coilcheck": coilcheck}[args.cmd](args)
+        text = {"generate": generate, "report": report, "coilcheck": coilcheck,
+                "combine": combine}[args.cmd](args)
     except BalunError as exc:
         print(f"balun: error: {exc}", file=sys.stderr)
         return 2

@@ -15,6 +15,8 @@
 * with met4's area and fringe capacitance to substrate from the kit's Magic tech file
 * (libs.tech/magic/sky130A.tech, extract section, nominal variant: `defaultareacap allm4
 * metal4 8.42`, `defaultperimeter allm4 metal4 36.68`).  Half of Cox sits at each end.
+* The deck's metal_rc picks the wiring corner: 10.7 and 42.4 in the high variant (hrhc),
+* 7.28 and 32.39 in the low one (lrlc).  R stays at Q = 10, which every corner keeps.
 * For L = 1 nH this is AD = 150 um, a 1.2 mm track with a dc Q (strapped sheet 17.9 mOhm/sq)
 * of 14.2 at 2.44 GHz, so Q = 10 leaves room for skin and substrate loss; at 0.5 nH the dc Q
 * is 11.3 (both computed with the balun tool's formulas).
@@ -34,7 +36,9 @@
 .param cw = {nt*wt + (nt-1)*st}
 .param aw = {9.375*1.2566370614e-6*nt*nt}
 .param ad = {(4*L + sqrt(16*L*L + 44*aw*L*cw)) / (2*aw)}
-.param coxe = {0.5*(8.42e-6*4*nt*ad*wt + 36.68e-12*8*ad)}
+.param acap = {metal_rc > 0 ? 10.7e-6 : (metal_rc < 0 ? 7.28e-6 : 8.42e-6)}
+.param fcap = {metal_rc > 0 ? 42.4e-12 : (metal_rc < 0 ? 32.39e-12 : 36.68e-12)}
+.param coxe = {0.5*(acap*4*nt*ad*wt + fcap*8*ad)}
 .param rsub = {1.1986e-9/coxe}
 .param csub = {coxe*1.0536e-11/1.1986e-9}
 L1 A n1 {L}
@@ -65,7 +69,9 @@ CSUBB xb SUB {csub}
 .param aw = {9.375*1.2566370614e-6*nt*nt}
 .param ltot = {2*L*(1+K)}
 .param ad = {(4*ltot + sqrt(16*ltot*ltot + 44*aw*ltot*cw)) / (2*aw)}
-.param coxq = {0.25*(8.42e-6*4*nt*ad*wt + 36.68e-12*8*ad)}
+.param acap = {metal_rc > 0 ? 10.7e-6 : (metal_rc < 0 ? 7.28e-6 : 8.42e-6)}
+.param fcap = {metal_rc > 0 ? 42.4e-12 : (metal_rc < 0 ? 32.39e-12 : 36.68e-12)}
+.param coxq = {0.25*(acap*4*nt*ad*wt + fcap*8*ad)}
 .param rsubq = {1.1986e-9/coxq}
 .param csubq = {coxq*1.0536e-11/1.1986e-9}
 LA A na {L}

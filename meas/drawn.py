@@ -19,7 +19,15 @@ SUBSTRATE = ("0", "gnd", "vsubs", "sub", "untied_substrate")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 
+CORNER_CHOICE = re.compile(r"\{\s*metal_rc\s*>\s*0\s*\?\s*(\S+)\s*:\s*\(\s*metal_rc\s*<\s*0\s*\?\s*(\S+)"
+                           r"\s*:\s*(\S+?)\s*\)\s*\}")
+
+
 def _value(word):
+    # a model value chosen by metal_rc: Magic's extraction is nominal, so the nominal one
+    choice = CORNER_CHOICE.fullmatch(word.strip())
+    if choice:
+        word = choice.group(3)
     m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", word.lower())
     if not m:
         raise MeasurementError(f"capacitor value '{word}' is not a number")
@@ -49,7 +57,10 @@ def capacitors(text, subckt):
         if inside and head.startswith("c"):
             if len(words) < 4:
                 raise MeasurementError(f"capacitor line '{line}' is short")
-            out.append((words[1].upper(), words[2].upper(), _value(words[3])))
+            value = line.split(None, 3)[3]
+            if not value.startswith("{"):
+                value = words[3]
+            out.append((words[1].upper(), words[2].upper(), _value(value)))
     if not found:
         raise MeasurementError(f"no subcircuit {subckt} in the netlist")
     if not out:
