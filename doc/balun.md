@@ -9,12 +9,17 @@ own files. `make build/balun/skobal_balun.spice` runs
         --out build/balun/skobal_balun.spice --report build/balun/report.txt \
         --touchstone build/balun/skobal_balun.s3p
 
-and `make balun` copies the model to `ip/skobal_balun.spice`. Options: `--corner nom|high|low`
-(the kit's Magic RC variants), `--load 100` (per secondary end, to ground; complex allowed),
-`--source-ohm 50`; another termination from a Touchstone file alone: `python3 -m balun report
---touchstone FILE --load 40-90j`. Tests: `python3 -m pytest tests/test_balun.py` (about 3 s).
-Subcircuit `skobal_balun P1 P2 S1 S2 CT SUB` (P1 primary hot end, P2 cold end, tied to VSS
-outside; S1, S2 secondary ends; CT centre tap; SUB substrate): plain R, L, C, K, SI values.
+for the nominal wiring corner, and the same with `--corner high` and `--corner low` (the kit's
+Magic RC variants hrhc and lrlc) into `build/balun/skobal_balun_high.spice` and `_low.spice`.
+`make balun` joins the three with `python3 -m balun combine` into `ip/skobal_balun.spice`: one
+subcircuit whose values, where the corners differ, are chosen by the deck's parameter metal_rc
+(1 high, 0 nominal, -1 low; every locked corner sets it, following res and cap). ngspice ignores
+`.if` around a `.subckt`, so the choice sits in each value. Other options of `generate`:
+`--load 100` (per secondary end, to ground; complex allowed), `--source-ohm 50`; another
+termination from a Touchstone file alone: `python3 -m balun report --touchstone FILE --load
+40-90j`. Tests: `python3 -m pytest tests/test_balun.py` (about 3 s). Subcircuit `skobal_balun
+P1 P2 S1 S2 CT SUB` (P1 primary hot end, P2 cold end, tied to VSS outside; S1, S2 secondary
+ends; CT centre tap; SUB substrate): plain R, L, C, K, SI values.
 
 ## Geometry (balun/geometry.toml)
 
@@ -189,15 +194,21 @@ the 4.5 GHz check is a strict expected failure.
 ## In the front end (schematic, balun model)
 
 `signoff sim signoff/skobal.toml rf|noise --corner C --samples 0` (2026-12-25, schematic of
-skobal_core and skobal_ref, `ip/skobal_balun.spice` at RC nom with the drawn 90 degree crossings,
-coils Q 10):
+skobal_core and skobal_ref, `ip/skobal_balun.spice` with the drawn 90 degree crossings, balun
+and coils at each corner's metal_rc: high at ss_cold and ss_hot, low at ff_hot):
 
 | corner | gain | S11 | NF | phase imbalance | amplitude imbalance |
 |---|---|---|---|---|---|
 | tt | 18.31 dB | -19.43 dB | 3.30 dB | 1.05 deg | 0.09 dB |
-| ss_cold | 17.98 dB | -20.81 dB | 3.00 dB | 0.83 deg | 0.07 dB |
-| ss_hot | 17.92 dB | -21.02 dB | 4.24 dB | 0.77 deg | 0.06 dB |
-| ff_hot | 18.56 dB | -15.78 dB | 3.45 dB | 1.29 deg | 0.13 dB |
+| ss_cold | 17.88 dB | -18.67 dB | 3.08 dB | 0.81 deg | 0.07 dB |
+| ss_hot | 17.82 dB | -18.74 dB | 4.35 dB | 0.75 deg | 0.06 dB |
+| ff_hot | 18.33 dB | -10.06 dB | 3.34 dB | 0.78 deg | 0.09 dB |
+
+At ff_hot the low wiring corner takes capacitance out of the balun, so its apparent inductance at
+2.44 GHz falls and the input match moves up in frequency: the input impedance at RFIN is 61 + j35 ohm at
+2.40 GHz, and S11 is -10.06 dB at the band's lower edge. That meets the specification's -8 dB
+with 2 dB to spare and the -10 dB stretch row by 0.06 dB. With the balun at RC nom at every
+corner (the model before metal_rc was used) ff_hot gave -15.78 dB.
 
 ## What changed from the paper's balun, and why
 
@@ -212,9 +223,11 @@ to measured S-parameters, since none exist for this coil.
 
 `skobal_coil A B SUB L=1n`: L and R = 2 pi 2.44e9 L / 10; Cox, Rsub, Csub at each end as for
 a two-turn 20 um met5+met4 spiral of that L. `skobal_coil_ct A B CT SUB L=0.8n K=0.58`: halves
-coupled by K, R per half for Q = 10. `python3 -m balun coilcheck` (ngspice .ac, SUB grounded):
-Q 9.843 (L=1n), 9.836 (one half of the ct coil), both within 10 +- 0.5; 9.950, 9.498, 8.450 at
-0.5, 2, 4 nH; the ct pair differentially 14.45 with 2.53 nH.
+coupled by K, R per half for Q = 10. Cox follows metal_rc through met4's area and fringe
+capacitance in the kit's three Magic variants. `python3 -m balun coilcheck` (ngspice .ac, SUB
+grounded, each wiring corner), nominal / high / low: Q 9.843 / 9.805 / 9.864 (L=1n), 9.836 /
+9.796 / 9.857 (one half of the ct coil), all within 10 +- 0.5; nominal 9.950, 9.498, 8.450 at
+0.5, 2, 4 nH (8.133 at 4 nH, high); the ct pair differentially 14.45 with 2.53 nH.
 
 ## Limits
 
