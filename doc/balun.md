@@ -178,6 +178,10 @@ met4 fringe on edges that face a neighbour, where the model takes fringe on the 
 only. The oxide figures are printed (drawn.cox_p_err_pct, drawn.cox_s_err_pct) and gate nothing.
 The balun's area is 550 by 570 um with the leads.
 
+The configuration plants one fault, balun_crossing_short: a patch to the script in which the
+conductor over each crossing keeps its met4, which then touches the met4 under it. LVS must fail,
+and does (P2 and CT shorted).
+
 ## Open item: self-resonance below 4.5 GHz
 
 Each winding self-resonates at about 3.5 GHz (nom; 3.4 GHz at the high RC corner), short of the
