@@ -107,8 +107,9 @@ estimates in the code. Per section (primary; A = S1-CT, B = CT-S2): `RQ - R1 - L
 
 ## Figures (balun tool report, model)
 
-Report of `make build/balun/skobal_balun.spice`: model, RC corner nom (the second table's high
-and low rows: `--corner high|low`); 50 ohm at P1, P2 grounded, S1, S2 each 100 ohm, CT grounded.
+Reports of `make balun` (2026-12-25, model): build/balun/report.txt at RC corner nom, and for the
+second table's high and low rows report_high.txt and report_low.txt; 50 ohm at P1, P2 grounded,
+S1, S2 each 100 ohm, CT grounded.
 
 | figure | value |
 |---|---|
