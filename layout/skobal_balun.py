@@ -16,7 +16,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from balun.errors import BalunError  # noqa: E402
-from balun.geometry import Leg, Through, load_geometry  # noqa: E402
+from balun.geometry import Through, load_geometry  # noqa: E402
 
 CELL = "skobal_balun"
 DBU = 0.001
@@ -322,7 +322,7 @@ def draw(geometry_path, out_path):
     put(MET5, met5)
     put(MET4, met4)
     put(VIA4, via4)
-    for port, region in sorted(d.markers.items()):
+    for region in d.markers.values():
         put(MET5_RES, region)
 
     # centre tap: met3 from the innermost ring's top middle, out between the P1 and P2 leads
@@ -336,11 +336,11 @@ def draw(geometry_path, out_path):
     put(VIA3, via3_array(-half, y_inner - w_inner / 2 + 1, half, y_inner + w_inner / 2 - 1))
 
     # ports, labelled on their metal at the lead ends
-    for port, (end, piece) in sorted(d.terminals.items()):
+    for port, (end, _) in sorted(d.terminals.items()):
         put(MET5_PIN, end)
         c = end.bbox().center()
         top.shapes(layout.layer(*MET5_LABEL)).insert(db.Text(port, db.Trans(c)))
-    ct_end = box(-half, y_top - VIA_BAND_UM, half, y_top)
+    ct_end = box(-half, y_top - PIN_UM, half, y_top)
     put(MET3_PIN, ct_end)
     top.shapes(layout.layer(*MET3_LABEL)).insert(db.Text("CT", db.Trans(ct_end.bbox().center())))
 
@@ -359,8 +359,8 @@ def main(argv=None):
     except BalunError as exc:
         print(f"skobal_balun layout: {exc}", file=sys.stderr)
         return 2
-    area = lambda r: r.area() * DBU * DBU  # noqa: E731
-    print(f"{args.out}: met5 {area(met5):.0f} um2, met4 {area(met4):.0f} um2, {via4.count()} via4 cuts, "
+    um2 = DBU * DBU
+    print(f"{args.out}: met5 {met5.area() * um2:.0f} um2, met4 {met4.area() * um2:.0f} um2, {via4.count()} via4 cuts, "
           f"metal-resistor markers in the leads of {', '.join(sorted(d.markers))}")
     return 0
 
