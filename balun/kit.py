@@ -11,6 +11,7 @@ are kept in `MetalStack.sources` so the report can cite them.
   via4 resistance per cut, mOhm                    extract: `contact via4 <r>`
   p-well/substrate sheet resistance, mOhm/sq       extract: `resist (pwell,isosub)/well <r>`
   met4 area and fringe capacitance to substrate    extract: `defaultareacap|defaultperimeter allm4`
+  met5 fringe capacitance to substrate             extract: `defaultperimeter allm5`
   met5 and met4 sidewall coupling, aF*um/um, offset extract: `defaultsidewall allm5|allm4 <c> <o>`
   met5-over-met4 overlap, aF/um^2                  extract: `defaultoverlap allm5 metal5 allm4 metal4`
   via4 cut pitch                                   drc: `width v4/m4` + `spacing v4 v4` (nm)
@@ -25,6 +26,7 @@ extSideCommon), so the same form is used here.
 
 from __future__ import annotations
 
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -35,6 +37,11 @@ import numpy as np
 from .errors import BalunError
 
 EPS0 = 8.8541878128e-12  # F/m
+
+# Magic shields a layer's fringe to the substrate by a neighbour on the same layer. This constant
+# fits its extraction of two parallel 28 um by 1 mm tracks of met4 or met5 alone, 1, 2 and 4 um
+# apart (sky130A, nominal), within 0.2%: the share left is (2/pi) atan(gap / (1.475 height)).
+FRINGE_SHIELD_K = 1.475
 
 # Magic extract-style variants: nominal, high R and high C, low R and low C.
 CORNER_VARIANT = {"nom": "", "high": "hrhc", "low": "lrlc"}
@@ -57,6 +64,7 @@ class MetalStack:
     pwell_sheet_ohm: float
     m4_area_af_um2: float
     m4_fringe_af_um: float
+    m5_fringe_af_um: float
     m5_sidewall_af: float
     m5_sidewall_offset_um: float
     m4_sidewall_af: float
@@ -66,6 +74,17 @@ class MetalStack:
     m5_min_width_um: float
     m5_min_space_um: float
     sources: dict = field(default_factory=dict)
+
+    def edge_fringe_af_um(self, gap_um: float | None = None) -> float:
+        """Fringe capacitance to the substrate of one edge of a strapped track (aF/um), met4's
+        and met5's as Magic extracts them: the whole perimeter cap on a free edge (gap None),
+        and on an edge that faces another conductor gap_um away the share that Magic leaves
+        there, (2/pi) atan(gap / (FRINGE_SHIELD_K height)) for each layer at its height."""
+        if gap_um is None:
+            return self.m4_fringe_af_um + self.m5_fringe_af_um
+        share = [2.0 / math.pi * math.atan(gap_um / (FRINGE_SHIELD_K * h))
+                 for h in (self.m4_height_um, self.m5_height_um)]
+        return self.m4_fringe_af_um * share[0] + self.m5_fringe_af_um * share[1]
 
     @property
     def strap_sheet_ohm(self) -> float:
@@ -163,6 +182,7 @@ def read_metal_stack(kit: str, corner: str = "nom", pdk_root: str | None = None)
         "pwell": (r"resist\s+\(pwell,isosub\)/well\s+(\S+)$", 1),
         "m4_area": (r"defaultareacap\s+allm4\s+metal4\s+(\S+)$", 1),
         "m4_fringe": (r"defaultperimeter\s+allm4\s+metal4\s+(\S+)$", 1),
+        "m5_fringe": (r"defaultperimeter\s+allm5\s+metal5\s+(\S+)$", 1),
         "m5_side": (r"defaultsidewall\s+allm5\s+metal5\s+(\S+)\s+(\S+)$", 2),
         "m4_side": (r"defaultsidewall\s+allm4\s+metal4\s+(\S+)\s+(\S+)$", 2),
         "m5_m4_ov": (r"defaultoverlap\s+allm5\s+metal5\s+allm4\s+metal4\s+(\S+)$", 1),
@@ -202,6 +222,7 @@ def read_metal_stack(kit: str, corner: str = "nom", pdk_root: str | None = None)
         pwell_sheet_ohm=found["pwell"][0] * 1e-3,
         m4_area_af_um2=found["m4_area"][0],
         m4_fringe_af_um=found["m4_fringe"][0],
+        m5_fringe_af_um=found["m5_fringe"][0],
         m5_sidewall_af=found["m5_side"][0], m5_sidewall_offset_um=found["m5_side"][1],
         m4_sidewall_af=found["m4_side"][0], m4_sidewall_offset_um=found["m4_side"][1],
         m5_m4_overlap_af_um2=found["m5_m4_ov"][0],

@@ -258,13 +258,18 @@ def coupling_caps(g: Geometry, st: MetalStack):
 
 
 def oxide_caps(g: Geometry, st: MetalStack):
-    """Cox of each winding (F): met4's area cap under the strapped track (met4 is the bottom
-    plate) and met4's fringe on the free edges (the outer ring's outer edge and the inner
-    ring's inner edge; the primary has none, both its edges face the secondary)."""
+    """Cox of each winding (F), as Magic extracts a strapped track: met4's area cap under the
+    track (met4 is the bottom plate), met4's and met5's fringe on the free edges (the outer
+    ring's outer edge and the inner ring's inner edge), and on every edge that faces the next
+    ring the share of that fringe which Magic leaves at the coil's spacing. The primary has no
+    free edge: both its edges face the secondary."""
     area = st.m4_area_af_um2 * 1e-18
-    fringe = st.m4_fringe_af_um * 1e-18
-    c_p = area * g.primary_length_um * g.wp_um
-    c_s = area * 2 * g.half_length_um * g.ws_um + fringe * 4 * (g.od_um + g.id_um)
+    free = st.edge_fringe_af_um() * 1e-18
+    facing = st.edge_fringe_af_um(g.s_um) * 1e-18
+    free_len = 4 * (g.od_um + g.id_um)
+    c_p = area * g.primary_length_um * g.wp_um + facing * 2 * g.primary_length_um
+    c_s = (area * 2 * g.half_length_um * g.ws_um + free * free_len
+           + facing * (4 * g.half_length_um - free_len))
     return c_p, c_s
 
 

@@ -268,3 +268,13 @@ def test_combined_corners_refuse_other_nodes():
         combine_corners(_corner_netlist(1.0, "1e-13", "0.5"), other, _corner_netlist(4.0, "1e-13", "0.5"), "test")
     with pytest.raises(BalunError, match="no subcircuit"):
         combine_corners("* nothing\n", other, other, "test")
+
+
+def test_edge_fringe_as_magic_extracts_it():
+    # Magic's extraction (sky130A, nominal) of two parallel 28 um x 1 mm tracks, strapped met5 over
+    # met4, 2 um apart: 329.23 fF each to the substrate against 391.05 fF for one track alone, so
+    # the facing edge keeps 75.53 - 61.82 = 13.71 aF/um of the two layers' fringe.
+    st = read_metal_stack("sky130A")
+    assert st.edge_fringe_af_um() == pytest.approx(36.68 + 38.85)
+    assert st.edge_fringe_af_um(2.0) == pytest.approx(13.71, abs=0.05)
+    assert st.edge_fringe_af_um(1.0) < st.edge_fringe_af_um(2.0) < st.edge_fringe_af_um(4.0)

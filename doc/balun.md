@@ -69,7 +69,7 @@ From `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` (nominal variant unless `-
 section `extract`: `height` of allm4, allm5, v4 (met4 4.0211 um up, 0.845 um thick; met5
 5.3711 / 1.26 um); `resist` metal4 47, metal5 29 mOhm/sq (strapped 17.93), pwell 4.4 kOhm/sq;
 `contact via4` 380 mOhm per cut; allm4 `defaultareacap` 8.42 aF/um^2, `defaultperimeter` 36.68
-aF/um; `defaultsidewall` allm5 155 (offset 0.5), allm4 94 (offset 0.57), used as Magic uses it,
+aF/um; allm5 `defaultperimeter` 38.85 aF/um; `defaultsidewall` allm5 155 (offset 0.5), allm4 94 (offset 0.57), used as Magic uses it,
 cap x length / (spacing + offset); `defaultoverlap` allm5 over allm4 68.33 aF/um^2. Section
 `drc`: via4 width and spacing (pitch 1.6 um), met5 minimum width and spacing. Oxide eps_r:
 areacap(met4) x height(met4) / eps0 = 3.82. Substrate: no bulk resistivity in the kit; its
@@ -97,9 +97,14 @@ estimates in the code. Per section (primary; A = S1-CT, B = CT-S2): `RQ - R1 - L
   crossing; each share goes on the nodes at the conductors' electrical positions (voltage
   linear in turns): CK1..CK4, CKT1, CKT2 (primary ends to CT), CSS (S1-S2), CSA (S1-CT),
   CSB (CT-S2), CPP (P1-P2).
-* Per port, Cox (met4 area cap under the track, fringe on the free edges) in series with
-  Rsub || Csub (Yue-Wong; Gsub' = Cox'/tau, Csub' = Gsub' rho eps_si eps0, rho 10 ohm cm
-  assumed). Primary half at P1, half at P2; secondary a quarter at S1 and S2, half at CT.
+* Per port, Cox in series with Rsub || Csub. Cox is a strapped track's capacitance to the
+  substrate as Magic extracts it: met4's area cap, met4's and met5's fringe on the free edges,
+  and on each edge that faces the next ring the share of that fringe that Magic leaves there,
+  (2/pi) atan(s / (1.475 h)) at spacing s for each layer at its height h (13.71 aF/um at 2 um;
+  the constant fits Magic's extraction of two parallel tracks 1, 2 and 4 um apart). Rsub ||
+  Csub is Yue-Wong's pair: Gsub' = Cox'/tau with met4's area cap as Cox', Csub' = Gsub' rho
+  eps_si eps0, rho 10 ohm cm assumed. Primary half at P1, half at P2; secondary a quarter at S1
+  and S2, half at CT.
 * Eddy currents: image rings in the p-well and the bulk (depth: the coil's mean radius),
   coupled to L1, L2A, L2B with Greenhouse k.
 * RQ, ahead of R1, sets each winding's series Q (R, L, eddy loops, no capacitors) to exactly
@@ -113,22 +118,22 @@ S1, S2 each 100 ohm, CT grounded.
 
 | figure | value |
 |---|---|
-| primary L, L_dc / at 2.44 GHz | 2.094 / 3.058 nH (Greenhouse 2.186 nH) |
-| secondary L end to end, CT open, L_dc / at 2.44 GHz | 6.817 / 10.972 nH (Greenhouse 7.049 nH); 2.239 nH per half |
+| primary L, L_dc / at 2.44 GHz | 2.094 / 3.057 nH (Greenhouse 2.186 nH) |
+| secondary L end to end, CT open, L_dc / at 2.44 GHz | 6.817 / 10.969 nH (Greenhouse 7.049 nH); 2.239 nH per half |
 | k: P-A = P-B, A-B (Greenhouse); P to S end to end at 0.244 / 2.44 GHz | 0.650, 0.522; 0.747 / 0.825 |
 | leakage Lp(1-k^2) / Ls(1-k^2), 0.244 GHz; 2.44 GHz | 0.926 / 3.016 nH; 0.975 / 3.499 nH |
 | R_dc / R_ac at 2.44 GHz | primary 1.604 / 2.091 ohm; half A 2.031 / 2.631; half B 2.051 / 2.651 |
 | one-port Q at 2.44 GHz, capacitors in, other winding open | primary 5.27, secondary 3.10 |
-| insertion loss (transducer); input impedance at P1 | 2.953 dB (1.422 dB mismatch at P1); 23.57 + j33.58 ohm, S11 -5.54 dB |
+| insertion loss (transducer); input impedance at P1 | 2.954 dB (1.422 dB mismatch at P1); 23.57 + j33.58 ohm, S11 -5.54 dB |
 | amplitude / phase imbalance | 0.733 dB / 0.807 deg |
-| maximum available gain, P1 to S1-S2, CT open | -1.282 dB (K 1.044); source 29.36 - j20.92 ohm, load 109.79 - j60.49 ohm differential |
+| maximum available gain, P1 to S1-S2, CT open | -1.282 dB (K 1.044); source 29.35 - j20.92 ohm, load 109.75 - j60.47 ohm differential |
 | ngspice against numpy, V(P1), V(S1), V(S2) | 1.61e-6 relative |
 
 | RC corner | series Q before RQ, P / S | RQ, P / each half | series Q after RQ | self-resonance, P / S (one-port) |
 |---|---|---|---|---|
 | nom | 12.842 / 13.497 | 0.705 / 1.341 ohm | 10.000 / 10.000 | 3.515 / 3.388 GHz |
-| high | 10.867 / 11.600 | 0.254 / 0.714 ohm | 10.000 / 10.000 | 3.388 / 3.280 GHz |
-| low | 16.087 / 16.484 | 1.207 / 2.038 ohm | 10.000 / 10.000 | 4.660 / 4.494 GHz |
+| high | 10.867 / 11.600 | 0.254 / 0.714 ohm | 10.000 / 10.000 | 3.388 / 3.281 GHz |
+| low | 16.087 / 16.484 | 1.207 / 2.038 ohm | 10.000 / 10.000 | 4.661 / 4.494 GHz |
 
 L and k at 2.44 GHz are apparent values of the whole network, raised above L_dc by the
 capacitors near resonance. Imbalance: r = -V(S1)/V(S2); phase = |arg r| (no wrap at +-180),
@@ -171,12 +176,10 @@ which holds Magic's capacitance of the drawn windings against the model (`python
 | capacitance | extracted layout | model | difference |
 |---|---|---|---|
 | primary to secondary (model: CK1..CK4, CKT1, CKT2) | 857.8 fF | 832.5 fF | 3.0% (row coupling, at most 10%) |
-| primary to substrate (model: COX_P1, COX_P2) | 969.4 fF | 867.7 fF | 11.7% |
-| secondary to substrate (model: COX_S1, COX_S2, COX_CT) | 1764.7 fF | 1487.5 fF | 18.6% |
+| primary to substrate (model: COX_P1, COX_P2) | 969.4 fF | 948.4 fF | 2.2% (row oxide_primary, at most 10%) |
+| secondary to substrate (model: COX_S1, COX_S2, COX_CT) | 1764.7 fF | 1720.3 fF | 2.6% (row oxide_secondary, at most 10%) |
 
-The extraction includes the leads and CT's met3 run, which the model leaves out, and Magic adds
-met4 fringe on edges that face a neighbour, where the model takes fringe on the coil's free edges
-only. The oxide figures are printed (drawn.cox_p_err_pct, drawn.cox_s_err_pct) and gate nothing.
+The extraction includes the leads and CT's met3 run, which the model leaves out.
 The balun's area is 550 by 570 um with the leads.
 
 The configuration plants one fault, balun_crossing_short: a patch to the script in which the
@@ -189,12 +192,10 @@ Each winding self-resonates at about 3.5 GHz (nom; 3.4 GHz at the high RC corner
 4.5 GHz design target (geometry.toml `srf_min_hz`; the report's check: NOT MET). Why: the match
 needs about 2 nH per winding, and the met5 + met4 stack gives that with Q >= 10 before RQ at
 every RC corner only with wide tracks; two and four turns add turn-to-turn and crossing
-capacitance (CKT1, CKT2 185 fF each, CSS 78 fF) and Cox of 0.87 pF (primary) and 1.49 pF
-(secondary). With 30 / 24 um tracks (report, model) Cox falls only 8%, and the self-resonance
-does not rise (3.31 / 3.20 GHz: the rings move inward and L grows). Magic finds 12% and 19% more
-capacitance to the substrate on the drawn windings than the model's Cox (Layout, below), so the
-drawn coil resonates lower still. Listed as open item balun-srf (signoff/pending); the test of
-the 4.5 GHz check is a strict expected failure.
+capacitance (CKT1, CKT2 185 fF each, CSS 78 fF) and Cox of 0.95 pF (primary) and 1.72 pF
+(secondary). With 30 / 24 um tracks (report, model) Cox falls only 7%, and the self-resonance
+does not rise (3.31 / 3.20 GHz: the rings move inward and L grows). Listed as open item
+balun-srf (signoff/pending); the test of the 4.5 GHz check is a strict expected failure.
 
 ## In the front end (schematic, balun model)
 
@@ -205,14 +206,14 @@ and coils at each corner's metal_rc: high at ss_cold and ss_hot, low at ff_hot):
 | corner | gain | S11 | NF | phase imbalance | amplitude imbalance |
 |---|---|---|---|---|---|
 | tt | 18.31 dB | -19.43 dB | 3.30 dB | 1.05 deg | 0.09 dB |
-| ss_cold | 17.88 dB | -18.67 dB | 3.08 dB | 0.81 deg | 0.07 dB |
-| ss_hot | 17.82 dB | -18.74 dB | 4.35 dB | 0.75 deg | 0.06 dB |
-| ff_hot | 18.33 dB | -10.06 dB | 3.34 dB | 0.78 deg | 0.09 dB |
+| ss_cold | 17.88 dB | -18.68 dB | 3.08 dB | 0.81 deg | 0.07 dB |
+| ss_hot | 17.82 dB | -18.75 dB | 4.35 dB | 0.75 deg | 0.06 dB |
+| ff_hot | 18.33 dB | -10.05 dB | 3.34 dB | 0.78 deg | 0.09 dB |
 
 At ff_hot the low wiring corner takes capacitance out of the balun, so its apparent inductance at
 2.44 GHz falls and the input match moves up in frequency: the input impedance at RFIN is 61 + j35 ohm at
-2.40 GHz, and S11 is -10.06 dB at the band's lower edge. That meets the specification's -8 dB
-with 2 dB to spare and the -10 dB stretch row by 0.06 dB. With the balun at RC nom at every
+2.40 GHz, and S11 is -10.05 dB at the band's lower edge. That meets the specification's -8 dB
+with 2 dB to spare and the -10 dB stretch row by 0.05 dB. With the balun at RC nom at every
 corner (the model before metal_rc was used) ff_hot gave -15.78 dB.
 
 ## What changed from the paper's balun, and why

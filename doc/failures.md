@@ -21,3 +21,4 @@ were not kept.
 | 13 | skobal_por | trip 1.443 V at ss_cold with RT l = 26 (por bench, all corners 1.443 to 1.479 V) | only 18 mV above the LNA current's 2% point at ss_cold (1.425 V, linereg bench), and under 1.45 V | RT l = 30: 1.479 to 1.526 V |
 | 14 | skobal_balun layout | LVS: no res_generic_m5 in the layout, the three resistor bodies left as nets of their own (signoff run signoff/skobal_balun.toml --only drc,lvs, first run) | the met5 resistor markers sat on three crossing pieces, which are 45 degree ramps, and Magic extracts no resistor whose body is not Manhattan | markers on 4 um of met5 alone at the ends of the P1, S1 and S2 leads: three res_generic_m5, LVS match |
 | 15 | skobal_balun model | crossing plates 41% larger than drawn and tracks 3.5% longer; the model's primary-secondary capacitance 943 fF against 858 fF extracted from the drawing (dev comparison of the balun tool's capacitors with signoff extract) | the model crossed two legs at 45 degrees and counted each leg by its radial run, while the drawn legs are 45 degree ramps that cross at 90 degrees | the model follows the drawing: leg crossings at 90 degrees, each leg adds dy (sqrt 2 - 1); 832 fF, 3.0% from the extraction (drawn bench); rf at tt S11 -19.4 dB, gain 18.3 dB, noise at tt NF 3.30 dB |
+| 16 | skobal_balun model | Cox 11.7% (primary) and 18.6% (secondary) under Magic's capacitance to the substrate of the drawn windings (drawn bench, first run) | the model took met4's fringe on the coil's free edges only, where Magic counts met4's and met5's fringe on every edge and shields only part of it on edges that face a neighbour 2 um away | Cox as Magic extracts a strapped track, its shielding fitted on two parallel tracks: 2.2% and 2.6%, now rows oxide_primary and oxide_secondary; the front-end figures moved by under 0.02 dB, READY margin at ss_cold 38.3 -> 34.7 ns (whole, ss_cold) |
