@@ -69,7 +69,9 @@ are in doc/balun.md, the bias blocks' in doc/bias.md.
   signed off**. SIGNOFF OPEN means that everything that failed is on the pending list,
   signoff/pending, which CI prints.
 - ngspice 45 (with d_cosim), Verilator, Icarus Verilog, Yosys and the sky130A kit under
-  $PDK_ROOT; Python 3.11 with the packages in requirements.txt (installed by the commands below).
+  $PDK_ROOT; Python 3.11 with the packages in requirements.txt (installed by the commands below);
+  KLayout's Python module for the balun's layout (`make layout` runs it with $PYTHON_EXE, or
+  python3 where that is not set).
 
 ## Two commands
 
