@@ -76,6 +76,12 @@ areacap(met4) x height(met4) / eps0 = 3.82. Substrate: no bulk resistivity in th
 spiral inductor models put Rsub x Cox at each end at 1.199 ns (ind_05_220), 1.31 ns
 (ind_05_125), 1.16 ps (ind_03_90); the median, 1.199 ns, is used.
 
+The variants do not order every capacitor. At the coil's 2 um spacing the nominal variant's
+met5 sidewall term, 155 / (2 + 0.5) = 62 aF/um, is larger than the high variant's, 118.7 /
+(2 + 1.6) = 33 aF/um, and the low one gives 23 aF/um. So CK1 is 114 fF at nom, 88 fF at high
+and 57 fF at low, while the high variant's met5-over-met4 overlap (115 against 68.33 aF/um^2)
+and area cap (10.7 against 8.42) raise the crossing plates and Cox (balun tool reports, model).
+
 ## The model
 
 It follows "Analysis and Modeling of Broadband CMOS Monolithic Balun up to Millimeter-Wave
