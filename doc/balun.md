@@ -9,20 +9,25 @@ own files. `make build/balun/skobal_balun.spice` runs
         --out build/balun/skobal_balun.spice --report build/balun/report.txt \
         --touchstone build/balun/skobal_balun.s3p
 
-and `make balun` copies the model to `ip/skobal_balun.spice`. Options: `--corner nom|high|low`
-(the kit's Magic RC variants), `--load 100` (per secondary end, to ground; complex allowed),
-`--source-ohm 50`; another termination from a Touchstone file alone: `python3 -m balun report
---touchstone FILE --load 40-90j`. Tests: `python3 -m pytest tests/test_balun.py` (about 3 s).
-Subcircuit `skobal_balun P1 P2 S1 S2 CT SUB` (P1 primary hot end, P2 cold end, tied to VSS
-outside; S1, S2 secondary ends; CT centre tap; SUB substrate): plain R, L, C, K, SI values.
+for the nominal wiring corner, and the same with `--corner high` and `--corner low` (the kit's
+Magic RC variants hrhc and lrlc) into `build/balun/skobal_balun_high.spice` and `_low.spice`.
+`make balun` joins the three with `python3 -m balun combine` into `ip/skobal_balun.spice`: one
+subcircuit whose values, where the corners differ, are chosen by the deck's parameter metal_rc
+(1 high, 0 nominal, -1 low; every locked corner sets it, following res and cap). ngspice ignores
+`.if` around a `.subckt`, so the choice sits in each value. Other options of `generate`:
+`--load 100` (per secondary end, to ground; complex allowed), `--source-ohm 50`; another
+termination from a Touchstone file alone: `python3 -m balun report --touchstone FILE --load
+40-90j`. Tests: `python3 -m pytest tests/test_balun.py` (about 3 s). Subcircuit `skobal_balun
+P1 P2 S1 S2 CT SUB` (P1 primary hot end, P2 cold end, tied to VSS outside; S1, S2 secondary
+ends; CT centre tap; SUB substrate): plain R, L, C, K, SI values.
 
 ## Geometry (balun/geometry.toml)
 
 | | value |
 |---|---|
 | outer diameter | 550 um (inner diameter 166 um) |
-| primary | 2 turns, 35 um wide, 3058 um of track |
-| secondary | 4 turns, 28 um wide, centre-tapped, 3028 um of track per half |
+| primary | 2 turns, 35 um wide, 2944 um of track |
+| secondary | 4 turns, 28 um wide, centre-tapped, 2932 um of track per half |
 | spacing | 2 um (met5 minimum 1.6 um) |
 | turns ratio | 2:4, i.e. 1:2 (impedance 1:4) |
 
@@ -35,24 +40,28 @@ ring (its electrical midpoint), and back as the mirror image. Half A runs S1 to 
 top gaps outward, crossing nothing; CT (top middle of the innermost ring) leaves in met3 under
 the rings.
 
-Ring changes (legs) sit on the vertical axis; at a crossing the one over is met5 alone, the one
-under met4 alone. Over: the primary over the secondary; over itself, its part nearer P1; A and
-B alternate, A over first. The report lists eight crossings of two legs at 45 degrees (rings 0
-outer to 5 inner):
+Ring changes (legs) sit at the top and bottom middle, each a straight 45 degree ramp between
+the arms of its two rings; at a crossing the one over is met5 alone, the one under met4 alone.
+Over: the primary over the secondary; over itself, its part nearer P1; A and B alternate, A over
+first. The report lists eight crossings of two legs, one rising and one falling, so each at 90
+degrees (rings 0 outer to 5 inner):
 * bottom middle: X1 P 4-1 over A 0-2; X2 A 0-2 over B 2-0; X3 P 1-4 over B 5-3; X4 P 1-4 over
   P 4-1; X5 P 1-4 over B 2-0; X6 B 5-3 over A 3-5; X7 P 4-1 over A 3-5;
-* top middle: X8 A 2-3 over B 3-2. Plates 1109 to 1732 um^2; a conductor alone runs 43.6 um
-  across a 28 um track, 53.5 um across a 35 um one. Track, strapped / met5 alone / met4 alone:
-  primary 2776.6 / 227.9 / 53.5 um, 12 via4 arrays; half A 2790.2 / 87.2 / 150.6 um, half B
-  2790.2 / 43.6 / 194.2 um, 10 arrays each.
+* top middle: X8 A 2-3 over B 3-2. Plates 784 to 1225 um^2; a conductor alone runs 32 um
+  across a 28 um track, 39 um across a 35 um one. Track, strapped / met5 alone / met4 alone:
+  primary 2738.4 / 167.0 / 39.0 um, 12 via4 arrays; half A 2757.9 / 64.0 / 110.0 um, half B
+  2757.9 / 32.0 / 142.0 um, 10 arrays each. A ramp covers its radial run dy diagonally while the
+  arms it joins stop dy short of the axis, so each leg adds dy (sqrt 2 - 1) to the rings' length.
+  The inductance keeps the Manhattan path through the axis.
 
 Why this size. The gate network's match (input Q 1 to 1.5 with Cgs + Cex and a MIM across the
 primary) needs, in `[targets]`, primary L 1.4 to 2.4 nH, each secondary half 2.0 to 3.6 nH
 (5 to 12 end to end), k primary to half 0.55 to 0.85, between halves 0.3 to 0.75; the tool
 checks the model's L1 + L11 and K against them. One turn each at OD 420 um gave 0.60 nH (Design
 failures, entry 7). Q before RQ at the high RC corner, primary / secondary (balun tool report,
-model, OD changed alone): 10.30 / 11.01 at 550 um, 10.13 / 10.83 at 540 um, 9.97 / 10.64 at
-530 um; 550 um keeps 0.3 of margin.
+model, OD changed alone): 10.87 / 11.60 at 550 um, 10.71 / 11.42 at 540 um, 10.55 / 11.24 at
+530 um. OD 550 um was chosen when the model still crossed the legs at 45 degrees and 530 um
+missed (9.97); with the drawn 90 degree crossings it keeps 0.87 of margin.
 
 ## Kit figures (read, never typed in)
 
@@ -60,12 +69,18 @@ From `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` (nominal variant unless `-
 section `extract`: `height` of allm4, allm5, v4 (met4 4.0211 um up, 0.845 um thick; met5
 5.3711 / 1.26 um); `resist` metal4 47, metal5 29 mOhm/sq (strapped 17.93), pwell 4.4 kOhm/sq;
 `contact via4` 380 mOhm per cut; allm4 `defaultareacap` 8.42 aF/um^2, `defaultperimeter` 36.68
-aF/um; `defaultsidewall` allm5 155 (offset 0.5), allm4 94 (offset 0.57), used as Magic uses it,
+aF/um; allm5 `defaultperimeter` 38.85 aF/um; `defaultsidewall` allm5 155 (offset 0.5), allm4 94 (offset 0.57), used as Magic uses it,
 cap x length / (spacing + offset); `defaultoverlap` allm5 over allm4 68.33 aF/um^2. Section
 `drc`: via4 width and spacing (pitch 1.6 um), met5 minimum width and spacing. Oxide eps_r:
 areacap(met4) x height(met4) / eps0 = 3.82. Substrate: no bulk resistivity in the kit; its
 spiral inductor models put Rsub x Cox at each end at 1.199 ns (ind_05_220), 1.31 ns
 (ind_05_125), 1.16 ps (ind_03_90); the median, 1.199 ns, is used.
+
+The variants do not order every capacitor. At the coil's 2 um spacing the nominal variant's
+met5 sidewall term, 155 / (2 + 0.5) = 62 aF/um, is larger than the high variant's, 118.7 /
+(2 + 1.6) = 33 aF/um, and the low one gives 23 aF/um. So CK1 is 114 fF at nom, 88 fF at high
+and 57 fF at low, while the high variant's met5-over-met4 overlap (115 against 68.33 aF/um^2)
+and area cap (10.7 against 8.42) raise the crossing plates and Cox (balun tool reports, model).
 
 ## The model
 
@@ -88,9 +103,14 @@ estimates in the code. Per section (primary; A = S1-CT, B = CT-S2): `RQ - R1 - L
   crossing; each share goes on the nodes at the conductors' electrical positions (voltage
   linear in turns): CK1..CK4, CKT1, CKT2 (primary ends to CT), CSS (S1-S2), CSA (S1-CT),
   CSB (CT-S2), CPP (P1-P2).
-* Per port, Cox (met4 area cap under the track, fringe on the free edges) in series with
-  Rsub || Csub (Yue-Wong; Gsub' = Cox'/tau, Csub' = Gsub' rho eps_si eps0, rho 10 ohm cm
-  assumed). Primary half at P1, half at P2; secondary a quarter at S1 and S2, half at CT.
+* Per port, Cox in series with Rsub || Csub. Cox is a strapped track's capacitance to the
+  substrate as Magic extracts it: met4's area cap, met4's and met5's fringe on the free edges,
+  and on each edge that faces the next ring the share of that fringe that Magic leaves there,
+  (2/pi) atan(s / (1.475 h)) at spacing s for each layer at its height h (13.71 aF/um at 2 um;
+  the constant fits Magic's extraction of two parallel tracks 1, 2 and 4 um apart). Rsub ||
+  Csub is Yue-Wong's pair: Gsub' = Cox'/tau with met4's area cap as Cox', Csub' = Gsub' rho
+  eps_si eps0, rho 10 ohm cm assumed. Primary half at P1, half at P2; secondary a quarter at S1
+  and S2, half at CT.
 * Eddy currents: image rings in the p-well and the bulk (depth: the coil's mean radius),
   coupled to L1, L2A, L2B with Greenhouse k.
 * RQ, ahead of R1, sets each winding's series Q (R, L, eddy loops, no capacitors) to exactly
@@ -98,54 +118,109 @@ estimates in the code. Per section (primary; A = S1-CT, B = CT-S2): `RQ - R1 - L
 
 ## Figures (balun tool report, model)
 
-Report of `make build/balun/skobal_balun.spice`: model, RC corner nom (the second table's high
-and low rows: `--corner high|low`); 50 ohm at P1, P2 grounded, S1, S2 each 100 ohm, CT grounded.
+Reports of `make balun` (2026-12-25, model): build/balun/report.txt at RC corner nom, and for the
+second table's high and low rows report_high.txt and report_low.txt; 50 ohm at P1, P2 grounded,
+S1, S2 each 100 ohm, CT grounded.
 
 | figure | value |
 |---|---|
-| primary L, L_dc / at 2.44 GHz | 2.094 / 3.387 nH (Greenhouse 2.186 nH) |
-| secondary L end to end, CT open, L_dc / at 2.44 GHz | 6.817 / 12.367 nH (Greenhouse 7.049 nH); 2.239 nH per half |
-| k: P-A = P-B, A-B (Greenhouse); P to S end to end at 0.244 / 2.44 GHz | 0.650, 0.522; 0.748 / 0.843 |
-| leakage Lp(1-k^2) / Ls(1-k^2), 0.244 GHz; 2.44 GHz | 0.926 / 3.015 nH; 0.983 / 3.589 nH |
-| R_dc / R_ac at 2.44 GHz | primary 1.694 / 2.208 ohm; half A 2.143 / 2.773; half B 2.171 / 2.802 |
-| one-port Q at 2.44 GHz, capacitors in, other winding open | primary 4.42, secondary 2.50 |
-| insertion loss (transducer); input impedance at P1 | 2.604 dB (1.123 dB mismatch at P1); 27.58 + j33.56 ohm, S11 -6.42 dB |
-| amplitude / phase imbalance | 0.806 dB / 0.792 deg |
-| maximum available gain, P1 to S1-S2, CT open | -1.276 dB (K 1.043); source 30.32 - j19.85 ohm, load 114.74 - j53.85 ohm differential |
-| ngspice against numpy, V(P1), V(S1), V(S2) | 1.03e-6 relative |
+| primary L, L_dc / at 2.44 GHz | 2.094 / 3.057 nH (Greenhouse 2.186 nH) |
+| secondary L end to end, CT open, L_dc / at 2.44 GHz | 6.817 / 10.969 nH (Greenhouse 7.049 nH); 2.239 nH per half |
+| k: P-A = P-B, A-B (Greenhouse); P to S end to end at 0.244 / 2.44 GHz | 0.650, 0.522; 0.747 / 0.825 |
+| leakage Lp(1-k^2) / Ls(1-k^2), 0.244 GHz; 2.44 GHz | 0.926 / 3.016 nH; 0.975 / 3.499 nH |
+| R_dc / R_ac at 2.44 GHz | primary 1.604 / 2.091 ohm; half A 2.031 / 2.631; half B 2.051 / 2.651 |
+| one-port Q at 2.44 GHz, capacitors in, other winding open | primary 5.27, secondary 3.10 |
+| insertion loss (transducer); input impedance at P1 | 2.954 dB (1.422 dB mismatch at P1); 23.57 + j33.58 ohm, S11 -5.54 dB |
+| amplitude / phase imbalance | 0.733 dB / 0.807 deg |
+| maximum available gain, P1 to S1-S2, CT open | -1.282 dB (K 1.044); source 29.35 - j20.92 ohm, load 109.75 - j60.47 ohm differential |
+| ngspice against numpy, V(P1), V(S1), V(S2) | 1.61e-6 relative |
 
 | RC corner | series Q before RQ, P / S | RQ, P / each half | series Q after RQ | self-resonance, P / S (one-port) |
 |---|---|---|---|---|
-| nom | 12.169 / 12.806 | 0.568 / 1.134 ohm | 10.000 / 10.000 | 3.239 / 3.131 GHz |
-| high | 10.297 / 11.009 | 0.092 / 0.474 ohm | 10.000 / 10.000 | 2.996 / 2.909 GHz |
-| low | 15.252 / 15.629 | 1.098 / 1.865 ohm | 10.000 / 10.000 | 4.217 / 4.078 GHz |
+| nom | 12.842 / 13.497 | 0.705 / 1.341 ohm | 10.000 / 10.000 | 3.515 / 3.388 GHz |
+| high | 10.867 / 11.600 | 0.254 / 0.714 ohm | 10.000 / 10.000 | 3.388 / 3.281 GHz |
+| low | 16.087 / 16.484 | 1.207 / 2.038 ohm | 10.000 / 10.000 | 4.661 / 4.494 GHz |
 
 L and k at 2.44 GHz are apparent values of the whole network, raised above L_dc by the
 capacitors near resonance. Imbalance: r = -V(S1)/V(S2); phase = |arg r| (no wrap at +-180),
 amplitude = |20 log10 |r|| dB. Insertion loss: available source power over power in both loads.
 
+## Layout (layout/skobal_balun.py)
+
+`make layout`, part of `make build`, draws the balun into `build/gds/skobal_balun.gds` with
+KLayout's Python module (`$PYTHON_EXE layout/skobal_balun.py --geometry balun/geometry.toml`).
+It reads the same geometry object as the model: ring sides and widths, half rings, legs,
+crossings and who goes over. Each ring is a square track of met5 over met4. At the bottom and
+top middle every leg is a straight 45 degree ramp from the arm of one ring to the arm of the
+next. The legs that must cross are placed as rounds of adjacent swaps, 30 um apart (three rounds
+at the bottom, one at the top), so every crossing is between a rising and a falling ramp, at 90
+degrees. The script collects the pairs of legs whose tracks overlap and stops if they differ from
+the model's crossings.
+
+At a crossing the conductor over loses its met4, and the one under its met5, wherever it comes
+within 2 um of the other. A via4 array (0.8 um cuts at 1.6 um pitch, 0.31 um inside met5) fills
+the strapped track for 4 um beside every single-metal piece. Every edge runs at a multiple of 45
+degrees with offsets on a 10 nm grid, so the vertices fall on the kit's 5 nm grid.
+
+| port | metal | place |
+|---|---|---|
+| S1, S2 | met5 | outer secondary ring's ends, leads 28 um wide at x = -71..-43 and 43..71 um |
+| P1, P2 | met5 | outer primary ring's ends, leads 35 um wide at x = -41..-6 and 6..41 um |
+| CT | met3 | innermost ring's top middle through a via3 array, 8 um wide between the P1 and P2 leads |
+
+The leads end 20 um beyond the outer diameter, with the port labelled on its last 4 um. The
+P1, S1 and S2 leads carry 4 um of met5 alone under the kit's met5 resistor marker just below
+the pin, so Magic extracts one sky130_fd_pr__res_generic_m5 in each section (w 35 or 28 um, l
+4 um). The LVS view `layout/skobal_balun_lvs.spice` holds those three resistors: P1 to P2, S1 to
+CT, CT to S2. The markers are not on crossing pieces because Magic extracts no resistor whose
+body is a 45 degree piece (Design failures, entry 14). The P2 pin is met5 alone as well.
+
+`signoff run signoff/skobal_balun.toml` (2026-12-25, extracted layout): DRC clean in the kit's
+KLayout deck (front end, back end and grid checks) and in Magic, LVS match, and bench `drawn`,
+which holds Magic's capacitance of the drawn windings against the model (`python3 -m meas.drawn`):
+
+| capacitance | extracted layout | model | difference |
+|---|---|---|---|
+| primary to secondary (model: CK1..CK4, CKT1, CKT2) | 857.8 fF | 832.5 fF | 3.0% (row coupling, at most 10%) |
+| primary to substrate (model: COX_P1, COX_P2) | 969.4 fF | 948.4 fF | 2.2% (row oxide_primary, at most 10%) |
+| secondary to substrate (model: COX_S1, COX_S2, COX_CT) | 1764.7 fF | 1720.3 fF | 2.6% (row oxide_secondary, at most 10%) |
+
+The extraction includes the leads and CT's met3 run, which the model leaves out.
+The balun's area is 550 by 570 um with the leads.
+
+The configuration plants one fault, balun_crossing_short: a patch to the script in which the
+conductor over each crossing keeps its met4, which then touches the met4 under it. LVS must fail,
+and does (P2 and CT shorted).
+
 ## Open item: self-resonance below 4.5 GHz
 
-Each winding self-resonates at about 3.2 GHz (nom), short of the 4.5 GHz design target
-(geometry.toml `srf_min_hz`; the report's check: NOT MET). Why: the match needs about 2 nH per winding, and
-the met5 + met4 stack gives that with Q >= 10 before RQ at every RC corner only with wide tracks
-at OD 550 um; two and four turns add turn-to-turn and crossing capacitance (CKT1, CKT2 213 fF
-each, CSS 97 fF) and Cox of 0.90 pF (primary) and 1.53 pF (secondary). With 30 / 24 um tracks
-(report, model) Cox falls only 9%, the self-resonance does not rise (3.10 / 3.00 GHz: the rings
-move inward and L grows) and the primary's Q at the high corner falls to 9.88. Listed as open
-item balun_srf (signoff/pending); the test of the 4.5 GHz check is a strict expected failure.
+Each winding self-resonates at about 3.5 GHz (nom; 3.4 GHz at the high RC corner), short of the
+4.5 GHz design target (geometry.toml `srf_min_hz`; the report's check: NOT MET). Why: the match
+needs about 2 nH per winding, and the met5 + met4 stack gives that with Q >= 10 before RQ at
+every RC corner only with wide tracks; two and four turns add turn-to-turn and crossing
+capacitance (CKT1, CKT2 185 fF each, CSS 78 fF) and Cox of 0.95 pF (primary) and 1.72 pF
+(secondary). With 30 / 24 um tracks (report, model) Cox falls only 7%, and the self-resonance
+does not rise (3.31 / 3.20 GHz: the rings move inward and L grows). Listed as open item
+balun-srf (signoff/pending); the test of the 4.5 GHz check is a strict expected failure.
 
 ## In the front end (schematic, balun model)
 
-`signoff sim signoff/skobal.toml rf|noise --corner C --samples 0` (schematic of skobal_core and
-skobal_ref, `ip/skobal_balun.spice` at RC nom, coils Q 10):
+`signoff sim signoff/skobal.toml rf|noise --corner C --samples 0` (2026-12-25, schematic of
+skobal_core and skobal_ref, `ip/skobal_balun.spice` with the drawn 90 degree crossings, balun
+and coils at each corner's metal_rc: high at ss_cold and ss_hot, low at ff_hot):
 
 | corner | gain | S11 | NF | phase imbalance | amplitude imbalance |
 |---|---|---|---|---|---|
-| tt | 18.26 dB | -17.58 dB | 3.40 dB | 1.15 deg | 0.10 dB |
-| ss_cold | 17.89 dB | -16.40 dB | 3.11 dB | 0.92 deg | 0.07 dB |
-| ss_hot | 17.84 dB | -16.45 dB | 4.39 dB | 0.85 deg | 0.07 dB |
-| ff_hot | 18.54 dB | -17.15 dB | 3.53 dB | 1.42 deg | 0.14 dB |
+| tt | 18.31 dB | -19.43 dB | 3.30 dB | 1.05 deg | 0.09 dB |
+| ss_cold | 17.88 dB | -18.68 dB | 3.08 dB | 0.81 deg | 0.07 dB |
+| ss_hot | 17.82 dB | -18.75 dB | 4.35 dB | 0.75 deg | 0.06 dB |
+| ff_hot | 18.33 dB | -10.05 dB | 3.34 dB | 0.78 deg | 0.09 dB |
+
+At ff_hot the low wiring corner takes capacitance out of the balun, so its apparent inductance at
+2.44 GHz falls and the input match moves up in frequency: the input impedance at RFIN is 61 + j35 ohm at
+2.40 GHz, and S11 is -10.05 dB at the band's lower edge. That meets the specification's -8 dB
+with 2 dB to spare and the -10 dB stretch row by 0.05 dB. With the balun at RC nom at every
+corner (the model before metal_rc was used) ff_hot gave -15.78 dB.
 
 ## What changed from the paper's balun, and why
 
@@ -160,13 +235,15 @@ to measured S-parameters, since none exist for this coil.
 
 `skobal_coil A B SUB L=1n`: L and R = 2 pi 2.44e9 L / 10; Cox, Rsub, Csub at each end as for
 a two-turn 20 um met5+met4 spiral of that L. `skobal_coil_ct A B CT SUB L=0.8n K=0.58`: halves
-coupled by K, R per half for Q = 10. `python3 -m balun coilcheck` (ngspice .ac, SUB grounded):
-Q 9.843 (L=1n), 9.836 (one half of the ct coil), both within 10 +- 0.5; 9.950, 9.498, 8.450 at
-0.5, 2, 4 nH; the ct pair differentially 14.45 with 2.53 nH.
+coupled by K, R per half for Q = 10. Cox follows metal_rc through met4's area and fringe
+capacitance in the kit's three Magic variants. `python3 -m balun coilcheck` (ngspice .ac, SUB
+grounded, each wiring corner), nominal / high / low: Q 9.843 / 9.805 / 9.864 (L=1n), 9.836 /
+9.796 / 9.857 (one half of the ct coil), all within 10 +- 0.5; nominal 9.950, 9.498, 8.450 at
+0.5, 2, 4 nH (8.133 at 4 nH, high); the ct pair differentially 14.45 with 2.53 nH.
 
 ## Limits
 
-No GDS is drawn: the layout is the model's plan; no figure here is from an extracted layout.
-Not modelled: the leads (CT's met3 run too), current crowding beyond the skin branch and its
+Magic extracts no inductance, so every simulation uses the lumped model, and the extracted
+layout gives only the capacitance table above. Not modelled: the leads (CT's met3 run too), current crowding beyond the skin branch and its
 proximity mutuals. Estimates: the substrate time constant (the kit's models of other coils),
 the bulk resistivity (10 ohm cm: Csub, bulk eddy ring), the proximity mutuals' k.
