@@ -95,4 +95,4 @@ The final CI run took 11 minutes on 8 cores (as `nproc` reported them; `.ci/run`
 | meas/ | the measurements the benches' post scripts run (settling, S11, NF, imbalance, phase margin) and the drawn balun's capacitance against its model (drawn.py) |
 | tests/ | pytest tests of the balun tool, its layout script and the measurements; tests/faults/ holds planted faults |
 | signoff/ | the sign-off configurations (skobal.toml; skobal_balun.toml for the drawn balun), the copied locked limits and the pending list |
-| doc/ | balun.md, bias.md, sequencer.md, review.md (the design-review table), failures.md |
+| doc/ | balun.md, bias.md, sequencer.md, design_review.rst (the design-review table), failures.md |
