@@ -24,10 +24,13 @@ from . import figures as fg
 from .errors import BalunError
 from .geometry import check_kit_rules, load_geometry
 from .kit import CORNER_VARIANT, read_inductor_substrate, read_metal_stack
-from .model import (build_circuit, build_parts, physical_q, self_resonance, set_q,
-                    skin_constraint_ratio, winding_q)
+from .model import (branch_split, build_circuit, build_parts, physical_q, proximity_k, self_resonance,
+                    series_impedance, set_q, skin_constraint_ratio, winding_q)
 from .network import z_matrix
 from .spice import combine_corners, ngspice_terminated, write_subckt
+
+
+EQ5_FREQUENCY = 1e8   # low enough that the capacitors barely load the windings
 
 
 def touchstone_grid():
@@ -167,15 +170,22 @@ def generate(args) -> str:
             seen.add((name, r, c))
             lines.append(f"  {name}: Rsub {r:g} ohm, Cox {c * 1e15:g} fF, tau {tau * 1e9:.4g} ns  [{path.name}]")
     lines += [""]
-    lines += ["Winding sections (R1, L1, R11 || L11, RQ):"]
+    lines += ["Winding sections (RQ, L1, R1 || (R11 + L11)); equations (2) and (3) give R_dc and L_dc back, "
+              f"and the network's R at {f0 / 1e9:g} GHz is R_ac:"]
     for name, tag in (("P", "primary"), ("A", "secondary half A (S1-CT)"), ("B", "secondary half B (CT-S2)")):
         s = parts.sections[name]
         ratio = skin_constraint_ratio(s["l1"], s["l11"], s["r1"], s["r11"])
+        share = branch_split(s["r1"], s["r11"])
+        r_eq2 = s["r1"] * s["r11"] / (s["r1"] + s["r11"])
+        l_eq3 = s["l1"] + share ** 2 * s["l11"]
+        z_f = series_impedance(s["r1"], s["l1"], s["r11"], s["l11"], f0)
         pc = s["pieces"]
         lines.append(f"  {tag}: L_dc {s['ldc'] * 1e9:.4f} nH, R_dc {s['rdc']:.4f} ohm, R_ac({f0 / 1e9:g} GHz) "
                      f"{s['rac']:.4f} ohm -> R1 {s['r1']:.4f} ohm, L1 {s['l1'] * 1e9:.4f} nH, "
-                     f"R11 {s['r11']:.3f} ohm, L11 {s['l11'] * 1e9:.4f} nH "
-                     f"(L1/L11 over 0.315 R11/R1 = {ratio:.6f}); RQ {rq[name]:.4f} ohm")
+                     f"R11 {s['r11']:.3f} ohm, L11 {s['l11'] * 1e9:.4f} nH, R11/R1 {s['r11'] / s['r1']:.3f}; "
+                     f"RQ {rq[name]:.4f} ohm")
+        lines.append(f"    (1) L1/L11 over 0.315 R11/R1 = {ratio:.6f}; (2) {r_eq2:.4f} ohm; (3) {l_eq3 * 1e9:.4f} nH; "
+                     f"network at {f0 / 1e9:g} GHz {z_f.real:.4f} ohm, {z_f.imag / (2 * math.pi * f0) * 1e9:.4f} nH")
         lines.append(f"    track: strapped {pc.strapped:.1f} um, met5 alone {pc.m5_only:.1f} um, met4 alone "
                      f"{pc.m4_only:.1f} um, {pc.via_arrays} via4 arrays")
     lines.append("Coupling capacitors: " + ", ".join(f"{k} {v[2] * 1e15:.2f} fF" for k, v in parts.caps.items())
@@ -192,6 +202,20 @@ def generate(args) -> str:
         lines.append(f"  at {f / 1e9:.3g} GHz ({label}; secondary end to end, CT open): Lp {lp * 1e9:.4f} nH, "
                      f"Ls {ls * 1e9:.4f} nH, M {m * 1e9:.4f} nH, k {k:.4f}; leakage Lp(1-k^2) "
                      f"{lp * (1 - k * k) * 1e9:.4f} nH, Ls(1-k^2) {ls * (1 - k * k) * 1e9:.4f} nH")
+    zl_read = fg.z_inductances(circuit, EQ5_FREQUENCY)
+    sec = parts.sections
+    share = {n: branch_split(sec[n]["r1"], sec[n]["r11"]) for n in sec}
+
+    def element_mutual(i, j, a, b):
+        return (parts.k[i, j] * math.sqrt(sec[a]["l1"] * sec[b]["l1"]) + proximity_k(parts.k[i, j])
+                * share[a] * share[b] * math.sqrt(sec[a]["l11"] * sec[b]["l11"]))
+    lines += [f"Equation (5) at {EQ5_FREQUENCY / 1e6:g} MHz, Im(Z_ij)/w of the model's three-port Z (P1, S1, S2; "
+              "P2, CT, SUB grounded; S2 terms negated, half B runs CT to S2):",
+              f"  M12 {zl_read['M12'] * 1e9:.4f} nH, M13 {zl_read['M13'] * 1e9:.4f} nH, M23 {zl_read['M23'] * 1e9:.4f} nH; "
+              f"L11 {zl_read['L1'] * 1e9:.4f} nH, L22 {zl_read['L2'] * 1e9:.4f} nH, L33 {zl_read['L3'] * 1e9:.4f} nH",
+              f"  from the elements at DC, k sqrt(L1 L2) + k a1 a2 sqrt(L11 L22) with a = R1/(R1 + R11): "
+              f"M12 {element_mutual(0, 1, 'P', 'A') * 1e9:.4f} nH, M13 {element_mutual(0, 2, 'P', 'B') * 1e9:.4f} nH, "
+              f"M23 {element_mutual(1, 2, 'A', 'B') * 1e9:.4f} nH"]
     tg = g.targets
     lp_m, lh_m, ls_m = parts.selfs[0], parts.selfs[1], parts.ls_dc
     kpa, kpb, kab = parts.k[0, 1], parts.k[0, 2], parts.k[1, 2]
@@ -206,7 +230,7 @@ def generate(args) -> str:
         ("k primary - half B", kpb, "", tg["k_primary_half"]),
         ("k half A - half B", kab, "", tg["k_halves"]),
     ]
-    lines += ["", "Targets (geometry.toml [targets]; the model's L and K elements, L = L1 + L11):"]
+    lines += ["", "Targets (geometry.toml [targets]; L_dc = L1 + (R1/(R1 + R11))^2 L11 and the K elements):"]
     for label, val, unit, rng in target_checks:
         lines.append(f"  {label} {val:.4f}{' ' + unit if unit else ''} in {rng[0]:g}..{rng[1]:g}: "
                      f"{'met' if within(val, rng) else 'NOT MET'}")

@@ -135,6 +135,18 @@ def conjugate_match(z2: np.ndarray):
     return 50 * (1 + gs) / (1 - gs), 50 * (1 + gl) / (1 - gl)
 
 
+def z_inductances(circuit: Circuit, f: float) -> dict:
+    """Self and mutual inductances read from the model's own three-port Z matrix at f (P1, S1, S2
+    against ground; P2, CT, SUB grounded) as Im(Z_ij) / w, equation (5) of section 3 of "Analysis
+    and Modeling of Broadband CMOS Monolithic Balun up to Millimeter-Wave Frequencies".  Half B
+    runs from CT to S2, so the terms with S2 change sign: M13 = -Im Z(P1,S2) / w and
+    M23 = -Im Z(S1,S2) / w."""
+    z = three_port_z(circuit, [f])[0]
+    w = 2 * math.pi * f
+    return {"L1": z[0, 0].imag / w, "L2": z[1, 1].imag / w, "L3": z[2, 2].imag / w,
+            "M12": z[0, 1].imag / w, "M13": -z[0, 2].imag / w, "M23": -z[1, 2].imag / w}
+
+
 def coupling(z2: np.ndarray, f: float):
     """Lp, Ls (from Im Z11, Im Z22 over w), M and k = Im Z12 / sqrt(Im Z11 Im Z22) of the
     primary / differential-secondary two-port (secondary measured with its centre tap open)."""

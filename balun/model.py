@@ -1,20 +1,12 @@
 """The balun's three-port lumped model, one function per part.
 
-Per winding section (primary; secondary halves A = S1-CT and B = CT-S2):
-    RQ -- R1 -- L1 -- (R11 || L11)
-R1 and L1 are the series resistance and inductance, R11 || L11 the skin/proximity branch:
-at low frequency L11 shorts R11 (L = L1 + L11 = L_dc, R = R1 = R_dc), at high frequency the
-current is pushed through R11 (R -> R1 + R11, L -> L1).  The branch obeys the constraint
-L1 / L11 = 0.315 R11 / R1.  RQ is the series resistance that sets the winding's Q to the
-target (10 at 2.44 GHz); the physical R1, L1, R11, L11 keep their values and the constraint.
-
-Between the windings: mutual inductances (L1-L2A, L1-L2B, L2A-L2B) and the proximity
-mutuals between the skin branches (L11-L22A, L11-L22B, L22A-L22B); coupling capacitors
-CK1..CK4 (primary ends to secondary ends), CKT1, CKT2 (primary ends to the centre tap), CSS
-(S1-S2) and, where the layout puts capacitance there (N >= 2: neighbouring secondary rings, the
-primary crossing itself), CSA (S1-CT), CSB (CT-S2), CPP (P1-P2).  To the substrate, per port: Cox in series with Rsub || Csub.
-Eddy currents: two closed loops under the coil, LSUB0-RSUB0 in the p-well surface layer and
-LSUB-RSUB in the bulk, coupled to L1, L2A, L2B by M1S0..M3S0 and M1S..M3S.
+Each winding section (primary; secondary halves A = S1-CT and B = CT-S2) is
+    RQ -- L1 -- (R1 || (R11 + L11))
+after equations (1) to (3) of section 3 of "Analysis and Modeling of Broadband CMOS Monolithic
+Balun up to Millimeter-Wave Frequencies".  R1 and the branch share the current at DC, so
+R_dc = R1 R11 / (R1 + R11) and L_dc = L1 + (R1 / (R1 + R11))^2 L11; at high frequency L11
+blocks the branch and R1 alone carries the current.  RQ sets the winding's series Q to the
+target (10 at 2.44 GHz) and leaves R1, L1, R11 and L11 as they are.
 """
 
 from __future__ import annotations
@@ -38,7 +30,7 @@ PWELL_THICK_UM = 1.0       # thickness given to the p-well eddy ring in the bar 
 UM = 1e-6
 
 
-# ----------------------------------------------------------------------------- windings
+# windings
 def skin_constraint_ratio(l1: float, l11: float, r1: float, r11: float) -> float:
     """(L1/L11) / (0.315 R11/R1): 1 when the skin branch meets the constraint."""
     return (l1 / l11) / (SKIN_CONSTANT * r11 / r1)
@@ -97,41 +89,52 @@ def section_pieces(g: Geometry, section: str) -> TrackPieces:
     return TrackPieces(g.section_length_um(section) - m5 - m4, m5, m4, width, 2 * pieces)
 
 
+def branch_split(r1: float, r11: float) -> float:
+    """Share of a winding's DC current that flows in the skin branch, R1 / (R1 + R11)."""
+    return r1 / (r1 + r11)
+
+
 def skin_branch(l_dc: float, r_dc: float, r_ac: float, f: float):
-    """R1, L1, R11, L11 with R1 = R_dc, L1 + L11 = L_dc, L1/L11 = 0.315 R11/R1 and the branch's
-    resistance at f equal to R_ac.  Of the two R11 that fit, the larger is taken: the branch's
-    corner R11/L11 then lies above f, as the skin effect at f has only begun (t ~ delta)."""
-    w = 2 * math.pi * f
-    target = r_ac - r_dc
-    if target <= 0:
+    """R1, L1, R11, L11 from equations (1) to (3) with the network's resistance at f equal to
+    R_ac.  R11 is the free variable: for each R11 above R_dc, equation (2) gives R1, and
+    equations (1) and (3) give L11 and L1.
+
+    The resistance at f rises from R_dc (R11 just above R_dc, R1 very large) to a maximum and
+    falls back to R_dc as R11 grows, so two R11 fit.  The larger is taken.  The smaller puts
+    nearly the whole winding in the branch, with R1 in the kilohms and L1 near zero."""
+    if not (r_dc > 0 and l_dc > 0 and f > 0):
+        raise BalunError(f"skin branch: L_dc {l_dc}, R_dc {r_dc} and f {f} must be positive")
+    if r_ac <= r_dc:
         raise BalunError(f"skin branch: R_ac {r_ac} is not above R_dc {r_dc}")
 
-    def l11_of(u):
-        return l_dc * r_dc / (r_dc + SKIN_CONSTANT * u)
+    def solve(r11):
+        r1 = r_dc * r11 / (r11 - r_dc)
+        l11 = l_dc / (SKIN_CONSTANT * r11 / r1 + branch_split(r1, r11) ** 2)
+        return r1, SKIN_CONSTANT * r11 / r1 * l11, r11, l11
 
-    def extra(u):
-        x = w * l11_of(u)
-        return u * x * x / (u * u + x * x)
+    def excess(u):
+        return series_impedance(*solve(r_dc * (1.0 + u)), f).real - r_ac
 
-    grid = np.logspace(-4, 6, 2001) * r_dc
-    vals = np.array([extra(u) for u in grid])
-    k = int(np.argmax(vals))
-    if vals[k] < target:
-        raise BalunError(f"skin branch: R_ac - R_dc = {target:.4g} ohm exceeds what the branch can "
-                         f"give ({vals[k]:.4g} ohm) under the 0.315 constraint")
-    r11 = brentq(lambda u: extra(u) - target, grid[k], grid[-1], xtol=1e-12 * r_dc, rtol=1e-12)
-    l11 = l11_of(r11)
-    l1 = l_dc - l11
-    return r_dc, l1, r11, l11
+    grid = np.logspace(-6, 8, 2801)
+    values = np.array([excess(u) for u in grid])
+    peak = int(np.argmax(values))
+    if values[peak] < 0:
+        raise BalunError(f"skin branch: R_ac {r_ac:.4g} ohm exceeds the {values[peak] + r_ac:.4g} ohm "
+                         f"that the network can give at {f / 1e9:.3g} GHz under equations (1) to (3)")
+    if values[-1] >= 0:
+        raise BalunError(f"skin branch: no R11 up to {grid[-1]:.0e} R_dc brings the resistance down "
+                         f"to R_ac {r_ac:.4g} ohm")
+    upper = brentq(excess, grid[peak], grid[-1], xtol=1e-14, rtol=1e-13)
+    return solve(r_dc * (1.0 + upper))
 
 
 def series_impedance(r1, l1, r11, l11, f, rq=0.0):
-    w = 2 * math.pi * f
-    zb = (r11 * 1j * w * l11) / (r11 + 1j * w * l11)
-    return rq + r1 + 1j * w * l1 + zb
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    branch = r11 + 1j * w * l11
+    return rq + 1j * w * l1 + r1 * branch / (r1 + branch)
 
 
-# ----------------------------------------------------------------------------- inductances
+# inductances
 def winding_inductances(g: Geometry):
     """L_dc of the primary (N turns) and of the whole secondary (2N turns) from the paper's
     formula, with each winding's own outer and average diameters (its outermost ring's outer
@@ -170,17 +173,17 @@ def model_inductance_matrix(g: Geometry, st: MetalStack):
 
 
 def proximity_k(k_windings: float) -> float:
-    """Coupling of two windings' skin/proximity branches (L11 with L22): the windings' own
-    geometric k.  L11 is the part of a winding's inductance that its current leaves as it
-    crowds; what crowds it at f is the field of the neighbouring turns, the same field that
-    couples the windings, so the branches are linked with the same k.  With equal L11/L1 in
-    both windings this also keeps the total low-frequency mutual at k sqrt(L_dc L_dc'):
-    k sqrt(L1 L2) + k sqrt(L11 L22) = k sqrt((L1 + L11)(L2 + L22)).  An estimate: the paper's
-    fitted proximity mutuals could not be read."""
+    """Coupling of two windings' skin branches (L11 with L22): the windings' own geometric k.
+    L11 is the part of a winding's inductance that its current leaves as it crowds, and what
+    crowds it at f is the field that couples the windings.  At DC each branch carries the share
+    a = R1 / (R1 + R11) of its winding's current, so the terminal mutual is
+    k (sqrt(L1 L2) + a1 a2 sqrt(L11 L22)), which equals k sqrt(L_dc L_dc') when a^2 L11 / L1 is
+    the same in both windings.  An estimate, because the paper fits these mutuals to measured
+    S-parameters and none exist for this coil."""
     return k_windings
 
 
-# ----------------------------------------------------------------------------- capacitances
+# capacitances
 CAP_NAMES = {("P1", "S1"): "CK1", ("P1", "S2"): "CK2", ("P2", "S1"): "CK3", ("P2", "S2"): "CK4",
              ("P1", "CT"): "CKT1", ("P2", "CT"): "CKT2", ("S1", "S2"): "CSS",
              ("P1", "P2"): "CPP", ("S1", "CT"): "CSA", ("CT", "S2"): "CSB"}
@@ -288,7 +291,7 @@ def substrate_rc(area_um2: float, g: Geometry, st: MetalStack, tau_s: float):
     return 2.0 / (a * g_per), 0.5 * a * c_per
 
 
-# ----------------------------------------------------------------------------- eddy loops
+# eddy loops
 def eddy_depth_um(g: Geometry) -> float:
     """Depth of the bulk eddy ring: the coil's mean radius AD/2 (a loop's field falls off over
     about its radius below it, so that is where the induced current flows)."""
@@ -307,7 +310,7 @@ def eddy_loop_resistances(g: Geometry, st: MetalStack):
     return r_w, r_s
 
 
-# ----------------------------------------------------------------------------- assembly
+# assembly
 @dataclass
 class Parts:
     geometry: Geometry
@@ -341,6 +344,19 @@ def build_parts(g: Geometry, st: MetalStack, tau_s: float) -> Parts:
                  eddy_loop_resistances(g, st), tau_s)
 
 
+def add_winding(c: Circuit, tag, skin, a, b, prefix, r1, l1, r11, l11, rq=0.0):
+    """One winding section from a to b: RQ (when positive), L1, then R1 in parallel with the
+    skin branch R11 + L11."""
+    first = a
+    if rq > 0:
+        c.add("R", f"RQ{tag}", a, f"{prefix}_q", rq, "sets Q to the target at f0")
+        first = f"{prefix}_q"
+    c.add("L", f"L{tag}", first, f"{prefix}_l", l1, "series L")
+    c.add("R", f"R{tag}", f"{prefix}_l", b, r1, "series R, alone at high frequency")
+    c.add("R", f"R{skin}", f"{prefix}_l", f"{prefix}_s", r11, "skin/proximity branch R")
+    c.add("L", f"L{skin}", f"{prefix}_s", b, l11, "skin/proximity branch L")
+
+
 def build_circuit(parts: Parts, rq=None) -> Circuit:
     """The network of the subcircuit skobal_balun P1 P2 S1 S2 CT SUB."""
     g, st = parts.geometry, parts.stack
@@ -349,15 +365,8 @@ def build_circuit(parts: Parts, rq=None) -> Circuit:
     ends = {"P": ("P1", "P2", "1", "p"), "A": ("S1", "CT", "2A", "sa"), "B": ("CT", "S2", "2B", "sb")}
     for sec, (na, nb, tag, pre) in ends.items():
         s = parts.sections[sec]
-        first = na
-        if rq[sec] > 0:
-            c.add("R", f"RQ{tag}", na, f"{pre}_q", rq[sec], "sets Q to the target at f0")
-            first = f"{pre}_q"
-        c.add("R", f"R{tag}", first, f"{pre}_r", s["r1"], "series R (dc, skin branch below)")
-        c.add("L", f"L{tag}", f"{pre}_r", f"{pre}_l", s["l1"], "series L")
         skin = "11" if sec == "P" else "22" + sec
-        c.add("R", f"R{skin}", f"{pre}_l", nb, s["r11"], "skin/proximity branch R")
-        c.add("L", f"L{skin}", f"{pre}_l", nb, s["l11"], "skin/proximity branch L")
+        add_winding(c, tag, skin, na, nb, pre, s["r1"], s["l1"], s["r11"], s["l11"], rq[sec])
     k = parts.k
     c.couple("KP_A", "L1", "L2A", k[0, 1], "primary - secondary half A")
     c.couple("KP_B", "L1", "L2B", k[0, 2], "primary - secondary half B")
@@ -393,7 +402,7 @@ def build_circuit(parts: Parts, rq=None) -> Circuit:
     return c
 
 
-# ----------------------------------------------------------------------------- measurements
+# measurements
 PRIMARY = ("P1", ("P2", "CT", "SUB"))      # drive P1; P2, CT, SUB grounded; S1, S2 open
 SECONDARY = ("S1", ("S2", "P2", "SUB"))    # drive S1; S2, P2, SUB grounded; P1, CT open
 

@@ -35,7 +35,8 @@ def write_subckt(circuit: Circuit, command: str, header_lines=(), ratio: str = "
            "* --report and --touchstone added (make balun does, into build/balun/, then copies here).",
            f"* {SUBCKT}: {ratio} centre-tapped transformer balun, lumped three-port model",
            "* P1 primary hot end, P2 primary cold end (tied to VSS outside), S1/S2 secondary ends,",
-           "* CT secondary centre tap, SUB substrate.  Plain R, L, C, K with SI values."]
+           "* CT secondary centre tap, SUB substrate.  Plain R, L, C, K with SI values.",
+           "* Each winding section is RQ, then L, then R in parallel with the skin branch R + L."]
     out += [f"* {line}" for line in header_lines]
     out.append(f".subckt {SUBCKT} {' '.join(PORTS)}")
     for e in circuit.elements:

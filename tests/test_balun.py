@@ -16,7 +16,7 @@ from balun.coil import coil_q_lines
 from balun.errors import BalunError
 from balun.geometry import load_geometry
 from balun.kit import read_inductor_substrate, read_metal_stack
-from balun.model import (build_circuit, build_parts, series_impedance, set_q,
+from balun.model import (add_winding, build_circuit, build_parts, series_impedance, set_q,
                          skin_branch, skin_constraint_ratio)
 from balun.network import Circuit, one_port, z_matrix
 from balun.spice import ngspice_terminated, write_subckt
@@ -40,27 +40,82 @@ def model():
     return g, st, parts, rq, q_phys, q_final, build_circuit(parts, rq)
 
 
-# --- the paper's published 3:2 balun values -------------------------------------------------
+# the paper's published 3:2 balun values
+# "Analysis and Modeling of Broadband CMOS Monolithic Balun up to Millimeter-Wave Frequencies",
+# section 4: L1 = 1.77 nH, L11 = 0.28 nH, R1 = 0.95 ohm, R11 = 19.2 ohm
+PUBLISHED = dict(r1=0.95, l1=1.77e-9, r11=19.2, l11=0.28e-9)
+
+
+def winding_z(r1, l1, r11, l11, freqs, rq=0.0):
+    c = Circuit(ports=("a",))
+    add_winding(c, "1", "11", "a", "0", "p", r1, l1, r11, l11, rq)
+    return one_port(c, freqs, "a", ())
+
+
 def test_published_skin_values_meet_constraint():
-    # section 4 of the paper: L1 = 1.77 nH, L11 = 0.28 nH, R1 = 0.95 ohm, R11 = 19.2 ohm
     ratio = skin_constraint_ratio(1.77e-9, 0.28e-9, 0.95, 19.2)
     assert abs(ratio - 1) < 0.01
-    # R1 and R11 swapped must not pass
     assert abs(skin_constraint_ratio(1.77e-9, 0.28e-9, 19.2, 0.95) - 1) > 0.5
 
 
-def test_skin_branch_fit_meets_constraint_and_resistance():
-    r1, l1, r11, l11 = skin_branch(2.05e-9, 0.95, 1.40, F0)
-    assert abs(skin_constraint_ratio(l1, l11, r1, r11) - 1) < 1e-9
-    assert l1 + l11 == pytest.approx(2.05e-9, rel=1e-12)
-    assert series_impedance(r1, l1, r11, l11, F0).real == pytest.approx(1.40, rel=1e-9)
-    # at low frequency the branch is inductive: R -> R1, L -> L1 + L11
-    z = series_impedance(r1, l1, r11, l11, 1e6)
+def test_published_values_at_low_frequency():
+    # equations (2) and (3): 0.95 x 19.2 / 20.15 = 0.9052 ohm, 1.77 + (0.95 / 20.15)^2 0.28 = 1.7706 nH
+    f = 1e6
+    z = winding_z(**PUBLISHED, freqs=[f])[0]
+    assert z.real == pytest.approx(0.905, rel=0.005)
+    assert z.imag / (2 * math.pi * f) == pytest.approx(1.771e-9, rel=0.005)
+    assert series_impedance(**PUBLISHED, f=f) == pytest.approx(z, rel=1e-9)
+    # R1 and R11 swapped give the same R but 2.02 nH
+    swapped = winding_z(19.2, 1.77e-9, 0.95, 0.28e-9, [f])[0]
+    assert swapped.real == pytest.approx(0.905, rel=0.005)
+    assert swapped.imag / (2 * math.pi * f) == pytest.approx(2.024e-9, rel=0.005)
+
+
+def test_published_values_tend_to_r1():
+    # L11 blocks the branch: R -> R1 = 0.95 ohm, not R1 + R11 or the DC 0.905 ohm
+    z = winding_z(**PUBLISHED, freqs=[1e12])[0]
     assert z.real == pytest.approx(0.95, rel=1e-4)
-    assert z.imag / (2 * math.pi * 1e6) == pytest.approx(2.05e-9, rel=1e-4)
+    r = winding_z(**PUBLISHED, freqs=[1e8, 1e9, 1e10, 1e11]).real
+    assert np.all(np.diff(r) > 0)
 
 
-# --- imbalance -------------------------------------------------------------------------------
+def test_rq_adds_in_series():
+    bare = winding_z(**PUBLISHED, freqs=[F0])[0]
+    assert winding_z(**PUBLISHED, freqs=[F0], rq=0.5)[0] == pytest.approx(bare + 0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("l_dc, r_dc, r_ac", [(2.05e-9, 0.95, 1.40), (2.094e-9, 1.604, 2.091)])
+def test_skin_branch_meets_equations(l_dc, r_dc, r_ac):
+    # equations (1) to (3) hold together, and the network's R at 2.44 GHz is R_ac; these replace
+    # the earlier R1 = R_dc and L1 + L11 = L_dc
+    r1, l1, r11, l11 = skin_branch(l_dc, r_dc, r_ac, F0)
+    assert l1 / l11 == pytest.approx(0.315 * r11 / r1, rel=1e-9)
+    assert r1 * r11 / (r1 + r11) == pytest.approx(r_dc, rel=1e-9)
+    assert l1 + (r1 / (r1 + r11)) ** 2 * l11 == pytest.approx(l_dc, rel=1e-9)
+    assert winding_z(r1, l1, r11, l11, [F0])[0].real == pytest.approx(r_ac, rel=1e-9)
+    low = winding_z(r1, l1, r11, l11, [1e5])[0]
+    assert low.real == pytest.approx(r_dc, rel=1e-6)
+    assert low.imag / (2 * math.pi * 1e5) == pytest.approx(l_dc, rel=1e-6)
+    # the root with R1 of the order of R_dc, not the one with R1 in the kilohms
+    assert r_dc < r1 < 2 * r_dc and r11 > r1
+
+
+def test_primary_branch_as_designed():
+    # the primary's R_dc, R_ac and L_dc: R11/R1 near 3, L at 2.44 GHz about 5% under L_dc
+    r1, l1, r11, l11 = skin_branch(2.094e-9, 1.604, 2.091, F0)
+    assert r11 / r1 == pytest.approx(3.06, abs=0.05)
+    l_f = winding_z(r1, l1, r11, l11, [F0])[0].imag / (2 * math.pi * F0)
+    assert l_f / 2.094e-9 == pytest.approx(0.945, abs=0.005)
+
+
+def test_skin_branch_refuses_what_it_cannot_fit():
+    with pytest.raises(BalunError, match="not above R_dc"):
+        skin_branch(2e-9, 1.6, 1.5, F0)
+    with pytest.raises(BalunError, match="exceeds"):
+        skin_branch(2e-9, 1.6, 1000.0, F0)
+
+
+# imbalance
 def test_imbalance_either_order():
     a, b = polar(1.0, 10.0), polar(0.8, -165.0)   # unequal on purpose
     amp1, ph1 = fg.imbalance(a, b)
@@ -86,7 +141,7 @@ def test_imbalance_of_zero_output_fails():
         fg.imbalance(1.0, 0.0)
 
 
-# --- Touchstone ------------------------------------------------------------------------------
+# Touchstone
 def test_garbled_touchstone_fails_clearly():
     with pytest.raises(BalunError, match="cannot read Touchstone file .*balun_garbled.s3p"):
         fg.read_touchstone(CASES / "balun_garbled.s3p")
@@ -108,7 +163,7 @@ def test_touchstone_round_trip(model, tmp_path):
     assert np.allclose(fg.z_at(back, F0), fg.three_port_z(circuit, [F0])[0], rtol=1e-6)
 
 
-# --- formulas against hand values --------------------------------------------------------------
+# formulas against hand values
 def test_l_dc_hand_value():
     # N = 2, OD = 400 um, AD = 300 um:
     # 9.375 * mu0 = 9.375 * 1.2566371e-6 = 1.1780972e-5; * N^2 = 4.7123890e-5;
@@ -156,7 +211,7 @@ def test_insertion_loss_known_answers():
     assert t["il_db"] == pytest.approx(-10 * math.log10(8 / 9), abs=1e-4)
 
 
-# --- the kit -----------------------------------------------------------------------------------
+# the kit
 def test_kit_variants_read_from_magic_tech():
     nom, high, low = (read_metal_stack("sky130A", c) for c in ("nom", "high", "low"))
     assert (nom.m5_sheet_ohm, high.m5_sheet_ohm, low.m5_sheet_ohm) == pytest.approx((0.029, 0.036, 0.021))
@@ -170,7 +225,7 @@ def test_nokit_fails_in_library():
         read_metal_stack("nokit")
 
 
-# --- the model ---------------------------------------------------------------------------------
+# the model
 def test_model_q_and_srf(model):
     g, st, parts, rq, q_phys, q_final, circuit = model
     assert q_final["P"] == pytest.approx(10.0, abs=1e-6)
@@ -179,6 +234,41 @@ def test_model_q_and_srf(model):
     for name in ("P", "A", "B"):
         s = parts.sections[name]
         assert skin_constraint_ratio(s["l1"], s["l11"], s["r1"], s["r11"]) == pytest.approx(1.0, abs=1e-9)
+        assert s["r1"] * s["r11"] / (s["r1"] + s["r11"]) == pytest.approx(s["rdc"], rel=1e-9)
+        assert s["l1"] + (s["r1"] / (s["r1"] + s["r11"])) ** 2 * s["l11"] == pytest.approx(s["ldc"], rel=1e-9)
+        assert winding_z(s["r1"], s["l1"], s["r11"], s["l11"], [F0])[0].real == pytest.approx(s["rac"], rel=1e-9)
+
+
+def test_equation_5_reads_known_mutuals():
+    # M12 = 0.6 sqrt(2 x 3) = 1.4697 nH, M13 = 0.5 sqrt(6) = 1.2247 nH, M23 = 0.4 x 3 = 1.2 nH, with
+    # half B wound from CT to S2 as in the model
+    c = Circuit(ports=("P1", "S1", "S2"))
+    c.add("L", "L1", "P1", "P2", 2e-9)
+    c.add("L", "L2A", "S1", "CT", 3e-9)
+    c.add("L", "L2B", "CT", "S2", 3e-9)
+    c.add("R", "RSUB", "P1", "SUB", 1e9)
+    c.couple("KP_A", "L1", "L2A", 0.6)
+    c.couple("KP_B", "L1", "L2B", 0.5)
+    c.couple("KA_B", "L2A", "L2B", 0.4)
+    m = fg.z_inductances(c, 1e8)
+    assert m["M12"] == pytest.approx(0.6 * math.sqrt(6) * 1e-9, rel=1e-6)
+    assert m["M13"] == pytest.approx(0.5 * math.sqrt(6) * 1e-9, rel=1e-6)
+    assert m["M23"] == pytest.approx(1.2e-9, rel=1e-6)
+    assert m["L1"] == pytest.approx(2e-9, rel=1e-6) and m["L3"] == pytest.approx(3e-9, rel=1e-6)
+
+
+def test_model_mutuals_by_equation_5(model):
+    # at 100 MHz the model's Z gives the DC mutual of its elements within 1%
+    parts, circuit = model[2], model[-1]
+    sec = parts.sections
+    a = {n: sec[n]["r1"] / (sec[n]["r1"] + sec[n]["r11"]) for n in sec}
+    k = parts.k[0, 1]
+    expected = k * (math.sqrt(sec["P"]["l1"] * sec["A"]["l1"])
+                    + a["P"] * a["A"] * math.sqrt(sec["P"]["l11"] * sec["A"]["l11"]))
+    m = fg.z_inductances(circuit, 1e8)
+    assert m["M12"] == pytest.approx(expected, rel=0.01)
+    assert m["M13"] == pytest.approx(m["M12"], rel=0.01)
+    assert m["L1"] == pytest.approx(sec["P"]["ldc"], rel=0.02)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: each winding self-resonates near 3.2 GHz, below "
@@ -206,7 +296,7 @@ def test_ngspice_matches_numpy(model, tmp_path):
             assert abs(a - b) / abs(b) < 1e-4
 
 
-# --- command line: failures with a clear message and a non-zero exit ----------------------------
+# command line: failures with a clear message and a non-zero exit
 def run_cli(*args):
     env = dict(os.environ, PYTHONPATH=str(ROOT))
     return subprocess.run([sys.executable, "-m", "balun", *args], capture_output=True, text=True,
@@ -233,14 +323,14 @@ def test_cli_refuses_garbled_touchstone():
     assert "cannot read Touchstone file" in proc.stderr
 
 
-# --- the hand-written coil models --------------------------------------------------------------
+# the hand-written coil models
 def test_coil_models_q_in_ngspice():
     lines = coil_q_lines(ROOT / "ip" / "skobal_coil.spice", F0)   # raises if a judged Q is off
     judged = [l for l in lines if "pass" in l]
     assert len(judged) == 6          # two coils at three wiring corners
 
 
-# --- the wiring corners in one subcircuit -------------------------------------------------------
+# the wiring corners in one subcircuit
 def _corner_netlist(r1, c1, k):
     return ("* GENERATED by the balun tool: x\n* a\n* b\n* skobal_balun: test\n* kit: sky130A, RC corner nom\n"
             ".subckt skobal_balun P1 P2 S1 S2 CT SUB\n"
