@@ -25,9 +25,9 @@ ends; CT centre tap; SUB substrate): plain R, L, C, K, SI values.
 
 | | value |
 |---|---|
-| outer diameter | 550 um (inner diameter 166 um) |
-| primary | 2 turns, 35 um wide, 2944 um of track |
-| secondary | 4 turns, 28 um wide, centre-tapped, 2932 um of track per half |
+| outer diameter | 550 um (inner diameter 258 um) |
+| primary | 2 turns, 28 um wide, 3293 um of track |
+| secondary | 4 turns, 20 um wide, centre-tapped, 3284 um of track per half |
 | spacing | 2 um (met5 minimum 1.6 um) |
 | turns ratio | 2:4, i.e. 1:2 (impedance 1:4) |
 
@@ -47,21 +47,35 @@ first. The report lists eight crossings of two legs, one rising and one falling,
 degrees (rings 0 outer to 5 inner):
 * bottom middle: X1 P 4-1 over A 0-2; X2 A 0-2 over B 2-0; X3 P 1-4 over B 5-3; X4 P 1-4 over
   P 4-1; X5 P 1-4 over B 2-0; X6 B 5-3 over A 3-5; X7 P 4-1 over A 3-5;
-* top middle: X8 A 2-3 over B 3-2. Plates 784 to 1225 um^2; a conductor alone runs 32 um
-  across a 28 um track, 39 um across a 35 um one. Track, strapped / met5 alone / met4 alone:
-  primary 2738.4 / 167.0 / 39.0 um, 12 via4 arrays; half A 2757.9 / 64.0 / 110.0 um, half B
-  2757.9 / 32.0 / 142.0 um, 10 arrays each. A ramp covers its radial run dy diagonally while the
+* top middle: X8 A 2-3 over B 3-2. Plates 400 to 784 um^2; a conductor alone runs 24 um
+  across a 20 um track, 32 um across a 28 um one. Track, strapped / met5 alone / met4 alone:
+  primary 3133.3 / 128.0 / 32.0 um, 12 via4 arrays; half A 3148.2 / 48.0 / 88.0 um, half B
+  3148.2 / 24.0 / 112.0 um, 10 arrays each. A ramp covers its radial run dy diagonally while the
   arms it joins stop dy short of the axis, so each leg adds dy (sqrt 2 - 1) to the rings' length.
   The inductance keeps the Manhattan path through the axis.
 
 Why this size. The gate network's match (input Q 1 to 1.5 with Cgs + Cex and a MIM across the
-primary) needs, in `[targets]`, primary L 1.4 to 2.4 nH, each secondary half 2.0 to 3.6 nH
-(5 to 12 end to end), k primary to half 0.55 to 0.85, between halves 0.3 to 0.75; the tool
-checks the model's L1 + L11 and K against them. One turn each at OD 420 um gave 0.60 nH (Design
-failures, entry 7). Q before RQ at the high RC corner, primary / secondary (balun tool report,
-model, OD changed alone): 10.87 / 11.60 at 550 um, 10.71 / 11.42 at 540 um, 10.55 / 11.24 at
-530 um. OD 550 um was chosen when the model still crossed the legs at 45 degrees and 530 um
-missed (9.97); with the drawn 90 degree crossings it keeps 0.87 of margin.
+primary) needs, in `[targets]`, primary L_dc 2.4 to 3.2 nH, each secondary half 2.0 to 3.6 nH
+(5 to 12 end to end), k primary to half 0.55 to 0.85, between halves 0.3 to 0.75. The tool
+checks the model's L_dc and K against them. One turn each at OD 420 um gave 0.60 nH (Design
+failures, entry 7). The track widths are set by S11 at the low RC corner (ff_hot), where the
+balun's capacitors are smallest and the match moves up in frequency. With 35 / 28 um tracks
+S11 at ff_hot was -8.30 dB (Design failures, entry 17). A narrower secondary fixes most of it,
+at some cost in noise, as the runs below show (`signoff sim signoff/skobal.toml rf|noise
+--corner C --samples 0`, schematic, balun model at each width; worst S11 over the four corners,
+NF at ss_hot):
+
+| primary / secondary track | Cp | worst S11 | NF at ss_hot |
+|---|---|---|---|
+| 35 / 28 um | 16 x 16 um | -8.30 dB (ff_hot) | 4.41 dB |
+| 35 / 20 um | 18 x 18 um | -12.55 dB (ff_hot) | 4.66 dB |
+| 30 / 20 um | 16 x 16 um | -12.84 dB (ff_hot) | 4.69 dB |
+| 28 / 20 um | 16 x 16 um | -13.08 dB (ff_hot) | 4.73 dB |
+| 25 / 20 um | 16 x 16 um | -13.15 dB (tt) | 4.78 dB |
+
+28 / 20 um is used. 30 / 20 um leaves a met5 sliver at one crossing that Magic flags (met5.1),
+and 25 / 20 um gives up another 0.05 dB of NF for 0.07 dB of S11. OD 550 um is kept. Series Q
+before RQ at the high RC corner is 12.83 (primary) and 14.71 (secondary).
 
 ## Kit figures (read, never typed in)
 
@@ -78,26 +92,46 @@ spiral inductor models put Rsub x Cox at each end at 1.199 ns (ind_05_220), 1.31
 
 The variants do not order every capacitor. At the coil's 2 um spacing the nominal variant's
 met5 sidewall term, 155 / (2 + 0.5) = 62 aF/um, is larger than the high variant's, 118.7 /
-(2 + 1.6) = 33 aF/um, and the low one gives 23 aF/um. So CK1 is 114 fF at nom, 88 fF at high
-and 57 fF at low, while the high variant's met5-over-met4 overlap (115 against 68.33 aF/um^2)
+(2 + 1.6) = 33 aF/um, and the low one gives 23 aF/um. So CK1 is 113 fF at nom, 80 fF at high
+and 55 fF at low, while the high variant's met5-over-met4 overlap (115 against 68.33 aF/um^2)
 and area cap (10.7 against 8.42) raise the crossing plates and Cox (balun tool reports, model).
 
 ## The model
 
 It follows "Analysis and Modeling of Broadband CMOS Monolithic Balun up to Millimeter-Wave
 Frequencies" (Xia, Wang, Wu, Li; Chinese Journal of Semiconductors, 2008), section 3, in its
-named parts (R1, L1, skin branch R11 || L11 with L1/L11 = 0.315 R11/R1, Wheeler L_dc, mutual and
-proximity mutuals, CK1..CK4, oxide and substrate RC, eddy branch). Its text could not be read
-here; fitted values are replaced by standard forms (Greenhouse, Wheeler, Yue-Wong), marked as
-estimates in the code. Per section (primary; A = S1-CT, B = CT-S2): `RQ - R1 - L1 - (R11 || L11)`.
+named parts (R1, L1, the skin branch R11 + L11, L_dc by its equation (4), mutual and proximity
+mutuals, CK1..CK4, oxide and substrate RC, eddy branch). The paper fits several of its values to
+measured S-parameters, and none exist for this coil, so the tool computes those from standard
+forms (Greenhouse, Yue-Wong), marked as estimates in the code. Per section (primary; A = S1-CT,
+B = CT-S2): `RQ - L1 - (R1 || (R11 + L11))`.
 
 * `L_dc = 9.375 mu0 N^2 AD^2 / (11 OD - 7 AD)` per winding (its turns, OD, average diameter);
   each secondary half L_s / (2 (1 + k_AB)).
 * `R_dc`: strapped sheet x length / w, met5 or met4 alone at the crossings, a via4 array
   (floor(w/pitch)^2 cuts) at each end of every piece alone. `R_ac(f)`: each layer times
   t / (delta (1 - exp(-t/delta))), delta = sqrt(rho/(pi f mu0)), layers in parallel.
-* Skin branch: R1 = R_dc, L1 + L11 = L_dc, the 0.315 constraint, R_ac at 2.44 GHz (the larger
-  R11 of two). k: Greenhouse segment sums over the layout; proximity mutuals take the same k.
+* Winding network: equations (1) to (3) hold together,
+
+      L1 / L11 = 0.315 R11 / R1                         (1)
+      R_dc = R1 R11 / (R1 + R11)                        (2)
+      L_dc = L1 + (R1 / (R1 + R11))^2 L11               (3)
+
+  so R1 and the branch share the current at DC, and R1 alone carries it at high frequency. R11
+  is the free variable. The tool sets it so that the network's resistance at 2.44 GHz equals
+  R_ac. Two values fit, and the larger is taken, which gives R11/R1 near 3 and an inductance at
+  2.44 GHz about 5.5% under L_dc. The other puts almost the whole winding in the branch, with
+  R1 in the kilohms and L1 near zero.
+* Mutuals: k from Greenhouse segment sums over the layout, and the proximity mutuals (L11 with
+  L22A, L22B) take the same k. The report reads them back by equation (5), M_ij = Im(Z_ij)/w of
+  the model's three-port Z at 100 MHz (P1, S1, S2 against ground; P2, CT, SUB grounded). At DC
+  a branch carries the share a = R1/(R1 + R11) of its winding's current, so the elements give
+  k (sqrt(L1 L2) + a1 a2 sqrt(L11 L22)).
+* Note that each secondary half's R2 || (R22 + L22) is a closed loop, and the proximity mutual
+  couples it to the primary's branch even with the secondary open. That loop takes some of the
+  primary's branch current, so the primary's series resistance at 2.44 GHz before RQ (2.695 ohm
+  at RC nom, eddy loops included) is 6% under its R_ac, and the series Q before RQ is higher than
+  R_ac alone would give.
 * Coupling capacitors: each facing run of neighbouring half rings (Magic sidewall, met5 + met4)
   puts half its capacitance at each end, each crossing's met5-over-met4 plate sits at the
   crossing; each share goes on the nodes at the conductors' electrical positions (voltage
@@ -113,7 +147,7 @@ estimates in the code. Per section (primary; A = S1-CT, B = CT-S2): `RQ - R1 - L
   and S2, half at CT.
 * Eddy currents: image rings in the p-well and the bulk (depth: the coil's mean radius),
   coupled to L1, L2A, L2B with Greenhouse k.
-* RQ, ahead of R1, sets each winding's series Q (R, L, eddy loops, no capacitors) to exactly
+* RQ, ahead of L1, sets each winding's series Q (R, L, eddy loops, no capacitors) to exactly
   10 at 2.44 GHz, the loss the front end's specification assigns to every coil.
 
 ## Figures (balun tool report, model)
@@ -124,22 +158,25 @@ S1, S2 each 100 ohm, CT grounded.
 
 | figure | value |
 |---|---|
-| primary L, L_dc / at 2.44 GHz | 2.094 / 3.057 nH (Greenhouse 2.186 nH) |
-| secondary L end to end, CT open, L_dc / at 2.44 GHz | 6.817 / 10.969 nH (Greenhouse 7.049 nH); 2.239 nH per half |
-| k: P-A = P-B, A-B (Greenhouse); P to S end to end at 0.244 / 2.44 GHz | 0.650, 0.522; 0.747 / 0.825 |
-| leakage Lp(1-k^2) / Ls(1-k^2), 0.244 GHz; 2.44 GHz | 0.926 / 3.016 nH; 0.975 / 3.499 nH |
-| R_dc / R_ac at 2.44 GHz | primary 1.604 / 2.091 ohm; half A 2.031 / 2.631; half B 2.051 / 2.651 |
-| one-port Q at 2.44 GHz, capacitors in, other winding open | primary 5.27, secondary 3.10 |
-| insertion loss (transducer); input impedance at P1 | 2.954 dB (1.422 dB mismatch at P1); 23.57 + j33.58 ohm, S11 -5.54 dB |
-| amplitude / phase imbalance | 0.733 dB / 0.807 deg |
-| maximum available gain, P1 to S1-S2, CT open | -1.282 dB (K 1.044); source 29.35 - j20.92 ohm, load 109.75 - j60.47 ohm differential |
-| ngspice against numpy, V(P1), V(S1), V(S2) | 1.61e-6 relative |
+| primary L, L_dc / at 2.44 GHz | 2.809 / 4.348 nH (Greenhouse 2.866 nH) |
+| secondary L end to end, CT open, L_dc / at 2.44 GHz | 9.549 / 16.190 nH (Greenhouse 9.720 nH); 3.007 nH per half |
+| k: P-A = P-B, A-B (Greenhouse); P to S end to end at 0.244 / 2.44 GHz | 0.704, 0.588; 0.789 / 0.868 |
+| leakage Lp(1-k^2) / Ls(1-k^2), 0.244 GHz; 2.44 GHz | 1.043 / 3.536 nH; 1.072 / 3.990 nH |
+| R_dc / R_ac at 2.44 GHz | primary 2.209 / 2.876 ohm; half A 3.126 / 4.052; half B 3.147 / 4.074 |
+| R1, L1, R11, L11 | primary 2.930 ohm, 2.643 nH, 8.976 ohm, 2.739 nH; half A 4.173 ohm, 2.818 nH, 12.454 ohm, 2.997 nH |
+| network at 2.44 GHz, before RQ | primary 2.876 ohm, 2.656 nH; half A 4.052 ohm, 2.840 nH |
+| mutuals by equation (5), 100 MHz (from the elements at DC) | M12 2.037 (2.045), M13 2.033 (2.045), M23 1.756 (1.768) nH |
+| one-port Q at 2.44 GHz, capacitors in, other winding open | primary 4.93, secondary 2.40 |
+| insertion loss (transducer); input impedance at P1 | 2.280 dB (0.846 dB mismatch at P1); 35.44 + j36.21 ohm, S11 -7.52 dB |
+| amplitude / phase imbalance | 0.740 dB / 1.614 deg |
+| maximum available gain, P1 to S1-S2, CT open | -1.344 dB (K 1.048); source 47.16 - j30.47 ohm, load 188.04 - j84.26 ohm differential |
+| ngspice against numpy, V(P1), V(S1), V(S2) | 5.4e-7 relative |
 
 | RC corner | series Q before RQ, P / S | RQ, P / each half | series Q after RQ | self-resonance, P / S (one-port) |
 |---|---|---|---|---|
-| nom | 12.842 / 13.497 | 0.705 / 1.341 ohm | 10.000 / 10.000 | 3.515 / 3.388 GHz |
-| high | 10.867 / 11.600 | 0.254 / 0.714 ohm | 10.000 / 10.000 | 3.388 / 3.281 GHz |
-| low | 16.087 / 16.484 | 1.207 / 2.038 ohm | 10.000 / 10.000 | 4.661 / 4.494 GHz |
+| nom | 15.126 / 17.530 | 1.382 / 2.961 ohm | 10.000 / 10.000 | 3.239 / 3.133 GHz |
+| high | 12.825 / 14.705 | 0.907 / 2.221 ohm | 10.000 / 10.000 | 3.379 / 3.280 GHz |
+| low | 18.520 / 21.749 | 1.832 / 3.653 ohm | 10.000 / 10.000 | 4.472 / 4.329 GHz |
 
 L and k at 2.44 GHz are apparent values of the whole network, raised above L_dc by the
 capacitors near resonance. Imbalance: r = -V(S1)/V(S2); phase = |arg r| (no wrap at +-180),
@@ -164,13 +201,13 @@ degrees with offsets on a 10 nm grid, so the vertices fall on the kit's 5 nm gri
 
 | port | metal | place |
 |---|---|---|
-| S1, S2 | met5 | outer secondary ring's ends, leads 28 um wide at x = -71..-43 and 43..71 um |
-| P1, P2 | met5 | outer primary ring's ends, leads 35 um wide at x = -41..-6 and 6..41 um |
+| S1, S2 | met5 | outer secondary ring's ends, leads 20 um wide at x = -56..-36 and 36..56 um |
+| P1, P2 | met5 | outer primary ring's ends, leads 28 um wide at x = -34..-6 and 6..34 um |
 | CT | met3 | innermost ring's top middle through a via3 array, 8 um wide between the P1 and P2 leads |
 
 The leads end 20 um beyond the outer diameter, with the port labelled on its last 4 um. The
 P1, S1 and S2 leads carry 4 um of met5 alone under the kit's met5 resistor marker just below
-the pin, so Magic extracts one sky130_fd_pr__res_generic_m5 in each section (w 35 or 28 um, l
+the pin, so Magic extracts one sky130_fd_pr__res_generic_m5 in each section (w 28 or 20 um, l
 4 um). The LVS view `layout/skobal_balun_lvs.spice` holds those three resistors: P1 to P2, S1 to
 CT, CT to S2. The markers are not on crossing pieces because Magic extracts no resistor whose
 body is a 45 degree piece (Design failures, entry 14). The P2 pin is met5 alone as well.
@@ -181,9 +218,9 @@ which holds Magic's capacitance of the drawn windings against the model (`python
 
 | capacitance | extracted layout | model | difference |
 |---|---|---|---|
-| primary to secondary (model: CK1..CK4, CKT1, CKT2) | 857.8 fF | 832.5 fF | 3.0% (row coupling, at most 10%) |
-| primary to substrate (model: COX_P1, COX_P2) | 969.4 fF | 948.4 fF | 2.2% (row oxide_primary, at most 10%) |
-| secondary to substrate (model: COX_S1, COX_S2, COX_CT) | 1764.7 fF | 1720.3 fF | 2.6% (row oxide_secondary, at most 10%) |
+| primary to secondary (model: CK1..CK4, CKT1, CKT2) | 809.5 fF | 790.3 fF | 2.4% (row coupling, at most 10%) |
+| primary to substrate (model: COX_P1, COX_P2) | 888.7 fF | 866.7 fF | 2.5% (row oxide_primary, at most 10%) |
+| secondary to substrate (model: COX_S1, COX_S2, COX_CT) | 1529.9 fF | 1486.0 fF | 2.9% (row oxide_secondary, at most 10%) |
 
 The extraction includes the leads and CT's met3 run, which the model leaves out.
 The balun's area is 550 by 570 um with the leads.
@@ -194,39 +231,41 @@ and does (P2 and CT shorted).
 
 ## Open item: self-resonance below 4.5 GHz
 
-Each winding self-resonates at about 3.5 GHz (nom; 3.4 GHz at the high RC corner), short of the
-4.5 GHz design target (geometry.toml `srf_min_hz`; the report's check: NOT MET). Why: the match
-needs about 2 nH per winding, and the met5 + met4 stack gives that with Q >= 10 before RQ at
-every RC corner only with wide tracks; two and four turns add turn-to-turn and crossing
-capacitance (CKT1, CKT2 185 fF each, CSS 78 fF) and Cox of 0.95 pF (primary) and 1.72 pF
-(secondary). With 30 / 24 um tracks (report, model) Cox falls only 7%, and the self-resonance
-does not rise (3.31 / 3.20 GHz: the rings move inward and L grows). Listed as open item
-balun-srf (signoff/pending); the test of the 4.5 GHz check is a strict expected failure.
+Each winding self-resonates at about 3.2 GHz (3.24 / 3.13 GHz at RC nom, 3.38 / 3.28 GHz at the
+high RC corner), short of the 4.5 GHz design target (geometry.toml `srf_min_hz`; the report's
+check: NOT MET). The match needs about 2.8 nH in the primary and 3 nH in each secondary half,
+which two and four turns give only with turn-to-turn and crossing capacitance (CKT1, CKT2 180 fF
+each, CSS 59 fF) and Cox of 0.87 pF (primary) and 1.49 pF (secondary). Narrower tracks lower Cox
+but add inductance, and the self-resonance falls (3.59 / 3.47 GHz at RC nom with 35 / 28 um
+tracks, balun tool report, model). Listed as open item balun-srf (signoff/pending). The test of
+the 4.5 GHz check is a strict expected failure.
 
 ## In the front end (schematic, balun model)
 
 `signoff sim signoff/skobal.toml rf|noise --corner C --samples 0` (2026-12-25, schematic of
-skobal_core and skobal_ref, `ip/skobal_balun.spice` with the drawn 90 degree crossings, balun
-and coils at each corner's metal_rc: high at ss_cold and ss_hot, low at ff_hot):
+skobal_core and skobal_ref, `ip/skobal_balun.spice` with 28 / 20 um tracks, balun and coils at
+each corner's metal_rc: high at ss_cold and ss_hot, low at ff_hot):
 
 | corner | gain | S11 | NF | phase imbalance | amplitude imbalance |
 |---|---|---|---|---|---|
-| tt | 18.31 dB | -19.43 dB | 3.30 dB | 1.05 deg | 0.09 dB |
-| ss_cold | 17.88 dB | -18.68 dB | 3.08 dB | 0.81 deg | 0.07 dB |
-| ss_hot | 17.82 dB | -18.75 dB | 4.35 dB | 0.75 deg | 0.06 dB |
-| ff_hot | 18.33 dB | -10.05 dB | 3.34 dB | 0.78 deg | 0.09 dB |
+| tt | 18.10 dB | -13.76 dB | 3.69 dB | 1.06 deg | 0.05 dB |
+| ss_cold | 17.69 dB | -14.24 dB | 3.39 dB | 0.73 deg | 0.03 dB |
+| ss_hot | 17.62 dB | -14.34 dB | 4.73 dB | 0.67 deg | 0.03 dB |
+| ff_hot | 18.70 dB | -13.08 dB | 3.44 dB | 0.73 deg | 0.06 dB |
 
 At ff_hot the low wiring corner takes capacitance out of the balun, so its apparent inductance at
-2.44 GHz falls and the input match moves up in frequency: the input impedance at RFIN is 61 + j35 ohm at
-2.40 GHz, and S11 is -10.05 dB at the band's lower edge. That meets the specification's -8 dB
-with 2 dB to spare and the -10 dB stretch row by 0.05 dB. With the balun at RC nom at every
-corner (the model before metal_rc was used) ff_hot gave -15.78 dB.
+2.44 GHz falls and the input match moves up in frequency. The input impedance at RFIN is
+77.9 + j5.4 ohm at 2.40 GHz, where S11 is worst. At the other corners it is near 46 - j17 ohm
+(tt 50.5 - j19.6 ohm). The same benches with 35 / 28 um tracks and the earlier series network
+(R1 = R_dc, branch R11 || L11) gave S11 -19.43, -18.68, -18.75 and -10.05 dB and NF 3.30 dB (tt)
+and 4.35 dB (ss_hot). The whole bench at ss_cold (READY 40.3 ns after settling, wake 389.6 ns)
+and the loop bench at tt (servo phase margin 78.3 deg) were run on the 28 / 20 um model.
 
 ## What changed from the paper's balun, and why
 
 The paper's balun is in a 0.13 um eight-metal CMOS process. Here:
 thinner top metals (met5 1.26 um, met4 0.845 um), so every track is met5 strapped by met4 and
-the widths are set by Q; re-sized for 2.4 GHz and the gate match's inductances (2:4 turns,
+the widths are set by Q and by the input match at the low RC corner; re-sized for 2.4 GHz and the gate match's inductances (2:4 turns,
 OD 550 um) rather than broadband use; no patterned ground shield (the oxide, substrate and eddy
 parts carry that loss); parameters from formulas on the geometry and the kit's files, not fitted
 to measured S-parameters, since none exist for this coil.

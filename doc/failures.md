@@ -22,3 +22,4 @@ were not kept.
 | 14 | skobal_balun layout | LVS: no res_generic_m5 in the layout, the three resistor bodies left as nets of their own (signoff run signoff/skobal_balun.toml --only drc,lvs, first run) | the met5 resistor markers sat on three crossing pieces, which are 45 degree ramps, and Magic extracts no resistor whose body is not Manhattan | markers on 4 um of met5 alone at the ends of the P1, S1 and S2 leads: three res_generic_m5, LVS match |
 | 15 | skobal_balun model | crossing plates 41% larger than drawn and tracks 3.5% longer; the model's primary-secondary capacitance 943 fF against 858 fF extracted from the drawing (dev comparison of the balun tool's capacitors with signoff extract) | the model crossed two legs at 45 degrees and counted each leg by its radial run, while the drawn legs are 45 degree ramps that cross at 90 degrees | the model follows the drawing: leg crossings at 90 degrees, each leg adds dy (sqrt 2 - 1); 832 fF, 3.0% from the extraction (drawn bench); rf at tt S11 -19.4 dB, gain 18.3 dB, noise at tt NF 3.30 dB |
 | 16 | skobal_balun model | Cox 11.7% (primary) and 18.6% (secondary) under Magic's capacitance to the substrate of the drawn windings (drawn bench, first run) | the model took met4's fringe on the coil's free edges only, where Magic counts met4's and met5's fringe on every edge and shields only part of it on edges that face a neighbour 2 um away | Cox as Magic extracts a strapped track, its shielding fitted on two parallel tracks: 2.2% and 2.6%, now rows oxide_primary and oxide_secondary; the front-end figures moved by under 0.02 dB, READY margin at ss_cold 38.3 -> 34.7 ns (whole, ss_cold) |
+| 17 | skobal_balun model, input match | S11 at ff_hot -8.30 dB, against -10.05 dB before, with the winding network of equations (1) to (3) (rf at tt, ss_cold, ss_hot, ff_hot; tt -16.44, ss -20.49 and -20.79 dB) | the balun's inductance at 2.44 GHz fell by about 5.5% (R11/R1 near 3), which moved the match up in frequency, and at the low RC corner the balun's smaller capacitance moves it further. A shunt capacitor added at RFIN to those runs' input impedance left some corner above -11 dB at every value from -0.4 to +0.8 pF | tracks 28 / 20 um in place of 35 / 28 um, Cp unchanged: S11 -13.76 / -14.24 / -14.34 / -13.08 dB, NF 3.69 dB at tt and 4.73 dB at ss_hot (4.41 dB before); drawn rows 2.4 to 2.9% |
