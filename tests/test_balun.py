@@ -100,8 +100,9 @@ def test_skin_branch_meets_equations(l_dc, r_dc, r_ac):
     assert r_dc < r1 < 2 * r_dc and r11 > r1
 
 
-def test_primary_branch_as_designed():
-    # the primary's R_dc, R_ac and L_dc: R11/R1 near 3, L at 2.44 GHz about 5% under L_dc
+def test_primary_branch_at_35_um():
+    # the primary with 35 um tracks (L_dc 2.094 nH, R_dc 1.604 ohm, R_ac 2.091 ohm): R11/R1 near 3,
+    # L at 2.44 GHz 5.5% under L_dc
     r1, l1, r11, l11 = skin_branch(2.094e-9, 1.604, 2.091, F0)
     assert r11 / r1 == pytest.approx(3.06, abs=0.05)
     l_f = winding_z(r1, l1, r11, l11, [F0])[0].imag / (2 * math.pi * F0)
