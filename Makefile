@@ -1,14 +1,15 @@
 # skobal: build from source, run the typical corner, run the tests and the whole sign-off.
 #   make main    builds everything and runs every bench at the typical corner (the main job)
 #   make test    builds everything, runs the project's tests and `signoff run` on every configuration
+#   make crossings  runs the short benches at the crossings, outside CI
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := rf noise loop startup por linereg whole sleep powerup logic
+BENCHES := rf noise loop startup por linereg whole sleep powerup logic por_trip servo_step ref_start
 
-.PHONY: all setup build balun balun-check rtl main test pytest rtl-test signoff clean
+.PHONY: all setup build balun balun-check rtl main test pytest rtl-test signoff crossings clean
 
 all: build
 
@@ -52,6 +53,10 @@ main: build
 	  echo "== $$b (tt)"; \
 	  signoff sim signoff/skobal.toml $$b --corner tt 2>&1 | tee build/main/$$b.tt.log || exit 1; \
 	done
+
+# the short benches at the crossings, outside CI (build/crossings/figures.csv)
+crossings: build
+	$(PYTHON) benches/crossings.py
 
 signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

@@ -1,6 +1,6 @@
 """Figures of the skobal benches, from the files their decks write in $SIGNOFF_DIR.
 
-    python3 -m meas.post BENCH [DIR]      BENCH: rf noise loop whole sleep powerup
+    python3 -m meas.post BENCH [DIR]      BENCH: rf noise loop whole sleep powerup servo_step
 
 Prints "name = value" lines for signoff; any missing or garbled input stops with a message and exit 1,
 so no figure is ever printed from a run that did not give it.
@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from . import loop, noise, rf, wake
+from . import loop, noise, rf, servo, wake
 from .data import MeasurementError, at, read_columns
 
 F0 = 2.44e9                 # the specification's frequency
@@ -114,6 +114,13 @@ def post_powerup(d, vdd):
     _say("ready_margin_ns", worst)
 
 
+def post_servo_step(d, vdd):
+    names = ["v(servo_en)", "v(ready)", "i_lna", "iref"]
+    t, v = read_columns(os.path.join(d, "servo_step.txt"), names)
+    for name, value in servo.step(t, *(v[n] for n in names), vdd).items():
+        _say(name, value)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
@@ -135,6 +142,8 @@ def main(argv=None):
             post_sleep(d)
         elif bench == "powerup":
             post_powerup(d, vdd)
+        elif bench == "servo_step":
+            post_servo_step(d, vdd)
         else:
             print(f"meas.post: unknown bench {bench}", file=sys.stderr)
             return 2

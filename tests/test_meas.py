@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from meas import loop, noise, post, rf, wake
+from meas import loop, noise, post, rf, servo, wake
 from meas.data import MeasurementError, read_columns
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -165,6 +165,47 @@ def test_tone_amplitude_known():
     t = np.linspace(0, 20 / 2.44e9, 4001)
     v = 0.3 * np.sin(2 * np.pi * 2.44e9 * t + 0.4) + 0.1
     assert wake.tone_amplitude(t, v, 2.44e9, t[0], t[-1]) == pytest.approx(0.3, rel=1e-3)
+
+
+# ---- servo step ---------------------------------------------------------------------------------------
+def _servo_run(ratio, t_ready):
+    t0 = 200e-9
+    en = np.where(T >= t0, 1.8, 0.0)
+    iref = np.full_like(T, 14.5e-6)
+    final = ratio * servo.LNA_RATIO * 14.5e-6
+    i = np.where(T < t0, 0.0, final * (1 - np.exp(-(T - t0) / 40e-9)))   # 2% at 40 ln 50 = 156.5 ns
+    return T, en, _ready_at(t_ready), i, iref
+
+
+def test_servo_step_known_ratio_and_margin():
+    f = servo.step(*_servo_run(1.05, 450e-9), 1.8)
+    assert f["ratio_err_pct"] == pytest.approx(5.0, abs=0.01)
+    assert f["i_lna_ma"] == pytest.approx(1.05 * 448 * 14.5e-3, rel=1e-3)
+    assert f["iref_ua"] == pytest.approx(14.5, rel=1e-6)
+    assert f["t_settle_ns"] == pytest.approx(40 * math.log(50), abs=1)
+    assert f["ready_margin_ns"] == pytest.approx(250 - 40 * math.log(50), abs=1)
+
+
+def test_servo_step_ratio_error_is_unsigned():
+    low = servo.step(*_servo_run(0.95, 450e-9), 1.8)
+    high = servo.step(*_servo_run(1.05, 450e-9), 1.8)
+    assert low["ratio_err_pct"] == pytest.approx(high["ratio_err_pct"], abs=0.01)
+
+
+def test_servo_step_early_ready_is_negative():
+    assert servo.step(*_servo_run(1.0, 300e-9), 1.8)["ready_margin_ns"] == pytest.approx(100 - 156.5, abs=1)
+
+
+def test_servo_step_dead_reference_fails():
+    t, en, ready, i, iref = _servo_run(1.0, 450e-9)
+    with pytest.raises(MeasurementError, match="dead reference"):
+        servo.step(t, en, ready, i, iref * 1e-3, 1.8)
+
+
+def test_post_servo_step_fails_on_garbled_run(tmp_path, capsys):
+    (tmp_path / "servo_step.txt").write_text("time v(servo_en) v(ready)\n0 0 0\n1e-9 x 0\n")
+    assert post.main(["servo_step", str(tmp_path)]) == 1
+    assert "unparsed" in capsys.readouterr().err
 
 
 # ---- reading bench files ------------------------------------------------------------------------------
