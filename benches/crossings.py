@@ -1,6 +1,6 @@
 """Run the short benches at the crossings of process, supply, temperature and wiring corner.
 
-    python3 benches/crossings.py [--only BENCH,...] [--dry-run]
+    python3 benches/crossings.py [--only BENCH,...] [--jobs N] [--dry-run]
 
 The crossings are not locked corners, so this writes its own configuration into build/crossings/
 (the project's cells, benches and rows, with the crossings as its corners) and runs
@@ -45,6 +45,7 @@ PLAN = {
     "loop": SUPPLY_CROSSINGS + ["ff_rchi_hv_hot", "ss_rclo_lv_cold"],
     "startup": SUPPLY_CROSSINGS + ["ff_rchi_hv_hot", "ss_rclo_lv_cold"],
     "por_trip": SUPPLY_CROSSINGS + ["ff_rchi_lv_hot", "ss_rclo_lv_cold"],
+    "linereg": SUPPLY_CROSSINGS + ["ff_rchi_lv_cold", "ss_rclo_lv_cold"],
     "servo_step": SUPPLY_CROSSINGS + ["ff_rchi_lv_cold", "ss_rclo_lv_cold"],
     "sleep": SUPPLY_CROSSINGS + ["ff_rchi_hv_hot", "ss_rclo_hv_hot"],
     "whole": ["ss_hv_cold", "ff_lv_cold", "fs_lv_cold", "sf_lv_cold", "ff_rchi_lv_cold",
@@ -126,6 +127,7 @@ def figures(folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--only", default="", help="benches, with commas between them")
+    parser.add_argument("--jobs", default="2", help="simulations at once")
     parser.add_argument("--dry-run", action="store_true")
     args = parser.parse_args()
     os.chdir(ROOT)
@@ -142,7 +144,7 @@ def main():
     failed = []
     for bench in chosen:
         command = ["signoff", "sim", config, bench, "--corner", ",".join(PLAN[bench]),
-                   "--samples", "0", "-j", "2", "--out", os.path.join(OUT, bench)]
+                   "--samples", "0", "-j", args.jobs, "--out", os.path.join(OUT, bench)]
         print(" ".join(command), flush=True)
         if args.dry_run:
             continue
@@ -153,7 +155,7 @@ def main():
     with open(os.path.join(OUT, "figures.csv"), "w", newline="") as f:
         writer = csv.writer(f)
         writer.writerow(["bench", "corner", "figure", "value"])
-        for bench in chosen:
+        for bench in PLAN:
             for corner in PLAN[bench]:
                 for name, number in figures(os.path.join(OUT, bench, "spec", bench, corner)):
                     writer.writerow([bench, corner, name, number])
