@@ -38,10 +38,11 @@ Cln outn 0 200f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(servo_en) v(ready) i(vddrf) i(vmi)
+save v(servo_en) v(ready) v(vdda) v(vddrf) i(vdda) i(vddrf) i(vmi)
 tran 0.1n 1000n 0 1n
 let i_lna = -i(vddrf)
 let iref = i(vmi)
-wrdata servo_step.txt v(servo_en) v(ready) i_lna iref
+let p_afe = -(v(vdda) * i(vdda) + v(vddrf) * i(vddrf))
+wrdata servo_step.txt v(servo_en) v(ready) i_lna iref p_afe
 .endc
 .end

@@ -115,7 +115,7 @@ def post_powerup(d, vdd):
 
 
 def post_servo_step(d, vdd):
-    names = ["v(servo_en)", "v(ready)", "i_lna", "iref"]
+    names = ["v(servo_en)", "v(ready)", "i_lna", "iref", "p_afe"]
     t, v = read_columns(os.path.join(d, "servo_step.txt"), names)
     for name, value in servo.step(t, *(v[n] for n in names), vdd).items():
         _say(name, value)

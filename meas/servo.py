@@ -5,7 +5,7 @@ from .data import MeasurementError
 LNA_RATIO = 448     # 7 IREF into the replica, which is 1/64 of the pair
 
 
-def step(t, servo_en, ready, i_lna, iref, vdd, window=200e-9):
+def step(t, servo_en, ready, i_lna, iref, p_afe, vdd, window=200e-9):
     """Figures of one servo wake, timed from the servo enable's rise; the final values are the means
     over the last `window` of the run."""
     t_en = wake.rise_time(t, servo_en, vdd / 2, t[0])
@@ -21,4 +21,5 @@ def step(t, servo_en, ready, i_lna, iref, vdd, window=200e-9):
         "i_lna_ma": w["i_final"] * 1e3,
         "iref_ua": i_ref * 1e6,
         "ratio_err_pct": abs(w["i_final"] / (LNA_RATIO * i_ref) - 1) * 100,
+        "p_afe_mw": wake.mean_over(t, p_afe, *final) * 1e3,
     }

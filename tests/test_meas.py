@@ -174,11 +174,12 @@ def _servo_run(ratio, t_ready):
     iref = np.full_like(T, 14.5e-6)
     final = ratio * servo.LNA_RATIO * 14.5e-6
     i = np.where(T < t0, 0.0, final * (1 - np.exp(-(T - t0) / 40e-9)))   # 2% at 40 ln 50 = 156.5 ns
-    return T, en, _ready_at(t_ready), i, iref
+    return T, en, _ready_at(t_ready), i, iref, 1.8 * (i + 0.5e-3)
 
 
 def test_servo_step_known_ratio_and_margin():
     f = servo.step(*_servo_run(1.05, 450e-9), 1.8)
+    assert f["p_afe_mw"] == pytest.approx(1.8 * (1.05 * 448 * 14.5e-3 + 0.5), rel=1e-3)
     assert f["ratio_err_pct"] == pytest.approx(5.0, abs=0.01)
     assert f["i_lna_ma"] == pytest.approx(1.05 * 448 * 14.5e-3, rel=1e-3)
     assert f["iref_ua"] == pytest.approx(14.5, rel=1e-6)
@@ -197,9 +198,9 @@ def test_servo_step_early_ready_is_negative():
 
 
 def test_servo_step_dead_reference_fails():
-    t, en, ready, i, iref = _servo_run(1.0, 450e-9)
+    t, en, ready, i, iref, p = _servo_run(1.0, 450e-9)
     with pytest.raises(MeasurementError, match="dead reference"):
-        servo.step(t, en, ready, i, iref * 1e-3, 1.8)
+        servo.step(t, en, ready, i, iref * 1e-3, p, 1.8)
 
 
 def test_post_servo_step_fails_on_garbled_run(tmp_path, capsys):
