@@ -48,8 +48,7 @@ PLAN = {
     "linereg": SUPPLY_CROSSINGS + ["ff_rchi_lv_cold", "ss_rclo_lv_cold"],
     "servo_step": SUPPLY_CROSSINGS + ["ff_rchi_lv_cold", "ss_rclo_lv_cold"],
     "sleep": SUPPLY_CROSSINGS + ["ff_rchi_hv_hot", "ss_rclo_hv_hot"],
-    "whole": ["ss_hv_cold", "ff_lv_cold", "fs_lv_cold", "sf_lv_cold", "ff_rchi_lv_cold",
-              "ss_rclo_lv_cold"],
+    "whole": SUPPLY_CROSSINGS + ["ff_rchi_lv_cold", "ss_rclo_lv_cold"],
 }
 
 

@@ -12,7 +12,7 @@ Xpor vddd vdda vddrf 0 por skobal_por
 Cpor por 0 20f
 
 .control
-save v(sup) v(vddd) v(por) v(xpor.gdd) v(xpor.gda) v(xpor.gdrf)
+save v(sup) v(vddd) v(por) v(xpor.gdd) v(xpor.gda) v(xpor.gdrf) i(vsup)
 tran 10n 210u 0 50n uic
 
 let tt = time
@@ -64,10 +64,19 @@ end
 let k = vecmin(idx * rel + n * (1 - rel))
 let release_v = vs[$&k]
 
+* current of the three detectors while they watch, 1.40 V to 1.45 V
+let watch = (vs ge 1.40) * (vs le 1.45)
+if mean(watch) * n lt 10
+  echo "ERROR: too few samples from 1.40 V to 1.45 V"
+  quit 1
+end
+let i_watch_ua = -1e6 * mean(i(vsup) * watch) / mean(watch)
+
 let trip_v = trip_min
 let trip_hi_v = trip_max
 echo "trip_v = $&trip_v"
 echo "trip_hi_v = $&trip_hi_v"
 echo "release_v = $&release_v"
+echo "i_watch_ua = $&i_watch_ua"
 .endc
 .end
