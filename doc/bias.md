@@ -127,25 +127,33 @@ low supply holds reset. In each detector:
 
       trip = SP (1 + RT/RSH) + 2 RT VT ln(8) / RB    (plus the bias switch's drop, 5 mV)
 
-- Comparator: low-Vt NMOS pair (W = 4 L = 2, 8 um^2 for a small offset: the trip moves about six
-  times the comparator's offset) with a low-Vt PMOS mirror, so that it works from about 1.2 V at
-  ss_cold; its polarity makes a starved comparator read "not yet".
+- Comparator: low-Vt NMOS pair (W = 16 L = 8) with a low-Vt PMOS mirror (W = 12 L = 12), so that it
+  works from about 1.2 V at ss_cold; its polarity makes a starved comparator read "not yet". The
+  tail is RTL, res_high_po_0p35 l = 25.
 - Latch, skewed (strong and weak inverters, 50 fF MIM to S on GB and to VSS on G) to come up with
   GOOD low on any ramp; set once through two inverters on S.
 - The latch switches the detector's bias off (header MH, pfet_01v8 W = 40 L = 0.5): after release
   only leakage flows. The latch forgets only when its supply collapses; a sag after release is not
   watched.
 
-Sizing reasons for the trip: the LNA current is within 2 % of its value at the full supply from
+Sizing reasons for the trip. The LNA current is within 2 % of its value at the full supply from
 1.305 V (tt), 1.425 V (ss_cold), 1.215 V (ss_hot) and 1.36 V (ff_hot) up (linereg bench, schematic;
-row lna_supply holds it at 1.45 V or less), and every corner's supply is at least 1.62 V. RT,
-res_high_po_0p35 l = 30, puts the trip between the two: the lowest trip (ss_cold) is 54 mV above that
-corner's 2 % point, the highest (ss_hot) 94 mV under its 1.62 V supply. With l = 26 the trip was
-1.44 V at ss_cold, 18 mV above the 2 % point and under row por_trip's 1.45 V.
+row lna_supply holds it at 1.45 V or less), and every corner's supply is at least 1.62 V. The trip
+is placed in the middle of that window, near 1.53 V. RB (l = 20) sets the share of VT ln 8 in SP so
+that the trip is flat over temperature, and RSH (l = 120) against RT (l = 30) lifts it to 1.53 V.
 
-One detector draws about 13 uA while it watches its supply (an operating point of one detector at
-tt and 1.45 V with the latch clear, not kept as a bench), so about 40 uA flows during a power-up
-and nothing but leakage once POR has released.
+The comparator's offset is multiplied at the trip by d(trip)/d(VT ln 8) = (RA/RB)(1 + RT/RSH) +
+2 RT/RB, which is 9.6. The pair and the mirror are sized for that: the first cut (pair W = 4 L = 2,
+mirror W = 2 L = 2) gave 57 mV of trip spread (one sigma) over 30 mismatch samples. The pair's gate
+area is limited by the fast ramp, because with a W = 32 L = 16 pair the detector set itself at
+1.0 V to 1.2 V on a 5 us ramp. The mirror's gate area is limited by the time to release after a
+fast ramp, because D1 slews from the supply down by a VSG on the tail current. With W = 20 L = 20
+the release came 1.9 us after a 1 us ramp at ss_hot (RTL l = 100), and 1.1 us after it with
+RTL l = 50, which made the whole bench's first wake 920 ns. XCO (7 x 7 um, about 100 fF) holds OUT low against the larger mirror's
+coupling on a 1 us ramp, where 50 fF let the detector set at 1.24 V at ff_hot.
+
+The three detectors draw 61 uA together while they watch their supplies at 1.40 V to 1.45 V
+(por_trip bench at tt), and nothing but leakage once POR has released.
 
 ### Figures: por bench, schematic
 
@@ -153,22 +161,91 @@ Six copies: all three supplies together (1 us and 1 ms ramps), VDDD first (1 us;
 VDDRF first (1 ms), VDDRF last (1 ms after 1 us ramps); every node at 0 V at the start. The 1 us case
 with all supplies together is judged on its own 40 us transient with a 2 ns step, the rest on a
 2.3 ms transient with a 50 ns step. Rows: por_ok (1), por_trip (at least 1.45 V), por_trip_hi (at most
-1.6 V), por_current (at most 0.1 uA, ff_hot). About 2.5 minutes a corner.
+1.6 V), por_current (at most 0.1 uA, ff_hot). About 3 minutes a corner. Run:
+`signoff sim signoff/skobal.toml por --samples 0` on 2026-12-25.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | por_ok | 1 | 1 | 1 | 1 |
-| por_trip_v, least lowest supply at release (V) | 1.4947 | 1.4788 | 1.5255 | 1.5085 |
-| por_trip_hi_v, greatest over the 1 ms cases (V) | 1.4953 | 1.4793 | 1.5259 | 1.5090 |
-| t_por_us, 1 us ramp end to release (us) | -0.023 | 0.083 | 0.227 | -0.097 |
+| por_trip_v, least lowest supply at release (V) | 1.5354 | 1.5381 | 1.5356 | 1.5338 |
+| por_trip_hi_v, greatest over the 1 ms cases (V) | 1.5359 | 1.5387 | 1.5359 | 1.5343 |
+| t_por_us, 1 us ramp end to release (us) | 0.060 | 0.187 | 0.363 | -0.003 |
 | i_por_ua, all supplies after release (uA) | 6.6e-5 | 4.4e-5 | 7.2e-5 | 1.75e-4 |
 
 A negative t_por_us is a release before the 1 us ramp has ended (the supply already past the trip).
 
+## Mismatch
+
+Three limits rest on matching: the POR trip against the LNA current's 2 % supply point, the servo's
+offset against the READY margin and the LNA current, and the reference's start. Each is run over
+30 fixed-seed mismatch samples on a short bench, as rows with `samples = 30` in
+`signoff/skobal.toml`. The decks load no mismatch model themselves. Matched devices are separate
+instances and no netlist of the project uses m= (the eight Q2 units, the three detectors and the two
+reference copies each take their own draw). A multi-finger device is one instance with one draw, and
+the kit scales that draw by the device's whole area. Figures are from the schematic, printed by
+`signoff sim signoff/skobal.toml BENCH --samples 30 -j 2` on 2026-12-25, which runs each row at its
+own corners. The wall times are for those 2 jobs.
+
+### POR trip (por_trip bench)
+
+skobal_por with its three supplies on one ramp, 0 to 1.2 V in 5 us and then to the corner's supply
+in 200 us. A detector's trip is the supply at which its GOOD crosses half the supply. trip_v is the
+least of the three and trip_hi_v the greatest, since with the supplies in either order the release
+can follow any one detector.
+
+| row | corner | limit | nominal | over 30 samples | sigma of one detector |
+|---|---|---|---|---|---|
+| por_trip_mc (trip_v) | ss_cold | at least 1.45 V | 1.539 V | 1.498 V least (sample 19) | 13 mV |
+| por_trip_hi_mc (trip_hi_v) | ss_hot | at most 1.6 V | 1.536 V | 1.566 V greatest (sample 5) | 16 mV |
+
+60 runs took 72 s (2.2 s of CPU each).
+
+### Servo offset (servo_step bench)
+
+The front end as in skobal_afe, awake from sleep on the sequencer's counts: REF_EN at 100 ns,
+SERVO_EN and CORE_EN three clock periods later, and a READY marker eight periods after those.
+The bench prints the settling of the LNA current into its 2 % band, the READY margin, the final
+LNA current and IREF, their ratio's error against 448 and the active power of VDDA and VDDRF.
+
+An offset Vos of the op-amp moves the servo's equilibrium to T = VRT + Vos, so RT carries Vos/RT
+out of the replica's 7 IREF. The final LNA current moves by Vos/(7 IREF RT), about 5 % for 10 mV
+(7 IREF RT is about 0.2 V). The mirror and the replica against the pair add their own errors. The
+settling is measured into the band around each sample's own final current, so an offset moves it only
+through the changed operating point, and mismatch shifts the READY margin by a few ns. The final
+current moves more, and that shows in the active power.
+
+| row | corner | limit | nominal | over 30 samples | sigma |
+|---|---|---|---|---|---|
+| servo_ready_mc (ready_margin_ns) | ss_cold | at least 15 ns | 46.8 ns | 37.3 ns least | 4.6 ns |
+| servo_ratio_mc (ratio_err_pct) | ss_cold | at most 15 % | 4.10 % | 12.08 % greatest | 3.2 % |
+| servo_ratio_mc (ratio_err_pct) | tt | at most 15 % | 0.56 % | 6.72 % greatest | 1.7 % |
+| servo_power_mc (p_afe_mw) | tt | at most 14 mW | 12.735 mW | 14.069 mW greatest (sample 30), missed | 0.57 mW |
+
+The margin row allows for the bench itself. Without mismatch it reads 46.8 ns at ss_cold, where the
+whole bench reads 45.0 ns for its wake from settled sleep and 41.0 ns for its restart after a short
+EN-low pulse, so 15 ns here leaves the whole chip a positive margin. At the other corners the step
+bench reads more margin than the whole bench (14 ns more at tt, 48 ns more at ff_hot), which was not
+traced, but those corners have 70 ns or more of margin in the whole bench. At tt the LNA current spreads from 6.09 to 7.25 mA (sigma 4.5 %), mostly from IREF
+(13.7 to 15.5 uA, sigma 3.5 %), the rest from the servo's ratio. The one sample over 14 mW is an
+open item in signoff/pending. 60 runs took 33 s (0.9 s of CPU each).
+
+### Reference start (ref_start bench)
+
+Two copies of skobal_ref into the core's mirror diode: one started with its supply and EN ramped
+from 0 V in 10 us, the other the same and then EN low for 20 ns at 11 us. IREF is the mean of the
+last 200 ns of a 13 us run, and the warm value is the operating point with EN high.
+
+| row | corner | limit | nominal | over 30 samples |
+|---|---|---|---|---|
+| ref_start_mc (iref_ua) | tt | at least 1 uA | 14.50 uA | 13.32 uA least (sigma 0.47 uA) |
+| ref_start_mc (iref_ua) | ss_cold | at least 1 uA | 10.74 uA | 9.67 uA least (sigma 0.43 uA) |
+| iref_err_mc (iref_err_pct) | tt | at most 2 % | 0.0007 % | 0.0030 % greatest |
+| iref_err_mc (iref_err_pct) | ss_cold | at most 2 % | 0.0076 % | 0.0100 % greatest |
+
+60 runs took 74 s (2.4 s of CPU each).
+
 ## Not run
 
-- Mismatch: no block here was run with samples; the POR trip's spread from the comparator's offset
-  and the resistors' matching is not known from simulation.
 - The POR inside the whole chip was run in CI's `signoff run` (schematic): powerup bench READY margin
   95.8 / 45.0 / 69.4 / 136 ns (tt / ss_cold / ss_hot / ff_hot; row powerup_ready), sleep bench 0.345 uA
   at ff_hot; the por bench itself drives ideal ramps through 10 ohm.
