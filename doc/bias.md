@@ -173,6 +173,11 @@ with all supplies together is judged on its own 40 us transient with a 2 ns step
 | i_por_ua, all supplies after release (uA) | 6.6e-5 | 4.4e-5 | 7.2e-5 | 1.75e-4 |
 
 A negative t_por_us is a release before the 1 us ramp has ended (the supply already past the trip).
+The por bench drives ideal ramps through 10 ohm. Inside the whole chip, with the comparator as
+above, the powerup bench gave READY margins of 97.5, 45.1, 69.4 and 137.6 ns (tt, ss_cold, ss_hot,
+ff_hot; row powerup_ready), the whole bench woke in 389.3 to 389.6 ns at the four corners, and the
+sleep bench read 0.346 uA at ff_hot (`signoff sim signoff/skobal.toml BENCH --samples 0` on
+2026-12-25, schematic).
 
 ## Mismatch
 
@@ -246,8 +251,5 @@ last 200 ns of a 13 us run, and the warm value is the operating point with EN hi
 
 ## Not run
 
-- The POR inside the whole chip was run in CI's `signoff run` (schematic): powerup bench READY margin
-  95.8 / 45.0 / 69.4 / 136 ns (tt / ss_cold / ss_hot / ff_hot; row powerup_ready), sleep bench 0.345 uA
-  at ff_hot; the por bench itself drives ideal ramps through 10 ohm.
 - Supply sags and brown-out after release (not watched by design), ramps other than 1 us and 1 ms.
 - Layout: none of the three blocks is drawn; no extracted figure exists.

@@ -3,7 +3,7 @@
 The locked corners pair slow devices with a low supply and fast devices with a high supply, and move
 the kit's resistors and capacitors with the devices. The crossings pair them the other way, so that a
 block which only works because its worst cases never meet is found. Each block's shortest bench was
-run once at every crossing in the table below, on the schematic. The runs are not part of CI.
+run once at the crossings below, on the schematic. The runs are not part of CI.
 
 | crossing | devices | supply (V) | temperature (C) | kit res and cap | metal_rc |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ temperature chosen as the worst for its block:
 | sleep | control in kit cells | ff_rchi_hv_hot | ss_rclo_hv_hot | leakage is largest hot at the high supply |
 | whole | the IP | ff_rchi_lv_cold | ss_rclo_lv_cold | the READY margin is least cold |
 
-## Running them
+## Running the crossings
 
 `make crossings` runs `benches/crossings.py`. The script writes its own configuration into
 `build/crossings/crossings.toml`, with the cells, benches and `[spice]` settings of
@@ -52,8 +52,166 @@ nothing in these runs, and the wiring corner is that of the kit's own devices al
 
 ## Results
 
-RESULTS
+Every figure below is from one run, `make crossings` on 2026-12-25, on the schematic, with the
+POR as sized after rows 14 to 17 of Design failures. Each table lists every crossing its bench
+ran at, and a last line with the limits of the rows that hold at every corner. The sleep limit
+is judged at ff_hot only and is shown for scale.
+
+### rf
+
+| crossing | gain (dB) | S11 (dB) | phase imbalance (deg) | amplitude imbalance (dB) | LNA current (mA) |
+|---|---|---|---|---|---|
+| ss_hv_cold | 17.9 | -16.58 | 0.926 | 0.07 | 5.048 |
+| ff_lv_hot | 18.17 | -16.78 | 1.342 | 0.148 | 8.508 |
+| ff_lv_cold | 18.64 | -16.56 | 1.529 | 0.145 | 6.23 |
+| fs_lv_cold | 18.33 | -17.34 | 1.209 | 0.103 | 5.464 |
+| fs_lv_hot | 18.3 | -17.5 | 1.114 | 0.0975 | 7.428 |
+| sf_lv_cold | 18.18 | -17.37 | 1.181 | 0.107 | 5.591 |
+| sf_lv_hot | 18.09 | -17.43 | 1.081 | 0.103 | 7.377 |
+| ff_rchi_lv_hot | 16.74 | -13.65 | 0.743 | 0.0873 | 5.81 |
+| ss_rclo_lv_hot | 19.1 | -16.21 | 1.52 | 0.122 | 9.737 |
+| limit | at least 12 | at most -8 | at most 7 | at most 0.5, stretch |  |
+
+### noise
+
+| crossing | NF (dB) |
+|---|---|
+| ss_hv_cold | 3.018 |
+| ff_lv_hot | 3.781 |
+| ff_lv_cold | 2.483 |
+| fs_lv_cold | 2.83 |
+| fs_lv_hot | 4.052 |
+| sf_lv_cold | 2.75 |
+| sf_lv_hot | 3.948 |
+| ff_rchi_lv_hot | 4.478 |
+| ss_rclo_lv_hot | 3.666 |
+| limit | at most 6.0 |
+
+### loop
+
+| crossing | phase margin (deg) | gain margin (dB) | crossover (MHz) | error zero crossings |
+|---|---|---|---|---|
+| ss_hv_cold | 83.89 | 19.66 | 29.67 | 1 |
+| ff_lv_hot | 74.49 | 20.37 | 34.31 | 1 |
+| ff_lv_cold | 74.43 | 19.67 | 38.02 | 1 |
+| fs_lv_cold | 76.3 | 19.84 | 31.68 | 1 |
+| fs_lv_hot | 76.43 | 20.23 | 29.52 | 1 |
+| sf_lv_cold | 78.47 | 19.51 | 28.78 | 1 |
+| sf_lv_hot | 78.17 | 19.74 | 29.67 | 1 |
+| ff_rchi_hv_hot | 81.23 | 19.85 | 26.17 | 1 |
+| ss_rclo_lv_cold | 74.37 | 19.36 | 31.02 | 1 |
+| limit | at least 45 |  |  | exactly 1 |
+
+### startup
+
+| crossing | IREF (uA) | IREF against warm (%) | start-up share (%) | EN to IREF in 2% (ns) |
+|---|---|---|---|---|
+| ss_hv_cold | 10.8 | 0.000377 | 0.897 | 99.08 |
+| ff_lv_hot | 19.19 | 9.74e-06 | 0.258 | 69.55 |
+| ff_lv_cold | 14.21 | 1e-06 | 0.331 | 84.47 |
+| fs_lv_cold | 12.19 | 5.95e-05 | 0.407 | 90.11 |
+| fs_lv_hot | 16.45 | 9.13e-06 | 0.3 | 70.03 |
+| sf_lv_cold | 12.01 | 2.19e-06 | 0.303 | 103.1 |
+| sf_lv_hot | 16.03 | 4.81e-05 | 0.236 | 89.02 |
+| ff_rchi_hv_hot | 13.22 | 0.000138 | 0.781 | 91.19 |
+| ss_rclo_lv_cold | 15.73 | 2.57e-05 | 0.247 | 85.8 |
+| limit | at least 1 | at most 2 | at most 1 |  |
+
+### por_trip
+
+| crossing | least trip (V) | greatest trip (V) | current while watching (uA) |
+|---|---|---|---|
+| ss_hv_cold | 1.54 | 1.54 | 57.82 |
+| ff_lv_hot | 1.534 | 1.534 | 65.69 |
+| ff_lv_cold | 1.531 | 1.531 | 74.24 |
+| fs_lv_cold | 1.53 | 1.53 | 62.72 |
+| fs_lv_hot | 1.53 | 1.53 | 55.68 |
+| sf_lv_cold | 1.545 | 1.545 | 65.66 |
+| sf_lv_hot | 1.535 | 1.535 | 59.05 |
+| ff_rchi_lv_hot | 1.519 | 1.519 | 50.56 |
+| ss_rclo_lv_cold | 1.548 | 1.548 | 75.05 |
+| limit | at least 1.45 | at most 1.6 |  |
+
+### linereg
+
+| crossing | 2% supply point (V) | LNA current (mA) |
+|---|---|---|
+| ss_hv_cold | 1.445 | 5.048 |
+| ff_lv_hot | 1.33 | 8.508 |
+| ff_lv_cold | 1.29 | 6.23 |
+| fs_lv_cold | 1.31 | 5.464 |
+| fs_lv_hot | 1.36 | 7.428 |
+| sf_lv_cold | 1.405 | 5.591 |
+| sf_lv_hot | 1.275 | 7.377 |
+| ff_rchi_lv_cold | 1.23 | 4.255 |
+| ss_rclo_lv_cold | 1.465 | 7.371 |
+| limit | at most 1.45 |  |
+
+### servo_step
+
+| crossing | settling from SERVO_EN (ns) | READY margin (ns) | LNA current (mA) | error against 448 IREF (%) |
+|---|---|---|---|---|
+| ss_hv_cold | 193.2 | 56.82 | 5.048 | 4.105 |
+| ff_lv_hot | 103.1 | 146.9 | 8.508 | 1.745 |
+| ff_lv_cold | 126.5 | 123.5 | 6.23 | 2.582 |
+| fs_lv_cold | 149.0 | 101.0 | 5.464 | 0.282 |
+| fs_lv_hot | 123.1 | 126.8 | 7.428 | 0.228 |
+| sf_lv_cold | 167.4 | 82.58 | 5.591 | 3.214 |
+| sf_lv_hot | 142.5 | 107.5 | 7.377 | 2.017 |
+| ff_rchi_lv_cold | 187.5 | 62.52 | 4.255 | 2.525 |
+| ss_rclo_lv_cold | 131.1 | 118.9 | 7.371 | 3.358 |
+| limit |  | at least 0 |  |  |
+
+### sleep
+
+| crossing | sleep current (uA) |
+|---|---|
+| ss_hv_cold | 0.0057 |
+| ff_lv_hot | 0.202 |
+| ff_lv_cold | 0.00973 |
+| fs_lv_cold | 0.0133 |
+| fs_lv_hot | 0.185 |
+| sf_lv_cold | 0.0208 |
+| sf_lv_hot | 0.0473 |
+| ff_rchi_hv_hot | 0.343 |
+| ss_rclo_hv_hot | 0.029 |
+| limit | at most 2 (ff_hot) |
+
+### whole
+
+| crossing | wake (ns) | READY margin (ns) | final LNA current (mA) | active power (mW) | tone gain (dB) |
+|---|---|---|---|---|---|
+| ss_hv_cold | 389.4 | 39.68 | 5.048 | 10.78 | 17.93 |
+| ff_lv_hot | 389.4 | 134.9 | 8.508 | 14.9 | 18.19 |
+| ff_lv_cold | 389.4 | 116.6 | 6.23 | 10.9 | 18.67 |
+| fs_lv_cold | 389.6 | 87.23 | 5.464 | 9.559 | 18.35 |
+| fs_lv_hot | 389.5 | 112.5 | 7.428 | 13 | 18.32 |
+| sf_lv_cold | 389.5 | 80 | 5.591 | 9.729 | 18.2 |
+| sf_lv_hot | 389.4 | 97.68 | 7.377 | 12.87 | 18.11 |
+| ff_rchi_lv_cold | 389.4 | 43.11 | 4.255 | 7.453 | 17.33 |
+| ss_rclo_lv_cold | 389.6 | 116.9 | 7.371 | 12.81 | 19.19 |
+| limit | at most 500 | at least 0 |  |  | at least 12 |
 
 ## Findings
 
-FINDINGS
+Every row that holds at every corner was met at every crossing except lna_supply, and the whole
+circuit woke, raised READY after the LNA current had settled and amplified its tone at each one.
+
+- The LNA current's 2 % supply point is 1.465 V with ss devices and res and cap low at 1.62 V and
+  -40 C, over the 1.45 V of row lna_supply. The requirement that the row stands for still holds
+  there, because the POR trip at that crossing is 1.548 V. The cause was not traced (IREF is
+  15.9 uA there against 10.8 uA at ss_cold), and the case cannot be written as a row of
+  signoff/skobal.toml, whose corners have no ss devices with low res and cap. It is listed as an
+  open item.
+- The start-up branch takes 0.90 % of IREF with ss devices at 1.98 V and -40 C, against the 1 % of
+  row startup_leak. That case is a locked corner moved in supply, so it is kept as row
+  startup_leak_hv (ss_cold at 1.98 V).
+- The reference settles 99 ns (ss_hv_cold) and 103 ns (sf_lv_cold) after REF_EN, later than the
+  sequencer's 93.75 ns from REF_EN to SERVO_EN. The whole bench's READY margin stays 39.7 ns and
+  80.0 ns there. The least margin of all crossings, 39.7 ns at ss_hv_cold, is 1.3 ns under that of
+  ss_cold.
+- The passives against the transistors move the RF rows most. With ff devices and res and cap high
+  at 85 C, S11 is -13.7 dB, the gain 16.7 dB and the noise figure 4.48 dB, each the worst of all
+  crossings and corners, and each inside its limit.
+- The POR trip lies between 1.519 V and 1.548 V at the crossings, and at least 83 mV above the 2 %
+  supply point wherever both benches ran at the same crossing.
