@@ -1,10 +1,6 @@
-"""Run the short benches at the crossings of process, supply, temperature and wiring corner.
+"""Short benches at the crossings, outside CI.
 
     python3 benches/crossings.py [--only BENCH,...] [--jobs N] [--dry-run]
-
-The crossings are not locked corners, so this writes its own configuration into build/crossings/
-(the project's cells, benches and rows, with the crossings as its corners) and runs
-`signoff sim` on it, one bench at a time. Nothing here runs in CI.
 """
 import argparse
 import csv
@@ -101,7 +97,7 @@ def configuration(chosen):
     for name in chosen:
         out.append(table("bench", benches[name]))
 
-    # rows that hold at every corner; rows of named corners and mismatch rows stay out
+    # rows of named corners and mismatch rows stay out
     for row in limits.get("spec", []) + project.get("spec", []):
         bench = row["figure"].split(".")[0]
         if bench in chosen and "corners" not in row and "samples" not in row:
