@@ -199,10 +199,12 @@ circuit woke, raised READY after the LNA current had settled and amplified its t
 
 - The LNA current's 2 % supply point is 1.465 V with ss devices and res and cap low at 1.62 V and
   -40 C, over the 1.45 V of row lna_supply. The requirement that the row stands for still holds
-  there, because the POR trip at that crossing is 1.548 V. The cause was not traced (IREF is
-  15.9 uA there against 10.8 uA at ss_cold), and the case cannot be written as a row of
-  signoff/skobal.toml, whose corners have no ss devices with low res and cap. It is listed as an
-  open item.
+  there, because the POR trip at that crossing is 1.548 V. IREF is 15.9 uA there, against 10.8 uA
+  at ss_cold. At 1.45 V the servo's inputs T and VRT sit at 0.49 V, under the op-amp's 0.9 V input
+  range, and the reference's cascode MP1c has 0.24 V across it (0.33 V at ss_hv_cold), by a probe
+  of the linereg deck that was not kept. Which of the two moves the current was not separated. The
+  case cannot be written as a row of signoff/skobal.toml, whose corners have no ss devices with low
+  res and cap, so it is listed as an open item.
 - The start-up branch takes 0.90 % of IREF with ss devices at 1.98 V and -40 C, against the 1 % of
   row startup_leak. That case is a locked corner moved in supply, so it is kept as row
   startup_leak_hv (ss_cold at 1.98 V).

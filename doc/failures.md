@@ -23,5 +23,5 @@ were not kept.
 | 15 | skobal_por | detector set at 1.0 to 1.2 V during the 5 us ramp (por_trip bench, tt, ss_hot, ff_hot), with a W 32 L 16 pair | not traced; the smaller pair sets correctly | pair kept at W 16 L 8 |
 | 16 | skobal_por | POR released at 1.24 V, with two supplies still under 1.3 V, on the 1 us ramps at ff_hot (por bench, por_ok 0) | with both the pair and the mirror enlarged (either alone set correctly), OUT was coupled up on the fast ramp past the 50 fF that holds it low | XCO 7 x 7 um, about 100 fF (10 x 10 um also set correctly) |
 | 17 | skobal_por | first wake 920 ns at ss_hot (whole bench, RTL l 50): POR released after EN rose, and 1.1 us after the end of a 1 us ramp (por bench) | the W 20 L 20 mirror (about 6 pF on D1) slews down from the supply by a VSG on the tail current after a ramp | RTL l 25 (608 ns), then mirror W 12 L 12: wake 389.6 ns at ss_hot, release 0.36 us after a 1 us ramp |
-| 18 | skobal_core, skobal_ref | LNA current's 2% supply point 1.465 V at ss devices with res and cap low, 1.62 V, -40 C (make crossings, linereg), over row lna_supply's 1.45 V | not traced; IREF is 15.9 uA there against 10.8 uA at ss_cold | not mended: the POR trip there is 1.548 V, 83 mV above it; listed as an open item |
+| 18 | skobal_core, skobal_ref | LNA current's 2% supply point 1.465 V at ss devices with res and cap low, 1.62 V, -40 C (make crossings, linereg), over row lna_supply's 1.45 V | not separated: at 1.45 V there (a probe of the linereg deck, not kept) T and VRT sit at 0.49 V, under the op-amp's 0.9 V input range, and the reference's cascode MP1c has 0.24 V across it (0.33 V at ss_hv_cold); IREF is 15.9 uA there against 10.8 uA at ss_cold | not mended: the POR trip there is 1.548 V, 83 mV above it; listed as an open item |
 | 19 | skobal_ref, skobal_core | active power 14.07 mW at tt in 1 of 30 mismatch samples (servo_step bench, row servo_power_mc) | the LNA current spreads with sigma 4.5% at tt, mostly from IREF (sigma 3.5%) | not mended; listed as an open item |
