@@ -2,7 +2,7 @@
 .subckt skobal_por_det S VSS GOOD
 
 * bias switch, off once the latch is set
-XMH SD G S S sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 5 mV of drop
+XMH SD G S S sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ a few mV of drop
 
 * bandgap threshold
 XRT SD SP VSS sky130_fd_pr__res_high_po_0p35 l=30

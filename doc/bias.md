@@ -125,7 +125,7 @@ low supply holds reset. In each detector:
   carry equal currents where X = E1, that is where I RB = VT ln 8; then
   SP = Vbe1 + (RA/RB) VT ln 8, and RT over RSH lifts it to the supply:
 
-      trip = SP (1 + RT/RSH) + 2 RT VT ln(8) / RB    (plus the bias switch's drop, 5 mV)
+      trip = SP (1 + RT/RSH) + 2 RT VT ln(8) / RB    (plus the bias switch's drop, a few mV)
 
 - Comparator: low-Vt NMOS pair (W = 16 L = 8) with a low-Vt PMOS mirror (W = 12 L = 12), so that it
   works from about 1.2 V at ss_cold; its polarity makes a starved comparator read "not yet". The
@@ -143,14 +143,15 @@ is placed in the middle of that window, near 1.53 V. RB (l = 20) sets the share 
 that the trip is flat over temperature, and RSH (l = 120) against RT (l = 30) lifts it to 1.53 V.
 
 The comparator's offset is multiplied at the trip by d(trip)/d(VT ln 8) = (RA/RB)(1 + RT/RSH) +
-2 RT/RB, which is 9.6. The pair and the mirror are sized for that: the first cut (pair W = 4 L = 2,
+2 RT/RB, which is 9.9. The pair and the mirror are sized for that: the first cut (pair W = 4 L = 2,
 mirror W = 2 L = 2) gave 57 mV of trip spread (one sigma) over 30 mismatch samples. The pair's gate
 area is limited by the fast ramp, because with a W = 32 L = 16 pair the detector set itself at
 1.0 V to 1.2 V on a 5 us ramp. The mirror's gate area is limited by the time to release after a
 fast ramp, because D1 slews from the supply down by a VSG on the tail current. With W = 20 L = 20
 the release came 1.9 us after a 1 us ramp at ss_hot (RTL l = 100), and 1.1 us after it with
-RTL l = 50, which made the whole bench's first wake 920 ns. XCO (7 x 7 um, about 100 fF) holds OUT low against the larger mirror's
-coupling on a 1 us ramp, where 50 fF let the detector set at 1.24 V at ff_hot.
+RTL l = 50, which made the whole bench's first wake 920 ns. XCO (7 x 7 um, about 100 fF) holds
+OUT low against the larger devices' coupling on a 1 us ramp, where 50 fF let the detector set at
+1.24 V at ff_hot.
 
 The three detectors draw 61 uA together while they watch their supplies at 1.40 V to 1.45 V
 (por_trip bench at tt), and nothing but leakage once POR has released.
@@ -230,8 +231,10 @@ The margin row allows for the bench itself. Without mismatch it reads 46.8 ns at
 whole bench reads 45.0 ns for its wake from settled sleep and 41.0 ns for its restart after a short
 EN-low pulse, so 15 ns here leaves the whole chip a positive margin. At the other corners the step
 bench reads more margin than the whole bench (14 ns more at tt, 48 ns more at ff_hot), which was not
-traced, but those corners have 70 ns or more of margin in the whole bench. At tt the LNA current spreads from 6.09 to 7.25 mA (sigma 4.5 %), mostly from IREF
-(13.7 to 15.5 uA, sigma 3.5 %), the rest from the servo's ratio. The one sample over 14 mW is an
+traced, but those corners have 70 ns or more of margin in the whole bench.
+
+At tt the LNA current spreads from 6.09 to 7.25 mA (sigma 4.5 %), mostly from IREF (13.7 to
+15.5 uA, sigma 3.5 %), the rest from the servo's ratio. The one sample over 14 mW is an
 open item in signoff/pending. 60 runs took 33 s (0.9 s of CPU each).
 
 ### Reference start (ref_start bench)

@@ -19,7 +19,7 @@ were not kept.
 | 11 | por bench | first run at tt: ERROR "case 1: too few samples with VDDD >= 1.0 V and a supply below 1.3 V" | the 1 us ramp crosses 1.0 to 1.3 V in about 170 ns: three samples at the 2.3 ms transient's 50 ns step | case 1 judged on its own 40 us transient with a 2 ns step |
 | 12 | por bench | second run at tt: ERROR "final supply 0.054 V is not a corner's VDD" | the supply check in the new short transient read a copy still on its 1 ms ramp | check the supply on copy 1, which is up by 11 us |
 | 13 | skobal_por | trip 1.443 V at ss_cold with RT l = 26 (por bench, all corners 1.443 to 1.479 V) | only 18 mV above the LNA current's 2% point at ss_cold (1.425 V, linereg bench), and under 1.45 V | RT l = 30: 1.479 to 1.526 V |
-| 14 | skobal_por | trip of one detector down to 1.338 V at ss_cold, 21 of 30 samples under 1.45 V (por_trip bench, 30 mismatch samples) | the comparator (pair W 4 L 2, mirror W 2 L 2, both low-Vt) had about 5 mV of offset, which the bandgap comparison multiplies about twelve times at the trip | pair W 16 L 8, mirror W 12 L 12; RB l 20 and RSH l 120 flatten the trip over temperature and bring the multiplier to 9.6; least trip 1.498 V at ss_cold, greatest 1.566 V at ss_hot over 30 samples |
+| 14 | skobal_por | trip of one detector down to 1.338 V at ss_cold, 21 of 30 samples under 1.45 V (por_trip bench, 30 mismatch samples) | the comparator (pair W 4 L 2, mirror W 2 L 2, both low-Vt) had about 5 mV of offset, which the bandgap comparison multiplies about twelve times at the trip | pair W 16 L 8, mirror W 12 L 12; RB l 20 and RSH l 120 flatten the trip over temperature and bring the multiplier to 9.9; least trip 1.498 V at ss_cold, greatest 1.566 V at ss_hot over 30 samples |
 | 15 | skobal_por | detector set at 1.0 to 1.2 V during the 5 us ramp (por_trip bench, tt, ss_hot, ff_hot), with a W 32 L 16 pair | not traced; the smaller pair sets correctly | pair kept at W 16 L 8 |
 | 16 | skobal_por | POR released at 1.24 V, with two supplies still under 1.3 V, on the 1 us ramps at ff_hot (por bench, por_ok 0) | with both the pair and the mirror enlarged (either alone set correctly), OUT was coupled up on the fast ramp past the 50 fF that holds it low | XCO 7 x 7 um, about 100 fF (10 x 10 um also set correctly) |
 | 17 | skobal_por | first wake 920 ns at ss_hot (whole bench, RTL l 50): POR released after EN rose, and 1.1 us after the end of a 1 us ramp (por bench) | the W 20 L 20 mirror (about 6 pF on D1) slews down from the supply by a VSG on the tail current after a ramp | RTL l 25 (608 ns), then mirror W 12 L 12: wake 389.6 ns at ss_hot, release 0.36 us after a 1 us ramp |
