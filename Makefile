@@ -1,15 +1,16 @@
 # skobal: build from source, run the typical corner, run the tests and the whole sign-off.
 #   make main    builds everything and runs every bench at the typical corner (the main job)
 #   make test    builds everything, runs the project's tests and `signoff run` on every configuration
+#   make crossings  runs the short benches at the crossings, outside CI
 SHELL := /bin/bash
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := rf noise loop startup por linereg whole sleep powerup logic
+BENCHES := rf noise loop startup por linereg whole sleep powerup logic por_trip servo_step ref_start
 
-.PHONY: all setup build balun balun-check layout rtl main test pytest rtl-test signoff clean
+.PHONY: all setup build balun balun-check layout rtl main test pytest rtl-test signoff crossings clean
 
 all: build
 
@@ -69,6 +70,10 @@ main: build
 	  echo "== $$b (tt)"; \
 	  signoff sim signoff/skobal.toml $$b --corner tt 2>&1 | tee build/main/$$b.tt.log || exit 1; \
 	done
+
+# the short benches at the crossings, outside CI (build/crossings/figures.csv)
+crossings: build
+	$(PYTHON) benches/crossings.py
 
 # the configurations run side by side; each log is printed whole when all have ended
 signoff:

@@ -23,3 +23,9 @@ were not kept.
 | 15 | skobal_balun model | crossing plates 41% larger than drawn and tracks 3.5% longer; the model's primary-secondary capacitance 943 fF against 858 fF extracted from the drawing (dev comparison of the balun tool's capacitors with signoff extract) | the model crossed two legs at 45 degrees and counted each leg by its radial run, while the drawn legs are 45 degree ramps that cross at 90 degrees | the model follows the drawing: leg crossings at 90 degrees, each leg adds dy (sqrt 2 - 1); 832 fF, 3.0% from the extraction (drawn bench); rf at tt S11 -19.4 dB, gain 18.3 dB, noise at tt NF 3.30 dB |
 | 16 | skobal_balun model | Cox 11.7% (primary) and 18.6% (secondary) under Magic's capacitance to the substrate of the drawn windings (drawn bench, first run) | the model took met4's fringe on the coil's free edges only, where Magic counts met4's and met5's fringe on every edge and shields only part of it on edges that face a neighbour 2 um away | Cox as Magic extracts a strapped track, its shielding fitted on two parallel tracks: 2.2% and 2.6%, now rows oxide_primary and oxide_secondary; the front-end figures moved by under 0.02 dB, READY margin at ss_cold 38.3 -> 34.7 ns (whole, ss_cold) |
 | 17 | skobal_balun model, input match | S11 at ff_hot -8.30 dB, against -10.05 dB before, with the winding network of equations (1) to (3) (rf at tt, ss_cold, ss_hot, ff_hot; tt -16.44, ss -20.49 and -20.79 dB) | the balun's inductance at 2.44 GHz fell by about 5.5% (R11/R1 near 3), which moved the match up in frequency, and at the low RC corner the balun's smaller capacitance moves it further. A shunt capacitor added at RFIN to those runs' input impedance left some corner above -11 dB at every value from -0.4 to +0.8 pF | tracks 28 / 20 um in place of 35 / 28 um, Cp unchanged: S11 -13.76 / -14.24 / -14.34 / -13.08 dB, NF 3.69 dB at tt and 4.73 dB at ss_hot (4.41 dB before); drawn rows 2.4 to 2.9% |
+| 18 | skobal_por | trip of one detector down to 1.338 V at ss_cold, 21 of 30 samples under 1.45 V (por_trip bench, 30 mismatch samples) | the comparator (pair W 4 L 2, mirror W 2 L 2, both low-Vt) had about 5 mV of offset, which the bandgap comparison multiplies about twelve times at the trip | pair W 16 L 8, mirror W 12 L 12; RB l 20 and RSH l 120 flatten the trip over temperature and bring the multiplier to 9.9; least trip 1.498 V at ss_cold, greatest 1.566 V at ss_hot over 30 samples |
+| 19 | skobal_por | detector set at 1.0 to 1.2 V during the 5 us ramp (por_trip bench, tt, ss_hot, ff_hot), with a W 32 L 16 pair | not traced; the smaller pair sets correctly | pair kept at W 16 L 8 |
+| 20 | skobal_por | POR released at 1.24 V, with two supplies still under 1.3 V, on the 1 us ramps at ff_hot (por bench, por_ok 0) | with both the pair and the mirror enlarged (either alone set correctly), OUT was coupled up on the fast ramp past the 50 fF that holds it low | XCO 7 x 7 um, about 100 fF (10 x 10 um also set correctly) |
+| 21 | skobal_por | first wake 920 ns at ss_hot (whole bench, RTL l 50): POR released after EN rose, and 1.1 us after the end of a 1 us ramp (por bench) | the W 20 L 20 mirror (about 6 pF on D1) slews down from the supply by a VSG on the tail current after a ramp | RTL l 25 (608 ns), then mirror W 12 L 12: wake 389.6 ns at ss_hot, release 0.36 us after a 1 us ramp |
+| 22 | skobal_core, skobal_ref | LNA current's 2% supply point 1.465 V at ss devices with res and cap low, 1.62 V, -40 C (make crossings, linereg), over row lna_supply's 1.45 V | not separated: at 1.45 V there (a probe of the linereg deck, not kept) T and VRT sit at 0.49 V, under the op-amp's 0.9 V input range, and the reference's cascode MP1c has 0.24 V across it (0.33 V at ss_hv_cold); IREF is 15.9 uA there against 10.8 uA at ss_cold | not mended: the POR trip there is 1.548 V, 83 mV above it; listed as an open item |
+| 23 | skobal_ref, skobal_core | active power 14.07 mW at tt in 1 of 30 mismatch samples (servo_step bench, row servo_power_mc) | the LNA current spreads with sigma 4.5% at tt, mostly from IREF (sigma 3.5%) | not mended; listed as an open item |
