@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := rf noise loop startup por linereg whole sleep powerup logic
 
-.PHONY: all setup build balun balun-check rtl main test pytest rtl-test signoff clean
+.PHONY: all setup build balun balun-check rtl layout layout-plot main test pytest rtl-test signoff clean
 
 all: build
 
@@ -18,7 +18,7 @@ setup:
 	  apt-get update -qq >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch >/dev/null; fi
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 
-build: setup balun-check rtl
+build: setup balun-check rtl layout
 
 # the balun's lumped model, generated from its geometry and the kit's metal stack
 build/balun/skobal_balun.spice: balun/geometry.toml $(wildcard balun/*.py)
@@ -38,6 +38,19 @@ balun-check: build/balun/skobal_balun.spice
 # the sequencer: Verilator library for d_cosim and the kit-cell netlist
 rtl:
 	$(MAKE) -C rtl cosim cells
+
+# the core's layout from its Magic script (the GDS stays in build/)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/*.mag build/layout/skobal_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/skobal_core.tcl < /dev/null > magic.log 2>&1; \
+	  test -s skobal_core.gds || { tail -20 magic.log; echo "layout: no GDS written (build/layout/magic.log)"; exit 1; }
+	@grep "core bbox" build/layout/magic.log
+
+# the layout picture in doc/
+layout-plot: layout
+	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/skobal_core.gds doc/skobal_core.png 1400
 
 rtl-test:
 	$(MAKE) -C rtl test

@@ -28,7 +28,7 @@ def main():
         view.zoom_fit()
         if len(sys.argv) == 4:
             width = int(sys.argv[3])
-    box = view.box()
+    box = view.box() if len(sys.argv) >= 7 else view.cellview(0).layout().top_cell().dbbox()
     height = int(width * box.height() / box.width())
     view.save_image(png, width, height)
 
