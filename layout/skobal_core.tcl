@@ -347,6 +347,8 @@ set top_row [list \
     [mim cct2 20 20 2 CT VSS top] \
     [mim cct3 20 20 2 CT VSS top] \
     [mim cct4 20 20 2 CT VSS top] \
+    [mim ccas1 25 20 2 VCAS VSS top] \
+    [mim ccas2 25 20 2 VCAS VSS top] \
 ]
 
 set bottom_row [list \
@@ -365,8 +367,6 @@ set bottom_row [list \
     [mos_array load pfet_01v8_lvt 5 [list $opdp $op6 $op6 $op6 $op6 $op6 $op3 $op4 $op4 $op3 $op6 $op6 $op6 $op6 $op6 $opdp] VDDI bottom] \
     [resistor rz res_high_po_0p35 {l 1} X1 CZ bottom] \
     [mim cc 22 22 1 CZ VGO bottom] \
-    [mim ccas1 25 20 2 VCAS VSS bottom] \
-    [mim ccas2 25 20 2 VCAS VSS bottom] \
 ]
 
 # tracks: each net one fourth-metal track over its straps, packed left edge first
