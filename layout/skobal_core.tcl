@@ -87,21 +87,41 @@ proc strap_x {row index} {
     return [expr {($row eq "top" ? 2 : 1) + 2 * $index}]
 }
 
+# rail_span holds, for each rail's y, the x extent of the vias on it
+proc reach {y x} {
+    global rail_span
+    if {[dict exists $rail_span $y]} {
+        lassign [dict get $rail_span $y] lo hi
+        dict set rail_span $y [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        dict set rail_span $y [list $x $x]
+    }
+}
+
 proc finish_element {name pins rails row {slot 0}} {
-    global rail_height
+    global rail_height rail_span
     set bbox [cell_bbox]
     set width [expr {[lindex $bbox 2] + 1.0}]
     set needed [expr {[strap_x $row [llength $rails]] + 0.5}]
     if {$needed > $width} { set width $needed }
     if {$slot > $width} { set width $slot }
-    set index 0
+    set slots [expr {int(($width - 0.5 - [strap_x $row 0]) / 2) + 1}]
+    set used {}
     foreach rail $rails {
         lassign $rail net y
-        set x [strap_x $row $index]
-        rect m2 0.3 [expr {$y - $rail_height / 2}] [expr {$width - 0.3}] [expr {$y + $rail_height / 2}]
+        lassign [dict get $rail_span $y] lo hi
+        set best -1
+        for {set i 0} {$i < $slots} {incr i} {
+            if {$i in $used} { continue }
+            if {$best < 0 || abs([strap_x $row $i] - ($lo + $hi) / 2.0) < abs([strap_x $row $best] - ($lo + $hi) / 2.0)} {
+                set best $i
+            }
+        }
+        lappend used $best
+        set x [strap_x $row $best]
+        rect m2 [expr {min($lo, $x) - 0.3}] [expr {$y - $rail_height / 2}] [expr {max($hi, $x) + 0.3}] [expr {$y + $rail_height / 2}]
         via2 $x $y
         lappend pins [list $net $x $y]
-        incr index
     }
     save skobal_core_$name
     set bbox [cell_bbox]
@@ -121,13 +141,14 @@ proc guard_ring {x0 y0 x1 y1 well row} {
     box values [expr {$x0 + 0.4}]um [expr {$y - 0.085}]um [expr {$x1 - 0.4}]um [expr {$y + 0.085}]um
     sky130::mcon_draw horz
     via1 [expr {$x0 + 0.6}] $y
+    reach $y [expr {$x0 + 0.6}]
     return $y
 }
 
 # a row of MOS units (each nf gate drain source) in one guard ring
 
 proc mos_array {name device w units bulk row {slot 0}} {
-    global unit_info unit_gap rail_pitch ring_margin
+    global unit_info unit_gap rail_pitch ring_margin rail_span
     set cells {}
     foreach u $units {
         lassign $u nf l
@@ -135,6 +156,7 @@ proc mos_array {name device w units bulk row {slot 0}} {
     }
 
     load skobal_core_$name
+    set rail_span [dict create]
     set x 1.6
     set places {}
     set sd_nets {}
@@ -211,6 +233,7 @@ proc mos_array {name device w units bulk row {slot 0}} {
                 rect m1 [expr {$x - 0.115}] [expr {$ry - 0.2}] [expr {$x + 0.115}] 0
             }
             via1 $x $ry
+            reach $ry $x
             incr j
         }
         if {$source eq $drain} {
@@ -235,6 +258,7 @@ proc mos_array {name device w units bulk row {slot 0}} {
                 rect m1 [expr {$sx - 0.15}] $gy [expr {$sx + 0.15}] $py
             }
             via1 $sx $gy
+            reach $gy $sx
         }
     }
 
@@ -250,7 +274,8 @@ proc mos_array {name device w units bulk row {slot 0}} {
 # a poly resistor in its own ring; terminals from the generator's end contacts
 
 proc resistor {name device params a b row} {
-    global ring_margin
+    global ring_margin rail_span
+    set rail_span [dict create]
     set cell skobal_core_${name}_device
     lassign [generate $cell sky130_fd_pr__$device [dict merge $params {guard 0}]] bx0 by0 bx1 by1
     set ends [lsort -real -index 1 [mag_rects $cell viali]]
@@ -263,6 +288,7 @@ proc resistor {name device params a b row} {
         lassign $r x0 y0 x1 y1
         set y [expr {($y0 + $y1) / 2.0}]
         via1 [expr {$cx + ($x0 + $x1) / 2.0}] $y
+        reach $y [expr {$cx + ($x0 + $x1) / 2.0}]
         lappend rails [list $net $y]
     }
     set ring_y [guard_ring 1.6 [expr {$by0 - $ring_margin}] [expr {$cx + $bx1 + $ring_margin}] \
@@ -336,9 +362,9 @@ set top_row [list \
     [resistor rq1 res_high_po_5p73 {l 8} VDDRF OUTP top] \
     [resistor rr res_generic_po {w 1 l 38.6} SR VSS top] \
     [mos_array mirror pfet_01v8_lvt 4 [list $mpd $mp0b $mp1 $mp0b $mp1 $mp0b $mp2 $mp1 $mp0b $mp0 $mp1 $mp0b $mpx $mp1 $mp0b $mp1 $mp0b $mp1 $mp0b $mpd] VDDA top] \
+    [mos_array pswitch pfet_01v8 1 {{1 0.15 SERVO_EN IREF VDDA} {1 0.15 SERVO_EN VRT VDDA} {1 0.5 SERVO_EN ENB VDDA} {1 0.5 SERVO_EN X1 VDDI}} VDDA top] \
     [resistor rt res_high_po_1p41 {l 8} T VRT top] \
     [mim cpg 20 25 1 VRT VDDA top] \
-    [mos_array pswitch pfet_01v8 1 {{1 0.15 SERVO_EN IREF VDDA} {1 0.15 SERVO_EN VRT VDDA} {1 0.5 SERVO_EN ENB VDDA} {1 0.5 SERVO_EN X1 VDDI}} VDDA top] \
     [mos_array pinv pfet_01v8 2 {{1 0.15 CORE_EN CORE_ENB VDDA} {1 0.15 SERVO_EN SERVO_ENB VDDA}} VDDA top] \
     [mos_array mcs pfet_01v8 4 {{2 0.15 CORE_ENB VCAS VDDA}} VDDA top] \
     [mos_array mh pfet_01v8 5 {{16 0.35 ENB VDDI VDDA}} VDDA top] \
@@ -357,16 +383,16 @@ set bottom_row [list \
     [mos_array pair_bottom $nfet 5 [list $pair_dummy $m2 $m1 $m1 $m2 $pair_dummy] VSS bottom] \
     [mos_array casc_bottom $nfet 5 [list $casc_dummy $m4 $m3 $m3 $m4 $casc_dummy] VSS bottom] \
     [resistor rq2 res_high_po_5p73 {l 8} VDDRF OUTN bottom] \
-    [resistor rcm res_generic_po {w 40 l 25} LSCT VSS bottom] \
     [mos_array nswitch $nfet 1 {{1 0.15 CORE_ENB VCAS VSS} {1 0.15 CORE_EN CORE_ENB VSS} {1 0.15 SERVO_EN SERVO_ENB VSS} {1 0.5 ENB IB VSS}} VSS bottom] \
-    [mos_array nswitch2 $nfet 2 {{1 0.15 CORE_ENB CT VSS} {1 0.5 ENB VGO VSS}} VSS bottom] \
-    [mos_array ninv $nfet 0.5 {{1 0.5 SERVO_EN ENB VSS}} VSS bottom] \
-    [mos_array vrt_mirror $nfet 4 [list $mnd $mny $mny $mny $mny $mnx $mny $mny $mny $mny $mnd] VSS bottom] \
     [mos_array bias $nfet 4 [list $mnd $m7 $m7 $m5 $m7 $m7 $m5 $m7 $mb $m7 $m5 $m7 $m7 $m5 $m7 $m7 $mnd] VSS bottom] \
+    [mos_array vrt_mirror $nfet 4 [list $mnd $mny $mny $mny $mny $mnx $mny $mny $mny $mny $mnd] VSS bottom] \
     [mos_array input_pair nfet_01v8_lvt 5 [list $opd $op1 $op2 $op2 $op1 $opd] VSS bottom] \
     [mos_array load pfet_01v8_lvt 5 [list $opdp $op6 $op6 $op6 $op6 $op6 $op3 $op4 $op4 $op3 $op6 $op6 $op6 $op6 $op6 $opdp] VDDI bottom] \
     [resistor rz res_high_po_0p35 {l 1} X1 CZ bottom] \
     [mim cc 22 22 1 CZ VGO bottom] \
+    [resistor rcm res_generic_po {w 40 l 25} LSCT VSS bottom] \
+    [mos_array nswitch2 $nfet 2 {{1 0.15 CORE_ENB CT VSS} {1 0.5 ENB VGO VSS}} VSS bottom] \
+    [mos_array ninv $nfet 0.5 {{1 0.5 SERVO_EN ENB VSS}} VSS bottom] \
 ]
 
 # tracks: each net one fourth-metal track over its straps, packed left edge first

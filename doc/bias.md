@@ -3,8 +3,10 @@
 Three blocks set up the front end's bias and hold it off until the supplies can carry it:
 `skobal_ref` makes IREF, `skobal_opamp` closes the servo that turns IREF into the LNA current, and
 `skobal_por` holds the sequencer in reset until all three supplies are high enough for that current
-to be final. Every figure below is from the schematic (no block is drawn yet), printed by
-`signoff sim signoff/skobal.toml BENCH --corner CORNER --samples 0` unless a line says otherwise.
+to be final. The servo's replica and mirror sit in `skobal_core`, whose circuit is described here and
+whose layout is in doc/core.md. Every figure below is from the schematic, printed by
+`signoff sim signoff/skobal.toml BENCH --corner CORNER --samples 0 --schematic` unless a line says
+otherwise.
 Corners: tt 1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V 85 C.
 
 ## skobal_ref: constant-gm current reference
@@ -62,6 +64,75 @@ ref_start fails, so the fault is caught. At ff_hot the faulted reference still s
 (iref_ua = 19.375 uA, t_ref_ns = 990.9 ns): the low-Vt mirror's leakage at 85 C, with the cascodes
 opened by MSU2, carries the core out of its dead state in about 1 us. The start-up device is what
 starts the reference at the other three corners, and what starts it in tens of ns at ff_hot.
+
+## skobal_core: the LNA pair and its replica servo
+
+`.subckt skobal_core VDDA VDDRF VSS INP INN SP SN LSCT OUTP OUTN VGO VG CT IREF SERVO_EN CORE_EN`.
+The coils (Ld, the centre-tapped Ls) and the balun sit outside, in `skobal_afe`. Every device inside
+is a kit device.
+
+| port | use |
+|---|---|
+| VDDA | bias supply (mirror, op-amp, enable inverters, cascode gate) |
+| VDDRF | RF load supply; feeds only Rq here and the Ld coils outside |
+| VSS | ground |
+| INP, INN | gates of the pair, from the balun's secondary ends |
+| SP, SN, LSCT | sources of the pair to the centre-tapped Ls, and its centre tap |
+| OUTP, OUTN | cascode drains; Ld to VDDRF and the 200 fF mixer loads outside |
+| VGO, VG | op-amp output and the net it drives (replica gate, Riso); one node in `skobal_afe`, two ports so that the loop bench can break the loop between them |
+| CT | balun centre tap: the pair's DC gate bias, fed from VG through Riso and held by Cct |
+| IREF | the reference's sinking current, into the mirror diode MP0 |
+| SERVO_EN, CORE_EN | enables from kit buffers on VDDD; low is sleep |
+
+### Normal operation
+
+The mirror pushes I_rep = 7 IREF into the replica's top node T. The op-amp compares T with VRT and
+drives VG until the replica sinks exactly I_rep. A starved replica lets T rise, so the error always
+has a sign and VG = 0 is never an equilibrium. The replica copies one side of the pair at 1/32 (M1r,
+M3r and Rr), so the pair carries 2 x 32 x 7 = 448 IREF, 6.55 mA at tt. VG reaches the balun's
+centre tap through Riso, and Riso Cct (about 15 ns) filters it outside the loop. Cct also puts the
+op-amp's noise in common mode.
+
+VRT is a copy of the mirror's gate voltage, made by a second low-Vt diode MP0b at MP0's current
+density: MPx copies IREF into the NMOS diode MNx, and MNy sinks 8 IREF from MP0b's eight units. At
+equilibrium T = VRT, so MP1 copies at the diode's VSD and the LNA current follows IREF alone, not
+VDDA. RT sets the replica stage's gain near 1, so that the op-amp's integrator is the loop's one
+dominant pole. It carries no current at equilibrium and costs no accuracy.
+
+RT returns to VRT and not to the mirror's gate. When the replica is off at wake-up, all of MP1's
+current flows through RT, and on the mirror's own gate it would leave MP0 only IREF/8, starving MP1,
+MP2 and the op-amp. VRT carries 8 IREF, so it stays put and T rises only 7 IREF x RT (about 0.2 V)
+above it, inside the op-amp's input range (doc/failures.md, rows 8 and 9).
+
+### Sizing
+
+- M1/M2: 320 um in 64 fingers of 5 um, 3.2 mA a side at an overdrive near 0.1 V (moderate inversion,
+  best gm/Id for the noise). Cgs is about 0.25 pF. Cex (16 x 16 um MIM, 0.52 pF) gate to source makes
+  about 0.75 pF a side, an input Q near 1.2, and sets Re(Zin) = gm Ls / (Cgs + Cex).
+- M3/M4: three quarters of the pair's width at L = 0.25 um, because they stack under a 0 V gate in
+  sleep and the longer L cuts the leakage.
+- Rq (res_high_po_5p73, L = 8 um) de-Qs the Ld tanks to about 4, which leaves gain to spare and keeps
+  the phase flat across the band and corners.
+- Rcm under the Ls centre tap, about 30 ohm of wide poly (res_generic_po, 40 x 25 um), gives
+  1 + 2 gm Rcm, about 3.2 or 10 dB, of common-mode rejection.
+- VCAS is VDDA when awake (Mcs) and 0 V in sleep (Mcz). Ccas, 4 pF of MIM, holds it at RF.
+- The mirror is pfet_01v8_lvt at L = 1 um for matching and output resistance. Its VSG is about
+  0.6 V at 10 uA against about 1.1 V for pfet_01v8, which leaves the reference's sink headroom at
+  1.62 V. Asleep, MPoff and MPoffb pull the mirror's gate and VRT to VDDA, so no copy conducts. There
+  is no series switch in the diode (doc/failures.md, row 6).
+- Replica: M1r is 10 um in two 5 um fingers as in the pair, M3r 7.5 um. Rr = 2 x 32 x Rcm plus 32
+  times the Ls half coil's DC resistance (about 1.2 ohm at Q = 10), about 1.97 kohm, so that M1r sees
+  the pair's source voltage. It is the same 48 ohm/sq poly as Rcm, so both follow one corner and
+  temperature coefficient. At 1 um wide it is drawn 38.6 um long rather than 40 um, for the kit's
+  narrow-width correction (from an operating point of the two).
+- Riso (res_high_po_1p41, L = 8 um) and Cct (6.4 pF) give about 15 ns, inside the wake budget.
+- Ccas and Cct are drawn as plates of at most 30 x 30 um, the largest the kit's generator draws:
+  Ccas as four 25 x 20 um plates (2000 um^2, as one 40 x 50 um) and Cct as eight 20 x 20 um plates
+  (3200 um^2, as two 40 x 40 um). The schematic lists the plates, so the design is unchanged apart
+  from about 1% more fringe capacitance.
+- Junction areas: W is the total width in nf fingers of W/nf. There are floor((nf+1)/2) drain
+  strips and floor(nf/2)+1 source strips, each 0.29 um long, so ad = nd Wf 0.29,
+  pd = 2 nd (Wf + 0.29) and likewise for the source. The extracted netlist has its own areas.
 
 ## skobal_opamp: the servo's two-stage Miller op-amp
 
@@ -173,4 +244,5 @@ A negative t_por_us is a release before the 1 us ramp has ended (the supply alre
   95.8 / 45.0 / 69.4 / 136 ns (tt / ss_cold / ss_hot / ff_hot; row powerup_ready), sleep bench 0.345 uA
   at ff_hot; the por bench itself drives ideal ramps through 10 ohm.
 - Supply sags and brown-out after release (not watched by design), ramps other than 1 us and 1 ms.
-- Layout: none of the three blocks is drawn; no extracted figure exists.
+- Layout: the reference and the POR are not drawn. The op-amp is drawn inside `skobal_core`
+  (doc/core.md), whose extracted figures are listed there.
