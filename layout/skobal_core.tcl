@@ -1,5 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/skobal_core.tcl
-# run from build/layout; writes skobal_core.gds there
+# make layout runs this in Magic from build/layout, with the kit's magicrc
 
 set strap_width 0.5
 set rail_height 0.4
@@ -7,7 +6,7 @@ set rail_pitch 0.8
 set unit_gap 0.6
 set ring_margin 0.75
 set slot_gap 1.0
-set bus_gap 1.5
+set channel_gap 1.5
 
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -26,6 +25,7 @@ proc via3 {x y} { at $x $y 0.4 0.4; sky130::via3_draw }
 
 # rectangles of one layer in a saved cell, in um
 proc mag_rects {cell layer} {
+    # saved cells are at magscale 1 2, 5 nm a unit
     set scale 0.005
     set file [open $cell.mag]
     set current ""
@@ -98,7 +98,7 @@ proc reach {y x} {
     }
 }
 
-proc finish_element {name pins rails row {slot 0}} {
+proc finish_group {name pins rails row {slot 0}} {
     global rail_height rail_span
     set bbox [cell_bbox]
     set width [expr {[lindex $bbox 2] + 1.0}]
@@ -128,7 +128,7 @@ proc finish_element {name pins rails row {slot 0}} {
     return [dict create name skobal_core_$name row $row width $width bottom [lindex $bbox 1] top [lindex $bbox 3] pins $pins]
 }
 
-# guard ring on the centre line of a box, with first metal along the side that faces the bus
+# guard ring on the centre line of a box, with first metal along the side that faces the channel
 proc guard_ring {x0 y0 x1 y1 well row} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     if {$well eq "n"} {
@@ -268,7 +268,7 @@ proc mos_array {name device w units bulk row {slot 0}} {
     set ring_y [guard_ring [expr {1.6 - $ring_margin}] [expr {$low - 0.2 - $ring_margin}] \
         [expr {$content_x1 + $ring_margin}] [expr {$high + 0.2 + $ring_margin}] $well $row]
     lappend rails [list $bulk $ring_y]
-    return [finish_element $name {} $rails $row $slot]
+    return [finish_group $name {} $rails $row $slot]
 }
 
 # a poly resistor in its own ring; terminals from the generator's end contacts
@@ -294,10 +294,10 @@ proc resistor {name device params a b row} {
     set ring_y [guard_ring 1.6 [expr {$by0 - $ring_margin}] [expr {$cx + $bx1 + $ring_margin}] \
         [expr {$by1 + $ring_margin}] p $row]
     lappend rails [list VSS $ring_y]
-    return [finish_element $name {} $rails $row]
+    return [finish_group $name {} $rails $row]
 }
 
-# a column of MIMs; top plates leave by a fourth-metal tab to the left, bottom plates by their own third metal
+# a column of MIMs; top plates leave by a met4 tab to the left, bottom plates by their own met3
 
 proc mim {name w l ny top bottom row {slot 0}} {
     set cell skobal_core_${name}_device
@@ -322,7 +322,7 @@ proc mim {name w l ny top bottom row {slot 0}} {
     }
     set bottom_y [expr {$row eq "top" ? [tcl::mathfunc::min {*}$plate_edges] + 0.3 : [tcl::mathfunc::max {*}$plate_edges] - 0.3}]
     set pins [list [list $top $tab_x $ty] [list $bottom $bottom_x $bottom_y]]
-    return [finish_element $name $pins {} $row $slot]
+    return [finish_group $name $pins {} $row $slot]
 }
 
 # floorplan
@@ -331,7 +331,7 @@ set nfet nfet_01v8
 set pair_dummy {2 0.15 VSS VSS VSS}
 set m1 {16 0.15 INP D1 SP}
 set m2 {16 0.15 INN D2 SN}
-set casc_dummy {2 0.25 VSS VSS VSS}
+set cascode_dummy {2 0.25 VSS VSS VSS}
 set m3 {12 0.25 VCAS OUTP D1}
 set m4 {12 0.25 VCAS OUTN D2}
 set mp0 {1 1 IREF IREF VDDA}
@@ -356,18 +356,18 @@ set opdp {2 1 VDDI VDDI VDDI}
 
 set top_row [list \
     [mim cex1 16 16 1 INP SP top 24] \
-    [mos_array rep $nfet 5 [list $pair_dummy {2 0.15 VG DR SR} $pair_dummy] VSS top 12] \
+    [mos_array replica_input $nfet 5 [list $pair_dummy {2 0.15 VG DR SR} $pair_dummy] VSS top 12] \
     [mos_array pair_top $nfet 5 [list $pair_dummy $m1 $m2 $m2 $m1 $pair_dummy] VSS top] \
-    [mos_array casc_top $nfet 5 [list $casc_dummy $m3 $m4 $m4 $m3 $casc_dummy] VSS top] \
+    [mos_array cascode_top $nfet 5 [list $cascode_dummy $m3 $m4 $m4 $m3 $cascode_dummy] VSS top] \
     [resistor rq1 res_high_po_5p73 {l 8} VDDRF OUTP top] \
     [resistor rr res_generic_po {w 1 l 38.6} SR VSS top] \
-    [mos_array mirror pfet_01v8_lvt 4 [list $mpd $mp0b $mp1 $mp0b $mp1 $mp0b $mp2 $mp1 $mp0b $mp0 $mp1 $mp0b $mpx $mp1 $mp0b $mp1 $mp0b $mp1 $mp0b $mpd] VDDA top] \
-    [mos_array pswitch pfet_01v8 1 {{1 0.15 SERVO_EN IREF VDDA} {1 0.15 SERVO_EN VRT VDDA} {1 0.5 SERVO_EN ENB VDDA} {1 0.5 SERVO_EN X1 VDDI}} VDDA top] \
+    [mos_array bias_mirror pfet_01v8_lvt 4 [list $mpd $mp0b $mp1 $mp0b $mp1 $mp0b $mp2 $mp1 $mp0b $mp0 $mp1 $mp0b $mpx $mp1 $mp0b $mp1 $mp0b $mp1 $mp0b $mpd] VDDA top] \
+    [mos_array mirror_switches pfet_01v8 1 {{1 0.15 SERVO_EN IREF VDDA} {1 0.15 SERVO_EN VRT VDDA} {1 0.5 SERVO_EN ENB VDDA} {1 0.5 SERVO_EN X1 VDDI}} VDDA top] \
     [resistor rt res_high_po_1p41 {l 8} T VRT top] \
     [mim cpg 20 25 1 VRT VDDA top] \
-    [mos_array pinv pfet_01v8 2 {{1 0.15 CORE_EN CORE_ENB VDDA} {1 0.15 SERVO_EN SERVO_ENB VDDA}} VDDA top] \
-    [mos_array mcs pfet_01v8 4 {{2 0.15 CORE_ENB VCAS VDDA}} VDDA top] \
-    [mos_array mh pfet_01v8 5 {{16 0.35 ENB VDDI VDDA}} VDDA top] \
+    [mos_array enable_inverters_p pfet_01v8 2 {{1 0.15 CORE_EN CORE_ENB VDDA} {1 0.15 SERVO_EN SERVO_ENB VDDA}} VDDA top] \
+    [mos_array cascode_switch pfet_01v8 4 {{2 0.15 CORE_ENB VCAS VDDA}} VDDA top] \
+    [mos_array header pfet_01v8 5 {{16 0.35 ENB VDDI VDDA}} VDDA top] \
     [resistor riso res_high_po_1p41 {l 8} VG CT top] \
     [mim cct1 20 20 2 CT VSS top] \
     [mim cct2 20 20 2 CT VSS top] \
@@ -381,30 +381,29 @@ set bottom_row [list \
     [mim cex2 16 16 1 INN SN bottom 24] \
     [mos_array replica_cascode $nfet 3.75 {{2 0.25 VCAS T DR}} VSS bottom 12] \
     [mos_array pair_bottom $nfet 5 [list $pair_dummy $m2 $m1 $m1 $m2 $pair_dummy] VSS bottom] \
-    [mos_array casc_bottom $nfet 5 [list $casc_dummy $m4 $m3 $m3 $m4 $casc_dummy] VSS bottom] \
+    [mos_array cascode_bottom $nfet 5 [list $cascode_dummy $m4 $m3 $m3 $m4 $cascode_dummy] VSS bottom] \
     [resistor rq2 res_high_po_5p73 {l 8} VDDRF OUTN bottom] \
-    [mos_array nswitch $nfet 1 {{1 0.15 CORE_ENB VCAS VSS} {1 0.15 CORE_EN CORE_ENB VSS} {1 0.15 SERVO_EN SERVO_ENB VSS} {1 0.5 ENB IB VSS}} VSS bottom] \
-    [mos_array bias $nfet 4 [list $mnd $m7 $m7 $m5 $m7 $m7 $m5 $m7 $mb $m7 $m5 $m7 $m7 $m5 $m7 $m7 $mnd] VSS bottom] \
+    [mos_array switches $nfet 1 {{1 0.15 CORE_ENB VCAS VSS} {1 0.15 CORE_EN CORE_ENB VSS} {1 0.15 SERVO_EN SERVO_ENB VSS} {1 0.5 ENB IB VSS}} VSS bottom] \
+    [mos_array opamp_bias $nfet 4 [list $mnd $m7 $m7 $m5 $m7 $m7 $m5 $m7 $mb $m7 $m5 $m7 $m7 $m5 $m7 $m7 $mnd] VSS bottom] \
     [mos_array vrt_mirror $nfet 4 [list $mnd $mny $mny $mny $mny $mnx $mny $mny $mny $mny $mnd] VSS bottom] \
-    [mos_array input_pair nfet_01v8_lvt 5 [list $opd $op1 $op2 $op2 $op1 $opd] VSS bottom] \
-    [mos_array load pfet_01v8_lvt 5 [list $opdp $op6 $op6 $op6 $op6 $op6 $op3 $op4 $op4 $op3 $op6 $op6 $op6 $op6 $op6 $opdp] VDDI bottom] \
+    [mos_array opamp_input_pair nfet_01v8_lvt 5 [list $opd $op1 $op2 $op2 $op1 $opd] VSS bottom] \
+    [mos_array opamp_load pfet_01v8_lvt 5 [list $opdp $op6 $op6 $op6 $op6 $op6 $op3 $op4 $op4 $op3 $op6 $op6 $op6 $op6 $op6 $opdp] VDDI bottom] \
     [resistor rz res_high_po_0p35 {l 1} X1 CZ bottom] \
     [mim cc 22 22 1 CZ VGO bottom] \
     [resistor rcm res_generic_po {w 40 l 25} LSCT VSS bottom] \
-    [mos_array nswitch2 $nfet 2 {{1 0.15 CORE_ENB CT VSS} {1 0.5 ENB VGO VSS}} VSS bottom] \
-    [mos_array ninv $nfet 0.5 {{1 0.5 SERVO_EN ENB VSS}} VSS bottom] \
+    [mos_array sleep_switches $nfet 2 {{1 0.15 CORE_ENB CT VSS} {1 0.5 ENB VGO VSS}} VSS bottom] \
+    [mos_array enable_inverter_n $nfet 0.5 {{1 0.5 SERVO_EN ENB VSS}} VSS bottom] \
 ]
 
-# tracks: each net one fourth-metal track over its straps, packed left edge first
+# tracks: each net one met4 track in the channel, packed left edge first
 
 array set track_width {VSS 2.0 VDDA 2.0 VDDRF 2.0 INP 1.5 INN 1.5 SP 1.5 SN 1.5 D1 1.5 D2 1.5 OUTP 1.5 OUTN 1.5 LSCT 1.5}
 
 set span [dict create]
 foreach row [list $top_row $bottom_row] {
     set x 0
-    foreach element $row {
-        dict set placed [dict get $element name] $x
-        foreach pin [dict get $element pins] {
+    foreach group $row {
+        foreach pin [dict get $group pins] {
             lassign $pin net px
             set gx [expr {$x + $px}]
             if {[dict exists $span $net]} {
@@ -414,7 +413,7 @@ foreach row [list $top_row $bottom_row] {
                 dict set span $net [list $gx $gx]
             }
         }
-        set x [expr {$x + ceil([dict get $element width] / 2.0) * 2 + 2 * round($slot_gap / 2.0)}]
+        set x [expr {$x + ceil([dict get $group width] / 2.0) * 2 + 2 * round($slot_gap / 2.0)}]
     }
 }
 
@@ -446,7 +445,7 @@ foreach h $lane_height {
     lappend lane_y [expr {$y + $h / 2.0}]
     set y [expr {$y + $h + 0.6}]
 }
-set bus_top [expr {$y - 0.6}]
+set channel_top [expr {$y - 0.6}]
 
 load skobal_core
 set ports {VDDA VDDRF VSS INP INN SP SN LSCT OUTP OUTN VGO VG CT IREF SERVO_EN CORE_EN}
@@ -463,16 +462,16 @@ dict for {net s} $span {
 
 foreach row [list $top_row $bottom_row] side {top bottom} {
     set x 0
-    foreach element $row {
-        set name [dict get $element name]
+    foreach group $row {
+        set name [dict get $group name]
         if {$side eq "top"} {
-            set oy [expr {$bus_top + $bus_gap - [dict get $element bottom]}]
+            set oy [expr {$channel_top + $channel_gap - [dict get $group bottom]}]
         } else {
-            set oy [expr {-$bus_gap - [dict get $element top]}]
+            set oy [expr {-$channel_gap - [dict get $group top]}]
         }
         box values 0 0 0 0
         getcell $name child 0 0 parent ${x}um ${oy}um
-        foreach pin [dict get $element pins] {
+        foreach pin [dict get $group pins] {
             lassign $pin net px py
             set gx [expr {$x + $px}]
             set gy [expr {$oy + $py}]
@@ -485,7 +484,7 @@ foreach row [list $top_row $bottom_row] side {top bottom} {
             }
             via3 $gx $ty
         }
-        set x [expr {$x + ceil([dict get $element width] / 2.0) * 2 + 2 * round($slot_gap / 2.0)}]
+        set x [expr {$x + ceil([dict get $group width] / 2.0) * 2 + 2 * round($slot_gap / 2.0)}]
     }
 }
 

@@ -19,3 +19,6 @@ were not kept.
 | 11 | por bench | first run at tt: ERROR "case 1: too few samples with VDDD >= 1.0 V and a supply below 1.3 V" | the 1 us ramp crosses 1.0 to 1.3 V in about 170 ns: three samples at the 2.3 ms transient's 50 ns step | case 1 judged on its own 40 us transient with a 2 ns step |
 | 12 | por bench | second run at tt: ERROR "final supply 0.054 V is not a corner's VDD" | the supply check in the new short transient read a copy still on its 1 ms ramp | check the supply on copy 1, which is up by 11 us |
 | 13 | skobal_por | trip 1.443 V at ss_cold with RT l = 26 (por bench, all corners 1.443 to 1.479 V) | only 18 mV above the LNA current's 2% point at ss_cold (1.425 V, linereg bench), and under 1.45 V | RT l = 30: 1.479 to 1.526 V |
+| 14 | skobal_core layout | first `make layout`: four cells of the kit's SRAM library (pinv and its contacts) came out in the GDS in place of the drawn inverter group | Magic's search path holds the kit's libraries, and `load pinv` read that cell instead of creating one | every cell of the script is named skobal_core_* |
+| 15 | skobal_core layout | Magic DRC of the first full layout: 44 errors (make layout) | the dummies' drain and source vias, one net on adjacent strips, stood 0.12 um apart; MIM bottom-plate straps stopped 0.1 um short of the plate; the top-plate tab's third metal was 0.95 um from capm, under the 1.34 um rule | one first-metal bar across a dummy's vias; straps from the plate's drawn edge; the MIM placed 2 um right of its tab: 0 errors |
+| 16 | skobal_core layout | READY margin 11.1 ns at ss_cold on the extracted core, 40.3 ns on the schematic, under the 20 ns budget for the drawn core (whole bench, ss_cold, first floorplan) | the op-amp's bias node IB (about 2 pF of MB, M5 and M7 gates) charges from one IREF after SERVO_EN; with the bias mirror and the op-amp bias 150 um apart, IB carried 108 fF and IREF 44 fF of wiring. Removing those capacitors from the extracted netlist gave back 7 and 3 ns (dev runs of the whole deck at ss_cold) | the op-amp bias, the VRT mirror and MSB placed under the bias mirror, MPoff beside it, rails cut to their vias: IB 77 fF, IREF 32 fF, margin 20.6 ns |

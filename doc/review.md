@@ -19,5 +19,5 @@ filled in from the last whole `signoff run` (see the README's results table, whi
 | DR10 reference start-up stuck on or not firing again | startup bench: 0 V ramp, long sleep, short EN-low pulses; rows ref_start, iref_err, startup_leak; whole bench's EN pulse mid-wake; planted fault ref_start_dead | see README table |
 | DR11 phase imbalance wraps at 180 degrees | meas/rf.py r = -V(OUTP)/V(OUTN); tests/test_meas.py: a 3 degree, 0.3 dB pair across the cut in both orders, zero and garbled inputs; the balun tool's own test | tests pass (pytest) |
 | R2-1 READY can rise with the LNA unpowered: the POR sensed VDDD only | skobal_por holds reset until all three supplies exceed its trip (por bench: six ramp orders and speeds, rows por_ok, por_trip at least 1.45 V); the reference's line regulation (K = 16, cascoded mirror and output) keeps the LNA current within 2% of final from 1.43 V up at every corner (linereg bench, row lna_supply at most 1.45 V); powerup bench, case a (all supplies over 10 us) and case b (VDDD first), row powerup_ready | see README table: por_trip, lna_supply, powerup_ready |
-| R2-2 binding rows can pass on the schematic core while the extracted core misses them | the core is not drawn yet. Rule for its layout configuration (signoff/pending, layout-core): the kind-analog configuration of the drawn core runs rf, noise, whole, sleep and loop with the extracted core inside skobal_afe / skobal_top against the same locked limits at every corner | not built yet |
+| R2-2 binding rows can pass on the schematic core while the extracted core misses them | skobal_core has its layout key in signoff/skobal.toml, so every bench of the main configuration simulates the extracted core; signoff/skobal_core.toml holds its DRC, LVS and the servo's phase margin on the extracted core at four corners | see doc/core.md |
 | R2-3 the whole bench completed only a wake that followed an interrupted one | whole bench: first an uninterrupted wake from settled sleep, then a separate wake cut by a 50 ns EN-low pulse; meas/post.py prints the larger t_wake_ns and the smaller ready_margin_ns of the two | see README table: wake, ready |
