@@ -87,29 +87,50 @@ proc strap_x {row index} {
     return [expr {($row eq "top" ? 2 : 1) + 2 * $index}]
 }
 
-# rail_span holds, for each rail's y, the x extent of the vias on it
+# rail_vias holds, for each rail's y, the x of every via on it
 proc reach {y x} {
-    global rail_span
-    if {[dict exists $rail_span $y]} {
-        lassign [dict get $rail_span $y] lo hi
-        dict set rail_span $y [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-    } else {
-        dict set rail_span $y [list $x $x]
+    global rail_vias
+    dict lappend rail_vias $y $x
+}
+
+# RF nets get a strap for each cluster of vias and two-cut vias, to keep their resistance low
+set rf_nets {INP INN SP SN D1 D2 OUTP OUTN}
+
+proc clusters {xs} {
+    set groups {}
+    set current {}
+    foreach x [lsort -real $xs] {
+        if {[llength $current] > 0 && $x - [lindex $current end] > 4.0} {
+            lappend groups $current
+            set current {}
+        }
+        lappend current $x
     }
+    lappend groups $current
+    return $groups
 }
 
 proc finish_group {name pins rails row {slot 0}} {
-    global rail_height rail_span
+    global rail_height rail_vias rf_nets
+    set segments {}
+    foreach rail $rails {
+        lassign $rail net y
+        set xs [dict get $rail_vias $y]
+        if {$net in $rf_nets} {
+            foreach c [clusters $xs] { lappend segments [list $net $y [lindex $c 0] [lindex $c end]] }
+        } else {
+            lappend segments [list $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+    }
     set bbox [cell_bbox]
     set width [expr {[lindex $bbox 2] + 1.0}]
-    set needed [expr {[strap_x $row [llength $rails]] + 0.5}]
+    set needed [expr {[strap_x $row [llength $segments]] + 0.5}]
     if {$needed > $width} { set width $needed }
     if {$slot > $width} { set width $slot }
     set slots [expr {int(($width - 0.5 - [strap_x $row 0]) / 2) + 1}]
     set used {}
-    foreach rail $rails {
-        lassign $rail net y
-        lassign [dict get $rail_span $y] lo hi
+    foreach segment $segments {
+        lassign $segment net y lo hi
         set best -1
         for {set i 0} {$i < $slots} {incr i} {
             if {$i in $used} { continue }
@@ -119,8 +140,15 @@ proc finish_group {name pins rails row {slot 0}} {
         }
         lappend used $best
         set x [strap_x $row $best]
-        rect m2 [expr {min($lo, $x) - 0.3}] [expr {$y - $rail_height / 2}] [expr {max($hi, $x) + 0.3}] [expr {$y + $rail_height / 2}]
-        via2 $x $y
+        set reach_x [expr {$net in $rf_nets ? 0.5 : 0.3}]
+        rect m2 [expr {min($lo, $x - $reach_x) - 0.3}] [expr {$y - $rail_height / 2}] \
+            [expr {max($hi, $x + $reach_x) + 0.3}] [expr {$y + $rail_height / 2}]
+        if {$net in $rf_nets} {
+            at $x $y 1.0 0.3
+            sky130::via2_draw
+        } else {
+            via2 $x $y
+        }
         lappend pins [list $net $x $y]
     }
     save skobal_core_$name
@@ -148,7 +176,7 @@ proc guard_ring {x0 y0 x1 y1 well row} {
 # a row of MOS units (each nf gate drain source) in one guard ring
 
 proc mos_array {name device w units bulk row {slot 0}} {
-    global unit_info unit_gap rail_pitch ring_margin rail_span
+    global unit_info unit_gap rail_pitch ring_margin rail_vias
     set cells {}
     foreach u $units {
         lassign $u nf l
@@ -156,7 +184,7 @@ proc mos_array {name device w units bulk row {slot 0}} {
     }
 
     load skobal_core_$name
-    set rail_span [dict create]
+    set rail_vias [dict create]
     set x 1.6
     set places {}
     set sd_nets {}
@@ -257,7 +285,8 @@ proc mos_array {name device w units bulk row {slot 0}} {
             } else {
                 rect m1 [expr {$sx - 0.15}] $gy [expr {$sx + 0.15}] $py
             }
-            via1 $sx $gy
+            at $sx $gy 0.6 0.26
+            sky130::via1_draw
             reach $gy $sx
         }
     }
@@ -274,8 +303,8 @@ proc mos_array {name device w units bulk row {slot 0}} {
 # a poly resistor in its own ring; terminals from the generator's end contacts
 
 proc resistor {name device params a b row} {
-    global ring_margin rail_span
-    set rail_span [dict create]
+    global ring_margin rail_vias
+    set rail_vias [dict create]
     set cell skobal_core_${name}_device
     lassign [generate $cell sky130_fd_pr__$device [dict merge $params {guard 0}]] bx0 by0 bx1 by1
     set ends [lsort -real -index 1 [mag_rects $cell viali]]
@@ -482,7 +511,12 @@ foreach row [list $top_row $bottom_row] side {top bottom} {
             } else {
                 rect m3 [expr {$gx - $hs}] [expr {$gy - 0.2}] [expr {$gx + $hs}] [expr {$ty + 0.25}]
             }
-            via3 $gx $ty
+            if {[info exists track_width($net)]} {
+                at $gx $ty 0.4 1.0
+                sky130::via3_draw
+            } else {
+                via3 $gx $ty
+            }
         }
         set x [expr {$x + ceil([dict get $group width] / 2.0) * 2 + 2 * round($slot_gap / 2.0)}]
     }
