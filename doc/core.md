@@ -69,13 +69,17 @@ their generators, except Ccas and Cct, whose plates are limited to 30 x 30 um.
 Every group carries horizontal second-metal rails, one for each net of its drains and sources
 (across the strips, with first vias where a strip belongs to that net), one above the gate contacts
 for each gate net (and one below where the generator splits the gate contacts of short fingers), and
-one on the guard ring's side that faces the channel. Each rail is reached by one vertical third-metal
-strap, 0.5 um wide, on a 1 um grid: even positions in the upper row and odd positions in the lower
-row, so straps from the two rows never meet in the channel. Each net is one fourth-metal track in the
-channel, as long as its straps' span. Tracks are packed left edge first, with 2 um between the ends
-of tracks that share a lane. Supplies are 2 um wide, the RF nets (INP, INN, SP, SN, D1, D2, OUTP,
-OUTN, LSCT) 1.5 um and the rest 0.6 um. MIM top plates leave by a fourth-metal tab to the left of the
-plate, and bottom plates by a strap from their own third metal.
+one on the guard ring's side that faces the channel. A rail runs only from its first via to its last.
+It is reached by a vertical third-metal strap, 0.5 um wide, placed on a 1 um grid as near the
+rail's middle as a free position allows: even positions in the upper row and odd positions in the
+lower row, so straps from the two rows never meet in the channel. The RF nets (INP, INN, SP, SN, D1,
+D2, OUTP, OUTN) get a strap for each unit, with two-cut vias at both ends and on the gate stubs, to
+keep their series resistance low.
+
+Each net is one fourth-metal track in the channel, as long as its straps' span. Tracks are packed
+left edge first, with 2 um between the ends of tracks that share a lane. The supplies are 2 um wide,
+the RF nets and LSCT 1.5 um and the rest 0.6 um. MIM top plates leave by a fourth-metal tab to the
+left of the plate, and bottom plates by a strap from their own third metal.
 
 Every port of `skobal_core` is labelled on its track in the top cell, and so are T and VRT, which
 the loop bench probes.
@@ -96,9 +100,9 @@ bench at four corners and the planted fault):
 |---|---|
 | drc (KLayout deck and Magic's full rules) | pass, 0 errors |
 | lvs (Magic and netgen) | pass |
-| area (skobal_core.area_um2) | 56821 um^2 (539 x 105 um) |
-| extracted wiring capacitance (skobal_core.wiring_fF) | 2312 fF |
-| servo_pm, extracted core | 73.0 / 75.7 / 75.3 / 69.7 deg (tt / ss_cold / ss_hot / ff_hot), at least 45 |
+| area (skobal_core.area_um2) | 56832 um^2 (539 x 105 um) |
+| extracted wiring capacitance (skobal_core.wiring_fF) | 2329 fF |
+| servo_pm, extracted core | 73.0 / 75.6 / 75.3 / 69.6 deg (tt / ss_cold / ss_hot / ff_hot), at least 45 |
 | fault layout_pair_finger | caught by lvs |
 
 The extracted core inside the whole front end, each bench at tt (`signoff sim signoff/skobal.toml
@@ -106,32 +110,49 @@ BENCH --corner tt`), against the schematic's figures from the README's table:
 
 | figure | schematic | extracted core | budget for the extracted core |
 |---|---|---|---|
-| voltage gain at 2.44 GHz, rf (dB) | 18.3 | 18.3 | at least 16 |
+| voltage gain at 2.44 GHz, rf (dB) | 18.3 | 18.2 | at least 16 |
 | noise figure at 2.44 GHz, noise (dB) | 3.40 | 3.56 | at most 5.0 |
 | S11, 2.40 to 2.48 GHz, rf (dB) | -17.6 | -16.3 | at most -12 |
-| output phase imbalance, rf (deg) | 1.15 | 0.82 | at most 4 |
-| phase imbalance, worst of 30 mismatch samples, rf (deg) | 1.46 | 1.22 | at most 4 |
-| amplitude imbalance, rf (dB) | 0.101 | 0.167 | |
+| output phase imbalance, rf (deg) | 1.15 | 1.03 | at most 4 |
+| phase imbalance, worst of 30 mismatch samples, rf (deg) | 1.46 | 1.44 | at most 4 |
+| amplitude imbalance, rf (dB) | 0.101 | 0.148 | |
 | wake-up, whole (ns) | 389 | 389 | at most 450 |
-| READY after settling, whole (ns) | 98.9 | 83.4 | at least 20 |
+| READY after settling, whole (ns) | 98.9 | 83.2 | at least 20 |
 | active power, whole (mW) | 12.7 | 12.7 | at most 13.3 |
 | final LNA current, whole (mA) | 6.55 | 6.55 | |
 | servo phase margin, loop (deg) | 78.4 | 73.0 | at least 55 |
+
+The same benches at the other corners on the extracted core (`signoff sim signoff/skobal.toml BENCH
+--corner CORNER`). The schematic's worst corners were ss_hot for the noise figure and ss_cold for
+S11 and READY.
+
+| figure | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|
+| voltage gain, rf (dB) | 17.8 | 17.8 | 18.5 |
+| noise figure, noise (dB) | 3.28 | 4.61 | 3.66 |
+| S11, rf (dB) | -14.9 | -14.9 | -16.7 |
+| phase imbalance, rf (deg) | 0.81 | 0.77 | 1.25 |
+| phase imbalance, worst of 30 mismatch samples, rf (deg) | 1.49 | 1.25 | 1.47 |
+| READY after settling, whole (ns) | 20.3 | | |
+| sleep current with CLK running, sleep (uA) | | | 0.365 |
+
+Every budget for the extracted core is met. READY's margin at ss_cold is the tightest, 0.3 ns over
+its 20 ns budget.
 
 The main extracted wiring loads, summed over every capacitor of the net in the extracted netlist:
 
 | net | wiring (fF) | net | wiring (fF) |
 |---|---|---|---|
-| INP | 97 | INN | 92 |
-| SP | 129 | SN | 129 |
-| D1 | 149 | D2 | 153 |
-| OUTP | 70 | OUTN | 65 |
-| T | 91 | VRT | 150 |
-| IREF | 32 | IB | 77 |
-| VG | 61 | VGO | 155 |
-| CT | 346 | VCAS | 361 |
+| INP | 103 | INN | 98 |
+| SP | 129 | SN | 125 |
+| D1 | 148 | D2 | 153 |
+| OUTP | 71 | OUTN | 65 |
+| T | 92 | VRT | 150 |
+| IREF | 32 | IB | 78 |
+| VG | 62 | VGO | 155 |
+| CT | 346 | VCAS | 363 |
 
-Of these, INP and INN couple 14 fF to each other and 31 fF each to their own source. Magic also
+Of these, INP and INN couple 11 fF to each other and 34 to 35 fF each to their own source. Magic also
 extracts about 36 fF between the plates of every 20 x 20 um MIM in the kit generator's own cell (45 fF
 for the 20 x 25 um Cpg), which is most of CT's, VCAS's and VRT's figure.
 
@@ -144,4 +165,16 @@ M1 is 315 um and M2 325 um in the layout.
 
 ## Open items
 
-OPEN
+- Only capacitance is extracted (the configuration's default, parasitics = "c"), so no wire,
+  contact or gate resistance is in the figures above. With parasitics = "rc" the noise figure at tt
+  was 5.85 dB against 3.56 dB (noise bench, extracted core, one dev run). Magic's resistance network
+  put about 17.5 ohm between INP and the pair's gates, mostly the poly of 5 um fingers contacted at
+  one end, and about 3.1 ohm between SP and the sources, mostly in the per-finger diffusion
+  contacts. The kit's transistor model has no gate resistance (rgatemod = 0) but does contain a
+  source and drain resistance (rdsw), so the second figure is partly counted twice. Shorter fingers
+  (2.5 um, 128 of them) would cut the gate's share by about four.
+- READY's margin at ss_cold is 20.3 ns on the extracted core, just over the 20 ns budget for the
+  drawn core, and no mismatch run of the whole bench has been made on it.
+- The rows of signoff/skobal.toml were run on the extracted core at the corners in the table below
+  only. The crossings (ss at 1.98 V and -40 C, ff at 1.62 V, fs and sf) were not run on it.
+- Antenna and density rules are not checked (signoff's notes), and the core has no LEF.
