@@ -4,8 +4,8 @@ The LNA pair, the cascodes, the replica, the bias mirror and the servo op-amp ar
 script, layout/skobal_core.tcl, from the kit's device generators (the MOSFET, poly resistor and MIM
 generators of the sky130A Magic setup, and its via and guard-ring helpers). `make layout` runs it in
 batch and writes build/layout/skobal_core.gds, which every bench of signoff/skobal.toml simulates
-after extraction. The circuit is described in doc/bias.md. The layout is flat in function but
-hierarchical in cells: one cell for each device group, placed in the top cell `skobal_core`.
+after extraction. The circuit is described in doc/bias.md. The GDS holds one cell for each device
+group, placed in the top cell `skobal_core`.
 
 ![skobal_core layout](skobal_core.png)
 
@@ -106,7 +106,8 @@ bench at four corners and the planted fault):
 | fault layout_pair_finger | caught by lvs |
 
 The extracted core inside the whole front end, each bench at tt (`signoff sim signoff/skobal.toml
-BENCH --corner tt`), against the schematic's figures from the README's table:
+BENCH --corner tt -j 1`, on the layout of this revision), against the schematic's figures from the
+README's table:
 
 | figure | schematic | extracted core | budget for the extracted core |
 |---|---|---|---|
@@ -175,6 +176,6 @@ M1 is 315 um and M2 325 um in the layout.
   (2.5 um, 128 of them) would cut the gate's share by about four.
 - READY's margin at ss_cold is 20.3 ns on the extracted core, just over the 20 ns budget for the
   drawn core, and no mismatch run of the whole bench has been made on it.
-- The rows of signoff/skobal.toml were run on the extracted core at the corners in the table below
-  only. The crossings (ss at 1.98 V and -40 C, ff at 1.62 V, fs and sf) were not run on it.
+- The benches of signoff/skobal.toml were run on the extracted core only where the tables above
+  show a figure. The crossings (ss at 1.98 V and -40 C, ff at 1.62 V, fs and sf) were not run on it.
 - Antenna and density rules are not checked (signoff's notes), and the core has no LEF.
