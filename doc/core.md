@@ -157,6 +157,26 @@ Of these, INP and INN couple 11 fF to each other and 34 to 35 fF each to their o
 extracts about 36 fF between the plates of every 20 x 20 um MIM in the kit generator's own cell (45 fF
 for the 20 x 25 um Cpg), which is most of CT's, VCAS's and VRT's figure.
 
+## Simulation time
+
+The extracted core has one device for every finger (about 430 against 45 in the schematic), so the
+benches that hold it run longer. Wall times of `signoff sim signoff/skobal.toml BENCH --corner CORNER
+-j 1` on this revision, with one other simulation running on the same machine:
+
+| bench | corner | extracted core (s) | schematic (s) |
+|---|---|---|---|
+| rf, with its 30 mismatch samples | tt | 83 | |
+| noise | tt | 7 | |
+| loop | tt | 119 | |
+| whole | tt | 93 | |
+| whole | ss_cold | 101 | |
+| linereg | tt | 50 | |
+| powerup | tt | 1457 | 747 |
+| sleep | ff_hot | 37 | |
+| signoff/skobal_core.toml, whole run (loop at four corners, DRC, LVS, fault) | all | 652 | |
+
+The powerup bench (minutes = 30) took 24 minutes at tt, so a slower corner may reach its time-out.
+
 ## Planted fault
 
 tests/faults/layout_pair_finger.patch draws one finger of M1 on M2's nets (the first A unit of the
@@ -179,3 +199,5 @@ M1 is 315 um and M2 325 um in the layout.
 - The benches of signoff/skobal.toml were run on the extracted core only where the tables above
   show a figure. The crossings (ss at 1.98 V and -40 C, ff at 1.62 V, fs and sf) were not run on it.
 - Antenna and density rules are not checked (signoff's notes), and the core has no LEF.
+- The powerup bench's run time on the extracted core (above) was not measured at ss_cold, ss_hot
+  or ff_hot.
