@@ -74,12 +74,12 @@ is a kit device.
 | port | use |
 |---|---|
 | VDDA | bias supply (mirror, op-amp, enable inverters, cascode gate) |
-| VDDRF | RF load supply; feeds only Rq here and the Ld coils outside |
+| VDDRF | RF load supply, feeding only Rq here and the Ld coils outside |
 | VSS | ground |
 | INP, INN | gates of the pair, from the balun's secondary ends |
 | SP, SN, LSCT | sources of the pair to the centre-tapped Ls, and its centre tap |
-| OUTP, OUTN | cascode drains; Ld to VDDRF and the 200 fF mixer loads outside |
-| VGO, VG | op-amp output and the net it drives (replica gate, Riso); one node in `skobal_afe`, two ports so that the loop bench can break the loop between them |
+| OUTP, OUTN | cascode drains, with Ld to VDDRF and the 200 fF mixer loads outside |
+| VGO, VG | op-amp output and the net it drives (replica gate, Riso), one node in `skobal_afe` but two ports so that the loop bench can break the loop between them |
 | CT | balun centre tap: the pair's DC gate bias, fed from VG through Riso and held by Cct |
 | IREF | the reference's sinking current, into the mirror diode MP0 |
 | SERVO_EN, CORE_EN | enables from kit buffers on VDDD; low is sleep |
@@ -89,7 +89,7 @@ is a kit device.
 The mirror pushes I_rep = 7 IREF into the replica's top node T. The op-amp compares T with VRT and
 drives VG until the replica sinks exactly I_rep. A starved replica lets T rise, so the error always
 has a sign and VG = 0 is never an equilibrium. The replica copies one side of the pair at 1/32 (M1r,
-M3r and Rr), so the pair carries 2 x 32 x 7 = 448 IREF, 6.55 mA at tt. VG reaches the balun's
+M3r and Rr), so the pair carries 2 x 32 x 7 = 448 IREF (6.55 mA at tt in the whole bench, schematic). VG reaches the balun's
 centre tap through Riso, and Riso Cct (about 15 ns) filters it outside the loop. Cct also puts the
 op-amp's noise in common mode.
 
