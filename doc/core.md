@@ -30,10 +30,10 @@ follow in the middle, and the large capacitors fill the right end.
 | bias mirror: MP0, MP1, MP2, MPx, MP0b | op-amp bias: MB, M5, M7 |
 | MPoff, MPoffb, MIP, MSX | VRT mirror: MNx, MNy |
 | RT, Cpg | op-amp input pair M1, M2 |
-| Mib, Mid; Mcs; header MH | op-amp load M3, M4, M6 |
+| Mib and Mid, Mcs, header MH | op-amp load M3, M4, M6 |
 | Riso | RZ, CC |
 | Cct (eight plates in four columns) | Rcm |
-| Ccas (four plates in two columns) | Mct, MSO; MIN |
+| Ccas (four plates in two columns) | Mct and MSO, MIN |
 
 The first five groups of the two rows have equal widths, so the pair and the cascodes line up across
 the channel. The op-amp's bias and the VRT mirror sit under the bias mirror because the op-amp's
