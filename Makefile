@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := rf noise loop startup por linereg whole sleep powerup logic por_trip servo_step ref_start
 
-.PHONY: all setup build balun balun-check layout rtl main test pytest rtl-test signoff crossings clean
+.PHONY: all setup build balun balun-check layout layout-core layout-plot rtl main test pytest rtl-test signoff crossings clean
 
 all: build
 
@@ -20,7 +20,7 @@ setup:
 	  apt-get update -qq >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch >/dev/null; fi
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 
-build: setup balun-check layout rtl
+build: setup balun-check rtl layout
 
 # the balun's lumped model, generated from its geometry and the kit's metal stack at the three
 # wiring corners, which ip/skobal_balun.spice holds in one subcircuit chosen by metal_rc
@@ -47,8 +47,9 @@ balun-check: build/balun/skobal_balun_corners.spice
 	@cmp -s $< ip/skobal_balun.spice || { echo "ip/skobal_balun.spice differs from the balun tool's output: run make balun"; exit 1; }
 	@echo "ip/skobal_balun.spice is the balun tool's output"
 
+layout: build/gds/skobal_balun.gds layout-core
+
 # the balun's layout, drawn from the same geometry (KLayout's Python module)
-layout: build/gds/skobal_balun.gds
 
 build/gds/skobal_balun.gds: layout/skobal_balun.py balun/geometry.toml balun/geometry.py
 	$(KLAYOUT_PYTHON) layout/skobal_balun.py --geometry balun/geometry.toml --out $@
@@ -56,6 +57,19 @@ build/gds/skobal_balun.gds: layout/skobal_balun.py balun/geometry.toml balun/geo
 # the sequencer: Verilator library for d_cosim and the kit-cell netlist
 rtl:
 	$(MAKE) -C rtl cosim cells
+
+# the core's layout from its Magic script (the GDS stays in build/)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout-core:
+	@mkdir -p build/layout
+	@rm -f build/layout/*.mag build/layout/skobal_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/skobal_core.tcl < /dev/null > magic.log 2>&1; \
+	  test -s skobal_core.gds || { tail -20 magic.log; echo "layout: no GDS written (build/layout/magic.log)"; exit 1; }
+	@grep "core bbox" build/layout/magic.log
+
+# the layout picture in doc/
+layout-plot: layout-core
+	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/skobal_core.gds doc/skobal_core.png 1400
 
 rtl-test:
 	$(MAKE) -C rtl test
