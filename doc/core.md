@@ -122,6 +122,7 @@ README's table:
 | active power, whole (mW) | 12.7 | 12.7 | at most 13.3 |
 | final LNA current, whole (mA) | 6.55 | 6.55 | |
 | servo phase margin, loop (deg) | 78.4 | 73.0 | at least 55 |
+| READY after settling on supply ramps, powerup (ns) | 95.8 | 85.8 | at least 0 (row powerup_ready) |
 
 The same benches at the other corners on the extracted core (`signoff sim signoff/skobal.toml BENCH
 --corner CORNER`). The schematic's worst corners were ss_hot for the noise figure and ss_cold for
@@ -135,6 +136,7 @@ S11 and READY.
 | phase imbalance, rf (deg) | 0.81 | 0.77 | 1.25 |
 | phase imbalance, worst of 30 mismatch samples, rf (deg) | 1.49 | 1.25 | 1.47 |
 | READY after settling, whole (ns) | 20.3 | | |
+| READY after settling on supply ramps, powerup (ns) | 30.1 | | |
 | sleep current with CLK running, sleep (uA) | | | 0.365 |
 
 Every budget for the extracted core is met. READY's margin at ss_cold is the tightest, 0.3 ns over
@@ -172,10 +174,11 @@ benches that hold it run longer. Wall times of `signoff sim signoff/skobal.toml 
 | whole | ss_cold | 101 | |
 | linereg | tt | 50 | |
 | powerup | tt | 1457 | 747 |
+| powerup (no other simulation running) | ss_cold | 1272 | |
 | sleep | ff_hot | 37 | |
 | signoff/skobal_core.toml, whole run (loop at four corners, DRC, LVS, fault) | all | 652 | |
 
-The powerup bench (minutes = 30) took 24 minutes at tt, so a slower corner may reach its time-out.
+The powerup bench (minutes = 30) took 21 to 24 minutes, close to its time-out.
 
 ## Planted fault
 
@@ -199,5 +202,4 @@ M1 is 315 um and M2 325 um in the layout.
 - The benches of signoff/skobal.toml were run on the extracted core only where the tables above
   show a figure. The crossings (ss at 1.98 V and -40 C, ff at 1.62 V, fs and sf) were not run on it.
 - Antenna and density rules are not checked (signoff's notes), and the core has no LEF.
-- The powerup bench's run time on the extracted core (above) was not measured at ss_cold, ss_hot
-  or ff_hot.
+- The powerup bench's run time on the extracted core was not measured at ss_hot or ff_hot.
