@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := rf noise loop startup por linereg whole sleep powerup logic por_trip servo_step ref_start
+BENCHES := rf noise loop startup por linereg whole sleep powerup powerup_late logic por_trip servo_step ref_start
 
 .PHONY: all setup build balun balun-check layout layout-core layout-plot rtl main test pytest rtl-test signoff crossings clean
 

@@ -1,6 +1,6 @@
 """Figures of the skobal benches, from the files their decks write in $SIGNOFF_DIR.
 
-    python3 -m meas.post BENCH [DIR]      BENCH: rf noise loop whole sleep powerup servo_step
+    python3 -m meas.post BENCH [DIR]      BENCH: rf noise loop whole sleep powerup powerup_late servo_step
 
 Prints "name = value" lines for signoff; any missing or garbled input stops with a message and exit 1,
 so no figure is ever printed from a run that did not give it.
@@ -103,15 +103,11 @@ def post_sleep(d):
     _say("i_sleep_ua", wake.mean_over(t, v["i_tot"], t_end - 10 * T_CLK, t_end) * 1e6)
 
 
-def post_powerup(d, vdd):
-    worst = None
-    for tag in ("a", "b"):
-        t, v = read_columns(os.path.join(d, f"powerup_{tag}.txt"), ["ready", "i_lna"])
-        t_end = float(t[-1])
-        w = wake.wake(t, v["i_lna"], v["ready"], 0.0, t_end, (t_end - 200e-9, t_end), vdd, 1e-3)
-        _say(f"ready_margin_{tag}_ns", w["ready_margin_ns"])
-        worst = w["ready_margin_ns"] if worst is None else min(worst, w["ready_margin_ns"])
-    _say("ready_margin_ns", worst)
+def post_powerup(d, vdd, tag):
+    t, v = read_columns(os.path.join(d, f"powerup_{tag}.txt"), ["ready", "i_lna"])
+    t_end = float(t[-1])
+    w = wake.wake(t, v["i_lna"], v["ready"], 0.0, t_end, (t_end - 200e-9, t_end), vdd, 1e-3)
+    _say("ready_margin_ns", w["ready_margin_ns"])
 
 
 def post_servo_step(d, vdd):
@@ -141,7 +137,9 @@ def main(argv=None):
         elif bench == "sleep":
             post_sleep(d)
         elif bench == "powerup":
-            post_powerup(d, vdd)
+            post_powerup(d, vdd, "a")
+        elif bench == "powerup_late":
+            post_powerup(d, vdd, "b")
         elif bench == "servo_step":
             post_servo_step(d, vdd)
         else:

@@ -1,0 +1,35 @@
+skobal powerup bench: VDDD ramps first, VDDA and VDDRF follow, EN already high, transient
+.include ../ip/skobal_balun.spice
+.include ../ip/skobal_coil.spice
+.include ../ip/skobal_opamp.spice
+.include ../ip/skobal_core.spice
+.include ../ip/skobal_ref.spice
+.include ../ip/skobal_por.spice
+.include ../ip/skobal_afe.spice
+.include ../build/rtl/skobal_seq_cells.spice
+.include ../ip/skobal_ctl.spice
+.include ../ip/skobal_top.spice
+Vclk clk_s 0 PULSE(0 {vdd} 10n 1n 1n 14.625n 31.25n)
+Rclk clk_s clk 50
+
+* logic supply first
+Vdda_b vdda_b 0 PWL(0 0 6u 0 8u {vdd})
+Vddd_b vddd_b 0 PWL(0 0 1u 0 3u {vdd})
+Vddrf_b vddrf_b 0 PWL(0 0 6u 0 8u {vdd})
+Ven_b en_b_s 0 PWL(0 0 1u 0 3u {vdd})
+Ren_b en_b_s en_b 1k
+Rs_b rfin_b 0 50
+Xb rfin_b outp_b outn_b en_b clk ready_b vdda_b vddd_b vddrf_b 0 skobal_top
+Clpb outp_b 0 200f
+Clnb outn_b 0 200f
+Crdyb ready_b 0 20f
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ready_b) i(vddrf_b)
+tran 0.2n 12u 0 2n
+let i_lna = -i(vddrf_b)
+let ready = v(ready_b)
+wrdata powerup_b.txt ready i_lna
+.endc
+.end
