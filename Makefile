@@ -68,8 +68,9 @@ layout-core:
 	@grep "core bbox" build/layout/magic.log
 
 # the layout picture in doc/
-layout-plot: layout-core
+layout-plot: layout
 	$(or $(PYTHON_EXE),python3) layout/plot.py build/layout/skobal_core.gds doc/skobal_core.png 1400
+	$(or $(PYTHON_EXE),python3) layout/plot.py build/gds/skobal_balun.gds doc/skobal_balun.png 700
 
 rtl-test:
 	$(MAKE) -C rtl test

@@ -186,6 +186,10 @@ amplitude = |20 log10 |r|| dB. Insertion loss: available source power over power
 
 `make layout`, part of `make build`, draws the balun into `build/gds/skobal_balun.gds` with
 KLayout's Python module (`$PYTHON_EXE layout/skobal_balun.py --geometry balun/geometry.toml`).
+The picture below is made by `make layout-plot` (layout/plot.py).
+
+![skobal_balun layout](skobal_balun.png)
+
 It reads the same geometry object as the model: ring sides and widths, half rings, legs,
 crossings and who goes over. Each ring is a square track of met5 over met4. At the bottom and
 top middle every leg is a straight 45 degree ramp from the arm of one ring to the arm of the
