@@ -32,3 +32,4 @@ were not kept.
 | 24 | skobal_core layout | first `make layout`: four cells of the kit's SRAM library (pinv and its contacts) came out in the GDS in place of the drawn inverter group | Magic's search path holds the kit's libraries, and `load pinv` read that cell instead of creating one | every cell of the script is named skobal_core_* |
 | 25 | skobal_core layout | Magic DRC of the first full layout: 44 errors (make layout) | the dummies' drain and source vias, one net on adjacent strips, stood 0.12 um apart; MIM bottom-plate straps stopped 0.1 um short of the plate; the top-plate tab's third metal was 0.95 um from capm, under the 1.34 um rule | one first-metal bar across a dummy's vias; straps from the plate's drawn edge; the MIM placed 2 um right of its tab: 0 errors |
 | 26 | skobal_core layout | READY margin 11.1 ns at ss_cold on the extracted core, 40.3 ns on the schematic, under the 20 ns budget for the drawn core (whole bench, ss_cold, first floorplan) | the op-amp's bias node IB (about 2 pF of MB, M5 and M7 gates) charges from one IREF after SERVO_EN; with the bias mirror and the op-amp bias 150 um apart, IB carried 108 fF and IREF 44 fF of wiring. Removing those capacitors from the extracted netlist gave back 7 and 3 ns (dev runs of the whole deck at ss_cold) | the op-amp bias, the VRT mirror and MSB placed under the bias mirror, MPoff beside it, rails cut to their vias: IB 77 fF, IREF 32 fF, margin 20.6 ns |
+| 27 | powerup bench | 1374 to 1618 s for each corner on the extracted core, so `signoff run signoff/skobal.toml` took 2003 s, over the 30 minute CI budget for all configurations (signoff run, extracted core, first whole run) | one deck held both supply orders as two copies of the whole chip, now with about 430 extracted devices each, on a 2 ns step through 12 us | the two orders are two benches, powerup and powerup_late, with rows powerup_ready and powerup_ready_late, which run side by side |
