@@ -47,15 +47,45 @@ proc cell_bbox {} {
     return $values
 }
 
-proc generate {cell device params} {
+proc generate {cell device params {finish {}}} {
     load $cell
     box values 0 0 0 0
     sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]
+    if {$finish ne ""} { {*}$finish $cell }
     save $cell
     return [cell_bbox]
 }
 
 # device units
+
+# The generator contacts short fingers at alternate ends, so each finger's gate is fed from one end.
+# Join the finger ends by a poly bar on both sides and contact every finger there, to cut the gate
+# resistance by about four.
+proc gate_bars {device params cell} {
+    # read the geometry from a scratch copy, so the unit itself is saved once
+    generate ${cell}_probe sky130_fd_pr__$device $params
+    load $cell
+    set centres {}
+    foreach r [mag_rects ${cell}_probe nmos] {
+        lappend centres [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
+    }
+    set x0 [expr {[tcl::mathfunc::min {*}$centres] - 0.165}]
+    set x1 [expr {[tcl::mathfunc::max {*}$centres] + 0.165}]
+    set rows {}
+    foreach r [mag_rects ${cell}_probe polycont] {
+        set y [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]
+        if {[lsearch -real $rows $y] < 0} { lappend rows $y }
+    }
+    foreach y $rows {
+        rect poly $x0 [expr {$y - 0.165}] $x1 [expr {$y + 0.165}]
+        rect locali $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+        foreach x $centres {
+            at $x $y 0.17 0.17
+            paint polycont
+            paint viali
+        }
+    }
+}
 
 array set unit_info {}
 
@@ -64,7 +94,9 @@ proc unit {device w l nf} {
     set cell [string map {. p} "skobal_core_${device}_${w}_${l}_${nf}"]
     if {[info exists unit_info($cell)]} { return $cell }
     set botc [expr {($l < 0.26 && $nf > 1) ? 1 : 0}]
-    set bbox [generate $cell sky130_fd_pr__$device [list w $w l $l nf $nf guard 0 topc 1 botc $botc]]
+    set params [list w $w l $l nf $nf guard 0 topc 1 botc $botc]
+    set finish [expr {$botc && [string match n* $device] ? [list gate_bars $device $params] : ""}]
+    set bbox [generate $cell sky130_fd_pr__$device $params $finish]
     set contact [expr {[string match p* $device] ? "pdiffc" : "ndiffc"}]
     set strips {}
     foreach r [lsort -real -index 0 [mag_rects $cell $contact]] {
