@@ -142,8 +142,9 @@ proc clusters {xs} {
     return $groups
 }
 
-proc finish_group {name pins rails row {slot 0}} {
-    global rail_height rail_vias rf_nets
+proc finish_group {name pins rails row {slot 0} {strapped {}}} {
+    global rail_height rail_vias
+    set rf_nets [concat $::rf_nets $strapped]
     set segments {}
     foreach rail $rails {
         lassign $rail net y
@@ -345,17 +346,25 @@ proc resistor {name device params a b row} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent ${cx}um 0um
     set rails {}
+    set strapped {}
     foreach r [list [lindex $ends 0] [lindex $ends end]] net [list $a $b] {
         lassign $r x0 y0 x1 y1
         set y [expr {($y0 + $y1) / 2.0}]
-        via1 [expr {$cx + ($x0 + $x1) / 2.0}] $y
-        reach $y [expr {$cx + ($x0 + $x1) / 2.0}]
+
+        # a wide end carries the pair's whole current: a via and a strap every 5 um along it
+        set count [expr {max(1, int(($x1 - $x0) / 5.0))}]
+        if {$count > 1} { lappend strapped $net }
+        for {set i 0} {$i < $count} {incr i} {
+            set x [expr {$cx + $x0 + ($x1 - $x0) * ($i + 0.5) / $count}]
+            via1 $x $y
+            reach $y $x
+        }
         lappend rails [list $net $y]
     }
     set ring_y [guard_ring 1.6 [expr {$by0 - $ring_margin}] [expr {$cx + $bx1 + $ring_margin}] \
         [expr {$by1 + $ring_margin}] p $row]
     lappend rails [list VSS $ring_y]
-    return [finish_group $name {} $rails $row]
+    return [finish_group $name {} $rails $row 0 $strapped]
 }
 
 # a column of MIMs; top plates leave by a met4 tab to the left, bottom plates by their own met3
