@@ -351,7 +351,7 @@ proc resistor {name device params a b row} {
         lassign $r x0 y0 x1 y1
         set y [expr {($y0 + $y1) / 2.0}]
 
-        # a wide end carries the pair's whole current: a via and a strap every 5 um along it
+        # Rcm's 40 um ends carry the pair's whole current, so they get a via and a strap every 5 um
         set count [expr {max(1, int(($x1 - $x0) / 5.0))}]
         if {$count > 1} { lappend strapped $net }
         for {set i 0} {$i < $count} {incr i} {

@@ -32,3 +32,4 @@ were not kept.
 | 24 | skobal_core layout | first `make layout`: four cells of the kit's SRAM library (pinv and its contacts) came out in the GDS in place of the drawn inverter group | Magic's search path holds the kit's libraries, and `load pinv` read that cell instead of creating one | every cell of the script is named skobal_core_* |
 | 25 | skobal_core layout | Magic DRC of the first full layout: 44 errors (make layout) | the dummies' drain and source vias, one net on adjacent strips, stood 0.12 um apart; MIM bottom-plate straps stopped 0.1 um short of the plate; the top-plate tab's third metal was 0.95 um from capm, under the 1.34 um rule | one first-metal bar across a dummy's vias; straps from the plate's drawn edge; the MIM placed 2 um right of its tab: 0 errors |
 | 26 | skobal_core layout | READY margin 11.1 ns at ss_cold on the extracted core, 40.3 ns on the schematic, under the 20 ns budget for the drawn core (whole bench, ss_cold, first floorplan) | the op-amp's bias node IB (about 2 pF of MB, M5 and M7 gates) charges from one IREF after SERVO_EN; with the bias mirror and the op-amp bias 150 um apart, IB carried 108 fF and IREF 44 fF of wiring. Removing those capacitors from the extracted netlist gave back 7 and 3 ns (dev runs of the whole deck at ss_cold) | the op-amp bias, the VRT mirror and MSB placed under the bias mirror, MPoff beside it, rails cut to their vias: IB 77 fF, IREF 32 fF, margin 20.6 ns |
+| 27 | skobal_core layout | noise figure 6.20 dB at tt and 7.55 dB at ss_hot with parasitics = "rc" (noise bench, extracted core, dev configuration in build/), against 3.88 and 4.98 dB with "c" and the 6.0 dB limit | Magic's network put 17.7 ohm between INP and the pair's gates (5 um fingers contacted at alternate ends), 24.8 ohm between LSCT and Rcm and 27.8 ohm between the VSS port and Rcm. The replica does not copy the last two, so the LNA current fell from 6.55 to 3.38 mA at tt (rf bench) | gate bars with a contact on every finger at both ends (9.5 ohm), a via and a strap every 5 um on Rcm's ends (13.5 and 17.8 ohm): 5.54 dB at tt, 6.84 dB at ss_hot and 4.30 mA. Still over the limit at ss_hot with "rc"; open (skobal_core layout, Open items) |
