@@ -117,8 +117,8 @@ extraction, the loop bench at four corners and the planted fault), whose verdict
 
 The extracted core (parasitics "c") inside the whole front end, each bench at tt (`signoff sim
 signoff/skobal.toml BENCH --corner tt -j 1`), against the schematic's figures from the README's
-table. The rf, noise and loop rows are from this layout. The whole and powerup rows are from the
-layout before the gate bars and Rcm's straps, and were not repeated on this one.
+table. Every row but the last is from this layout. The powerup row is from the layout before the
+gate bars and Rcm's straps, because that bench (over 20 minutes a run) was not repeated.
 
 | figure | schematic | extracted core | budget for the extracted core |
 |---|---|---|---|
@@ -130,7 +130,7 @@ layout before the gate bars and Rcm's straps, and were not repeated on this one.
 | amplitude imbalance, rf (dB) | 0.101 | 0.089 | |
 | LNA current, rf (mA) | | 6.55 | |
 | wake-up, whole (ns) | 389 | 389 | at most 450 |
-| READY after settling, whole (ns) | 98.9 | 83.2 | at least 20 |
+| READY after settling, whole (ns) | 98.9 | 85.0 | at least 20 |
 | active power, whole (mW) | 12.7 | 12.7 | at most 13.3 |
 | final LNA current, whole (mA) | 6.55 | 6.55 | |
 | servo phase margin, loop (deg) | 78.4 | 72.9 | at least 55 |
@@ -138,26 +138,26 @@ layout before the gate bars and Rcm's straps, and were not repeated on this one.
 
 The same benches at the other corners on the extracted core (`signoff sim signoff/skobal.toml BENCH
 --corner CORNER`). The schematic's worst corners were ss_hot for the noise figure and ss_cold for
-S11 and READY. The noise figure at ss_hot and READY at ss_cold are from this layout, the rest from
-the layout before.
+S11 and READY. The powerup row is from the layout before, the rest from this layout.
 
 | figure | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|
-| voltage gain, rf (dB) | 17.8 | 17.8 | 18.5 |
-| noise figure, noise (dB) | 3.28 | 5.00 | 3.66 |
-| S11, rf (dB) | -14.9 | -14.9 | -16.7 |
-| phase imbalance, rf (deg) | 0.81 | 0.77 | 1.25 |
-| phase imbalance, worst of 30 mismatch samples, rf (deg) | 1.49 | 1.25 | 1.47 |
+| voltage gain, rf (dB) | 17.6 | 17.5 | 18.7 |
+| noise figure, noise (dB) | 3.59 | 5.00 | 3.61 |
+| S11, rf (dB) | -13.5 | -13.6 | -15.0 |
+| phase imbalance, rf (deg) | 0.67 | 0.64 | 0.65 |
+| phase imbalance, worst of 30 mismatch samples, rf (deg) | 1.37 | 1.14 | 0.88 |
 | READY after settling, whole (ns) | 19.5 | | |
 | READY after settling on supply ramps, powerup (ns) | 30.1 | | |
-| sleep current with CLK running, sleep (uA) | | | 0.365 |
+| sleep current with CLK running, sleep (uA) | | | 0.364 |
 
 Two budgets for the extracted core are missed at the slow corners. READY's margin at ss_cold is
 19.5 ns against 20 ns, and the noise figure at ss_hot is 5.002 dB against 5.0 dB. The same tools on
 the layout before gave 19.7 ns and 4.98 dB (a configuration in build/ that points at its GDS,
-parasitics "c"), so the gate bars and Rcm's straps cost 0.2 ns and 0.02 dB. The figures recorded earlier for that layout (20.3 ns,
-4.61 dB, and at tt 18.2 dB of gain and -16.3 dB of S11) are not reproduced by the present tree, which
-gives 18.0 dB and -13.3 dB on it at tt.
+parasitics "c"), so the gate bars and Rcm's straps cost 0.2 ns and 0.02 dB. The figures recorded
+earlier for that layout (20.3 ns, 4.61 dB, and at tt 18.2 dB of gain and -16.3 dB of S11) are not
+reproduced by the present tree, which gives 18.0 dB and -13.3 dB on it at tt. The powerup rows date
+from those earlier runs.
 
 The main extracted wiring loads, summed over every capacitor of the net in the extracted netlist:
 
@@ -200,10 +200,10 @@ straps). Every rc figure is from the noise bench or from the rf bench without it
 | phase imbalance, rf (deg) | ss_hot | | | 1.54 | 1.57 | 1.54 |
 | LNA current, rf (mA) | ss_hot | | | 3.59 | 3.59 | 4.49 |
 
-Most of the loss with "rc" is a loss of bias current, not the gate's thermal noise. The replica
-servo sets the pair's gate voltage so that M1r carries its share through Rr, and Rr stands for
-64 times Rcm plus the half coil. Wiring in series with Rcm, which the replica does not copy, lowers
-the pair's current and with it the gain. The resistances below are read from the rc netlists, with
+Most of the loss with "rc" is a loss of bias current, not the gate's thermal noise. The servo sets
+VG so that the replica sinks 7 IREF, and Rr is 64 times Rcm plus the half coil, so that M1r sees the
+pair's source voltage. Wiring in series with Rcm, which the replica does not copy, lowers the pair's
+current and with it the gain. The resistances below are read from the rc netlists, with
 every terminal of the named devices joined into one node.
 
 | path | before (ohm) | this layout (ohm) |
@@ -215,11 +215,11 @@ every terminal of the named devices joined into one node.
 | INP to Cex1's top plate (INN to Cex2: 6.8) | 9.1 | 9.1 |
 | SP to Cex1's bottom plate (SN to Cex2: 3.4) | 4.8 | 4.8 |
 
-Magic joins each finger's gate at one point, so contacts at both ends halve the gate's share rather
-than quarter it as a distributed gate would. Of the 13.5 ohm between LSCT and Rcm, 11.5 ohm is a
-single element between the end's vias and the resistor's terminal, and the same element is 218 ohm
-at Rr's SR end. The VSS figure runs from the single VSS port on its channel track to Rcm, at the far
-end of the lower row.
+The gate network fell by half, not by four as a distributed gate contacted at both ends would, which
+suggests that Magic joins each finger's gate at one point. Of the 13.5 ohm between LSCT and Rcm,
+11.5 ohm is a single element between the end's vias and the resistor's terminal. The corresponding
+element at Rr's SR end is 218 ohm. The VSS figure runs from the VSS port on its channel track to
+Rcm, near the right end of the lower row.
 
 To rank what remains, the noise deck at ss_hot was rerun on this layout's rc netlist with one group
 of wiring resistors set to 1 mohm at a time (dev runs of the bench's own deck):
