@@ -3,7 +3,8 @@
 The locked corners pair slow devices with a low supply and fast devices with a high supply, and move
 the kit's resistors and capacitors with the devices. The crossings pair them the other way, so that a
 block which only works because its worst cases never meet is found. Each block's shortest bench was
-run once at the crossings below, on the schematic. The runs are not part of CI.
+run once at the crossings below, on the schematic, and again on the extracted core once it was drawn
+(Extracted core, at the end). The runs are not part of CI.
 
 | crossing | devices | supply (V) | temperature (C) | kit res and cap | metal_rc |
 |---|---|---|---|---|---|
@@ -217,3 +218,36 @@ circuit woke, raised READY after the LNA current had settled and amplified its t
   crossings and corners, and each inside its limit.
 - The POR trip lies between 1.519 V and 1.548 V at the crossings, and at least 83 mV above the 2 %
   supply point wherever both benches ran at the same crossing.
+
+## Extracted core
+
+The same script was run a second time, with `python3 benches/crossings.py --jobs 4`, once the core
+was drawn (2026-12-25, the layout before the gate bars of Design failures row 27). Every bench there
+simulated the extracted core, with capacitance only, and the balun and coil models followed each
+crossing's metal_rc. The reference, the POR and the control stay schematics. The worst figure of each
+bench over its nine crossings:
+
+| figure | worst | crossing | limit |
+|---|---|---|---|
+| gain, rf (dB) | 16.36 | ff_rchi_lv_hot | at least 12 |
+| S11, rf (dB) | -12.14 | ff_rchi_lv_hot | at most -8 |
+| phase imbalance, rf (deg) | 0.958 | sf_lv_cold | at most 7 |
+| amplitude imbalance, rf (dB) | 0.115 | ff_lv_hot | at most 0.5 (stretch) |
+| noise figure, noise (dB) | 5.09 | ff_rchi_lv_hot | at most 6.0 |
+| servo phase margin, loop (deg) | 68.7 | ff_lv_cold | at least 45 |
+| servo error zero crossings, loop | 1 | every crossing | exactly 1 |
+| IREF after a start, startup (uA) | 10.8 | ss_hv_cold | at least 1 |
+| start-up branch share of IREF, startup (%) | 0.898 | ss_hv_cold | at most 1 |
+| POR trip, least, por_trip (V) | 1.519 | ff_rchi_lv_hot | at least 1.45 |
+| POR trip, greatest, por_trip (V) | 1.548 | ss_rclo_lv_cold | at most 1.6 |
+| LNA current's 2 % supply point, linereg (V) | 1.47 | ss_rclo_lv_cold | at most 1.45, missed |
+| READY margin, servo_step (ns) | 49.7 | ff_rchi_lv_cold | at least 15 |
+| sleep current, sleep (uA) | 0.363 | ff_rchi_hv_hot | at most 2 (ff_hot only) |
+| wake-up, whole (ns) | 389.6 | ss_rclo_lv_cold | at most 500 |
+| READY margin, whole (ns) | 16.8 | ss_hv_cold | at least 0 |
+| tone gain after READY, whole (dB) | 17.0 | ff_rchi_lv_cold | at least 12 |
+
+The one miss is the same as on the schematic, 1.47 V against 1.465 V there, and is listed in
+signoff/pending. The READY margin at ss_hv_cold falls from 39.7 ns on the schematic to 16.8 ns, the
+same loss that the op-amp's bias node costs at ss_cold on the extracted core (Design failures row 26).
+The run took 1411 s on four jobs, and its figures are in `build/crossings/figures.csv` of that run.
