@@ -26,7 +26,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - Balun and gate network form one match with input Q 1 to 1.5: Cex 0.52 pF kit MIM beside Cgs,
        Ls 0.8 nH per half, the secondary's leakage inductance, and Cp 0.52 pF across the primary.
      - rf and noise benches at every corner (rows gain, s11, nf)
-     - RESULT_DR1
+     - met: gain 17.5 dB (ss_hot), S11 -13.2 dB (tt), NF 5.00 dB (ss_hot), worst corners (extracted core, final CI run)
    * - DR2
      - S11 at the corners with input Q up to 4: band edge, 3 % centre shift and 15 to 20 % movement of
        Re(Zin) give about -8 dB.
@@ -34,7 +34,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - Input Q at most 1.5. The RFIN wire load and the primary MIM are in every corner run, and the
        balun and coil models follow the corner's metal RC.
      - rf bench at tt, ss_cold, ss_hot, ff_hot (rows s11, s11_stretch); crossings (doc/crossings.md)
-     - RESULT_DR2
+     - met: S11 -13.2 dB (tt) worst (limit -8, stretch -10) (extracted core, final CI run)
    * - DR3
      - Q = 10 windings in met5 alone need OD about 530 um, with 1.5 to 2 pF of Cox and a
        self-resonance near 3.4 GHz.
@@ -42,7 +42,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - met5 strapped by met4 with via4 arrays except at the crossings. The self-resonance stays under
        its 4.5 GHz target because the match needs the inductance (doc/balun.md).
      - balun tool report (each winding's Q, self-resonance and loss); tests/test_balun.py
-     - RESULT_DR3
+     - self-resonance under 4.5 GHz at every wiring corner: open, on signoff/pending (balun-srf)
    * - DR4
      - The servo has a dead equilibrium. Comparing the replica's drain with the pair's, both are off
        at VG = 0, and a negative offset pins VG at 0 V while READY still rises.
@@ -51,7 +51,7 @@ medium where a check could pass on a broken design. The results name the run tha
        a starved replica lets T rise and the error always has a sign.
      - loop bench: Tian probe at the op-amp output (row servo_pm) and a .dc sweep of VG (row
        servo_crossings); whole bench wakes from sleep
-     - RESULT_DR4
+     - met: phase margin 69.1 deg (ff_hot) worst, exactly one zero crossing at every corner (extracted core, final CI run)
    * - DR5
      - The centre tap floats at RF and the pair passes common mode at full gain. 5 % quadrature common
        mode gives about 11 degrees of phase imbalance.
@@ -59,7 +59,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - Cct 6.4 pF from CT to VSS with Riso 2 kohm to VG. Rcm 30 ohm under the Ls centre tap gives
        about 10 dB of common-mode rejection. The output tanks are de-Q'd to about 4.
      - rf bench at four corners and 30 mismatch samples (rows phase, phase_mc, amp_imb)
-     - RESULT_DR5
+     - met: phase imbalance 0.975 deg (tt), 1.41 deg (tt sample 14) over 30 samples (extracted core, final CI run)
    * - DR6
      - Clocking in sleep alone reaches the sleep limit: a clocked synchroniser, a clock gate and its
        tree buffer draw about 2 to 2.8 uA at ff.
@@ -67,7 +67,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - One kit and2 driven by the raw EN stops CLK at its root. Tree buffers sit downstream only,
        and the cascodes are 0.25 um long.
      - sleep bench at ff_hot, EN low, CLK running, sequencer in kit cells (row sleep)
-     - RESULT_DR6
+     - met: sleep current 0.364 uA (ff_hot) (extracted core, final CI run)
    * - DR7
      - No power-on reset. With EN high while the supplies ramp, about one start in 16 begins past
        the READY count, or core_en rises before ref_en.
@@ -75,7 +75,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - skobal_por on kit devices. The sequencer's reset is !EN or POR, released synchronously.
      - powerup bench (both supply orders, EN high, row powerup_ready); Icarus bench with EN high from
        t = 0 (bench logic)
-     - RESULT_DR7
+     - met: READY margin 29.3 ns (ss_cold) (all supplies together) and 29.3 ns (ss_cold) (VDDD first); reset test 0 unknown outputs (extracted core, final CI run)
    * - DR8
      - Wake and READY figures pass on a dead or railed bias, since a flat current is "within 2 %" at
        0 ns.
@@ -84,7 +84,7 @@ medium where a check could pass on a broken design. The results name the run tha
        448 IREF at each corner.
      - whole bench (rows wake, ready, i_lna_*); tests/test_meas.py with ringing, dead and early-READY
        waveforms
-     - RESULT_DR8
+     - met: LNA current within 15 % of 448 IREF at every corner; measurement tests pass (extracted core, final CI run)
    * - DR9
      - Model agreement is met trivially when READY is on a fixed count.
      - medium
@@ -98,14 +98,14 @@ medium where a check could pass on a broken design. The results name the run tha
      - Memoryless start-up sensing the core's current, reset while EN is low.
      - startup bench (0 V ramp, long sleep, short EN-low pulses; rows ref_start, iref_err,
        startup_leak, and the mismatch rows); whole bench's EN pulse mid-wake; fault ref_start_dead
-     - RESULT_DR10
+     - met: IREF 10.7 uA (ss_cold) after a start from 0 V, 9.67 uA (ss_cold sample 9) over 30 samples; start-up leak 0.533 % (ff_hot); fault ref_start_dead caught (extracted core, final CI run)
    * - DR11
      - The phase-imbalance figure wraps at 180 degrees: -179 and +2 degrees print 361.
      - medium
      - r = -V(OUTP)/V(OUTN), phase imbalance = abs(arg r), amplitude imbalance = abs(20 log abs(r)).
      - tests/test_meas.py: a 3 degree, 0.3 dB pair across the cut in both orders, missing and
        garbled input
-     - RESULT_DR11
+     - tests pass (pytest)
    * - R2-1
      - READY can rise with the LNA unpowered, because the POR sensed VDDD only.
      - high
@@ -113,21 +113,21 @@ medium where a check could pass on a broken design. The results name the run tha
        within 2 % of final from 1.45 V up.
      - por bench (rows por_ok, por_trip, por_trip_hi, por_current); linereg bench (row lna_supply);
        powerup bench; POR trip under mismatch
-     - RESULT_R21
+     - met: POR trip 1.53 V (ff_hot) least, 1.50 V (ss_cold sample 19) over 30 samples; LNA 2 % supply point 1.43 V (ss_cold); one crossing misses (signoff/pending, crossing-lna-supply) (extracted core, final CI run)
    * - R2-2
      - Binding rows can pass on the schematic core while the extracted core misses them.
      - high
      - skobal_core is drawn and has its layout key in signoff/skobal.toml, so every bench simulates
        the extracted core. Its estimated wire loads are gone.
      - signoff run of signoff/skobal.toml and signoff/skobal_core.toml (drc, lvs, pex, row servo_pm)
-     - RESULT_R22
+     - built: drc and lvs pass, every row above runs on the extracted core (capacitance only); with resistance extracted the noise figure misses at ss_hot, open on signoff/pending (core-rc) (extracted core, final CI run)
    * - R2-3
      - The whole bench completed only a wake that followed an interrupted one.
      - medium
      - The whole bench first completes an uninterrupted wake from settled sleep, then a wake cut by a
        50 ns EN-low pulse, and prints the worse of the two.
      - whole bench (rows wake, ready)
-     - RESULT_R23
+     - met: wake 390 ns (ss_cold), READY margin 19.5 ns (ss_cold) (extracted core, final CI run)
    * - DR12
      - The planted logic fault (READY on count 8) passes a bench judged at tt: READY still comes
        after settling there, though at ss_cold it comes 53 ns early.
@@ -142,7 +142,7 @@ medium where a check could pass on a broken design. The results name the run tha
        block that stays schematic. The layout fault patches layout/skobal_core.tcl and rebuilds.
      - layout fault layout_pair_finger (check lvs of skobal_core); the model fault comes with the
        model
-     - RESULT_DR13
+     - fault layout_pair_finger caught by lvs of skobal_core (extracted core, final CI run)
    * - DR14
      - model_agree is met by construction when the model's servo parameter is a settling time of the
        same loop.
@@ -158,7 +158,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - Mismatch runs on short benches (one POR detector on a slow ramp, a servo step, the reference's
        start). The configurations run in parallel, and .ci/run prints its time.
      - CI time printed by .ci/run
-     - RESULT_DR15
+     - the final CI run took 19 minutes on 8 cores, all three configurations side by side
    * - DR16
      - The balun has no device, so P1 and P2 extract as one net and S1, CT and S2 as another, and
        LVS against the ports fails.
@@ -167,4 +167,4 @@ medium where a check could pass on a broken design. The results name the run tha
        resistors. The balun's LVS schematic is those three, and the lumped model stays the
        simulation view.
      - lvs of skobal_balun (signoff/skobal_balun.toml)
-     - RESULT_DR16
+     - LVS match, DRC clean, signoff/skobal_balun.toml SIGNOFF PASS (extracted core, final CI run)

@@ -28,7 +28,7 @@ were not kept.
 | 20 | skobal_por | POR released at 1.24 V, with two supplies still under 1.3 V, on the 1 us ramps at ff_hot (por bench, por_ok 0) | with both the pair and the mirror enlarged (either alone set correctly), OUT was coupled up on the fast ramp past the 50 fF that holds it low | XCO 7 x 7 um, about 100 fF (10 x 10 um also set correctly) |
 | 21 | skobal_por | first wake 920 ns at ss_hot (whole bench, RTL l 50): POR released after EN rose, and 1.1 us after the end of a 1 us ramp (por bench) | the W 20 L 20 mirror (about 6 pF on D1) slews down from the supply by a VSG on the tail current after a ramp | RTL l 25 (608 ns), then mirror W 12 L 12: wake 389.6 ns at ss_hot, release 0.36 us after a 1 us ramp |
 | 22 | skobal_core, skobal_ref | LNA current's 2% supply point 1.465 V at ss devices with res and cap low, 1.62 V, -40 C (make crossings, linereg), over row lna_supply's 1.45 V | not separated: at 1.45 V there (a probe of the linereg deck, not kept) T and VRT sit at 0.49 V, under the op-amp's 0.9 V input range, and the reference's cascode MP1c has 0.24 V across it (0.33 V at ss_hv_cold); IREF is 15.9 uA there against 10.8 uA at ss_cold | not mended: the POR trip there is 1.548 V, 83 mV above it; listed as an open item |
-| 23 | skobal_ref, skobal_core | active power 14.07 mW at tt in 1 of 30 mismatch samples (servo_step bench, row servo_power_mc) | the LNA current spreads with sigma 4.5% at tt, mostly from IREF (sigma 3.5%) | not mended; listed as an open item |
+| 23 | skobal_ref, skobal_core | active power 14.07 mW at tt in 1 of 30 mismatch samples (servo_step bench, row servo_power_mc) | the LNA current spreads with sigma 4.5% at tt, mostly from IREF (sigma 3.5%) | not mended; on the extracted core the same 30 samples give 13.75 mW greatest (final CI run), so row servo_power_mc is met there by 0.25 mW |
 | 24 | skobal_core layout | first `make layout`: four cells of the kit's SRAM library (pinv and its contacts) came out in the GDS in place of the drawn inverter group | Magic's search path holds the kit's libraries, and `load pinv` read that cell instead of creating one | every cell of the script is named skobal_core_* |
 | 25 | skobal_core layout | Magic DRC of the first full layout: 44 errors (make layout) | the dummies' drain and source vias, one net on adjacent strips, stood 0.12 um apart; MIM bottom-plate straps stopped 0.1 um short of the plate; the top-plate tab's third metal was 0.95 um from capm, under the 1.34 um rule | one first-metal bar across a dummy's vias; straps from the plate's drawn edge; the MIM placed 2 um right of its tab: 0 errors |
 | 26 | skobal_core layout | READY margin 11.1 ns at ss_cold on the extracted core, 40.3 ns on the schematic, under the 20 ns budget for the drawn core (whole bench, ss_cold, first floorplan) | the op-amp's bias node IB (about 2 pF of MB, M5 and M7 gates) charges from one IREF after SERVO_EN; with the bias mirror and the op-amp bias 150 um apart, IB carried 108 fF and IREF 44 fF of wiring. Removing those capacitors from the extracted netlist gave back 7 and 3 ns (dev runs of the whole deck at ss_cold) | the op-amp bias, the VRT mirror and MSB placed under the bias mirror, MPoff beside it, rails cut to their vias: IB 77 fF, IREF 32 fF, margin 20.6 ns |
