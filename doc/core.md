@@ -116,25 +116,25 @@ extraction, the loop bench at four corners and the planted fault), whose verdict
 | fault layout_pair_finger | caught by lvs |
 
 The extracted core (parasitics "c") inside the whole front end, each bench at tt (`signoff sim
-signoff/skobal.toml BENCH --corner tt -j 1`), against the schematic's figures from the README's
-table. Every row but the last is from this layout. The powerup row is from the layout before the
+signoff/skobal.toml BENCH --corner tt -j 1`), against the schematic's figures at tt from the
+schematic run that the README names. Every row but the last is from this layout. The powerup row is from the layout before the
 gate bars and Rcm's straps, because that bench (over 20 minutes a run) was not repeated.
 
 | figure | schematic | extracted core | budget for the extracted core |
 |---|---|---|---|
-| voltage gain at 2.44 GHz, rf (dB) | 18.3 | 18.0 | at least 16 |
-| noise figure at 2.44 GHz, noise (dB) | 3.40 | 3.89 | at most 5.0 |
-| S11, 2.40 to 2.48 GHz, rf (dB) | -17.6 | -13.2 | at most -12 |
-| output phase imbalance, rf (deg) | 1.15 | 0.97 | at most 4 |
-| phase imbalance, worst of 30 mismatch samples, rf (deg) | 1.46 | 1.41 | at most 4 |
-| amplitude imbalance, rf (dB) | 0.101 | 0.089 | |
+| voltage gain at 2.44 GHz, rf (dB) | 17.7 | 18.0 | at least 16 |
+| noise figure at 2.44 GHz, noise (dB) | 3.65 | 3.89 | at most 5.0 |
+| S11, 2.40 to 2.48 GHz, rf (dB) | -13.9 | -13.2 | at most -12 |
+| output phase imbalance, rf (deg) | 1.06 | 0.97 | at most 4 |
+| phase imbalance, worst of 30 mismatch samples, rf (deg) | 1.36 | 1.41 | at most 4 |
+| amplitude imbalance, rf (dB) | 0.049 | 0.089 | |
 | LNA current, rf (mA) | | 6.55 | |
 | wake-up, whole (ns) | 389 | 389 | at most 450 |
-| READY after settling, whole (ns) | 98.9 | 85.0 | at least 20 |
+| READY after settling, whole (ns) | 100.6 | 85.0 | at least 20 |
 | active power, whole (mW) | 12.7 | 12.7 | at most 13.3 |
 | final LNA current, whole (mA) | 6.55 | 6.55 | |
-| servo phase margin, loop (deg) | 78.4 | 72.9 | at least 55 |
-| READY after settling on supply ramps, powerup (ns) | 95.8 | 85.8 | at least 0 (row powerup_ready) |
+| servo phase margin, loop (deg) | 78.7 | 72.9 | at least 55 |
+| READY after settling on supply ramps, powerup (ns) | 99.2 | 85.8 | at least 0 (row powerup_ready) |
 
 The same benches at the other corners on the extracted core (`signoff sim signoff/skobal.toml BENCH
 --corner CORNER`). The schematic's worst corners were ss_hot for the noise figure and ss_cold for
@@ -155,8 +155,9 @@ Two budgets for the extracted core are missed at the slow corners. READY's margi
 19.5 ns against 20 ns, and the noise figure at ss_hot is 5.002 dB against 5.0 dB. The same tools on
 the layout before gave 19.7 ns and 4.98 dB (a configuration in build/ that points at its GDS,
 parasitics "c"), so the gate bars and Rcm's straps cost 0.2 ns and 0.02 dB. The figures recorded
-earlier for that layout (20.3 ns, 4.61 dB, and at tt 18.2 dB of gain and -16.3 dB of S11) are not
-reproduced by the present tree, which gives 18.0 dB and -13.3 dB on it at tt. The powerup rows date
+earlier for that layout (20.3 ns, 4.61 dB, and at tt 18.2 dB of gain and -16.3 dB of S11) were made
+with the balun of 35 and 28 um tracks, before its winding network of equations (1) to (3)
+(doc/balun.md); with the present balun the same layout gives 18.0 dB and -13.3 dB at tt. The powerup rows date
 from those earlier runs.
 
 The main extracted wiring loads, summed over every capacitor of the net in the extracted netlist:
