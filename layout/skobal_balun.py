@@ -335,7 +335,7 @@ def draw(geometry_path, out_path):
     put(MET3, box(-half, y_inner - w_inner / 2, half, y_top))
     put(VIA3, via3_array(-half, y_inner - w_inner / 2 + 1, half, y_inner + w_inner / 2 - 1))
 
-    # ports, labelled on their metal at the lead ends
+    # ports, labelled on their metal at the ends of the leads
     for port, (end, _) in sorted(d.terminals.items()):
         put(MET5_PIN, end)
         c = end.bbox().center()
