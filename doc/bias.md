@@ -308,11 +308,12 @@ At tt the LNA current spreads from 6.09 to 7.25 mA (sigma 4.5 %), mostly from IR
 15.5 uA, sigma 3.5 %), the rest from the servo's ratio. 60 runs took 33 s (0.9 s of CPU each).
 
 On the extracted core, in the final CI run (`signoff run signoff/skobal.toml`, the core's layout
-with capacitance only), the same samples give a READY margin of 28.5 ns least at ss_cold, a ratio
+with capacitance only), the same 30 seeds give a READY margin of 28.5 ns least at ss_cold, a ratio
 error of 10.7 % greatest at ss_cold, and an active power of 13.75 mW greatest at tt, so row
-servo_power_mc is met there, by 0.25 mW. The schematic's 14.07 mW in one sample is not a row of
-the sign-off, which simulates the extracted core. The margin is small because the LNA current
-follows IREF, whose own mismatch is most of the spread (Design failures row 23).
+servo_power_mc is met there, by 0.25 mW. The 14.07 mW above was printed with the balun of 35
+and 28 um tracks, and the schematic run that the README names gives 13.8 mW with the present
+balun. The margin is small because the LNA current follows IREF, whose own mismatch is most of the
+spread (Design failures row 23).
 
 ### Reference start (ref_start bench)
 
