@@ -158,7 +158,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - Mismatch runs on short benches (one POR detector on a slow ramp, a servo step, the reference's
        start). The configurations run in parallel, and .ci/run prints its time.
      - CI time printed by .ci/run
-     - the final CI run took 19 minutes on 8 cores, all three configurations side by side
+     - the final CI run took 15 minutes on 8 cores, all three configurations side by side
    * - DR16
      - The balun has no device, so P1 and P2 extract as one net and S1, CT and S2 as another, and
        LVS against the ports fails.
