@@ -113,7 +113,8 @@ On a fresh machine, from the repository's root:
     make test     # set-up, build, the project's tests, then `signoff run` whole on every configuration
 
 `make test` is what CI runs (.ci/run, which also installs make and patch with apt where it can).
-The final CI run took 15 minutes on 8 cores, with the three configurations side by side (as `nproc` reported them; `.ci/run` prints both).
+The final CI run took 15 minutes on 8 cores (as `nproc` reported them; `.ci/run` prints both), with
+the three configurations side by side.
 
 ## Where things are
 
