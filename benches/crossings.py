@@ -150,12 +150,13 @@ def main():
     with open(os.path.join(OUT, "figures.csv"), "w", newline="") as f:
         writer = csv.writer(f)
         writer.writerow(["bench", "corner", "figure", "value"])
-        for bench in PLAN:
+        for bench in chosen:
             for corner in PLAN[bench]:
                 for name, number in figures(os.path.join(OUT, bench, "spec", bench, corner)):
                     writer.writerow([bench, corner, name, number])
     if failed:
-        print(f"crossings: signoff sim failed for {', '.join(failed)}", file=sys.stderr)
+        print(f"crossings: signoff sim exited non-zero (a row missed or a run failed) for {', '.join(failed)}",
+              file=sys.stderr)
         return 1
     return 0
 
