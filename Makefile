@@ -2,15 +2,16 @@
 #   make main    builds everything and runs every bench at the typical corner (the main job)
 #   make test    builds everything, runs the project's tests and `signoff run` on every configuration
 #   make crossings  runs the short benches at the crossings, outside CI
+#   make flow    places and routes the sequencer with the kit's OpenROAD flow (build/flow)
 SHELL := /bin/bash
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := rf noise loop startup por linereg whole sleep powerup powerup_late logic por_trip servo_step ref_start
+BENCHES := rf noise loop startup por linereg whole sleep powerup powerup_late logic flow por_trip servo_step ref_start
 
-.PHONY: all setup build balun balun-check layout layout-core layout-plot rtl main test pytest rtl-test signoff crossings clean
+.PHONY: all setup build balun balun-check layout layout-core layout-plot rtl main test pytest rtl-test signoff crossings flow clean
 
 all: build
 
@@ -99,6 +100,10 @@ signoff:
 	done; fail=0; for p in $$pids; do wait $$p || fail=1; done; \
 	for c in $(CONFIGS); do echo "== signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; \
 	exit $$fail
+
+# the sequencer's OpenROAD flow, as the flow bench runs it (build/flow)
+flow:
+	flow/run.sh
 
 test: build pytest rtl-test signoff
 

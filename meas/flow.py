@@ -1,0 +1,152 @@
+import os
+import re
+import sys
+
+from .data import MeasurementError
+
+ROUTE_LOG = os.path.join("logs", "sky130hd", "skobal_seq", "base", "5_2_route.log")
+CORNERS = ("slow", "fast")
+
+_NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+
+
+def _read(path):
+    try:
+        with open(path) as f:
+            return f.read()
+    except OSError as e:
+        raise MeasurementError(f"{path}: cannot read the report ({e.strerror})") from None
+
+
+def sections(text, path):
+    """Split a session log at its '== name' markers; the last must be '== end'."""
+    found = {}
+    name = None
+    for line in text.splitlines():
+        mark = re.match(r"^== (\w+)\s*$", line)
+        if mark:
+            name = mark.group(1)
+            if name in found:
+                raise MeasurementError(f"{path}: section {name} appears twice")
+            found[name] = []
+        elif name is not None:
+            found[name].append(line)
+    if name != "end":
+        raise MeasurementError(f"{path}: the session ended before '== end' (last section {name})")
+    return found
+
+
+def route_violations(text, path="route log"):
+    """Violations left by the last pass of detailed routing."""
+    counts = []
+    complete = False
+    for line in text.splitlines():
+        if "Number of violations" in line:
+            m = re.search(r"Number of violations = (\d+)\.?\s*$", line)
+            if not m:
+                raise MeasurementError(f"{path}: unparsed line: {line.strip()}")
+            counts.append(int(m.group(1)))
+            complete = False
+        elif "Complete detail routing" in line:
+            complete = True
+    if not counts:
+        raise MeasurementError(f"{path}: no violation count from detailed routing")
+    if not complete:
+        raise MeasurementError(f"{path}: detailed routing did not complete after its last count")
+    return counts[-1]
+
+
+def antenna_violations(text, path="antenna log"):
+    """The larger of check_antennas' net and pin counts."""
+    lines = sections(text, path).get("antenna")
+    if lines is None:
+        raise MeasurementError(f"{path}: no antenna section")
+    counts = {}
+    for line in lines:
+        if "ANT-" not in line:
+            continue
+        m = re.search(r"Found (\d+) (net|pin) violations\.?\s*$", line)
+        if not m:
+            raise MeasurementError(f"{path}: unparsed line: {line.strip()}")
+        if m.group(2) in counts:
+            raise MeasurementError(f"{path}: two {m.group(2)} counts")
+        counts[m.group(2)] = int(m.group(1))
+    for kind in ("net", "pin"):
+        if kind not in counts:
+            raise MeasurementError(f"{path}: no {kind} violation count from check_antennas")
+    return max(counts.values())
+
+
+def worst_slack(lines, what, path):
+    """Least slack over every path that report_checks printed."""
+    slacks = []
+    for line in lines:
+        if "slack" not in line:
+            continue
+        m = re.match(rf"^\s*{_NUMBER}\s+slack \((MET|VIOLATED)\)\s*$", line)
+        if not m:
+            raise MeasurementError(f"{path}: unparsed {what} line: {line.strip()}")
+        value = float(m.group(1))
+        if (value < 0) != (m.group(2) == "VIOLATED"):
+            raise MeasurementError(f"{path}: {what} slack {value} disagrees with its verdict {m.group(2)}")
+        slacks.append(value)
+    if not slacks:
+        raise MeasurementError(f"{path}: no {what} paths reported")
+    return min(slacks)
+
+
+def corner_slacks(text, path="timing log"):
+    """(setup, hold) worst slacks in ns from one corner's session."""
+    found = sections(text, path)
+    for name in ("annotation", "constraints", "electrical", "setup", "hold"):
+        if name not in found:
+            raise MeasurementError(f"{path}: no {name} section")
+
+    # parasitics on every driven net
+    partial = [ln for ln in found["annotation"] if "partially unannotated" in ln]
+    if len(partial) != 1:
+        raise MeasurementError(f"{path}: no parasitic annotation count")
+    m = re.search(r"Found (\d+) partially unannotated", partial[0])
+    if not m or int(m.group(1)):
+        raise MeasurementError(f"{path}: parasitics missing: {partial[0].strip()}")
+
+    # both print nothing on a clean design
+    for name, tool in (("constraints", "check_setup"), ("electrical", "report_check_types")):
+        lines = [ln.strip() for ln in found[name] if ln.strip()]
+        if lines:
+            raise MeasurementError(f"{path}: {tool} reports: {lines[0]}")
+
+    return worst_slack(found["setup"], "setup", path), worst_slack(found["hold"], "hold", path)
+
+
+def figures(work):
+    out = {}
+    path = os.path.join(work, ROUTE_LOG)
+    out["route_violations"] = route_violations(_read(path), path)
+    path = os.path.join(work, "antenna.log")
+    out["antenna_violations"] = antenna_violations(_read(path), path)
+    for corner in CORNERS:
+        path = os.path.join(work, f"sta_{corner}.log")
+        setup, hold = corner_slacks(_read(path), path)
+        out[f"setup_slack_{corner}_ns"] = setup
+        out[f"hold_slack_{corner}_ns"] = hold
+    return out
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m meas.flow WORK_DIR", file=sys.stderr)
+        return 2
+    try:
+        found = figures(argv[0])
+    except MeasurementError as e:
+        print(f"meas.flow: {e}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -125,3 +125,62 @@ the 0.12 nA simulated with the clock stopped. The kit's Liberty at ff 100 C 1.95
 about 270 nA, some 70 times the simulation at ff_hot; the same ratio holds for one `inv_1` at
 tt 100 C (Liberty 0.64 nA, kit SPICE 0.010 nA), so it lies between the kit's Liberty and its
 SPICE models, not in the bench. Either figure is far below the 2 uA sleep budget.
+
+## Flow
+
+`flow/run.sh` places and routes the sequencer with the kit's stock OpenROAD flow on
+sky130_fd_sc_hd. Yosys reads `rtl/skobal_seq.sv` with `read_slang`, so the block has the six ports
+of the RTL, and the clock gate, the reset gate and the pin drivers stay outside in
+`ip/skobal_ctl.spice`. `make flow` works in `build/flow`; the bench `flow` of signoff/skobal.toml
+runs the same script in `flow/` of its run folder. Both use two cores.
+
+| setting | value |
+|---|---|
+| synthesis | tt Liberty, one flop per register (`keep` before synthesis, as in `make cells`) |
+| corners (`CORNERS`) | slow: ss 100 C 1.60 V; fast: ff -40 C 1.95 V |
+| repair margins | hold 0.1 ns, setup 0.2 ns, timing repaired after the tree is built |
+| floorplan | die 60 x 60 um, core 48.8 x 49.0 um, placement density 0.4 |
+| clock | `clk`, 31.25 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| derate | 0.95 early and 1.05 late, on cells and nets |
+
+| port | outside | delay, max and min |
+|---|---|---|
+| `clk` | driven by the `and2_1` clock gate | - |
+| `rst_n` | driven by the `and2b_1` reset gate | 5.0 and 0.0 ns |
+| `ref_en`, `servo_en`, `core_en`, `ready` | 5 fF each (a `buf_2` input is 1.7 fF, plus wiring) | 5.0 and 0.0 ns |
+
+The port delays count from the mean clock arrival at the flops (`at_mean_arrival` from sign-off's SDC
+helper), so the flow sources the SDC again after the clock tree is built and repairs timing only
+then. Removal is not checked on `rst_n`. Its release comes from EN, as does the first clock edge, so
+it can land anywhere near an edge. At the release only the first synchroniser flop has D unequal to
+Q, and the second flop absorbs the doubt. Recovery is checked against the 5 ns budget.
+
+Each corner is timed on its own, as sign-off times it. An OpenROAD session reads the final database
+with that corner's Liberty alone, extracts it with OpenRCX and the kit's calibre rules (max at slow,
+min at fast) and reads the SDC again. The slack is the worst over every path that `report_checks`
+prints, recovery included with setup. The route figure is detailed routing's count after its last
+pass, and the antenna figure the larger of `check_antennas`' net and pin counts on the final design.
+The script stops with a message when the flow or a session fails, a report is missing or can't be
+parsed, `check_setup` warns, or a pin breaks a slew, capacitance or fanout limit. It also runs the
+Icarus bench (`make -C rtl test`) on the routed netlist and stops unless both of its counts are 0.
+
+Figures of `signoff sim signoff/skobal.toml flow --corner tt --out build/sim/flow` (2026-12-25), on
+the routed layout with OpenRCX parasitics. `make flow` printed the same figures.
+
+| row | figure | limit |
+|---|---|---|
+| route violations (flow_drc) | 0 | at most 0 |
+| antenna violations (flow_antenna) | 0 | at most 0 |
+| setup slack, slow (flow_setup_slow) | 24.88 ns | at least 0 |
+| hold slack, slow (flow_hold_slow) | 0.750 ns | at least 0 |
+| setup slack, fast (flow_setup_fast) | 25.68 ns | at least 0 |
+| hold slack, fast (flow_hold_fast) | 0.201 ns | at least 0 |
+
+The worst setup path at both corners is the `ready` output, and the worst hold path at both is the
+second synchroniser flop. The routed block holds 10 `dfrtp_1`, 18 logic cells, 3 inverters, 5 port
+buffers and 4 clock-tree cells, 518 um2 or 22% of the core. The flow's own last report, with both
+corners in one session, gave 24.89 ns of setup slack. The routed netlist passed the Icarus bench
+(`seq_failures = 0`, `reset_unknowns = 0`). Outside the bench, the flow's KLayout DRC deck (run on
+one thread) found no errors in the GDS of the same layout. Two drivers have no parasitics, the
+tree's dummy load and the tie cell's unused low output, and neither drives a pin. Not run: LVS of
+the routed block, and any analog bench on it (those still simulate `make cells`).
