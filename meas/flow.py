@@ -102,7 +102,7 @@ def corner_slacks(text, path="timing log"):
         if name not in found:
             raise MeasurementError(f"{path}: no {name} section")
 
-    # parasitics on every driven net
+    # no net half annotated
     partial = [ln for ln in found["annotation"] if "partially unannotated" in ln]
     if len(partial) != 1:
         raise MeasurementError(f"{path}: no parasitic annotation count")
