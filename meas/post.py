@@ -51,36 +51,16 @@ def post_loop(d):
     _say("crossings", loop.zero_crossings(e["err"]))
 
 
-def _edges(t, v, level, rising=True):
-    t = np.asarray(t)
-    v = np.asarray(v)
-    if rising:
-        k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        k = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
-    return [float(t[j] + (level - v[j]) * (t[j + 1] - t[j]) / (v[j + 1] - v[j])) for j in k]
-
-
 def post_whole(d, vdd):
     names = ["v(en)", "v(ready)", "i_lna", "p_tot", "v(src)", "vout"]
     t, v = read_columns(os.path.join(d, "whole.txt"), names)
-    rises = _edges(t, v["v(en)"], vdd / 2, True)
-    falls = _edges(t, v["v(en)"], vdd / 2, False)
-    if len(rises) != 3 or len(falls) != 2:
-        raise MeasurementError(f"expected EN to rise 3 and fall 2 times, saw {len(rises)} and {len(falls)}")
     src_on = np.nonzero(np.abs(v["v(src)"]) > 1e-9)[0]
     if src_on.size == 0:
         raise MeasurementError("no tone at the input")
     t_tone = float(t[src_on[0]])
-    i_min = 1e-3   # a live LNA draws mA; leakage is nA
-    # wake 1, from settled sleep: from the first rise to the first fall
-    w1 = wake.wake(t, v["i_lna"], v["v(ready)"], rises[0], falls[0] - 1e-9,
-                   (falls[0] - 200e-9, falls[0] - 1e-9), vdd, i_min)
-    # wake 2 is cut by a short EN-low pulse; the restart runs to the tone
-    if not rises[1] < falls[1] < rises[2] < t_tone:
-        raise MeasurementError("the interrupted wake's EN pulse is not where the bench puts it")
-    w2 = wake.wake(t, v["i_lna"], v["v(ready)"], rises[2], t_tone - 1e-9,
-                   (t_tone - 200e-9, t_tone - 1e-9), vdd, i_min)
+    # wake 1 from settled sleep; wake 2 cut by a short EN-low pulse, its restart running to the tone
+    w1, w2 = wake.two_wakes(t, v["v(en)"], v["v(ready)"], v["i_lna"], vdd, t_tone - 1e-9)
+    falls = wake.edges(t, v["v(en)"], vdd / 2, False)
     _say("t_wake_ns", max(w1["t_wake_ns"], w2["t_wake_ns"]))
     _say("ready_margin_ns", min(w1["ready_margin_ns"], w2["ready_margin_ns"]))
     _say("t_settle_ns", max(w1["t_settle_ns"], w2["t_settle_ns"]))

@@ -76,6 +76,31 @@ def wake(t, i_lna, ready, t_en, t_end, final_window, vdd, i_min):
     }
 
 
+def edges(t, v, level, rising=True):
+    """Times at which v crosses level, rising or falling (linear interpolation)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if rising:
+        k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        k = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
+    return [float(t[j] + (level - v[j]) * (t[j + 1] - t[j]) / (v[j + 1] - v[j])) for j in k]
+
+
+def two_wakes(t, en, ready, i_lna, vdd, t_end, i_min=1e-3):
+    """The whole bench's wakes: wake 1 from settled sleep (first EN rise to first fall) and the
+    restart after the short EN-low pulse (third rise to t_end)."""
+    rises = edges(t, en, vdd / 2, True)
+    falls = edges(t, en, vdd / 2, False)
+    if len(rises) != 3 or len(falls) != 2:
+        raise MeasurementError(f"expected EN to rise 3 and fall 2 times, saw {len(rises)} and {len(falls)}")
+    if not rises[0] < falls[0] < rises[1] < falls[1] < rises[2] < t_end:
+        raise MeasurementError("the EN edges are not where the whole bench puts them")
+    w1 = wake(t, i_lna, ready, rises[0], falls[0] - 1e-9, (falls[0] - 200e-9, falls[0] - 1e-9), vdd, i_min)
+    w2 = wake(t, i_lna, ready, rises[2], t_end, (t_end - 200e-9, t_end), vdd, i_min)
+    return w1, w2
+
+
 def tone_amplitude(t, v, freq, t0, t1):
     """Amplitude of the component of v at freq over [t0, t1] (a whole number of periods), by
     projection on a uniform grid of 64 points a period."""

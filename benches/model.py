@@ -1,0 +1,133 @@
+"""The model bench: block simulations at the corner give the model's parameters; the model then
+wakes with the sequencer's RTL and is compared with a transistor wake of the whole circuit.
+
+    python3 benches/model.py            under signoff (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST)
+"""
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from meas import model  # noqa: E402
+from meas.data import MeasurementError, read_columns  # noqa: E402
+
+# the netlist from signoff holds these; the decks' own copies are dropped
+CELL_FILES = {"skobal_core.spice", "skobal_opamp.spice", "skobal_ref.spice", "skobal_por.spice"}
+# the longest first, two at a time
+DECKS = ["whole", "loop", "model_core", "startup", "rf", "noise"]
+POSTED = {"whole", "loop", "rf", "noise"}
+JOBS = 2
+
+
+def deck(name, run_dir, header, netlist):
+    """The bench's deck with signoff's header and netlist in place of the cells' files."""
+    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as f:
+        lines = f.read().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        m = re.match(r"\s*\.include\s+\.\./ip/(\S+)\s*$", line, re.I)
+        if m and m.group(1) in CELL_FILES:
+            continue
+        if m:
+            line = f".include {ip_copy(m.group(1), run_dir)}"
+        out.append(line)
+    path = os.path.join(run_dir, "run.sp")
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+    # the kit's models need ngspice's HSPICE-compatible reading, as in signoff's own runs
+    with open(os.path.join(run_dir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
+    return path
+
+
+def ip_copy(name, run_dir):
+    """A block's file with $ROOT and $PDK_ROOT written in, as signoff does for its own decks."""
+    with open(os.path.join(ROOT, "ip", name)) as f:
+        text = f.read().replace("$ROOT", ROOT).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    path = os.path.join(run_dir, name)
+    with open(path, "w") as f:
+        f.write(text)
+    return path
+
+
+def simulate(name, top, header, netlist):
+    run_dir = os.path.join(top, name)
+    os.makedirs(run_dir, exist_ok=True)
+    path = deck(name, run_dir, header, netlist)
+    with open(os.path.join(run_dir, "run.log"), "w") as log:
+        env = dict(os.environ, SPICE_USERINIT_DIR=run_dir)
+        rc = subprocess.run(["ngspice", "-b", path], cwd=run_dir, env=env, stdout=log,
+                            stderr=subprocess.STDOUT).returncode
+    with open(os.path.join(run_dir, "run.log")) as f:
+        text = f.read()
+    if rc != 0 or re.search(r"^(Error|ERROR)", text, re.M):
+        raise MeasurementError(f"{name}: ngspice failed (exit {rc}); see {run_dir}/run.log")
+    if name in POSTED:
+        with open(os.path.join(run_dir, "post.log"), "w") as log:
+            rc = subprocess.run([sys.executable, "-m", "meas.post", name, run_dir], cwd=ROOT,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+        if rc != 0:
+            raise MeasurementError(f"{name}: its figures could not be read; see {run_dir}/post.log")
+    return name
+
+
+def run_model(top, params):
+    build = os.path.join(top, "model")
+    os.makedirs(build, exist_ok=True)
+    vvp = os.path.join(build, "tb_model_wake.vvp")
+    sources = [os.path.join(ROOT, p) for p in
+               ("rtl/skobal_seq.sv", "model/skobal_afe_model.sv", "model/tb_model_wake.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", vvp, *sources], check=True)
+    wave = os.path.join(build, "model_wake.txt")
+    res = subprocess.run(["vvp", "-n", vvp, f"+model_params={params}", f"+out={wave}"],
+                         capture_output=True, text=True)
+    with open(os.path.join(build, "vvp.log"), "w") as f:
+        f.write(res.stdout + res.stderr)
+    if res.returncode != 0:
+        raise MeasurementError(f"the model did not run: {res.stdout[-300:]}{res.stderr[-300:]}")
+    rf = model.printed(res.stdout, ["gain_at_ready_db", "nf_at_ready_db"])
+    t, v = read_columns(wave, ["v(en)", "v(ready)", "i_lna"])
+    figures = model.whole_wake(t, v["v(en)"], v["v(ready)"], v["i_lna"], 1.0)
+    figures["gain_db"] = rf["gain_at_ready_db"]
+    figures["nf_db"] = rf["nf_at_ready_db"]
+    return figures
+
+
+def main():
+    top = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    if shutil.which("ngspice") is None or shutil.which("iverilog") is None:
+        raise MeasurementError("ngspice and iverilog are both needed")
+
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        for job in [pool.submit(simulate, n, top, header, netlist) for n in DECKS]:
+            job.result()
+
+    p = model.params(top)
+    params = os.path.join(top, "params.txt")
+    model.write_params(p, params, f"benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', '?')}")
+    mod = run_model(top, params)
+    with open(os.path.join(top, "whole", "post.log")) as f:
+        tr = model.printed(f.read(), ["t_wake_ns", "t_settle_ns"])
+
+    print(f"gain_db = {mod['gain_db']:.4f}")
+    print(f"nf_db = {mod['nf_db']:.4f}")
+    print(f"t_settle_ns = {mod['t_settle_ns']:.2f}")
+    print(f"t_wake_ns = {mod['t_wake_ns']:.2f}")
+    print(f"t_settle_tr_ns = {tr['t_settle_ns']:.2f}")
+    print(f"t_wake_tr_ns = {tr['t_wake_ns']:.2f}")
+    print(f"wake_err_pct = {model.agreement_pct(mod, tr):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, OSError, KeyError, subprocess.CalledProcessError) as e:
+        print(f"model bench: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,118 @@
+import math
+import os
+import subprocess
+
+import numpy as np
+import pytest
+
+from meas import model
+from meas.data import MeasurementError, read_columns
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def test_admittance_known_node():
+    g, c = 100e-6, 1.5e-12
+    v_low = 1 / complex(g, 2 * math.pi * model.F_LOW * c)
+    v_high = 1 / complex(g, 2 * math.pi * model.F_HIGH * c)
+    g_us, c_pf = model.admittance(v_low, v_high)
+    assert g_us == pytest.approx(100, rel=1e-6)
+    assert c_pf == pytest.approx(1.5, rel=1e-6)
+
+
+def test_admittance_refuses_a_negative_capacitance():
+    with pytest.raises(MeasurementError):
+        model.admittance(1 / complex(1e-4, 0), 1 / complex(1e-4, -1e-5))
+
+
+def test_lag_of_a_first_order_pole():
+    tau = 20e-9
+    h = 1 / complex(1, 2 * math.pi * 1e7 * tau)
+    assert model.lag_ns(h, 1.0, 1e7) == pytest.approx(20, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        model.lag_ns(1.0, h, 1e7)
+
+
+def test_replica_line():
+    vg = np.linspace(0, 1.6, 161)
+    err = 0.2 - 0.65 * vg
+    err_off, k = model.replica(vg, err, 1.0)
+    assert err_off == pytest.approx(0.2)
+    assert k == pytest.approx(0.65)
+
+
+def test_replica_refuses_positive_feedback_and_short_sweeps():
+    vg = np.linspace(0, 1.6, 161)
+    with pytest.raises(MeasurementError):
+        model.replica(vg, 0.2 + 0.65 * vg, 1.0)
+    with pytest.raises(MeasurementError):
+        model.replica(vg[50:], 0.2 - 0.65 * vg[50:], 1.0)
+
+
+def test_slew_of_a_ramp():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.clip(0.2 + 40e6 * (t - 20e-9), 0.2, 1.7)
+    assert model.slew_v_us(t, v, 0.5, 0.9) == pytest.approx(40, rel=1e-3)
+
+
+def test_printed_wants_each_name_once():
+    assert model.printed("a = 1.5\nb = -2e-3\n", ["a", "b"]) == {"a": 1.5, "b": -2e-3}
+    with pytest.raises(MeasurementError):
+        model.printed("a = 1\n", ["a", "b"])
+    with pytest.raises(MeasurementError):
+        model.printed("a = 1\na = 2\n", ["a"])
+    with pytest.raises(MeasurementError):
+        model.printed("a = nan?\n", ["a"])
+
+
+def test_agreement_takes_the_larger_error_either_way():
+    tr = {"t_wake_ns": 400.0, "t_settle_ns": 300.0}
+    assert model.agreement_pct({"t_wake_ns": 440.0, "t_settle_ns": 306.0}, tr) == pytest.approx(10)
+    assert model.agreement_pct({"t_wake_ns": 408.0, "t_settle_ns": 270.0}, tr) == pytest.approx(10)
+    with pytest.raises(MeasurementError):
+        model.agreement_pct(tr, {"t_wake_ns": 0.0, "t_settle_ns": 300.0})
+
+
+def test_params_need_every_bench(tmp_path):
+    with pytest.raises((MeasurementError, OSError)):
+        model.params(str(tmp_path))
+
+
+def run_model(tmp_path, params):
+    vvp = tmp_path / "tb.vvp"
+    sources = [os.path.join(ROOT, p) for p in
+               ("rtl/skobal_seq.sv", "model/skobal_afe_model.sv", "model/tb_model_wake.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources], check=True)
+    wave = tmp_path / "wake.txt"
+    res = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={params}", f"+out={wave}"],
+                         capture_output=True, text=True)
+    return res, wave
+
+
+def test_model_settles_as_one_lag_when_the_servo_is_fast(tmp_path):
+    res, wave = run_model(tmp_path, os.path.join(CASES, "model_fast_servo.txt"))
+    assert res.returncode == 0, res.stdout + res.stderr
+    t, v = read_columns(str(wave), ["v(en)", "v(ready)", "i_lna"])
+    figures = model.whole_wake(t, v["v(en)"], v["v(ready)"], v["i_lna"], 1.0)
+    # servo_en 139.125 ns after EN (count 3), then Riso.Cct = 20 ns into the 2 % band of a
+    # square-law LNA with 0.5 V of overdrive, from 1.0 V
+    expected = 139.125 + 20 * math.log(1.0 / (0.5 * (1 - math.sqrt(0.98))))
+    assert figures["t_settle_ns"] == pytest.approx(expected, abs=3)
+    # READY at count 11
+    assert figures["t_wake_ns"] == pytest.approx(139.125 + 8 * 31.25, abs=0.2)
+
+
+def test_model_fails_on_a_garbled_or_short_parameter_file(tmp_path):
+    with open(os.path.join(CASES, "model_fast_servo.txt")) as f:
+        lines = f.read().splitlines()
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(ln for ln in lines if not ln.startswith("tau_ct_ns")) + "\n")
+    res, _ = run_model(tmp_path, short)
+    assert res.returncode != 0 and "26 of the 27" in res.stdout + res.stderr
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines + ["tau_ct_ns twenty"]) + "\n")
+    res, _ = run_model(tmp_path, garbled)
+    assert res.returncode != 0 and "unparsed line" in res.stdout + res.stderr
+    res, _ = run_model(tmp_path, tmp_path / "none.txt")
+    assert res.returncode != 0 and "cannot open" in res.stdout + res.stderr
