@@ -2,6 +2,7 @@
 #   make main    builds everything and runs every bench at the typical corner (the main job)
 #   make test    builds everything, runs the project's tests and `signoff run` on every configuration
 #   make crossings  runs the short benches at the crossings, outside CI
+#   make plots   the datasheet's plots and figures at tt (doc/datasheet.md), outside CI
 SHELL := /bin/bash
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -10,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := rf noise loop startup por linereg whole sleep powerup powerup_late logic por_trip servo_step ref_start
 
-.PHONY: all setup build balun balun-check layout layout-core layout-plot rtl main test pytest rtl-test signoff crossings clean
+.PHONY: all setup build balun balun-check layout layout-core layout-plot rtl main test pytest rtl-test signoff crossings plots clean
 
 all: build
 
@@ -89,6 +90,10 @@ main: build
 # the short benches at the crossings, outside CI (build/crossings/figures.csv)
 crossings: build
 	$(PYTHON) benches/crossings.py
+
+# the datasheet's plots into doc/ and its figures into build/plots/figures.txt, outside CI
+plots: build
+	$(PYTHON) doc/plots.py
 
 # the configurations run side by side; each log is printed whole when all have ended
 signoff:

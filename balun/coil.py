@@ -63,3 +63,18 @@ def coil_q_lines(netlist: Path, f: float = 2.44e9):
     if bad:
         raise BalunError("coil Q outside 10 +- 0.5: " + "; ".join(bad) + "\n" + "\n".join(lines))
     return lines
+
+
+def one_port_z(netlist: Path, instance: str, node: str, f: float = 2.44e9, metal_rc: int = 0) -> complex:
+    """Impedance at `node` of one instance line of the netlist's subcircuits, from ngspice .ac."""
+    if not netlist.is_file():
+        raise BalunError(f"coil netlist {netlist} not found")
+    deck = "\n".join([f"* balun one-port of {netlist.name}", f".param metal_rc={metal_rc}",
+                      f".include {netlist.resolve()}", instance, f"Iprobe 0 {node} dc 0 ac 1",
+                      ".control", "set num_threads=1", f"ac lin 1 {f:g} {f:g}",
+                      f"let z = v({node})", "let zr = real(z)", "let zi = imag(z)",
+                      'echo "z_re = $&zr"', 'echo "z_im = $&zi"', ".endc", ".end", ""])
+    fig = parse_figures(run_ngspice(deck))
+    if "z_re" not in fig or "z_im" not in fig:
+        raise BalunError(f"one_port_z: ngspice printed no impedance for '{instance}'")
+    return complex(fig["z_re"], fig["z_im"])
