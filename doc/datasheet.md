@@ -23,10 +23,10 @@ The balun as drawn by its KLayout script from the geometry that its model is com
 
 | pin | direction | description |
 |---|---|---|
-| RFIN | RF input | balun primary, from the 50 ohm antenna; the primary's other end is tied to VSS on chip |
+| RFIN | RF input | balun primary, from the 50 ohm antenna (the primary's other end is tied to VSS on chip) |
 | OUTP, OUTN | RF output | cascode drains, DC at VDDRF, each loaded by the mixer (200 fF) |
-| EN | digital input | high to wake, low for sleep; asynchronous to CLK. Low stops the clock at its root and resets the sequencer |
-| CLK | digital input | 32 MHz; may run in sleep, where it reaches one kit gate only |
+| EN | digital input | high to wake, low for sleep, asynchronous to CLK. Low stops the clock at its root and resets the sequencer |
+| CLK | digital input | 32 MHz. It may run in sleep, where it reaches one kit gate only |
 | READY | digital output | asserted only once the LNA current is within 2 % of its final value |
 | VDDRF | supply | the load coils only, so its current is the LNA current |
 | VDDA | supply | reference, servo and LNA bias |
@@ -127,19 +127,19 @@ primary, which completes the input match in the front end.
 | 200 ohm differential (100 ohm per side) | 1.44 dB | 2.28 dB | 35.4 + j36.2 ohm |
 
 The balun's loss adds to the noise figure directly, so it accounts for about 1.7 dB of the 3.89 dB
-at tt. The 50 ohm termination is the one in which "Analysis and Modeling of Broadband CMOS
-Monolithic Balun up to Millimeter-Wave Frequencies" (Xia, Wang, Wu, Li; Chinese Journal of
-Semiconductors, 2008) measures its baluns. Its section 4 gives their S21 and S31 only as plotted
-curves, so no number is compared here. The 200 ohm termination is that of "Design and Fabrication
-of a Compact GaAs IPD Balun" (Abrokwah et al.), whose 2:4-turn balun in thick gold on GaAs, tuned
-by input and output capacitors, measures 0.91 dB at 2.48 GHz (section IV), against the 1.44 dB
-dissipative loss here.
+noise figure at tt (extracted core). The 50 ohm termination is the one in which "Analysis and
+Modeling of Broadband CMOS Monolithic Balun up to Millimeter-Wave Frequencies" (Xia, Wang, Wu, Li;
+Chinese Journal of Semiconductors, 2008) measures its baluns. Its section 4 gives their S21 and S31
+only as plotted curves, so no number is compared here. The 200 ohm termination is that of "Design
+and Fabrication of a Compact GaAs IPD Balun" (Abrokwah et al.), whose 2:4-turn balun in thick gold
+on GaAs, tuned by input and output capacitors, measures 0.91 dB at 2.48 GHz (section IV), against
+the 1.44 dB dissipative loss here.
 
 ## Changes from the original balun
 
 The balun follows the model of the paper by Xia et al. cited above (section 3), whose baluns are
-made in a 0.13 um eight-metal CMOS process. Its 1:2 balun has an outer diameter of 300 um, 10 um tracks and
-2 um spacing, and operates above 30 GHz (section 4).
+made in a 0.13 um eight-metal CMOS process. Its 1:2 balun has an outer diameter of 300 um, 10 um
+tracks and 2 um spacing, and operates above 30 GHz (section 4).
 
 | | original 1:2 balun | skobal_balun | reason |
 |---|---|---|---|
@@ -183,14 +183,15 @@ schematic).
   every supply has come up, so a supply sag after release neither resets the sequencer nor drops
   READY (doc/bias.md).
 - ngspice has no periodic noise analysis, and its devices are silent in transient. The noise figure
-  is from .noise of the awake front end with its enables held high, so the noise of the clocked parts
-  (sequencer, clock gate and enable buffers) is left out, and the figure is an estimate.
+  is from .noise of the awake front end with its enables held high, so the noise of the clocked
+  parts (sequencer, clock gate and enable buffers) is left out, and the figure is an estimate.
 - Magic extracts no inductance, so the balun and every coil are lumped models in every simulation.
-  Their one-port Q at 2.44 GHz is below 10 (table above).
+  With its substrate network, each single coil's one-port Q at 2.44 GHz is below its series Q of 10
+  (Coils).
 - The following items of signoff/pending are open:
   - The real-number model is not built, so there is no model column, no comparison of its wake-up
-    with the transistors, no bench for the sequencer around the model, and no planted fault that
-    moves a figure of the model or of the logic.
+    with the transistors and no bench for the sequencer around the model. Neither the circuit fault
+    that must move a figure of the model nor the logic fault is planted yet.
   - The sequencer has not been through the OpenROAD flow on sky130_fd_sc_hd, so its DRC, antenna and
     slack rows have no figures.
   - Each balun winding self-resonates near 3.2 GHz, under the 4.5 GHz design target.
