@@ -3,6 +3,7 @@
 #   make test    builds everything, runs the project's tests and `signoff run` on every configuration
 #   make crossings  runs the short benches at the crossings, outside CI
 #   make flow    places and routes the sequencer with the kit's OpenROAD flow (build/flow)
+#   make plots   the datasheet's plots and figures at tt (doc/datasheet.md), outside CI
 SHELL := /bin/bash
 comma := ,
 PYTHON ?= python3
@@ -12,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := rf noise loop startup por linereg whole sleep powerup powerup_late logic flow por_trip servo_step ref_start
 
-.PHONY: model-params all setup build balun balun-check layout layout-core layout-plot rtl main test pytest rtl-test signoff crossings flow clean
+.PHONY: all setup build balun balun-check layout layout-core layout-plot rtl main test pytest rtl-test signoff crossings flow plots model-params clean
 
 all: build
 
@@ -102,6 +103,10 @@ model-params: build
 # the short benches at the crossings, outside CI (build/crossings/figures.csv)
 crossings: build
 	$(PYTHON) benches/crossings.py
+
+# the datasheet's plots into doc/ and its figures into build/plots/figures.txt, outside CI
+plots: build
+	$(PYTHON) doc/plots.py
 
 # the configurations run side by side; each log is printed whole when all have ended
 signoff:
