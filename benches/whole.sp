@@ -6,7 +6,7 @@ skobal whole bench: the IP wakes from sleep, raises READY and amplifies a 2.44 G
 *            EN falls at 2527.125 ns (1 us of settled sleep follows)
 *   wake 2   EN rises at 3527.125 ns and is cut by a 50 ns EN-low pulse at 3727.125 ns (mid-wake), then
 *            rises again at 3777.125 ns, again 0.5 ns after a falling clock edge
-*   tone     2 mV (EMF) at 2.44 GHz from 4400 ns, so 1 mV available, through 50 ohm
+*   tone     2 mV (EMF) at 2.44 GHz from 5000 ns, so 1 mV available, through 50 ohm
 * meas/post.py (whole) prints the larger t_wake_ns and the smaller ready_margin_ns of wake 1 and of the
 * restart of wake 2, the final LNA current, the active power over ten clock periods at the end of wake 1,
 * and rf_gain_db of the tone (last 40 periods).
@@ -31,7 +31,7 @@ Rclk clk_s clk 50
 Ven en_s 0 PWL(0 0 1027.125n 0 1028.125n {vdd} 2527.125n {vdd} 2528.125n 0 3527.125n 0 3528.125n {vdd}
 + 3727.125n {vdd} 3728.125n 0 3777.125n 0 3778.125n {vdd})
 Ren en_s en 1k
-Vs src 0 SIN(0 2m 2.44G 4400n)
+Vs src 0 SIN(0 2m 2.44G 5000n)
 Rs src rfin 50
 X1 rfin outp outn en clk ready vdda vddd vddrf 0 skobal_top
 Clp outp 0 200f
@@ -41,7 +41,7 @@ Crdy ready 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(en) v(ready) v(src) v(outp) v(outn) v(vdda) v(vddd) v(vddrf) i(vdda) i(vddd) i(vddrf)
-tran 0.1n 4425n 0 1n
+tran 0.1n 5025n 0 1n
 let i_lna = -i(vddrf)
 let p_tot = -(v(vdda)*i(vdda) + v(vddd)*i(vddd) + v(vddrf)*i(vddrf))
 let vout = v(outp) - v(outn)

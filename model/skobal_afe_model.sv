@@ -113,8 +113,8 @@ module skobal_afe_model #(
     vov_lna = 2.0 * i0 / gm_lna;
     r_t = err_off / (7.0 * iref0);
     w_u = 2.0 * PI * gbw * 1e-3;
-    // second pole of the loop, placed by its phase margin at the crossover
-    tau_2 = $tan((90.0 - pm) * PI / 180.0) / (2.0 * PI * f_unity * 1e-3);
+    // second pole of the loop, placed by its phase margin at the crossover; none at 90 degrees or more
+    tau_2 = (pm < 90.0) ? $tan((90.0 - pm) * PI / 180.0) / (2.0 * PI * f_unity * 1e-3) : 0.0;
 
     iref = 0.0;
     v_ib = 0.0;
@@ -165,12 +165,12 @@ module skobal_afe_model #(
       // op-amp: an integrator at its GBW, slew-limited, both scaled by its tail current
       rate = clamp(w_u * s_ib * e, -1e-3 * slew * s_ib, 1e-3 * slew * s_ib);
       v_int = clamp(v_int + DT * rate, 0.0, vdda);
-      v_g = v_g + DT * (v_int - v_g) / tau_2;
+      v_g = (tau_2 > 0.0) ? v_int + (v_g - v_int) * $exp(-DT / tau_2) : v_int;
     end
 
     // centre tap through Riso, held at VSS while the core is off
     if (core_en !== 1'b1) v_ct = 0.0;
-    else v_ct = v_ct + DT * (v_g - v_ct) / tau_ct;
+    else v_ct = v_g + (v_ct - v_g) * $exp(-DT / tau_ct);
 
     // LNA
     i_lna_ma = (core_en === 1'b1) ? i0 * share(v_ct, v_ct0, vov_lna) : 0.0;

@@ -4,7 +4,7 @@ module tb_model_wake;
 
   // the whole bench's stimulus: clock edges at 10.5 + k 31.25 ns, EN as in benches/whole.sp
   localparam real T_CLK = 31.25;
-  localparam real T_END = 4400.0;
+  localparam real T_END = 5000.0;
   localparam real T_SAMPLE = 0.1;
 
   logic clk_pin = 1'b0;
