@@ -82,26 +82,32 @@ The bench runs two simulations at a time, each on one ngspice thread, and takes 
 
 ## Results
 
-Typical corner, extracted core (capacitance only), `signoff sim build/dev/dev.toml model --corner tt`
-(a development configuration that includes signoff/skobal.toml and adds this bench, before it was
-added there):
+Extracted core (capacitance only), `make model-params`, which runs
+`signoff sim signoff/skobal.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`:
 
-| figure | model | transistors (whole bench) |
-|---|---|---|
-| t_settle_ns | 310.0 | 304.4 |
-| t_wake_ns | 389.1 | 389.4 |
-| gain at READY (dB) | 17.99 | 17.99 (rf bench) |
-| NF at READY (dB) | 3.89 | 3.89 (noise bench) |
+| corner | model t_settle (ns) | transistors t_settle (ns) | model t_wake (ns) | transistors t_wake (ns) | wake_err_pct | model gain / NF at READY (dB) |
+|---|---|---|---|---|---|---|
+| tt | 310.0 | 304.4 | 389.1 | 389.4 | 1.86 | 17.99 / 3.89 |
+| ss_cold | 355.2 | 370.1 | 389.1 | 389.6 | 4.03 | 17.53 / 3.60 |
+| ss_hot | 348.5 | 336.0 | 389.1 | 389.6 | 3.73 | 17.48 / 5.01 |
+| ff_hot | 269.4 | 253.2 | 389.1 | 389.3 | 6.42 | 18.72 / 3.61 |
 
-wake_err_pct is 1.86 %. The first cut of the model took one capacitance for each bias node, the
-node's capacitance at the operating point, and predicted 334 ns against 304 ns (9.8 %): below
-threshold the gates' capacitance is about half of it (0.80 against 1.43 pF at IB, 0.50 against
-0.91 pF at NX), so the bias nodes charge about twice as fast at first. With the capacitance below
-threshold measured as a parameter of its own the error fell to 1.9 %.
+Row model_agree is judged at tt only. The model's settling is within 16 ns of the transistors' at
+every corner, early at ss_cold and late at the others. Its wake is READY's time at every corner,
+as the transistors' is, so the settling time carries the agreement.
+
+The first cut of the model took one capacitance for each bias node, the node's capacitance at the
+operating point, and predicted 334 ns against 304 ns at tt (9.8 %). Below threshold the gates'
+capacitance is about half of it (0.80 against 1.43 pF at IB, 0.50 against 0.91 pF at NX), so the bias
+nodes charge about twice as fast at first. With the capacitance below threshold as a parameter of its
+own the error fell to 1.9 %.
 
 What the model leaves out: the op-amp's output jumps to about 0.8 V as it is enabled, before its bias
 has come up, and precharges CT a little; the T node's own capacitance; the cascode gate's charge
-(VCAS, a few nanoseconds); the reference as a step at its 2 % time rather than its overshoot.
+(VCAS, a few nanoseconds); the reference as a step at its 2 % time rather than its overshoot. Because
+VG starts from 0 V in the model, a slow op-amp costs more in the model than in the circuit: with the
+Miller capacitor ten times too large (layout script, development run at tt) the transistors settled
+in 351 ns and the model predicted 528 ns.
 
 ## Records on the model (make targets, outside CI)
 
@@ -110,11 +116,31 @@ has come up, and precharges CT a little; the T node's own capacitance; the casco
 
 `make model-sweep` wakes the model from settled sleep with EN at every phase of the clock, in
 0.25 ns steps (`model/tb_model_phase.sv`), with each corner's parameters, and writes
-`build/model-sweep/CORNER.txt`.
+`build/model-sweep/CORNER.txt`. Phase 0 is EN at a rising clock edge. The worst of the 125 phases,
+from `make model-sweep` with the parameter files above:
+
+| corner | t_wake (ns) | at phase (ns) | least READY margin (ns) | t_settle, longest (ns) |
+|---|---|---|---|---|
+| tt | 390.50 | 15.75 | 79.00 | 311.50 |
+| ss_cold | 390.50 | 15.75 | 33.85 | 356.65 |
+| ss_hot | 390.50 | 15.75 | 40.65 | 349.85 |
+| ff_hot | 390.50 | 15.75 | 119.75 | 270.75 |
+
+The wake is longest for EN just after a falling clock edge, where the first whole clock edge is half a
+period away. The margin hardly moves with the phase, because settling and READY both count from the
+same release edge.
 
 ## Planted fault
 
 `tests/faults/riso_narrow.patch` draws Riso in the 0.35 um wide high-resistance poly in place of the
 1.41 um one, about four times the resistance, in the core's layout script. The entries
 `riso_narrow_settle` (row model_settle) and `riso_narrow_wake` (row wake) rebuild the GDS with
-`make layout`.
+`make layout`. In development runs on the patched layout the whole bench woke in 644 ns at tt and
+791 ns at ss_cold, and the model bench at tt gave t_settle 666 ns against the transistors' 644 ns
+(wake_err_pct 3.4 %), so the model follows the slip through its parameter tau_ct.
+
+The Miller capacitor ten times too large, the first choice, does not serve: the whole bench then woke
+in 389 ns at tt, 404 ns at ss_hot and 482 ns at ss_cold, inside the 500 ns of row wake, because the
+op-amp's output starts near its final value at enable and slews little (the row ready fails at both
+slow corners). The whole bench's restart after the short EN-low pulse runs 1.2 us before the tone,
+so that a wake of up to about 1.2 us is still measured.
