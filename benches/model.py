@@ -120,6 +120,7 @@ def main():
     print(f"nf_db = {mod['nf_db']:.4f}")
     print(f"t_settle_ns = {mod['t_settle_ns']:.2f}")
     print(f"t_wake_ns = {mod['t_wake_ns']:.2f}")
+    print(f"ready_margin_ns = {mod['ready_margin_ns']:.2f}")
     print(f"t_settle_tr_ns = {tr['t_settle_ns']:.2f}")
     print(f"t_wake_tr_ns = {tr['t_wake_ns']:.2f}")
     print(f"wake_err_pct = {model.agreement_pct(mod, tr):.3f}")

@@ -150,11 +150,13 @@ def write_params(p, path, generator):
 
 
 def whole_wake(t, en, ready, i_lna, vdd):
-    """t_settle_ns and t_wake_ns, the larger of the whole bench's two wakes, as meas.post reads them."""
+    """t_settle_ns and t_wake_ns, the larger of the whole bench's two wakes, and the smaller
+    ready_margin_ns, as meas.post reads them."""
     w1, w2 = wake.two_wakes(t, en, ready, i_lna, vdd, float(t[-1]))
     return {
         "t_settle_ns": max(w1["t_settle_ns"], w2["t_settle_ns"]),
         "t_wake_ns": max(w1["t_wake_ns"], w2["t_wake_ns"]),
+        "ready_margin_ns": min(w1["ready_margin_ns"], w2["ready_margin_ns"]),
     }
 
 

@@ -75,6 +75,7 @@ bench itself for the transistor wake, and prints:
 | `wake_err_pct` | the larger of the relative errors of the model's t_wake and t_settle against the transistors' | model_agree, at most 10 % (tt) |
 | `t_settle_ns` | model: EN to the LNA current within 2 %, the larger of the two wakes | model_settle, at most 370 ns (tt) |
 | `t_wake_ns` | model: EN to the current within 2 % with READY high | model_wake, at most 500 ns (tt) |
+| `ready_margin_ns` | model: READY less the settling, the smaller of the two wakes | none |
 | `gain_db`, `nf_db` | model: gain and noise figure when READY first rises | model_gain (at least 12 dB), model_nf (at most 6 dB) |
 | `t_settle_tr_ns`, `t_wake_tr_ns` | the transistor wake's figures, for reference | none |
 
@@ -129,6 +130,12 @@ from `make model-sweep` with the parameter files above:
 The wake is longest for EN just after a falling clock edge, where the first whole clock edge is half a
 period away. The margin hardly moves with the phase, because settling and READY both count from the
 same release edge.
+
+The model holds the gain and noise figure at 2.44 GHz alone. The gain over the band was tried as a
+second-order band-pass fitted to the band deck's sweep (2.30 to 2.60 GHz), but the extracted front
+end's gain rises by 1.2 dB across that range at tt with its peak well above it, and the fit ran to the
+edge of its search (5.2 GHz, Q 0.9), so it described nothing that the sweep itself does not. The gain,
+S11 and NF over the band are recorded on transistors instead, by `make plots` (doc/datasheet.md).
 
 ## Planted fault
 
