@@ -86,12 +86,12 @@ The bench runs two simulations at a time, each on one ngspice thread, and takes 
 Extracted core (capacitance only), `make model-params`, which runs
 `signoff sim signoff/skobal.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`:
 
-| corner | model t_settle (ns) | transistors t_settle (ns) | model t_wake (ns) | transistors t_wake (ns) | wake_err_pct | model gain / NF at READY (dB) |
-|---|---|---|---|---|---|---|
-| tt | 310.0 | 304.4 | 389.1 | 389.4 | 1.86 | 17.99 / 3.89 |
-| ss_cold | 355.2 | 370.1 | 389.1 | 389.6 | 4.03 | 17.53 / 3.60 |
-| ss_hot | 348.5 | 336.0 | 389.1 | 389.6 | 3.73 | 17.48 / 5.01 |
-| ff_hot | 269.4 | 253.2 | 389.1 | 389.3 | 6.42 | 18.72 / 3.61 |
+| corner | model t_settle (ns) | transistors t_settle (ns) | model t_wake (ns) | transistors t_wake (ns) | wake_err_pct | model READY margin (ns) | model gain / NF at READY (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 310.2 | 304.4 | 389.1 | 389.4 | 1.90 | 78.9 | 17.99 / 3.89 |
+| ss_cold | 355.3 | 370.4 | 389.1 | 389.6 | 4.07 | 33.8 | 17.53 / 3.60 |
+| ss_hot | 348.5 | 336.0 | 389.1 | 389.6 | 3.73 | 40.6 | 17.48 / 5.01 |
+| ff_hot | 269.4 | 253.2 | 389.1 | 389.3 | 6.42 | 119.7 | 18.72 / 3.61 |
 
 Row model_agree is judged at tt only. The model's settling is within 16 ns of the transistors' at
 every corner, early at ss_cold and late at the others. Its wake is READY's time at every corner,
