@@ -1,14 +1,4 @@
-"""Command line of the balun tool.
-
-    python3 -m balun generate --geometry balun/geometry.toml --kit sky130A \\
-        --out ip/skobal_balun.spice --report build/balun/report.txt \\
-        --touchstone build/balun/skobal_balun.s3p [--corner nom|high|low] [--load 100] [--source-ohm 50]
-    python3 -m balun report --touchstone build/balun/skobal_balun.s3p [--load 40-90j]
-    python3 -m balun coilcheck --netlist ip/skobal_coil.spice
-    python3 -m balun combine --nom N.spice --high H.spice --low L.spice --out ip/skobal_balun.spice
-
-Every error is one line on stderr and exit status 2.
-"""
+"""Command line of the balun tool. Every error is one line on stderr and exit status 2."""
 
 from __future__ import annotations
 
@@ -139,8 +129,8 @@ def generate(args) -> str:
               f"{turns_text(g.turns_s)} {g.ws_um:g} um (centre-tapped, interleaved), spacing {g.s_um:g} um, "
               "met5 + met4 strap",
               f"kit: {st.kit} ({st.tech_file}), RC corner {st.corner}",
-              f"each winding's series Q = {g.q_target:g} at {f0 / 1e9:g} GHz (RQ*); see doc/balun.md"]
-    out.write_text(write_subckt(circuit, netlist_command(args.argv), header, f"{n}:{g.turns_s}"))
+              f"each winding's series Q = {g.q_target:g} at {f0 / 1e9:g} GHz (RQ*)"]
+    out.write_text(write_subckt(circuit, netlist_command(args.argv), header))
 
     # three-port network, Touchstone out and back in
     freqs = touchstone_grid()

@@ -1,13 +1,4 @@
-"""ngspice check of the hand-written coil models (ip/skobal_coil.spice): Q at 2.44 GHz.
-
-A 1 A AC current into the driven end (the bench's outside world), SUB grounded; Q = Im Z / Re Z
-of the driven end's impedance, at each wiring corner that the decks' metal_rc selects (1 high,
-0 nominal, -1 low).  Judged against 10 +- 0.5: skobal_coil at its default L = 1n
-(A driven, B grounded) and one half of skobal_coil_ct at its defaults (A driven, CT grounded,
-B open).  Shown for information: skobal_coil at other L (the substrate shunt, about Rsub, takes
-a loss that grows as (w L)^2), and the centre-tapped coil's differential pair (A driven, B
-grounded, CT open), where each side sees L (1 + K).
-"""
+"""Q of the hand-written coil models at 2.44 GHz, from ngspice .ac at each wiring corner."""
 
 from __future__ import annotations
 

@@ -1,9 +1,4 @@
-"""The balun's figures from its network: terminated insertion loss, imbalance, inductances,
-coupling, leakage, Q and self-resonance; Touchstone (.s3p) out and in through scikit-rf.
-
-Three-port convention (Touchstone and terminations): port 1 = P1, port 2 = S1, port 3 = S2,
-each against ground, with P2, CT and SUB grounded.
-"""
+"""Balun figures from its network, and Touchstone files with ports P1, S1, S2 (P2, CT, SUB grounded)."""
 
 from __future__ import annotations
 

@@ -1,46 +1,4 @@
-"""The balun's geometry: read and check geometry.toml, then lay the windings out.
-
-Layout: square, interleaved N:2N (primary N turns, secondary 2N turns, centre-tapped), N = 1
-or more.  The rings, outer to inner, are N copies of the triplet secondary - primary -
-secondary, all centre lines on a common centre:
-
-    N = 1:  ring 0 S (sec. ring s0)  ring 1 P (p0)  ring 2 S (s1)
-    N = 2:  ring 0 S (s0)  ring 1 P (p0)  ring 2 S (s1)  ring 3 S (s2)  ring 4 P (p1)  ring 5 S (s3)
-
-so every primary ring has a secondary ring on each side.  Each winding is symmetric: its
-path from one end covers the left half (top to bottom) of its outermost ring, changes ring at
-the bottom to the right half (bottom to top) of its next ring, changes ring at the top to the
-left half of the next, and so on to its innermost ring, where it reaches its electrical
-midpoint; the way back to the other end is the mirror image (the other half of each ring,
-innermost to outermost).  Every half ring is run counter-clockwise.  Secondary: half A runs
-S1 -> midpoint = CT, half B runs CT -> S2, so A and B are mirror images.  Primary: P1 -> P2.
-
-Leads: S1 and S2 leave the outermost ring's top gap, P1 and P2 the primary's outer ring's top
-gap (between S1 and S2), both outward with nothing to cross.  CT is the top middle of the
-innermost ring (secondary turns 2N); for N >= 2 its lead runs outward under the rings in met3
-(below the met5 + met4 strap, so no strap is broken) -- not modelled, like all leads.
-
-Ring changes (legs) sit on the vertical axis, at the bottom or top middle; a set of legs at
-one side is a permutation of the lanes (rings), and two of them cross when their order
-reverses.  A ring that runs straight through that side (a winding's midpoint, or CT) crosses
-every leg that jumps over its lane.  At each crossing one conductor stays in met5 alone (over)
-and the other in met4 alone (under); everywhere else met5 is strapped by met4 with via4 arrays.
-Who goes over:
-  primary over secondary (the primary keeps its strap except where it crosses itself);
-  primary over primary: the part nearer P1;
-  secondary half A and half B alternate, A over at the first (bottom, outermost first, then top);
-  a half over itself: the part nearer its first end.
-Angles: each leg is drawn as a straight 45 degree ramp (layout/skobal_balun.py), so two legs,
-one rising and one falling, cross at 90 degrees, and a leg over or under a straight ring at
-45 degrees.  For N = 1 this gives the three crossings X1 (A over B, 90 deg), X2, X3 (the
-primary ring over each secondary leg, 45 deg); for N = 2, seven at the bottom and one at the
-top (see crossings(); the report lists them).
-
-Lengths are on the track centre lines.  A leg's ramp covers its radial run dy diagonally, and
-the two ring arms that it joins stop dy short of the axis between them, so a leg adds
-dy (sqrt 2 - 1) to the rings' length.  The inductance keeps the Manhattan path of the rings
-to the axis and a radial leg (winding_segments).
-"""
+"""Balun geometry: geometry.toml, the rings, the legs and their crossings."""
 
 from __future__ import annotations
 
@@ -188,7 +146,7 @@ class Geometry:
     rings: str = ""
     s_ss_um: float = 0.0     # spacing between two secondary rings (0: spacing_um)
 
-    # --- rings ---
+    # rings
     @property
     def lanes(self) -> list:
         """Ring kinds outer to inner: 'S' secondary, 'P' primary."""
@@ -229,7 +187,7 @@ class Geometry:
         idw = sides[lanes[-1]] - self.width_of_lane(lanes[-1])
         return od, 0.5 * (od + idw)
 
-    # --- paths ---
+    # paths
     def half_rings(self) -> list:
         """Every half ring with its section and electrical positions."""
         out = []
@@ -304,7 +262,7 @@ class Geometry:
             out.append(Crossing(f"X{n}", side, over, under, angle))
         return out
 
-    # --- lengths (um) ---
+    # lengths in um
     def leg_run_um(self, leg: Leg) -> float:
         """The leg's radial run dy."""
         sides = self.sides_um

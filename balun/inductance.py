@@ -1,10 +1,4 @@
-"""Inductances: the paper's L_dc formula for each winding, and Greenhouse segment sums for
-the couplings between windings, secondary halves and substrate eddy loops.
-
-Greenhouse's method (partial inductances of straight bars, summed with the sign of the
-currents' directions) gives every mutual of the square layout from the same segment list;
-the couplings k = M / sqrt(L L') taken from it scale the paper's L_dc values.
-"""
+"""L_dc of each winding, and Greenhouse segment sums for the couplings."""
 
 from __future__ import annotations
 

@@ -1,28 +1,4 @@
-"""The kit's metal stack, read from the kit's own Magic technology file.
-
-Every figure the model uses from the process comes from
-$PDK_ROOT/<kit>/libs.tech/magic/<kit>.tech, section `extract` (and `drc` for the via4
-pitch).  Nothing here is a typed-in copy: each value is parsed and its file, line and text
-are kept in `MetalStack.sources` so the report can cite them.
-
-  met4/met5 height above substrate and thickness   extract: `height allm4|allm5 <h> <t>`
-  via4 height (the met4-met5 oxide)                extract: `height v4 <h> <t>`
-  sheet resistance, mOhm/sq                        extract: `resist (allm4)/metal4 <r>`
-  via4 resistance per cut, mOhm                    extract: `contact via4 <r>`
-  p-well/substrate sheet resistance, mOhm/sq       extract: `resist (pwell,isosub)/well <r>`
-  met4 area and fringe capacitance to substrate    extract: `defaultareacap|defaultperimeter allm4`
-  met5 fringe capacitance to substrate             extract: `defaultperimeter allm5`
-  met5 and met4 sidewall coupling, aF*um/um, offset extract: `defaultsidewall allm5|allm4 <c> <o>`
-  met5-over-met4 overlap, aF/um^2                  extract: `defaultoverlap allm5 metal5 allm4 metal4`
-  via4 cut pitch                                   drc: `width v4/m4` + `spacing v4 v4` (nm)
-  met5 minimum width and spacing                   drc: `width allm5,...`, `spacing allm5 ...`
-  oxide relative permittivity                      derived: areacap(met4) * height(met4) / eps0
-  substrate time constant Rsub * Cox                the kit's spiral inductor models (see
-                                                   read_inductor_substrate)
-
-Magic counts a sidewall coupling as cap * length / (separation + offset) (its extractor's
-extSideCommon), so the same form is used here.
-"""
+"""Metal stack read from the kit's Magic technology file, with each value's file, line and text kept for the report."""
 
 from __future__ import annotations
 

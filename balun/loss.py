@@ -1,9 +1,4 @@
-"""Coil Q and the balun's loss in a given termination or in the front end itself.
-
-Two losses are given. The transducer loss is the power available from the source over the power
-that the loads take, so it holds the mismatch at the input. The dissipative loss is the power that
-enters the network over the power that leaves it, which is what a lossless input match would leave.
-"""
+"""Coil Q, and the balun's transducer and dissipative loss."""
 
 from __future__ import annotations
 

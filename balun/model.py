@@ -1,13 +1,5 @@
-"""The balun's three-port lumped model, one function per part.
-
-Each winding section (primary; secondary halves A = S1-CT and B = CT-S2) is
-    RQ -- L1 -- (R1 || (R11 + L11))
-after equations (1) to (3) of section 3 of "Analysis and Modeling of Broadband CMOS Monolithic
-Balun up to Millimeter-Wave Frequencies".  R1 and the branch share the current at DC, so
-R_dc = R1 R11 / (R1 + R11) and L_dc = L1 + (R1 / (R1 + R11))^2 L11; at high frequency L11
-blocks the branch and R1 alone carries the current.  RQ sets the winding's series Q to the
-target (10 at 2.44 GHz) and leaves R1, L1, R11 and L11 as they are.
-"""
+"""The balun's three-port lumped model, after section 3 of "Analysis and Modeling of Broadband CMOS
+Monolithic Balun up to Millimeter-Wave Frequencies"."""
 
 from __future__ import annotations
 

@@ -1,9 +1,4 @@
-"""A small linear network (R, L, C and inductor couplings K) and its nodal solution in numpy.
-
-Modified nodal analysis: node voltages plus one branch current per inductor, so coupled
-inductors enter as V(a) - V(b) - j w sum_k M_jk I_k = 0.  Port impedance matrices come from
-injecting a unit current at each port with the other ports open.
-"""
+"""Small R, L, C, K network solved by modified nodal analysis."""
 
 from __future__ import annotations
 
