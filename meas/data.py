@@ -1,9 +1,4 @@
-"""Reading the column files that the benches write with ngspice's wrdata.
-
-The decks set wr_singlescale and wr_vecnames, so the first line names the columns: the scale
-(frequency or time) and then each vector; a complex vector takes two columns (real, imaginary), each
-headed by its name. Anything else is an error with a clear message, never a silent zero.
-"""
+"""Column files written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
 import numpy as np
 
 

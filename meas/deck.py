@@ -1,10 +1,4 @@
-"""A plot-only deck run under the corner header and cells of a signoff run.
-
-signoff writes each run's deck (run.sp) as its corner header, ending in `.include cells.spice`, then
-the bench. The header and that cells file are kept, and the bench is replaced by another deck whose
-includes are made absolute. An include that defines a subcircuit already in the cells file is
-dropped, as signoff drops the deck's own copies of its cells.
-"""
+"""A plot-only deck run under a signoff run's corner header and cells file."""
 import re
 from pathlib import Path
 

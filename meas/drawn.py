@@ -1,11 +1,6 @@
-"""The drawn balun's capacitance against its lumped model.
+"""Magic's capacitance of the drawn balun against its lumped model.
 
     python3 -m meas.drawn [EXTRACTED [MODEL]]     default: $SIGNOFF_NETLIST, ip/skobal_balun.spice
-
-Magic extracts no inductance, but its capacitance of the drawn windings can be held against the
-model's: the coupling between the primary and the secondary (CK1..CK4, CKT1, CKT2), and each
-winding's oxide capacitance (COX_*) against Magic's capacitance to the substrate. Prints
-"name = value" lines; a missing or garbled netlist stops with a message and exit 1.
 """
 import os
 import re

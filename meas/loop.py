@@ -1,17 +1,13 @@
-"""Loop gain by Tian's two-sided probe, its margins, and the servo error's zero crossings.
-
-The probe at the break: a 0 V source Vi with its + end on the load side (x) and its - end on the
-driver side, and a 0 A source Ii injecting into x. Run 1 puts ac 1 on Vi, run 2 ac 1 on Ii; each gives
-v = V(x) and i = I(Vi) (ngspice's sign: current into the + end). Then
-  T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2))
-with T > 0 at low frequency for a negative-feedback loop (closed loop ~ 1 / (1 + T)).
-"""
+"""Loop gain by Tian's two-sided probe, its margins and the servo error's zero crossings."""
 import numpy as np
 
 from .data import MeasurementError
 
 
 def tian(v1, i1, v2, i2):
+    """T from the two runs of the probe: Vi (0 V, + end on the load side x) carries ac 1 in run 1 and
+    Ii (0 A into x) in run 2, each giving v = V(x) and i = I(Vi). T > 0 at low frequency for a
+    negative-feedback loop."""
     v1, i1, v2, i2 = (np.asarray(a, dtype=complex) for a in (v1, i1, v2, i2))
     d = 2 * (i1 * v2 - v1 * i2) + v1 + i2
     return -1.0 / (1.0 - 1.0 / d)

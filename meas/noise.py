@@ -1,10 +1,4 @@
-"""Noise figure from ngspice's .noise with a noiseless source resistor.
-
-The bench's source resistor carries noisy=0, so inoise_spectrum (V/sqrt(Hz), referred to the source's
-EMF) holds the circuit's noise only; the source's own 4 k T0 Rs with T0 = 290 K is added here, which gives
-the standard noise figure at any bench temperature:
-  F = 1 + inoise^2 / (4 k T0 Rs)
-"""
+"""Noise figure from ngspice's .noise with a noiseless source resistor."""
 import numpy as np
 
 from .data import MeasurementError
@@ -14,7 +8,9 @@ T0 = 290.0
 
 
 def nf_db(inoise, rs=50.0):
-    """Noise figure in dB from the input-referred noise density (V/sqrt(Hz)) of the circuit alone."""
+    """Noise figure in dB from the circuit's own input-referred noise density (V/sqrt(Hz), referred to
+    the source's EMF). The source's 4 k T0 Rs at T0 = 290 K is added here, so the figure is the standard
+    one at any bench temperature."""
     inoise = np.asarray(inoise, dtype=float)
     if rs <= 0:
         raise MeasurementError("source resistance must be positive")

@@ -1,9 +1,6 @@
 """Figures of the skobal benches, from the files their decks write in $SIGNOFF_DIR.
 
-    python3 -m meas.post BENCH [DIR]      BENCH: rf noise loop whole sleep powerup powerup_late servo_step
-
-Prints "name = value" lines for signoff; any missing or garbled input stops with a message and exit 1,
-so no figure is ever printed from a run that did not give it.
+    python3 -m meas.post BENCH [DIR]
 """
 import os
 import sys

@@ -1,19 +1,12 @@
-"""RF figures: gain from the available input voltage, S11 and the output imbalance.
-
-The rf bench drives RFIN from an EMF of 2 V (ac) through 50 ohm, so the available input voltage is 1 V:
-  gain_db = 20 log10 |V(OUTP) - V(OUTN)|
-  S11     = (V(RFIN) - 1): with EMF 2 through Rs, V(RFIN) = 2 Zin / (Zin + Rs), so V - 1 = Gamma.
-Imbalance from r = -V(OUTP) / V(OUTN): a perfect balun gives r = 1. The phase error is |arg r|, taken
-in (-180, 180], so it never wraps at the cut; swapping the outputs gives 1/r, with the same |arg| and
-|20 log10 |r||.
-"""
+"""Gain, S11 and output imbalance of the rf bench."""
 import numpy as np
 
 from .data import MeasurementError
 
 
 def imbalance(vp, vn):
-    """(phase_imb_deg, amp_imb_db) of two complex output voltages."""
+    """(phase_imb_deg, amp_imb_db) from r = -V(OUTP) / V(OUTN). The phase is |arg r| in (-180, 180], so it
+    never wraps at the cut, and swapped outputs give the same figures."""
     vp = np.asarray(vp, dtype=complex)
     vn = np.asarray(vn, dtype=complex)
     if np.any(vn == 0) or np.any(vp == 0):
@@ -31,7 +24,7 @@ def gain_db(vp, vn, v_avail=1.0):
 
 
 def s11_db(vin, emf=2.0):
-    """S11 in dB at each point, from the input node voltage with the given EMF through Rs."""
+    """S11 in dB at each point. With an EMF of 2 V through Rs, V(RFIN) - 1 is Gamma."""
     gamma = np.asarray(vin, dtype=complex) * (2.0 / emf) - 1.0
     return 20 * np.log10(np.maximum(np.abs(gamma), 1e-12))
 

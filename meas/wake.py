@@ -1,11 +1,4 @@
-"""Wake-up figures from a transient: LNA settling, READY, the wake time and the margin.
-
-Settling is the LAST exit from the +-2% band around the final current (a first entry would hide
-ringing). The final current is the mean over a window at the end of the wake; a final current under
-`i_min` is a dead bias and fails (a flat leakage current would otherwise "settle" at once).
-  t_wake   = max(settling time, READY time) - EN time: enable to current within 2% with READY high
-  margin   = READY time - settling time: READY must not rise before the bias has settled
-"""
+"""Wake-up figures from a transient: LNA settling, READY, the wake time and the margin."""
 import numpy as np
 
 from .data import MeasurementError
@@ -40,7 +33,8 @@ def rise_time(t, v, level, t_from):
 
 
 def settle_time(t, i, t_start, t_end, final, band=0.02):
-    """Last time in [t_start, t_end] at which i lies outside final*(1 +- band); t_start if never."""
+    """Last time in [t_start, t_end] at which i lies outside final*(1 +- band); t_start if never.
+    The last exit is taken, not the first entry, which would hide ringing."""
     t = np.asarray(t, dtype=float)
     i = np.asarray(i, dtype=float)
     sel = (t >= t_start) & (t <= t_end)
@@ -59,7 +53,8 @@ def settle_time(t, i, t_start, t_end, final, band=0.02):
 
 
 def wake(t, i_lna, ready, t_en, t_end, final_window, vdd, i_min):
-    """Figures of one wake: dict with t_wake_ns, ready_margin_ns, i_final, t_settle_ns, t_ready_ns."""
+    """Figures of one wake: dict with t_wake_ns, ready_margin_ns, i_final, t_settle_ns, t_ready_ns.
+    A final current under i_min is a dead bias and fails, since flat leakage would settle at once."""
     final = mean_over(t, i_lna, *final_window)
     if final < i_min:
         raise MeasurementError(f"final LNA current {final:.3g} A is below {i_min:.3g} A: dead bias")
