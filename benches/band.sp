@@ -1,21 +1,27 @@
 skobal band deck: S11, gain and noise figure from 2.3 to 2.6 GHz, for the datasheet's plots
-* Not a sign-off bench. doc/plots.py runs it under the corner header and cells of a signoff run of
-* bench rf, which has the same sources and loads. Rs is noiseless, as in the noise bench.
+* Not a sign-off bench. doc/plots.py runs it under the corner header and cells of a signoff run of rf.
 .include ../ip/skobal_balun.spice
 .include ../ip/skobal_coil.spice
 .include ../ip/skobal_opamp.spice
 .include ../ip/skobal_core.spice
 .include ../ip/skobal_ref.spice
 .include ../ip/skobal_afe.spice
+
+* supplies and enables
 Vdda vdda 0 {vdd}
 Vddrf vddrf 0 {vdd}
 Ven en_s 0 {vdd}
 Ren en_s en 1k
+
+* antenna, noiseless Rs
 Vs src 0 dc 0 ac 2
 Rs src rfin 50 noisy=0
+
+* front end and mixer loads
 X1 rfin outp outn vdda vddrf 0 en en en skobal_afe
 Clp outp 0 200f
 Cln outn 0 200f
+
 .control
 set num_threads=1
 set wr_singlescale

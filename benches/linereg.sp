@@ -1,27 +1,24 @@
 skobal linereg bench: LNA current against the supply, .dc, for the power-on reset's trip
-* skobal_afe awake (every enable high) with all three supplies on one swept source (each pin through its
-* own 0.1 ohm), EN through 1 kohm. The LNA current is the current of the VDDRF pin.
-* Figures:
-*   i_lna_full_ma  the LNA current at the corner's supply {vdd}
-*   v_lna_2pct_v   the lowest supply from which the LNA current stays within 2% of i_lna_full_ma all the way
-*                  up to {vdd} (sweep 1.00 V to {vdd} in 5 mV steps): READY may rise once the power-on reset
-*                  releases, so every supply's trip must lie above this
-* A check that fails prints ERROR and quits before any figure.
 .include ../ip/skobal_balun.spice
 .include ../ip/skobal_coil.spice
 .include ../ip/skobal_opamp.spice
 .include ../ip/skobal_core.spice
 .include ../ip/skobal_ref.spice
 .include ../ip/skobal_afe.spice
+
+* one swept source for all three supplies
 Vsup sup 0 {vdd}
 Rsa sup vdda 0.1
 Rsrf sup vddrf_s 0.1
 Vmrf vddrf_s vddrf 0
 Ren sup en 1k
+
+* front end and loads
 Rs rfin 0 50
 X1 rfin outp outn vdda vddrf 0 en en en skobal_afe
 Clp outp 0 200f
 Cln outn 0 200f
+
 .control
 op
 let vd = v(sup)
@@ -49,7 +46,8 @@ if outb[0] lt 0.5
   echo "ERROR: the LNA current is within 2% already at 1.00 V: the sweep does not reach low enough"
   quit 1
 end
-* the last point outside the band, walking up; the next one is where it stays inside
+
+* lowest supply of the 2% band
 let k = n - 1
 while outb[k] lt 0.5
   let k = k - 1

@@ -1,22 +1,9 @@
 skobal_opamp: open-loop gain, unity-gain phase margin, current and unity-gain step
-* Every copy: supply {vdd} from its own source, IBIAS = 10 uA into the pin from an ideal source (the outside
-* PMOS mirror), load 100 fF plus 2 kohm in series with 6 pF on OUT.
-* Open loop, copies 1 to 5 at (input common mode, output): (1.1, 0.7) (0.9, 0.3) (0.9, 1.1) (1.3, 0.3) (1.3, 1.1) V.
-* The DC path is closed through 1 GH from OUT (plus a DC source setting OUT below the common mode) to INN,
-* and INN is held to AC ground by 1 F, so above 1 Hz OUT/(INP - INN) is the open-loop gain A.
-* Figures (the worst of the five copies):
-*   a0_db       |A| at 1 Hz in dB
-*   gbw_mhz     frequency of |A| = 1, interpolated in log frequency between points (40 a decade)
-*   pm_deg      180 + phase of A at that frequency (unity-gain feedback)
-*   i_opamp_ua  supply current plus IBIAS
-* Copy s, unity-gain follower driven through 1 kohm: INP steps 0.9 -> 1.1 V at 1 us and back at 3 us, 1 ns edges.
-*   t_settle_ns the longer of the two times from INP crossing 1.0 V to OUT's last sample outside 2% of the
-*               step (4 mV) around its final value (mean of the last 50 ns before the next edge)
-* Copy z, EN low and IBIAS off: i_off_na its supply current, vout_off_mv its OUT.
-* A check that fails prints ERROR and quits before any figure.
 
 .param lbig=1e9 cbig=1
 
+* open-loop copy
+* 1 GH and 1 F close the DC path only, so above 1 Hz OUT/(INP - INN) is the open-loop gain.
 .subckt olcopy vdda out inp inn params: vcm=1.1 vout=0.7
 ven en 0 {vdd}
 ib vdda ibias 10u
@@ -30,6 +17,7 @@ rl out ol 2k
 cl ol 0 6p
 .ends olcopy
 
+* five (common mode, output) points
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vdd3 vdd3 0 {vdd}
@@ -69,7 +57,7 @@ if (vsup lt 1.5) or (vsup gt 2.1)
   echo "ERROR: supply in the operating point is $&vsup V, not a corner's VDD"
   quit 1
 end
-* each open-loop copy must sit at its output level (a copy out of its range fails here)
+* open-loop copies at their output levels
 let e1 = abs(v(out1) - 0.7)
 let e2 = abs(v(out2) - 0.3)
 let e3 = abs(v(out3) - 1.1)

@@ -1,25 +1,4 @@
 skobal_por: power-on reset on ramps of the three supplies, in several orders
-* Six copies of the cell, each with its own three supplies (ideal ramps through 10 ohm), every node at 0 V
-* at t = 0 (uic). Ramps go from 0 V to {vdd}:
-*   c1  all three together, 1 us (10 us to 11 us)
-*   c2  all three together, 1 ms (10 us to 1.01 ms)
-*   c3  VDDD first, 1 us at 10 us; VDDA and VDDRF late, 1 us at 100 us
-*   c4  VDDD first, 1 ms from 10 us; VDDA and VDDRF late, 1 ms from 1.1 ms
-*   c5  VDDA and VDDRF first, 1 ms from 10 us; VDDD late, 1 ms from 1.1 ms
-*   c6  VDDD and VDDA, 1 us at 10 us; VDDRF late, 1 ms from 1.1 ms
-* Two transients: c1 is judged on a 40 us run with a 2 ns step (its ramp crosses 1.0 V to 1.3 V in
-* 170 ns, three samples on the long run's 50 ns step); c2 to c6 and the current on a 2.3 ms run, 50 ns step.
-* Deadline: 30 us for c1, 2.2 ms for the others; the run goes on for 10 us (c1) or 0.1 ms after it.
-* Release: the sample after the last one with POR at or above VDDD/2 while VDDD >= 1.0 V.
-* Figures:
-*   por_trip_v     the least, over the six cases, of the lowest supply at release
-*   por_trip_hi_v  the greatest, over the 1 ms cases (c2, c4, c5), of the lowest supply at release
-*   por_ok         1 if, in every case: POR >= 0.8 VDDD at every sample with VDDD >= 1.0 V and any supply
-*                  below 1.3 V; POR released before the deadline; and POR below 0.1 VDDD from the deadline to the end
-*                  (no second reset). Below VDDD = 1.0 V no logic reads POR, so no sample there is judged.
-*   t_por_us       c1: from the end of the 1 us ramp to release (negative: released before the ramp ends)
-*   i_por_ua       c2: total current of the three supplies, mean over 2.2 ms to 2.3 ms (released)
-* A check that fails prints ERROR and quits before any figure.
 
 .param t0=10u tf=1u ts=1m tl=1.1m
 .param vd={vdd}
@@ -31,40 +10,44 @@ rrf prf rf 10
 xp d a rf 0 por skobal_por
 .ends porcopy
 
-* c1
+* c1, all together, 1 us
 vd1 d1 0 pwl(0 0 {t0} 0 {t0+tf} {vd})
 va1 a1 0 pwl(0 0 {t0} 0 {t0+tf} {vd})
 vr1 r1 0 pwl(0 0 {t0} 0 {t0+tf} {vd})
 x1 d1 a1 r1 por1 dd1 da1 drf1 porcopy
-* c2
+
+* c2, all together, 1 ms
 vd2 d2 0 pwl(0 0 {t0} 0 {t0+ts} {vd})
 va2 a2 0 pwl(0 0 {t0} 0 {t0+ts} {vd})
 vr2 r2 0 pwl(0 0 {t0} 0 {t0+ts} {vd})
 x2 d2 a2 r2 por2 dd2 da2 drf2 porcopy
-* c3
+
+* c3, VDDD first, 1 us
 vd3 d3 0 pwl(0 0 {t0} 0 {t0+tf} {vd})
 va3 a3 0 pwl(0 0 100u 0 101u {vd})
 vr3 r3 0 pwl(0 0 100u 0 101u {vd})
 x3 d3 a3 r3 por3 dd3 da3 drf3 porcopy
-* c4
+
+* c4, VDDD first, 1 ms
 vd4 d4 0 pwl(0 0 {t0} 0 {t0+ts} {vd})
 va4 a4 0 pwl(0 0 {tl} 0 {tl+ts} {vd})
 vr4 r4 0 pwl(0 0 {tl} 0 {tl+ts} {vd})
 x4 d4 a4 r4 por4 dd4 da4 drf4 porcopy
-* c5
+
+* c5, VDDA and VDDRF first, 1 ms
 vd5 d5 0 pwl(0 0 {tl} 0 {tl+ts} {vd})
 va5 a5 0 pwl(0 0 {t0} 0 {t0+ts} {vd})
 vr5 r5 0 pwl(0 0 {t0} 0 {t0+ts} {vd})
 x5 d5 a5 r5 por5 dd5 da5 drf5 porcopy
-* c6
+
+* c6, VDDRF last, 1 ms
 vd6 d6 0 pwl(0 0 {t0} 0 {t0+tf} {vd})
 va6 a6 0 pwl(0 0 {t0} 0 {t0+tf} {vd})
 vr6 r6 0 pwl(0 0 {tl} 0 {tl+ts} {vd})
 x6 d6 a6 r6 por6 dd6 da6 drf6 porcopy
 
 .control
-* pass 1: a 40 us transient on a 2 ns step for c1, whose 1 us ramp crosses 1.0 V to 1.3 V in 170 ns;
-* pass 2: the 2.3 ms transient on a 50 ns step for c2 to c6 (and the current).
+* c1 gets its own 40 us run on a 2 ns step, because its ramp crosses 1.0 V to 1.3 V in 170 ns.
 foreach pass 1 2
   if $pass eq 1
     tran 2n 40u 0 2n uic

@@ -9,6 +9,8 @@ skobal powerup bench: all three supplies ramp together with EN already high, tra
 .include ../build/rtl/skobal_seq_cells.spice
 .include ../ip/skobal_ctl.spice
 .include ../ip/skobal_top.spice
+
+* clock
 Vclk clk_s 0 PULSE(0 {vdd} 10n 1n 1n 14.625n 31.25n)
 Rclk clk_s clk 50
 
@@ -23,6 +25,7 @@ Xa rfin_a outp_a outn_a en_a clk ready_a vdda_a vddd_a vddrf_a 0 skobal_top
 Clpa outp_a 0 200f
 Clna outn_a 0 200f
 Crdya ready_a 0 20f
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -9,6 +9,8 @@ skobal powerup bench: VDDD ramps first, VDDA and VDDRF follow, EN already high, 
 .include ../build/rtl/skobal_seq_cells.spice
 .include ../ip/skobal_ctl.spice
 .include ../ip/skobal_top.spice
+
+* clock
 Vclk clk_s 0 PULSE(0 {vdd} 10n 1n 1n 14.625n 31.25n)
 Rclk clk_s clk 50
 
@@ -23,6 +25,7 @@ Xb rfin_b outp_b outn_b en_b clk ready_b vdda_b vddd_b vddrf_b 0 skobal_top
 Clpb outp_b 0 200f
 Clnb outn_b 0 200f
 Crdyb ready_b 0 20f
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,8 +1,4 @@
 skobal sleep bench: supply current asleep, clock running, transient
-* skobal_top with the sequencer as synthesised kit cells; EN low from t = 0 resets the logic through
-* its inputs (no reliance on an operating point), the 32 MHz clock runs throughout (50 ohm, 1 ns edges).
-* gmin is lowered to 1e-15 S: the default 1e-12 S across every junction draws more than the cells leak.
-* meas/post.py (sleep) averages the current of all three supplies over the last ten clock periods.
 .include ../ip/skobal_balun.spice
 .include ../ip/skobal_coil.spice
 .include ../ip/skobal_opamp.spice
@@ -13,19 +9,29 @@ skobal sleep bench: supply current asleep, clock running, transient
 .include ../build/rtl/skobal_seq_cells.spice
 .include ../ip/skobal_ctl.spice
 .include ../ip/skobal_top.spice
+
+* supplies
 Vdda vdda 0 PWL(0 0 100n {vdd})
 Vddd vddd 0 PWL(0 0 100n {vdd})
 Vddrf vddrf 0 PWL(0 0 100n {vdd})
+
+* clock and enable
+* EN is low from t = 0, so the logic is reset through its inputs and not by an operating point.
 Vclk clk_s 0 PULSE(0 {vdd} 10n 1n 1n 14.625n 31.25n)
 Rclk clk_s clk 50
 Ven en_s 0 0
 Ren en_s en 1k
+
+* ip and loads
 Rs rfin 0 50
 X1 rfin outp outn en clk ready vdda vddd vddrf 0 skobal_top
 Clp outp 0 200f
 Cln outn 0 200f
 Crdy ready 0 20f
+
+* The default gmin of 1e-12 S across every junction draws more than the cells leak, so it is lowered.
 .option gmin=1e-15
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,25 +1,8 @@
 skobal_ref start-up: three starts of the reference into its load
-* Load of each copy: a diode-connected pfet_01v8 W=4 L=1 from VDDA (the core's mirror input) and 50 fF of wire
-* on IREF; a 0 V source in series with the load reads IREF. EN comes from a source through 1 kohm, 1 ns edges.
-* Copy a: supplies ramped from 0 V in 10 us with every node at 0 V (uic) and EN high (EN follows the supply).
-* Copy b: as a, then EN low for 5 us (15 us to 20 us), then high.
-* Copy c: as a, then EN low for 20 ns (at 15 us) and for 50 ns (at 17 us), then high.
-* Each copy has its own supply source (same ramp), so that copy b's sleep current can be read.
-* Figures (final = mean IREF over 21.95 us to 22 us):
-*   iref_ua       the least final IREF of the three copies
-*   iref_err_pct  the largest |final - warm|/warm, warm being the operating point with EN high
-*   startup_pct   start-up circuit current (its pull-up stack and its injecting device) over IREF, over the
-*                 last 50 ns, worst copy
-*   t_ref_ns      the longest time from the EN pin crossing VDD/2 on a rise (b at 20 us, c at 15.02 and 17.05 us)
-*                 to the last sample outside 2% of that segment's final IREF (samples 0.25 ns apart at most)
-*   t_ramp_ns     copy a: from the end of the supply ramp to the last sample outside 2% of its final IREF
-*                 (0 when IREF is already inside the band as the ramp ends)
-*   i_sleep_na    copy b: cell and load current from its supply, mean over 19 us to 20 us (EN low)
-* Every window and crossing is checked; a check that fails prints ERROR and quits before any figure.
 
 .param tramp=10u
 
-* copy a
+* copy a, supply ramp with EN high
 vena ensa 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rena ensa ena 1k
 vdda vdda 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -28,7 +11,7 @@ vma irefa la 0
 xla la la vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwa irefa 0 50f
 
-* copy b
+* copy b, 5 us sleep
 venb ensb 0 dc {vdd} pwl(0 0 {tramp} {vdd} 15u {vdd} 15.001u 0 20u 0 20.001u {vdd})
 renb ensb enb 1k
 vddb vddb 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -37,7 +20,7 @@ vmb irefb lb 0
 xlb lb lb vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwb irefb 0 50f
 
-* copy c
+* copy c, 20 ns and 50 ns EN-low pulses
 venc ensc 0 dc {vdd} pwl(0 0 {tramp} {vdd} 15u {vdd} 15.001u 0 15.020u 0 15.021u {vdd}
 + 17u {vdd} 17.001u 0 17.050u 0 17.051u {vdd})
 renc ensc enc 1k
@@ -48,7 +31,7 @@ xlc lc lc vddc vddc sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8
 cwc irefc 0 50f
 
 .control
-* ---- warm: operating point with EN high (dc values of the sources) ----
+* warm operating point, EN high
 op
 let warm_a = -i(vma)
 let warm_b = -i(vmb)
@@ -63,7 +46,7 @@ if (warm_a lt 1e-6) or (warm_b lt 1e-6) or (warm_c lt 1e-6)
   quit 1
 end
 
-* ---- transient from every node at 0 V ----
+* transient from every node at 0 V
 save vdda ena enb enc i(vma) i(vmb) i(vmc) i(vddb)
 save @m.xa.xmpu8.msky130_fd_pr__pfet_01v8[id] @m.xa.xmsu.msky130_fd_pr__nfet_01v8[id]
 save @m.xb.xmpu8.msky130_fd_pr__pfet_01v8[id] @m.xb.xmsu.msky130_fd_pr__nfet_01v8[id]
@@ -81,9 +64,9 @@ end
 let ia = -i(vma)
 let ib = -i(vmb)
 let ic = -i(vmc)
-* final values: mean of the last 50 ns
+* final values, last 50 ns
 let lastw = tt ge 21.95e-6
-* sleep current of copy b (cell and load from its own supply), mean from 19 us to 20 us
+* sleep current of copy b
 let ws = (tt gt 19e-6) * (tt lt 19.999e-6)
 let isl = mean(-i(vddb) * ws) / mean(ws)
 let fin_a = mean(ia * lastw) / mean(lastw)
@@ -94,16 +77,16 @@ if mean(lastw) * n lt 10
   quit 1
 end
 
-* start-up circuit current (pull-up stack and injecting device), last 50 ns
+* start-up current, last 50 ns
 let su_a = mean((abs(@m.xa.xmpu8.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xa.xmsu.msky130_fd_pr__nfet_01v8[id])) * lastw) / mean(lastw)
 let su_b = mean((abs(@m.xb.xmpu8.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xb.xmsu.msky130_fd_pr__nfet_01v8[id])) * lastw) / mean(lastw)
 let su_c = mean((abs(@m.xc.xmpu8.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xc.xmsu.msky130_fd_pr__nfet_01v8[id])) * lastw) / mean(lastw)
 
-* ---- time to settle after each EN rise: [rise window start, window end, copy, final value] ----
+* settling after each EN rise
 let half = op1.vsup / 2
 let ten_b = v(enb)
 let ten_c = v(enc)
-* EN pin crossing VDD/2 rising, first sample after each edge; sentinel 1 s if none
+* EN rises at the pin, 1 s if none
 let m = (tt gt 19.9e-6) * (tt lt 21e-6) * (ten_b gt half)
 let tr_b = vecmin(tt * m + (1 - m))
 let m = (tt gt 15.01e-6) * (tt lt 16e-6) * (ten_c gt half)
@@ -114,7 +97,7 @@ if (tr_b gt 0.5) or (tr_c1 gt 0.5) or (tr_c2 gt 0.5)
   echo "ERROR: an EN rise was not found at the EN pin"
   quit 1
 end
-* EN must have gone low at the pin before each rise (the pulse reached the cell)
+* EN-low pulses reach the cell
 let m = (tt gt 15e-6) * (tt lt tr_c1) * (ten_c lt half)
 let m2 = (tt gt 17e-6) * (tt lt tr_c2) * (ten_c lt half)
 let m3 = (tt gt 15e-6) * (tt lt tr_b) * (ten_b lt half)
@@ -122,7 +105,7 @@ if (vecmax(m) lt 0.5) or (vecmax(m2) lt 0.5) or (vecmax(m3) lt 0.5)
   echo "ERROR: an EN-low pulse did not reach VDD/2 at the EN pin"
   quit 1
 end
-* final of the first c segment: mean of its last 50 ns (16.95 us to 17 us)
+* final of the first c segment
 let w1 = (tt gt 16.95e-6) * (tt lt 17e-6)
 if mean(w1) * n lt 10
   echo "ERROR: too few samples before the second EN pulse"
@@ -138,12 +121,12 @@ if live gt 0.5
   let ts_c1 = vecmax(tt * o) - tr_c1
   let o = (tt gt tr_c2) * (abs(ic - fin_c) gt 0.02 * fin_c)
   let ts_c2 = vecmax(tt * o) - tr_c2
-  * each rise starts from an off reference, so IREF must be outside the band just after it
+  * Every rise starts from an off reference, so IREF must be outside the band just after it.
   if (ts_b lt 0) or (ts_c1 lt 0) or (ts_c2 lt 0)
     echo "ERROR: IREF was inside its 2% band at an EN rise, so EN low did not turn it off"
     quit 1
   end
-  * end of the supply ramp: first sample with VDDA at 99.9% of its final value
+  * ramp end at 99.9% of VDDA
   let m = v(vdda) ge 0.999 * op1.vsup
   let t_sup = vecmin(tt * m + (1 - m))
   let o = (tt gt t_sup) * (abs(ia - fin_a) gt 0.02 * fin_a)
@@ -153,7 +136,7 @@ if live gt 0.5
   end
 end
 
-* ---- figures ----
+* figures
 let fmin = fin_a
 if fin_b lt fmin
   let fmin = fin_b
