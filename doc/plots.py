@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""The datasheet's plots and figures at tt, extracted core and schematic: python3 doc/plots.py [--reuse]."""
+"""The datasheet's plots and figures at tt, extracted core and schematic.
+
+    python3 doc/plots.py [--reuse]
+"""
 import argparse
 import math
 import os

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Draws skobal_balun from balun/geometry.toml: the rings, legs and crossings that the balun tool
-models (balun/geometry.py), met5 strapped by met4, in GDS.
+"""Draws skobal_balun in GDS from balun/geometry.toml, as the balun tool models it.
 
     $PYTHON_EXE layout/skobal_balun.py --geometry balun/geometry.toml --out build/gds/skobal_balun.gds
 """

@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
-"""Write a Yosys netlist of sky130_fd_sc_hd cells (write_json) as one SPICE subcircuit.
+"""Yosys write_json netlist of sky130_fd_sc_hd cells as one SPICE subcircuit.
 
-Usage: cells_to_spice.py NETLIST.json KIT.spice OUT.spice TOP "COMMAND"
+    cells_to_spice.py NETLIST.json KIT.spice OUT.spice TOP "COMMAND"
 
-The subcircuit is .subckt TOP VDDD VSS <the module's ports, upper case, in order>. Each kit
-cell takes its ports in the order of its .subckt in KIT.spice, with VPWR and VPB on VDDD and
-VGND and VNB on VSS. It stops with an error on anything it cannot write faithfully: a cell
-not in the kit, a latch or a flop without reset, a constant left on a pin, two ports on one
-net, a cell pin left open (but a tie cell's unused side).
+It stops on anything it cannot write faithfully: a cell not in the kit, a latch, a flop without reset,
+a constant left on a pin, two ports on one net, or an open cell pin other than a tie cell's unused side.
 """
 
 import json

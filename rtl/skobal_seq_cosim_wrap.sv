@@ -1,7 +1,5 @@
-// skobal_seq_cosim_wrap: skobal_seq with one input vector and one output vector, for
-// ngspice's d_cosim. The vlnggen script orders a model's ports its own way; within one
-// vector, d_cosim takes the first node of the A-element's list as the most significant bit.
-// So the SPICE element lists  [clk rst_n]  and  [ref_en servo_en core_en ready].
+// d_cosim takes the first node of an A-element's vector as the most significant bit, and vlnggen
+// orders a model's ports its own way, so the ports are packed into one vector each way.
 
 `timescale 1ns / 1ps
 

@@ -1,5 +1,3 @@
-"""Tests of the balun tool (balun/) and the coil models (ip/skobal_coil.spice)."""
-
 import cmath
 import math
 import os

@@ -1,4 +1,3 @@
-"""Tests of the drawn balun's capacitance against its model (meas/drawn.py) and of its layout script."""
 import os
 import subprocess
 import sys

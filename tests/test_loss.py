@@ -1,6 +1,3 @@
-"""Tests of the datasheet's coil Q and balun loss (balun/loss.py, balun/coil.py) and of the plot
-decks' assembly (meas/deck.py)."""
-
 import math
 from pathlib import Path
 

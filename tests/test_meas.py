@@ -1,4 +1,3 @@
-"""Tests of the bench measurements (meas/): known answers, both orders, and bad inputs that must fail."""
 import math
 import os
 
@@ -11,7 +10,7 @@ from meas.data import MeasurementError, read_columns
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-# ---- imbalance (the +-180 degree cut) -------------------------------------------------------------
+# imbalance (the +-180 degree cut)
 def _pair(phase_err_deg, amp_err_db, base_deg):
     """OUTP at base_deg, OUTN 180 + phase_err away, OUTP larger by amp_err_db."""
     vp = 10 ** (amp_err_db / 20) * np.exp(1j * np.radians(base_deg))
@@ -39,7 +38,7 @@ def test_imbalance_zero_output_fails():
         rf.imbalance(1.0, 0.0)
 
 
-# ---- gain and S11 ---------------------------------------------------------------------------------
+# gain and S11
 def test_gain_known():
     assert rf.gain_db(2.0, -2.0) == pytest.approx(20 * math.log10(4))   # 12.04 dB, a factor 2 is 6 dB
     assert rf.gain_db(2.0, -2.0) != pytest.approx(rf.gain_db(1.0, -1.0), abs=1)
@@ -58,7 +57,7 @@ def test_s11_band_not_covered_fails():
         rf.worst_s11_db([2.42e9, 2.44e9], [1, 1], 2.40e9, 2.48e9)
 
 
-# ---- noise figure -----------------------------------------------------------------------------------
+# noise figure
 def test_nf_known():
     e_src = math.sqrt(4 * 1.380649e-23 * 290 * 50)
     assert noise.nf_db(e_src) == pytest.approx(10 * math.log10(2), abs=1e-9)      # equal noise: 3.01 dB
@@ -71,7 +70,7 @@ def test_nf_bad_input_fails():
         noise.nf_db(-1e-9)
 
 
-# ---- loop gain ----------------------------------------------------------------------------------------
+# loop gain
 def _toy_runs(a, zo, zl):
     """Probe readings, worked by hand, of a loop whose driver is -A v(x) behind zo into a load zl, with
     loop.py's probe: Vi's + end on the load side x, I(Vi) into that end, Ii into x."""
@@ -119,7 +118,7 @@ def test_zero_crossings():
     assert loop.zero_crossings([-0.1, 0.2, -0.3]) == 2         # two equilibria
 
 
-# ---- wake, settling and READY -----------------------------------------------------------------------
+# wake, settling and READY
 T = np.linspace(0, 1e-6, 20001)
 
 
@@ -167,7 +166,7 @@ def test_tone_amplitude_known():
     assert wake.tone_amplitude(t, v, 2.44e9, t[0], t[-1]) == pytest.approx(0.3, rel=1e-3)
 
 
-# ---- servo step ---------------------------------------------------------------------------------------
+# servo step
 def _servo_run(ratio, t_ready):
     t0 = 200e-9
     en = np.where(T >= t0, 1.8, 0.0)
@@ -209,7 +208,7 @@ def test_post_servo_step_fails_on_garbled_run(tmp_path, capsys):
     assert "unparsed" in capsys.readouterr().err
 
 
-# ---- reading bench files ------------------------------------------------------------------------------
+# reading bench files
 def test_read_columns_complex_and_real():
     f, v = read_columns(os.path.join(CASES, "meas_ac.txt"), ["v(b)", "v(a)"], complex_=True)
     assert f[0] == 1000.0 and v["v(b)"][0] == pytest.approx(0.99996052 - 0.00628294j)
