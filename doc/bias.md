@@ -4,7 +4,7 @@ Three blocks set up the front end's bias and hold it off until the supplies can 
 `skobal_ref` makes IREF, `skobal_opamp` closes the servo that turns IREF into the LNA current, and
 `skobal_por` holds the sequencer in reset until all three supplies are high enough for that current
 to be final. The servo's replica and mirror sit in `skobal_core`, whose circuit is described here and
-whose layout is in doc/core.md. Every figure below is from the schematic, printed by
+whose layout is in "skobal_core layout". Every figure below is from the schematic, printed by
 `signoff sim signoff/skobal.toml BENCH --corner CORNER --samples 0 --schematic` unless a line says
 otherwise.
 Corners: tt 1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V 85 C.
@@ -14,30 +14,39 @@ Corners: tt 1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V
 `.subckt skobal_ref VDDA VSS IREF EN`. IREF sinks the core's current from an outside
 diode-connected PMOS.
 
-Topology: a beta multiplier. MN1 (one unit, W = 8 L = 2) and MN2 (K = 16 units) carry equal
-currents set by the low-Vt PMOS 1:1 mirror MP1/MP2; RS in MN2's source sets
+The reference is a beta multiplier. MN1 (one unit, W = 8 L = 2) and MN2 (K = 16 units) carry
+equal currents set by the low-Vt PMOS 1:1 mirror MP1/MP2, and RS in MN2's source sets
 
     I = 2 / (beta1 RS^2) (1 - 1/sqrt(K))^2
 
-Sizing reasons:
+RS is res_high_po_0p35 with l = 7.8 (about 9.6 kohm at tt), for about 14 uA at tt. EN is a logic
+level on VDDD = VDDA. EN low pulls PG to VDDA and NG (with IREF's mirror) to VSS, so every branch
+is off.
 
-- K = 16, not 4: the LNA current follows IREF, and READY may rise soon after the power-on reset
-  releases on a slow supply ramp, so IREF must already be near its value at the full supply there.
-  A mirror error e moves I by e (1/sqrt(K)) / (1 - 1/sqrt(K)): 1.0 e at K = 4, 0.33 e at K = 16.
-- Low-voltage cascodes keep e from following VDDA: MP1c/MP2c (low-Vt PMOS, W = 40 L = 1) on the
-  mirror, biased at VBP = VDDA - VSG of a narrow low-Vt diode MPB (W/L = 1, about 20 times the mirror's
-  current density, fed by MNB, one unit on NG), which leaves the mirror devices about 0.2 V of VSD;
-  MC2 (low-Vt NMOS, W = 64 L = 1, gate on NG) holds MN2's drain near NG - 0.5 V.
-- The mirror is low-Vt (VSG about 0.7 V) so that the cascode fits above MN1 and MC2 at 1.45 V.
-- RS: res_high_po_0p35, l = 7.8 (about 9.6 kohm at tt), for about 14 uA at tt.
-- Output: MNO (one unit, 1:1 with MN1) cascoded by MNOc (low-Vt, W = 32 L = 1), so that its VDS
-  does not follow the IREF node, which sits a PMOS VSG below VDDA in the core.
-- Power-down: EN low pulls PG to VDDA and NG (with IREF's mirror) to VSS.
-- Start-up, current-sensing and with no memory: MSS (W = 1 L = 2, gate on NG) pulls X low once the
-  core runs; a weak pull-up of eight W = 0.42 L = 20 PMOS in series holds X high in the dead state;
-  while X is high MSU (W = 2 L = 0.5) pulls PG down and MSU2 pulls VBP down, so the cascodes conduct
-  from the first instant; MSUE cuts that path while EN is low, and MXR sets X high while EN is low so
-  that the start-up fires at the next EN rise however short the sleep.
+MN2 has sixteen units against one in MN1. The LNA current follows IREF, and READY may rise soon
+after the power-on reset releases on a slow supply ramp, so IREF must be near its final value by
+then. A mirror error e moves the current by e/(sqrt(K) - 1), which is 1.0 e for K = 4 and 0.33 e
+for K = 16. From 1.45 to 1.8 V at tt, IREF moved 8.9% with the first cut (K = 4, no cascode) and
+0.5% with this one (dev sweeps).
+
+Low-voltage cascodes keep e from following VDDA. MP1c/MP2c (low-Vt PMOS, W = 40 L = 1) hold both
+mirror drains at VBP + VSG, and the diode connection is taken from MP2c's drain (PG). VBP is VDDA
+less the VSG of a narrow low-Vt diode MPB (W/L = 1, about 20 times the mirror's current density),
+fed by MNB (one unit on NG), which leaves the mirror devices about 0.2 V of VSD. MC2 (low-Vt NMOS,
+W = 64 L = 1, gate on NG) holds MN2's drain near NG - 0.5 V whatever PG does. The mirror is low-Vt
+(VSG about 0.7 V) so that the cascode fits above MN1 and MC2 at 1.45 V.
+
+The output mirror MNO (one unit, 1:1 with MN1) is cascoded by MNOc (low-Vt, W = 32 L = 1), so that
+its VDS does not follow the IREF node, which sits a PMOS VSG below VDDA in the core.
+
+The start-up senses the core current and has no memory. MSS (W = 1 L = 2, gate on NG) pulls X low
+once the core runs. It can sink about 20 times the pull-up current, so X sits within 7 mV of VSS
+and MSU is off at every corner. A weak pull-up of eight W = 0.42 L = 20 PMOS in series holds X high
+in the dead state and draws 39 nA at ss_cold to 103 nA at ff_hot, under 0.6% of IREF. While X is
+high, MSU (W = 2 L = 0.5, tens of uA) pulls PG down and MSU2 pulls VBP down, so the cascodes conduct
+from the first instant and the core starts in a few ns. MSUE cuts that path while EN is low, and
+MXR sets X high while EN is low so that the start-up fires at the next EN rise however short the
+sleep.
 
 ### Figures: startup bench, schematic
 
@@ -102,7 +111,7 @@ dominant pole. It carries no current at equilibrium and costs no accuracy.
 RT returns to VRT and not to the mirror's gate. When the replica is off at wake-up, all of MP1's
 current flows through RT, and on the mirror's own gate it would leave MP0 only IREF/8, starving MP1,
 MP2 and the op-amp. VRT carries 8 IREF, so it stays put and T rises only 7 IREF x RT (about 0.2 V)
-above it, inside the op-amp's input range (doc/failures.md, rows 8 and 9).
+above it, inside the op-amp's input range (Design failures, rows 8 and 9).
 
 ### Sizing
 
@@ -119,7 +128,7 @@ above it, inside the op-amp's input range (doc/failures.md, rows 8 and 9).
 - The mirror is pfet_01v8_lvt at L = 1 um for matching and output resistance. Its VSG is about
   0.6 V at 10 uA against about 1.1 V for pfet_01v8, which leaves the reference's sink headroom at
   1.62 V. Asleep, MPoff and MPoffb pull the mirror's gate and VRT to VDDA, so no copy conducts. There
-  is no series switch in the diode (doc/failures.md, row 6).
+  is no series switch in the diode (Design failures, row 6).
 - Replica: M1r is 10 um in two 5 um fingers as in the pair, M3r 7.5 um. Rr = 2 x 32 x Rcm plus 32
   times the Ls half coil's DC resistance (about 1.2 ohm at Q = 10), about 1.97 kohm, so that M1r sees
   the pair's source voltage. It is the same 48 ohm/sq poly as Rcm, so both follow one corner and
@@ -334,4 +343,4 @@ last 200 ns of a 13 us run, and the warm value is the operating point with EN hi
 
 - Supply sags and brown-out after release (not watched by design), ramps other than 1 us and 1 ms.
 - Layout: the reference and the POR are not drawn. The op-amp is drawn inside `skobal_core`
-  (doc/core.md), whose extracted figures are listed there.
+  ("skobal_core layout"), whose extracted figures are listed there.

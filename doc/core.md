@@ -4,8 +4,8 @@ The LNA pair, the cascodes, the replica, the bias mirror and the servo op-amp ar
 script, layout/skobal_core.tcl, from the kit's device generators (the MOSFET, poly resistor and MIM
 generators of the sky130A Magic setup, and its via and guard-ring helpers). `make layout` runs it in
 batch and writes build/layout/skobal_core.gds, which every bench of signoff/skobal.toml simulates
-after extraction. The circuit is described in doc/bias.md. The GDS holds one cell for each device
-group, placed in the top cell `skobal_core`.
+after extraction. The circuit is described in "Bias: the reference, the servo op-amp and the
+power-on reset". The GDS holds one cell for each device group, placed in the top cell `skobal_core`.
 
 ![skobal_core layout](skobal_core.png)
 
@@ -38,7 +38,7 @@ follow in the middle, and the large capacitors fill the right end.
 The first five groups of the two rows have equal widths, so the pair and the cascodes line up across
 the channel. The op-amp's bias and the VRT mirror sit under the bias mirror because the op-amp's
 bias node IB (about 2 pF of gates, charged by one IREF after SERVO_EN) sets much of the wake-up
-time, and every femtofarad of wiring on IB and IREF delays READY's margin (doc/failures.md, row 26).
+time, and every femtofarad of wiring on IB and IREF delays READY's margin (Design failures, row 26).
 
 ## Device groups and common-centroid patterns
 
@@ -157,8 +157,9 @@ the layout before gave 19.7 ns and 4.98 dB (a configuration in build/ that point
 parasitics "c"), so the gate bars and Rcm's straps cost 0.2 ns and 0.02 dB. The figures recorded
 earlier for that layout (20.3 ns, 4.61 dB, and at tt 18.2 dB of gain and -16.3 dB of S11) were made
 with the balun of 35 and 28 um tracks, before its winding network of equations (1) to (3)
-(doc/balun.md); with the present balun the same layout gives 18.0 dB and -13.3 dB at tt. The powerup rows date
-from those earlier runs.
+("skobal_balun: the transformer balun and its lumped model", section "In the front end"). With
+the present balun the same layout gives 18.0 dB and -13.3 dB at tt. The powerup rows date from
+those earlier runs.
 
 The main extracted wiring loads, summed over every capacitor of the net in the extracted netlist:
 
