@@ -3,7 +3,7 @@
 #
 #   cosim   build/rtl/skobal_seq_cosim.so     Verilator library for ngspice's d_cosim (vlnggen)
 #   cells   build/rtl/skobal_seq_cells.spice  Yosys onto sky130_fd_sc_hd (tt Liberty), as a SPICE subcircuit
-#   test    Verilator lint, then the self-checking Icarus bench (prints seq_failures, reset_unknowns)
+#   test    Verilator lint, then the self-checking Icarus bench around the model (prints failures, reset_unknowns)
 #   test-gates  the same bench on the synthesised netlist, on the kit's Verilog cell models
 #   lint    Verilator lint: -Wall on the sequencer and its d_cosim wrapper, default on the bench
 #   all     cosim cells test test-gates
@@ -24,6 +24,9 @@ KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
 SEQ  := $(RTL)/skobal_seq.sv
 WRAP := $(RTL)/skobal_seq_cosim_wrap.sv
 TB   := $(RTL)/tb_skobal_seq.sv
+
+MODEL_DIR ?= $(ROOT)/model
+MODEL     := $(MODEL_DIR)/skobal_afe_model.sv
 
 .PHONY: all cosim cells test test-gates lint clean
 all: cosim cells test test-gates
@@ -71,22 +74,25 @@ $(OUT)/skobal_seq_cells.spice: $(SEQ) $(RTL)/cells_to_spice.py
 # --- test: lint first; the bench prints its figures and exits non-zero on any failure.
 test: lint
 	mkdir -p $(OUT)
-	iverilog -g2012 -Wall -o $(OUT)/tb_skobal_seq.vvp $(TB) $(SEQ)
+	iverilog -g2012 -Wall -DPARAMS_DIR=$(MODEL_DIR)/params -o $(OUT)/tb_skobal_seq.vvp $(TB) $(SEQ) $(MODEL)
 	vvp -n $(OUT)/tb_skobal_seq.vvp | tee $(OUT)/tb_skobal_seq.log
-	@grep -q '^seq_failures = 0$$' $(OUT)/tb_skobal_seq.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq.log
+	@grep -q '^failures = 0$$' $(OUT)/tb_skobal_seq.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq.log
 
-# The synthesised netlist keeps no parameters, so the bench checks the default counts only.
+# The netlist is renamed so that the RTL, whose parameters give the counts, runs beside it.
 test-gates: $(OUT)/skobal_seq_cells.spice
-	iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY= -s tb_skobal_seq -o $(OUT)/tb_skobal_seq_gates.vvp \
-	    $(TB) $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v $(OUT)/skobal_seq_cells.v
+	sed 's/^module skobal_seq(/module skobal_seq_gates(/' $(OUT)/skobal_seq_cells.v > $(OUT)/skobal_seq_gates.v
+	grep -q '^module skobal_seq_gates(' $(OUT)/skobal_seq_gates.v
+	iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY= -DPARAMS_DIR=$(MODEL_DIR)/params -s tb_skobal_seq \
+	    -o $(OUT)/tb_skobal_seq_gates.vvp $(TB) $(SEQ) $(MODEL) \
+	    $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v $(OUT)/skobal_seq_gates.v
 	vvp -n $(OUT)/tb_skobal_seq_gates.vvp | tee $(OUT)/tb_skobal_seq_gates.log
-	@grep -q '^seq_failures = 0$$' $(OUT)/tb_skobal_seq_gates.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq_gates.log
+	@grep -q '^failures = 0$$' $(OUT)/tb_skobal_seq_gates.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq_gates.log
 
 # The bench is linted with Verilator's default warnings (-Wall's style rules are for synthesisable code).
 lint:
 	verilator --lint-only -Wall --top-module skobal_seq $(SEQ)
 	verilator --lint-only -Wall --top-module skobal_seq_cosim_wrap $(WRAP) $(SEQ)
-	verilator --lint-only --timing --top-module tb_skobal_seq $(TB) $(SEQ)
+	verilator --lint-only --timing -DPARAMS_DIR=$(MODEL_DIR)/params --top-module tb_skobal_seq $(TB) $(SEQ) $(MODEL)
 
 clean:
 	rm -rf $(OUT)

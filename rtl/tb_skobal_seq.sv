@@ -1,33 +1,26 @@
-// tb_skobal_seq: self-checking Icarus Verilog bench of skobal_seq.
-//
-// The bench drives the sequencer as the control wrapper does: clk = CLK and EN (the clock
-// gate), rst_n = EN and not POR. Two copies run side by side: the default counts, and
-// unequal counts (ref 1, servo 2, core 4, ready 6) so that a swapped or shared output shows.
-// A checker per copy counts the edges the copy takes with rst_n high and, at every falling
-// edge of the free clock, compares the four outputs with what that count makes; outputs may
-// rise only at a clock edge and fall only as rst_n falls. Known answers: ready follows EN by
-// exactly 13 periods less the EN phase, for EN just after a clock edge.
-// Prints "seq_failures = N" and "reset_unknowns = N" and exits non-zero unless both are 0.
-// With +define+GATES (make -C rtl test-gates) it runs the synthesised netlist on the kit's
-// Verilog cell models, at the default counts only.
-
 `timescale 1ns / 1ps
 
+`ifndef PARAMS_DIR
+`define PARAMS_DIR model/params
+`endif
+`define PARAMS(corner) `"`PARAMS_DIR/corner.txt`"
+
+// exact edge of every output
 module seq_check (
-    input int         REF,     // the counts under test
+    input int         REF,
     input int         SERVO,
     input int         CORE,
     input int         READY,
     input logic       clk,
     input logic       rst_n,
-    input logic       sample,  // falling edge: outputs are checked
+    input logic       sample,  // falling edge of the free clock
     input logic       doubt,   // the release met a clock edge in the same instant
     input logic [3:0] out,     // {ref_en, servo_en, core_en, ready}
     output int        fails,
     output int        unknowns,
     output realtime   t_ready
 );
-  int k = 0;  // edges taken with rst_n high since the last reset (the release edge is k = 2)
+  int k = 0;  // edges taken with rst_n high since the last reset; the release edge is k = 2
   realtime t_pos = -1.0, t_fall = -1.0;
   logic [3:0] last = 4'b0000;
 
@@ -47,7 +40,7 @@ module seq_check (
 
   always @(posedge clk) t_pos = $realtime;
 
-  // Reset applied: every output 0 at once, none unknown.
+  // reset applied
   always @(negedge rst_n) begin
     t_fall = $realtime;
     #0.01;
@@ -69,7 +62,7 @@ module seq_check (
     end
   end
 
-  // Outputs move only at a clock edge (up) or as reset is applied (down).
+  // up only at a clock edge, down only with reset
   always @(out) begin
     for (int i = 0; i < 4; i++) begin
       if (last[i] === 1'b0 && out[i] === 1'b1 && $realtime != t_pos) begin
@@ -87,49 +80,105 @@ module seq_check (
 endmodule
 
 
+// READY against the model's 2 % band
+module settle_check (
+    input logic   ready,
+    input logic   settled,
+    output int    fails,
+    output real   margin_min  // READY after the current entered its band, least over the wakes
+);
+  realtime t_in = -1.0, t_ready = -1.0;
+  bit early = 1'b0;
+
+  initial begin
+    fails = 0;
+    margin_min = 1.0e9;
+  end
+
+  always @(posedge settled) begin
+    t_in = $realtime;
+    if (early && t_ready - t_in < margin_min) margin_min = t_ready - t_in;
+    early = 1'b0;
+  end
+
+  always @(posedge ready) begin
+    t_ready = $realtime;
+    #0;
+    if (settled === 1'b1) begin
+      if (t_ready - t_in < margin_min) margin_min = t_ready - t_in;
+    end else begin
+      fails++;
+      early = 1'b1;
+      $display("FAIL %m t=%0.3f: READY rose with the LNA current outside its 2 %% band", $realtime);
+    end
+  end
+
+  always @(negedge ready) early = 1'b0;
+
+  always @(negedge settled)
+    if (ready === 1'b1) begin
+      fails++;
+      $display("FAIL %m t=%0.3f: the LNA current left its 2 %% band while READY was high", $realtime);
+    end
+endmodule
+
+
 module tb_skobal_seq;
   localparam realtime T = 31.25;  // 32 MHz
-  localparam realtime WAKE_MAX = 500.0;  // the wake-up budget, ns
+  localparam realtime WAKE_MAX = 500.0;
+  localparam realtime SKEW = 0.05;  // between the clock gate and the reset gate
+  localparam realtime REST = 600.0;  // sleep before a wake from rest
+  localparam realtime AWAKE = 20 * T;
 
   logic clk_free = 1'b1;  // rises at 0, T, 2T, ...
-  logic en_c;  // EN as the clock gate sees it
-  logic en_r;  // EN as the reset gate sees it
+  logic en_c;  // EN at the clock gate
+  logic en_r;  // EN at the reset gate
   logic por;
   logic doubt = 1'b0;
   logic clk, rst_n;
   logic [3:0] out_a, out_b;
-  int fails_a, fails_b, unk_a, unk_b, fails_tb = 0;
+  int fails_a, fails_b, unk_a, unk_b;
   realtime ready_a, ready_b;
 
   always #(T / 2) clk_free = ~clk_free;
   assign clk   = clk_free & en_c;
   assign rst_n = en_r & ~por;
 
+  // the design and a copy with unequal counts
+`ifdef GATES
+  // The netlist keeps no parameters, so its counts are read from an RTL copy at the defaults.
+  logic [3:0] out_r;
+  int fails_r, unk_r;
+  realtime ready_r;
+
+  skobal_seq_gates dut (
+      .clk(clk), .rst_n(rst_n),
+      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]), .ready(out_a[0])
+  );
+  skobal_seq counts (
+      .clk(clk), .rst_n(rst_n),
+      .ref_en(out_r[3]), .servo_en(out_r[2]), .core_en(out_r[1]), .ready(out_r[0])
+  );
+  `define COUNTS counts
+`else
   skobal_seq dut (
       .clk(clk), .rst_n(rst_n),
       .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]), .ready(out_a[0])
   );
+  `define COUNTS dut
+`endif
 
-`ifdef GATES
-  // The synthesised netlist (kit cell models) has no parameters left: the default counts.
-  seq_check check_a (
-      .REF(0), .SERVO(3), .CORE(3), .READY(11),
-      .clk(clk), .rst_n(rst_n), .sample(clk_free), .doubt(doubt), .out(out_a),
-      .fails(fails_a), .unknowns(unk_a), .t_ready(ready_a)
-  );
-  initial begin
-    fails_b = 0;
-    unk_b   = 0;
-  end
-`else
   skobal_seq #(.REF_COUNT(1), .SERVO_COUNT(2), .CORE_COUNT(4), .READY_COUNT(6)) dut_b (
       .clk(clk), .rst_n(rst_n),
       .ref_en(out_b[3]), .servo_en(out_b[2]), .core_en(out_b[1]), .ready(out_b[0])
   );
 
+  int ready_count;
+  assign ready_count = int'(`COUNTS.READY_COUNT);
+
   seq_check check_a (
-      .REF(int'(dut.REF_COUNT)), .SERVO(int'(dut.SERVO_COUNT)), .CORE(int'(dut.CORE_COUNT)),
-      .READY(int'(dut.READY_COUNT)),
+      .REF(int'(`COUNTS.REF_COUNT)), .SERVO(int'(`COUNTS.SERVO_COUNT)),
+      .CORE(int'(`COUNTS.CORE_COUNT)), .READY(ready_count),
       .clk(clk), .rst_n(rst_n), .sample(clk_free), .doubt(doubt), .out(out_a),
       .fails(fails_a), .unknowns(unk_a), .t_ready(ready_a)
   );
@@ -139,23 +188,74 @@ module tb_skobal_seq;
       .clk(clk), .rst_n(rst_n), .sample(clk_free), .doubt(doubt), .out(out_b),
       .fails(fails_b), .unknowns(unk_b), .t_ready(ready_b)
   );
+`ifdef GATES
+  seq_check check_r (
+      .REF(int'(counts.REF_COUNT)), .SERVO(int'(counts.SERVO_COUNT)), .CORE(int'(counts.CORE_COUNT)),
+      .READY(int'(counts.READY_COUNT)),
+      .clk(clk), .rst_n(rst_n), .sample(clk_free), .doubt(doubt), .out(out_r),
+      .fails(fails_r), .unknowns(unk_r), .t_ready(ready_r)
+  );
+`else
+  int fails_r = 0, unk_r = 0;
 `endif
 
-  // A known answer: ready rises at want_ns after t_en_ns (default counts).
-  task automatic expect_ready(string what, realtime t_en_ns, realtime want_ns);
-    realtime got = ready_a - t_en_ns;
-    $display("%s: ready %0.3f ns after EN (want %0.3f)", what, got, want_ns);
-    if (ready_a < t_en_ns || got > want_ns + 0.001 || got < want_ns - 0.001) begin
-      fails_tb++;
-      $display("FAIL %s: ready at %0.3f ns after EN, want %0.3f", what, got, want_ns);
+  // the model at each corner, all driven by the design
+  real i_tt, i_ss_cold, i_ss_hot, i_ff_hot;
+  logic [3:0] settled;
+  int settle_fails[4];
+  real margin[4];
+  string corner[4] = '{"tt", "ss_cold", "ss_hot", "ff_hot"};
+
+  skobal_afe_model #(.PARAMS(`PARAMS(tt))) model_tt (
+      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]),
+      .i_lna_ma(i_tt), .settled(settled[0])
+  );
+  skobal_afe_model #(.PARAMS(`PARAMS(ss_cold))) model_ss_cold (
+      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]),
+      .i_lna_ma(i_ss_cold), .settled(settled[1])
+  );
+  skobal_afe_model #(.PARAMS(`PARAMS(ss_hot))) model_ss_hot (
+      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]),
+      .i_lna_ma(i_ss_hot), .settled(settled[2])
+  );
+  skobal_afe_model #(.PARAMS(`PARAMS(ff_hot))) model_ff_hot (
+      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]),
+      .i_lna_ma(i_ff_hot), .settled(settled[3])
+  );
+
+  for (genvar c = 0; c < 4; c++) begin : settle
+    settle_check check (
+        .ready(out_a[0]), .settled(settled[c]), .fails(settle_fails[c]), .margin_min(margin[c])
+    );
+  end
+
+  // READY within the budget of the last EN rise or POR release
+  realtime t_wake = 0.0, lag_max = 0.0;
+  int wake_fails = 0, known_fails = 0;
+
+  always @(posedge out_a[0]) begin
+    if ($realtime - t_wake > lag_max) lag_max = $realtime - t_wake;
+    if ($realtime - t_wake > WAKE_MAX) begin
+      wake_fails++;
+      $display("FAIL t=%0.3f: READY %0.3f ns after the wake, over %0.0f ns", $realtime,
+               $realtime - t_wake, WAKE_MAX);
     end
-    if (got > WAKE_MAX) begin
-      fails_tb++;
-      $display("FAIL %s: ready %0.3f ns after EN, over the %0.0f ns budget", what, got, WAKE_MAX);
+  end
+
+  // A known answer: the release comes phase_ns after a rising edge of the free clock, and
+  // runt says whether a runt edge of the gated clock follows it within that period.
+  function automatic realtime want_ready(realtime phase_ns, bit runt);
+    return T - phase_ns + (ready_count + (runt ? 0 : 1)) * T;
+  endfunction
+
+  task automatic expect_ready(string what, realtime want_ns);
+    realtime got = ready_a - t_wake;
+    if (ready_a < t_wake || got > want_ns + 0.001 || got < want_ns - 0.001) begin
+      known_fails++;
+      $display("FAIL %s: READY %0.3f ns after the wake, want %0.3f", what, got, want_ns);
     end
   endtask
 
-  // EN falls: the clock gate and the reset both, with the clock running.
   task automatic sleep(realtime hold_ns);
     en_c  = 1'b0;
     en_r  = 1'b0;
@@ -163,12 +263,12 @@ module tb_skobal_seq;
     #(hold_ns);
   endtask
 
-  // EN rises at offset_ns after a rising edge of the free clock; the reset gate sees it
-  // skew_ns later (negative: earlier; 0: the same instant). Returns the time EN rose.
-  task automatic wake(realtime offset_ns, realtime skew_ns, output realtime t_en);
+  // EN rises phase_ns after a rising edge of the free clock, at the reset gate skew_ns later
+  // (negative: earlier; 0: the same instant)
+  task automatic wake(realtime phase_ns, realtime skew_ns);
     @(posedge clk_free);
-    #(offset_ns);
-    t_en = $realtime;
+    #(phase_ns);
+    t_wake = $realtime;
     if (skew_ns > 0) begin
       en_c = 1'b1;
       #(skew_ns) en_r = 1'b1;
@@ -176,94 +276,117 @@ module tb_skobal_seq;
       en_r = 1'b1;
       #(-skew_ns) en_c = 1'b1;
     end else begin
-      doubt = clk_free;  // a runt edge and the release in one instant
+      doubt = clk_free;
       en_c  = 1'b1;
       en_r  = 1'b1;
     end
   endtask
 
-  realtime t_en;
+  // POR held for hold_ns, released phase_ns after a rising edge, EN high throughout
+  task automatic por_pulse(realtime hold_ns, realtime phase_ns);
+    por = 1'b1;
+    #(hold_ns);
+    @(posedge clk_free);
+    #(phase_ns);
+    por = 1'b0;
+    t_wake = $realtime;
+  endtask
+
+  realtime pulse_ns[13] = '{0.2, 0.5, 3.0, 10.0, 20.0, 31.25, 45.0, 70.0, 100.0, 150.0, 220.0, 300.0, 360.0};
+  realtime gap_ns[4] = '{1.0, 12.0, 40.0, 250.0};
+  realtime phase, lag_sum = 0.0;
+  int wakes = 0;
 
   initial begin
-    // 1. EN high from t = 0, with the clock starting high with it: reset only by a
-    //    1 ps power-on pulse. The runt edge at 0 falls inside the reset, so the release edge
-    //    is the edge at 2T and ready rises at 13T.
-    #0;  // every process waits on its edges first
+    // EN high from power-up, POR released with the clock running
+    #0;
     por  = 1'b1;
     en_c = 1'b1;
     en_r = 1'b1;
-    #0.001 por = 1'b0;
-    #(20 * T);
-    expect_ready("EN high from t = 0", 0.0, 13 * T);
+    #(5 * T + 8.3) por = 1'b0;
+    t_wake = $realtime;
+    #(AWAKE);
+    expect_ready("EN high from power-up", want_ready(8.3, 1'b0));
 
-    // 2. EN just after a clock edge (the worst phase), the clock gate first: the runt edge
-    //    comes while reset holds, so ready rises 13 periods after the edge before EN.
-    sleep(3 * T);
-    wake(0.1, 0.05, t_en);
-    #(20 * T);
-    expect_ready("EN 0.1 ns after an edge, clock first", t_en, 13 * T - 0.1);
-
-    // 3. The same with the reset released first: the runt edge counts, one period sooner.
-    sleep(3 * T);
-    wake(0.1, -0.05, t_en);
-    #(20 * T);
-    expect_ready("EN 0.1 ns after an edge, reset first", t_en, 12 * T - 0.1);
-
-    // 4. Runt edge and release in the same instant: either count is right.
-    sleep(3 * T);
-    wake(0.1, 0.0, t_en);
-    #(20 * T);
-    $display("EN 0.1 ns after an edge, same instant: ready %0.3f ns after EN", ready_a - t_en);
-    if (ready_a - t_en < 12 * T - 0.101 || ready_a - t_en > 13 * T - 0.099) begin
-      fails_tb++;
-      $display("FAIL same instant: ready at %0.3f ns after EN", ready_a - t_en);
+    // EN at every phase of the clock, from rest, clock gate and reset gate first in turn
+    for (int step = 0; step < 125; step++) begin
+      phase = step * T / 125;
+      sleep(REST);
+      wake(phase, (step % 2 == 0) ? SKEW : -SKEW);
+      #(AWAKE);
+      expect_ready($sformatf("EN at phase %0.3f ns", phase),
+                   want_ready(phase, step % 2 != 0 && phase + SKEW < T / 2));
+      lag_sum += ready_a - t_wake;
+      wakes++;
     end
 
-    // 5. EN just before a clock edge (the best phase, no runt).
-    sleep(3 * T);
-    wake(T - 0.1, 0.05, t_en);
-    #(20 * T);
-    expect_ready("EN 0.1 ns before an edge", t_en, 12 * T + 0.1);
+    // runt edge and release in one instant: either count is right
+    sleep(REST);
+    wake(0.1, 0.0);
+    #(AWAKE);
+    if (ready_a - t_wake < want_ready(0.1, 1'b1) - 0.001 || ready_a - t_wake > want_ready(0.1, 1'b0) + 0.001) begin
+      known_fails++;
+      $display("FAIL same instant: READY %0.3f ns after EN", ready_a - t_wake);
+    end
 
-    // 6. Reset mid-wake after every count, by EN (clock stopped) and by POR (clock running).
+    // short EN pulses, each followed by a full wake
+    for (int p = 0; p < 13; p++) begin
+      sleep(REST);
+      wake(2.1 + 2.3 * p, SKEW);
+      #(pulse_ns[p]);
+      sleep(gap_ns[p % 4]);
+      phase = 7.7 + 1.9 * p;
+      wake(phase, SKEW);
+      #(AWAKE);
+      expect_ready($sformatf("wake after a %0.2f ns pulse", pulse_ns[p]), want_ready(phase, 1'b0));
+    end
+
+    // POR mid-wake after every count, released with EN high
     for (int stop = 0; stop <= 15; stop++) begin
-      for (int by_por = 0; by_por <= 1; by_por++) begin
-        sleep(2 * T);
-        wake(3.0, 0.05, t_en);
-        repeat (stop) @(posedge clk_free);
-        #(7.3 + 0.9 * stop);  // at some phase within the period
-        if (by_por != 0) begin
-          por = 1'b1;
-          #(2 * T + 1.7) por = 1'b0;  // released with the clock running: restarts from count 0
-          #(20 * T);
-        end else begin
-          sleep(2 * T);
-        end
-      end
+      sleep(REST);
+      wake(3.0, SKEW);
+      repeat (stop) @(posedge clk_free);
+      #(7.3 + 0.9 * stop);
+      phase = 1.3 + 1.7 * stop;
+      por_pulse(20.0 + 9.0 * stop, phase);
+      #(AWAKE);
+      expect_ready($sformatf("POR after %0d edges", stop), want_ready(phase, 1'b0));
     end
 
-    // 7. A new wake after the mid-wake resets still takes the full count.
-    sleep(3 * T);
-    wake(0.1, 0.05, t_en);
-    #(20 * T);
-    expect_ready("EN after the mid-wake resets", t_en, 13 * T - 0.1);
-
-    // 8. A 1 ns POR glitch while ready: all outputs fall at once, then the full count again.
-    #(T / 3);
-    por = 1'b1;
+    // a 1 ns POR glitch while READY is high
+    @(posedge clk_free);
+    #(T / 3) por = 1'b1;
     #1.0 por = 1'b0;
-    #(20 * T);
+    t_wake = $realtime;
+    #(AWAKE);
+    expect_ready("POR glitch", want_ready(T / 3 + 1.0, 1'b0));
 
-    sleep(2 * T);
-    $display("seq_failures = %0d", fails_a + fails_b + fails_tb);
-    $display("reset_unknowns = %0d", unk_a + unk_b);
-    if (fails_a + fails_b + fails_tb != 0 || unk_a + unk_b != 0) $fatal(1, "the sequencer failed its bench");
+    sleep(REST);
+    $display("wakes from rest: %0d, READY %0.3f ns after EN on average, %0.3f ns at most",
+             wakes, lag_sum / wakes, lag_max);
+    for (int c = 0; c < 4; c++)
+      $display("model %s: READY %0.3f ns after the 2 %% band at least, %0d settling failures",
+               corner[c], margin[c], settle_fails[c]);
+
+    $display("count_failures = %0d", fails_a + fails_b + fails_r + known_fails);
+    $display("wake_failures = %0d", wake_fails);
+    $display("settle_failures = %0d", settle_fails[1]);
+    $display("settle_failures_other = %0d", settle_fails[0] + settle_fails[2] + settle_fails[3]);
+    $display("ready_lag_max_ns = %0.3f", lag_max);
+    $display("ready_margin_ns = %0.3f", margin[1]);
+    $display("failures = %0d", fails_a + fails_b + fails_r + known_fails + wake_fails
+             + settle_fails[0] + settle_fails[1] + settle_fails[2] + settle_fails[3]);
+    $display("reset_unknowns = %0d", unk_a + unk_b + unk_r);
+    if (fails_a + fails_b + fails_r + known_fails + wake_fails
+        + settle_fails[0] + settle_fails[1] + settle_fails[2] + settle_fails[3] != 0
+        || unk_a + unk_b + unk_r != 0)
+      $fatal(1, "the sequencer failed its bench");
     $finish;
   end
 
-  // A bench that stops short is a failure too.
+  // a bench that stops short fails
   initial begin
-    #200000;
+    #500000;
     $fatal(1, "the bench ran out of time");
   end
 endmodule
