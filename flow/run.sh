@@ -18,11 +18,7 @@ results=$work/results/sky130hd/skobal_seq/base
 odb=$results/6_final.odb
 
 # the routed netlist on the sequencer's own Icarus bench
-kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY= -s tb_skobal_seq -o "$work/tb_final.vvp" \
-  rtl/tb_skobal_seq.sv "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" "$results/6_final.v" > "$work/tb_final.log" 2>&1 \
-  && vvp -n "$work/tb_final.vvp" >> "$work/tb_final.log" 2>&1 \
-  && grep -q '^seq_failures = 0$' "$work/tb_final.log" && grep -q '^reset_unknowns = 0$' "$work/tb_final.log" \
+make -s -C rtl test-gates GATES="$results/6_final.v" GATES_OUT="$work/gates" > "$work/tb_final.log" 2>&1 \
   || { tail -20 "$work/tb_final.log"; echo "flow: the routed netlist fails the sequencer's bench ($work/tb_final.log)"; exit 1; }
 
 # each corner alone: slow Liberty with max RC, fast with min RC

@@ -4,7 +4,7 @@
 #   cosim   build/rtl/skobal_seq_cosim.so     Verilator library for ngspice's d_cosim (vlnggen)
 #   cells   build/rtl/skobal_seq_cells.spice  Yosys onto sky130_fd_sc_hd (tt Liberty), as a SPICE subcircuit
 #   test    Verilator lint, then the self-checking Icarus bench around the model (prints failures, reset_unknowns)
-#   test-gates  the same bench on the synthesised netlist, on the kit's Verilog cell models
+#   test-gates  the same bench on a netlist (GATES=..., the synthesised one by default), on the kit's Verilog cell models
 #   lint    Verilator lint: -Wall on the sequencer and its d_cosim wrapper, default on the bench
 #   all     cosim cells test test-gates
 
@@ -78,15 +78,22 @@ test: lint
 	vvp -n $(OUT)/tb_skobal_seq.vvp | tee $(OUT)/tb_skobal_seq.log
 	@grep -q '^failures = 0$$' $(OUT)/tb_skobal_seq.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq.log
 
-# The netlist is renamed so that the RTL, whose parameters give the counts, runs beside it.
-test-gates: $(OUT)/skobal_seq_cells.spice
-	sed 's/^module skobal_seq(/module skobal_seq_gates(/' $(OUT)/skobal_seq_cells.v > $(OUT)/skobal_seq_gates.v
-	grep -q '^module skobal_seq_gates(' $(OUT)/skobal_seq_gates.v
+# The netlist (GATES, by default the synthesised one) is renamed so that the RTL, whose parameters
+# give the counts, runs beside it.
+GATES     ?= $(OUT)/skobal_seq_cells.v
+GATES_OUT ?= $(OUT)/gates
+
+$(OUT)/skobal_seq_cells.v: $(OUT)/skobal_seq_cells.spice ;
+
+test-gates: $(GATES)
+	mkdir -p $(GATES_OUT)
+	sed 's/^module skobal_seq\([ (]\)/module skobal_seq_gates\1/' $(GATES) > $(GATES_OUT)/skobal_seq_gates.v
+	grep -q '^module skobal_seq_gates[ (]' $(GATES_OUT)/skobal_seq_gates.v
 	iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY= -DPARAMS_DIR=$(MODEL_DIR)/params -s tb_skobal_seq \
-	    -o $(OUT)/tb_skobal_seq_gates.vvp $(TB) $(SEQ) $(MODEL) \
-	    $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v $(OUT)/skobal_seq_gates.v
-	vvp -n $(OUT)/tb_skobal_seq_gates.vvp | tee $(OUT)/tb_skobal_seq_gates.log
-	@grep -q '^failures = 0$$' $(OUT)/tb_skobal_seq_gates.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq_gates.log
+	    -o $(GATES_OUT)/tb_skobal_seq_gates.vvp $(TB) $(SEQ) $(MODEL) \
+	    $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v $(GATES_OUT)/skobal_seq_gates.v
+	vvp -n $(GATES_OUT)/tb_skobal_seq_gates.vvp | tee $(GATES_OUT)/tb_skobal_seq_gates.log
+	@grep -q '^failures = 0$$' $(GATES_OUT)/tb_skobal_seq_gates.log && grep -q '^reset_unknowns = 0$$' $(GATES_OUT)/tb_skobal_seq_gates.log
 
 # The bench is linted with Verilator's default warnings (-Wall's style rules are for synthesisable code).
 lint:

@@ -127,8 +127,8 @@ module tb_skobal_seq;
   localparam realtime T = 31.25;  // 32 MHz
   localparam realtime WAKE_MAX = 500.0;
   localparam realtime SKEW = 0.05;  // between the clock gate and the reset gate
-  localparam realtime REST = 600.0;  // sleep before a wake from rest
-  localparam realtime AWAKE = 20 * T;
+  localparam realtime REST = 300.0;  // sleep before a wake from rest
+  localparam realtime AWAKE = 16 * T;
 
   logic clk_free = 1'b1;  // rises at 0, T, 2T, ...
   logic en_c;  // EN at the clock gate
