@@ -208,19 +208,19 @@ module tb_skobal_seq;
 
   skobal_afe_model #(.PARAMS(`PARAMS(tt))) model_tt (
       .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]),
-      .i_lna_ma(i_tt), .settled(settled[0])
+      .i_lna_ma(i_tt), .gain_db(), .nf_db(), .settled(settled[0])
   );
   skobal_afe_model #(.PARAMS(`PARAMS(ss_cold))) model_ss_cold (
       .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]),
-      .i_lna_ma(i_ss_cold), .settled(settled[1])
+      .i_lna_ma(i_ss_cold), .gain_db(), .nf_db(), .settled(settled[1])
   );
   skobal_afe_model #(.PARAMS(`PARAMS(ss_hot))) model_ss_hot (
       .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]),
-      .i_lna_ma(i_ss_hot), .settled(settled[2])
+      .i_lna_ma(i_ss_hot), .gain_db(), .nf_db(), .settled(settled[2])
   );
   skobal_afe_model #(.PARAMS(`PARAMS(ff_hot))) model_ff_hot (
       .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]),
-      .i_lna_ma(i_ff_hot), .settled(settled[3])
+      .i_lna_ma(i_ff_hot), .gain_db(), .nf_db(), .settled(settled[3])
   );
 
   for (genvar c = 0; c < 4; c++) begin : settle
