@@ -3,7 +3,8 @@
 #
 #   cosim   build/rtl/skobal_seq_cosim.so     Verilator library for ngspice's d_cosim (vlnggen)
 #   cells   build/rtl/skobal_seq_cells.spice  Yosys onto sky130_fd_sc_hd (tt Liberty), as a SPICE subcircuit
-#   test    Verilator lint, then the self-checking Icarus bench around the model (prints failures, reset_unknowns)
+#   bench   Verilator lint, then the self-checking Icarus bench around the model (prints failures, reset_unknowns)
+#   test    the bench, failing unless both counts are 0
 #   test-gates  the same bench on a netlist (GATES=..., the synthesised one by default), on the kit's Verilog cell models
 #   lint    Verilator lint: -Wall on the sequencer and its d_cosim wrapper, default on the bench
 #   all     cosim cells test test-gates
@@ -28,7 +29,7 @@ TB   := $(RTL)/tb_skobal_seq.sv
 MODEL_DIR ?= $(ROOT)/model
 MODEL     := $(MODEL_DIR)/skobal_afe_model.sv
 
-.PHONY: all cosim cells test test-gates lint clean
+.PHONY: all cosim cells bench test test-gates lint clean
 all: cosim cells test test-gates
 
 # --- cosim: vlnggen names its library after a source ending in .v; with .sv sources it
@@ -71,12 +72,21 @@ $(OUT)/skobal_seq_cells.spice: $(SEQ) $(RTL)/cells_to_spice.py
 	python3 $(RTL)/cells_to_spice.py $(OUT)/skobal_seq_cells.json $(KIT_SPICE) $@ skobal_seq "make -C rtl cells"
 	@head -2 $@
 
-# --- test: lint first; the bench prints its figures and exits non-zero on any failure.
-test: lint
+# --- bench: vvp exits non-zero on a failing count, so this target stops only when the figures are
+# missing (a compile error, a crash, the time-out). Sign-off then reads a failing count as a figure.
+LOG := $(OUT)/tb_skobal_seq.log
+
+bench: lint
 	mkdir -p $(OUT)
 	iverilog -g2012 -Wall -DPARAMS_DIR=$(MODEL_DIR)/params -o $(OUT)/tb_skobal_seq.vvp $(TB) $(SEQ) $(MODEL)
-	vvp -n $(OUT)/tb_skobal_seq.vvp | tee $(OUT)/tb_skobal_seq.log
-	@grep -q '^failures = 0$$' $(OUT)/tb_skobal_seq.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq.log
+	vvp -n $(OUT)/tb_skobal_seq.vvp > $(LOG) 2>&1 || true
+	@cat $(LOG)
+	@grep -q '^failures = [0-9]*$$' $(LOG) && grep -q '^reset_unknowns = [0-9]*$$' $(LOG) \
+	    || { echo "bench: no figures in $(LOG)"; exit 1; }
+
+test: bench
+	@grep -q '^failures = 0$$' $(LOG) && grep -q '^reset_unknowns = 0$$' $(LOG) \
+	    || { echo "test: the sequencer failed its bench ($(LOG))"; exit 1; }
 
 # The netlist (GATES, by default the synthesised one) is renamed so that the RTL, whose parameters
 # give the counts, runs beside it.
