@@ -72,15 +72,14 @@ $(OUT)/skobal_seq_cells.spice: $(SEQ) $(RTL)/cells_to_spice.py
 	python3 $(RTL)/cells_to_spice.py $(OUT)/skobal_seq_cells.json $(KIT_SPICE) $@ skobal_seq "make -C rtl cells"
 	@head -2 $@
 
-# --- bench: vvp exits non-zero on a failing count, so this target stops only when the figures are
-# missing (a compile error, a crash, the time-out). Sign-off then reads a failing count as a figure.
+# --- bench: the figures, whatever they are, for sign-off to judge; it stops only when they are
+# missing (a compile error, a crash, the time-out). test fails unless both counts are 0.
 LOG := $(OUT)/tb_skobal_seq.log
 
 bench: lint
 	mkdir -p $(OUT)
 	iverilog -g2012 -Wall -DPARAMS_DIR=$(MODEL_DIR)/params -o $(OUT)/tb_skobal_seq.vvp $(TB) $(SEQ) $(MODEL)
-	vvp -n $(OUT)/tb_skobal_seq.vvp > $(LOG) 2>&1 || true
-	@cat $(LOG)
+	vvp -n $(OUT)/tb_skobal_seq.vvp | tee $(LOG)
 	@grep -q '^failures = [0-9]*$$' $(LOG) && grep -q '^reset_unknowns = [0-9]*$$' $(LOG) \
 	    || { echo "bench: no figures in $(LOG)"; exit 1; }
 
