@@ -133,8 +133,11 @@ medium where a check could pass on a broken design. The results name the run tha
        after settling there, though at ss_cold it comes 53 ns early.
      - medium
      - The logic bench holds the model at its slowest corner's settling and checks the exact counts.
-     - logic fault against row logic_bench
-     - not built yet: the logic's bench around the model is on signoff/pending
+     - bench logic (``rtl/tb_skobal_seq.sv``, the model at all four parameter files, rows
+       logic_bench and logic_reset); fault ready_count8 against row logic_bench
+     - met: 0 failures, READY 33.8 ns after the ss_cold band at least; the fault gives 1323 count
+       and 165 ss_cold settling failures, READY up to 60.0 ns early (model, ``signoff sim ... logic
+       --corner tt``)
    * - DR13
      - A circuit fault in a drawn block patches a netlist that no longer runs, so no row moves.
      - medium

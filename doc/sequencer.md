@@ -48,8 +48,9 @@ Makefile finds the project from its own place). Everything goes to `build/rtl/`.
 |--------------|-------|-----|
 | `cosim`      | `build/rtl/skobal_seq_cosim.so` | ngspice's `vlnggen` script runs Verilator on `rtl/skobal_seq_cosim_wrap.sv` (one input vector {clk, rst_n}, one output vector {ref_en, servo_en, core_en, ready}) and `rtl/skobal_seq.sv` |
 | `cells`      | `build/rtl/skobal_seq_cells.spice` (and `.v`, `.json`, `.stat`) | Yosys (`read_slang`) onto sky130_fd_sc_hd, tt Liberty; `rtl/cells_to_spice.py` writes `.subckt skobal_seq VDDD VSS CLK RST_N REF_EN SERVO_EN CORE_EN READY` |
-| `test`       | `build/rtl/tb_skobal_seq.log` | lint, then the Icarus bench `rtl/tb_skobal_seq.sv`; prints `seq_failures = N` and `reset_unknowns = N`, exits non-zero unless both are 0 |
-| `test-gates` | `build/rtl/tb_skobal_seq_gates.log` | the same bench on the synthesised netlist, with the kit's Verilog cell models (default counts only) |
+| `bench`      | `build/rtl/tb_skobal_seq.log` | lint, then the Icarus bench `rtl/tb_skobal_seq.sv` around the model; prints its figures, `failures = N` and `reset_unknowns = N` among them, and fails only when they are missing (bench `logic` of signoff/skobal.toml runs it) |
+| `test`       | the same | `bench`, then fails unless both counts are 0 |
+| `test-gates` | `build/rtl/gates/tb_skobal_seq_gates.log` | the same bench on a netlist with the kit's Verilog cell models: the synthesised one, or `GATES=FILE` (`GATES_OUT=DIR` for the outputs) |
 | `lint`       | - | Verilator `-Wall` on the sequencer and the wrapper; default warnings on the bench |
 
 The synthesis keeps one flop per register (the `keep` attribute is set on the flops before
@@ -80,6 +81,82 @@ constant D from a `conb_1` tie cell. It fails on a latch or a flop without reset
   `gmin=1e-15`: at ngspice's default 1e-12 S the gmin current alone (about 0.3 nA) was larger
   than the cells' leakage at tt.
 
+## The bench around the model
+
+`rtl/tb_skobal_seq.sv` drives the sequencer as the control wrapper does (clk = CLK and EN,
+rst_n = EN and not POR) and feeds its three enables to four copies of the real-number model
+`model/skobal_afe_model.sv`, one for each parameter file in `model/params/` (tt, ss_cold, ss_hot
+and ff_hot). EN reaches the clock gate and the reset gate 0.05 ns apart, in either order. A second
+copy of the sequencer with unequal counts (ref 1, servo 2, core 4, ready 6) runs on the same clock
+and reset, so that a swapped or shared output shows. At gate level the netlist's module is renamed
+`skobal_seq_gates` and runs beside the RTL, because the netlist keeps no parameters.
+
+| case | stimulus | wakes |
+|------|----------|-------|
+| power-up | EN high from t = 0, POR released at 164.55 ns (8.3 ns after a clock edge) | 1 |
+| EN phase | EN after 300 ns of sleep at 125 phases, 0.25 ns apart over one period, the clock gate and the reset gate first in turn | 125 |
+| same instant | EN at both gates at the instant of a runt clock edge | 1 |
+| short pulses | 13 EN pulses from 0.2 to 360 ns, each followed 1 to 250 ns later by a full wake | 13 |
+| POR mid-wake | POR after 0 to 15 clock edges of a wake, held 20 to 155 ns, released with EN high | 16 |
+| POR glitch | 1 ns POR while READY is high | 1 |
+
+Every check adds to `failures`, except the reset check, which has its own count.
+
+| check | fails when |
+|-------|------------|
+| counts | at a falling edge of the free clock, an output differs from what the number of edges since the release makes, with each copy's counts read from its parameters; an output rises away from a clock edge, falls with no reset, or is not 0 just after reset |
+| known answer | READY does not come T - phase + (READY_COUNT + 1) T after the release (phase after the last free clock edge), or one period sooner when a runt edge is taken |
+| wake-up | READY comes more than 500 ns after the last EN rise or POR release |
+| settling | READY rises while the LNA current of any of the four models is outside its 2 % band, or the current leaves the band while READY is high |
+| reset (`reset_unknowns`) | an output is unknown just after reset |
+
+The bench prints `count_failures` (counts and known answers), `wake_failures`, `settle_failures`
+(ss_cold), `settle_failures_other` (the other three files), `ready_lag_max_ns`,
+`ready_margin_ns` (the least time from the ss_cold current entering its band to READY),
+`failures` and `reset_unknowns`.
+
+### Results
+
+Figures of `signoff sim signoff/skobal.toml logic --corner tt --out build/sim/logic`
+(2026-12-25), the RTL with the model and the committed parameter files of `make model-params`
+(extracted core). `make -C rtl test-gates` gave the same figures on the synthesised netlist, and
+so did the routed netlist of the flow run below (`GATES=`, its `6_final.v`).
+
+| figure | value |
+|--------|-------|
+| `failures` | 0 |
+| `reset_unknowns` | 0 |
+| READY after EN, 125 phases from rest | 383.0 ns on average, 406.25 ns at most (`ready_lag_max_ns`) |
+
+| parameter file | least time from the LNA current entering its 2 % band to READY |
+|----------------|------------------------------------------------------------------|
+| tt | 78.95 ns |
+| ss_cold | 33.80 ns (`ready_margin_ns`) |
+| ss_hot | 40.60 ns |
+| ff_hot | 119.70 ns |
+
+These margins are the least over every wake of the bench, and they come from the model, not from a
+transistor simulation.
+
+### The logic fault
+
+`tests/faults/ready_count8.patch` decodes READY from `READY_COUNT - CORE_COUNT`, the 8 periods that
+the bias is given after the core starts, so READY rises at count 8 while the parameters still say
+11. The [[fault]] entry `ready_count8` expects row logic_bench to fail. On a patched clone of the
+branch, the same `signoff sim ... logic --corner tt` printed:
+
+| figure | value |
+|--------|-------|
+| `count_failures` | 1323 |
+| `settle_failures` (ss_cold) | 165, one for each READY |
+| `settle_failures_other` | 330 (tt and ss_hot, 165 each; none at ff_hot) |
+| `failures` | 1818 (row logic_bench missed) |
+| READY before the ss_cold current enters its band | up to 59.95 ns |
+
+The count check and the settling check each catch it. With these parameter files the settling
+check fails at tt as well, and at ss_cold by the most, so it would still catch the slip with tt
+passing (Design review, DR12).
+
 ## What was run, and what it printed
 
     make -C rtl clean
@@ -88,14 +165,26 @@ constant D from a `conb_1` tie cell. It fails on a latch or a flop without reset
     signoff sim dev/seq.toml ctl_cells --corner C
     signoff sim dev/seq.toml ctl_sleep --corner C
 
-Icarus bench, RTL and gate level alike: `seq_failures = 0`, `reset_unknowns = 0`. Its known answers:
-EN high from t = 0 (1 ps power-on pulse): ready 406.250 ns; EN 0.1 ns after a rising edge with
-the clock gate first: 406.150 ns; with the reset first: 374.900 ns; EN 0.1 ns before an edge:
-375.100 ns. Each of these mutants of the RTL made it fail (exit 1): ready at count 10, servo
-and core counts swapped, one synchroniser flop, ready without reset (also reset_unknowns = 2),
-no saturation. Leaving the counter's own reset out went unseen: it is cleared by the
-synchroniser's first edge anyway; `make cells` fails on it (both as a reset branch that holds
-the count and as a flop with no reset branch at all).
+The Icarus bench's figures are under The bench around the model. The same bench (`iverilog` and
+`vvp` as `make -C rtl bench` runs them, with the committed parameter files) was run on six mutants
+of `rtl/skobal_seq.sv`, each in a scratch copy, and each gave a non-zero `failures`:
+
+| mutant | `count_failures` | `settle_failures` | `failures` | `reset_unknowns` |
+|--------|------------------|-------------------|------------|------------------|
+| ready decoded at count 10 | 484 | 0 | 484 | 0 |
+| servo and core counts swapped | 343 | 0 | 343 | 0 |
+| one synchroniser flop | 1173 | 0 | 1173 | 0 |
+| ready without reset | 779 | 160 | 1419 | 2 |
+| no saturation | 1625 | 0 | 1625 | 0 |
+| `READY_COUNT` default 8 | 0 | 165 | 495 | 0 |
+
+The last is the logic fault's slip made in the parameter itself. The bench reads its counts from
+the parameters, so only the model catches it, with READY 59.95 ns before the ss_cold current is
+within 2 %. Count 10 leaves 2.55 ns of margin at ss_cold and is caught by the counts alone.
+Leaving the counter's own reset out was not tried on this bench. The earlier bench, without the
+model, did not see it, because the synchroniser's first edge clears the counter anyway. `make
+cells` fails on it (both as a reset branch that holds the count and as a flop with no reset branch
+at all).
 
 Wake-up timing, ns from EN (ff_hot 1.98 V 85 C, ss 1.62 V, tt 1.80 V 27 C):
 
@@ -162,7 +251,8 @@ prints, recovery included with setup. The route figure is detailed routing's cou
 pass, and the antenna figure the larger of `check_antennas`' net and pin counts on the final design.
 The script stops with a message when the flow or a session fails, a report is missing or can't be
 parsed, `check_setup` warns, or a pin breaks a slew, capacitance or fanout limit. It also runs the
-Icarus bench (`make -C rtl test`) on the routed netlist and stops unless both of its counts are 0.
+Icarus bench on the routed netlist (`make -C rtl test-gates` with `GATES` set to it) and stops
+unless both of its counts are 0.
 
 Figures of `signoff sim signoff/skobal.toml flow --corner tt --out build/sim/flow` (2026-12-25), on
 the routed layout with OpenRCX parasitics. `make flow` printed the same figures.
@@ -179,8 +269,10 @@ the routed layout with OpenRCX parasitics. `make flow` printed the same figures.
 The worst setup path at both corners is the `ready` output, and the worst hold path at both is the
 second synchroniser flop. The routed block holds 10 `dfrtp_1`, 18 logic cells, 3 inverters, 5 port
 buffers and 4 clock-tree cells, 518 um2 or 22% of the core. The flow's own last report, with both
-corners in one session, gave 24.89 ns of setup slack. The routed netlist passed the Icarus bench
-(`seq_failures = 0`, `reset_unknowns = 0`). Outside the bench, the flow's KLayout DRC deck (run on
+corners in one session, gave 24.89 ns of setup slack. In that run the routed netlist passed the
+sequencer's earlier Icarus bench, without the model (`seq_failures = 0`, `reset_unknowns = 0`).
+The same netlist passes the bench around the model (The bench around the model, Results), which
+was not run inside the flow bench. Outside the bench, the flow's KLayout DRC deck (run on
 one thread) found no errors in the GDS of the same layout. Two drivers have no parasitics, the
 tree's dummy load and the tie cell's unused low output, and neither drives a pin. Not run: LVS of
 the routed block, and any analog bench on it (those still simulate `make cells`).
