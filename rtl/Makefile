@@ -3,8 +3,9 @@
 #
 #   cosim   build/rtl/skobal_seq_cosim.so     Verilator library for ngspice's d_cosim (vlnggen)
 #   cells   build/rtl/skobal_seq_cells.spice  Yosys onto sky130_fd_sc_hd (tt Liberty), as a SPICE subcircuit
-#   test    Verilator lint, then the self-checking Icarus bench (prints seq_failures, reset_unknowns)
-#   test-gates  the same bench on the synthesised netlist, on the kit's Verilog cell models
+#   bench   Verilator lint, then the self-checking Icarus bench around the model (prints failures, reset_unknowns)
+#   test    the bench, failing unless both counts are 0
+#   test-gates  the same bench on a netlist (GATES=..., the synthesised one by default), on the kit's Verilog cell models
 #   lint    Verilator lint: -Wall on the sequencer and its d_cosim wrapper, default on the bench
 #   all     cosim cells test test-gates
 
@@ -25,7 +26,10 @@ SEQ  := $(RTL)/skobal_seq.sv
 WRAP := $(RTL)/skobal_seq_cosim_wrap.sv
 TB   := $(RTL)/tb_skobal_seq.sv
 
-.PHONY: all cosim cells test test-gates lint clean
+MODEL_DIR ?= $(ROOT)/model
+MODEL     := $(MODEL_DIR)/skobal_afe_model.sv
+
+.PHONY: all cosim cells bench test test-gates lint clean
 all: cosim cells test test-gates
 
 # --- cosim: vlnggen names its library after a source ending in .v; with .sv sources it
@@ -68,25 +72,43 @@ $(OUT)/skobal_seq_cells.spice: $(SEQ) $(RTL)/cells_to_spice.py
 	python3 $(RTL)/cells_to_spice.py $(OUT)/skobal_seq_cells.json $(KIT_SPICE) $@ skobal_seq "make -C rtl cells"
 	@head -2 $@
 
-# --- test: lint first; the bench prints its figures and exits non-zero on any failure.
-test: lint
-	mkdir -p $(OUT)
-	iverilog -g2012 -Wall -o $(OUT)/tb_skobal_seq.vvp $(TB) $(SEQ)
-	vvp -n $(OUT)/tb_skobal_seq.vvp | tee $(OUT)/tb_skobal_seq.log
-	@grep -q '^seq_failures = 0$$' $(OUT)/tb_skobal_seq.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq.log
+# --- bench: the figures, whatever they are, for sign-off to judge; it stops only when they are
+# missing (a compile error, a crash, the time-out). test fails unless both counts are 0.
+LOG := $(OUT)/tb_skobal_seq.log
 
-# The synthesised netlist keeps no parameters, so the bench checks the default counts only.
-test-gates: $(OUT)/skobal_seq_cells.spice
-	iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY= -s tb_skobal_seq -o $(OUT)/tb_skobal_seq_gates.vvp \
-	    $(TB) $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v $(OUT)/skobal_seq_cells.v
-	vvp -n $(OUT)/tb_skobal_seq_gates.vvp | tee $(OUT)/tb_skobal_seq_gates.log
-	@grep -q '^seq_failures = 0$$' $(OUT)/tb_skobal_seq_gates.log && grep -q '^reset_unknowns = 0$$' $(OUT)/tb_skobal_seq_gates.log
+bench: lint
+	mkdir -p $(OUT)
+	iverilog -g2012 -Wall -DPARAMS_DIR=$(MODEL_DIR)/params -o $(OUT)/tb_skobal_seq.vvp $(TB) $(SEQ) $(MODEL)
+	vvp -n $(OUT)/tb_skobal_seq.vvp | tee $(LOG)
+	@grep -q '^failures = [0-9]*$$' $(LOG) && grep -q '^reset_unknowns = [0-9]*$$' $(LOG) \
+	    || { echo "bench: no figures in $(LOG)"; exit 1; }
+
+test: bench
+	@grep -q '^failures = 0$$' $(LOG) && grep -q '^reset_unknowns = 0$$' $(LOG) \
+	    || { echo "test: the sequencer failed its bench ($(LOG))"; exit 1; }
+
+# The netlist (GATES, by default the synthesised one) is renamed so that the RTL, whose parameters
+# give the counts, runs beside it.
+GATES     ?= $(OUT)/skobal_seq_cells.v
+GATES_OUT ?= $(OUT)/gates
+
+$(OUT)/skobal_seq_cells.v: $(OUT)/skobal_seq_cells.spice ;
+
+test-gates: $(GATES)
+	mkdir -p $(GATES_OUT)
+	sed 's/^module skobal_seq\([ (]\)/module skobal_seq_gates\1/' $(GATES) > $(GATES_OUT)/skobal_seq_gates.v
+	grep -q '^module skobal_seq_gates[ (]' $(GATES_OUT)/skobal_seq_gates.v
+	iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY= -DPARAMS_DIR=$(MODEL_DIR)/params -s tb_skobal_seq \
+	    -o $(GATES_OUT)/tb_skobal_seq_gates.vvp $(TB) $(SEQ) $(MODEL) \
+	    $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v $(GATES_OUT)/skobal_seq_gates.v
+	vvp -n $(GATES_OUT)/tb_skobal_seq_gates.vvp | tee $(GATES_OUT)/tb_skobal_seq_gates.log
+	@grep -q '^failures = 0$$' $(GATES_OUT)/tb_skobal_seq_gates.log && grep -q '^reset_unknowns = 0$$' $(GATES_OUT)/tb_skobal_seq_gates.log
 
 # The bench is linted with Verilator's default warnings (-Wall's style rules are for synthesisable code).
 lint:
 	verilator --lint-only -Wall --top-module skobal_seq $(SEQ)
 	verilator --lint-only -Wall --top-module skobal_seq_cosim_wrap $(WRAP) $(SEQ)
-	verilator --lint-only --timing --top-module tb_skobal_seq $(TB) $(SEQ)
+	verilator --lint-only --timing -DPARAMS_DIR=$(MODEL_DIR)/params --top-module tb_skobal_seq $(RTL)/lint.vlt $(TB) $(SEQ) $(MODEL)
 
 clean:
 	rm -rf $(OUT)
