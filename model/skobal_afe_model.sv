@@ -60,7 +60,7 @@ module skobal_afe_model #(
     seen = 0;
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "skobal_afe_model: cannot open parameter file '%s'", file);
-    while ($fgets(line, fd)) begin
+    while ($fgets(line, fd) != 0) begin
       if (line.len() < 3 || line.substr(0, 0) == "#") continue;
       n = $sscanf(line, "%s = %f", name, value);
       if (n != 2) $fatal(1, "skobal_afe_model: unparsed line in %s: %s", file, line);
@@ -130,7 +130,7 @@ module skobal_afe_model #(
     nf_db = 100.0;
   end
 
-  always @(posedge ref_en) t_ref_start = $realtime;
+  always @(posedge ref_en) t_ref_start <= $realtime;
 
   always begin : step
     real s_ib, s_nx, s_rt, q, e, rate, i_rt;

@@ -108,7 +108,8 @@ test-gates: $(GATES)
 lint:
 	verilator --lint-only -Wall --top-module skobal_seq $(SEQ)
 	verilator --lint-only -Wall --top-module skobal_seq_cosim_wrap $(WRAP) $(SEQ)
-	verilator --lint-only --timing -DPARAMS_DIR=$(MODEL_DIR)/params --top-module tb_skobal_seq $(RTL)/lint.vlt $(TB) $(SEQ) $(MODEL)
+	verilator --lint-only -Wall --top-module skobal_afe_model $(MODEL)
+	verilator --lint-only --timing -DPARAMS_DIR=$(MODEL_DIR)/params --top-module tb_skobal_seq $(TB) $(SEQ) $(MODEL)
 
 clean:
 	rm -rf $(OUT)
