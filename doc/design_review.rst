@@ -90,8 +90,11 @@ medium where a check could pass on a broken design. The results name the run tha
      - medium
      - wake_err_pct is the larger error of wake and settling time, and the model's own figures are
        held by rows.
-     - model bench at tt
-     - not built yet: the model is on signoff/pending
+     - model bench at tt (rows model_agree, model_settle, model_wake, model_gain, model_nf); the
+       model fault riso_narrow
+     - met: wake_err_pct 1.90 % at tt, where the model settles in 310.2 ns against the transistors'
+       304.4 ns and both wake in 389 ns (model against the extracted core, ``make model-params``);
+       at the other corners 3.7 to 6.4 %
    * - DR10
      - The reference's start-up stays on at ff_hot, or does not fire again after a short EN-low pulse.
      - high
@@ -143,9 +146,12 @@ medium where a check could pass on a broken design. The results name the run tha
      - medium
      - A fault patches what is simulated: a layout script with a build that remakes the GDS, or a
        block that stays schematic. The layout fault patches layout/skobal_core.tcl and rebuilds.
-     - layout fault layout_pair_finger (check lvs of skobal_core); the model fault comes with the
-       model
-     - fault layout_pair_finger caught by lvs of skobal_core (extracted core, final CI run)
+     - layout fault layout_pair_finger (check lvs of skobal_core); model fault riso_narrow, which
+       patches layout/skobal_core.tcl and rebuilds with ``make layout``, against rows model_settle
+       and wake
+     - fault layout_pair_finger caught by lvs of skobal_core (extracted core, final CI run). With
+       riso_narrow the whole bench wakes in 644 ns at tt and 791 ns at ss_cold, and the model
+       settles in 666 ns at tt (development runs on the patched layout)
    * - DR14
      - model_agree is met by construction when the model's servo parameter is a settling time of the
        same loop.
@@ -153,7 +159,10 @@ medium where a check could pass on a broken design. The results name the run tha
      - The model computes settling from element parameters (op-amp GBW and slew, loop crossover and
        phase margin, Riso.Cct, the reference's start delay).
      - model bench at tt; model fault
-     - not built yet: the model is on signoff/pending
+     - met: the model's parameters are node admittances, the op-amp's GBW and slew in place, the
+       loop's crossover and margin, Riso.Cct and the reference's start delay, each from a block
+       deck; the whole bench's wake is only compared. Under riso_narrow the model follows the
+       slip through tau_ct (666 against 644 ns, development run)
    * - DR15
      - The CI budget breaks with mismatch on long benches: 30 seeds of the por bench cost 75 CPU
        minutes.

@@ -9,7 +9,9 @@ a replica servo bias the LNA; a clocked sequencer wakes it from sleep and raises
 geometry and the kit's metal stack by the project's Python tool (balun/), and the benches simulate
 that model. The LNA pair, cascodes, replica, bias mirror and op-amp are drawn in Magic from the kit's
 device generators, and every bench simulates that core as extracted. A KLayout script draws the balun
-from the same geometry that its model is computed from.
+from the same geometry that its model is computed from. A real-number SystemVerilog model of the
+front end takes its parameters from block simulations of that core and predicts its wake-up, and the
+sequencer goes through the kit's OpenROAD flow. doc/datasheet.md is the datasheet.
 
 ```
  RFIN ─┬─ P1 skobal_balun S1 ── INP ─┐ skobal_core: M1/M2 (+Cex), M3/M4 cascodes, Ld || Rq to VDDRF
@@ -111,10 +113,12 @@ doc/design_review.rst, and each design failure with its cause and fix in doc/fai
 
 On a fresh machine, from the repository's root:
 
-    make main     # set-up, build from source, every bench once at the typical corner (build/main/*.log)
+    make main     # set-up, build from source, every bench at the typical corner side by side, then the results table
     make test     # set-up, build, the project's tests, then `signoff run` whole on every configuration
 
-`make test` is what CI runs (.ci/run, which also installs make and patch with apt where it can).
+`make main` judges every row at tt, so rows meant for other corners read as missed in its table;
+the sign-off is `make test`. `make test` is what CI runs (.ci/run, which also installs make, patch
+and time with apt where it can).
 The final CI run took 15 minutes on 8 cores (as `nproc` reported them; `.ci/run` prints both), with
 the three configurations side by side.
 
@@ -130,6 +134,6 @@ the three configurations side by side.
 | model/ | the real-number SystemVerilog model of the front end and its wake bench (bench model; doc/model.md) |
 | benches/ | plain ngspice decks: rf, noise, loop, startup, por, linereg, whole, sleep, powerup, powerup_late, and the short mismatch benches por_trip, servo_step, ref_start; model_core.sp and model.py, the model bench; crossings.py (`make crossings`, outside CI); band.sp, the datasheet's band sweep (`make plots`, outside CI) |
 | meas/ | the measurements the benches' post scripts run (settling, S11, NF, imbalance, phase margin, the servo step, the model's parameters), the drawn balun's capacitance against its model (drawn.py) and the plot decks' assembly under a signoff run's header (deck.py) |
-| tests/ | pytest tests of the balun tool, its layout script and the measurements; tests/faults/ holds planted faults |
+| tests/ | pytest tests of the balun tool, its layout script, the measurements, the flow's report reader and the model; tests/faults/ holds planted faults |
 | signoff/ | the sign-off configurations (skobal.toml for every row; skobal_core.toml and skobal_balun.toml for the drawn blocks), the copied locked limits and the pending list |
-| doc/ | [datasheet.md](doc/datasheet.md) (the datasheet: pins, conditions, results, coil Q, balun loss, curves, limitations), balun.md, bias.md, core.md (the core's layout), crossings.md, sequencer.md, design_review.rst (the design-review table), failures.md, layout pictures and plots (`make plots` runs doc/plots.py) |
+| doc/ | [datasheet.md](doc/datasheet.md) (the datasheet: pins, conditions, results, coil Q, balun loss, curves, limitations), balun.md, bias.md, core.md (the core's layout), crossings.md, model.md (the real-number model), sequencer.md, design_review.rst (the design-review table), failures.md, layout pictures and plots (`make plots` runs doc/plots.py) |

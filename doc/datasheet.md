@@ -56,24 +56,27 @@ as Magic extracts it (capacitance only), with the balun and coils as lumped mode
 reference, POR and control as schematics. The schematic column is the worst in `signoff sim
 signoff/skobal.toml BENCH --schematic --corner tt,ss_cold,ss_hot,ff_hot -j 2` (2026-12-25). Both
 come from the README's results table, which also lists the project's own rows. The model column
-is not run yet. The real-number model's bench gives gain_db, nf_db, t_settle_ns and t_wake_ns,
-which will fill the gain, noise figure and wake-up rows. A figure marked (30) is the worst of 30
+is the worst over the four corners of the real-number model (doc/model.md), with its parameters from
+block simulations of the extracted core at each corner, in `make model-params` (2026-12-25, which
+runs `signoff sim signoff/skobal.toml model` at the four corners); sign-off runs it at tt, where it
+agrees with the transistors' wake within 1.9 % (row model_agree). The model holds gain, noise
+figure and the wake-up alone. A figure marked (30) is the worst of 30
 fixed-seed mismatch samples, and (stretch) marks a row that gates nothing.
 
 | row | limit | schematic, worst | extracted, worst | model |
 |---|---|---|---|---|
-| voltage gain at 2.44 GHz (gain) | at least 12 dB | 17.2 dB (ss_hot) | 17.5 dB (ss_hot) | not run |
-| noise figure at 2.44 GHz, balun included (nf) | at most 6 dB | 4.68 dB (ss_hot) | 5.00 dB (ss_hot) | not run |
-| S11, 2.40 to 2.48 GHz (s11) | at most -8 dB | -12.8 dB (ff_hot) | -13.2 dB (tt) | not run |
-| output phase imbalance (phase) | at most 7 deg | 1.06 deg (tt) | 0.975 deg (tt) | not run |
-| phase imbalance with mismatch (phase_mc) | at most 7 deg | 1.36 deg (tt, 30) | 1.41 deg (tt, 30) | not run |
-| wake-up, EN to LNA current within 2 % with READY high (wake) | at most 500 ns | 390 ns (ss_cold) | 390 ns (ss_cold) | not run |
-| READY after the LNA current has settled (ready) | at least 0 ns | 39.6 ns (ss_cold) | 19.5 ns (ss_cold) | not run |
-| active power, all supplies (power) | at most 14 mW | 12.7 mW (tt) | 12.7 mW (tt) | not run |
-| sleep current, CLK running (sleep) | at most 2 uA | 0.344 uA (ff_hot) | 0.364 uA (ff_hot) | not run |
-| whole circuit, tone gain after READY (main) | at least 12 dB | 17.2 dB (ss_hot) | 17.5 dB (ss_hot) | not run |
-| amplitude imbalance (amp_imb, stretch) | at most 0.5 dB | 0.0571 dB (ff_hot) | 0.0996 dB (ff_hot) | not run |
-| S11 (s11_stretch, stretch) | at most -10 dB | -12.8 dB (ff_hot) | -13.2 dB (tt) | not run |
+| voltage gain at 2.44 GHz (gain) | at least 12 dB | 17.2 dB (ss_hot) | 17.5 dB (ss_hot) | 17.5 dB (ss_hot) |
+| noise figure at 2.44 GHz, balun included (nf) | at most 6 dB | 4.68 dB (ss_hot) | 5.00 dB (ss_hot) | 5.01 dB (ss_hot) |
+| S11, 2.40 to 2.48 GHz (s11) | at most -8 dB | -12.8 dB (ff_hot) | -13.2 dB (tt) | not modelled |
+| output phase imbalance (phase) | at most 7 deg | 1.06 deg (tt) | 0.975 deg (tt) | not modelled |
+| phase imbalance with mismatch (phase_mc) | at most 7 deg | 1.36 deg (tt, 30) | 1.41 deg (tt, 30) | not modelled |
+| wake-up, EN to LNA current within 2 % with READY high (wake) | at most 500 ns | 390 ns (ss_cold) | 390 ns (ss_cold) | 389 ns (every corner) |
+| READY after the LNA current has settled (ready) | at least 0 ns | 39.6 ns (ss_cold) | 19.5 ns (ss_cold) | 33.8 ns (ss_cold) |
+| active power, all supplies (power) | at most 14 mW | 12.7 mW (tt) | 12.7 mW (tt) | not modelled |
+| sleep current, CLK running (sleep) | at most 2 uA | 0.344 uA (ff_hot) | 0.364 uA (ff_hot) | not modelled |
+| whole circuit, tone gain after READY (main) | at least 12 dB | 17.2 dB (ss_hot) | 17.5 dB (ss_hot) | not modelled |
+| amplitude imbalance (amp_imb, stretch) | at most 0.5 dB | 0.0571 dB (ff_hot) | 0.0996 dB (ff_hot) | not modelled |
+| S11 (s11_stretch, stretch) | at most -10 dB | -12.8 dB (ff_hot) | -13.2 dB (tt) | not modelled |
 
 Power is judged at tt and sleep current at ff_hot alone. The wake-up of 390 ns is set by the
 sequencer's count of 12.5 clock periods from the worst EN phase (doc/sequencer.md), so it barely
@@ -188,12 +191,10 @@ schematic).
 - Magic extracts no inductance, so the balun and every coil are lumped models in every simulation.
   With its substrate network, each single coil's one-port Q at 2.44 GHz is below its series Q of 10
   (Coils).
+- The real-number model holds gain and noise figure at 2.44 GHz and the wake-up alone. It starts
+  the servo's output at 0 V at enable, where the circuit's op-amp output jumps near its final value,
+  so it overstates the cost of a slow op-amp (doc/model.md).
 - The following items of signoff/pending are open:
-  - The real-number model is not built, so there is no model column, no comparison of its wake-up
-    with the transistors and no bench for the sequencer around the model. Neither the circuit fault
-    that must move a figure of the model nor the logic fault is planted yet.
-  - The sequencer has not been through the OpenROAD flow on sky130_fd_sc_hd, so its DRC, antenna and
-    slack rows have no figures.
   - Each balun winding self-resonates near 3.2 GHz, under the 4.5 GHz design target.
   - With slow devices, low resistors and capacitors, 1.62 V and -40 C, a crossing outside the
     locked corners, the LNA current stays within 2 % only down to 1.465 V (schematic) and 1.47 V

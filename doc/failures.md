@@ -34,3 +34,7 @@ were not kept.
 | 26 | skobal_core layout | READY margin 11.1 ns at ss_cold on the extracted core, 40.3 ns on the schematic, under the 20 ns budget for the drawn core (whole bench, ss_cold, first floorplan) | the op-amp's bias node IB (about 2 pF of MB, M5 and M7 gates) charges from one IREF after SERVO_EN; with the bias mirror and the op-amp bias 150 um apart, IB carried 108 fF and IREF 44 fF of wiring. Removing those capacitors from the extracted netlist gave back 7 and 3 ns (dev runs of the whole deck at ss_cold) | the op-amp bias, the VRT mirror and MSB placed under the bias mirror, MPoff beside it, rails cut to their vias: IB 77 fF, IREF 32 fF, margin 20.6 ns |
 | 27 | skobal_core layout | noise figure 6.20 dB at tt and 7.55 dB at ss_hot with parasitics = "rc" (noise bench, extracted core, dev configuration in build/), against 3.88 and 4.98 dB with "c" and the 6.0 dB limit | Magic's network put 17.7 ohm between INP and the pair's gates (5 um fingers contacted at alternate ends), 24.8 ohm between LSCT and Rcm and 27.8 ohm between the VSS port and Rcm. The replica does not copy the last two, so the LNA current fell from 6.55 to 3.38 mA at tt (rf bench) | gate bars with a contact on every finger at both ends (9.5 ohm), a via and a strap every 5 um on Rcm's ends (13.5 and 17.8 ohm): 5.54 dB at tt, 6.84 dB at ss_hot and 4.30 mA. Still over the limit at ss_hot with "rc"; open (skobal_core layout, Open items) |
 | 28 | powerup bench | 1374 to 1618 s for each corner on the extracted core, so `signoff run signoff/skobal.toml` took 2003 s, over the 30 minute CI budget for all configurations (signoff run, extracted core, first whole run) | one deck held both supply orders as two copies of the whole chip, now with about 430 extracted devices each, on a 2 ns step through 12 us | the two orders are two benches, powerup and powerup_late, with rows powerup_ready and powerup_ready_late, which run side by side |
+| 29 | model | the model settled in 334 ns against the transistors' 304 ns at tt, wake_err_pct 9.8 % against the 5 % budget (model bench, development configuration, first cut) | each bias node charged through one capacitance, its value at the operating point; below threshold the gates' capacitance is about half of it (0.80 against 1.43 pF at IB, 0.50 against 0.91 pF at NX) | the capacitance below threshold measured on its own (model_core, copy c) and used until the node reaches threshold: 310 ns, 1.9 % |
+| 30 | model bench | the first run gave IREF 13.72 uA against 14.54 uA in signoff's own run of the same deck (model bench, tt) | the bench's own ngspice runs read the kit's models without the HSPICE-compatible mode that signoff sets | the bench writes a .spiceinit with ngbehavior=hsa and one thread beside each of its decks |
+| 31 | model fault | with the op-amp's Miller capacitor ten times too large the whole bench woke in 482 ns at ss_cold, 404 ns at ss_hot and 389 ns at tt, inside row wake's 500 ns (development runs on the patched layout) | the op-amp's output starts near its final value at enable, so it slews little; the servo's settling is set by its bias nodes and Riso.Cct | the fault draws Riso in the 0.35 um poly (about four times the resistance): 644 ns at tt, 791 ns at ss_cold; the whole bench's restart runs 1.2 us before its tone so that such a wake is still measured |
+| 32 | model | the loop's second pole went negative with the Miller capacitor ten times too large, and VG diverged (model bench, development run) | the loop bench gave 94 degrees of phase margin, and tan(90 - PM) is negative there | no second pole at 90 degrees or more; both lags integrated exactly rather than by forward Euler |
