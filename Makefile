@@ -1,9 +1,3 @@
-# skobal: build from source, run the typical corner, run the tests and the whole sign-off.
-#   make main    builds everything and runs every bench at the typical corner, side by side (the main job)
-#   make test    builds everything, runs the project's tests and `signoff run` on every configuration
-#   make crossings  runs the short benches at the crossings, outside CI
-#   make flow    places and routes the sequencer with the kit's OpenROAD flow (build/flow)
-#   make plots   the datasheet's plots and figures at tt (doc/datasheet.md), outside CI
 SHELL := /bin/bash
 comma := ,
 PYTHON ?= python3
