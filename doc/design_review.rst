@@ -93,8 +93,8 @@ medium where a check could pass on a broken design. The results name the run tha
      - model bench at tt (rows model_agree, model_settle, model_wake, model_gain, model_nf); the
        model fault riso_narrow
      - met: wake_err_pct 1.90 % at tt, where the model settles in 310.2 ns against the transistors'
-       304.4 ns and both wake in 389 ns (model against the extracted core, ``make model-params``);
-       at the other corners 3.7 to 6.4 %
+       304.4 ns and both wake in 389 ns (model against the extracted core, final CI run and
+       ``make model-params``); at the other corners 3.7 to 6.4 % (``make model-params``)
    * - DR10
      - The reference's start-up stays on at ff_hot, or does not fire again after a short EN-low pulse.
      - high
@@ -130,7 +130,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - The whole bench first completes an uninterrupted wake from settled sleep, then a wake cut by a
        50 ns EN-low pulse, and prints the worse of the two.
      - whole bench (rows wake, ready)
-     - met: wake 390 ns (ss_cold), READY margin 19.5 ns (ss_cold) (extracted core, final CI run)
+     - met: wake 390 ns (ss_cold), READY margin 19.2 ns (ss_cold) (extracted core, final CI run)
    * - DR12
      - The planted logic fault (READY on count 8) passes a bench judged at tt: READY still comes
        after settling there, though at ss_cold it comes 53 ns early.
@@ -140,7 +140,7 @@ medium where a check could pass on a broken design. The results name the run tha
        logic_bench and logic_reset); fault ready_count8 against row logic_bench
      - met: 0 failures, READY 33.8 ns after the ss_cold band at least; the fault gives 1323 count
        and 165 ss_cold settling failures, READY up to 60.0 ns early (model, ``signoff sim ... logic
-       --corner tt``)
+       --corner tt``); fault ready_count8 caught in the final CI run
    * - DR13
      - A circuit fault in a drawn block patches a netlist that no longer runs, so no row moves.
      - medium
@@ -149,8 +149,8 @@ medium where a check could pass on a broken design. The results name the run tha
      - layout fault layout_pair_finger (check lvs of skobal_core); model fault riso_narrow, which
        patches layout/skobal_core.tcl and rebuilds with ``make layout``, against rows model_settle
        and wake
-     - fault layout_pair_finger caught by lvs of skobal_core (extracted core, final CI run). With
-       riso_narrow the whole bench wakes in 644 ns at tt and 791 ns at ss_cold, and the model
+     - fault layout_pair_finger caught by lvs of skobal_core, and riso_narrow_settle and
+       riso_narrow_wake caught (final CI run). With riso_narrow the whole bench wakes in 644 ns at tt and 791 ns at ss_cold, and the model
        settles in 666 ns at tt (development runs on the patched layout)
    * - DR14
      - model_agree is met by construction when the model's servo parameter is a settling time of the
@@ -162,7 +162,8 @@ medium where a check could pass on a broken design. The results name the run tha
      - met: the model's parameters are node admittances, the op-amp's GBW and slew in place, the
        loop's crossover and margin, Riso.Cct and the reference's start delay, each from a block
        deck; the whole bench's wake is only compared. Under riso_narrow the model follows the
-       slip through tau_ct (666 against 644 ns, development run)
+       slip through tau_ct (666 against 644 ns, development run); in the final CI run the fault
+       entries riso_narrow_settle and riso_narrow_wake are caught
    * - DR15
      - The CI budget breaks with mismatch on long benches: 30 seeds of the por bench cost 75 CPU
        minutes.
@@ -170,7 +171,9 @@ medium where a check could pass on a broken design. The results name the run tha
      - Mismatch runs on short benches (one POR detector on a slow ramp, a servo step, the reference's
        start). The configurations run in parallel, and .ci/run prints its time.
      - CI time printed by .ci/run
-     - the final CI run took 15 minutes on 8 cores, all three configurations side by side
+     - the final CI run took 25 minutes on 8 cores, all three configurations side by side
+       (signoff/skobal.toml 1410 s: its spec 1062 s, its four faults 347 s), under the 28 minute
+       budget
    * - DR16
      - The balun has no device, so P1 and P2 extract as one net and S1, CT and S2 as another, and
        LVS against the ports fails.

@@ -29,27 +29,31 @@ The results table is taken from two runs. The extracted columns come from the fi
 `.ci/run` on a clean clone (2026-12-25, build/signoff/skobal/spec/values.csv). There every bench of
 signoff/skobal.toml simulates the drawn core as Magic extracts it (capacitance only, the
 configuration's default), with the balun and coils as lumped models that follow the corner's wiring
-RC, and the reference, POR and control as schematics. That run's verdict is **SIGNOFF OPEN**: every
-locked transistor row is met, and what is open is on signoff/pending (the model, the sequencer's flow
-and its bench around the model, the datasheet, two planted faults, the balun's self-resonance, one
-crossing, and the core's noise figure with wiring resistance extracted, which misses 6.0 dB at ss_hot).
+RC, and the reference, POR and control as schematics. That run's verdict is **SIGNOFF PASS** for all
+three configurations: every locked row and every project row is met, and the four planted faults of
+signoff/skobal.toml are caught. signoff/pending still lists three open items that no row judges: the
+balun's self-resonance under its 4.5 GHz design target, one crossing outside the locked corners, and
+the core's noise figure with wiring resistance extracted, which misses 6.0 dB at ss_hot.
 The schematic column is the worst over each row's own corners in `signoff sim signoff/skobal.toml
 BENCH ... --schematic --corner tt,ss_cold,ss_hot,ff_hot -j 2` (2026-12-25), the same benches with the
 core's schematic, run before the gate bars of Design failures row 27, which change the layout alone.
 
 Corners: tt 1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V 85 C (slow corners
 with high R and C, fast with low). Each figure is in the unit of its limit. A dash means that the row
-is judged at other corners. A figure marked (30) is the worst of 30 fixed-seed mismatch samples.
+is judged at other corners. A figure marked (30) is the worst of 30 fixed-seed mismatch samples. The
+model's rows run at tt with parameters from the extracted core (doc/model.md, which also gives the
+other corners), and the sequencer's bench and flow run once, with no transistor corner
+(doc/sequencer.md), so they have no schematic figure.
 
 | row | limit | schematic, worst | extracted tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | voltage gain at 2.44 GHz (gain) | at least 12 dB | 17.2 (ss_hot) | 18.0 | 17.6 | 17.5 | 18.7 |
 | noise figure at 2.44 GHz, balun included (nf) | at most 6 dB | 4.68 (ss_hot) | 3.89 | 3.59 | 5.00 | 3.61 |
 | S11, 2.40 to 2.48 GHz (s11) | at most -8 dB | -12.8 (ff_hot) | -13.2 | -13.5 | -13.6 | -15.0 |
-| output phase imbalance (phase) | at most 7 deg | 1.06 (tt) | 0.975 | 0.67 | 0.641 | 0.653 |
+| output phase imbalance (phase) | at most 7 deg | 1.06 (tt) | 0.975 | 0.670 | 0.641 | 0.653 |
 | phase imbalance, 30 mismatch samples (phase_mc) | at most 7 deg | 1.36 (tt sample 18) | 1.41 (30) | - | - | - |
 | wake-up, EN to LNA current within 2 % with READY high (wake) | at most 500 ns | 390 (ss_cold) | 389 | 390 | 390 | 389 |
-| READY after settling, whole circuit (ready) | at least 0 ns | 39.6 (ss_cold) | 85.0 | 19.5 | 53.7 | 136 |
+| READY after settling, whole circuit (ready) | at least 0 ns | 39.6 (ss_cold) | 85.0 | 19.2 | 53.6 | 136 |
 | active power, all supplies (tt) (power) | at most 14 mW | 12.7 (tt) | 12.7 | - | - | - |
 | sleep current, CLK running (ff_hot) (sleep) | at most 2 uA | 0.344 (ff_hot) | - | - | - | 0.364 |
 | amplitude imbalance (stretch) (amp_imb) | at most 0.5 dB | 0.0571 (ff_hot) | 0.0892 | 0.0741 | 0.0756 | 0.0996 |
@@ -59,6 +63,18 @@ is judged at other corners. A figure marked (30) is the worst of 30 fixed-seed m
 | servo phase margin (servo_pm) | at least 45 deg | 74.9 (ff_hot) | 72.9 | 75.6 | 75.3 | 69.1 |
 | IREF after a start from 0 V (ref_start) | at least 1 uA | 10.7 (ss_cold) | 14.5 | 10.7 | 14.2 | 19.4 |
 | unknown outputs after reset (Icarus) (logic_reset) | at most 0 | - | 0 | - | - | - |
+| model against transistors, larger error of wake and settling (tt) (model_agree) | at most 10 % | - | 1.90 | - | - | - |
+| model: EN to LNA current within 2 % (tt) (model_settle) | at most 370 ns | - | 310 | - | - | - |
+| model: wake-up (tt) (model_wake) | at most 500 ns | - | 389 | - | - | - |
+| model: gain at 2.44 GHz when READY rises (tt) (model_gain) | at least 12 dB | - | 18.0 | - | - | - |
+| model: noise figure when READY rises (tt) (model_nf) | at most 6 dB | - | 3.89 | - | - | - |
+| failures of the sequencer's bench around the model (logic_bench) | at most 0 | - | 0 | - | - | - |
+| violations after detailed routing, sequencer (flow_drc) | at most 0 | - | 0 | - | - | - |
+| antenna violations, sequencer (flow_antenna) | at most 0 | - | 0 | - | - | - |
+| setup slack, slow corner, 5 % derate (flow_setup_slow) | at least 0 ns | - | 24.9 | - | - | - |
+| hold slack, slow corner, 5 % derate (flow_hold_slow) | at least 0 ns | - | 0.750 | - | - | - |
+| setup slack, fast corner, 5 % derate (flow_setup_fast) | at least 0 ns | - | 25.7 | - | - | - |
+| hold slack, fast corner, 5 % derate (flow_hold_fast) | at least 0 ns | - | 0.201 | - | - | - |
 | servo error zero crossings over VG (servo_crossings) | exactly 1 | 1.00 (tt) | 1.00 | 1.00 | 1.00 | 1.00 |
 | final LNA current, 448 IREF +-15 % (tt) (i_lna_tt) | 5.52 to 7.47 mA | 6.55 (tt) | 6.55 | - | - | - |
 | final LNA current (ss_cold) (i_lna_ss_cold) | 4.09 to 5.53 mA | 5.03 (ss_cold) | - | 4.95 | - | - |
@@ -79,7 +95,7 @@ is judged at other corners. A figure marked (30) is the worst of 30 fixed-seed m
 | LNA current against 448 IREF, 30 samples (servo_ratio_mc) | at most 15 % | 10.7 (ss_cold sample 26) | 7.68 (30) | 10.7 (30) | - | - |
 | active power, servo step, 30 samples (servo_power_mc) | at most 14 mW | 13.8 (tt sample 24) | 13.8 (30) | - | - | - |
 | IREF after a start, 30 samples (ref_start_mc) | at least 1 uA | 9.67 (ss_cold sample 9) | 13.3 (30) | 9.67 (30) | - | - |
-| IREF against warm, 30 samples (iref_err_mc) | at most 2 % | 0.01 (ss_cold sample 15) | 0.00302 (30) | 0.01 (30) | - | - |
+| IREF against warm, 30 samples (iref_err_mc) | at most 2 % | 0.01 (ss_cold sample 15) | 0.00302 (30) | 0.0100 (30) | - | - |
 | start-up current / IREF, ss at 1.98 V -40 C (startup_leak_hv) | at most 1 % | 0.897 (ss_cold, 1.98 V) | - | 0.897 (1.98 V) | - | - |
 
 The drawn blocks have their own configurations. signoff/skobal_core.toml (DRC, LVS, extraction, the
@@ -119,7 +135,7 @@ On a fresh machine, from the repository's root:
 `make main` judges every row at tt, so rows meant for other corners read as missed in its table;
 the sign-off is `make test`. `make test` is what CI runs (.ci/run, which also installs make, patch
 and time with apt where it can).
-The final CI run took 15 minutes on 8 cores (as `nproc` reported them; `.ci/run` prints both), with
+The final CI run took 25 minutes on 8 cores (as `nproc` reported them; `.ci/run` prints both), with
 the three configurations side by side.
 
 ## Where things are

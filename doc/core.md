@@ -152,7 +152,8 @@ S11 and READY. The powerup row is from the layout before, the rest from this lay
 | sleep current with CLK running, sleep (uA) | | | 0.364 |
 
 Two budgets for the extracted core are missed at the slow corners. READY's margin at ss_cold is
-19.5 ns against 20 ns, and the noise figure at ss_hot is 5.002 dB against 5.0 dB. The same tools on
+19.5 ns against 20 ns (19.2 ns in the latest CI run, whose whole bench lets the restart after the
+short EN-low pulse run 1.2 us, so that its final current is averaged over a later window), and the noise figure at ss_hot is 5.002 dB against 5.0 dB. The same tools on
 the layout before gave 19.7 ns and 4.98 dB (a configuration in build/ that points at its GDS,
 parasitics "c"), so the gate bars and Rcm's straps cost 0.2 ns and 0.02 dB. The figures recorded
 earlier for that layout (20.3 ns, 4.61 dB, and at tt 18.2 dB of gain and -16.3 dB of S11) were made
@@ -295,8 +296,8 @@ M1 is 315 um and M2 325 um in the layout.
   (rgatemod = 0) but does contain a source and drain resistance (rdsw), so the source figure is
   partly counted twice. The benches take the ground at the single VSS port on a 540 um track, and the
   top level's VSS connection is not drawn yet.
-- READY's margin at ss_cold is 19.5 ns on the extracted core, under the 20 ns budget for the drawn
-  core (19.7 ns on the layout before), and no mismatch run of the whole bench has been made on it.
+- READY's margin at ss_cold is 19.2 ns on the extracted core (latest CI run), under the 20 ns budget
+  for the drawn core (19.7 ns on the layout before), and no mismatch run of the whole bench has been made on it.
   The noise figure at ss_hot, 5.002 dB, is at its 5.0 dB budget.
 - The benches of signoff/skobal.toml were run on the extracted core only where the tables above
   show a figure. The crossings (ss at 1.98 V and -40 C, ff at 1.62 V, fs and sf) were not run on it.

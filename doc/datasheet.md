@@ -71,7 +71,7 @@ fixed-seed mismatch samples, and (stretch) marks a row that gates nothing.
 | output phase imbalance (phase) | at most 7 deg | 1.06 deg (tt) | 0.975 deg (tt) | not modelled |
 | phase imbalance with mismatch (phase_mc) | at most 7 deg | 1.36 deg (tt, 30) | 1.41 deg (tt, 30) | not modelled |
 | wake-up, EN to LNA current within 2 % with READY high (wake) | at most 500 ns | 390 ns (ss_cold) | 390 ns (ss_cold) | 389 ns (every corner) |
-| READY after the LNA current has settled (ready) | at least 0 ns | 39.6 ns (ss_cold) | 19.5 ns (ss_cold) | 33.8 ns (ss_cold) |
+| READY after the LNA current has settled (ready) | at least 0 ns | 39.6 ns (ss_cold) | 19.2 ns (ss_cold) | 33.8 ns (ss_cold) |
 | active power, all supplies (power) | at most 14 mW | 12.7 mW (tt) | 12.7 mW (tt) | not modelled |
 | sleep current, CLK running (sleep) | at most 2 uA | 0.344 uA (ff_hot) | 0.364 uA (ff_hot) | not modelled |
 | whole circuit, tone gain after READY (main) | at least 12 dB | 17.2 dB (ss_hot) | 17.5 dB (ss_hot) | not modelled |
