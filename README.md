@@ -95,7 +95,7 @@ other corners), and the sequencer's bench and flow run once, with no transistor 
 | LNA current against 448 IREF, 30 samples (servo_ratio_mc) | at most 15 % | 10.7 (ss_cold sample 26) | 7.68 (30) | 10.7 (30) | - | - |
 | active power, servo step, 30 samples (servo_power_mc) | at most 14 mW | 13.8 (tt sample 24) | 13.8 (30) | - | - | - |
 | IREF after a start, 30 samples (ref_start_mc) | at least 1 uA | 9.67 (ss_cold sample 9) | 13.3 (30) | 9.67 (30) | - | - |
-| IREF against warm, 30 samples (iref_err_mc) | at most 2 % | 0.01 (ss_cold sample 15) | 0.00302 (30) | 0.0100 (30) | - | - |
+| IREF against warm, 30 samples (iref_err_mc) | at most 2 % | 0.01 (ss_cold sample 15) | 0.00302 (30) | 0.01 (30) | - | - |
 | start-up current / IREF, ss at 1.98 V -40 C (startup_leak_hv) | at most 1 % | 0.897 (ss_cold, 1.98 V) | - | 0.897 (1.98 V) | - | - |
 
 The drawn blocks have their own configurations. signoff/skobal_core.toml (DRC, LVS, extraction, the

@@ -142,8 +142,8 @@ transistor simulation.
 
 `tests/faults/ready_count8.patch` decodes READY from `READY_COUNT - CORE_COUNT`, the 8 periods that
 the bias is given after the core starts, so READY rises at count 8 while the parameters still say
-11. The [[fault]] entry `ready_count8` expects row logic_bench to fail. On a patched clone of the
-branch, the same `signoff sim ... logic --corner tt` printed:
+11. The [[fault]] entry `ready_count8` expects row logic_bench to fail. On a patched copy of the
+project, the same `signoff sim ... logic --corner tt` printed:
 
 | figure | value |
 |--------|-------|
