@@ -17,8 +17,9 @@ wake of the whole circuit.
 
 The model reads its parameters at time 0 from a text file of `name = value` lines, given as the
 parameter `PARAMS` or the plusarg `+model_params=FILE`. A missing file, a missing parameter or an
-unparsed line stops it with `$fatal`. It integrates its equations with forward Euler on a 0.05 ns
-step, which is under a tenth of the fastest time constant met at any corner (VRT, about 2.5 ns).
+unparsed line stops it with `$fatal`. It steps its equations every 0.05 ns: the bias nodes, VRT and
+the op-amp by forward Euler, the step being under a tenth of the fastest of their time constants at
+any corner (VRT, about 2.5 ns), and the two lags (the loop's second pole and the centre tap) exactly.
 
 ## Equations
 
@@ -33,7 +34,7 @@ Units are ns, V, uA, uS, pF and MHz. `share(v, V, Vov) = ((v - V + Vov) / Vov)^2
 | replica | e = T - VRT = err_off (IREF/IREF0 - share(VG, VG0, 2 err_off/k)), no more than VDDA - VRT |
 | VRT | C_rt dVRT/dt = 8 IREF0 (share_p(VRT) - share(NX)) + e / RT, with RT = err_off / (7 IREF0) and MP0b's square law from VDDA |
 | op-amp | dVint/dt = 2 pi GBW s_ib e, limited to +-SR s_ib, where s_ib = share(IB) scales the tail current |
-| loop's second pole | tau_2 dVG/dt = Vint - VG, tau_2 = tan(90 deg - PM) / (2 pi f_unity) |
+| loop's second pole | tau_2 dVG/dt = Vint - VG, tau_2 = tan(90 deg - PM) / (2 pi f_unity); none (VG = Vint) at 90 degrees of margin or more |
 | centre tap | tau_ct dCT/dt = VG - CT while `core_en` is high, CT = 0 otherwise |
 | LNA | I = I0 share(CT, CT0, 2 I0 / gm) while `core_en` is high |
 | gain, noise | gain = G0 + 10 log(I / I0) (gm follows the root of the current); F = 1 + (F0 - 1) sqrt(I0 / I) |
