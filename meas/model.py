@@ -1,12 +1,7 @@
-"""Element parameters of the real-number model from block simulations, and its agreement figures.
-
-    python3 -m meas.model params DIR OUT     model_core, loop, startup, rf and noise outputs in DIR/BENCH
-    python3 -m meas.model wake FILE VDD      t_settle_ns, t_wake_ns of a wake file (whole bench's EN)
-"""
+"""Element parameters of the real-number model from block simulations, and its agreement figures."""
 import math
 import os
 import re
-import sys
 
 import numpy as np
 
@@ -45,9 +40,9 @@ def printed(text, names):
     return out
 
 
-def ac_point(path, freq):
+def ac_point(path, freq, vectors=AC_VECTORS):
     """Complex node values of a one-point .ac run at freq."""
-    f, v = read_columns(path, AC_VECTORS, complex_=True)
+    f, v = read_columns(path, vectors, complex_=True)
     if f.size != 1 or not math.isclose(f[0], freq, rel_tol=1e-6):
         raise MeasurementError(f"{path}: want one point at {freq:g} Hz, have {f}")
     return {k: complex(x[0]) for k, x in v.items()}
@@ -108,11 +103,9 @@ def params(d):
         p[f"c_{key}_pf"] = c
     for node in ("ib", "nx"):
         path = os.path.join(d, "model_core", f"model_ac_off_{node}.txt")
-        f, v = read_columns(path, [f"i(v{node}c)"], complex_=True)
-        if f.size != 1 or not math.isclose(f[0], F_HIGH, rel_tol=1e-6):
-            raise MeasurementError(f"{path}: want one point at {F_HIGH:g} Hz")
+        i = ac_point(path, F_HIGH, [f"i(v{node}c)"])[f"i(v{node}c)"]
         # the source's current flows out of the held node, so the node takes -i
-        c = (-v[f"i(v{node}c)"][0]).imag / (2 * math.pi * F_HIGH)
+        c = (-i).imag / (2 * math.pi * F_HIGH)
         if c <= 0:
             raise MeasurementError(f"{path}: capacitance {c:.3g} F below threshold")
         p[f"c_{node}_off_pf"] = c * 1e12

@@ -143,7 +143,7 @@ S11 and NF over the band are recorded on transistors instead, by `make plots` (d
 `tests/faults/riso_narrow.patch` draws Riso in the 0.35 um wide high-resistance poly in place of the
 1.41 um one, about four times the resistance, in the core's layout script. The entries
 `riso_narrow_settle` (row model_settle) and `riso_narrow_wake` (row wake) rebuild the GDS with
-`make layout`. In development runs on the patched layout the whole bench woke in 644 ns at tt and
+`make layout`. In development runs on the patched layout (extracted core) the whole bench woke in 644 ns at tt and
 791 ns at ss_cold, and the model bench at tt gave t_settle 666 ns against the transistors' 644 ns
 (wake_err_pct 3.4 %), so the model follows the slip through its parameter tau_ct.
 
