@@ -3,17 +3,28 @@
 * rf pair
 XM1 D1 INP SP VSS sky130_fd_pr__nfet_01v8 W=320 L=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ moderate inversion for noise
 XM2 D2 INN SN VSS sky130_fd_pr__nfet_01v8 W=320 L=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ moderate inversion for noise
-XCex1 INP SP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ input Q near 1.2
-XCex2 INN SN sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ input Q near 1.2
+XCex1 INP SP sky130_fd_pr__cap_mim_m3_1 W=15.3 L=15.3 $ input Q near 1.2
+XCex2 INN SN sky130_fd_pr__cap_mim_m3_1 W=15.3 L=15.3 $ input Q near 1.2
 
 * cascodes
 XM3 OUTP VCAS D1 VSS sky130_fd_pr__nfet_01v8 W=240 L=0.25 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ long L for sleep leakage
 XM4 OUTN VCAS D2 VSS sky130_fd_pr__nfet_01v8 W=240 L=0.25 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ long L for sleep leakage
 
+* output tanks
+XCt1 OUTP VDDRF sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5 $ centres the tank at 2.44 GHz
+XCt2 OUTN VDDRF sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5
+
 * tank de-q and common-mode degeneration
 XRq1 VDDRF OUTP VSS sky130_fd_pr__res_high_po_5p73 L=8 $ tank Q near 4
 XRq2 VDDRF OUTN VSS sky130_fd_pr__res_high_po_5p73 L=8 $ tank Q near 4
-XRcm LSCT VSS sky130_fd_pr__res_generic_po W=40 L=25 $ about 30 ohm, 10 dB of common-mode rejection
+XRcm1 LSCT VSS sky130_fd_pr__res_generic_po W=5 L=25 $ eight strips, about 30 ohm, 10 dB of common-mode rejection
+XRcm2 LSCT VSS sky130_fd_pr__res_generic_po W=5 L=25
+XRcm3 LSCT VSS sky130_fd_pr__res_generic_po W=5 L=25
+XRcm4 LSCT VSS sky130_fd_pr__res_generic_po W=5 L=25
+XRcm5 LSCT VSS sky130_fd_pr__res_generic_po W=5 L=25
+XRcm6 LSCT VSS sky130_fd_pr__res_generic_po W=5 L=25
+XRcm7 LSCT VSS sky130_fd_pr__res_generic_po W=5 L=25
+XRcm8 LSCT VSS sky130_fd_pr__res_generic_po W=5 L=25
 
 * cascode gate
 XMcs VCAS CORE_ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -38,13 +49,22 @@ XMP2 IB IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.
 * replica of one side at 1/32
 XM3r T VCAS DR VSS sky130_fd_pr__nfet_01v8 W=7.5 L=0.25 nf=2 ad=1.088 as=2.175 pd=8.08 ps=16.16
 XM1r DR VG SR VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XRr SR VSS sky130_fd_pr__res_generic_po W=1 L=38.6 $ 64 Rcm plus the half coil, narrow-width corrected
+* Rr is eight Rcm strips in series, each 2% longer for 32 times the half coil, so heads and
+* contacts ratio exactly to Rcm's. Its VSS end is taken from Rcm's VSS end.
+XRr1 SR RR1 sky130_fd_pr__res_generic_po W=5 L=25.51
+XRr2 RR1 RR2 sky130_fd_pr__res_generic_po W=5 L=25.51
+XRr3 RR2 RR3 sky130_fd_pr__res_generic_po W=5 L=25.51
+XRr4 RR3 RR4 sky130_fd_pr__res_generic_po W=5 L=25.51
+XRr5 RR4 RR5 sky130_fd_pr__res_generic_po W=5 L=25.51
+XRr6 RR5 RR6 sky130_fd_pr__res_generic_po W=5 L=25.51
+XRr7 RR6 RR7 sky130_fd_pr__res_generic_po W=5 L=25.51
+XRr8 RR7 VSS sky130_fd_pr__res_generic_po W=5 L=25.51
 
 * servo reference
 XMPx NX IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNx NX NX VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMNy VRT NX VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 8 IREF
-XMP0b VRT VRT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ MP0's current density
+XMP0b VRT VRT VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=64 L=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ half MP0's current density
 XMPoffb VRT SERVO_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCpg VRT VDDA sky130_fd_pr__cap_mim_m3_1 W=20 L=25
 * RT returns to VRT, not to the mirror's gate. At wake-up all of MP1's current flows through RT, and
@@ -65,4 +85,20 @@ XCct6 CT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCct7 CT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCct8 CT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XMct CT CORE_ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* supply decoupling
+XRdrf VDDRF DRF sky130_fd_pr__res_generic_po W=10 L=4 $ about 19 ohm, damps the bond wire against the decoupling
+XCdrf1 DRF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ 10 pF in eight kit-sized plates
+XCdrf2 DRF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCdrf3 DRF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCdrf4 DRF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCdrf5 DRF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCdrf6 DRF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCdrf7 DRF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCdrf8 DRF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XRda VDDA DA sky130_fd_pr__res_generic_po W=10 L=4 $ about 19 ohm
+XCda1 DA VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ 5 pF in four kit-sized plates
+XCda2 DA VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCda3 DA VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCda4 DA VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 .ends skobal_core
