@@ -125,6 +125,11 @@ def main():
     print(f"t_wake_tr_ns = {tr['t_wake_ns']:.2f}")
     print(f"wake_err_pct = {model.agreement_pct(mod, tr):.3f}")
 
+    # the same file again with the model's own error, for the sequencer's bench
+    error = model.settle_error_ns(mod, tr)
+    model.write_params(p, params, f"benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', '?')}", error)
+    print(f"settle_err_ns = {error:.2f}")
+
 
 if __name__ == "__main__":
     try:

@@ -1,4 +1,4 @@
-skobal rf bench: gain, S11 and output imbalance of the front end, .ac
+skobal rf bench: gain, S11, output imbalance and band shape of the front end, .ac
 .include ../ip/skobal_balun.spice
 .include ../ip/skobal_coil.spice
 .include ../ip/skobal_opamp.spice
@@ -31,5 +31,8 @@ echo "i_rf_ma = $&i_rf"
 echo "i_vdda_ma = $&i_a"
 ac lin 9 2.40e9 2.48e9
 wrdata rf.txt v(rfin) v(outp) v(outn)
+* 10 MHz steps land on 1.9, 2.44 and 3.5 GHz
+ac lin 351 1e9 4.5e9
+wrdata rf_wide.txt v(outp) v(outn)
 .endc
 .end

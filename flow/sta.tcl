@@ -13,7 +13,19 @@ set ::clock_tree_built 1
 source $::env(FLOW_SDC)
 
 puts "== annotation"
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
+
+# outputs that drive nothing (tie cells' spare output, the tree's dummy loads) have no wire to extract
+puts "== floating"
+foreach pin [get_pins -hierarchical *] {
+  if {[get_property $pin direction] ne "output"} continue
+  set net [get_nets -quiet -of_objects $pin]
+  if {$net ne "" && $net ne "NULL"} {
+    if {[llength [get_pins -quiet -of_objects $net -filter "direction == input"]]} continue
+    if {[llength [get_ports -quiet -of_objects $net -filter "direction == output"]]} continue
+  }
+  puts "no load: [get_full_name $pin]"
+}
 puts "== constraints"
 check_setup -verbose
 puts "== electrical"

@@ -95,20 +95,63 @@ def worst_slack(lines, what, path):
     return min(slacks)
 
 
+def annotation_counts(lines, path):
+    """Driver pins that report_parasitic_annotation lists under each count; every count must
+    list as many pins as it gives."""
+    counts = {}
+    kind = None
+    for line in lines:
+        if not line.strip():
+            continue
+        m = re.match(r"^Found (\d+) (unannotated|partially unannotated) drivers\.?\s*$", line.strip())
+        if m:
+            kind = m.group(2)
+            if kind in counts:
+                raise MeasurementError(f"{path}: two counts of {kind} drivers")
+            counts[kind] = (int(m.group(1)), [])
+        elif kind is not None and line.startswith(" "):
+            counts[kind][1].append(line.strip().replace("\\", ""))
+        else:
+            raise MeasurementError(f"{path}: unparsed annotation line: {line.strip()}")
+    pins = {}
+    for kind in ("unannotated", "partially unannotated"):
+        if kind not in counts:
+            raise MeasurementError(f"{path}: no count of {kind} drivers")
+        number, named = counts[kind]
+        if number != len(named):
+            raise MeasurementError(f"{path}: parasitics missing: Found {number} {kind} drivers, "
+                                   f"{len(named)} of them named")
+        pins[kind] = named
+    return pins
+
+
 def corner_slacks(text, path="timing log"):
     """(setup, hold) worst slacks in ns from one corner's session."""
     found = sections(text, path)
-    for name in ("annotation", "constraints", "electrical", "setup", "hold"):
+    for name in ("constraints", "electrical", "setup", "hold"):
         if name not in found:
             raise MeasurementError(f"{path}: no {name} section")
 
-    # no net half annotated
-    partial = [ln for ln in found["annotation"] if "partially unannotated" in ln]
-    if len(partial) != 1:
-        raise MeasurementError(f"{path}: no parasitic annotation count")
-    m = re.search(r"Found (\d+) partially unannotated", partial[0])
-    if not m or int(m.group(1)):
-        raise MeasurementError(f"{path}: parasitics missing: {partial[0].strip()}")
+    # every driver annotated, except outputs that drive nothing
+    for name in ("annotation", "floating"):
+        if name not in found:
+            raise MeasurementError(f"{path}: no {name} section")
+    unannotated = annotation_counts(found["annotation"], path)
+    floating = set()
+    for line in found["floating"]:
+        if not line.strip():
+            continue
+        m = re.match(r"^no load: (\S+)\s*$", line)
+        if not m:
+            raise MeasurementError(f"{path}: unparsed floating line: {line.strip()}")
+        floating.add(m.group(1))
+    if unannotated["partially unannotated"]:
+        raise MeasurementError(f"{path}: parasitics missing: {len(unannotated['partially unannotated'])}"
+                               f" partially unannotated drivers")
+    loaded = [pin for pin in unannotated["unannotated"] if pin not in floating]
+    if loaded:
+        raise MeasurementError(f"{path}: parasitics missing: {len(loaded)} unannotated drivers with loads"
+                               f" ({', '.join(loaded[:5])})")
 
     # both print nothing on a clean design
     for name, tool in (("constraints", "check_setup"), ("electrical", "report_check_types")):

@@ -3,16 +3,20 @@
     python3 -m meas.post BENCH [DIR]
 """
 import os
+import re
 import sys
 
 import numpy as np
 
-from . import loop, noise, rf, servo, wake
+from . import loop, noise, rf, servo, stability, wake
 from .data import MeasurementError, at, read_columns
 
 F0 = 2.44e9                 # the specification's frequency
 BAND = (2.40e9, 2.48e9)     # S11 band
+F_BELOW = 1.9e9             # selectivity points under and over the band
+F_ABOVE = 3.5e9
 T_CLK = 31.25e-9            # 32 MHz clock period
+P1DB_PERIODS = 20           # periods of the tone at the end of each compression step
 
 
 def _say(name, value):
@@ -27,6 +31,47 @@ def post_rf(d):
     _say("s11_db", rf.worst_s11_db(f, v["v(rfin)"], *BAND))
     _say("phase_imb_deg", ph)
     _say("amp_imb_db", amp)
+
+    fw, w = read_columns(os.path.join(d, "rf_wide.txt"), ["v(outp)", "v(outn)"], complex_=True)
+    g = rf.gain_db(w["v(outp)"], w["v(outn)"])
+    _say("gain_1g9_below_db", rf.gain_below_db(fw, g, F0, F_BELOW))
+    _say("gain_3g5_below_db", rf.gain_below_db(fw, g, F0, F_ABOVE))
+    _say("f_peak_ghz", rf.peak_frequency(fw, g) / 1e9)
+
+
+def post_stability(d):
+    names = ["v(a_rfin)", "v(a_outp)", "v(a_outn)", "v(b_rfin)", "v(b_outp)", "v(b_outn)",
+             "v(c_outp)", "v(c_outn)", "v(c_vss)"]
+    f, v = read_columns(os.path.join(d, "stability.txt"), names, complex_=True)
+
+    # 1 A into RFIN with the output open, then 1 A into OUTP and out of OUTN with RFIN open
+    z = stability.z_matrix(v["v(a_rfin)"], v["v(a_outp)"] - v["v(a_outn)"],
+                           v["v(b_rfin)"], v["v(b_outp)"] - v["v(b_outn)"])
+    for name, value in stability.figures(f, z).items():
+        _say(name, value)
+
+    # 0.5 A into each output against the chip's ground
+    vcm = (v["v(c_outp)"] + v["v(c_outn)"]) / 2 - v["v(c_vss)"]
+    r, f_r = stability.re_zcm_min(f, vcm, 1.0)
+    _say("re_zcm_min_ohm", r)
+    _say("f_zcm_min_ghz", f_r / 1e9)
+
+
+def post_p1db(d):
+    files = sorted(f for f in os.listdir(d) if re.fullmatch(r"p1db_-?[0-9]+", f)) if os.path.isdir(d) else []
+    if len(files) < 3:
+        raise MeasurementError(f"{d}: fewer than three compression steps (p1db_*)")
+    pin, gain = [], []
+    for name in files:
+        t, v = read_columns(os.path.join(d, name), ["v(src)", "v(outp)", "v(outn)"])
+        t_end = float(t[-1])
+        t0 = t_end - P1DB_PERIODS / F0
+        a_src = wake.tone_amplitude(t, v["v(src)"], F0, t0, t_end)
+        a_out = wake.tone_amplitude(t, v["v(outp)"] - v["v(outn)"], F0, t0, t_end)
+        pin.append(float(rf.available_dbm(a_src)))
+        gain.append(float(20 * np.log10(a_out / (a_src / 2))))
+    _say("gain_small_db", gain[int(np.argmin(pin))])
+    _say("p1db_dbm", rf.p1db_dbm(pin, gain))
 
 
 def post_noise(d):
@@ -105,6 +150,10 @@ def main(argv=None):
     try:
         if bench == "rf":
             post_rf(d)
+        elif bench == "stability":
+            post_stability(d)
+        elif bench == "p1db":
+            post_p1db(d)
         elif bench == "noise":
             post_noise(d)
         elif bench == "loop":

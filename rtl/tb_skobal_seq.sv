@@ -80,12 +80,13 @@ module seq_check (
 endmodule
 
 
-// READY against the model's 2 % band
+// READY against the model's 2 % band, widened by the model's own settling error at the corner
 module settle_check (
     input logic   ready,
     input logic   settled,
+    input real    guard,      // model against transistors, |t_settle difference| (ns)
     output int    fails,
-    output real   margin_min  // READY after the current entered its band, least over the wakes
+    output real   margin_min  // READY after the current entered its band less the guard, least over the wakes
 );
   realtime t_in = -1.0, t_ready = -1.0;
   bit early = 1'b0;
@@ -97,15 +98,20 @@ module settle_check (
 
   always @(posedge settled) begin
     t_in = $realtime;
-    if (early && t_ready - t_in < margin_min) margin_min = t_ready - t_in;
+    if (early && t_ready - t_in - guard < margin_min) margin_min = t_ready - t_in - guard;
     early = 1'b0;
   end
 
   always @(posedge ready) begin
     t_ready = $realtime;
     #0;
-    if (settled === 1'b1) begin
-      if (t_ready - t_in < margin_min) margin_min = t_ready - t_in;
+    if (settled === 1'b1 && t_ready - t_in >= guard) begin
+      if (t_ready - t_in - guard < margin_min) margin_min = t_ready - t_in - guard;
+    end else if (settled === 1'b1) begin
+      fails++;
+      if (t_ready - t_in - guard < margin_min) margin_min = t_ready - t_in - guard;
+      $display("FAIL %m t=%0.3f: READY rose %0.3f ns after the LNA current entered its 2 %% band, inside the model's %0.3f ns error",
+               $realtime, t_ready - t_in, guard);
     end else begin
       fails++;
       early = 1'b1;
@@ -223,9 +229,36 @@ module tb_skobal_seq;
       .i_lna_ma(i_ff_hot), .gain_db(), .nf_db(), .settled(settled[3])
   );
 
+  // the model's settling error at a corner, written beside its parameters by the model bench
+  function automatic real settle_error(input string file);
+    int fd, n;
+    string line, name;
+    real value, found;
+    found = -1.0;
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "tb_skobal_seq: cannot open parameter file '%s'", file);
+    while ($fgets(line, fd) != 0) begin
+      if (line.len() < 3 || line.substr(0, 0) == "#") continue;
+      n = $sscanf(line, "%s = %f", name, value);
+      if (n == 2 && name == "settle_err_ns") found = value;
+    end
+    $fclose(fd);
+    if (found < 0.0) $fatal(1, "tb_skobal_seq: %s gives no settle_err_ns", file);
+    return found;
+  endfunction
+
+  real guard[4];
+  initial begin
+    guard[0] = settle_error(`PARAMS(tt));
+    guard[1] = settle_error(`PARAMS(ss_cold));
+    guard[2] = settle_error(`PARAMS(ss_hot));
+    guard[3] = settle_error(`PARAMS(ff_hot));
+  end
+
   for (genvar c = 0; c < 4; c++) begin : settle
     settle_check check (
-        .ready(out_a[0]), .settled(settled[c]), .fails(settle_fails[c]), .margin_min(margin[c])
+        .ready(out_a[0]), .settled(settled[c]), .guard(guard[c]), .fails(settle_fails[c]),
+        .margin_min(margin[c])
     );
   end
 
@@ -365,8 +398,8 @@ module tb_skobal_seq;
     $display("wakes from rest: %0d, READY %0.3f ns after EN on average, %0.3f ns at most",
              wakes, lag_sum / wakes, lag_max);
     for (int c = 0; c < 4; c++)
-      $display("model %s: READY %0.3f ns after the 2 %% band at least, %0d settling failures",
-               corner[c], margin[c], settle_fails[c]);
+      $display("model %s: READY %0.3f ns at least after the 2 %% band and the model's %0.3f ns error, %0d settling failures",
+               corner[c], margin[c], guard[c], settle_fails[c]);
 
     $display("count_failures = %0d", fails_a + fails_b + fails_r + known_fails);
     $display("wake_failures = %0d", wake_fails);

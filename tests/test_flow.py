@@ -16,7 +16,8 @@ def case(name):
 
 def sta(setup, hold):
     """A corner log with the given slack lines, in the order given."""
-    lines = ["== annotation", "Found 0 partially unannotated drivers.", "== constraints", "== electrical", "== setup"]
+    lines = ["== annotation", "Found 0 unannotated drivers.", "Found 0 partially unannotated drivers.",
+             "== floating", "== constraints", "== electrical", "== setup"]
     lines += [f"{value:12.4f}   slack ({'VIOLATED' if value < 0 else 'MET'})" for value in setup]
     lines += ["== hold"]
     lines += [f"{value:12.4f}   slack ({'VIOLATED' if value < 0 else 'MET'})" for value in hold]
@@ -105,9 +106,34 @@ def test_unconstrained_endpoint_fails():
         flow.corner_slacks(text)
 
 
+def test_unannotated_drivers_fail():
+    with pytest.raises(MeasurementError, match="parasitics missing: Found 45 unannotated drivers, 0 of them named"):
+        flow.corner_slacks(case("flow_sta_unannotated.log"))
+
+
+def test_unannotated_driver_with_a_load_fails():
+    text = case("flow_sta.log").replace("no load: clkload0/Y\n", "")
+    with pytest.raises(MeasurementError, match=r"1 unannotated drivers with loads \(clkload0/Y\)"):
+        flow.corner_slacks(text)
+
+
+def test_annotation_count_missing_fails():
+    text = case("flow_sta.log").replace("Found 0 partially unannotated drivers.\n", "")
+    with pytest.raises(MeasurementError, match="no count of partially unannotated drivers"):
+        flow.corner_slacks(text)
+
+
+def test_floating_section_missing_fails():
+    text = case("flow_sta.log")
+    text = text[: text.index("== floating")] + text[text.index("== constraints"):]
+    with pytest.raises(MeasurementError, match="no floating section"):
+        flow.corner_slacks(text)
+
+
 def test_missing_parasitics_fail():
-    text = case("flow_sta.log").replace("Found 0 partially", "Found 3 partially")
-    with pytest.raises(MeasurementError, match="parasitics missing"):
+    text = case("flow_sta.log").replace("Found 0 partially unannotated drivers.",
+                                        "Found 1 partially unannotated drivers.\n ready_q$_DFF_PN0_/Q")
+    with pytest.raises(MeasurementError, match="parasitics missing: 1 partially unannotated"):
         flow.corner_slacks(text)
 
 

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from meas import loop, noise, post, rf, servo, wake
+from meas import loop, noise, post, rf, servo, stability, wake
 from meas.data import MeasurementError, read_columns
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -55,6 +55,271 @@ def test_s11_known_and_worst_in_either_order():
 def test_s11_band_not_covered_fails():
     with pytest.raises(MeasurementError):
         rf.worst_s11_db([2.42e9, 2.44e9], [1, 1], 2.40e9, 2.48e9)
+
+
+# band shape
+WIDE = np.linspace(1e9, 4.5e9, 351)
+
+
+def _bandpass_db(f, f0, q=4.0, peak_db=25.0):
+    """A second-order band-pass with its peak of peak_db at f0."""
+    x = f / f0 - f0 / f
+    return peak_db - 10 * np.log10(1 + (q * x) ** 2)
+
+
+def _below(f, f0, q=4.0):
+    x = f / f0 - f0 / f
+    return 10 * math.log10(1 + (q * x) ** 2)
+
+
+def test_band_known_attenuation_and_peak():
+    g = _bandpass_db(WIDE, 2.44e9)
+    assert rf.gain_below_db(WIDE, g, 2.44e9, 1.9e9) == pytest.approx(_below(1.9e9, 2.44e9), abs=1e-9)   # 7.07 dB
+    assert rf.gain_below_db(WIDE, g, 2.44e9, 3.5e9) == pytest.approx(_below(3.5e9, 2.44e9), abs=1e-9)   # 9.87 dB
+    assert rf.peak_frequency(WIDE, g) == pytest.approx(2.44e9, abs=1e6)
+    # a peak between points, and a Q twice as high
+    g = _bandpass_db(WIDE, 2.4463e9, q=8.0)
+    assert rf.peak_frequency(WIDE, g) == pytest.approx(2.4463e9, abs=1.5e6)
+    assert rf.gain_below_db(WIDE, g, 2.44e9, 1.9e9) == pytest.approx(
+        _below(1.9e9, 2.4463e9, 8.0) - _below(2.44e9, 2.4463e9, 8.0), abs=1e-9)
+
+
+def test_band_sign_swap_is_caught():
+    # a tank centred at 1.9 GHz: the wanted band is the weaker one, so the figure is negative
+    g = _bandpass_db(WIDE, 1.9e9)
+    assert rf.gain_below_db(WIDE, g, 2.44e9, 1.9e9) == pytest.approx(-_below(2.44e9, 1.9e9), abs=1e-9)
+    g = _bandpass_db(WIDE, 2.44e9)
+    assert rf.gain_below_db(WIDE, g, 1.9e9, 2.44e9) == pytest.approx(-_below(1.9e9, 2.44e9), abs=1e-9)
+
+
+@pytest.mark.parametrize("f0", [0.9e9, 4.7e9])
+def test_band_peak_on_edge_fails(f0):
+    with pytest.raises(MeasurementError, match="edge"):
+        rf.peak_frequency(WIDE, _bandpass_db(WIDE, f0))
+
+
+def test_band_bad_sweep_fails():
+    f = np.linspace(1e9, 4.5e9, 500)            # 7 MHz steps miss 1.9 GHz
+    with pytest.raises(MeasurementError, match="no point"):
+        rf.gain_below_db(f, _bandpass_db(f, 2.44e9), 2.44e9, 1.9e9)
+    g = _bandpass_db(WIDE, 2.44e9)
+    g[10] = np.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        rf.peak_frequency(WIDE, g)
+    with pytest.raises(MeasurementError, match="rise"):
+        rf.peak_frequency(WIDE[::-1], _bandpass_db(WIDE, 2.44e9))
+    with pytest.raises(MeasurementError):
+        rf.peak_frequency(WIDE[:100], _bandpass_db(WIDE, 2.44e9))
+
+
+def _write_ac(path, freq, vectors):
+    names = [n for n in vectors for _ in (0, 1)]
+    rows = [" ".join(["frequency"] + names)]
+    for i, f in enumerate(freq):
+        vals = [f"{f:.10e}"]
+        for n in vectors:
+            vals += [f"{vectors[n][i].real:.10e}", f"{vectors[n][i].imag:.10e}"]
+        rows.append(" ".join(vals))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_post_rf_band_figures_and_garbled_sweep(tmp_path, capsys):
+    band = np.linspace(2.40e9, 2.48e9, 9)
+    one = np.ones(9, dtype=complex)
+    _write_ac(tmp_path / "rf.txt", band, {"v(rfin)": one, "v(outp)": 5 * one, "v(outn)": -5 * one})
+    vd = 10 ** (_bandpass_db(WIDE, 2.44e9) / 20) * (1 + 0j)
+    _write_ac(tmp_path / "rf_wide.txt", WIDE, {"v(outp)": vd / 2, "v(outn)": -vd / 2})
+    assert post.main(["rf", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "gain_db = 20" in out
+    assert f"gain_1g9_below_db = {_below(1.9e9, 2.44e9):.6g}" in out
+    assert "f_peak_ghz = 2.44" in out
+    (tmp_path / "rf_wide.txt").write_text("frequency v(outp) v(outp)\n1e9 1 0\n2e9 x 0\n")
+    assert post.main(["rf", str(tmp_path)]) == 1
+    assert "unparsed" in capsys.readouterr().err
+    (tmp_path / "rf_wide.txt").unlink()
+    assert post.main(["rf", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+# compression
+def _compressing(p_in, g0=25.0, p_sat=-5.0):
+    """A limiter's gain, 10 log10 of 1 / (1 + (P / Psat)**2): 1 dB down at Psat + 5 log10(10**0.1 - 1)."""
+    return g0 - 10 * np.log10(1 + 10 ** ((np.asarray(p_in) - p_sat) / 5))
+
+
+def test_p1db_known_answer_in_either_order():
+    p = np.array([-30, -20, -16, -14, -12, -10, -9, -8, -7, -6, -5, -4, -3, -2, 0], dtype=float)
+    exact = -5.0 + 5 * math.log10(10 ** 0.1 - 1)            # -7.93 dBm
+    fine = np.arange(-40, 0.01, 0.05)
+    assert rf.p1db_dbm(fine, _compressing(fine)) == pytest.approx(exact, abs=0.01)
+    assert rf.p1db_dbm(p, _compressing(p)) == pytest.approx(exact, abs=0.1)
+    assert rf.p1db_dbm(p[::-1], _compressing(p)[::-1]) == pytest.approx(exact, abs=0.1)
+    assert rf.p1db_dbm(p, _compressing(p, p_sat=-2.0)) == pytest.approx(exact + 3, abs=0.1)
+
+
+def test_p1db_expansion_then_compression():
+    p = np.array([-30.0, -20, -10, -5, 0])
+    g = np.array([20.0, 20.0, 20.5, 19.5, 18.0])        # 1 dB down between -5 and 0 dBm: -5 + 5 * 0.5 / 1.5
+    assert rf.p1db_dbm(p, g) == pytest.approx(-5 + 5 * 0.5 / 1.5, abs=1e-9)
+
+
+def test_p1db_bad_sweeps_fail():
+    p = np.array([-30.0, -20, -10, 0])
+    with pytest.raises(MeasurementError, match="falls only"):
+        rf.p1db_dbm(p, [20.0, 20.0, 19.8, 19.5])
+    with pytest.raises(MeasurementError, match="small-signal"):
+        rf.p1db_dbm(p, [20.0, 19.0, 18.0, 17.0])
+    with pytest.raises(MeasurementError, match="non-finite"):
+        rf.p1db_dbm(p, [20.0, np.nan, 18.0, 17.0])
+    with pytest.raises(MeasurementError, match="same input"):
+        rf.p1db_dbm([-30.0, -30, -10, 0], [20.0, 20, 18, 17])
+    with pytest.raises(MeasurementError):
+        rf.p1db_dbm(p[:2], [20.0, 20.0])
+
+
+def test_available_power_known():
+    assert rf.available_dbm(0.2) == pytest.approx(-10.0, abs=1e-9)       # 0.2 V peak behind 50 ohm: 0.1 mW
+    assert rf.available_dbm(0.4) == pytest.approx(-10.0 + 20 * math.log10(2), abs=1e-9)
+    with pytest.raises(MeasurementError):
+        rf.available_dbm(0.0)
+
+
+def _write_tone(path, t, src, outp, outn):
+    rows = ["time v(src) v(outp) v(outn)"] + [f"{a:.12e} {b:.12e} {c:.12e} {d:.12e}" for a, b, c, d in zip(t, src, outp, outn)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_post_p1db_on_a_synthetic_limiter(tmp_path, capsys):
+    f0 = 2.44e9
+    t = np.arange(0, 30 / f0, 1 / (64 * f0))
+    for p in (-30, -20, -12, -10, -8, -6, -4):
+        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10))
+        vd = emf / 2 * 10 ** (_compressing(p) / 20)
+        s = np.sin(2 * np.pi * f0 * t)
+        _write_tone(tmp_path / f"p1db_{p}", t, emf * s, 0.9 + vd / 2 * s, 0.9 - vd / 2 * s)
+    assert post.main(["p1db", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "gain_small_db = 25" in out
+    value = float(out.split("p1db_dbm = ")[1].split()[0])
+    assert value == pytest.approx(-5.0 + 5 * math.log10(10 ** 0.1 - 1), abs=0.15)
+    (tmp_path / "p1db_-8").write_text("time v(src) v(outp) v(outn)\n0 0 0 x\n")
+    assert post.main(["p1db", str(tmp_path)]) == 1
+    assert "unparsed" in capsys.readouterr().err
+    for f in tmp_path.iterdir():
+        f.unlink()
+    assert post.main(["p1db", str(tmp_path)]) == 1
+    assert "fewer than three" in capsys.readouterr().err
+
+
+# two-port stability
+def _tee(series, shunt):
+    """Open-circuit parameters of a symmetric T of two series arms and one shunt arm."""
+    return stability.z_matrix([series + shunt], [shunt], [shunt], [series + shunt])
+
+
+def _k_from_z(z):
+    z11, z12, z21, z22 = z[:, 0, 0], z[:, 0, 1], z[:, 1, 0], z[:, 1, 1]
+    return (2 * z11.real * z22.real - (z12 * z21).real) / np.abs(z12 * z21)
+
+
+def test_stability_attenuator_known_k_delta_mu():
+    # 6.02 dB T pad for 50 ohm: S11 = S22 = 0, S21 = 0.5, delta = -0.25, K = 1.0625 / 0.5
+    z = _tee(50 * 0.5 / 1.5, 2 * 50 * 0.5 / 0.75)
+    s = stability.s_from_z(z, (50.0, 50.0))
+    assert s[0, 1, 0] == pytest.approx(0.5, abs=1e-12)
+    assert s[0, 0, 0] == pytest.approx(0.0, abs=1e-12)
+    k, delta = stability.rollett(s)
+    assert k[0] == pytest.approx(2.125, rel=1e-9)
+    assert delta[0] == pytest.approx(0.25, rel=1e-9)
+    assert stability.mu(s)[0] == pytest.approx(4.0, rel=1e-9)
+    # a 12.04 dB pad: S21 = 0.25, K = (1 + 0.25**4) / (2 * 0.25**2)
+    z = _tee(50 * 0.75 / 1.25, 2 * 50 * 0.25 / (1 - 0.0625))
+    k, delta = stability.rollett(stability.s_from_z(z, (50.0, 50.0)))
+    assert k[0] == pytest.approx((1 + 0.25 ** 4) / 0.125, rel=1e-9)
+    assert delta[0] == pytest.approx(0.0625, rel=1e-9)
+
+
+def test_stability_k_does_not_depend_on_the_references():
+    z = stability.z_matrix([60 - 15j, 40 + 5j], [180 + 90j, -220 + 30j], [2 - 1j, 0.5 + 3j], [90 + 40j, 130 - 60j])
+    for z0 in ((50.0, 50.0), (50.0, 100.0), (75.0, 20.0)):
+        k, _ = stability.rollett(stability.s_from_z(z, z0))
+        assert k == pytest.approx(_k_from_z(z), rel=1e-9)
+
+
+def test_stability_negative_resistor_gives_k_under_one():
+    # series arms of -30 ohm: K = (2 * 36.67**2 - 66.67**2) / 66.67**2 = -0.395
+    z = _tee(-30.0, 200 / 3)
+    k, _ = stability.rollett(stability.s_from_z(z))
+    assert k[0] == pytest.approx((2 * (200 / 3 - 30) ** 2 - (200 / 3) ** 2) / (200 / 3) ** 2, rel=1e-9)
+    assert k[0] < 1
+    assert stability.figures([2.44e9], z)["k_min"] < 1
+
+
+def test_stability_swapped_ports_same_k_and_worst_in_either_order():
+    z = stability.z_matrix([60 - 15j, 40 + 5j], [180 + 90j, -220 + 30j], [2 - 1j, 0.5 + 3j], [90 + 40j, 130 - 60j])
+    swapped = z[:, ::-1, ::-1]
+    k, delta = stability.rollett(stability.s_from_z(z, (50.0, 100.0)))
+    k_sw, delta_sw = stability.rollett(stability.s_from_z(swapped, (100.0, 50.0)))
+    assert k_sw == pytest.approx(k, rel=1e-9)
+    assert delta_sw == pytest.approx(delta, rel=1e-9)
+    f = np.array([1e9, 2e9])
+    a = stability.figures(f, z)
+    b = stability.figures(f[::-1], z[::-1])
+    assert a["k_min"] == pytest.approx(min(k)) and b["k_min"] == pytest.approx(min(k))
+    assert a["f_k_min_ghz"] == b["f_k_min_ghz"] == pytest.approx(f[int(np.argmin(k))] / 1e9)
+    assert a["delta_max"] == b["delta_max"] == pytest.approx(max(delta))
+
+
+def test_stability_bad_input_fails():
+    with pytest.raises(MeasurementError, match="equal-length"):
+        stability.z_matrix([1, 2], [1], [1, 2], [1, 2])
+    with pytest.raises(MeasurementError, match="non-finite"):
+        stability.z_matrix([np.nan], [1], [1], [1])
+    with pytest.raises(MeasurementError, match="no transmission"):
+        stability.rollett(stability.s_from_z(stability.z_matrix([50], [10], [0], [100])))
+    with pytest.raises(MeasurementError, match="one frequency"):
+        stability.figures([1e9, 2e9], _tee(10.0, 50.0))
+
+
+def test_re_zcm_known_and_worst_in_either_order():
+    f = np.array([1e9, 10e9, 20e9])
+    v = np.array([5 + 1j, -0.3 + 2j, 2 - 4j])
+    assert stability.re_zcm_min(f, v, 1.0) == pytest.approx((-0.3, 10e9))
+    assert stability.re_zcm_min(f[::-1], v[::-1], 1.0) == pytest.approx((-0.3, 10e9))
+    assert stability.re_zcm_min(f, v, 0.5)[0] == pytest.approx(-0.6)
+    with pytest.raises(MeasurementError):
+        stability.re_zcm_min(f, v[:2], 1.0)
+    with pytest.raises(MeasurementError):
+        stability.re_zcm_min(f, v, 0.0)
+
+
+def test_post_stability_on_a_known_pad_and_garbled_run(tmp_path, capsys):
+    f = np.array([1e9, 5e9, 20e9])
+    r1, r2 = 50 * 0.5 / 1.5, 2 * 50 * 0.5 / 0.75
+    one = np.ones(3, dtype=complex)
+    vecs = {"v(a_rfin)": (r1 + r2) * one, "v(a_outp)": r2 / 2 * one, "v(a_outn)": -r2 / 2 * one,
+            "v(b_rfin)": r2 * one, "v(b_outp)": (r1 + r2) / 2 * one, "v(b_outn)": -(r1 + r2) / 2 * one,
+            "v(c_outp)": np.array([3, -0.2, 1]) + 0.1 + 0j, "v(c_outn)": np.array([3, -0.2, 1]) + 0.1 + 0j,
+            "v(c_vss)": 0.1 * one}
+    _write_ac(tmp_path / "stability.txt", f, vecs)
+    assert post.main(["stability", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    # the same pad seen from 50 and 100 ohm: K is 2.125 whatever the references
+    assert "k_min = 2.125" in out
+    assert "re_zcm_min_ohm = -0.2" in out
+    assert "f_zcm_min_ghz = 5" in out
+    text = (tmp_path / "stability.txt").read_text().splitlines()
+    text[2] = text[2].replace("e+", "x+", 1)
+    (tmp_path / "stability.txt").write_text("\n".join(text) + "\n")
+    assert post.main(["stability", str(tmp_path)]) == 1
+    assert "unparsed" in capsys.readouterr().err
+    _write_ac(tmp_path / "stability.txt", f, {n: vecs[n] for n in vecs if n != "v(c_vss)"})
+    assert post.main(["stability", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+    (tmp_path / "stability.txt").unlink()
+    assert post.main(["stability", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
 
 
 # noise figure

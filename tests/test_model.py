@@ -74,6 +74,23 @@ def test_agreement_takes_the_larger_error_either_way():
         model.agreement_pct(tr, {"t_wake_ns": 0.0, "t_settle_ns": 300.0})
 
 
+def test_settle_error_either_way():
+    tr = {"t_wake_ns": 389.6, "t_settle_ns": 370.4}
+    assert model.settle_error_ns({"t_settle_ns": 355.3}, tr) == pytest.approx(15.1)
+    assert model.settle_error_ns({"t_settle_ns": 385.5}, tr) == pytest.approx(15.1)
+    with pytest.raises(MeasurementError):
+        model.settle_error_ns({"t_settle_ns": 300.0}, {"t_settle_ns": 0.0})
+
+
+def test_params_file_ends_with_the_settle_error(tmp_path):
+    p = {k: 1.0 for k in model.PARAM_ORDER}
+    path = tmp_path / "params.txt"
+    model.write_params(p, str(path), "a test", 15.1)
+    lines = path.read_text().splitlines()
+    assert lines[-1] == "settle_err_ns = 15.1"
+    assert sum(1 for line in lines if " = " in line) == len(model.PARAM_ORDER) + 1
+
+
 def test_params_need_every_bench(tmp_path):
     with pytest.raises((MeasurementError, OSError)):
         model.params(str(tmp_path))

@@ -1,43 +1,0 @@
-skobal_ctl wake-up timing, sequencer as RTL (Verilator in d_cosim)
-
-.include ../ip/skobal_seq_cosim.spice
-.include ../ip/skobal_ctl.spice
-
-.param vdd=1.8
-.param tclk=31.25n
-* EN rises 0.5 ns after the fifth falling clock edge, the slowest phase. A rise while CLK is high
-* gives a runt first edge that the first synchroniser flop takes, and READY comes half a period sooner.
-.param ten=141.125n
-
-* sources
-Vdd vddd 0 {vdd}
-Vclk clk_s 0 PULSE(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
-Rclk clk_s clk 50
-Ven en_s 0 PULSE(0 {vdd} {ten} 1n 1n 1 2)
-Ren en_s en 50
-Vpor por_s 0 0
-Rpor por_s por 50
-
-* wrapper and loads
-Xctl vddd 0 clk en por ref_en servo_en core_en ready skobal_ctl
-Cref ref_en 0 20f
-Cservo servo_en 0 20f
-Ccore core_en 0 20f
-Cready ready 0 20f
-
-.tran 20p 600n 0 50p
-
-* EN to each enable
-.meas tran t_ref_s TRIG v(en) VAL={vdd/2} RISE=1 TARG v(ref_en) VAL={vdd/2} RISE=1
-.meas tran t_servo_s TRIG v(en) VAL={vdd/2} RISE=1 TARG v(servo_en) VAL={vdd/2} RISE=1
-.meas tran t_core_s TRIG v(en) VAL={vdd/2} RISE=1 TARG v(core_en) VAL={vdd/2} RISE=1
-.meas tran t_ready_s TRIG v(en) VAL={vdd/2} RISE=1 TARG v(ready) VAL={vdd/2} RISE=1
-.meas tran t_ref_ns PARAM='t_ref_s*1e9'
-.meas tran t_servo_ns PARAM='t_servo_s*1e9'
-.meas tran t_core_ns PARAM='t_core_s*1e9'
-.meas tran t_ready_ns PARAM='t_ready_s*1e9'
-
-* counts in clock periods
-.meas tran core_to_ready_periods PARAM='(t_ready_s - t_core_s)/tclk'
-.meas tran ref_to_core_periods PARAM='(t_core_s - t_ref_s)/tclk'
-.end
