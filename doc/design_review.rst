@@ -26,7 +26,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - Balun and gate network form one match with input Q 1 to 1.5: Cex 0.52 pF kit MIM beside Cgs,
        Ls 0.8 nH per half, the secondary's leakage inductance, and Cp 0.52 pF across the primary.
      - rf and noise benches at every corner (rows gain, s11, nf)
-     - met: gain 17.5 dB (ss_hot), S11 -13.2 dB (tt), NF 5.00 dB (ss_hot), worst corners (extracted core, final CI run)
+     - rows gain, s11 and nf at every corner (doc/results.md, final CI run)
    * - DR2
      - S11 at the corners with input Q up to 4: band edge, 3 % centre shift and 15 to 20 % movement of
        Re(Zin) give about -8 dB.
@@ -34,7 +34,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - Input Q at most 1.5. The RFIN wire load and the primary MIM are in every corner run, and the
        balun and coil models follow the corner's metal RC.
      - rf bench at tt, ss_cold, ss_hot, ff_hot (rows s11, s11_stretch); crossings (doc/crossings.md)
-     - met: S11 -13.2 dB (tt) worst (limit -8, stretch -10) (extracted core, final CI run)
+     - rows s11 and s11_stretch at every corner, with c and with rc (doc/results.md, final CI run)
    * - DR3
      - Q = 10 windings in met5 alone need OD about 530 um, with 1.5 to 2 pF of Cox and a
        self-resonance near 3.4 GHz.
@@ -51,7 +51,7 @@ medium where a check could pass on a broken design. The results name the run tha
        a starved replica lets T rise and the error always has a sign.
      - loop bench: Tian probe at the op-amp output (row servo_pm) and a .dc sweep of VG (row
        servo_crossings); whole bench wakes from sleep
-     - met: phase margin 69.1 deg (ff_hot) worst, exactly one zero crossing at every corner (extracted core, final CI run)
+     - rows servo_pm and servo_crossings at every corner (doc/results.md, final CI run)
    * - DR5
      - The centre tap floats at RF and the pair passes common mode at full gain. 5 % quadrature common
        mode gives about 11 degrees of phase imbalance.
@@ -59,7 +59,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - Cct 6.4 pF from CT to VSS with Riso 2 kohm to VG. Rcm 30 ohm under the Ls centre tap gives
        about 10 dB of common-mode rejection. The output tanks are de-Q'd to about 4.
      - rf bench at four corners and 30 mismatch samples (rows phase, phase_mc, amp_imb)
-     - met: phase imbalance 0.975 deg (tt), 1.41 deg (tt sample 14) over 30 samples (extracted core, final CI run)
+     - rows phase, phase_mc and amp_imb, with c and with rc (doc/results.md, final CI run)
    * - DR6
      - Clocking in sleep alone reaches the sleep limit: a clocked synchroniser, a clock gate and its
        tree buffer draw about 2 to 2.8 uA at ff.
@@ -67,7 +67,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - One kit and2 driven by the raw EN stops CLK at its root. Tree buffers sit downstream only,
        and the cascodes are 0.25 um long.
      - sleep bench at ff_hot, EN low, CLK running, sequencer in kit cells (row sleep)
-     - met: sleep current 0.364 uA (ff_hot) (extracted core, final CI run)
+     - row sleep at ff_hot (doc/results.md, final CI run)
    * - DR7
      - No power-on reset. With EN high while the supplies ramp, about one start in 16 begins past
        the READY count, or core_en rises before ref_en.
@@ -75,7 +75,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - skobal_por on kit devices. The sequencer's reset is !EN or POR, released synchronously.
      - powerup bench (both supply orders, EN high, row powerup_ready); Icarus bench with EN high from
        t = 0 (bench logic)
-     - met: READY margin 29.3 ns (ss_cold) (all supplies together) and 29.3 ns (ss_cold) (VDDD first); reset test 0 unknown outputs (extracted core, final CI run)
+     - rows powerup_ready and powerup_ready_late, and row logic_reset (doc/results.md, final CI run)
    * - DR8
      - Wake and READY figures pass on a dead or railed bias, since a flat current is "within 2 %" at
        0 ns.
@@ -84,24 +84,22 @@ medium where a check could pass on a broken design. The results name the run tha
        448 IREF at each corner.
      - whole bench (rows wake, ready, i_lna_*); tests/test_meas.py with ringing, dead and early-READY
        waveforms
-     - met: LNA current within 15 % of 448 IREF at every corner; measurement tests pass (extracted core, final CI run)
+     - rows i_lna_tt, i_lna_ss_cold, i_lna_ss_hot and i_lna_ff_hot (doc/results.md, final CI run); the measurement tests pass (pytest)
    * - DR9
      - Model agreement is met trivially when READY is on a fixed count.
      - medium
      - wake_err_pct is the larger error of wake and settling time, and the model's own figures are
        held by rows.
      - model bench at tt (rows model_agree, model_settle, model_wake, model_gain, model_nf); the
-       model fault riso_narrow
-     - met: wake_err_pct 1.90 % at tt, where the model settles in 310.2 ns against the transistors'
-       304.4 ns and both wake in 389 ns (model against the extracted core, final CI run and
-       ``make model-params``); at the other corners 3.7 to 6.4 % (``make model-params``)
+       model fault riso_long
+     - rows model_agree, model_settle, model_wake, model_gain and model_nf at tt (doc/results.md, final CI run); faults riso_long_settle and riso_long_wake
    * - DR10
      - The reference's start-up stays on at ff_hot, or does not fire again after a short EN-low pulse.
      - high
      - Memoryless start-up sensing the core's current, reset while EN is low.
      - startup bench (0 V ramp, long sleep, short EN-low pulses; rows ref_start, iref_err,
        startup_leak, and the mismatch rows); whole bench's EN pulse mid-wake; fault ref_start_dead
-     - met: IREF 10.7 uA (ss_cold) after a start from 0 V, 9.67 uA (ss_cold sample 9) over 30 samples; start-up leak 0.533 % (ff_hot); fault ref_start_dead caught (extracted core, final CI run)
+     - rows ref_start, iref_err, startup_leak, startup_leak_hv, ref_start_mc and iref_err_mc (doc/results.md, final CI run); fault ref_start_dead
    * - DR11
      - The phase-imbalance figure wraps at 180 degrees: -179 and +2 degrees print 361.
      - medium
@@ -116,21 +114,21 @@ medium where a check could pass on a broken design. The results name the run tha
        within 2 % of final from 1.45 V up.
      - por bench (rows por_ok, por_trip, por_trip_hi, por_current); linereg bench (row lna_supply);
        powerup bench; POR trip under mismatch
-     - met: POR trip 1.53 V (ff_hot) least, 1.50 V (ss_cold sample 19) over 30 samples; LNA 2 % supply point 1.43 V (ss_cold); one crossing misses (signoff/pending, crossing-lna-supply) (extracted core, final CI run)
+     - rows por_ok, por_trip, por_trip_hi, por_current, por_trip_mc, por_trip_hi_mc and lna_supply, and row lna_supply of signoff/skobal_cross.toml at its crossings (doc/results.md, final CI run)
    * - R2-2
      - Binding rows can pass on the schematic core while the extracted core misses them.
      - high
      - skobal_core is drawn and has its layout key in signoff/skobal.toml, so every bench simulates
        the extracted core. Its estimated wire loads are gone.
      - signoff run of signoff/skobal.toml and signoff/skobal_core.toml (drc, lvs, pex, row servo_pm)
-     - built: drc and lvs pass, every row above runs on the extracted core (capacitance only); with resistance extracted the noise figure misses at ss_hot, open on signoff/pending (core-rc) (extracted core, final CI run)
+     - every row of signoff/skobal.toml on the extracted core with c, the RF rows of signoff/skobal_rc.toml with rc, and drc, lvs and pex of signoff/skobal_core.toml (doc/results.md, final CI run)
    * - R2-3
      - The whole bench completed only a wake that followed an interrupted one.
      - medium
      - The whole bench first completes an uninterrupted wake from settled sleep, then a wake cut by a
        50 ns EN-low pulse, and prints the worse of the two.
      - whole bench (rows wake, ready)
-     - met: wake 390 ns (ss_cold), READY margin 19.2 ns (ss_cold) (extracted core, final CI run)
+     - rows wake and ready (doc/results.md, final CI run)
    * - DR12
      - The planted logic fault (READY on count 8) passes a bench judged at tt: READY still comes
        after settling there, though at ss_cold it comes 53 ns early.
@@ -138,20 +136,16 @@ medium where a check could pass on a broken design. The results name the run tha
      - The logic bench holds the model at its slowest corner's settling and checks the exact counts.
      - bench logic (``rtl/tb_skobal_seq.sv``, the model at all four parameter files, rows
        logic_bench and logic_reset); fault ready_count8 against row logic_bench
-     - met: 0 failures, READY 33.8 ns after the ss_cold band at least; the fault gives 1323 count
-       and 165 ss_cold settling failures, READY up to 60.0 ns early (model, ``signoff sim ... logic
-       --corner tt``); fault ready_count8 caught in the final CI run
+     - row logic_bench with 0 failures, and fault ready_count8 caught (doc/results.md, final CI run)
    * - DR13
      - A circuit fault in a drawn block patches a netlist that no longer runs, so no row moves.
      - medium
      - A fault patches what is simulated: a layout script with a build that remakes the GDS, or a
        block that stays schematic. The layout fault patches layout/skobal_core.tcl and rebuilds.
-     - layout fault layout_pair_finger (check lvs of skobal_core); model fault riso_narrow, which
-       patches layout/skobal_core.tcl and rebuilds with ``make layout``, against rows model_settle
-       and wake
-     - fault layout_pair_finger caught by lvs of skobal_core, and riso_narrow_settle and
-       riso_narrow_wake caught (final CI run). With riso_narrow the whole bench wakes in 644 ns at tt and 791 ns at ss_cold, and the model
-       settles in 666 ns at tt (development runs on the patched layout)
+     - layout fault layout_pair_finger (check lvs of skobal_core); model fault riso_long, which
+       patches ip/skobal_core.spice and layout/skobal_core.tcl and rebuilds with ``make layout``,
+       against rows model_settle and wake
+     - fault layout_pair_finger caught by lvs of skobal_core; faults riso_long_settle and riso_long_wake, whose patch changes the schematic and the layout script alike, so that LVS matches and the rows move (doc/results.md, final CI run)
    * - DR14
      - model_agree is met by construction when the model's servo parameter is a settling time of the
        same loop.
@@ -159,11 +153,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - The model computes settling from element parameters (op-amp GBW and slew, loop crossover and
        phase margin, Riso.Cct, the reference's start delay).
      - model bench at tt; model fault
-     - met: the model's parameters are node admittances, the op-amp's GBW and slew in place, the
-       loop's crossover and margin, Riso.Cct and the reference's start delay, each from a block
-       deck; the whole bench's wake is only compared. Under riso_narrow the model follows the
-       slip through tau_ct (666 against 644 ns, development run); in the final CI run the fault
-       entries riso_narrow_settle and riso_narrow_wake are caught
+     - the model's parameters are node admittances, the op-amp's GBW and slew in place, the loop's crossover and margin, Riso.Cct and the reference's start delay, each from a block deck; the whole bench's wake is only compared; faults riso_long_settle and riso_long_wake (doc/results.md, final CI run)
    * - DR15
      - The CI budget breaks with mismatch on long benches: 30 seeds of the por bench cost 75 CPU
        minutes.
@@ -171,9 +161,8 @@ medium where a check could pass on a broken design. The results name the run tha
      - Mismatch runs on short benches (one POR detector on a slow ramp, a servo step, the reference's
        start). The configurations run in parallel, and .ci/run prints its time.
      - CI time printed by .ci/run
-     - the final CI run took 25 minutes on 8 cores, all three configurations side by side
-       (signoff/skobal.toml 1410 s: its spec 1062 s, its four faults 347 s), under the 28 minute
-       budget
+     - the final CI run took 46 minutes on 8 cores with five configurations side by side, over the
+       30 minute aim; doc/results.md names the run
    * - DR16
      - The balun has no device, so P1 and P2 extract as one net and S1, CT and S2 as another, and
        LVS against the ports fails.
@@ -182,4 +171,65 @@ medium where a check could pass on a broken design. The results name the run tha
        resistors. The balun's LVS schematic is those three, and the lumped model stays the
        simulation view.
      - lvs of skobal_balun (signoff/skobal_balun.toml)
-     - LVS match, DRC clean, signoff/skobal_balun.toml SIGNOFF PASS (extracted core, final CI run)
+     - lvs and drc of signoff/skobal_balun.toml (doc/results.md, final CI run)
+   * - DR17
+     - The steering pair of the gain step costs the normal mode its noise figure: M5/M6 five times
+       M3/M4 (1200 um a side) raise the NF at ss_hot from 4.97 to 6.16 dB when off.
+     - high
+     - M5/M6 about 120 um a side at most, M3/M4's gate lowered in the gain step, and a normal-mode
+       NF row with the mode devices drawn.
+     - noise bench with rc at four corners, with the mode devices drawn (signoff/skobal_rc.toml)
+     - open: the gain step is not built yet (signoff/pending, mode-low-gain)
+   * - DR18
+     - An IIP3 of +8 dBm in the gain step is out of reach by steering: the input pair and its network
+       set the compression, and steering behind them leaves the IIP3 near +1.7 dBm.
+     - high
+     - At least 6.5 dB of the step ahead of M1/M2, by a switched network that keeps S11 at most
+       -10 dB in that mode.
+     - two-tone transient at tt and ss_cold outside CI, whose figure the model's gain-step IIP3 takes
+     - open: the gain step is not built yet (signoff/pending, mode-low-gain)
+   * - DR19
+     - The low-power state cannot meet 7 mW, an NF of 6.0 dB with rc and S11 of -10 dB together:
+       the VDDA bias does not scale, and half the current raises the NF by 1.43 dB at ss_hot.
+     - high
+     - The low-power state has its own budgets (power at most 8 mW, NF at most 7.0 dB with rc, gain
+       at least 15 dB), and part of Cex switches with the current so that wT Ls and S11 stay put.
+     - rf and noise in the low-power state with rc at four corners; whole at tt for power
+     - open: the low-power state is not built yet (signoff/pending, mode-low-power)
+   * - DR20
+     - A tank Q near 4 misses a 6 dB selectivity budget at 1.9 GHz: with Ct and Rq as planned the gain
+       at 1.9 GHz is 4.7 dB under the band at tt and 3.2 dB at the slow corners, and a higher Q would
+       push the cascode into triode at the output's trough.
+     - medium
+     - The tank keeps Q near 4. The gain at 1.9 GHz is held 3 dB and at 3.5 GHz 6 dB under the band,
+       and the input P1dB at -10 dBm or more at tt and ss_cold.
+     - rf bench at four corners with c and with rc (rows gain_band, gain_1g9, gain_3g5, f_peak in
+       signoff/skobal.toml and signoff/skobal_rc.toml); ``make p1db`` at tt and ss_cold, outside CI
+     - rows: doc/results.md. P1dB -8.85 dBm at tt and -10.46 dBm at ss_cold (benches/p1db.py
+       on the extracted core, outside CI): the budget is missed at ss_cold (doc/failures.md,
+       row 43)
+   * - DR21
+     - Step A's NF budget at tt lay below its floor: with every wiring fix the NF with rc was
+       estimated at 4.34 dB at tt and 5.49 dB at ss_hot, against budgets of 4.3 and 5.5 dB.
+     - medium
+     - NF at most 4.6 dB at tt and 5.7 dB at every corner with rc.
+     - noise bench with rc at four corners (rows nf, nf_budget and nf_budget_tt of
+       signoff/skobal_rc.toml)
+     - rows: doc/results.md
+   * - DR22
+     - The rc configuration as planned breaks the 30 minute CI: 30 phase samples with rc cost about
+       15 minutes a corner, and an rc loop an estimated 40 to 80 core-minutes.
+     - medium
+     - rc rows nominal at four corners, the rc phase samples at tt alone, the loop on the
+       capacitance-only extraction, every rc bench timed before the budget was set.
+     - the time that .ci/run prints
+     - the rc rows run nominal at four corners and the phase samples at tt alone; skobal_rc took
+       1306 s of the final CI run's 46 minutes, over the 30 minute aim (doc/results.md names the run)
+   * - DR23
+     - A wake with the low-power pin held high reads as a mode change, so READY would come 62.5 ns
+       early at ss_cold.
+     - high
+     - The sequencer samples the pins at release with no change event, and counts a change only once
+       its count has saturated.
+     - a logic bench case with the pin high through sleep at every EN phase, with exact counts
+     - open: the modes are not built yet (signoff/pending, mode-low-power)

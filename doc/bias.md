@@ -98,15 +98,17 @@ is a kit device.
 The mirror pushes I_rep = 7 IREF into the replica's top node T. The op-amp compares T with VRT and
 drives VG until the replica sinks exactly I_rep. A starved replica lets T rise, so the error always
 has a sign and VG = 0 is never an equilibrium. The replica copies one side of the pair at 1/32 (M1r,
-M3r and Rr), so the pair carries 2 x 32 x 7 = 448 IREF (6.55 mA at tt in the whole bench, schematic). VG reaches the balun's
+M3r and Rr), so the pair carries 2 x 32 x 7 = 448 IREF (6.47 mA at tt in the whole bench, schematic, `make plots`). VG reaches the balun's
 centre tap through Riso, and Riso Cct (about 15 ns) filters it outside the loop. Cct also puts the
 op-amp's noise in common mode.
 
-VRT is a copy of the mirror's gate voltage, made by a second low-Vt diode MP0b at MP0's current
-density: MPx copies IREF into the NMOS diode MNx, and MNy sinks 8 IREF from MP0b's eight units. At
-equilibrium T = VRT, so MP1 copies at the diode's VSD and the LNA current follows IREF alone, not
-VDDA. RT sets the replica stage's gain near 1, so that the op-amp's integrator is the loop's one
-dominant pole. It carries no current at equilibrium and costs no accuracy.
+VRT is made by a second low-Vt diode MP0b at half MP0's current density: MPx copies IREF into the
+NMOS diode MNx, and MNy sinks 8 IREF from MP0b's sixteen units. At equilibrium T = VRT, so MP1 copies
+at the diode's VSD and the LNA current follows IREF alone, not VDDA. MP0b's VSG is a little below
+MP0's, so VRT and T sit a little higher than the mirror's gate. This keeps the replica cascode M3r out
+of triode and leaves the op-amp's tail some headroom at 1.62 V and -40 C, at the cost of about 1% of
+LNA current from MP1's lower VSD. RT sets the replica stage's gain near 1, so that the op-amp's
+integrator is the loop's one dominant pole. It carries no current at equilibrium and costs no accuracy.
 
 RT returns to VRT and not to the mirror's gate. When the replica is off at wake-up, all of MP1's
 current flows through RT, and on the mirror's own gate it would leave MP0 only IREF/8, starving MP1,
@@ -116,24 +118,32 @@ above it, inside the op-amp's input range (Design failures, rows 8 and 9).
 ### Sizing
 
 - M1/M2: 320 um in 64 fingers of 5 um, 3.2 mA a side at an overdrive near 0.1 V (moderate inversion,
-  best gm/Id for the noise). Cgs is about 0.25 pF. Cex (16 x 16 um MIM, 0.52 pF) gate to source makes
-  about 0.75 pF a side, an input Q near 1.2, and sets Re(Zin) = gm Ls / (Cgs + Cex).
+  best gm/Id for the noise). Cgs is about 0.25 pF. Cex (15.3 x 15.3 um MIM, about 0.48 pF, with about 43 fF of
+  drawn wiring from the gate to the source beside it) gate to source makes about 0.75 pF a side, an input Q near 1.2, and sets Re(Zin) = gm Ls / (Cgs + Cex).
 - M3/M4: three quarters of the pair's width at L = 0.25 um, because they stack under a 0 V gate in
   sleep and the longer L cuts the leakage.
-- Rq (res_high_po_5p73, L = 8 um) de-Qs the Ld tanks to about 4, which leaves gain to spare and keeps
-  the phase flat across the band and corners.
-- Rcm under the Ls centre tap, about 30 ohm of wide poly (res_generic_po, 40 x 25 um), gives
+- Ct (14.5 x 14.5 um MIM) from each output to VDDRF centres the Ld tank at 2.44 GHz with the 200 fF
+  load and about 108 fF of drawn wiring. Rq (res_high_po_5p73, L = 8 um) de-Qs the tanks to about 4,
+  which keeps the phase flat across the band and corners and the gain at 1.9 and 3.5 GHz well under
+  the band's.
+- Rcm under the Ls centre tap, about 30 ohm of poly (res_generic_po, eight 5 x 25 um strips in
+  parallel, drawn beside the pair), gives
   1 + 2 gm Rcm, about 3.2 or 10 dB, of common-mode rejection.
 - VCAS is VDDA when awake (Mcs) and 0 V in sleep (Mcz). Ccas, 4 pF of MIM, holds it at RF.
+- VDDRF and VDDA are decoupled on chip by 10 pF and 5 pF of MIM, each through about 19 ohm of poly
+  (res_generic_po, 10 x 4 um). The resistor damps the bond wire's resonance with the MIM, and with
+  1 nH and 0.3 ohm on every supply it keeps the outputs' common-mode resistance positive up to 20 GHz
+  (stability bench). Among 10 to 40 ohm, 19 ohm gave the most common-mode loss at 20 GHz.
 - The mirror is pfet_01v8_lvt at L = 1 um for matching and output resistance. Its VSG is about
   0.6 V at 10 uA against about 1.1 V for pfet_01v8, which leaves the reference's sink headroom at
   1.62 V. Asleep, MPoff and MPoffb pull the mirror's gate and VRT to VDDA, so no copy conducts. There
   is no series switch in the diode (Design failures, row 6).
 - Replica: M1r is 10 um in two 5 um fingers as in the pair, M3r 7.5 um. Rr = 2 x 32 x Rcm plus 32
   times the Ls half coil's DC resistance (about 1.2 ohm at Q = 10), about 1.97 kohm, so that M1r sees
-  the pair's source voltage. It is the same 48 ohm/sq poly as Rcm, so both follow one corner and
-  temperature coefficient. At 1 um wide it is drawn 38.6 um long rather than 40 um, for the kit's
-  narrow-width correction (from an operating point of the two).
+  the pair's source voltage. It is built from Rcm's own strip, eight 5 um wide strips in series,
+  each 2 % longer than an Rcm strip for the half coil's share, so that heads, contacts and the
+  temperature coefficient ratio exactly. Its VSS end has its own track to Rcm's VSS bars, so the
+  replica's ground is taken where the pair's current leaves Rcm.
 - Riso (res_high_po_1p41, L = 8 um) and Cct (6.4 pF) give about 15 ns, inside the wake budget.
 - Ccas and Cct are drawn as plates of at most 30 x 30 um, the largest the kit's generator draws:
   Ccas as four 25 x 20 um plates (2000 um^2, as one 40 x 50 um) and Cct as eight 20 x 20 um plates

@@ -251,3 +251,56 @@ The one miss is the same as on the schematic, 1.47 V against 1.465 V there, and 
 signoff/pending. The READY margin at ss_hv_cold falls from 39.7 ns on the schematic to 16.8 ns, the
 same loss that the op-amp's bias node costs at ss_cold on the extracted core (Design failures row 26).
 The run took 1411 s on four jobs, and its figures are in `build/crossings/figures.csv` of that run.
+
+## Crossings in CI
+
+signoff/skobal_cross.toml carries the crossings that a row needs as corners of its own, beside the
+four locked corners, and runs the shortest bench of each such row there. Its rows have the limits
+of signoff/skobal.toml and are judged at the crossings alone, since signoff/skobal.toml judges the
+locked corners. The core is the extracted layout with capacitance only.
+
+| crossing | benches | rows | why |
+|---|---|---|---|
+| ss_rclo_lv_cold | linereg, por_trip | lna_supply, por_trip, por_trip_hi | the 2 % supply point missed its limit here, and the POR trip is highest |
+| ss_hv_cold | linereg | lna_supply | the 2 % supply point is next highest here (1.445 V on the schematic) |
+| ff_rchi_lv_hot | rf, noise, por_trip | gain, s11, phase, nf, amp_imb and s11_stretch (stretch), por_trip, por_trip_hi | gain, S11 and noise figure are worst here of every corner and crossing, and the POR trip is lowest |
+
+The figures of the final CI run of signoff/skobal_cross.toml are in doc/results.md.
+
+The whole bench is left out although its READY margin is least at ss_hv_cold (16.8 ns on the
+extracted core, against 19.2 ns at ss_cold), because it takes minutes a corner. Row ready still
+holds there.
+
+### The LNA current's 2 % supply point
+
+Row lna_supply missed at ss_rclo_lv_cold with the VRT diode MP0b of eight units: 1.47 V on the
+extracted core. Development decks at that crossing, every block as its schematic, swept one supply at a time with the others held at 1.62 V:
+
+| swept | held at 1.62 V | 2 % supply point (V) |
+|---|---|---|
+| every supply (the linereg bench) | none | 1.465 |
+| the reference's VDDA (IREF within 2 %) | the rest | 1.205 |
+| VDDRF | VDDA | 1.205 |
+| VDDA | VDDRF | 1.455 |
+| VDDA | VDDRF and the op-amp's supply | 1.445 |
+| VDDA | VDDRF and the source of the cascode gate VCAS | 1.225 |
+
+The reference is not the cause. VCAS follows VDDA, so the pair's drain D1 and the replica's DR fall
+with it. At 1.45 V on every supply T is 0.487 V, VRT 0.481 V, DR 0.419 V and D1 0.487 V, so the
+replica's cascode M3r works in triode with 0.07 V across it and does not copy the pair's VDS. The
+op-amp's tail node is at 4.7 mV (64 mV at 1.62 V). IREF moves by 0.3 %.
+
+Three changes were tried on development copies of the core (schematic, linereg at ss_rclo_lv_cold):
+
+| change | 2 % supply point (V) |
+|---|---|
+| MP0b twice as wide (W 64, 16 fingers), so VRT and T sit higher | 1.41 |
+| M3r in the low-Vt NMOS | 1.47 |
+| M3, M4 and M3r in the low-Vt NMOS | 1.46 |
+
+With the first, the same decks gave 1.265, 1.365, 1.24, 1.375 and 1.395 V at tt, ss_cold, ss_hot,
+ff_hot and ss_hv_cold, the servo's phase margin moved by under 2 degrees, and the LNA current fell
+by 1.3 % at tt and 2.2 % at ff_hot. That change is in the core: MP0b has sixteen units, drawn in the
+bias mirror's row. On the extracted core the linereg bench gives 1.41 V at ss_rclo_lv_cold and
+1.395 V at ss_hv_cold (development runs of `signoff sim signoff/skobal_cross.toml linereg`), and
+1.265 to 1.385 V at the locked corners.

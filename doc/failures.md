@@ -38,3 +38,17 @@ were not kept.
 | 30 | model bench | the first run gave IREF 13.72 uA against 14.54 uA in signoff's own run of the same deck (model bench, tt) | the bench's own ngspice runs read the kit's models without the HSPICE-compatible mode that signoff sets | the bench writes a .spiceinit with ngbehavior=hsa and one thread beside each of its decks |
 | 31 | model fault | with the op-amp's Miller capacitor ten times too large the whole bench woke in 482 ns at ss_cold, 404 ns at ss_hot and 389 ns at tt, inside row wake's 500 ns (development runs on the patched layout) | the op-amp's output starts near its final value at enable, so it slews little; the servo's settling is set by its bias nodes and Riso.Cct | the fault draws Riso in the 0.35 um poly (about four times the resistance): 644 ns at tt, 791 ns at ss_cold; the whole bench's restart runs 1.2 us before its tone so that such a wake is still measured |
 | 32 | model | the loop's second pole went negative with the Miller capacitor ten times too large, and VG diverged (model bench, development run) | the loop bench gave 94 degrees of phase margin, and tan(90 - PM) is negative there | no second pole at 90 degrees or more; both lags integrated exactly rather than by forward Euler |
+| 33 | skobal_afe, skobal_core | gain 23.6 dB at 3.7 GHz against 18.0 dB at 2.44 GHz, so 3.5 GHz blockers had 5 dB more gain than the band (.ac from 0.1 to 20 GHz under the rf bench's header, extracted core, tt) | each output carries about 0.33 pF, not the 0.85 pF of row 5, so the 5 nH tanks resonated near 3.9 GHz | a MIM Ct per output from OUTP and OUTN to VDDRF, 14.5 x 14.5 um on the drawn core: peak 2.435 GHz at tt, 2.345 to 2.535 GHz over the corners (dev wide-band deck, extracted core, c) |
+| 34 | skobal_core | real part of the output common-mode impedance -0.047 ohm at 20 GHz with 1 nH + 0.3 ohm on every supply (stability bench, extracted core, tt) | VDDRF had no decoupling on chip, so the bond wire's inductance sat in series with the cascodes' common mode | 10 pF of MIM on VDDRF and 5 pF on VDDA, each through about 19 ohm of poly (19 ohm gave the largest common-mode loss at 20 GHz among 10 to 40 ohm) |
+| 35 | skobal_core layout | amplitude imbalance 0.57 dB with rc at tt, over the 0.5 dB stretch row (rc rf bench, first RF floorplan) | OUTP to Ct1 9.4 ohm against 6.7 ohm on the N side, and OUTP to Rq1 15.1 against 11.5 ohm: single 0.5 um straps and lanes taken first come first served | wide Ct and Rq straps with via arrays, and mirrored channel lanes for the RF pairs: 0.014 dB |
+| 36 | skobal_core layout | LNA current 2.6% above the capacitance-only figure with rc at tt (rc rf bench) | a ninth, short Rr strip for the half coil's share added two strip ends that Rcm's strips do not have | eight Rr strips, each 2% longer than an Rcm strip: within 1.1% at every corner |
+| 37 | skobal_core layout | 606 met5 spacing errors in Magic and 1 in KLayout (first build of the RF floorplan) | met5 over the VSS and VDDRF tracks stood on lanes 0.6 um apart against the 1.6 um rule | met5 inset 0.5 um from each track's edges |
+| 38 | skobal_core layout | the layout script stopped on its strap check, VDDRF and VSS meeting near x 182.6 um (make layout) | the lower row's guard-ring strap fell under Rq1's wide strap | the ring's via moved for wide-strapped resistors, and strap offsets kept clear of both rows' ring straps |
+| 39 | skobal_core layout | 36 met1 spacing errors in KLayout and 180 in Magic after widening the gate pad bar by 0.3 um (make layout, drc) | the wider bar came too near the source and drain straps | the bar kept at its width, gate stubs every 3 um |
+| 40 | skobal_core layout | LNA current 6.38 mA and NF 5.43 dB at ss_hot on the extracted core (c) with the pair in 2.5 um fingers (rf and noise, dev run) | M1r kept 5 um fingers, so the replica no longer matched the pair, and the extra fingers' wiring loaded the gates | pair back to 5 um fingers |
+| 41 | skobal_core layout | NF 5.79 to 5.87 dB at ss_hot with rc against the 5.7 dB budget (noise, rc) | wiring capacitance on INP and INN cost 0.44 dB (INP to SP 0.14 dB, INP to VSS 0.14 dB), D1 and D2 0.19 dB, SP and SN 0.19 dB (noise at ss_hot, c, on copies of the extracted netlist with one net's wiring capacitors removed) | Cex 16 to 15.3 um square, so that the 43 fF of INP to SP wiring stands in for the difference, and INP and INN tracks 3 um in place of 4 um: 5.02 dB with c and 5.60 dB with rc |
+| 42 | skobal_core layout | READY 15.8 ns after settling at ss_cold, under the 20 ns budget (whole bench, extracted core, c) | nets of the lower row took the upper row's RF lanes, so IB carried 89 fF of wiring | lanes searched from the row that holds most of a net's pins: IB 81 fF, 17.0 ns. Still under the budget; the locked row (at least 0 ns) holds. Removing IB's and IREF's wiring capacitors from the extracted netlist gives 27.8 ns (dev run), so the op-amp's bias node remains the lever |
+| 43 | front end | input P1dB -10.36 dBm at ss_cold against the -10 dBm budget; -9.00 dBm at tt (make p1db, schematic); -10.46 and -8.85 dBm on the extracted core (benches/p1db.py --extracted) | the input pair and its network compress softly from about -20 dBm (0.09 dB down there); 0.2 V more on VDDRF gave -10.22 dBm and 0.2 V more on VDDA -10.84 dBm (dev runs) | not mended; the budget is the plan's, no row of the specification bounds compression |
+| 44 | skobal_core | LNA current's 2% supply point 1.47 V at ss devices, res and cap low, 1.62 V, -40 C, over 1.45 V (row 22; skobal_cross, linereg, extracted core) | VCAS follows VDDA, and at 1.45 V the replica's cascode M3r has 0.07 V across it, in triode, so the replica stops copying the pair's VDS (dev sweeps of one supply at a time, schematic: the reference alone holds to 1.205 V). Attempts on the schematic: M3r in low-Vt NMOS 1.47 V; M3, M4 and M3r in low-Vt NMOS 1.46 V; MP0b doubled 1.41 V | MP0b doubled to sixteen units at half MP0's current density, so VRT and T sit higher: 1.41 V there and 1.395 V at 1.98 V -40 C (extracted core), READY margin at ss_cold 17.0 to 16.4 ns, LNA current 1.3% lower at tt |
+| 45 | model bench | "node admittance G = 1 S, C = 0 F" on the extracted core at tt (make model-params, tt) | the schematic had gained the tank and decoupling capacitors before the layout drew them, so the extracted netlist held Magic's own names for IB, NX and VRT | parameters made from the drawn core once the layout and the schematic matched again |
+| 46 | flow bench | a check that failed on any unannotated driver failed the real flow on two (flow/run.sh) | the clock tree's dummy load clkload0/Y and the tie cell's unused LO output drive nothing, so the parasitics have no net for them | flow/sta.tcl lists the outputs with no load, and meas/flow.py fails on every unannotated driver that is not among them |

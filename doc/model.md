@@ -79,6 +79,7 @@ bench itself for the transistor wake, and prints:
 | `ready_margin_ns` | model: READY less the settling, the smaller of the two wakes | none |
 | `gain_db`, `nf_db` | model: gain and noise figure when READY first rises | model_gain (at least 12 dB), model_nf (at most 6 dB) |
 | `t_settle_tr_ns`, `t_wake_tr_ns` | the transistor wake's figures, for reference | none |
+| `settle_err_ns` | the model's t_settle less the transistors', as a magnitude | none |
 
 The bench runs two simulations at a time, each on one ngspice thread, and takes about 3 minutes.
 
@@ -93,6 +94,25 @@ Extracted core (capacitance only), `make model-params`, which runs
 | ss_cold | 355.3 | 370.4 | 389.1 | 389.6 | 4.07 | 33.8 | 17.53 / 3.60 |
 | ss_hot | 348.5 | 336.0 | 389.1 | 389.6 | 3.73 | 40.6 | 17.48 / 5.01 |
 | ff_hot | 269.4 | 253.2 | 389.1 | 389.3 | 6.42 | 119.7 | 18.72 / 3.61 |
+
+The model bench no longer runs on the extracted core of the present layout. Its block decks probe
+the core's inner nodes by their schematic names (IB, NX, VRT), the extracted netlist now carries
+Magic's own names for them (such as net_51_91_31_575), and so the first deck reads no node ("node
+admittance G = 1 S, C = 0 F: not a node to ground", `make model-params`, tt). The same layout gave
+the table above before the schematic gained the output tank capacitors and the supply decoupling,
+which the layout does not have yet. The committed parameter files come from the same bench
+with every block as its schematic, `make model-params MODEL_JOBS=1 MODEL_NETLIST=schematic`:
+
+| corner | model t_settle (ns) | transistors t_settle (ns) | settle_err_ns | wake_err_pct | model READY margin (ns) | model gain / NF at READY (dB) |
+|---|---|---|---|---|---|---|
+| tt | 299.04 | 288.80 | 10.24 | 3.55 | 90.06 | 25.30 / 3.65 |
+| ss_cold | 342.02 | 350.13 | 8.11 | 2.32 | 47.08 | 24.42 / 3.35 |
+| ss_hot | 336.17 | 321.58 | 14.58 | 4.54 | 52.93 | 24.46 / 4.68 |
+| ff_hot | 260.65 | 243.98 | 16.67 | 6.83 | 128.45 | 25.30 / 3.41 |
+
+The model settles early at ss_cold on both netlists and late at the other corners, and misses 5 %
+at ff_hot on both. It was not improved here. The sequencer's bench takes each corner's error as a
+guard band instead (doc/sequencer.md, The bench around the model).
 
 Row model_agree is judged at tt only. The model's settling is within 16 ns of the transistors' at
 every corner, early at ss_cold and late at the others. Its wake is READY's time at every corner,
@@ -114,7 +134,11 @@ in 351 ns and the model predicted 528 ns.
 ## Records on the model (make targets, outside CI)
 
 `make model-params` runs the model bench at the four corners and writes `model/params/CORNER.txt`
-(generated files, committed), which the sequencer's bench uses.
+(generated files, committed), which the sequencer's bench uses. `MODEL_JOBS=1` runs one corner at a
+time (two simulations in all). The bench writes `settle_err_ns` after the element parameters. The
+model does not read it. The sequencer's bench widens its settling check by it, because the model
+settles early at some corners (ss_cold in the run above), and a margin read from the model alone
+would then be larger than the transistors'.
 
 `make model-sweep` wakes the model from settled sleep with EN at every phase of the clock, in
 0.25 ns steps (`model/tb_model_phase.sv`), with each corner's parameters, and writes
@@ -140,12 +164,12 @@ S11 and NF over the band are recorded on transistors instead, by `make plots` (d
 
 ## Planted fault
 
-`tests/faults/riso_narrow.patch` draws Riso in the 0.35 um wide high-resistance poly in place of the
-1.41 um one, about four times the resistance, in the core's layout script. The entries
-`riso_narrow_settle` (row model_settle) and `riso_narrow_wake` (row wake) rebuild the GDS with
-`make layout`. In development runs on the patched layout (extracted core) the whole bench woke in 644 ns at tt and
-791 ns at ss_cold, and the model bench at tt gave t_settle 666 ns against the transistors' 644 ns
-(wake_err_pct 3.4 %), so the model follows the slip through its parameter tau_ct.
+`tests/faults/riso_long.patch` enters Riso 32 um long in place of 8 um, in ip/skobal_core.spice and
+in the core's layout script alike, so LVS matches while Riso and Riso.Cct are four times their
+value. The entries `riso_long_settle` (row model_settle) and `riso_long_wake` (row wake) rebuild the
+GDS with `make layout`. In a development run of the whole bench on the patched layout (extracted
+core, c) the wake took 582 ns at tt and 731 ns at ss_cold, against row wake's 500 ns, and READY came
+193 and 341 ns before the current had settled.
 
 The Miller capacitor ten times too large, the first choice, does not serve: the whole bench then woke
 in 389 ns at tt, 404 ns at ss_hot and 482 ns at ss_cold, inside the 500 ns of row wake, because the

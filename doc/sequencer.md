@@ -72,14 +72,13 @@ constant D from a `conb_1` tie cell. It fails on a latch or a flop without reset
   sequencer, four `buf_2` drivers. It includes the kit's standard-cell SPICE; under signoff
   the kit cells' bodies in that file are dropped and signoff supplies each used kit cell from the
   kit itself, so the include only matters for plain ngspice.
-- `benches/ctl.sp` (cosim view) and `benches/ctl_cells.sp` (cells view): CLK 32 MHz through
-  50 ohm with 1 ns edges, EN 0.5 ns after a falling clock edge, POR low, 20 fF on each output.
-  They print `t_ref_ns`, `t_servo_ns`, `t_core_ns`, `t_ready_ns` (EN at VDD/2 to the output at
-  VDD/2), and `core_to_ready_periods`, `ref_to_core_periods`.
-- `benches/ctl_sleep.sp` (cells view): EN low, clock running, prints `i_ctl_sleep_ua`, the
-  VDDD current averaged over 10 whole clock periods, and `v_ready_sleep_mv`. It sets
-  `gmin=1e-15`: at ngspice's default 1e-12 S the gmin current alone (about 0.3 nA) was larger
-  than the cells' leakage at tt.
+- `benches/ctl_cells.sp` (cells view), bench `ctl_cells` of signoff/skobal.toml: CLK 32 MHz
+  through 50 ohm with 1 ns edges, EN 0.5 ns after a falling clock edge, POR low, 20 fF on each
+  output. It prints `t_ref_ns`, `t_servo_ns`, `t_core_ns`, `t_ready_ns` (EN at VDD/2 to the
+  output at VDD/2), and `core_to_ready_periods`, `ref_to_core_periods`. Rows ctl_ref_to_core
+  (3 periods), ctl_core_to_ready (8 periods) and ctl_ready (at most 500 ns) hold it at every
+  corner, so that the synthesised netlist is checked on the kit's transistors at the supply and
+  temperature corners, which neither the Icarus bench nor the flow's timing does.
 
 ## The bench around the model
 
@@ -107,20 +106,21 @@ Every check adds to `failures`, except the reset check, which has its own count.
 | counts | at a falling edge of the free clock, an output differs from what the number of edges since the release makes, with each copy's counts read from its parameters; an output rises away from a clock edge, falls with no reset, or is not 0 just after reset |
 | known answer | READY does not come T - phase + (READY_COUNT + 1) T after the release (phase after the last free clock edge), or one period sooner when a runt edge is taken |
 | wake-up | READY comes more than 500 ns after the last EN rise or POR release |
-| settling | READY rises while the LNA current of any of the four models is outside its 2 % band, or the current leaves the band while READY is high |
+| settling | READY rises while the LNA current of any of the four models is outside its 2 % band, or sooner after the current entered it than that model's own settling error (`settle_err_ns` of its parameter file), or the current leaves the band while READY is high |
 | reset (`reset_unknowns`) | an output is unknown just after reset |
 
 The bench prints `count_failures` (counts and known answers), `wake_failures`, `settle_failures`
 (ss_cold), `settle_failures_other` (the other three files), `ready_lag_max_ns`,
-`ready_margin_ns` (the least time from the ss_cold current entering its band to READY),
+`ready_margin_ns` (the least time from the ss_cold current entering its band to READY, less the
+model's settling error at ss_cold),
 `failures` and `reset_unknowns`.
 
 ### Results
 
-Figures of `signoff sim signoff/skobal.toml logic --corner tt --out build/sim/logic`
-(2026-12-25), the RTL with the model and the committed parameter files of `make model-params`
-(extracted core). `make -C rtl test-gates` gave the same figures on the synthesised netlist, and
-so did the routed netlist of the flow run below (`GATES=`, its `6_final.v`).
+Figures of `make -C rtl test` (2026-12-25), the RTL with the model and the parameter files of
+`make model-params MODEL_JOBS=1 MODEL_NETLIST=schematic`. That run simulated every block as its
+schematic, because the model bench does not run on today's extracted core (doc/model.md, Results).
+The routed netlist of the flow run below passed the same bench inside `flow/run.sh`.
 
 | figure | value |
 |--------|-------|
@@ -128,12 +128,17 @@ so did the routed netlist of the flow run below (`GATES=`, its `6_final.v`).
 | `reset_unknowns` | 0 |
 | READY after EN, 125 phases from rest | 383.0 ns on average, 406.25 ns at most (`ready_lag_max_ns`) |
 
-| parameter file | least time from the LNA current entering its 2 % band to READY |
-|----------------|------------------------------------------------------------------|
-| tt | 78.95 ns |
-| ss_cold | 33.80 ns (`ready_margin_ns`) |
-| ss_hot | 40.60 ns |
-| ff_hot | 119.70 ns |
+| parameter file | the model's settling error (`settle_err_ns`) | least time from the LNA current entering its 2 % band to READY, less that error |
+|----------------|------|------------------------------------------------------------------|
+| tt | 10.24 ns | 79.86 ns |
+| ss_cold | 8.11 ns | 38.99 ns (`ready_margin_ns`) |
+| ss_hot | 14.58 ns | 38.37 ns |
+| ff_hot | 16.67 ns | 111.78 ns |
+
+With the earlier parameter files of the extracted core, which carried no error, the ss_cold margin
+read 33.80 ns while the whole bench on transistors gave 19.2 ns, because the model settled 15.1 ns
+early there. Taking that error off gives 18.7 ns (the same bench on those files with the error
+added, development run).
 
 These margins are the least over every wake of the bench, and they come from the model, not from a
 transistor simulation.
@@ -161,9 +166,7 @@ passing (Design review, DR12).
 
     make -C rtl clean
     make -C rtl all                      # cosim cells test test-gates (lint inside test)
-    signoff sim dev/seq.toml ctl --corner C
-    signoff sim dev/seq.toml ctl_cells --corner C
-    signoff sim dev/seq.toml ctl_sleep --corner C
+    signoff sim signoff/skobal.toml ctl_cells --corner tt,ss_cold,ss_hot,ff_hot -j 2
 
 The Icarus bench's figures are under The bench around the model. The same bench (`iverilog` and
 `vvp` as `make -C rtl bench` runs them, with the committed parameter files) was run on six mutants
@@ -186,34 +189,18 @@ model, did not see it, because the synchroniser's first edge clears the counter 
 cells` fails on it (both as a reset branch that holds the count and as a flop with no reset branch
 at all).
 
-Wake-up timing, ns from EN (ff_hot 1.98 V 85 C, ss 1.62 V, tt 1.80 V 27 C):
+Wake-up timing of the control wrapper with the kit-cell netlist, ns from EN (`ctl_cells`,
+2026-12-25; ff_hot 1.98 V 85 C, ss 1.62 V, tt 1.80 V 27 C):
 
-| corner  | view  | t_ref | t_core = t_servo | t_ready | periods ref-core, core-ready |
-|---------|-------|-------|------------------|---------|------------------------------|
-| tt      | cosim | 46.64 | 140.39 | 390.39 | 3, 8 |
-| tt      | cells | 46.97 | 140.72 | 390.72 | 3, 8 |
-| ss_cold | cosim | 46.88 | 140.63 | 390.63 | 3, 8 |
-| ss_cold | cells | 47.43 | 141.18 | 391.18 | 3, 8 |
-| ss_hot  | cosim | 46.85 | 140.60 | 390.60 | 3, 8 |
-| ss_hot  | cells | 47.33 | 141.08 | 391.08 | 3, 8 |
-| ff_hot  | cosim | 46.57 | 140.32 | 390.32 | 3, 8 |
-| ff_hot  | cells | 46.82 | 140.56 | 390.56 | 3, 8 |
+| corner  | t_ref | t_core = t_servo | t_ready | periods ref-core, core-ready |
+|---------|-------|------------------|---------|------------------------------|
+| tt      | 46.97 | 140.72 | 390.72 | 3, 8 |
+| ss_cold | 47.42 | 141.17 | 391.17 | 3, 8 |
+| ss_hot  | 47.33 | 141.08 | 391.08 | 3, 8 |
+| ff_hot  | 46.80 | 140.55 | 390.55 | 3, 8 |
 
-The cosim view's delay beyond 12.5 T - 0.5 ns (390.125 ns) is the wrapper's kit gates and
-buffers; the cells view adds the flops' clock-to-output, 0.2 to 0.6 ns more.
-
-EN phase swept at tt (`--at ten=...`), t_ready_ns: cosim 375.07 (EN start 125.2 ns, during the
-rising edge) to 361.27 (139 ns), then 391.02 (140.5 ns, just after the falling edge) to
-375.52 (156 ns); cells 376.6 (124 ns) to 375.3 (125.3 ns), 360.3 (140.3 ns: a short runt still
-taken), 391.25 (140.6 ns: runt too short, not taken), 390.85 (141 ns).
-
-Sleep, cells view, `i_ctl_sleep_ua` (gmin 1e-15): tt 0.00029, ff_hot 0.0041, ss_hot 0.00020,
-ss_cold 0.00016 (uA). With the clock stopped, tt 0.00012 and ff_hot 0.0039, so the running
-clock costs about 0.2 nA. The sum of the cells' Liberty leakage at tt 25 C is 0.11 nA, beside
-the 0.12 nA simulated with the clock stopped. The kit's Liberty at ff 100 C 1.95 V sums to
-about 270 nA, some 70 times the simulation at ff_hot; the same ratio holds for one `inv_1` at
-tt 100 C (Liberty 0.64 nA, kit SPICE 0.010 nA), so it lies between the kit's Liberty and its
-SPICE models, not in the bench. Either figure is far below the 2 uA sleep budget.
+The delay beyond 12.5 T - 0.5 ns (390.125 ns) is the wrapper's kit gates and buffers and the
+flops' clock-to-output. The sleep current of the wrapper is part of the sleep bench (row sleep).
 
 ## Flow
 
@@ -250,7 +237,9 @@ min at fast) and reads the SDC again. The slack is the worst over every path tha
 prints, recovery included with setup. The route figure is detailed routing's count after its last
 pass, and the antenna figure the larger of `check_antennas`' net and pin counts on the final design.
 The script stops with a message when the flow or a session fails, a report is missing or can't be
-parsed, `check_setup` warns, or a pin breaks a slew, capacitance or fanout limit. It also runs the
+parsed, `check_setup` warns, a pin breaks a slew, capacitance or fanout limit, or a driver has no
+parasitics or only some. The session lists every unannotated driver and every output pin that drives
+no input, and only a driver on both lists (an output with no wire to extract) is let through. It also runs the
 Icarus bench on the routed netlist (`make -C rtl test-gates` with `GATES` set to it) and stops
 unless both of its counts are 0.
 
@@ -274,5 +263,5 @@ sequencer's earlier Icarus bench, without the model (`seq_failures = 0`, `reset_
 The same netlist passes the bench around the model (The bench around the model, Results), which
 was not run inside the flow bench. Outside the bench, the flow's KLayout DRC deck (run on
 one thread) found no errors in the GDS of the same layout. Two drivers have no parasitics, the
-tree's dummy load and the tie cell's unused low output, and neither drives a pin. Not run: LVS of
+tree's dummy load (`clkload0/Y`) and the tie cell's unused low output, and neither drives a pin. Not run: LVS of
 the routed block, and any analog bench on it (those still simulate `make cells`).
