@@ -23,7 +23,7 @@ def _say(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def post_rf(d):
+def post_phase(d):
     f, v = read_columns(os.path.join(d, "rf.txt"), ["v(rfin)", "v(outp)", "v(outn)"], complex_=True)
     vp, vn = at(f, v["v(outp)"], F0), at(f, v["v(outn)"], F0)
     ph, amp = rf.imbalance(vp, vn)
@@ -32,6 +32,9 @@ def post_rf(d):
     _say("phase_imb_deg", ph)
     _say("amp_imb_db", amp)
 
+
+def post_rf(d):
+    post_phase(d)
     fw, w = read_columns(os.path.join(d, "rf_wide.txt"), ["v(outp)", "v(outn)"], complex_=True)
     g = rf.gain_db(w["v(outp)"], w["v(outn)"])
     _say("gain_1g9_below_db", rf.gain_below_db(fw, g, F0, F_BELOW))
@@ -150,6 +153,8 @@ def main(argv=None):
     try:
         if bench == "rf":
             post_rf(d)
+        elif bench == "phase":
+            post_phase(d)
         elif bench == "stability":
             post_stability(d)
         elif bench == "p1db":

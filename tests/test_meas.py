@@ -142,6 +142,21 @@ def test_post_rf_band_figures_and_garbled_sweep(tmp_path, capsys):
     assert "cannot read" in capsys.readouterr().err
 
 
+def test_post_phase_reads_the_band_alone(tmp_path, capsys):
+    band = np.linspace(2.40e9, 2.48e9, 9)
+    one = np.ones(9, dtype=complex)
+    lag = np.exp(1j * np.radians(-175.0))         # 5 degrees off opposition
+    _write_ac(tmp_path / "rf.txt", band, {"v(rfin)": one, "v(outp)": 5 * one, "v(outn)": 2.5 * lag * one})
+    assert post.main(["phase", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "phase_imb_deg = 5" in out
+    assert "amp_imb_db = 6.0" in out
+    assert "f_peak_ghz" not in out
+    (tmp_path / "rf.txt").write_text("frequency v(rfin) v(rfin) v(outp) v(outp)\n2.4e9 1 0 x 0\n")
+    assert post.main(["phase", str(tmp_path)]) == 1
+    assert "meas.post phase" in capsys.readouterr().err
+
+
 # compression
 def _compressing(p_in, g0=25.0, p_sat=-5.0):
     """A limiter's gain, 10 log10 of 1 / (1 + (P / Psat)**2): 1 dB down at Psat + 5 log10(10**0.1 - 1)."""

@@ -1,0 +1,35 @@
+skobal phase bench: gain, S11 and output imbalance in the band, .ac, for mismatch samples
+.include ../ip/skobal_balun.spice
+.include ../ip/skobal_coil.spice
+.include ../ip/skobal_opamp.spice
+.include ../ip/skobal_core.spice
+.include ../ip/skobal_ref.spice
+.include ../ip/skobal_afe.spice
+
+* supplies and enables
+Vdda vdda 0 {vdd}
+Vddrf vddrf 0 {vdd}
+Ven en_s 0 {vdd}
+Ren en_s en 1k
+
+* antenna, 1 V available
+Vs src 0 dc 0 ac 2
+Rs src rfin 50
+
+* front end and mixer loads
+X1 rfin outp outn vdda vddrf 0 en en en skobal_afe
+Clp outp 0 200f
+Cln outn 0 200f
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let i_rf = -i(vddrf)*1e3
+let i_a = -i(vdda)*1e3
+echo "i_rf_ma = $&i_rf"
+echo "i_vdda_ma = $&i_a"
+ac lin 9 2.40e9 2.48e9
+wrdata rf.txt v(rfin) v(outp) v(outn)
+.endc
+.end
