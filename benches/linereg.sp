@@ -12,10 +12,15 @@ Rsa sup vdda 0.1
 Rsrf sup vddrf_s 0.1
 Vmrf vddrf_s vddrf 0
 Ren sup en 1k
+.param low_gain = 0 low_power = 0
+Rlg lg_s lg 1k
+Vlg lg_s 0 {low_gain*vdd}
+Rlp lp_s lp 1k
+Vlp lp_s 0 {low_power*vdd}
 
 * front end and loads
 Rs rfin 0 50
-X1 rfin outp outn vdda vddrf 0 en en en skobal_afe
+X1 rfin outp outn vdda vddrf 0 en en en lg lp skobal_afe
 Clp outp 0 200f
 Cln outn 0 200f
 

@@ -19,7 +19,7 @@ Xbal rfin 0 inp inn ct 0 skobal_balun
 Xls sp sn lsct 0 skobal_coil_ct L=0.8n
 Xld1 vddrf outp 0 skobal_coil L=5n
 Xld2 vddrf outn 0 skobal_coil L=5n
-Xcore vdda vddrf 0 inp inn sp sn lsct outp outn vgo x ct iref en en skobal_core
+Xcore vdda vddrf 0 inp inn sp sn lsct outp outn vgo x ct iref en en 0 0 skobal_core
 Xref vdda 0 iref en skobal_ref
 Clp outp 0 200f
 Cln outn 0 200f
@@ -35,7 +35,7 @@ Rs2 rfin2 0 50
 Xls2 sp2 sn2 lsct2 0 skobal_coil_ct L=0.8n
 Xld3 vddrf outp2 0 skobal_coil L=5n
 Xld4 vddrf outn2 0 skobal_coil L=5n
-Xcore2 vdda vddrf 0 inp2 inn2 sp2 sn2 lsct2 outp2 outn2 vgo2 vg2 ct2 iref2 en en skobal_core
+Xcore2 vdda vddrf 0 inp2 inn2 sp2 sn2 lsct2 outp2 outn2 vgo2 vg2 ct2 iref2 en en 0 0 skobal_core
 Xref2 vdda 0 iref2 en skobal_ref
 Vsw vg2 0 dc 0
 

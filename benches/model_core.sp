@@ -25,7 +25,7 @@ Xbal rfin 0 inp inn ct 0 skobal_balun
 Xls sp sn lsct 0 skobal_coil_ct L=0.8n
 Xld1 vddrf outp 0 skobal_coil L=5n
 Xld2 vddrf outn 0 skobal_coil L=5n
-Xcore vdda vddrf 0 inp inn sp sn lsct outp outn vg vg ct iref_c en en skobal_core
+Xcore vdda vddrf 0 inp inn sp sn lsct outp outn vg vg ct iref_c en en 0 0 skobal_core
 Vmi iref_c iref 0
 Xref vdda 0 iref en skobal_ref
 Clp outp 0 200f
@@ -43,7 +43,7 @@ Xbalb rfinb 0 inpb innb ctb 0 skobal_balun
 Xlsb spb snb lsctb 0 skobal_coil_ct L=0.8n
 Xld1b vddrfb outpb 0 skobal_coil L=5n
 Xld2b vddrfb outnb 0 skobal_coil L=5n
-Xcoreb vddb vddrfb 0 inpb innb spb snb lsctb outpb outnb vgb vgb ctb irefb en en skobal_core
+Xcoreb vddb vddrfb 0 inpb innb spb snb lsctb outpb outnb vgb vgb ctb irefb en en 0 0 skobal_core
 Xrefb vddb 0 irefb en skobal_ref
 Vrtb xcoreb.vrt 0 dc 1.0
 Vtb xcoreb.t 0 dc 0.9 pwl(0 0.9 50n 0.9 50.1n 1.1)
@@ -56,7 +56,7 @@ Xbalc rfinc 0 inpc innc ctc 0 skobal_balun
 Xlsc spc snc lsctc 0 skobal_coil_ct L=0.8n
 Xld1c vddrfc outpc 0 skobal_coil L=5n
 Xld2c vddrfc outnc 0 skobal_coil L=5n
-Xcorec vddc vddrfc 0 inpc innc spc snc lsctc outpc outnc vgc vgc ctc irefc en en skobal_core
+Xcorec vddc vddrfc 0 inpc innc spc snc lsctc outpc outnc vgc vgc ctc irefc en en 0 0 skobal_core
 Xrefc vddc 0 irefc en skobal_ref
 Vibc xcorec.ib 0 dc 0.3 ac 0
 Vnxc xcorec.nx 0 dc 0.3 ac 0

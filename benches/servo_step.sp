@@ -29,7 +29,7 @@ Xbal rfin 0 inp inn ct 0 skobal_balun
 Xls sp sn lsct 0 skobal_coil_ct L=0.8n
 Xld1 vddrf outp 0 skobal_coil L=5n
 Xld2 vddrf outn 0 skobal_coil L=5n
-Xcore vdda vddrf 0 inp inn sp sn lsct outp outn vg vg ct iref_c servo_en core_en skobal_core
+Xcore vdda vddrf 0 inp inn sp sn lsct outp outn vg vg ct iref_c servo_en core_en 0 0 skobal_core
 Vmi iref_c iref 0
 Xref vdda 0 iref ref_en skobal_ref
 Clp outp 0 200f

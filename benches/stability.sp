@@ -18,7 +18,12 @@ Lss 0 vss_w 1n
 Rss vss_w VSSC 0.3
 Ven en_s 0 {vdd}
 Ren en_s en 1k
-X1 RFIN OUTP OUTN vdda vddrf VSSC en en en skobal_afe
+.param low_gain = 0 low_power = 0
+Vlg lg_s 0 {low_gain*vdd}
+Rlg lg_s lg 1k
+Vlp lp_s 0 {low_power*vdd}
+Rlp lp_s lp 1k
+X1 RFIN OUTP OUTN vdda vddrf VSSC en en en lg lp skobal_afe
 Clp OUTP VSSC 200f
 Cln OUTN VSSC 200f
 .ends wired

@@ -1,4 +1,4 @@
-.subckt skobal_afe RFIN OUTP OUTN VDDA VDDRF VSS REF_EN SERVO_EN CORE_EN
+.subckt skobal_afe RFIN OUTP OUTN VDDA VDDRF VSS REF_EN SERVO_EN CORE_EN LOW_GAIN_EN LOW_POWER_EN
 
 * rfin routing
 * Cwrf is an estimate of the pad-side wiring until the top level is drawn.
@@ -14,6 +14,6 @@ Xld1 VDDRF OUTP VSS skobal_coil L=5n $ resonates about 0.85 pF per output
 Xld2 VDDRF OUTN VSS skobal_coil L=5n
 
 * core and reference
-Xcore VDDA VDDRF VSS INP INN SP SN LSCT OUTP OUTN VG VG CT IREF SERVO_EN CORE_EN skobal_core
+Xcore VDDA VDDRF VSS INP INN SP SN LSCT OUTP OUTN VG VG CT IREF SERVO_EN CORE_EN LOW_GAIN_EN LOW_POWER_EN skobal_core
 Xref VDDA VSS IREF REF_EN skobal_ref
 .ends skobal_afe

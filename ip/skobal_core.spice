@@ -1,4 +1,4 @@
-.subckt skobal_core VDDA VDDRF VSS INP INN SP SN LSCT OUTP OUTN VGO VG CT IREF SERVO_EN CORE_EN
+.subckt skobal_core VDDA VDDRF VSS INP INN SP SN LSCT OUTP OUTN VGO VG CT IREF SERVO_EN CORE_EN LOW_GAIN_EN LOW_POWER_EN
 
 * rf pair
 XM1 D1 INP SP VSS sky130_fd_pr__nfet_01v8 W=320 L=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ moderate inversion for noise
