@@ -6,6 +6,8 @@ skobal stability bench: two-port of RFIN against the differential output, and th
 .include ../ip/skobal_ref.spice
 .include ../ip/skobal_afe.spice
 
+.param low_gain = 0 low_power = 0
+
 * front end behind 1 nH + 0.3 ohm wires, mixer loads on the chip's ground
 .subckt wired RFIN OUTP OUTN VSSC
 Vdda vdda_p 0 {vdd}
@@ -18,7 +20,6 @@ Lss 0 vss_w 1n
 Rss vss_w VSSC 0.3
 Ven en_s 0 {vdd}
 Ren en_s en 1k
-.param low_gain = 0 low_power = 0
 Vlg lg_s 0 {low_gain*vdd}
 Rlg lg_s lg 1k
 Vlp lp_s 0 {low_power*vdd}
