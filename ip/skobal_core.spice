@@ -39,10 +39,10 @@ XMia CORE_ENB CORE_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29
 XMib CORE_ENB CORE_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMic SERVO_ENB SERVO_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMid SERVO_ENB SERVO_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMie LOW_POWER_ENB LOW_POWER_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMif LOW_POWER_ENB LOW_POWER_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMig LOW_POWER_ENBB LOW_POWER_ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMih LOW_POWER_ENBB LOW_POWER_ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMie LOW_POWER_ENB LOW_POWER_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long L for sleep leakage
+XMif LOW_POWER_ENB LOW_POWER_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for sleep leakage
+XMig LOW_POWER_ENBB LOW_POWER_ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second stage drives Mgp
+XMih LOW_POWER_ENBB LOW_POWER_ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for sleep leakage
 
 * bias mirror
 XMP0 IREF IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt for the reference's headroom at 1.62 V
@@ -52,11 +52,12 @@ XMP1s T PGS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=3 ad=2.32 as=2.32 
 XMP2 IB IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ op-amp bias
 
 * low-power gate switch
-* MP1s is switched at its gate: a switch in its drain drops up to 60 mV at ss_cold, where T sits
-* about 1 V under VDDA, and moves the normal mode's current. The gate switch carries no current.
-XMgp PGS LOW_POWER_ENBB IREF VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgn PGS LOW_POWER_ENB IREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgu PGS LOW_POWER_ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds MP1s off in low power
+* MP1s is switched at its gate because a switch in its drain has little gate drive at ss_cold and
+* took 2% off the normal mode's current there. The gate switch carries no current, and its long L
+* keeps its leakage out of IREF.
+XMgp PGS LOW_POWER_ENBB IREF VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes IREF to MP1s in the normal mode
+XMgn PGS LOW_POWER_ENB IREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with Mgp, a transmission gate
+XMgu PGS LOW_POWER_ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds MP1s off in low power
 
 * replica of one side at 1/32
 XM3r T VCAS DR VSS sky130_fd_pr__nfet_01v8 W=7.5 L=0.25 nf=2 ad=1.088 as=2.175 pd=8.08 ps=16.16
