@@ -41,23 +41,21 @@ XMic SERVO_ENB SERVO_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.
 XMid SERVO_ENB SERVO_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMie LOW_POWER_ENB LOW_POWER_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long L for sleep leakage
 XMif LOW_POWER_ENB LOW_POWER_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for sleep leakage
-XMig LOW_POWER_ENBB LOW_POWER_ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second stage drives Mgp
+XMig LOW_POWER_ENBB LOW_POWER_ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second stage drives MPs
 XMih LOW_POWER_ENBB LOW_POWER_ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for sleep leakage
 
 * bias mirror
 XMP0 IREF IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt for the reference's headroom at 1.62 V
 XMPoff IREF SERVO_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP1 T IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 IREF into the replica in either mode
-XMP1s T PGS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 IREF more in the normal mode
+XMP1s TS IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 IREF more in the normal mode
 XMP2 IB IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ op-amp bias
 
-* low-power gate switch
-* MP1s is switched at its gate because a switch in its drain has little gate drive at ss_cold and
-* took 2% off the normal mode's current there. The gate switch carries no current, and its long L
-* keeps its leakage out of IREF.
-XMgp PGS LOW_POWER_ENBB IREF VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes IREF to MP1s in the normal mode
-XMgn PGS LOW_POWER_ENB IREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with Mgp, a transmission gate
-XMgu PGS LOW_POWER_ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds MP1s off in low power
+* low-power switch
+* Low-Vt for gate drive: T sits only 0.77 V above VSS at ss_cold, where a pfet_01v8 switch took 2%
+* off the normal mode's current. L 0.5 because at L 0.35 its leakage added 3% to the low-power
+* current at ff_hot. A switch at MP1s's gate instead cost 1 ns of READY margin.
+XMPs T LOW_POWER_ENBB TS VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ opens MP1s's drain in low power
 
 * replica of one side at 1/32
 XM3r T VCAS DR VSS sky130_fd_pr__nfet_01v8 W=7.5 L=0.25 nf=2 ad=1.088 as=2.175 pd=8.08 ps=16.16
