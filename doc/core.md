@@ -281,20 +281,23 @@ finger's gate at one point, which gives R/4 for a finger contacted at both ends 
 ## LOW_POWER mode
 
 LOW_POWER_EN high lowers the LNA current to 4/7 of the normal mode's by changing the servo's target.
-MP1, seven units of 4 um in the normal mode, is split into MP1 (four units), which always feeds the
-replica's top node T, and MP1s (three units), whose gate PGS is joined to IREF by a transmission gate
-(Mgp, Mgn) in the normal mode. In LOW_POWER the gate opens and Mgu pulls PGS to VDDA, so the replica
-carries 4 IREF instead of 7 and the servo sets VG for a pair current of 2 x 32 x 4 IREF. The rest of
-the VDDA bias keeps its current. Two inverters on VDDA (Mie and Mif, Mig and Mih) make
-LOW_POWER_ENB and LOW_POWER_ENBB from the pin. They and the gate switch are drawn at L 0.5 um, since
-inverters at L 0.15 um raised the sleep current at ff_hot from 0.344 to 0.440 uA.
+The seven 4 um units of the mirror's replica output are split into MP1 (four units), which always
+feeds the replica's top node T, and MP1s (three units), whose drain reaches T through the switch MPs.
+In LOW_POWER, MPs is off, the replica carries 4 IREF instead of 7, and the servo sets VG for a pair
+current of 2 x 32 x 4 IREF. The rest of the VDDA bias keeps its current. Two inverters on VDDA (Mie
+and Mif, Mig and Mih) make LOW_POWER_ENB and LOW_POWER_ENBB from the pin. They are drawn at L 0.5 um
+because inverters at L 0.15 um raised the sleep current at ff_hot from 0.344 to 0.440 uA.
 
-MP1s is switched at its gate, not in its drain, because the gate switch carries no current. Nothing
-is added in series with a current path or with the RF network, so the normal mode keeps its figures.
+MPs is a low-Vt PMOS, W 32 um and L 0.5 um. At ss_cold T sits only 0.77 V above VSS, so a pfet_01v8
+switch has little gate drive there, and its drop took 2% off the normal mode's current. At L 0.35 um
+the low-Vt switch leaked enough at ff_hot to raise the LOW_POWER current by 3%. A transmission gate at
+MP1s's gate held the normal current to within 0.2% but cost 1 ns of READY margin at ss_cold, because
+MP1s's gate lags IREF at wake-up (Design failures, rows 47 and 48).
+
 Cex is not switched. The input at RFIN is about 51 - 21j ohm in the normal mode (rf, tt,
-schematic). LOW_POWER's lower gm takes the real part to 40 ohm and leaves the reactance where it was,
-and removing part of Cex raises the real part but makes the reactance more capacitive, so S11 gets
-worse, not better (Design failures, row 48).
+schematic). LOW_POWER's lower gm takes the real part to 40 ohm and leaves the reactance where it was.
+Removing part of Cex raises the real part but makes the reactance more capacitive, so S11 gets worse,
+not better (Design failures, row 49).
 
 The figures below are from `signoff sim signoff/skobal.toml rf noise --schematic --samples 0
 --at low_power=0` and `--at low_power=1` at each corner. Power is the VDDRF and VDDA currents times
@@ -302,41 +305,43 @@ the supply.
 
 | figure | mode | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| LNA current (mA) | normal | 6.469 | 4.873 | 6.406 | 8.507 |
-| LNA current (mA) | LOW_POWER | 3.701 | 2.796 | 3.671 | 4.860 |
-| VDDA current (mA) | normal | 0.523 | 0.379 | 0.508 | 0.708 |
-| VDDA current (mA) | LOW_POWER | 0.478 | 0.345 | 0.464 | 0.649 |
-| power (mW) | normal | 12.58 | 8.51 | 11.20 | 18.24 |
-| power (mW) | LOW_POWER | 7.52 | 5.09 | 6.70 | 10.91 |
+| LNA current (mA) | normal | 6.463 | 4.846 | 6.395 | 8.495 |
+| LNA current (mA) | LOW_POWER | 3.701 | 2.796 | 3.671 | 4.880 |
+| VDDA current (mA) | normal | 0.523 | 0.378 | 0.508 | 0.708 |
+| VDDA current (mA) | LOW_POWER | 0.478 | 0.345 | 0.464 | 0.650 |
+| power (mW) | normal | 12.57 | 8.46 | 11.18 | 18.22 |
+| power (mW) | LOW_POWER | 7.52 | 5.09 | 6.70 | 10.95 |
 | gain at 2.44 GHz (dB) | normal | 24.9 | 25.0 | 25.1 | 24.4 |
 | gain at 2.44 GHz (dB) | LOW_POWER | 22.7 | 22.7 | 22.7 | 22.8 |
 | S11, 2.40 to 2.48 GHz (dB) | normal | -13.5 | -14.1 | -14.2 | -12.0 |
 | S11, 2.40 to 2.48 GHz (dB) | LOW_POWER | -12.1 | -12.1 | -12.0 | -14.3 |
-| noise figure at 2.44 GHz (dB) | normal | 3.555 | 3.265 | 4.575 | 3.351 |
+| noise figure at 2.44 GHz (dB) | normal | 3.556 | 3.271 | 4.578 | 3.352 |
 | noise figure at 2.44 GHz (dB) | LOW_POWER | 4.28 | 4.02 | 5.57 | 3.87 |
 | output phase imbalance (deg) | normal | 1.04 | 0.70 | 0.65 | 0.72 |
 | output phase imbalance (deg) | LOW_POWER | 0.98 | 0.67 | 0.62 | 0.66 |
 
-Against the same runs on the core without the mode devices, the normal mode's
-noise figure moves by at most 0.002 dB and its LNA current by at most 0.19% (ss_cold, from splitting
-MP1). The stability bench in LOW_POWER gives K of at least 104, |delta| of at most 0.86, mu of at
-least 1.016 and a common-mode resistance of at least 3.69 ohm at every corner (schematic). With 30
-mismatch samples at tt (rf, schematic) the LOW_POWER phase imbalance is at most 1.50 deg and the
-power is 7.59 mW on average with a standard deviation of 0.35 mW. Three samples lie over 8 mW, the
-highest at 8.28 mW.
+Against the same runs on the core without the mode devices, the normal mode's noise figure rises by
+at most 0.01 dB (ss_cold) and its LNA current falls by 0.10% at tt and 0.76% at ss_cold, from MPs's
+drop. The whole bench gives a READY margin of 39.16 ns at ss_cold against 39.09 ns without the mode
+devices (schematic). In LOW_POWER the stability bench gives K of at least 104, |delta| of at most
+0.861, mu of at least 1.016 and a common-mode resistance of at least 3.69 ohm, and a copy of the loop
+bench with LOW_POWER_EN high gives a phase margin of at least 75 deg and a gain margin of at least
+20.3 dB, at every corner (schematic). With 30 mismatch samples at tt (rf, schematic) the LOW_POWER
+phase imbalance is at most 1.48 deg, and the power is 7.50 mW on average with a standard deviation
+of 0.26 mW. One sample lies over 8 mW, at 8.17 mW.
 
 The benches/lp_step.sp deck wakes the front end, raises LOW_POWER_EN at 1 us and lowers it at 2 us,
 and prints the time from each change until the VDDRF current stays within 2% of its final value
-(schematic, every corner):
+(schematic):
 
 | settling (ns) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| into LOW_POWER (settle_low_ns) | 73.2 | 90.1 | 94.6 | 55.4 |
-| back to normal (settle_back_ns) | 81.0 | 96.5 | 100.8 | 56.5 |
+| into LOW_POWER (settle_low_ns) | 74.6 | 89.6 | 95.5 | 57.8 |
+| back to normal (settle_back_ns) | 65.3 | 79.4 | 83.7 | 50.2 |
 
-Riso Cct and the loop set this, as at wake-up. The sequencer raises READY 250 ns after a change, so the
-margin is at least 149 ns. The sleep bench gives 0.3446 uA at ff_hot, against 0.3444 uA without the
-mode devices (schematic).
+Riso Cct and the loop set this, as at wake-up. The sequencer raises READY 250 ns after a change, so
+the margin is at least 154 ns. The sleep bench gives 0.3444 uA at ff_hot with and without the mode
+devices (schematic).
 
 The layout script does not draw the mode devices yet, and the ports LOW_GAIN_EN and LOW_POWER_EN have
 no labels in the top cell, so the extracted core cannot be simulated until they are drawn.

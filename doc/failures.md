@@ -52,7 +52,8 @@ were not kept.
 | 44 | skobal_core | LNA current's 2% supply point 1.47 V at ss devices, res and cap low, 1.62 V, -40 C, over 1.45 V (row 22; skobal_cross, linereg, extracted core) | VCAS follows VDDA, and at 1.45 V the replica's cascode M3r has 0.07 V across it, in triode, so the replica stops copying the pair's VDS (dev sweeps of one supply at a time, schematic: the reference alone holds to 1.205 V). Attempts on the schematic: M3r in low-Vt NMOS 1.47 V; M3, M4 and M3r in low-Vt NMOS 1.46 V; MP0b doubled 1.41 V | MP0b doubled to sixteen units at half MP0's current density, so VRT and T sit higher: 1.41 V there and 1.395 V at 1.98 V -40 C (extracted core), READY margin at ss_cold 17.0 to 16.4 ns, LNA current 1.3% lower at tt |
 | 45 | model bench | "node admittance G = 1 S, C = 0 F" on the extracted core at tt (make model-params, tt) | the schematic had gained the tank and decoupling capacitors before the layout drew them, so the extracted netlist held Magic's own names for IB, NX and VRT | parameters made from the drawn core once the layout and the schematic matched again |
 | 46 | flow bench | a check that failed on any unannotated driver failed the real flow on two (flow/run.sh) | the clock tree's dummy load clkload0/Y and the tie cell's unused LO output drive nothing, so the parasitics have no net for them | flow/sta.tcl lists the outputs with no load, and meas/flow.py fails on every unannotated driver that is not among them |
-| 47 | skobal_core | normal-mode LNA current 2.3% low at ss_cold with MP1s switched by a pfet_01v8 W 8 in its drain, 1.8% low with W 32 (rf deck, dev runs, schematic) | T sits 0.77 V above VSS at ss_cold (rf, .op), which leaves a drain switch with its gate at 0 V little overdrive, and its drop lowers MP1s's VSD | MP1s switched at its gate by a transmission gate to IREF and a pull-up: within 0.19% of the core without the mode devices at every corner |
-| 48 | skobal_core | LOW_POWER S11 worse, not better, with part of Cex switched off: -11.46 dB worst with Cex 14 um square in place of 15.3 um, -10.03 dB with 12.5 um, against -11.97 dB unswitched; a 49 fF switched part with a W 20 switch cost the normal mode 0.046 dB of noise figure at ss_hot (rf and noise decks, dev runs, schematic, four corners) | the input at RFIN is 51 - 21j ohm in the normal mode and 40 - 20j ohm in LOW_POWER at tt; less Cex raises the real part and makes the reactance more capacitive (48 - 30j ohm at 12.5 um). Cex's part moved to VSS or across to the other source in LOW_POWER gave -9.4 and -7.5 dB | Cex not switched: S11 -11.97 dB worst and noise figure 5.57 dB at ss_hot in LOW_POWER (rf, noise, schematic) |
-| 49 | skobal_core | sleep current 0.440 uA at ff_hot against 0.344 uA before (sleep, schematic) with the LOW_POWER_EN inverters drawn like the other enable inverters (L 0.15 um) | the off devices of two more inverters leak about 50 nA each at 1.98 V and 85 C | inverters and gate switch at L 0.5 um: 0.3446 uA |
-| 50 | stability bench | the same figures with low_power 0 and 1 (stability, schematic, --at low_power=1) | the mode parameters were set inside the subcircuit of the wired front end, where they shadow the value that --at sets | parameters at the deck's top level: K of at least 104 in LOW_POWER against 60 in the normal mode |
+| 47 | skobal_core | normal-mode LNA current 2.3% low at ss_cold with MP1s switched by a pfet_01v8 W 8 in its drain, 1.8% low with W 32 (rf deck, dev runs, schematic) | T sits 0.77 V above VSS at ss_cold (rf, .op), which leaves a switch with its gate at 0 V little overdrive, and its drop lowers MP1s's VSD | low-Vt switch (row 48) |
+| 48 | skobal_core | with MP1s switched at its gate by a transmission gate to IREF and a pull-up, READY margin 38.00 ns at ss_cold against 39.09 ns without the mode devices (whole, schematic); wider or low-Vt gates gave 37.5 to 37.8 ns, a low-Vt PMOS alone 23.0 ns, and a pfet_01v8 W 1 alone left MP1s off at ss_cold. A low-Vt drain switch at L 0.35 raised the LOW_POWER current 3.3% at ff_hot by its leakage (rf, schematic) | MP1s's gate follows IREF through the gate's resistance and lags it by about 15 ns at wake-up at ss_cold | drain switch in pfet_01v8_lvt W 32 L 0.5: READY margin 39.16 ns at ss_cold, normal current 0.76% under the core without the mode devices at ss_cold and 0.10% at tt, LOW_POWER current 0.4% over the gate switch's at ff_hot |
+| 49 | skobal_core | LOW_POWER S11 worse, not better, with part of Cex switched off: -11.46 dB worst with Cex 14 um square in place of 15.3 um, -10.03 dB with 12.5 um, against -11.97 dB unswitched; a 49 fF switched part with a W 20 switch cost the normal mode 0.046 dB of noise figure at ss_hot (rf and noise decks, dev runs, schematic, four corners) | the input at RFIN is 51 - 21j ohm in the normal mode and 40 - 20j ohm in LOW_POWER at tt; less Cex raises the real part and makes the reactance more capacitive (48 - 30j ohm at 12.5 um). Cex's part moved to VSS or across to the other source in LOW_POWER gave -9.4 and -7.5 dB | Cex not switched: S11 -11.97 dB worst and noise figure 5.57 dB at ss_hot in LOW_POWER (rf, noise, schematic) |
+| 50 | skobal_core | sleep current 0.440 uA at ff_hot against 0.344 uA before (sleep, schematic) with the LOW_POWER_EN inverters drawn like the other enable inverters (L 0.15 um) | the off devices of two more inverters leak about 50 nA each at 1.98 V and 85 C | inverters at L 0.5 um: 0.3444 uA |
+| 51 | stability bench | the same figures with low_power 0 and 1 (stability, schematic, --at low_power=1) | the mode parameters were set inside the subcircuit of the wired front end, where they shadow the value that --at sets | parameters at the deck's top level: K of at least 104 in LOW_POWER against 60 in the normal mode |
