@@ -17,13 +17,20 @@ Ven en_s 0 PULSE(0 {vdd} {ten} 1n 1n 1 2)
 Ren en_s en 50
 Vpor por_s 0 0
 Rpor por_s por 50
+.param low_gain = 0 low_power = 0
+Vlg lg_s 0 {low_gain*vdd}
+Rlg lg_s lg 50
+Vlp lp_s 0 {low_power*vdd}
+Rlp lp_s lp 50
 
 * wrapper and loads
-Xctl vddd 0 clk en por ref_en servo_en core_en ready skobal_ctl
+Xctl vddd 0 clk en por lg lp ref_en servo_en core_en ready low_gain_en low_power_en skobal_ctl
 Cref ref_en 0 20f
 Cservo servo_en 0 20f
 Ccore core_en 0 20f
 Cready ready 0 20f
+Clg low_gain_en 0 20f
+Clp low_power_en 0 20f
 
 .tran 20p 600n 0 50p
 

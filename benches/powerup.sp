@@ -20,8 +20,13 @@ Vddd_a vddd_a 0 PWL(0 0 10u {vdd})
 Vddrf_a vddrf_a 0 PWL(0 0 10u {vdd})
 Ven_a en_a_s 0 PWL(0 0 10u {vdd})
 Ren_a en_a_s en_a 1k
+.param low_gain = 0 low_power = 0
+Vlg_a lg_a_s 0 PWL(0 0 10u {low_gain*vdd})
+Rlg_a lg_a_s lg_a 1k
+Vlp_a lp_a_s 0 PWL(0 0 10u {low_power*vdd})
+Rlp_a lp_a_s lp_a 1k
 Rs_a rfin_a 0 50
-Xa rfin_a outp_a outn_a en_a clk ready_a vdda_a vddd_a vddrf_a 0 skobal_top
+Xa rfin_a outp_a outn_a en_a lg_a lp_a clk ready_a vdda_a vddd_a vddrf_a 0 skobal_top
 Clpa outp_a 0 200f
 Clna outn_a 0 200f
 Crdya ready_a 0 20f

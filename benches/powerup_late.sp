@@ -20,8 +20,13 @@ Vddd_b vddd_b 0 PWL(0 0 1u 0 3u {vdd})
 Vddrf_b vddrf_b 0 PWL(0 0 6u 0 8u {vdd})
 Ven_b en_b_s 0 PWL(0 0 1u 0 3u {vdd})
 Ren_b en_b_s en_b 1k
+.param low_gain = 0 low_power = 0
+Vlg_b lg_b_s 0 PWL(0 0 1u 0 3u {low_gain*vdd})
+Rlg_b lg_b_s lg_b 1k
+Vlp_b lp_b_s 0 PWL(0 0 1u 0 3u {low_power*vdd})
+Rlp_b lp_b_s lp_b 1k
 Rs_b rfin_b 0 50
-Xb rfin_b outp_b outn_b en_b clk ready_b vdda_b vddd_b vddrf_b 0 skobal_top
+Xb rfin_b outp_b outn_b en_b lg_b lp_b clk ready_b vdda_b vddd_b vddrf_b 0 skobal_top
 Clpb outp_b 0 200f
 Clnb outn_b 0 200f
 Crdyb ready_b 0 20f

@@ -22,9 +22,16 @@ Rclk clk_s clk 50
 Ven en_s 0 0
 Ren en_s en 1k
 
+* mode pins, set with the supply
+.param low_gain = 0 low_power = 0
+Vlg lg_s 0 PWL(0 0 100n {low_gain*vdd})
+Rlg lg_s lg 1k
+Vlp lp_s 0 PWL(0 0 100n {low_power*vdd})
+Rlp lp_s lp 1k
+
 * ip and loads
 Rs rfin 0 50
-X1 rfin outp outn en clk ready vdda vddd vddrf 0 skobal_top
+X1 rfin outp outn en lg lp clk ready vdda vddd vddrf 0 skobal_top
 Clp outp 0 200f
 Cln outn 0 200f
 Crdy ready 0 20f

@@ -27,12 +27,19 @@ Ven en_s 0 PWL(0 0 1027.125n 0 1028.125n {vdd} 2527.125n {vdd} 2528.125n 0 3527.
 + 3727.125n {vdd} 3728.125n 0 3777.125n 0 3778.125n {vdd})
 Ren en_s en 1k
 
+* mode pins, set with the supply
+.param low_gain = 0 low_power = 0
+Vlg lg_s 0 PWL(0 0 {tr} {low_gain*vdd})
+Rlg lg_s lg 1k
+Vlp lp_s 0 PWL(0 0 {tr} {low_power*vdd})
+Rlp lp_s lp 1k
+
 * tone, 1 mV available from 5 us
 Vs src 0 SIN(0 2m 2.44G 5000n)
 Rs src rfin 50
 
 * ip and loads
-X1 rfin outp outn en clk ready vdda vddd vddrf 0 skobal_top
+X1 rfin outp outn en lg lp clk ready vdda vddd vddrf 0 skobal_top
 Clp outp 0 200f
 Cln outn 0 200f
 Crdy ready 0 20f

@@ -18,12 +18,16 @@ module tb_model_wake;
   string out;
 
   skobal_seq u_seq (
-      .clk     (clk_pin & en),
-      .rst_n   (en & ~por),
-      .ref_en  (ref_en),
-      .servo_en(servo_en),
-      .core_en (core_en),
-      .ready   (ready)
+      .clk         (clk_pin & en),
+      .rst_n       (en & ~por),
+      .low_gain    (1'b0),
+      .low_power   (1'b0),
+      .ref_en      (ref_en),
+      .servo_en    (servo_en),
+      .core_en     (core_en),
+      .ready       (ready),
+      .low_gain_en (),
+      .low_power_en()
   );
 
   skobal_afe_model u_afe (
