@@ -14,11 +14,16 @@ set_timing_derate -late 1.05
 # port budgets
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 5.0 [get_ports rst_n]
-set_input_delay {*}$outside -min 0.0 [get_ports rst_n]
+set_input_delay {*}$outside -max 5.0 [get_ports {rst_n low_gain low_power}]
+set_input_delay {*}$outside -min 0.0 [get_ports {rst_n low_gain low_power}]
 set_output_delay {*}$outside -max 5.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # The reset's release is asynchronous to clk (both come from EN outside), so removal is not
-# checked. Only the first synchroniser flop sees D differ from Q at the release; the second absorbs it.
+# checked. Only the first flop of each synchroniser can see D differ from Q at the release; the second
+# absorbs it.
 set_false_path -hold -from [get_ports rst_n]
+
+# The mode pins are asynchronous to clk and each drives only the first flop of its own
+# synchroniser, so hold is not checked on them. Setup holds the wire to that flop inside the budget.
+set_false_path -hold -from [get_ports {low_gain low_power}]

@@ -1,8 +1,29 @@
 # The wake-up sequencer and its control wrapper
 
 `rtl/skobal_seq.sv` raises the front end's enables in order after EN, on the 32 MHz clock
-(T = 31.25 ns). `ip/skobal_ctl.spice` wraps it in kit standard cells: the clock gate, the reset
-gate and the pin drivers.
+(T = 31.25 ns), and sets the front end's two modes from the pins LOW_GAIN and LOW_POWER.
+`ip/skobal_ctl.spice` wraps it in kit standard cells: the clock gate, the reset gate and the pin
+drivers.
+
+## Pins
+
+| pin (`skobal_ctl`) | port (`skobal_seq`) | direction | function |
+|--------------------|---------------------|-----------|----------|
+| CLK | `clk` (through the clock gate, CLKG) | in | 32 MHz clock, free-running |
+| EN | `rst_n` (through the reset gate), and the clock gate | in | high: awake; low: sleep, every flop at 0 |
+| POR | `rst_n` (through the reset gate) | in | high: every flop at 0 |
+| LOW_GAIN | `low_gain` | in | high: the gain step. Asynchronous to CLK, VDDD level |
+| LOW_POWER | `low_power` | in | high: about half the LNA current. Asynchronous to CLK, VDDD level |
+| REF_EN | `ref_en` | out | reference on |
+| SERVO_EN | `servo_en` | out | replica servo on |
+| CORE_EN | `core_en` | out | LNA core biased |
+| READY | `ready` | out | the LNA current and the gain state are settled |
+| LOW_GAIN_EN | `low_gain_en` | out | the gain step, to the front end |
+| LOW_POWER_EN | `low_power_en` | out | the low-current servo target, to the front end |
+
+Every output is a flop of its own, reset by RST_N = EN and not POR, and driven off the wrapper by a
+`buf_2`. With both mode pins low the front end runs in its normal mode. The pins can be static, held
+through sleep, or changed while awake.
 
 ## Timing, in words
 
@@ -12,11 +33,47 @@ gate and the pin drivers.
 - EN rises: RST_N rises one gate later. A two-flop synchroniser (D tied high) takes the release
   onto CLKG. If EN rises while CLK is high, CLKG starts with a runt edge; the first flop may take
   it or not, and the second flop absorbs the doubt.
-- The edge at which the second synchroniser flop rises is **count 0**: `ref_en` rises there.
+- The edge at which the second synchroniser flop rises is **count 0**: `ref_en` rises there, and
+  `low_gain_en` and `low_power_en` take the pins.
 - **Count 3** (3 edges later): `servo_en` and `core_en` rise.
 - **Count 11** (8 edges after that): `ready` rises. The counter saturates; outputs stay high.
 - EN falls or POR rises at any time: all outputs fall at once (asynchronous reset). The next
   release starts again from count 0.
+
+## Modes
+
+Each mode pin has its own two-flop synchroniser on CLKG, reset by RST_N like every other flop, so
+the pin synchronisers start on the same edges as the release synchroniser. At the release edge their
+first flops hold the pins as they were one edge earlier, while their second flops still read 0. The
+mode outputs load from the first flops there, with no change event. A wake with a pin already high,
+or held high through sleep, is therefore an ordinary wake in that mode, on the counts above.
+Reading the second flops at count 0 would see every high pin as a change from the 0 of sleep
+(Design review, DR23).
+
+After the release, a change is a synchronised pin (second flop) unequal to its mode output. A change
+counts only at the edge that brings the count to 11 or at any edge after it. A change seen earlier
+in a wake waits for that edge, so READY does not rise there and the change is taken instead. At the
+edge that takes a change:
+
+| change | READY | mode outputs | count | READY again |
+|--------|-------|--------------|-------|-------------|
+| LOW_POWER, alone or with LOW_GAIN | falls | both take the pins | back to 3 (`CORE_COUNT`); `servo_en` and `core_en` stay high | at count 11, 8 periods (250 ns) later |
+| LOW_GAIN alone | falls | `low_gain_en` takes the pin | to 8 (`READY_COUNT - GAIN_COUNT`) | at count 11, 3 periods (93.75 ns) later |
+
+A pin that changes between two edges is taken by the third edge after it, so READY falls 2 to 3
+periods after the pin and returns after the period count above. A change that comes back before the
+count reaches 11 is never taken. A further change during the wait is taken when the count reaches 11
+again. The enables `ref_en`, `servo_en` and `core_en` never fall except with the reset.
+
+A LOW_POWER change seen during a wake waits for count 11 and then takes 8 periods more, so READY can
+come up to 21 periods after the edge before EN (653 ns after EN in the bench). That is longer than
+the wake budget of 500 ns, which the bench holds only for wakes with the pins static and for
+changes made with READY high (up to 11 periods, 343.75 ns).
+
+A runt first edge can meet the release in the first flop of a pin synchroniser and in `sync_q[0]`
+with different outcomes. If the release flop takes the runt and the pin flop does not, the mode
+loads 0 at the release and the pin is taken as a change at count 11, so READY comes later, never
+earlier.
 
 ## Counts, and why
 
@@ -24,12 +81,15 @@ gate and the pin drivers.
 |---------------|-------|--------------------|--------|
 | `REF_COUNT`   | 0     | 0                  | the reference starts first, as soon as the release is clean |
 | `SERVO_COUNT` | 3     | 93.75 ns           | time for the reference current to start before the servo and core take it |
-| `CORE_COUNT`  | 3     | 93.75 ns           | the core is biased by the servo, so they start together |
+| `CORE_COUNT`  | 3     | 93.75 ns           | the core is biased by the servo, so they start together; a LOW_POWER change reloads it |
 | `READY_COUNT` | 11    | 343.75 ns          | 8 periods (250 ns) for the servo and LNA bias to settle |
+| `GAIN_COUNT`  | 3     | 93.75 ns after a LOW_GAIN change | the gain switch's settling, not yet simulated |
 
 These are first-cut values: they are parameters so that the analog settling, once simulated,
-can move them. The wake-up budget is 500 ns from EN. From EN to count 0 is one to two periods
-(the synchroniser) plus the EN phase, so ready follows EN by 12 to 13 periods:
+can move them. Elaboration stops unless `REF_COUNT` and `SERVO_COUNT` are at most `CORE_COUNT`,
+`GAIN_COUNT` is at least 1 and `CORE_COUNT + GAIN_COUNT` is at most `READY_COUNT`, because a
+reload must leave every enable high. The wake-up budget is 500 ns from EN. From EN to count 0 is
+one to two periods (the synchroniser) plus the EN phase, so ready follows EN by 12 to 13 periods:
 
 - EN just after a falling clock edge (CLK low, no runt): the first full edge is T/2 later, so
   ready comes 12.5 T = 390.6 ns after EN, less the phase. This is the worst phase seen in the
@@ -46,8 +106,8 @@ Makefile finds the project from its own place). Everything goes to `build/rtl/`.
 
 | target       | makes | how |
 |--------------|-------|-----|
-| `cosim`      | `build/rtl/skobal_seq_cosim.so` | ngspice's `vlnggen` script runs Verilator on `rtl/skobal_seq_cosim_wrap.sv` (one input vector {clk, rst_n}, one output vector {ref_en, servo_en, core_en, ready}) and `rtl/skobal_seq.sv` |
-| `cells`      | `build/rtl/skobal_seq_cells.spice` (and `.v`, `.json`, `.stat`) | Yosys (`read_slang`) onto sky130_fd_sc_hd, tt Liberty; `rtl/cells_to_spice.py` writes `.subckt skobal_seq VDDD VSS CLK RST_N REF_EN SERVO_EN CORE_EN READY` |
+| `cosim`      | `build/rtl/skobal_seq_cosim.so` | ngspice's `vlnggen` script runs Verilator on `rtl/skobal_seq_cosim_wrap.sv` (one input vector {clk, rst_n, low_gain, low_power}, one output vector {ref_en, servo_en, core_en, ready, low_gain_en, low_power_en}) and `rtl/skobal_seq.sv` |
+| `cells`      | `build/rtl/skobal_seq_cells.spice` (and `.v`, `.json`, `.stat`) | Yosys (`read_slang`) onto sky130_fd_sc_hd, tt Liberty; `rtl/cells_to_spice.py` writes `.subckt skobal_seq VDDD VSS CLK RST_N LOW_GAIN LOW_POWER REF_EN SERVO_EN CORE_EN READY LOW_GAIN_EN LOW_POWER_EN` |
 | `bench`      | `build/rtl/tb_skobal_seq.log` | lint, then the Icarus bench `rtl/tb_skobal_seq.sv` around the model; prints its figures, `failures = N` and `reset_unknowns = N` among them, and fails only when they are missing (bench `logic` of signoff/skobal.toml runs it) |
 | `test`       | the same | `bench`, then fails unless both counts are 0 |
 | `test-gates` | `build/rtl/gates/tb_skobal_seq_gates.log` | the same bench on a netlist with the kit's Verilog cell models: the synthesised one, or `GATES=FILE` (`GATES_OUT=DIR` for the outputs) |
@@ -57,7 +117,7 @@ The synthesis keeps one flop per register (the `keep` attribute is set on the fl
 `synth`, which would otherwise merge `servo_en` and `core_en` into one flop and put two ports on
 one net), leaves out the kit's `lpflow`, clock and probe cells, and takes the synchroniser's
 constant D from a `conb_1` tie cell. It fails on a latch or a flop without reset. The netlist:
-30 cells (10 `dfrtp_1`, 1 `conb_1`, 19 logic cells), 367.9 um2 by the tt Liberty.
+51 cells (16 `dfrtp_1`, 1 `conb_1`, 34 logic cells), 623.1 um2 by the tt Liberty.
 
 ## The SPICE views and benches
 
@@ -69,12 +129,20 @@ constant D from a `conb_1` tie cell. It fails on a latch or a flop without reset
   and in every file the deck includes, since each run has its own folder.
 - `build/rtl/skobal_seq_cells.spice`: the synthesised kit cells (same ports).
 - `ip/skobal_ctl.spice`: `and2_1` clock gate, `and2b_1` reset gate (RST_N = EN and not POR), the
-  sequencer, four `buf_2` drivers. It includes the kit's standard-cell SPICE; under signoff
+  sequencer, six `buf_2` drivers (the four enables and the two mode outputs). LOW_GAIN and
+  LOW_POWER go to the sequencer with no gate. It includes the kit's standard-cell SPICE; under signoff
   the kit cells' bodies in that file are dropped and signoff supplies each used kit cell from the
   kit itself, so the include only matters for plain ngspice.
+- `ip/skobal_top.spice`: pins RFIN OUTP OUTN EN LOW_GAIN LOW_POWER CLK READY VDDA VDDD VDDRF VSS.
+  The front end takes LOW_GAIN_EN and LOW_POWER_EN from the wrapper.
+- Every bench that holds the wrapper or the top (ctl_cells, whole, sleep, powerup, powerup_late)
+  drives LOW_GAIN and LOW_POWER through the same source resistance as EN (50 ohm in ctl_cells,
+  1 kohm in the others), at `{low_gain*vdd}` and `{low_power*vdd}` with `.param low_gain = 0
+  low_power = 0`, and ramps them with VDDD where VDDD ramps. `--at low_power=1` (or
+  `low_gain=1`) runs the same wake in that mode.
 - `benches/ctl_cells.sp` (cells view), bench `ctl_cells` of signoff/skobal.toml: CLK 32 MHz
-  through 50 ohm with 1 ns edges, EN 0.5 ns after a falling clock edge, POR low, 20 fF on each
-  output. It prints `t_ref_ns`, `t_servo_ns`, `t_core_ns`, `t_ready_ns` (EN at VDD/2 to the
+  through 50 ohm with 1 ns edges, EN 0.5 ns after a falling clock edge, POR and the mode pins
+  low, 20 fF on each output. It prints `t_ref_ns`, `t_servo_ns`, `t_core_ns`, `t_ready_ns` (EN at VDD/2 to the
   output at VDD/2), and `core_to_ready_periods`, `ref_to_core_periods`. Rows ctl_ref_to_core
   (3 periods), ctl_core_to_ready (8 periods) and ctl_ready (at most 500 ns) hold it at every
   corner, so that the synthesised netlist is checked on the kit's transistors at the supply and
@@ -85,12 +153,15 @@ constant D from a `conb_1` tie cell. It fails on a latch or a flop without reset
 `rtl/tb_skobal_seq.sv` drives the sequencer as the control wrapper does (clk = CLK and EN,
 rst_n = EN and not POR) and feeds its three enables to four copies of the real-number model
 `model/skobal_afe_model.sv`, one for each parameter file in `model/params/` (tt, ss_cold, ss_hot
-and ff_hot). EN reaches the clock gate and the reset gate 0.05 ns apart, in either order. A second
-copy of the sequencer with unequal counts (ref 1, servo 2, core 4, ready 6) runs on the same clock
-and reset, so that a swapped or shared output shows. At gate level the netlist's module is renamed
-`skobal_seq_gates` and runs beside the RTL, because the netlist keeps no parameters.
+and ff_hot). The model has no mode pins yet, so it sees a mode change only through the enables.
+EN reaches the clock gate and the reset gate 0.05 ns apart, in either order. A second copy of the
+sequencer with unequal counts (ref 1, servo 2, core 4, ready 6, gain 1) runs on the same clock,
+reset and pins, so that a swapped or shared output shows. At gate level the netlist's module is
+renamed `skobal_seq_gates` and runs beside the RTL, because the netlist keeps no parameters. A pin
+is set 0.1 ns or more away from a clock edge except in the case at a clock edge. The mode cases
+sleep 62.5 ns before a wake, since the model's state clears with its enables.
 
-| case | stimulus | wakes |
+| case | stimulus | wakes or changes |
 |------|----------|-------|
 | power-up | EN high from t = 0, POR released at 164.55 ns (8.3 ns after a clock edge) | 1 |
 | EN phase | EN after 300 ns of sleep at 125 phases, 0.25 ns apart over one period, the clock gate and the reset gate first in turn | 125 |
@@ -98,42 +169,56 @@ and reset, so that a swapped or shared output shows. At gate level the netlist's
 | short pulses | 13 EN pulses from 0.2 to 360 ns, each followed 1 to 250 ns later by a full wake | 13 |
 | POR mid-wake | POR after 0 to 15 clock edges of a wake, held 20 to 155 ns, released with EN high | 16 |
 | POR glitch | 1 ns POR while READY is high | 1 |
+| pin held high | LOW_POWER high through sleep and wake at the 125 EN phases above; LOW_GAIN, and both, at every fifth | 175 |
+| change with READY high | LOW_GAIN, LOW_POWER and both at 25 phases each, 1.25 ns apart from 0.1 ns, rising and falling in turn; LOW_GAIN and LOW_POWER crossing at 5 phases | 80 |
+| change at a clock edge | LOW_GAIN, LOW_POWER and both, set at a rising edge of the clock | 3 |
+| change during a wake | LOW_GAIN, LOW_POWER and both, from low to high 7.3 ns after each of the edges 0 to 14 counted from the edge before EN, and from high to low after edge 14 | 48 |
+| pin pulse during a wake | each pin and both high for 4 periods from edge 4, back before count 11 | 3 |
+| change at POR | pins changed while POR is high (4 cases) or in the instant POR is released (4 cases), POR from 0 to 14 edges into a wake | 8 |
+| reset during a change | EN low (2 cases) or POR (2 cases) 4 to 7 periods after a change with READY high | 4 |
 
 Every check adds to `failures`, except the reset check, which has its own count.
 
 | check | fails when |
 |-------|------------|
-| counts | at a falling edge of the free clock, an output differs from what the number of edges since the release makes, with each copy's counts read from its parameters; an output rises away from a clock edge, falls with no reset, or is not 0 just after reset |
-| known answer | READY does not come T - phase + (READY_COUNT + 1) T after the release (phase after the last free clock edge), or one period sooner when a runt edge is taken |
-| wake-up | READY comes more than 500 ns after the last EN rise or POR release |
+| counts | at a falling edge of the free clock, an output differs from what the edges since the release and the pins taken at each edge make, with each copy's counts read from its parameters; an output rises away from a clock edge, `ref_en`, `servo_en` or `core_en` falls with no reset, READY or a mode output falls neither at a clock edge nor with reset, or an output is not 0 just after reset |
+| known answer, wake | READY does not come T - phase + (READY_COUNT + 1) T after the release (phase after the last free clock edge), or one period sooner when a runt edge is taken; after a wake the mode outputs differ from the pins, or a high one did not rise with `ref_en` |
+| known answer, change | with READY high, READY does not fall exactly 3 T - phase after the pins (2 T or 3 T at a clock edge), the mode outputs change at another instant or to other values, or READY does not return exactly READY_COUNT - CORE_COUNT periods (LOW_POWER changed) or GAIN_COUNT periods (LOW_GAIN alone) after its fall; during a wake, READY does not come at the edge that takes the change plus those periods, that edge being the third after the pins or the edge of count 11, whichever is later; a pulse shorter than the count moves READY or the modes |
+| wake-up | READY comes more than 500 ns after the last EN rise or POR release, or after a pin change made with READY high |
 | settling | READY rises while the LNA current of any of the four models is outside its 2 % band, or sooner after the current entered it than that model's own settling error (`settle_err_ns` of its parameter file), or the current leaves the band while READY is high |
 | reset (`reset_unknowns`) | an output is unknown just after reset |
 
 The bench prints `count_failures` (counts and known answers), `wake_failures`, `settle_failures`
 (ss_cold), `settle_failures_other` (the other three files), `ready_lag_max_ns`,
 `ready_margin_ns` (the least time from the ss_cold current entering its band to READY, less the
-model's settling error at ss_cold),
+model's settling error at ss_cold), `change_lag_max_ns` (READY after a pin change made with READY
+high), `wake_change_lag_max_ns` (READY after EN when a change waited for count 11),
 `failures` and `reset_unknowns`.
 
 ### Results
 
-Figures of `make -C rtl test` (2026-12-25), the RTL with the model and the parameter files of
-`make model-params MODEL_JOBS=1 MODEL_NETLIST=schematic`. That run simulated every block as its
-schematic, because the model bench does not run on today's extracted core (doc/model.md, Results).
-The routed netlist of the flow run below passed the same bench inside `flow/run.sh`.
+Figures of `make -C rtl test` (2026-12-26), the RTL with the model and the committed parameter
+files (`make model-params` on the extracted core, as their first lines say). The bench at the
+commit before the mode pins gave the same four margins with these files. The routed netlist of the
+flow run below passed the same bench inside `flow/run.sh`.
 
 | figure | value |
 |--------|-------|
 | `failures` | 0 |
 | `reset_unknowns` | 0 |
 | READY after EN, 125 phases from rest | 383.0 ns on average, 406.25 ns at most (`ready_lag_max_ns`) |
+| READY after a pin change made with READY high | 343.65 ns at most (`change_lag_max_ns`) |
+| READY after EN when a change waited for count 11 | 653.25 ns at most (`wake_change_lag_max_ns`) |
 
 | parameter file | the model's settling error (`settle_err_ns`) | least time from the LNA current entering its 2 % band to READY, less that error |
 |----------------|------|------------------------------------------------------------------|
-| tt | 10.24 ns | 79.86 ns |
-| ss_cold | 8.11 ns | 38.99 ns (`ready_margin_ns`) |
-| ss_hot | 14.58 ns | 38.37 ns |
-| ff_hot | 16.67 ns | 111.78 ns |
+| tt | 5.41 ns | 73.79 ns |
+| ss_cold | 18.66 ns | 15.89 ns (`ready_margin_ns`) |
+| ss_hot | 11.28 ns | 29.67 ns |
+| ff_hot | 16.66 ns | 103.04 ns |
+
+The bench takes 328 us of simulated time, about 4.5 minutes of one core on this machine, nearly
+all of it in the four model copies.
 
 With the earlier parameter files of the extracted core, which carried no error, the ss_cold margin
 read 33.80 ns while the whole bench on transistors gave 19.2 ns, because the model settled 15.1 ns
