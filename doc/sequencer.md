@@ -232,16 +232,17 @@ transistor simulation.
 
 `tests/faults/ready_count8.patch` decodes READY from `READY_COUNT - CORE_COUNT`, the 8 periods that
 the bias is given after the core starts, so READY rises at count 8 while the parameters still say
-11. The [[fault]] entry `ready_count8` expects row logic_bench to fail. On a patched copy of the
-project, the same `signoff sim ... logic --corner tt` printed:
+11. The [[fault]] entry `ready_count8` expects row logic_bench to fail. On a patched copy of
+`rtl/`, `model/` and `tests/`, the bench as `make -C rtl bench` compiles and runs it printed
+(2026-12-26):
 
 | figure | value |
 |--------|-------|
-| `count_failures` | 1323 |
-| `settle_failures` (ss_cold) | 165, one for each READY |
-| `settle_failures_other` | 330 (tt and ss_hot, 165 each; none at ff_hot) |
-| `failures` | 1818 (row logic_bench missed) |
-| READY before the ss_cold current enters its band | up to 59.95 ns |
+| `count_failures` | 4054 |
+| `settle_failures` (ss_cold) | 415 |
+| `settle_failures_other` | 830 (tt and ss_hot, 415 each; none at ff_hot) |
+| `failures` | 5299 (row logic_bench missed) |
+| READY before the ss_cold current enters its band | up to 59.20 ns |
 
 The count check and the settling check each catch it. With these parameter files the settling
 check fails at tt as well, and at ss_cold by the most, so it would still catch the slip with tt
@@ -249,13 +250,14 @@ passing (Design review, DR12).
 
 ## What was run, and what it printed
 
-    make -C rtl clean
-    make -C rtl all                      # cosim cells test test-gates (lint inside test)
-    signoff sim signoff/skobal.toml ctl_cells --corner tt,ss_cold,ss_hot,ff_hot -j 2
+    make -C rtl cosim cells test         # lint inside test
+    signoff sim signoff/skobal.toml ctl_cells --corner tt --out build/sim-ctl
+    flow/run.sh                          # test-gates on the routed netlist inside
 
-The Icarus bench's figures are under The bench around the model. The same bench (`iverilog` and
-`vvp` as `make -C rtl bench` runs them, with the committed parameter files) was run on six mutants
-of `rtl/skobal_seq.sv`, each in a scratch copy, and each gave a non-zero `failures`:
+The Icarus bench's figures are under The bench around the model. The bench before the mode pins
+(`iverilog` and `vvp` as `make -C rtl bench` runs them, with the parameter files of 2026-12-25) was
+run on six mutants of `rtl/skobal_seq.sv`, each in a scratch copy, and each gave a non-zero
+`failures`:
 
 | mutant | `count_failures` | `settle_failures` | `failures` | `reset_unknowns` |
 |--------|------------------|-------------------|------------|------------------|
@@ -268,11 +270,30 @@ of `rtl/skobal_seq.sv`, each in a scratch copy, and each gave a non-zero `failur
 
 The last is the logic fault's slip made in the parameter itself. The bench reads its counts from
 the parameters, so only the model catches it, with READY 59.95 ns before the ss_cold current is
-within 2 %. Count 10 leaves 2.55 ns of margin at ss_cold and is caught by the counts alone.
+within 2 % (parameter files of 2026-12-25). Count 10 leaves 2.55 ns of margin at ss_cold and is caught by the counts alone.
 Leaving the counter's own reset out was not tried on this bench. The earlier bench, without the
 model, did not see it, because the synchroniser's first edge clears the counter anyway. `make
 cells` fails on it (both as a reset branch that holds the count and as a flop with no reset branch
 at all).
+
+The bench with the mode cases was run on twelve mutants of the mode logic, each in a scratch copy,
+with the model replaced by one that is settled from the start, so that only the count, known-answer
+and wake-up checks judge (2026-12-26). Every one gave a non-zero `failures`:
+
+| mutant | `count_failures` | `wake_failures` | `reset_unknowns` |
+|--------|------------------|-----------------|------------------|
+| modes loaded from the second pin flops at the release (DR23) | 4782 | 2 | 0 |
+| LOW_POWER alone loaded from its second flop at the release | 4020 | 2 | 0 |
+| modes loaded one edge before the release | 4782 | 2 | 0 |
+| a change taken at any count | 351 | 0 | 0 |
+| a change taken one edge after saturation | 130 | 0 | 0 |
+| a LOW_GAIN change reloads `CORE_COUNT` | 264 | 0 | 0 |
+| a LOW_POWER change reloads `READY_COUNT - GAIN_COUNT` | 604 | 0 | 0 |
+| a LOW_GAIN change loads the mode with no reload | 261 | 0 | 0 |
+| changes seen on the first pin flops | 1256 | 0 | 0 |
+| mode outputs swapped at a change | 1550 | 0 | 0 |
+| a change loads `low_power_en` only | 2177 | 0 | 0 |
+| mode outputs without reset | 718 | 0 | 4 |
 
 Wake-up timing of the control wrapper with the kit-cell netlist, ns from EN (`ctl_cells`,
 2026-12-25; ff_hot 1.98 V 85 C, ss 1.62 V, tt 1.80 V 27 C):
@@ -290,7 +311,7 @@ flops' clock-to-output. The sleep current of the wrapper is part of the sleep be
 ## Flow
 
 `flow/run.sh` places and routes the sequencer with the kit's stock OpenROAD flow on
-sky130_fd_sc_hd. Yosys reads `rtl/skobal_seq.sv` with `read_slang`, so the block has the six ports
+sky130_fd_sc_hd. Yosys reads `rtl/skobal_seq.sv` with `read_slang`, so the block has the ten ports
 of the RTL, and the clock gate, the reset gate and the pin drivers stay outside in
 `ip/skobal_ctl.spice`. `make flow` works in `build/flow`; the bench `flow` of signoff/skobal.toml
 runs the same script in `flow/` of its run folder. Both use two cores.
@@ -308,13 +329,17 @@ runs the same script in `flow/` of its run folder. Both use two cores.
 |---|---|---|
 | `clk` | driven by the `and2_1` clock gate | - |
 | `rst_n` | driven by the `and2b_1` reset gate | 5.0 and 0.0 ns |
-| `ref_en`, `servo_en`, `core_en`, `ready` | 5 fF each (a `buf_2` input is 1.7 fF, plus wiring) | 5.0 and 0.0 ns |
+| `low_gain`, `low_power` | the pins LOW_GAIN and LOW_POWER | 5.0 and 0.0 ns, hold not checked |
+| `ref_en`, `servo_en`, `core_en`, `ready`, `low_gain_en`, `low_power_en` | 5 fF each (a `buf_2` input is 1.7 fF, plus wiring) | 5.0 and 0.0 ns |
 
 The port delays count from the mean clock arrival at the flops (`at_mean_arrival` from sign-off's SDC
 helper), so the flow sources the SDC again after the clock tree is built and repairs timing only
 then. Removal is not checked on `rst_n`. Its release comes from EN, as does the first clock edge, so
-it can land anywhere near an edge. At the release only the first synchroniser flop has D unequal to
-Q, and the second flop absorbs the doubt. Recovery is checked against the 5 ns budget.
+it can land anywhere near an edge. At the release only the first flop of each synchroniser can have D
+unequal to Q, and the second flop absorbs the doubt. Recovery is checked against the 5 ns budget.
+The mode pins are asynchronous to the clock and each drives only the first flop of its own
+synchroniser, so hold is not checked on them, and setup holds the wire to that flop inside the
+5 ns budget.
 
 Each corner is timed on its own, as sign-off times it. An OpenROAD session reads the final database
 with that corner's Liberty alone, extracts it with OpenRCX and the kit's calibre rules (max at slow,
@@ -328,25 +353,22 @@ no input, and only a driver on both lists (an output with no wire to extract) is
 Icarus bench on the routed netlist (`make -C rtl test-gates` with `GATES` set to it) and stops
 unless both of its counts are 0.
 
-Figures of `signoff sim signoff/skobal.toml flow --corner tt --out build/sim/flow` (2026-12-25), on
-the routed layout with OpenRCX parasitics. `make flow` printed the same figures.
+Figures of `flow/run.sh` (2026-12-26), on the routed layout with OpenRCX parasitics. It took
+6.3 minutes on two cores, nearly 5 of them in the Icarus bench on the routed netlist.
 
 | row | figure | limit |
 |---|---|---|
 | route violations (flow_drc) | 0 | at most 0 |
 | antenna violations (flow_antenna) | 0 | at most 0 |
-| setup slack, slow (flow_setup_slow) | 24.88 ns | at least 0 |
-| hold slack, slow (flow_hold_slow) | 0.750 ns | at least 0 |
-| setup slack, fast (flow_setup_fast) | 25.68 ns | at least 0 |
-| hold slack, fast (flow_hold_fast) | 0.201 ns | at least 0 |
+| setup slack, slow (flow_setup_slow) | 24.74 ns | at least 0 |
+| hold slack, slow (flow_hold_slow) | 0.670 ns | at least 0 |
+| setup slack, fast (flow_setup_fast) | 25.63 ns | at least 0 |
+| hold slack, fast (flow_hold_fast) | 0.172 ns | at least 0 |
 
-The worst setup path at both corners is the `ready` output, and the worst hold path at both is the
-second synchroniser flop. The routed block holds 10 `dfrtp_1`, 18 logic cells, 3 inverters, 5 port
-buffers and 4 clock-tree cells, 518 um2 or 22% of the core. The flow's own last report, with both
-corners in one session, gave 24.89 ns of setup slack. In that run the routed netlist passed the
-sequencer's earlier Icarus bench, without the model (`seq_failures = 0`, `reset_unknowns = 0`).
-The same netlist passes the bench around the model (The bench around the model, Results), which
-was not run inside the flow bench. Outside the bench, the flow's KLayout DRC deck (run on
-one thread) found no errors in the GDS of the same layout. Two drivers have no parasitics, the
-tree's dummy load (`clkload0/Y`) and the tie cell's unused low output, and neither drives a pin. Not run: LVS of
-the routed block, and any analog bench on it (those still simulate `make cells`).
+The worst setup path at both corners starts at the `low_gain_en` flop, and the worst hold path at
+both is the second flop of the LOW_GAIN synchroniser. The routed block holds 16 `dfrtp_1`, 32 logic
+cells, 10 buffers added by timing repair and 4 clock-tree cells, 826 um2 or 35% of the core. The
+routed netlist passed the bench around the model inside the flow (`failures = 0`,
+`reset_unknowns = 0`). Two drivers have no parasitics, the tree's dummy load (`clkload0/Y`) and the
+tie cell's unused low output, and neither drives a pin. Not run on this layout: the flow's KLayout
+DRC deck, LVS of the routed block, and any analog bench on it (those still simulate `make cells`).
