@@ -252,6 +252,8 @@ passing (Design review, DR12).
 
     make -C rtl cosim cells test         # lint inside test
     signoff sim signoff/skobal.toml ctl_cells --corner tt --out build/sim-ctl
+    signoff sim signoff/skobal.toml ctl_cells --corner tt --at low_power=1 --out build/sim-ctl-lp
+    signoff sim signoff/skobal.toml ctl_cells --corner ss_cold,ss_hot,ff_hot -j 1 --out build/sim-ctl3
     flow/run.sh                          # test-gates on the routed netlist inside
 
 The Icarus bench's figures are under The bench around the model. The bench before the mode pins
@@ -296,14 +298,16 @@ and wake-up checks judge (2026-12-26). Every one gave a non-zero `failures`:
 | mode outputs without reset | 718 | 0 | 4 |
 
 Wake-up timing of the control wrapper with the kit-cell netlist, ns from EN (`ctl_cells`,
-2026-12-25; ff_hot 1.98 V 85 C, ss 1.62 V, tt 1.80 V 27 C):
+2026-12-26, the mode pins low; ff_hot 1.98 V 85 C, ss 1.62 V, tt 1.80 V 27 C). With
+`--at low_power=1` at tt, LOW_POWER high from the start through sleep, the same deck printed the
+same four times, an ordinary wake.
 
 | corner  | t_ref | t_core = t_servo | t_ready | periods ref-core, core-ready |
 |---------|-------|------------------|---------|------------------------------|
-| tt      | 46.97 | 140.72 | 390.72 | 3, 8 |
-| ss_cold | 47.42 | 141.17 | 391.17 | 3, 8 |
-| ss_hot  | 47.33 | 141.08 | 391.08 | 3, 8 |
-| ff_hot  | 46.80 | 140.55 | 390.55 | 3, 8 |
+| tt      | 47.05 | 140.80 | 390.80 | 3, 8 |
+| ss_cold | 47.56 | 141.31 | 391.31 | 3, 8 |
+| ss_hot  | 47.43 | 141.18 | 391.18 | 3, 8 |
+| ff_hot  | 46.87 | 140.62 | 390.62 | 3, 8 |
 
 The delay beyond 12.5 T - 0.5 ns (390.125 ns) is the wrapper's kit gates and buffers and the
 flops' clock-to-output. The sleep current of the wrapper is part of the sleep bench (row sleep).
