@@ -66,7 +66,8 @@ count reaches 11 is never taken. A further change during the wait is taken when 
 again. The enables `ref_en`, `servo_en` and `core_en` never fall except with the reset.
 
 A LOW_POWER change seen during a wake waits for count 11 and then takes 8 periods more, so READY can
-come up to 21 periods after the edge before EN (653 ns after EN in the bench). That is longer than
+come up to 21 periods after the clock edge before EN (653.25 ns after EN in the bench, with EN
+3 ns after that edge). That is longer than
 the wake budget of 500 ns, which the bench holds only for wakes with the pins static and for
 changes made with READY high (up to 11 periods, 343.75 ns).
 
