@@ -1,4 +1,4 @@
-skobal loop bench: stability of the current servo and the sign of its error
+skobal loop bench: stability of the current servo, Tian probe, .ac
 .include ../ip/skobal_balun.spice
 .include ../ip/skobal_coil.spice
 .include ../ip/skobal_opamp.spice
@@ -28,17 +28,6 @@ Cln outn 0 200f
 Vi x vgo dc 0 ac 0
 Ii 0 x dc 0 ac 0
 
-* open-loop copy for the error sweep
-* VG comes from Vsw and the op-amp output vgo2 is left open, so the error must change sign exactly once.
-Xbal2 rfin2 0 inp2 inn2 ct2 0 skobal_balun
-Rs2 rfin2 0 50
-Xls2 sp2 sn2 lsct2 0 skobal_coil_ct L=0.8n
-Xld3 vddrf outp2 0 skobal_coil L=5n
-Xld4 vddrf outn2 0 skobal_coil L=5n
-Xcore2 vdda vddrf 0 inp2 inn2 sp2 sn2 lsct2 outp2 outn2 vgo2 vg2 ct2 iref2 en en 0 0 skobal_core
-Xref2 vdda 0 iref2 en skobal_ref
-Vsw vg2 0 dc 0
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -53,10 +42,5 @@ alter vi acmag=0
 alter ii acmag=1
 ac dec 20 1e3 10e9
 wrdata loop_i.txt v(x) i(vi)
-
-* servo error against VG
-dc vsw 0 1.6 0.01
-let err = v(xcore2.t) - v(xcore2.vrt)
-wrdata loop_dc.txt err
 .endc
 .end

@@ -92,6 +92,9 @@ def post_loop(d):
     _say("pm_deg", pm)
     _say("gm_db", gm if np.isfinite(gm) else 99.0)
     _say("f_unity_mhz", fu / 1e6)
+
+
+def post_servo_dc(d):
     vg, e = read_columns(os.path.join(d, "loop_dc.txt"), ["err"])
     _say("crossings", loop.zero_crossings(e["err"]))
 
@@ -163,6 +166,8 @@ def main(argv=None):
             post_noise(d)
         elif bench == "loop":
             post_loop(d)
+        elif bench == "servo_dc":
+            post_servo_dc(d)
         elif bench == "whole":
             post_whole(d, vdd)
         elif bench == "sleep":

@@ -350,6 +350,20 @@ def test_nf_bad_input_fails():
         noise.nf_db(-1e-9)
 
 
+def test_post_servo_dc_counts_sign_changes(tmp_path, capsys):
+    vg = np.linspace(0, 1.6, 161)
+    path = tmp_path / "loop_dc.txt"
+    path.write_text("v-sweep err\n" + "".join(f"{x:.6e} {0.2 - 0.3 * x:.6e}\n" for x in vg))
+    assert post.main(["servo_dc", str(tmp_path)]) == 0
+    assert "crossings = 1" in capsys.readouterr().out
+    path.write_text("v-sweep err\n" + "".join(f"{x:.6e} {(x - 0.5) * (x - 1.2):.6e}\n" for x in vg))
+    assert post.main(["servo_dc", str(tmp_path)]) == 0
+    assert "crossings = 2" in capsys.readouterr().out
+    path.write_text("v-sweep err\n0 0.1\n0.01 nan?\n")
+    assert post.main(["servo_dc", str(tmp_path)]) == 1
+    assert "meas.post servo_dc" in capsys.readouterr().err
+
+
 # loop gain
 def _toy_runs(a, zo, zl):
     """Probe readings, worked by hand, of a loop whose driver is -A v(x) behind zo into a load zl, with
