@@ -24,11 +24,6 @@ Cln outn 0 200f
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let i_rf = -i(vddrf)*1e3
-let i_a = -i(vdda)*1e3
-echo "i_rf_ma = $&i_rf"
-echo "i_vdda_ma = $&i_a"
 ac lin 9 2.40e9 2.48e9
 wrdata rf.txt v(rfin) v(outp) v(outn)
 .endc
