@@ -609,6 +609,7 @@ set m3 {12 0.25 VCAS OUTP D1}
 set m4 {12 0.25 VCAS OUTN D2}
 set mp0 {1 1 IREF IREF VDDA}
 set mp1 {1 1 IREF T VDDA}
+set mp1s {1 1 IREF TS VDDA}
 set mp2 {1 1 IREF IB VDDA}
 set mpx {1 1 IREF NX VDDA}
 set mp0b {1 1 VRT VRT VDDA}
@@ -640,7 +641,10 @@ set top_row [list \
     [mim_wide ct1 14.5 14.5 OUTP VDDRF top 1.8 12.0 6.8 26] \
     [resistor rq1 res_high_po_5p73 {l 8} VDDRF OUTP top {-1.885 0.515}] \
     [rr_chain rr top] \
-    [mos_array bias_mirror pfet_01v8_lvt 4 [list $mpd $mp0b $mp1 $mp0b $mp0b $mp0b $mp1 $mp0b $mp0b $mp0b $mp1 $mp0b $mp2 $mp0 $mp1 $mpx $mp0b $mp1 $mp0b $mp0b $mp0b $mp1 $mp0b $mp0b $mp0b $mp1 $mp0b $mpd] VDDA top] \
+    [mos_array low_power_inverters_n $nfet 0.5 {{1 0.5 LOW_POWER_EN LOW_POWER_ENB VSS} {1 0.5 LOW_POWER_ENB LOW_POWER_ENBB VSS}} VSS top] \
+    [mos_array low_power_inverters_p pfet_01v8 1 {{1 0.5 LOW_POWER_EN LOW_POWER_ENB VDDA} {1 0.5 LOW_POWER_ENB LOW_POWER_ENBB VDDA}} VDDA top] \
+    [mos_array low_power_switch pfet_01v8_lvt 4 {{8 0.5 LOW_POWER_ENBB T TS}} VDDA top] \
+    [mos_array bias_mirror pfet_01v8_lvt 4 [list $mpd $mp0b $mp1s $mp0b $mp0b $mp0b $mp1 $mp0b $mp0b $mp0b $mp1 $mp0b $mp2 $mp0 $mp1s $mpx $mp0b $mp1 $mp0b $mp0b $mp0b $mp1 $mp0b $mp0b $mp0b $mp1s $mp0b $mpd] VDDA top] \
     [mos_array mirror_switches pfet_01v8 1 {{1 0.15 SERVO_EN IREF VDDA} {1 0.15 SERVO_EN VRT VDDA} {1 0.5 SERVO_EN ENB VDDA} {1 0.5 SERVO_EN X1 VDDI}} VDDA top] \
     [resistor rt res_high_po_1p41 {l 8} T VRT top] \
     [mim cpg 20 25 1 VRT VDDA top] \
@@ -733,6 +737,10 @@ foreach row [list $top_row $bottom_row] places [list $top_x $bottom_x] side {1 -
     }
 }
 
+# LOW_GAIN_EN has no device in the core yet; a short track beside LOW_POWER_EN's carries its port
+dict set span LOW_GAIN_EN [dict get $span LOW_POWER_EN]
+dict set upper_pins LOW_GAIN_EN 1
+
 # The RF pairs take mirrored lanes: the upper row's side from the top of the channel down, the lower
 # row's side from the bottom up, so that both sides see the same straps. Other nets pack left edge
 # first, in the RF lanes too once those have ended, each as near as it can to the row that holds
@@ -766,6 +774,10 @@ foreach item $order {
     }
     dict set lane_of $net $placed_lane
 }
+
+# The upper row's RF straps cross the whole channel, and their resistance is signed off with 19
+# lanes, so the channel keeps that height when other nets would pack into fewer.
+while {[llength $lanes] < 19} { lappend lanes 0 }
 
 # stacking order, bottom up: the lower side's RF lanes, the rest, the upper side's RF lanes
 set half [expr {[llength $rf_lanes] / 2}]
@@ -883,7 +895,7 @@ proc port_label {net x y layer} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $net c $layer
 }
-set ports {VDDA VDDRF VSS INP INN SP SN LSCT OUTP OUTN VGO VG CT IREF SERVO_EN CORE_EN}
+set ports {VDDA VDDRF VSS INP INN SP SN LSCT OUTP OUTN VGO VG CT IREF SERVO_EN CORE_EN LOW_GAIN_EN LOW_POWER_EN}
 dict for {net s} $span {
     lassign $s lo hi
     set cy [track_y $net]
