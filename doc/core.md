@@ -37,15 +37,16 @@ The rest of each row follows from left to right:
 | upper row | lower row |
 |---|---|
 | Rr (eight strips) | M3r |
-| bias mirror: MP0, MP1, MP2, MPx, MP0b | Rda, Cda1 and Cda2 (two plates) |
-| MPoff, MPoffb, MIP, MSX | Mcz, Mia, Mic, MSB |
-| RT, Cpg | op-amp bias: MB, M5, M7 |
-| Mib and Mid, Mcs, header MH | VRT mirror: MNx, MNy |
-| Riso | op-amp input pair M1, M2 |
-| Cct (eight plates in four columns) | op-amp load M3, M4, M6 |
-| Ccas (four plates in two columns) | RZ, CC |
-| Rdrf | Mct and MSO, MIN |
-| Cdrf1 to Cdrf4 (two columns) | Cda3 and Cda4, Cdrf5 to Cdrf8 (three columns) |
+| LOW_POWER inverters (Mie and Mig, Mif and Mih), MPs | Rda, Cda1 and Cda2 (two plates) |
+| bias mirror: MP0, MP1, MP1s, MP2, MPx, MP0b | Mcz, Mia, Mic, MSB |
+| MPoff, MPoffb, MIP, MSX | op-amp bias: MB, M5, M7 |
+| RT, Cpg | VRT mirror: MNx, MNy |
+| Mib and Mid, Mcs, header MH | op-amp input pair M1, M2 |
+| Riso | op-amp load M3, M4, M6 |
+| Cct (eight plates in four columns) | RZ, CC |
+| Ccas (four plates in two columns) | Mct and MSO, MIN |
+| Rdrf | Cda3 and Cda4, Cdrf5 to Cdrf8 (three columns) |
+| Cdrf1 to Cdrf4 (two columns) | |
 
 The op-amp's bias and the VRT mirror sit under the bias mirror because the op-amp's bias node IB
 (about 2 pF of gates, charged by one IREF after SERVO_EN) sets much of the wake-up time, and every
@@ -64,7 +65,8 @@ and VRT, which the loop bench probes, are labelled on their tracks.
 | LSCT | metal5 | centre of the plate over the Rcm column |
 | VSS | metal5 | strap over the VSS track, at the pair's centre |
 | VDDRF | metal5 | strap over the VDDRF track, at its left end in the Ct column |
-| VDDA, VGO, VG, CT, IREF, SERVO_EN, CORE_EN | metal4 | middle of their tracks |
+| VDDA, VGO, VG, CT, IREF, SERVO_EN, CORE_EN, LOW_POWER_EN | metal4 | middle of their tracks |
+| LOW_GAIN_EN | metal4 | middle of a short track beside LOW_POWER_EN's, with no device on it |
 
 ## Device groups and common-centroid patterns
 
@@ -77,7 +79,7 @@ and source on the group's supply, and LVS drops them as shorted devices.
 |---|---|---|
 | M1/M2 (A = M1, B = M2, r = M1r) | 16 fingers of 5 um, L 0.15 um (M1r and d: two fingers) | upper row d A B r B A d, lower row d B A d A B d |
 | M3/M4 (C = M3, D = M4) | 12 fingers of 5 um, L 0.25 um | upper row d C D D C d, lower row d D C C D d |
-| bias mirror | one finger of 4 um, L 1 um | d b 1 b b b 1 b b b 1 b 2 0 1 x b 1 b b b 1 b b b 1 b d (0 = MP0, 1 = MP1, 2 = MP2, x = MPx, b = MP0b) |
+| bias mirror | one finger of 4 um, L 1 um | d b s b b b 1 b b b 1 b 2 0 s x b 1 b b b 1 b b b s b d (0 = MP0, 1 = MP1, s = MP1s, 2 = MP2, x = MPx, b = MP0b) |
 | VRT mirror (x = MNx, y = MNy) | two fingers of 4 um, L 2 um | d y y y y x y y y y d |
 | op-amp bias (B = MB, 5 = M5, 7 = M7) | two fingers of 4 um, L 2 um | d 7 7 5 7 7 5 7 B 7 5 7 7 5 7 7 d |
 | op-amp input pair (1 = M1, 2 = M2) | four fingers of 5 um, L 1 um | d 1 2 2 1 d |
@@ -94,9 +96,12 @@ contacts their gates at alternate ends of the fingers. The script joins the fing
 NMOS unit with a poly bar at the height of the contact pads, on both sides, and places a poly contact
 and a first-metal via on every finger in both bars. W, L, the finger count and the diffusion are
 those of the generator, so the schematic's sizes are unchanged. The bias mirror's pattern puts MP0
-next to the middle with MP1 and MP0b spread around it. Resistors and MIMs are single devices from
-their generators, except Rcm, Rr and the plates of Ccas, Cct, Cdrf and Cda, whose plates are
-limited to 30 x 30 um.
+next to the middle with MP1, MP1s and MP0b spread around it. MP1 and MP1s share the seven places
+of the replica's units, so the normal mode's mirror is the same. MP1 takes the inner four (centroid
+half a unit from MP0's), MP1s the outer two and the one next to MP0 (two thirds of a unit). MPs
+(eight fingers of 4 um, L 0.5 um) is a group of its own just left of the mirror, and the LOW_POWER
+inverters stand left of MPs. Resistors and MIMs are single devices from their generators, except
+Rcm, Rr and the plates of Ccas, Cct, Cdrf and Cda, whose plates are limited to 30 x 30 um.
 
 ## Rcm, Rr and the replica's ground
 
@@ -154,6 +159,8 @@ left edge first in the lanes between, and in the RF lanes beyond their ends, wit
 ends of tracks that share a lane. Each takes the free lane nearest the row that holds most of its pins,
 which keeps IB's straps from the op-amp's bias short. VSS and VDDRF are doubled by fifth-metal straps over their tracks,
 joined by via4 arrays along their length (the VSS strap stops short of the LSCT plate).
+The channel keeps at least 19 lanes, the height at which the RF group's wiring resistance is
+signed off, even where the other nets would pack into fewer.
 
 | tracks | width (um) |
 |---|---|
@@ -343,8 +350,26 @@ Riso Cct and the loop set this, as at wake-up. The sequencer raises READY 250 ns
 the margin is at least 154 ns. The sleep bench gives 0.3444 uA at ff_hot with and without the mode
 devices (schematic).
 
-The layout script does not draw the mode devices yet, and the ports LOW_GAIN_EN and LOW_POWER_EN have
-no labels in the top cell, so the extracted core cannot be simulated until they are drawn.
+The extracted core gives the figures below at tt, from `signoff sim signoff/skobal.toml rf` and
+`noise --corner tt` (c) and the same benches with signoff/skobal_rc.toml (rc), each also with
+`--at low_power=1` for LOW_POWER. The rf figures are the nominal run, not the mismatch samples.
+
+| figure | extraction | normal | LOW_POWER |
+|---|---|---|---|
+| LNA current (mA) | c | 6.463 | 3.701 |
+| LNA current (mA) | rc | 6.507 | 3.727 |
+| gain at 2.44 GHz (dB) | c | 25.26 | 23.02 |
+| gain at 2.44 GHz (dB) | rc | 24.39 | 22.24 |
+| S11, 2.40 to 2.48 GHz (dB) | c | -12.81 | -11.18 |
+| S11, 2.40 to 2.48 GHz (dB) | rc | -12.50 | -11.14 |
+| noise figure at 2.44 GHz (dB) | c | 3.91 | 4.81 |
+| noise figure at 2.44 GHz (dB) | rc | 4.47 | 5.34 |
+
+The same rf bench on the core drawn without the mode devices gave 6.469 mA (c) and 6.528 mA (rc) at
+tt, so the normal mode's LNA current is 0.10% lower with c, as on the schematic, and 0.32% lower
+with rc. With rc its gain and S11 move by less than 0.02 dB and its noise figure stays at 4.47 dB.
+The RF group's cells, straps and tracks and the channel's height are unchanged. In LOW_POWER the
+extracted S11 at tt is about 1 dB above the schematic's -12.1 dB.
 
 ## Simulation time
 
