@@ -19,8 +19,8 @@ from meas.data import MeasurementError, read_columns  # noqa: E402
 # the netlist from signoff holds these; the decks' own copies are dropped
 CELL_FILES = {"skobal_core.spice", "skobal_opamp.spice", "skobal_ref.spice", "skobal_por.spice"}
 # the longest first, two at a time
-DECKS = ["whole", "loop", "model_core", "startup", "rf", "noise"]
-POSTED = {"whole", "loop", "rf", "noise"}
+DECKS = ["whole", "servo_dc", "model_core", "startup", "loop", "rf", "noise"]
+POSTED = {"whole", "loop", "servo_dc", "rf", "noise"}
 JOBS = 2
 
 

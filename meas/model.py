@@ -119,7 +119,7 @@ def params(d):
     t, v = read_columns(os.path.join(d, "model_core", "model_slew.txt"), ["v(vgb)"])
     p["slew_v_us"] = slew_v_us(t, v["v(vgb)"], 0.5, 0.9)
 
-    vg, e = read_columns(os.path.join(d, "loop", "loop_dc.txt"), ["err"])
+    vg, e = read_columns(os.path.join(d, "servo_dc", "loop_dc.txt"), ["err"])
     p["err_off_v"], p["k_rep"] = replica(vg, e["err"], p["v_g"])
     with open(os.path.join(d, "loop", "post.log")) as f:
         p.update(printed(f.read(), ["f_unity_mhz", "pm_deg"]))
