@@ -131,3 +131,16 @@ def test_twin_needs_the_same_samples():
     assert results.twin(phase, rc)["name"] == "phase_rc"
     assert results.twin(phase_mc, rc)["name"] == "phase_mc_rc"
     assert results.twin(dict(phase, max=3), rc) is None
+
+
+def test_modes_table_worst_per_mode_and_unbuilt_rows():
+    config = {"name": "skobal", "spec": [
+        {"name": "gain", "figure": "rf.gain_db", "min": 12, "unit": "dB"},
+        {"name": "lp_gain", "figure": "rf.gain_db", "min": 15, "unit": "dB"}]}
+    values = {"gain": [("tt", "", 25.0), ("ss_cold", "", 24.0)],
+              "lp_gain": [("ss_hot", "low_power=1.0", 21.3), ("tt", "low_power=1.0", 23.0)]}
+    lines = results.modes_table([("signoff/skobal.toml", config, {}, values)])
+    gain = next(line for line in lines if line.startswith("| gain at 2.44 GHz"))
+    assert gain == "| gain at 2.44 GHz, worst (c) | 24 dB (ss_cold) | not built | 21.3 dB (ss_hot low_power=1.0) |"
+    nf = next(line for line in lines if line.startswith("| noise figure"))
+    assert nf.count("not built") == 3

@@ -13,7 +13,9 @@ device generators, and every bench simulates that core as extracted, with capaci
 locked configuration and with its wiring resistance too in the project's own. A KLayout script draws the balun
 from the same geometry that its model is computed from. A real-number SystemVerilog model of the
 front end takes its parameters from block simulations of that core and predicts its wake-up, and the
-sequencer goes through the kit's OpenROAD flow. doc/datasheet.md is the datasheet.
+sequencer goes through the kit's OpenROAD flow. Two pins select the modes: LOW_GAIN steps the gain
+down for strong signals, and LOW_POWER runs the LNA at 4/7 of its current. doc/datasheet.md is the
+datasheet.
 
 ```
  RFIN ─┬─ P1 skobal_balun S1 ── INP ─┐ skobal_core: M1/M2 (+Cex), M3/M4 cascodes, Ld || Rq || Ct to VDDRF
@@ -22,7 +24,8 @@ sequencer goes through the kit's OpenROAD flow. doc/datasheet.md is the datashee
                                  └ Riso ── VG ── op-amp ◄─ T (replica top) vs VRT (copy of the
  skobal_ref (constant-gm) ── IREF ──► mirror: 7 IREF into the replica       mirror's gate voltage)
  EN ─┬─ and2 (kit) ── CLKG ─► skobal_seq ── ref_en, servo_en, core_en (kit buffers) ─► ref, core
- CLK ┘  skobal_por (VDDD, VDDA, VDDRF) ─ POR ─► (reset = !EN | POR)      └─ READY
+ CLK ┘  skobal_por (VDDD, VDDA, VDDRF) ─ POR ─► (reset = !EN | POR)      ├─ low_gain_en, low_power_en ─► core
+ LOW_GAIN, LOW_POWER ──────────────────────────► skobal_seq              └─ READY
 ```
 
 ## Results
