@@ -179,7 +179,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - M5/M6 about 120 um a side at most, M3/M4's gate lowered in the gain step, and a normal-mode
        NF row with the mode devices drawn.
      - noise bench with rc at four corners, with the mode devices drawn (signoff/skobal_rc.toml)
-     - open: the gain step is not built yet (signoff/pending, mode-low-gain)
+     - open: the gain step is not built yet (signoff/pending, low-gain)
    * - DR18
      - An IIP3 of +8 dBm in the gain step is out of reach by steering: the input pair and its network
        set the compression, and steering behind them leaves the IIP3 near +1.7 dBm.
@@ -187,7 +187,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - At least 6.5 dB of the step ahead of M1/M2, by a switched network that keeps S11 at most
        -10 dB in that mode.
      - two-tone transient at tt and ss_cold outside CI, whose figure the model's gain-step IIP3 takes
-     - open: the gain step is not built yet (signoff/pending, mode-low-gain)
+     - open: the gain step is not built yet (signoff/pending, low-gain)
    * - DR19
      - The low-power state cannot meet 7 mW, an NF of 6.0 dB with rc and S11 of -10 dB together:
        the VDDA bias does not scale, and half the current raises the NF by 1.43 dB at ss_hot.
@@ -195,7 +195,9 @@ medium where a check could pass on a broken design. The results name the run tha
      - The low-power state has its own budgets (power at most 8 mW, NF at most 7.0 dB with rc, gain
        at least 15 dB), and part of Cex switches with the current so that wT Ls and S11 stay put.
      - rf and noise in the low-power state with rc at four corners; whole at tt for power
-     - open: the low-power state is not built yet (signoff/pending, mode-low-power)
+     - rows lp_gain, lp_s11, lp_phase and lp_nf of signoff/skobal_rc.toml and signoff/skobal.toml,
+       lp_power at tt, lp_wake and lp_ready with the pin held through sleep. Cex is not switched:
+       less Cex made S11 worse in the low-power state (doc/failures.md)
    * - DR20
      - A tank Q near 4 misses a 6 dB selectivity budget at 1.9 GHz: with Ct and Rq as planned the gain
        at 1.9 GHz is 4.7 dB under the band at tt and 3.2 dB at the slow corners, and a higher Q would
@@ -232,4 +234,5 @@ medium where a check could pass on a broken design. The results name the run tha
      - The sequencer samples the pins at release with no change event, and counts a change only once
        its count has saturated.
      - a logic bench case with the pin high through sleep at every EN phase, with exact counts
-     - open: the modes are not built yet (signoff/pending, mode-low-power)
+     - logic bench cases with each pin held high through sleep at every EN phase (row logic_bench);
+       fault mode_sample_late, which loads the modes from the second synchroniser flops
