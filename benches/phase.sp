@@ -11,13 +11,18 @@ Vdda vdda 0 {vdd}
 Vddrf vddrf 0 {vdd}
 Ven en_s 0 {vdd}
 Ren en_s en 1k
+.param low_gain = 0 low_power = 0
+Vlg lg_s 0 {low_gain*vdd}
+Rlg lg_s lg 1k
+Vlp lp_s 0 {low_power*vdd}
+Rlp lp_s lp 1k
 
 * antenna, 1 V available
 Vs src 0 dc 0 ac 2
 Rs src rfin 50
 
 * front end and mixer loads
-X1 rfin outp outn vdda vddrf 0 en en en skobal_afe
+X1 rfin outp outn vdda vddrf 0 en en en lg lp skobal_afe
 Clp outp 0 200f
 Cln outn 0 200f
 
