@@ -52,10 +52,13 @@ XMP1s TS IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=3 ad=2.32 as=2.3
 XMP2 IB IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ op-amp bias
 
 * low-power switch
-* Low-Vt for gate drive: T sits only 0.77 V above VSS at ss_cold, where a pfet_01v8 switch took 2%
-* off the normal mode's current. L 0.5 because at L 0.35 its leakage added 3% to the low-power
-* current at ff_hot. A switch at MP1s's gate instead cost 1 ns of READY margin.
+* A transmission gate in low-Vt devices: T sits only 0.77 V above VSS at ss_cold, where a pfet_01v8
+* switch took 2% off the normal mode's current, and a PMOS alone moved the LNA current's 2% supply
+* point from 1.395 to 1.49 V at ss devices, 1.98 V, -40 C. The PMOS is L 0.5 because at L 0.35 its
+* leakage added 3% to the low-power current at ff_hot. A switch at MP1s's gate instead cost 1 ns of
+* READY margin.
 XMPs T LOW_POWER_ENBB TS VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ opens MP1s's drain in low power
+XMNs T LOW_POWER_ENB TS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ with MPs a gate that passes T at low VDDA
 
 * replica of one side at 1/32
 XM3r T VCAS DR VSS sky130_fd_pr__nfet_01v8 W=7.5 L=0.25 nf=2 ad=1.088 as=2.175 pd=8.08 ps=16.16

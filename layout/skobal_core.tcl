@@ -71,8 +71,10 @@ proc gate_bars {device params cell} {
     generate ${cell}_probe sky130_fd_pr__$device $params
     load $cell
     set centres {}
-    foreach r [mag_rects ${cell}_probe nmos] {
-        lappend centres [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
+    foreach layer {nmos nmoslvt} {
+        foreach r [mag_rects ${cell}_probe $layer] {
+            lappend centres [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
+        }
     }
     set x0 [expr {[tcl::mathfunc::min {*}$centres] - 0.165}]
     set x1 [expr {[tcl::mathfunc::max {*}$centres] + 0.165}]
@@ -644,6 +646,7 @@ set top_row [list \
     [mos_array low_power_inverters_n $nfet 0.5 {{1 0.5 LOW_POWER_EN LOW_POWER_ENB VSS} {1 0.5 LOW_POWER_ENB LOW_POWER_ENBB VSS}} VSS top] \
     [mos_array low_power_inverters_p pfet_01v8 1 {{1 0.5 LOW_POWER_EN LOW_POWER_ENB VDDA} {1 0.5 LOW_POWER_ENB LOW_POWER_ENBB VDDA}} VDDA top] \
     [mos_array low_power_switch pfet_01v8_lvt 4 {{8 0.5 LOW_POWER_ENBB T TS}} VDDA top] \
+    [mos_array low_power_switch_n nfet_01v8_lvt 4 {{8 0.15 LOW_POWER_ENB T TS}} VSS top] \
     [mos_array bias_mirror pfet_01v8_lvt 4 [list $mpd $mp0b $mp1s $mp0b $mp0b $mp0b $mp1 $mp0b $mp0b $mp0b $mp1 $mp0b $mp2 $mp0 $mp1s $mpx $mp0b $mp1 $mp0b $mp0b $mp0b $mp1 $mp0b $mp0b $mp0b $mp1s $mp0b $mpd] VDDA top] \
     [mos_array mirror_switches pfet_01v8 1 {{1 0.15 SERVO_EN IREF VDDA} {1 0.15 SERVO_EN VRT VDDA} {1 0.5 SERVO_EN ENB VDDA} {1 0.5 SERVO_EN X1 VDDI}} VDDA top] \
     [resistor rt res_high_po_1p41 {l 8} T VRT top] \

@@ -37,7 +37,7 @@ The rest of each row follows from left to right:
 | upper row | lower row |
 |---|---|
 | Rr (eight strips) | M3r |
-| LOW_POWER inverters (Mie and Mig, Mif and Mih), MPs | Rda, Cda1 and Cda2 (two plates) |
+| LOW_POWER inverters (Mie and Mig, Mif and Mih), MPs, MNs | Rda, Cda1 and Cda2 (two plates) |
 | bias mirror: MP0, MP1, MP1s, MP2, MPx, MP0b | Mcz, Mia, Mic, MSB |
 | MPoff, MPoffb, MIP, MSX | op-amp bias: MB, M5, M7 |
 | RT, Cpg | VRT mirror: MNx, MNy |
@@ -99,8 +99,8 @@ those of the generator, so the schematic's sizes are unchanged. The bias mirror'
 next to the middle with MP1, MP1s and MP0b spread around it. MP1 and MP1s share the seven places
 of the replica's units, so the normal mode's mirror is the same. MP1 takes the inner four (centroid
 half a unit from MP0's), MP1s the outer two and the one next to MP0 (two thirds of a unit). MPs
-(eight fingers of 4 um, L 0.5 um) is a group of its own just left of the mirror, and the LOW_POWER
-inverters stand left of MPs. Resistors and MIMs are single devices from their generators, except
+(eight fingers of 4 um, L 0.5 um) and MNs (eight fingers of 4 um, L 0.15 um) are groups of their own
+just left of the mirror, and the LOW_POWER inverters stand left of MPs. Resistors and MIMs are single devices from their generators, except
 Rcm, Rr and the plates of Ccas, Cct, Cdrf and Cda, whose plates are limited to 30 x 30 um.
 
 ## Rcm, Rr and the replica's ground
@@ -295,11 +295,15 @@ current of 2 x 32 x 4 IREF. The rest of the VDDA bias keeps its current. Two inv
 and Mif, Mig and Mih) make LOW_POWER_ENB and LOW_POWER_ENBB from the pin. They are drawn at L 0.5 um
 because inverters at L 0.15 um raised the sleep current at ff_hot from 0.344 to 0.440 uA.
 
-MPs is a low-Vt PMOS, W 32 um and L 0.5 um. At ss_cold T sits only 0.77 V above VSS, so a pfet_01v8
-switch has little gate drive there, and its drop took 2% off the normal mode's current. At L 0.35 um
-the low-Vt switch leaked enough at ff_hot to raise the LOW_POWER current by 3%. A transmission gate at
-MP1s's gate held the normal current to within 0.2% but cost 1 ns of READY margin at ss_cold, because
-MP1s's gate lags IREF at wake-up (Design failures, rows 47 and 48).
+MPs and MNs form a transmission gate in low-Vt devices: MPs is a PMOS, W 32 um and L 0.5 um, with
+its gate on LOW_POWER_ENBB, and MNs an NMOS, W 32 um and L 0.15 um, with its gate on LOW_POWER_ENB.
+At ss_cold T sits only 0.77 V above VSS, so a PMOS alone has little gate drive there. A pfet_01v8
+switch took 2% off the normal mode's current, and the low-Vt PMOS alone moved the LNA current's 2%
+supply point from 1.395 to 1.49 V at ss devices, 1.98 V and -40 C (row lna_supply of
+signoff/skobal_cross.toml). With MNs beside it the point is 1.395 V again (linereg, extracted core).
+MPs is L 0.5 um because at L 0.35 um it leaked enough at ff_hot to raise the LOW_POWER current by 3%.
+A transmission gate at MP1s's gate held the normal current to within 0.2% but cost 1 ns of READY
+margin at ss_cold, because MP1s's gate lags IREF at wake-up (Design failures, rows 47, 48 and 52).
 
 Cex is not switched. The input at RFIN is about 51 - 21j ohm in the normal mode (rf, tt,
 schematic). LOW_POWER's lower gm takes the real part to 40 ohm and leaves the reactance where it was.
@@ -307,8 +311,9 @@ Removing part of Cex raises the real part but makes the reactance more capacitiv
 not better (Design failures, row 49).
 
 The figures below are from `signoff sim signoff/skobal.toml rf noise --schematic --samples 0
---at low_power=0` and `--at low_power=1` at each corner. Power is the VDDRF and VDDA currents times
-the supply.
+--at low_power=0` and `--at low_power=1` at each corner, run with MPs alone. MNs leaves LOW_POWER's
+figures as they are and raises the normal mode's LNA current at ss_cold from 4.846 to 4.871 mA (rf,
+schematic). Power is the VDDRF and VDDA currents times the supply.
 
 | figure | mode | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

@@ -57,3 +57,4 @@ were not kept.
 | 49 | skobal_core | LOW_POWER S11 worse, not better, with part of Cex switched off: -11.46 dB worst with Cex 14 um square in place of 15.3 um, -10.03 dB with 12.5 um, against -11.97 dB unswitched; a 49 fF switched part with a W 20 switch cost the normal mode 0.046 dB of noise figure at ss_hot (rf and noise decks, dev runs, schematic, four corners) | the input at RFIN is 51 - 21j ohm in the normal mode and 40 - 20j ohm in LOW_POWER at tt; less Cex raises the real part and makes the reactance more capacitive (48 - 30j ohm at 12.5 um). Cex's part moved to VSS or across to the other source in LOW_POWER gave -9.4 and -7.5 dB | Cex not switched: S11 -11.97 dB worst and noise figure 5.57 dB at ss_hot in LOW_POWER (rf, noise, schematic) |
 | 50 | skobal_core | sleep current 0.440 uA at ff_hot against 0.344 uA before (sleep, schematic) with the LOW_POWER_EN inverters drawn like the other enable inverters (L 0.15 um) | the off devices of two more inverters leak about 50 nA each at 1.98 V and 85 C | inverters at L 0.5 um: 0.3444 uA |
 | 51 | stability bench | the same figures with low_power 0 and 1 (stability, schematic, --at low_power=1) | the mode parameters were set inside the subcircuit of the wired front end, where they shadow the value that --at sets | parameters at the deck's top level: K of at least 104 in LOW_POWER against 60 in the normal mode |
+| 52 | skobal_core | LNA current's 2% supply point 1.49 V at ss devices, 1.98 V, -40 C and 1.455 V at ss, res and cap low, 1.62 V, -40 C, over 1.45 V (row lna_supply, skobal_cross, extracted core) | the low-Vt PMOS MPs in MP1s's drain has its gate at VSS and its source near T, about 0.6 V there, so it barely conducts at low VDDA; W 128 um gave 1.46 V (linereg, schematic) | a low-Vt NMOS MNs beside it, gate on LOW_POWER_ENB: 1.395 and 1.41 V, as without the switch |
