@@ -13,8 +13,9 @@ device generators, and every bench simulates that core as extracted, with capaci
 locked configuration and with its wiring resistance too in the project's own. A KLayout script draws the balun
 from the same geometry that its model is computed from. A real-number SystemVerilog model of the
 front end takes its parameters from block simulations of that core and predicts its wake-up, and the
-sequencer goes through the kit's OpenROAD flow. Two pins select the modes: LOW_GAIN steps the gain
-down for strong signals, and LOW_POWER runs the LNA at 4/7 of its current. doc/datasheet.md is the
+sequencer goes through the kit's OpenROAD flow. Two pins select the modes: LOW_POWER runs the LNA at 4/7 of its
+current, and LOW_GAIN is taken by the sequencer for a gain step that the core does not have yet
+(signoff/pending). doc/datasheet.md is the
 datasheet.
 
 ```
