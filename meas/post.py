@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import loop, noise, rf, servo, stability, wake
+from . import loop, mode, noise, rf, servo, stability, wake
 from .data import MeasurementError, at, read_columns
 
 F0 = 2.44e9                 # the specification's frequency
@@ -125,6 +125,27 @@ def post_whole(d, vdd):
     _say("rf_gain_db", 20 * np.log10(a_out / (a_src / 2)))
 
 
+def post_mode_change(d, vdd):
+    names = ["v(en)", "v(lp)", "v(lg)", "v(ready)", "i_lna"]
+    t, v = read_columns(os.path.join(d, "mode_change.txt"), names)
+    rises = wake.edges(t, v["v(en)"], vdd / 2, True)
+    if len(rises) != 1:
+        raise MeasurementError(f"expected EN to rise once, saw {len(rises)}")
+    ready = wake.rise_time(t, v["v(ready)"], vdd / 2, rises[0])
+    each = mode.changes(t, v["v(lp)"], v["v(lg)"], v["v(ready)"], v["i_lna"], vdd, ready)
+    if sorted(each) != ["lg", "lp", "normal"]:
+        raise MeasurementError(f"expected LOW_POWER up and down and LOW_GAIN up, saw {sorted(each)}")
+    first = min(x for x, _ in mode.pin_changes(t, v["v(lp)"], v["v(lg)"], vdd))
+    _say("i_lna_ma", wake.mean_over(t, v["i_lna"], first - mode.FINAL_WINDOW, first) * 1e3)
+    for name in ("lp", "normal", "lg"):
+        _say(f"i_lna_{name}_ma", each[name]["i_final"] * 1e3)
+        _say(f"t_ready_{name}_ns", each[name]["t_ready_ns"])
+        _say(f"t_settle_{name}_ns", each[name]["t_settle_ns"])
+        _say(f"ready_margin_{name}_ns", each[name]["ready_margin_ns"])
+    for name, value in mode.worst(each).items():
+        _say(name, value)
+
+
 def post_sleep(d):
     t, v = read_columns(os.path.join(d, "sleep.txt"), ["i_tot"])
     t_end = float(t[-1])
@@ -170,6 +191,8 @@ def main(argv=None):
             post_servo_dc(d)
         elif bench == "whole":
             post_whole(d, vdd)
+        elif bench == "mode_change":
+            post_mode_change(d, vdd)
         elif bench == "sleep":
             post_sleep(d)
         elif bench == "powerup":
