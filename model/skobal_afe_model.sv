@@ -6,10 +6,13 @@ module skobal_afe_model #(
     input  logic ref_en,
     input  logic servo_en,
     input  logic core_en,
+    input  logic low_gain,
+    input  logic low_power,
     output real  i_lna_ma,
     output logic settled,
     output real  gain_db,
-    output real  nf_db
+    output real  nf_db,
+    output real  iip3_dbm
 );
 
   // units: ns, V, uA, uS, pF, MHz; uA / pF = 1e-3 V/ns
@@ -29,11 +32,19 @@ module skobal_afe_model #(
   real tau_ct, v_ct0, i0, gm_lna;         // Riso.Cct, LNA bias and gm from the centre tap
   real gain0_db, nf0_db;                  // at 2.44 GHz, settled
 
+  // per mode, indexed {low_gain, low_power}
+  real i_lp;                              // LNA current in LOW_POWER
+  real gain_mode[4], nf_mode[4];          // at 2.44 GHz, settled
+  real iip3_normal, iip3_lp, iip3_lg;     // LOW_GAIN's is recorded, either power mode
+  real tau_lg;                            // LOW_GAIN switch
+
   // derived
   real vov_ib, vov_nx, vov_rt, vov_rep, vov_lna, r_t, w_u, tau_2;
+  real v_g_lp, ratio_lp;
 
   // state
   real iref, v_ib, v_nx, v_rt, v_int, v_g, v_ct;
+  real x_lg;                              // LOW_GAIN switch, 0 off to 1 on
   real t_ref_start;
 
   function automatic real share(input real v, input real v_final, input real vov);
@@ -92,10 +103,21 @@ module skobal_afe_model #(
       else if (name == "gm_lna_ms") gm_lna = value;
       else if (name == "gain_db") gain0_db = value;
       else if (name == "nf_db") nf0_db = value;
+      else if (name == "i_lna_lp_ma") i_lp = value;
+      else if (name == "gain_lp_db") gain_mode[1] = value;
+      else if (name == "nf_lp_db") nf_mode[1] = value;
+      else if (name == "gain_lg_db") gain_mode[2] = value;
+      else if (name == "nf_lg_db") nf_mode[2] = value;
+      else if (name == "gain_lglp_db") gain_mode[3] = value;
+      else if (name == "nf_lglp_db") nf_mode[3] = value;
+      else if (name == "iip3_dbm") iip3_normal = value;
+      else if (name == "iip3_lp_dbm") iip3_lp = value;
+      else if (name == "iip3_lg_dbm") iip3_lg = value;
+      else if (name == "tau_lg_ns") tau_lg = value;
       else seen--;
     end
     $fclose(fd);
-    if (seen != 27) $fatal(1, "skobal_afe_model: %s gives %0d of the 27 parameters", file, seen);
+    if (seen != 38) $fatal(1, "skobal_afe_model: %s gives %0d of the 38 parameters", file, seen);
   endtask
 
   initial begin
@@ -115,6 +137,13 @@ module skobal_afe_model #(
     w_u = 2.0 * PI * gbw * 1e-3;
     // second pole of the loop, placed by its phase margin at the crossover; none at 90 degrees or more
     tau_2 = (pm < 90.0) ? $tan((90.0 - pm) * PI / 180.0) / (2.0 * PI * f_unity * 1e-3) : 0.0;
+    gain_mode[0] = gain0_db;
+    nf_mode[0] = nf0_db;
+
+    // LOW_POWER lowers the replica's source current. Its ratio to the normal one is the replica's
+    // share at the gate voltage where the LNA's law gives the LOW_POWER current (CT = VG at DC).
+    v_g_lp = v_g0 - vov_lna * (1.0 - $sqrt(i_lp / i0));
+    ratio_lp = share(v_g_lp, v_g0, vov_rep);
 
     iref = 0.0;
     v_ib = 0.0;
@@ -123,18 +152,24 @@ module skobal_afe_model #(
     v_int = 0.0;
     v_g = 0.0;
     v_ct = 0.0;
+    x_lg = 0.0;
     t_ref_start = 0.0;
     i_lna_ma = 0.0;
     settled = 1'b0;
     gain_db = -100.0;
     nf_db = 100.0;
+    iip3_dbm = iip3_normal;
   end
 
   always @(posedge ref_en) t_ref_start <= $realtime;
 
   always begin : step
-    real s_ib, s_nx, s_rt, q, e, rate, i_rt;
+    real s_ib, s_nx, s_rt, q, e, rate, i_rt, ratio, i_target, lg;
+    logic [1:0] m_off, m_on;
     #(DT);
+    ratio = (low_power === 1'b1) ? ratio_lp : 1.0;
+    i_target = (low_power === 1'b1) ? i_lp : i0;
+    lg = (low_gain === 1'b1) ? 1.0 : 0.0;
 
     // reference: IREF after its start delay
     iref = (ref_en === 1'b1 && $realtime - t_ref_start >= t_ref) ? iref0 : 0.0;
@@ -154,7 +189,7 @@ module skobal_afe_model #(
 
       // replica: T - VRT through RT, T no higher than VDDA
       q = share(v_g, v_g0, vov_rep);
-      e = err_off * (iref / iref0 - q);
+      e = err_off * (ratio * iref / iref0 - q);
       if (e > vdda - v_rt) e = vdda - v_rt;
       i_rt = e / r_t;
 
@@ -172,13 +207,21 @@ module skobal_afe_model #(
     if (core_en !== 1'b1) v_ct = 0.0;
     else v_ct = v_g + (v_ct - v_g) * $exp(-DT / tau_ct);
 
+    // LOW_GAIN switch, a first-order lag
+    x_lg = (tau_lg > 0.0) ? lg + (x_lg - lg) * $exp(-DT / tau_lg) : lg;
+
     // LNA
     i_lna_ma = (core_en === 1'b1) ? i0 * share(v_ct, v_ct0, vov_lna) : 0.0;
-    settled = (i_lna_ma >= (1.0 - BAND) * i0) && (i_lna_ma <= (1.0 + BAND) * i0);
+    settled = (i_lna_ma >= (1.0 - BAND) * i_target) && (i_lna_ma <= (1.0 + BAND) * i_target)
+              && (x_lg - lg <= BAND) && (lg - x_lg <= BAND);
+    m_off = {1'b0, low_power === 1'b1};
+    m_on = {1'b1, low_power === 1'b1};
+    iip3_dbm = (1.0 - x_lg) * ((low_power === 1'b1) ? iip3_lp : iip3_normal) + x_lg * iip3_lg;
     if (i_lna_ma > 1e-6 * i0) begin
-      // gm follows the square root of the current
-      gain_db = gain0_db + 10.0 * $log10(i_lna_ma / i0);
-      nf_db = 10.0 * $log10(1.0 + ($pow(10.0, nf0_db / 10.0) - 1.0) * $sqrt(i0 / i_lna_ma));
+      // the switch blends the two gain modes; gm follows the square root of the current
+      gain_db = (1.0 - x_lg) * gain_mode[m_off] + x_lg * gain_mode[m_on] + 10.0 * $log10(i_lna_ma / i_target);
+      nf_db = (1.0 - x_lg) * nf_mode[m_off] + x_lg * nf_mode[m_on];
+      nf_db = 10.0 * $log10(1.0 + ($pow(10.0, nf_db / 10.0) - 1.0) * $sqrt(i_target / i_lna_ma));
     end else begin
       gain_db = -100.0;
       nf_db = 100.0;

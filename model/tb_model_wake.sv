@@ -31,13 +31,16 @@ module tb_model_wake;
   );
 
   skobal_afe_model u_afe (
-      .ref_en  (ref_en),
-      .servo_en(servo_en),
-      .core_en (core_en),
-      .i_lna_ma(i_lna_ma),
-      .settled (settled),
-      .gain_db (gain_db),
-      .nf_db   (nf_db)
+      .ref_en   (ref_en),
+      .servo_en (servo_en),
+      .core_en  (core_en),
+      .low_gain (1'b0),
+      .low_power(1'b0),
+      .i_lna_ma (i_lna_ma),
+      .settled  (settled),
+      .gain_db  (gain_db),
+      .nf_db    (nf_db),
+      .iip3_dbm ()
   );
 
   initial begin
