@@ -13,23 +13,33 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from meas import model  # noqa: E402
+from meas import mode, model  # noqa: E402
 from meas.data import MeasurementError, read_columns  # noqa: E402
 
 # the netlist from signoff holds these; the decks' own copies are dropped
 CELL_FILES = {"skobal_core.spice", "skobal_opamp.spice", "skobal_ref.spice", "skobal_por.spice"}
-# the longest first, two at a time
-DECKS = ["whole", "servo_dc", "model_core", "startup", "loop", "rf", "noise"]
-POSTED = {"whole", "loop", "servo_dc", "rf", "noise"}
+# (run, deck, low_gain, low_power), the longest first, two at a time
+RUNS = [("mode_change", "mode_change", 0, 0), ("whole", "whole", 0, 0), ("two_tone", "two_tone", 0, 0),
+        ("two_tone_lp", "two_tone", 0, 1), ("servo_dc", "servo_dc", 0, 0), ("model_core", "model_core", 0, 0),
+        ("startup", "startup", 0, 0), ("loop", "loop", 0, 0), ("rf", "rf", 0, 0), ("noise", "noise", 0, 0)]
+RUNS += [(f"{deck}_{tag}", deck, *pins) for tag, pins in model.MODES.items() for deck in ("rf", "noise")]
+POSTED = {"mode_change", "whole", "two_tone", "loop", "servo_dc", "rf", "noise"}
+MODE_LINE = ".param low_gain = 0 low_power = 0"
+RECORDED = os.path.join(ROOT, "model", "params", "recorded.txt")
 JOBS = 2
 
 
-def deck(name, run_dir, header, netlist):
-    """The bench's deck with signoff's header and netlist in place of the cells' files."""
+def deck(name, run_dir, header, netlist, low_gain=0, low_power=0):
+    """The bench's deck with signoff's header and netlist in place of the cells' files, and the
+    mode pins set in its own .param line."""
     with open(os.path.join(ROOT, "benches", f"{name}.sp")) as f:
         lines = f.read().splitlines()
+    if (low_gain or low_power) and lines.count(MODE_LINE) != 1:
+        raise MeasurementError(f"{name}.sp has no line '{MODE_LINE}' to set the mode in")
     out = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
+        if line == MODE_LINE:
+            line = f".param low_gain = {low_gain} low_power = {low_power}"
         m = re.match(r"\s*\.include\s+\.\./ip/(\S+)\s*$", line, re.I)
         if m and m.group(1) in CELL_FILES:
             continue
@@ -55,10 +65,11 @@ def ip_copy(name, run_dir):
     return path
 
 
-def simulate(name, top, header, netlist):
+def simulate(run, top, header, netlist):
+    name, bench, low_gain, low_power = run
     run_dir = os.path.join(top, name)
     os.makedirs(run_dir, exist_ok=True)
-    path = deck(name, run_dir, header, netlist)
+    path = deck(bench, run_dir, header, netlist, low_gain, low_power)
     with open(os.path.join(run_dir, "run.log"), "w") as log:
         env = dict(os.environ, SPICE_USERINIT_DIR=run_dir)
         rc = subprocess.run(["ngspice", "-b", path], cwd=run_dir, env=env, stdout=log,
@@ -67,9 +78,9 @@ def simulate(name, top, header, netlist):
         text = f.read()
     if rc != 0 or re.search(r"^(Error|ERROR)", text, re.M):
         raise MeasurementError(f"{name}: ngspice failed (exit {rc}); see {run_dir}/run.log")
-    if name in POSTED:
+    if bench in POSTED:
         with open(os.path.join(run_dir, "post.log"), "w") as log:
-            rc = subprocess.run([sys.executable, "-m", "meas.post", name, run_dir], cwd=ROOT,
+            rc = subprocess.run([sys.executable, "-m", "meas.post", bench, run_dir], cwd=ROOT,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
         if rc != 0:
             raise MeasurementError(f"{name}: its figures could not be read; see {run_dir}/post.log")
@@ -98,6 +109,25 @@ def run_model(top, params):
     return figures
 
 
+def run_model_mode(top, params):
+    """The model through the mode_change bench's changes: each change's figures."""
+    build = os.path.join(top, "model")
+    os.makedirs(build, exist_ok=True)
+    vvp = os.path.join(build, "tb_model_mode.vvp")
+    sources = [os.path.join(ROOT, p) for p in
+               ("rtl/skobal_seq.sv", "model/skobal_afe_model.sv", "model/tb_model_mode.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", vvp, *sources], check=True)
+    wave = os.path.join(build, "model_mode.txt")
+    res = subprocess.run(["vvp", "-n", vvp, f"+model_params={params}", f"+out={wave}"],
+                         capture_output=True, text=True)
+    with open(os.path.join(build, "vvp_mode.log"), "w") as f:
+        f.write(res.stdout + res.stderr)
+    if res.returncode != 0:
+        raise MeasurementError(f"the model did not run the mode changes: {res.stdout[-300:]}{res.stderr[-300:]}")
+    t, v = read_columns(wave, ["v(en)", "v(lp)", "v(lg)", "v(ready)", "i_lna"])
+    return mode.after_wake(t, v["v(en)"], v["v(lp)"], v["v(lg)"], v["v(ready)"], v["i_lna"], 1.0)
+
+
 def main():
     top = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -106,13 +136,19 @@ def main():
         raise MeasurementError("ngspice and iverilog are both needed")
 
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        for job in [pool.submit(simulate, n, top, header, netlist) for n in DECKS]:
+        for job in [pool.submit(simulate, r, top, header, netlist) for r in RUNS]:
             job.result()
 
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
     p = model.params(top)
+    p["iip3_lg_dbm"] = model.recorded(RECORDED, "iip3_lg_dbm", corner)
     params = os.path.join(top, "params.txt")
-    model.write_params(p, params, f"benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', '?')}")
+    model.write_params(p, params, f"benches/model.py at corner {corner}")
     mod = run_model(top, params)
+    mod_mode = run_model_mode(top, params)
+    with open(os.path.join(top, "mode_change", "post.log")) as f:
+        tr_mode = model.printed(f.read(), [f"t_settle_{n}_ns" for n in ("lp", "normal")])
+    tr_mode = {n: {"t_settle_ns": tr_mode[f"t_settle_{n}_ns"]} for n in ("lp", "normal")}
     with open(os.path.join(top, "whole", "post.log")) as f:
         tr = model.printed(f.read(), ["t_wake_ns", "t_settle_ns"])
 
@@ -125,10 +161,19 @@ def main():
     print(f"t_wake_tr_ns = {tr['t_wake_ns']:.2f}")
     print(f"wake_err_pct = {model.agreement_pct(mod, tr):.3f}")
 
-    # the same file again with the model's own error, for the sequencer's bench
+    # after the LOW_POWER changes
+    mode_pct, mode_ns = model.mode_errors(mod_mode, tr_mode)
+    for n in ("lp", "normal"):
+        print(f"t_settle_{n}_ns = {mod_mode[n]['t_settle_ns']:.2f}")
+        print(f"t_settle_{n}_tr_ns = {tr_mode[n]['t_settle_ns']:.2f}")
+        print(f"ready_margin_{n}_ns = {mod_mode[n]['ready_margin_ns']:.2f}")
+    print(f"mode_err_pct = {mode_pct:.3f}")
+
+    # the same file again with the model's own errors, for the sequencer's bench
     error = model.settle_error_ns(mod, tr)
-    model.write_params(p, params, f"benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', '?')}", error)
+    model.write_params(p, params, f"benches/model.py at corner {corner}", error, mode_ns)
     print(f"settle_err_ns = {error:.2f}")
+    print(f"mode_settle_err_ns = {mode_ns:.2f}")
 
 
 if __name__ == "__main__":

@@ -54,6 +54,15 @@ def changes(t, lp, lg, ready, i_lna, vdd, t_first, i_min=1e-3):
     return {name: change(t, ready, i_lna, vdd, x, end, i_min) for (x, name), end in zip(found, ends)}
 
 
+def after_wake(t, en, lp, lg, ready, i_lna, vdd):
+    """The changes of a run with one wake: every pin change after READY first rises."""
+    rises = wake.edges(t, en, vdd / 2, True)
+    if len(rises) != 1:
+        raise MeasurementError(f"expected EN to rise once, saw {len(rises)}")
+    first = wake.rise_time(t, ready, vdd / 2, rises[0])
+    return changes(t, lp, lg, ready, i_lna, vdd, first)
+
+
 def worst(figures):
     """The longest change-to-READY and settling times and the least margin over the changes."""
     if not figures:

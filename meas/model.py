@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from . import wake
+from . import mode, wake
 from .data import MeasurementError, read_columns
 
 F_LOW = 1e3
@@ -23,7 +23,12 @@ PARAM_ORDER = [
     "gbw_mhz", "slew_v_us", "f_unity_mhz", "pm_deg",
     "tau_ct_ns", "v_ct", "i_lna_ma", "gm_lna_ms",
     "gain_db", "nf_db",
+    "i_lna_lp_ma", "gain_lp_db", "nf_lp_db", "gain_lg_db", "nf_lg_db", "gain_lglp_db", "nf_lglp_db",
+    "iip3_dbm", "iip3_lp_dbm", "iip3_lg_dbm", "tau_lg_ns",
 ]
+# the rf and noise decks' runs in each mode other than the normal one: suffix, (low_gain, low_power)
+MODES = {"lp": (0, 1), "lg": (1, 0), "lglp": (1, 1)}
+BAND = 0.02
 
 
 def printed(text, names):
@@ -129,12 +134,52 @@ def params(d):
         p["gain_db"] = printed(f.read(), ["gain_db"])["gain_db"]
     with open(os.path.join(d, "noise", "post.log")) as f:
         p["nf_db"] = printed(f.read(), ["nf_db"])["nf_db"]
+
+    # the other modes
+    for tag in MODES:
+        with open(os.path.join(d, f"rf_{tag}", "post.log")) as f:
+            p[f"gain_{tag}_db"] = printed(f.read(), ["gain_db"])["gain_db"]
+        with open(os.path.join(d, f"noise_{tag}", "post.log")) as f:
+            p[f"nf_{tag}_db"] = printed(f.read(), ["nf_db"])["nf_db"]
+    with open(os.path.join(d, "rf_lp", "run.log")) as f:
+        p["i_lna_lp_ma"] = printed(f.read(), ["i_rf_ma"])["i_rf_ma"]
+    with open(os.path.join(d, "two_tone", "post.log")) as f:
+        p["iip3_dbm"] = printed(f.read(), ["iip3_dbm"])["iip3_dbm"]
+    with open(os.path.join(d, "two_tone_lp", "post.log")) as f:
+        p["iip3_lp_dbm"] = printed(f.read(), ["iip3_dbm"])["iip3_dbm"]
+    with open(os.path.join(d, "mode_change", "post.log")) as f:
+        p["tau_lg_ns"] = switch_lag_ns(printed(f.read(), ["t_settle_lg_ns"])["t_settle_lg_ns"])
     return p
 
 
-def write_params(p, path, generator, settle_err_ns=None):
-    """The model's parameters, and after them the model's own settling error, which the model
-    does not read and the sequencer's bench widens its settling check by."""
+def switch_lag_ns(t_settle_ns):
+    """The time constant of a first-order lag that settles to 2 % of its step in t_settle_ns."""
+    if t_settle_ns < 0:
+        raise MeasurementError(f"a settling time of {t_settle_ns:g} ns")
+    return t_settle_ns / math.log(1 / BAND)
+
+
+def recorded(path, name, corner):
+    """A figure recorded outside CI, a 'NAME CORNER = VALUE' line of path, or NAME's 'other'
+    line for a corner without a run of its own."""
+    with open(path) as f:
+        text = f.read()
+    for key in (corner, "other"):
+        hits = re.findall(rf"^{re.escape(name)} {re.escape(key)} = (\S+)\s*$", text, re.M)
+        if len(hits) > 1:
+            raise MeasurementError(f"{path}: {name} {key} is recorded {len(hits)} times")
+        if hits:
+            try:
+                return float(hits[0])
+            except ValueError:
+                raise MeasurementError(f"{path}: {name} {key}: '{hits[0]}' is not a number") from None
+    raise MeasurementError(f"{path}: no {name} for corner {corner}")
+
+
+def write_params(p, path, generator, settle_err_ns=None, mode_err_ns=None):
+    """The model's parameters, and after them the model's own settling errors after a wake and
+    after a LOW_POWER change, which the model does not read and the sequencer's bench widens its
+    settling checks by."""
     missing = [k for k in PARAM_ORDER if k not in p]
     if missing:
         raise MeasurementError(f"parameters missing: {missing}")
@@ -145,6 +190,8 @@ def write_params(p, path, generator, settle_err_ns=None):
         if settle_err_ns is not None:
             f.write("# the model against the transistors' whole bench, for the sequencer's bench only\n")
             f.write(f"settle_err_ns = {settle_err_ns:.6g}\n")
+        if mode_err_ns is not None:
+            f.write(f"mode_settle_err_ns = {mode_err_ns:.6g}\n")
 
 
 def whole_wake(t, en, ready, i_lna, vdd):
@@ -175,3 +222,16 @@ def agreement_pct(model, transistors):
             raise MeasurementError(f"transistor {name} = {ref:g}: no wake to compare with")
         errs.append(abs(model[name] - ref) / ref * 100)
     return max(errs)
+
+
+def mode_errors(model, transistors):
+    """The model's settling after the LOW_POWER changes against the transistors': the larger
+    relative error in % and the larger difference in ns, over both directions."""
+    pct, ns = [], []
+    for name in ("lp", "normal"):
+        ref = transistors[name]["t_settle_ns"]
+        if ref <= 0:
+            raise MeasurementError(f"transistor settling after the {name} change is {ref:g} ns: nothing to compare with")
+        ns.append(abs(model[name]["t_settle_ns"] - ref))
+        pct.append(ns[-1] / ref * 100)
+    return max(pct), max(ns)

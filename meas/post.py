@@ -17,6 +17,8 @@ F_BELOW = 1.9e9             # selectivity points under and over the band
 F_ABOVE = 3.5e9
 T_CLK = 31.25e-9            # 32 MHz clock period
 P1DB_PERIODS = 20           # periods of the tone at the end of each compression step
+TONES = (2.43e9, 2.45e9)    # two-tone test, products at 2.41 and 2.47 GHz
+TONE_WINDOW = (20e-9, 120e-9)
 
 
 def _say(name, value):
@@ -77,6 +79,18 @@ def post_p1db(d):
     _say("p1db_dbm", rf.p1db_dbm(pin, gain))
 
 
+def post_two_tone(d):
+    t, v = read_columns(os.path.join(d, "two_tone.txt"), ["v(src)", "v(mid)", "vout"])
+    f1, f2 = TONES
+    a_in = [wake.tone_amplitude(t, v["v(src)"] - v["v(mid)"], f1, *TONE_WINDOW),
+            wake.tone_amplitude(t, v["v(mid)"], f2, *TONE_WINDOW)]
+    pin = rf.available_dbm(min(a_in))
+    fund = [wake.tone_amplitude(t, v["vout"], f, *TONE_WINDOW) for f in TONES]
+    im3 = [wake.tone_amplitude(t, v["vout"], f, *TONE_WINDOW) for f in (2 * f1 - f2, 2 * f2 - f1)]
+    _say("pin_tone_dbm", pin)
+    _say("iip3_dbm", rf.iip3_dbm(pin, fund, im3))
+
+
 def post_noise(d):
     f, v = read_columns(os.path.join(d, "noise.txt"), ["inoise_spectrum"])
     _say("nf_db", noise.nf_db(at(f, v["inoise_spectrum"], F0)))
@@ -128,11 +142,7 @@ def post_whole(d, vdd):
 def post_mode_change(d, vdd):
     names = ["v(en)", "v(lp)", "v(lg)", "v(ready)", "i_lna"]
     t, v = read_columns(os.path.join(d, "mode_change.txt"), names)
-    rises = wake.edges(t, v["v(en)"], vdd / 2, True)
-    if len(rises) != 1:
-        raise MeasurementError(f"expected EN to rise once, saw {len(rises)}")
-    ready = wake.rise_time(t, v["v(ready)"], vdd / 2, rises[0])
-    each = mode.changes(t, v["v(lp)"], v["v(lg)"], v["v(ready)"], v["i_lna"], vdd, ready)
+    each = mode.after_wake(t, v["v(en)"], v["v(lp)"], v["v(lg)"], v["v(ready)"], v["i_lna"], vdd)
     if sorted(each) != ["lg", "lp", "normal"]:
         raise MeasurementError(f"expected LOW_POWER up and down and LOW_GAIN up, saw {sorted(each)}")
     first = min(x for x, _ in mode.pin_changes(t, v["v(lp)"], v["v(lg)"], vdd))
@@ -183,6 +193,8 @@ def main(argv=None):
             post_stability(d)
         elif bench == "p1db":
             post_p1db(d)
+        elif bench == "two_tone":
+            post_two_tone(d)
         elif bench == "noise":
             post_noise(d)
         elif bench == "loop":

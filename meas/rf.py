@@ -100,3 +100,15 @@ def p1db_dbm(pin_dbm, gain_db, plateau_db=0.1):
         raise MeasurementError(f"the gain falls only {drop.max():.3g} dB up to {pin[-1]:g} dBm")
     k = past[0]
     return float(pin[k - 1] + (1.0 - drop[k - 1]) * (pin[k] - pin[k - 1]) / (drop[k] - drop[k - 1]))
+
+
+def iip3_dbm(p_in_dbm, fundamentals, products):
+    """Input third-order intercept from one tone pair: the input power per tone plus half the
+    ratio of fundamental to third-order product at the output, the lower of the two sides."""
+    fund = np.asarray(fundamentals, dtype=float)
+    im3 = np.asarray(products, dtype=float)
+    if fund.shape != (2,) or im3.shape != (2,) or np.any(fund <= 0) or np.any(im3 <= 0):
+        raise MeasurementError("want two fundamentals and two third-order products, all above zero")
+    if np.any(im3 >= fund):
+        raise MeasurementError("a third-order product is as large as its fundamental: not a small-signal test")
+    return float(p_in_dbm + np.min(20 * np.log10(fund / im3)) / 2)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas import mode, post
+from meas import mode, post, rf
 from meas.data import MeasurementError
 
 VDD = 1.8
@@ -109,3 +109,41 @@ def test_post_mode_change_and_garbled_file(tmp_path, capsys):
     assert post.main(["mode_change", str(tmp_path)]) == 1
     (tmp_path / "mode_change.txt").unlink()
     assert post.main(["mode_change", str(tmp_path)]) == 1
+
+
+def _two_tone_run(path, a1=10.0, a3=-40.0, emf=0.02):
+    """A memoryless y = a1 x + a3 x^3 on the available voltage (half the EMF): its input
+    intercept is the available power at amplitude sqrt(4/3 |a1/a3|)."""
+    t = np.arange(0, 120e-9, 2e-12)
+    v1 = emf * np.sin(2 * np.pi * 2.43e9 * t)
+    v2 = emf * np.sin(2 * np.pi * 2.45e9 * t)
+    x = (v1 + v2) / 2
+    y = a1 * x + a3 * x ** 3
+    with open(path, "w") as f:
+        f.write("time v(src) v(mid) vout\n")
+        for row in zip(t, v1 + v2, v2, y):
+            f.write(" ".join(f"{z:.12e}" for z in row) + "\n")
+    a_iip3 = math.sqrt(4 / 3 * abs(a1 / a3))
+    return 10 * math.log10(a_iip3 ** 2 / 2 / 50 / 1e-3)
+
+
+@pytest.mark.parametrize("a3", [-40.0, 40.0])
+def test_post_two_tone_known_intercept(tmp_path, capsys, a3):
+    want = _two_tone_run(tmp_path / "two_tone.txt", a3=a3)
+    assert post.main(["two_tone", str(tmp_path)]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["pin_tone_dbm"]) == pytest.approx(10 * math.log10(0.02 ** 2 / 400 / 1e-3), abs=1e-3)
+    assert float(out["iip3_dbm"]) == pytest.approx(want, abs=0.05)
+    # twice the cubic term lowers the intercept by 3 dB
+    _two_tone_run(tmp_path / "two_tone.txt", a3=2 * a3)
+    assert post.main(["two_tone", str(tmp_path)]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["iip3_dbm"]) == pytest.approx(want - 3.01, abs=0.05)
+
+
+def test_iip3_lower_side_in_either_order_and_bad_input():
+    assert rf.iip3_dbm(-20, [1.0, 1.0], [1e-2, 1e-3]) == pytest.approx(0.0)
+    assert rf.iip3_dbm(-20, [1.0, 1.0], [1e-3, 1e-2]) == pytest.approx(0.0)
+    for fund, im3 in (([1.0], [1e-3]), ([1.0, 0.0], [1e-3, 1e-3]), ([1.0, 1.0], [1e-3, 2.0])):
+        with pytest.raises(MeasurementError):
+            rf.iip3_dbm(-20, fund, im3)

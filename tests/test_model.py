@@ -1,11 +1,12 @@
 import math
 import os
+import re
 import subprocess
 
 import numpy as np
 import pytest
 
-from meas import model
+from meas import mode, model
 from meas.data import MeasurementError, read_columns
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -96,10 +97,10 @@ def test_params_need_every_bench(tmp_path):
         model.params(str(tmp_path))
 
 
-def run_model(tmp_path, params):
+def run_model(tmp_path, params, bench="tb_model_wake"):
     vvp = tmp_path / "tb.vvp"
     sources = [os.path.join(ROOT, p) for p in
-               ("rtl/skobal_seq.sv", "model/skobal_afe_model.sv", "model/tb_model_wake.sv")]
+               ("rtl/skobal_seq.sv", "model/skobal_afe_model.sv", f"model/{bench}.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources], check=True)
     wave = tmp_path / "wake.txt"
     res = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={params}", f"+out={wave}"],
@@ -120,16 +121,67 @@ def test_model_settles_as_one_lag_when_the_servo_is_fast(tmp_path):
     assert figures["t_wake_ns"] == pytest.approx(139.125 + 8 * 31.25, abs=0.2)
 
 
+def test_model_low_power_step_settles_as_one_lag_when_the_servo_is_fast(tmp_path):
+    res, wave = run_model(tmp_path, os.path.join(CASES, "model_fast_servo.txt"), "tb_model_mode")
+    assert res.returncode == 0, res.stdout + res.stderr
+    t, v = read_columns(str(wave), ["v(en)", "v(lp)", "v(lg)", "v(ready)", "i_lna"])
+    each = mode.after_wake(t, v["v(en)"], v["v(lp)"], v["v(lg)"], v["v(ready)"], v["i_lna"], 1.0)
+    # the third clock edge after a pin takes it, 76.625 ns later; then Riso.Cct = 20 ns moves CT
+    # between the square law's points for 5 and 2.5 mA (0.5 V of overdrive)
+    r = math.sqrt(0.5)
+    assert each["lp"]["i_final"] == pytest.approx(2.5e-3, rel=1e-3)
+    assert each["lp"]["t_settle_ns"] == pytest.approx(76.625 + 20 * math.log((1 - r) / (math.sqrt(0.51) - r)), abs=3)
+    assert each["normal"]["t_settle_ns"] == pytest.approx(76.625 + 20 * math.log((1 - r) / (1 - math.sqrt(0.98))), abs=3)
+    assert each["lp"]["t_ready_ns"] == pytest.approx(76.625 + 8 * 31.25, abs=0.2)
+    assert each["lg"]["t_ready_ns"] == pytest.approx(76.625 + 3 * 31.25, abs=0.2)
+    # the gain state at each READY: normal, LOW_POWER, normal, LOW_GAIN
+    gains = [float(x) for x in re.findall(r"gain_db = (\S+)", res.stdout)]
+    assert gains == pytest.approx([18, 15, 18, 8], abs=0.05)
+
+
 def test_model_fails_on_a_garbled_or_short_parameter_file(tmp_path):
     with open(os.path.join(CASES, "model_fast_servo.txt")) as f:
         lines = f.read().splitlines()
     short = tmp_path / "short.txt"
     short.write_text("\n".join(ln for ln in lines if not ln.startswith("tau_ct_ns")) + "\n")
     res, _ = run_model(tmp_path, short)
-    assert res.returncode != 0 and "26 of the 27" in res.stdout + res.stderr
+    assert res.returncode != 0 and "37 of the 38" in res.stdout + res.stderr
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("\n".join(lines + ["tau_ct_ns twenty"]) + "\n")
     res, _ = run_model(tmp_path, garbled)
     assert res.returncode != 0 and "unparsed line" in res.stdout + res.stderr
     res, _ = run_model(tmp_path, tmp_path / "none.txt")
     assert res.returncode != 0 and "cannot open" in res.stdout + res.stderr
+
+
+def test_mode_errors_either_way_and_the_larger_direction():
+    tr = {"lp": {"t_settle_ns": 150.0}, "normal": {"t_settle_ns": 100.0}}
+    for lp, normal in ((165.0, 95.0), (135.0, 105.0)):
+        pct, ns = model.mode_errors({"lp": {"t_settle_ns": lp}, "normal": {"t_settle_ns": normal}}, tr)
+        assert pct == pytest.approx(10.0) and ns == pytest.approx(15.0)
+    pct, ns = model.mode_errors({"lp": {"t_settle_ns": 150.0}, "normal": {"t_settle_ns": 120.0}}, tr)
+    assert pct == pytest.approx(20.0) and ns == pytest.approx(20.0)
+    with pytest.raises(MeasurementError):
+        model.mode_errors(tr, {"lp": {"t_settle_ns": 0.0}, "normal": {"t_settle_ns": 100.0}})
+
+
+def test_switch_lag_of_a_known_settling():
+    assert model.switch_lag_ns(20 * math.log(50)) == pytest.approx(20.0)
+    assert model.switch_lag_ns(0.0) == 0.0
+    with pytest.raises(MeasurementError):
+        model.switch_lag_ns(-1.0)
+
+
+def test_recorded_figures(tmp_path):
+    path = tmp_path / "recorded.txt"
+    path.write_text("# a comment\niip3_lg_dbm tt = 9.75\niip3_lg_dbm other = 9.68\n")
+    assert model.recorded(str(path), "iip3_lg_dbm", "tt") == 9.75
+    assert model.recorded(str(path), "iip3_lg_dbm", "ff_hot") == 9.68
+    with pytest.raises(MeasurementError):
+        model.recorded(str(path), "tau_lg_ns", "tt")
+    path.write_text("iip3_lg_dbm tt = 9.75\niip3_lg_dbm tt = 9.7\n")
+    with pytest.raises(MeasurementError):
+        model.recorded(str(path), "iip3_lg_dbm", "tt")
+    path.write_text("iip3_lg_dbm tt = high\n")
+    with pytest.raises(MeasurementError):
+        model.recorded(str(path), "iip3_lg_dbm", "tt")
