@@ -41,10 +41,13 @@ module skobal_afe_model #(
   // derived
   real vov_ib, vov_nx, vov_rt, vov_rep, vov_lna, r_t, w_u, tau_2;
   real v_g_lp, ratio_lp;
+  real a_2, a_ct, a_lg;                   // each lag's decay over one step
 
   // state
   real iref, v_ib, v_nx, v_rt, v_int, v_g, v_ct;
   real x_lg;                              // LOW_GAIN switch, 0 off to 1 on
+  real i_rf, x_rf;                        // current and switch at the last RF update
+  logic [1:0] m_rf;
   real t_ref_start;
 
   function automatic real share(input real v, input real v_final, input real vov);
@@ -137,6 +140,9 @@ module skobal_afe_model #(
     w_u = 2.0 * PI * gbw * 1e-3;
     // second pole of the loop, placed by its phase margin at the crossover; none at 90 degrees or more
     tau_2 = (pm < 90.0) ? $tan((90.0 - pm) * PI / 180.0) / (2.0 * PI * f_unity * 1e-3) : 0.0;
+    a_2 = (tau_2 > 0.0) ? $exp(-DT / tau_2) : 0.0;
+    a_ct = $exp(-DT / tau_ct);
+    a_lg = (tau_lg > 0.0) ? $exp(-DT / tau_lg) : 0.0;
     gain_mode[0] = gain0_db;
     nf_mode[0] = nf0_db;
 
@@ -153,6 +159,9 @@ module skobal_afe_model #(
     v_g = 0.0;
     v_ct = 0.0;
     x_lg = 0.0;
+    i_rf = -1.0;
+    x_rf = 0.0;
+    m_rf = 2'b00;
     t_ref_start = 0.0;
     i_lna_ma = 0.0;
     settled = 1'b0;
@@ -200,15 +209,15 @@ module skobal_afe_model #(
       // op-amp: an integrator at its GBW, slew-limited, both scaled by its tail current
       rate = clamp(w_u * s_ib * e, -1e-3 * slew * s_ib, 1e-3 * slew * s_ib);
       v_int = clamp(v_int + DT * rate, 0.0, vdda);
-      v_g = (tau_2 > 0.0) ? v_int + (v_g - v_int) * $exp(-DT / tau_2) : v_int;
+      v_g = v_int + (v_g - v_int) * a_2;
     end
 
     // centre tap through Riso, held at VSS while the core is off
     if (core_en !== 1'b1) v_ct = 0.0;
-    else v_ct = v_g + (v_ct - v_g) * $exp(-DT / tau_ct);
+    else v_ct = v_g + (v_ct - v_g) * a_ct;
 
     // LOW_GAIN switch, a first-order lag
-    x_lg = (tau_lg > 0.0) ? lg + (x_lg - lg) * $exp(-DT / tau_lg) : lg;
+    x_lg = lg + (x_lg - lg) * a_lg;
 
     // LNA
     i_lna_ma = (core_en === 1'b1) ? i0 * share(v_ct, v_ct0, vov_lna) : 0.0;
@@ -216,15 +225,24 @@ module skobal_afe_model #(
               && (x_lg - lg <= BAND) && (lg - x_lg <= BAND);
     m_off = {1'b0, low_power === 1'b1};
     m_on = {1'b1, low_power === 1'b1};
-    iip3_dbm = (1.0 - x_lg) * ((low_power === 1'b1) ? iip3_lp : iip3_normal) + x_lg * iip3_lg;
-    if (i_lna_ma > 1e-6 * i0) begin
-      // the switch blends the two gain modes; gm follows the square root of the current
-      gain_db = (1.0 - x_lg) * gain_mode[m_off] + x_lg * gain_mode[m_on] + 10.0 * $log10(i_lna_ma / i_target);
-      nf_db = (1.0 - x_lg) * nf_mode[m_off] + x_lg * nf_mode[m_on];
-      nf_db = 10.0 * $log10(1.0 + ($pow(10.0, nf_db / 10.0) - 1.0) * $sqrt(i_target / i_lna_ma));
-    end else begin
-      gain_db = -100.0;
-      nf_db = 100.0;
+
+    // RF figures, skipped while the current moves by less than 1 ppm of its target and the
+    // switch and mode stand still: the logarithms are most of the step's cost in a long bench
+    if (i_lna_ma - i_rf > 1e-6 * i_target || i_rf - i_lna_ma > 1e-6 * i_target || x_lg != x_rf
+        || m_off != m_rf) begin
+      i_rf = i_lna_ma;
+      x_rf = x_lg;
+      m_rf = m_off;
+      iip3_dbm = (1.0 - x_lg) * ((low_power === 1'b1) ? iip3_lp : iip3_normal) + x_lg * iip3_lg;
+      if (i_lna_ma > 1e-6 * i0) begin
+        // the switch blends the two gain modes; gm follows the square root of the current
+        gain_db = (1.0 - x_lg) * gain_mode[m_off] + x_lg * gain_mode[m_on] + 10.0 * $log10(i_lna_ma / i_target);
+        nf_db = (1.0 - x_lg) * nf_mode[m_off] + x_lg * nf_mode[m_on];
+        nf_db = 10.0 * $log10(1.0 + ($pow(10.0, nf_db / 10.0) - 1.0) * $sqrt(i_target / i_lna_ma));
+      end else begin
+        gain_db = -100.0;
+        nf_db = 100.0;
+      end
     end
   end
 
