@@ -1,25 +1,30 @@
 # The real-number model
 
-`model/skobal_afe_model.sv` models the front end's wake-up, and its gain and noise figure at
-2.44 GHz, in SystemVerilog with real numbers. It takes the sequencer's enables (`ref_en`,
-`servo_en`, `core_en`) and gives the LNA current, a flag that is high while that current is within
-2 % of its final value, and the gain and noise figure at the present current. Its element parameters
-come from block simulations at one corner, made by the model bench; no parameter is a settling time
-of the servo loop, so the model's settling is a prediction that the bench compares with a transistor
-wake of the whole circuit.
+`model/skobal_afe_model.sv` models the front end's wake-up and its mode changes, and its gain, noise
+figure and IIP3 at 2.44 GHz in each mode, in SystemVerilog with real numbers. It takes the
+sequencer's enables (`ref_en`, `servo_en`, `core_en`) and mode outputs (`low_gain_en`,
+`low_power_en`) and gives the LNA current, a flag that is high while the model is settled, and the
+RF figures at the present current and mode. Its element parameters come from block simulations at
+one corner, made by the model bench. No parameter is a settling time of the servo loop, so the
+model's settling after a wake or a LOW_POWER change is a prediction that the bench compares with
+transistor runs of the whole circuit.
 
 | port | direction | meaning |
 |---|---|---|
 | `ref_en`, `servo_en`, `core_en` | in | the sequencer's enables |
+| `low_gain`, `low_power` | in | the sequencer's `low_gain_en` and `low_power_en` |
 | `i_lna_ma` | out, real | LNA current (mA) |
-| `settled` | out | LNA current within 2 % of its final value |
-| `gain_db`, `nf_db` | out, real | gain and noise figure at 2.44 GHz at the present current |
+| `settled` | out | LNA current within 2 % of its final value in the present mode, and the LOW_GAIN switch within 2 % of its final state |
+| `gain_db`, `nf_db`, `iip3_dbm` | out, real | gain, noise figure and input IIP3 at 2.44 GHz at the present current and mode |
 
 The model reads its parameters at time 0 from a text file of `name = value` lines, given as the
 parameter `PARAMS` or the plusarg `+model_params=FILE`. A missing file, a missing parameter or an
 unparsed line stops it with `$fatal`. It steps its equations every 0.05 ns: the bias nodes, VRT and
 the op-amp by forward Euler, the step being under a tenth of the fastest of their time constants at
-any corner (VRT, about 2.5 ns), and the two lags (the loop's second pole and the centre tap) exactly.
+any corner (VRT, about 2.5 ns), and the three lags (the loop's second pole, the centre tap and the
+LOW_GAIN switch) exactly. The RF outputs are recomputed only when the current has moved by more than
+1 ppm of its final value or the switch or mode has changed, because their logarithms are most of a
+step's cost in the sequencer's bench.
 
 ## Equations
 
@@ -31,13 +36,20 @@ Units are ns, V, uA, uS, pF and MHz. `share(v, V, Vov) = ((v - V + Vov) / Vov)^2
 |---|---|
 | reference | IREF = IREF0 from `t_ref` after `ref_en` rises, 0 before |
 | op-amp bias (IB) and servo mirror (NX) | C dv/dt = IREF - IREF0 share(v); C is the gates' capacitance below threshold until v reaches V - Vov, then the node's capacitance at the operating point |
-| replica | e = T - VRT = err_off (IREF/IREF0 - share(VG, VG0, 2 err_off/k)), no more than VDDA - VRT |
+| replica | e = T - VRT = err_off (r IREF/IREF0 - share(VG, VG0, 2 err_off/k)), no more than VDDA - VRT |
+| replica's ratio | r = 1 in the normal mode; in LOW_POWER r = share(VG_lp, VG0, 2 err_off/k), with VG_lp = VG0 - Vov_lna (1 - sqrt(I_lp / I0)) the gate voltage at which the LNA's law gives I_lp (CT = VG at DC) |
 | VRT | C_rt dVRT/dt = 8 IREF0 (share_p(VRT) - share(NX)) + e / RT, with RT = err_off / (7 IREF0) and MP0b's square law from VDDA |
 | op-amp | dVint/dt = 2 pi GBW s_ib e, limited to +-SR s_ib, where s_ib = share(IB) scales the tail current |
 | loop's second pole | tau_2 dVG/dt = Vint - VG, tau_2 = tan(90 deg - PM) / (2 pi f_unity); none (VG = Vint) at 90 degrees of margin or more |
 | centre tap | tau_ct dCT/dt = VG - CT while `core_en` is high, CT = 0 otherwise |
-| LNA | I = I0 share(CT, CT0, 2 I0 / gm) while `core_en` is high |
-| gain, noise | gain = G0 + 10 log(I / I0) (gm follows the root of the current); F = 1 + (F0 - 1) sqrt(I0 / I) |
+| LNA | I = I0 share(CT, CT0, 2 I0 / gm) while `core_en` is high; its final value I_m is I0, or I_lp in LOW_POWER |
+| LOW_GAIN switch | tau_lg dx/dt = LG - x, x from 0 (off) to 1 (on); x = LG when tau_lg = 0 |
+| gain, noise | gain = (1 - x) G(0, LP) + x G(1, LP) + 10 log(I / I_m) (gm follows the root of the current); F_m from NF = (1 - x) NF(0, LP) + x NF(1, LP) in dB, then F = 1 + (F_m - 1) sqrt(I_m / I) |
+| IIP3 | (1 - x) IIP3(LP) + x IIP3_lg, in dBm |
+
+G(LG, LP) and NF(LG, LP) are the settled figures of each of the four modes. A LOW_POWER change is
+thus a step of the replica's source current that the servo settles with the wake's equations and
+element parameters. A LOW_GAIN change moves the switch alone.
 
 Sleep resets the servo's nodes at once (IB and NX to 0, VRT to VDDA, VG and CT to 0). In the
 circuit the sleep switches do this in a few nanoseconds, well inside the shortest EN-low pulse of the
@@ -61,6 +73,17 @@ signoff's header and netlist (the extracted core), and writes `params.txt` in it
 | `f_unity_mhz`, `pm_deg` | the servo loop's crossover and phase margin | loop (Tian's probe) |
 | `t_ref_ns` | the reference's start delay, EN to IREF within 2 % | startup |
 | `gain_db`, `nf_db` | gain and noise figure at 2.44 GHz, settled | rf, noise |
+| `gain_lp_db`, `nf_lp_db`, `gain_lg_db`, `nf_lg_db`, `gain_lglp_db`, `nf_lglp_db` | the same in LOW_POWER, LOW_GAIN and both | rf and noise with `.param low_gain`, `low_power` set (runs rf_lp, noise_lp and so on) |
+| `i_lna_lp_ma` | the LNA current in LOW_POWER | rf_lp (.op) |
+| `iip3_dbm`, `iip3_lp_dbm` | input IIP3, the lower of the two third-order products, normal mode and LOW_POWER | two_tone, two_tone_lp (2.43 and 2.45 GHz at -20 dBm available a tone, 100 ns after 20 ns) |
+| `iip3_lg_dbm` | input IIP3 in LOW_GAIN, either power mode | recorded, `model/params/recorded.txt` |
+| `tau_lg_ns` | the LOW_GAIN switch's time constant, the LNA current's settling after LOW_GAIN rises divided by ln 50 | mode_change |
+
+The decks of the other modes are the normal mode's with their `.param low_gain = 0 low_power = 0`
+line rewritten, so a deck without that line cannot run in another mode. The LOW_GAIN IIP3 is a
+figure recorded from a two-tone run outside CI, not a run of the bench. `model/params/recorded.txt`
+holds it: a two-tone deck at -20 dBm available a tone on the schematic with the LOW_GAIN devices
+gave +9.75 dBm at tt and +9.68 dBm at ss_cold. The corners without a run take the lower figure.
 
 The sequencer's counts are not parameters: the model bench runs `rtl/skobal_seq.sv` itself.
 
@@ -80,8 +103,57 @@ bench itself for the transistor wake, and prints:
 | `gain_db`, `nf_db` | model: gain and noise figure when READY first rises | model_gain (at least 12 dB), model_nf (at most 6 dB) |
 | `t_settle_tr_ns`, `t_wake_tr_ns` | the transistor wake's figures, for reference | none |
 | `settle_err_ns` | the model's t_settle less the transistors', as a magnitude | none |
+| `t_settle_lp_ns`, `t_settle_normal_ns` | model: the LOW_POWER pin's rise (lp) and fall (normal) to the LNA current within 2 % of its new final value | none |
+| `t_settle_lp_tr_ns`, `t_settle_normal_tr_ns` | the same from the mode_change bench on transistors | none |
+| `ready_margin_lp_ns`, `ready_margin_normal_ns` | model: READY's return less the settling | none |
+| `mode_err_pct` | the larger of the relative errors of the model's two LOW_POWER settling times against the transistors' | none yet |
+| `mode_settle_err_ns` | the larger of the two differences, as a magnitude | none |
 
-The bench runs two simulations at a time, each on one ngspice thread, and takes about 3 minutes.
+`model/tb_model_mode.sv` drives the RTL and the model with the mode_change bench's clock, EN and
+pins, and the bench reads its changes with the same code as that bench (`meas.mode.after_wake`).
+Both errors are written after the parameters (`settle_err_ns`, `mode_settle_err_ns`), where the
+sequencer's bench reads them.
+
+The bench runs two simulations at a time, each on one ngspice thread. model_core is the longest
+(343 s at tt with the machine shared, development run), so it starts first, and the whole bench
+took 9.4 minutes at tt in that run, with model_core started sixth.
+
+## Mode changes on transistors
+
+The mode_change bench (`benches/mode_change.sp`) is the whole bench's circuit without the tone:
+`skobal_top` with the sequencer's d_cosim view, a 50 ohm source, the 32 MHz clock through 50 ohm,
+and EN and the pins through 1 kohm with 1 ns edges. EN rises at 1027.125 ns, LOW_POWER rises at
+2027.125 ns and falls at 3027.125 ns, and LOW_GAIN rises alone at 4027.125 ns, every edge 0.5 ns
+after a falling clock edge. The run ends 600 ns after the last change. For each change
+`meas/mode.py` takes the final current as the mean over the 200 ns before the next change (or the
+end), the settling time as the last exit from the 2 % band after the pin's edge, and READY's
+return as its first rise after its fall. A change after which READY does not fall exactly once, or
+does not return, fails.
+
+| figure | meaning |
+|---|---|
+| `i_lna_ma`, `i_lna_lp_ma`, `i_lna_normal_ma`, `i_lna_lg_ma` | LNA current before the first change and after each change |
+| `t_ready_X_ns` | the pin's edge to READY's return, X = lp (LOW_POWER rises), normal (it falls), lg (LOW_GAIN rises) |
+| `t_settle_X_ns` | the pin's edge to the LNA current within 2 % of its new final value |
+| `ready_margin_X_ns` | READY's return less the settling; it must not be negative |
+| `t_mode_ready_ns`, `t_mode_settle_ns`, `ready_margin_mode_ns` | the longest, the longest and the least over the three changes |
+
+`signoff sim signoff/skobal.toml mode_change --corner tt,ss_cold -j 2`, extracted core (capacitance
+only), 124 s at tt and 109 s at ss_cold:
+
+| figure | tt | ss_cold |
+|---|---|---|
+| LNA current, normal / LOW_POWER (mA) | 6.463 / 3.701 | 4.776 / 2.748 |
+| LOW_POWER rises: READY / settling / margin (ns) | 326.90 / 155.07 / 171.83 | 327.13 / 170.78 / 156.36 |
+| LOW_POWER falls: READY / settling / margin (ns) | 326.90 / 145.31 / 181.59 | 327.14 / 160.46 / 166.67 |
+| LOW_GAIN rises: READY / settling / margin (ns) | 170.65 / 0 / 170.65 | 170.88 / 0 / 170.88 |
+
+READY falls at the third rising clock edge after the pin, about 77 ns after it here, and returns
+8 periods later after a LOW_POWER change and 3 after a LOW_GAIN change. The core on this netlist has no device on
+LOW_GAIN_EN, so the LOW_GAIN row is the normal mode's: the current does not move, its settling
+reads 0, and the model bench derives `tau_lg_ns` = 0 and LOW_GAIN gain and NF equal to the normal
+mode's. Once the LOW_GAIN devices are in the core, the same bench, model bench and model give that
+mode's figures with no change to any of them.
 
 ## Results
 
