@@ -154,7 +154,8 @@ constant D from a `conb_1` tie cell. It fails on a latch or a flop without reset
 `rtl/tb_skobal_seq.sv` drives the sequencer as the control wrapper does (clk = CLK and EN,
 rst_n = EN and not POR) and feeds its three enables to four copies of the real-number model
 `model/skobal_afe_model.sv`, one for each parameter file in `model/params/` (tt, ss_cold, ss_hot
-and ff_hot). The model has no mode pins yet, so it sees a mode change only through the enables.
+and ff_hot), and its two mode outputs to the model's mode inputs, so that a LOW_POWER change
+moves the model's current and a LOW_GAIN change its switch.
 EN reaches the clock gate and the reset gate 0.05 ns apart, in either order. A second copy of the
 sequencer with unequal counts (ref 1, servo 2, core 4, ready 6, gain 1) runs on the same clock,
 reset and pins, so that a swapped or shared output shows. At gate level the netlist's module is
@@ -186,13 +187,14 @@ Every check adds to `failures`, except the reset check, which has its own count.
 | known answer, wake | READY does not come T - phase + (READY_COUNT + 1) T after the release (phase after the last free clock edge), or one period sooner when a runt edge is taken; after a wake the mode outputs differ from the pins, or a high one did not rise with `ref_en` |
 | known answer, change | with READY high, READY does not fall exactly 3 T - phase after the pins (2 T or 3 T at a clock edge), the mode outputs change at another instant or to other values, or READY does not return exactly READY_COUNT - CORE_COUNT periods (LOW_POWER changed) or GAIN_COUNT periods (LOW_GAIN alone) after its fall; during a wake, READY does not come at the edge that takes the change plus those periods, that edge being the third after the pins or the edge of count 11, whichever is later; a pulse shorter than the count moves READY or the modes |
 | wake-up | READY comes more than 500 ns after the last EN rise or POR release, or after a pin change made with READY high |
-| settling | READY rises while the LNA current of any of the four models is outside its 2 % band, or sooner after the current entered it than that model's own settling error (`settle_err_ns` of its parameter file), or the current leaves the band while READY is high |
+| settling | READY rises while any of the four models is not settled (its LNA current outside its 2 % band in the present mode, or its LOW_GAIN switch outside 2 % of its final state), or sooner after the model settled than that model's own settling error (`settle_err_ns` of its parameter file after a wake, `mode_settle_err_ns` after a mode change taken with `ref_en` high), or a model leaves its settled state while READY is high |
 | reset (`reset_unknowns`) | an output is unknown just after reset |
 
 The bench prints `count_failures` (counts and known answers), `wake_failures`, `settle_failures`
 (ss_cold), `settle_failures_other` (the other three files), `ready_lag_max_ns`,
-`ready_margin_ns` (the least time from the ss_cold current entering its band to READY, less the
-model's settling error at ss_cold), `change_lag_max_ns` (READY after a pin change made with READY
+`ready_margin_ns` (the least time from the ss_cold model settling to READY after a wake, less the
+model's settling error at ss_cold), `mode_margin_ns` (the same after a mode change, less the model's
+error after a LOW_POWER change), `change_lag_max_ns` (READY after a pin change made with READY
 high), `wake_change_lag_max_ns` (READY after EN when a change waited for count 11),
 `failures` and `reset_unknowns`.
 
