@@ -118,42 +118,58 @@ module seq_check (
 endmodule
 
 
-// READY against the model's 2 % band, widened by the model's own settling error at the corner
+// READY against the model's 2 % band, widened by the model's own settling error at the corner:
+// after a wake by its error on the whole bench, after a mode change by its error on the
+// mode_change bench
 module settle_check (
     input logic   ready,
     input logic   settled,
-    input real    guard,      // model against transistors, |t_settle difference| (ns)
+    input logic   change,        // READY's next rise ends a mode change, not a wake
+    input real    guard,         // model against transistors, |t_settle difference| after a wake (ns)
+    input real    guard_change,  // the same after a LOW_POWER change (ns)
     output int    fails,
-    output real   margin_min  // READY after the current entered its band less the guard, least over the wakes
+    output real   margin_min,    // READY after the current entered its band less the guard, least over the wakes
+    output real   margin_change_min  // the same over the mode changes
 );
   realtime t_in = -1.0, t_ready = -1.0;
-  bit early = 1'b0;
+  bit early = 1'b0, early_change = 1'b0;
 
   initial begin
     fails = 0;
     margin_min = 1.0e9;
+    margin_change_min = 1.0e9;
   end
+
+  task automatic note(input bit after_change, input real m);
+    if (after_change && m < margin_change_min) margin_change_min = m;
+    if (!after_change && m < margin_min) margin_min = m;
+  endtask
 
   always @(posedge settled) begin
     t_in = $realtime;
-    if (early && t_ready - t_in - guard < margin_min) margin_min = t_ready - t_in - guard;
+    if (early) note(early_change, t_ready - t_in - (early_change ? guard_change : guard));
     early = 1'b0;
   end
 
   always @(posedge ready) begin
+    real g;
+    bit c;
     t_ready = $realtime;
+    c = change;
+    g = c ? guard_change : guard;
     #0;
-    if (settled === 1'b1 && t_ready - t_in >= guard) begin
-      if (t_ready - t_in - guard < margin_min) margin_min = t_ready - t_in - guard;
+    if (settled === 1'b1 && t_ready - t_in >= g) begin
+      note(c, t_ready - t_in - g);
     end else if (settled === 1'b1) begin
       fails++;
-      if (t_ready - t_in - guard < margin_min) margin_min = t_ready - t_in - guard;
-      $display("FAIL %m t=%0.3f: READY rose %0.3f ns after the LNA current entered its 2 %% band, inside the model's %0.3f ns error",
-               $realtime, t_ready - t_in, guard);
+      note(c, t_ready - t_in - g);
+      $display("FAIL %m t=%0.3f: READY rose %0.3f ns after the model settled, inside the model's %0.3f ns error",
+               $realtime, t_ready - t_in, g);
     end else begin
       fails++;
       early = 1'b1;
-      $display("FAIL %m t=%0.3f: READY rose with the LNA current outside its 2 %% band", $realtime);
+      early_change = c;
+      $display("FAIL %m t=%0.3f: READY rose with the model unsettled (LNA current or gain state)", $realtime);
     end
   end
 
@@ -162,7 +178,7 @@ module settle_check (
   always @(negedge settled)
     if (ready === 1'b1) begin
       fails++;
-      $display("FAIL %m t=%0.3f: the LNA current left its 2 %% band while READY was high", $realtime);
+      $display("FAIL %m t=%0.3f: the model left its settled state while READY was high", $realtime);
     end
 endmodule
 
@@ -263,24 +279,24 @@ module tb_skobal_seq;
   string corner[4] = '{"tt", "ss_cold", "ss_hot", "ff_hot"};
 
   skobal_afe_model #(.PARAMS(`PARAMS(tt))) model_tt (
-      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]),
-      .i_lna_ma(i_tt), .gain_db(), .nf_db(), .settled(settled[0])
+      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]), .low_gain(out_a[5]), .low_power(out_a[4]),
+      .i_lna_ma(i_tt), .gain_db(), .nf_db(), .iip3_dbm(), .settled(settled[0])
   );
   skobal_afe_model #(.PARAMS(`PARAMS(ss_cold))) model_ss_cold (
-      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]),
-      .i_lna_ma(i_ss_cold), .gain_db(), .nf_db(), .settled(settled[1])
+      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]), .low_gain(out_a[5]), .low_power(out_a[4]),
+      .i_lna_ma(i_ss_cold), .gain_db(), .nf_db(), .iip3_dbm(), .settled(settled[1])
   );
   skobal_afe_model #(.PARAMS(`PARAMS(ss_hot))) model_ss_hot (
-      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]),
-      .i_lna_ma(i_ss_hot), .gain_db(), .nf_db(), .settled(settled[2])
+      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]), .low_gain(out_a[5]), .low_power(out_a[4]),
+      .i_lna_ma(i_ss_hot), .gain_db(), .nf_db(), .iip3_dbm(), .settled(settled[2])
   );
   skobal_afe_model #(.PARAMS(`PARAMS(ff_hot))) model_ff_hot (
-      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]),
-      .i_lna_ma(i_ff_hot), .gain_db(), .nf_db(), .settled(settled[3])
+      .ref_en(out_a[3]), .servo_en(out_a[2]), .core_en(out_a[1]), .low_gain(out_a[5]), .low_power(out_a[4]),
+      .i_lna_ma(i_ff_hot), .gain_db(), .nf_db(), .iip3_dbm(), .settled(settled[3])
   );
 
-  // the model's settling error at a corner, written beside its parameters by the model bench
-  function automatic real settle_error(input string file);
+  // the model's settling errors at a corner, written beside its parameters by the model bench
+  function automatic real settle_error(input string file, input string want);
     int fd, n;
     string line, name;
     real value, found;
@@ -290,25 +306,43 @@ module tb_skobal_seq;
     while ($fgets(line, fd) != 0) begin
       if (line.len() < 3 || line.substr(0, 0) == "#") continue;
       n = $sscanf(line, "%s = %f", name, value);
-      if (n == 2 && name == "settle_err_ns") found = value;
+      if (n == 2 && name == want) found = value;
     end
     $fclose(fd);
-    if (found < 0.0) $fatal(1, "tb_skobal_seq: %s gives no settle_err_ns", file);
+    if (found < 0.0) $fatal(1, "tb_skobal_seq: %s gives no %s", file, want);
     return found;
   endfunction
 
-  real guard[4];
+  real guard[4], guard_change[4];
+  real margin_change[4];
   initial begin
-    guard[0] = settle_error(`PARAMS(tt));
-    guard[1] = settle_error(`PARAMS(ss_cold));
-    guard[2] = settle_error(`PARAMS(ss_hot));
-    guard[3] = settle_error(`PARAMS(ff_hot));
+    guard[0] = settle_error(`PARAMS(tt), "settle_err_ns");
+    guard[1] = settle_error(`PARAMS(ss_cold), "settle_err_ns");
+    guard[2] = settle_error(`PARAMS(ss_hot), "settle_err_ns");
+    guard[3] = settle_error(`PARAMS(ff_hot), "settle_err_ns");
+    guard_change[0] = settle_error(`PARAMS(tt), "mode_settle_err_ns");
+    guard_change[1] = settle_error(`PARAMS(ss_cold), "mode_settle_err_ns");
+    guard_change[2] = settle_error(`PARAMS(ss_hot), "mode_settle_err_ns");
+    guard_change[3] = settle_error(`PARAMS(ff_hot), "mode_settle_err_ns");
+  end
+
+  // A mode change is taken with ref_en already high; at a wake the modes load with ref_en.
+  logic after_change = 1'b0;
+  realtime t_ref = -1.0, t_mode = -1.0;
+  always @(posedge out_a[3]) begin
+    t_ref = $realtime;
+    after_change = 1'b0;
+  end
+  always @(out_a[5:4]) begin
+    t_mode = $realtime;
+    if (out_a[3] === 1'b1 && $realtime != t_ref) after_change = 1'b1;
   end
 
   for (genvar c = 0; c < 4; c++) begin : settle
     settle_check check (
-        .ready(out_a[0]), .settled(settled[c]), .guard(guard[c]), .fails(settle_fails[c]),
-        .margin_min(margin[c])
+        .ready(out_a[0]), .settled(settled[c]), .change(after_change), .guard(guard[c]),
+        .guard_change(guard_change[c]), .fails(settle_fails[c]), .margin_min(margin[c]),
+        .margin_change_min(margin_change[c])
     );
   end
 
@@ -337,11 +371,6 @@ module tb_skobal_seq;
       end
     end
   end
-
-  // the last rise of ref_en and the last change of either mode output
-  realtime t_ref = -1.0, t_mode = -1.0;
-  always @(posedge out_a[3]) t_ref = $realtime;
-  always @(out_a[5:4]) t_mode = $realtime;
 
   // A known answer: the release comes phase_ns after a rising edge of the free clock, and
   // runt says whether a runt edge of the gated clock follows it within that period.
@@ -684,8 +713,8 @@ module tb_skobal_seq;
              wakes, lag_sum / wakes, lag_max);
     $display("wakes with pins held high through sleep: %0d; changes with READY high: %0d", held_wakes, changes);
     for (int c = 0; c < 4; c++)
-      $display("model %s: READY %0.3f ns at least after the 2 %% band and the model's %0.3f ns error, %0d settling failures",
-               corner[c], margin[c], guard[c], settle_fails[c]);
+      $display("model %s: READY %0.3f ns at least after the 2 %% band and the model's %0.3f ns error, %0.3f ns after a mode change and its %0.3f ns error, %0d settling failures",
+               corner[c], margin[c], guard[c], margin_change[c], guard_change[c], settle_fails[c]);
 
     $display("count_failures = %0d", fails_a + fails_b + fails_r + known_fails);
     $display("wake_failures = %0d", wake_fails);
@@ -693,6 +722,7 @@ module tb_skobal_seq;
     $display("settle_failures_other = %0d", settle_fails[0] + settle_fails[2] + settle_fails[3]);
     $display("ready_lag_max_ns = %0.3f", lag_max);
     $display("ready_margin_ns = %0.3f", margin[1]);
+    $display("mode_margin_ns = %0.3f", margin_change[1]);
     $display("change_lag_max_ns = %0.3f", change_lag_max);
     $display("wake_change_lag_max_ns = %0.3f", late_lag_max);
     $display("failures = %0d", fails_a + fails_b + fails_r + known_fails + wake_fails
