@@ -114,9 +114,9 @@ pins, and the bench reads its changes with the same code as that bench (`meas.mo
 Both errors are written after the parameters (`settle_err_ns`, `mode_settle_err_ns`), where the
 sequencer's bench reads them.
 
-The bench runs two simulations at a time, each on one ngspice thread. model_core is the longest
-(343 s at tt with the machine shared, development run), so it starts first, and the whole bench
-took 9.4 minutes at tt in that run, with model_core started sixth.
+The bench runs two simulations at a time, each on one ngspice thread, model_core first because it
+is the longest. In the `make model-params` run below (two corners at a time on a shared machine)
+model_core took 422 s at tt, a corner about 9 minutes, and the four corners 18 minutes.
 
 ## Mode changes on transistors
 
@@ -157,37 +157,49 @@ mode's figures with no change to any of them.
 
 ## Results
 
-Extracted core (capacitance only), `make model-params`, which runs
-`signoff sim signoff/skobal.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`:
-
-| corner | model t_settle (ns) | transistors t_settle (ns) | model t_wake (ns) | transistors t_wake (ns) | wake_err_pct | model READY margin (ns) | model gain / NF at READY (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 310.2 | 304.4 | 389.1 | 389.4 | 1.90 | 78.9 | 17.99 / 3.89 |
-| ss_cold | 355.3 | 370.4 | 389.1 | 389.6 | 4.07 | 33.8 | 17.53 / 3.60 |
-| ss_hot | 348.5 | 336.0 | 389.1 | 389.6 | 3.73 | 40.6 | 17.48 / 5.01 |
-| ff_hot | 269.4 | 253.2 | 389.1 | 389.3 | 6.42 | 119.7 | 18.72 / 3.61 |
-
-The model bench no longer runs on the extracted core of the present layout. Its block decks probe
-the core's inner nodes by their schematic names (IB, NX, VRT), the extracted netlist now carries
-Magic's own names for them (such as net_51_91_31_575), and so the first deck reads no node ("node
-admittance G = 1 S, C = 0 F: not a node to ground", `make model-params`, tt). The same layout gave
-the table above before the schematic gained the output tank capacitors and the supply decoupling,
-which the layout does not have yet. The committed parameter files come from the same bench
-with every block as its schematic, `make model-params MODEL_JOBS=1 MODEL_NETLIST=schematic`:
+Extracted core (capacitance only), `make model-params MODEL_JOBS=2`, which runs
+`signoff sim signoff/skobal.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`. Wakes:
 
 | corner | model t_settle (ns) | transistors t_settle (ns) | settle_err_ns | wake_err_pct | model READY margin (ns) | model gain / NF at READY (dB) |
 |---|---|---|---|---|---|---|
-| tt | 299.04 | 288.80 | 10.24 | 3.55 | 90.06 | 25.30 / 3.65 |
-| ss_cold | 342.02 | 350.13 | 8.11 | 2.32 | 47.08 | 24.42 / 3.35 |
-| ss_hot | 336.17 | 321.58 | 14.58 | 4.54 | 52.93 | 24.46 / 4.68 |
-| ff_hot | 260.65 | 243.98 | 16.67 | 6.83 | 128.45 | 25.30 / 3.41 |
+| tt | 310.41 | 304.86 | 5.54 | 1.82 | 78.69 | 25.26 / 3.91 |
+| ss_cold | 355.03 | 373.87 | 18.84 | 5.04 | 34.07 | 24.56 / 3.63 |
+| ss_hot | 348.69 | 337.16 | 11.53 | 3.42 | 40.41 | 24.63 / 5.05 |
+| ff_hot | 269.78 | 252.83 | 16.95 | 6.71 | 119.32 | 25.40 / 3.62 |
 
-The model settles early at ss_cold on both netlists and late at the other corners, and misses 5 %
-at ff_hot on both. It was not improved here. The sequencer's bench takes each corner's error as a
+LOW_POWER changes, the model against the mode_change bench on transistors (settling from the pin's
+edge, READY margin of the model):
+
+| corner | LOW_POWER rises: model / transistors (ns) | falls: model / transistors (ns) | mode_err_pct | mode_settle_err_ns | model READY margin, rise / fall (ns) |
+|---|---|---|---|---|---|
+| tt | 156.92 / 155.07 | 150.16 / 145.31 | 3.34 | 4.85 | 169.68 / 176.44 |
+| ss_cold | 172.39 / 170.78 | 164.36 / 160.46 | 2.43 | 3.90 | 154.21 / 162.24 |
+| ss_hot | 180.23 / 177.07 | 171.29 / 164.95 | 3.85 | 6.35 | 146.37 / 155.31 |
+| ff_hot | 138.40 / 137.82 | 133.26 / 129.52 | 2.89 | 3.74 | 188.20 / 193.34 |
+
+The model settles a little late after both LOW_POWER changes at every corner, by at most 6.4 ns.
+The same element parameters and equations that predict the wake predict these steps, and only
+the replica's ratio moves.
+
+Per-mode figures at 2.44 GHz from the same run (settled, block decks, extracted core). LOW_GAIN
+figures equal the normal mode's on this netlist (see Mode changes on transistors):
+
+| corner | LNA current, normal / LOW_POWER (mA) | gain, normal / LOW_POWER (dB) | NF, normal / LOW_POWER (dB) | IIP3, normal / LOW_POWER (dBm) |
+|---|---|---|---|---|
+| tt | 6.463 / 3.701 | 25.26 / 23.02 | 3.91 / 4.81 | +1.18 / -1.21 |
+| ss_cold | 4.776 / 2.748 | 24.58 / 22.17 | 3.62 / 4.56 | -1.04 / -3.25 |
+| ss_hot | 6.334 / 3.628 | 24.65 / 22.18 | 5.04 / 6.25 | +0.77 / -1.11 |
+| ff_hot | 8.560 / 4.928 | 25.40 / 23.73 | 3.62 / 4.25 | +2.66 / -0.13 |
+
+The IIP3 is the lower of the two intercepts given by the products at 2.41 and 2.47 GHz, at -20 dBm
+available a tone, the level of the recorded LOW_GAIN figure. It was not repeated at a lower tone level.
+
+After a wake the model settles early at ss_cold and late at the other corners, and misses 5 % at
+ss_cold and ff_hot. It was not improved here. The sequencer's bench takes each corner's error as a
 guard band instead (doc/sequencer.md, The bench around the model).
 
-Row model_agree is judged at tt only. The model's settling is within 16 ns of the transistors' at
-every corner, early at ss_cold and late at the others. Its wake is READY's time at every corner,
+Row model_agree is judged at tt only. The model's wake settling is within 19 ns of the transistors'
+at every corner, early at ss_cold and late at the others. Its wake is READY's time at every corner,
 as the transistors' is, so the settling time carries the agreement.
 
 The first cut of the model took one capacitance for each bias node, the node's capacitance at the
@@ -202,6 +214,11 @@ has come up, and precharges CT a little; the T node's own capacitance; the casco
 VG starts from 0 V in the model, a slow op-amp costs more in the model than in the circuit: with the
 Miller capacitor ten times too large (layout script, development run at tt) the transistors settled
 in 351 ns and the model predicted 528 ns.
+
+After a LOW_POWER change the model keeps the normal mode's loop parameters (crossover, phase
+margin, the replica's slope and the LNA's gm), although the loop runs at the LOW_POWER bias, and it
+leaves out the switch MPs and the LOW_POWER inverters' delay. The settling errors in the table above
+include both.
 
 ## Records on the model (make targets, outside CI)
 
