@@ -224,10 +224,13 @@ include both.
 
 `make model-params` runs the model bench at the four corners and writes `model/params/CORNER.txt`
 (generated files, committed), which the sequencer's bench uses. `MODEL_JOBS=1` runs one corner at a
-time (two simulations in all). The bench writes `settle_err_ns` after the element parameters. The
-model does not read it. The sequencer's bench widens its settling check by it, because the model
-settles early at some corners (ss_cold in the run above), and a margin read from the model alone
-would then be larger than the transistors'.
+time (two simulations in all). The bench writes `settle_err_ns` and `mode_settle_err_ns` after the
+element parameters. The model does not read them. The sequencer's bench widens its settling check
+by the first after a wake and by the second after a mode change, because the model settles early at
+some corners (ss_cold after a wake in the run above), and a margin read from the model alone would
+then be larger than the transistors'. A wake with LOW_POWER held high takes the wake's error, since
+no transistor bench wakes in that mode. `model/params/recorded.txt` is not generated; it holds the
+figures recorded outside CI.
 
 `make model-sweep` wakes the model from settled sleep with EN at every phase of the clock, in
 0.25 ns steps (`model/tb_model_phase.sv`), with each corner's parameters, and writes
