@@ -228,8 +228,8 @@ time (two simulations in all). The bench writes `settle_err_ns` and `mode_settle
 element parameters. The model does not read them. The sequencer's bench widens its settling check
 by the first after a wake and by the second after a mode change, because the model settles early at
 some corners (ss_cold after a wake in the run above), and a margin read from the model alone would
-then be larger than the transistors'. A wake with LOW_POWER held high takes the wake's error, since
-no transistor bench wakes in that mode. `model/params/recorded.txt` is not generated; it holds the
+then be larger than the transistors'. A wake with LOW_POWER held high takes the normal wake's error, because
+the model bench compares the model's wake in the normal mode only. `model/params/recorded.txt` is not generated; it holds the
 figures recorded outside CI.
 
 `make model-sweep` wakes the model from settled sleep with EN at every phase of the clock, in
