@@ -201,9 +201,9 @@ high), `wake_change_lag_max_ns` (READY after EN when a change waited for count 1
 ### Results
 
 Figures of `make -C rtl test` (2026-12-26), the RTL with the model and the committed parameter
-files (`make model-params` on the extracted core, as their first lines say). The bench at the
-commit before the mode pins gave the same four margins with these files. The routed netlist of the
-flow run below passed the same bench inside `flow/run.sh`.
+files (`make model-params` on the extracted core, as their first lines say), with the model's mode
+inputs connected. The routed netlist of the flow run below passed the bench before the model took
+the mode inputs, inside `flow/run.sh`.
 
 | figure | value |
 |--------|-------|
@@ -213,12 +213,18 @@ flow run below passed the same bench inside `flow/run.sh`.
 | READY after a pin change made with READY high | 343.65 ns at most (`change_lag_max_ns`) |
 | READY after EN when a change waited for count 11 | 653.25 ns at most (`wake_change_lag_max_ns`) |
 
-| parameter file | the model's settling error (`settle_err_ns`) | least time from the LNA current entering its 2 % band to READY, less that error |
-|----------------|------|------------------------------------------------------------------|
-| tt | 5.41 ns | 73.79 ns |
-| ss_cold | 18.66 ns | 15.89 ns (`ready_margin_ns`) |
-| ss_hot | 11.28 ns | 29.67 ns |
-| ff_hot | 16.66 ns | 103.04 ns |
+| parameter file | the model's errors, wake / LOW_POWER change (`settle_err_ns`, `mode_settle_err_ns`) | least time from the model settling to READY less that error, after a wake | the same after a mode change |
+|----------------|------|------|------|
+| tt | 5.55 / 4.85 ns | 71.16 ns | 164.85 ns |
+| ss_cold | 18.84 / 3.90 ns | 13.86 ns (`ready_margin_ns`) | 123.95 ns (`mode_margin_ns`) |
+| ss_hot | 11.53 / 6.35 ns | 27.97 ns | 127.85 ns |
+| ff_hot | 16.95 / 3.74 ns | 100.30 ns | 184.51 ns |
+
+The least wake margins are those of wakes with LOW_POWER held high, in which the model settles to
+the LOW_POWER current about 1.4 ns later than to the normal one (READY 32.73 against 34.12 ns after
+the model settled, ss_cold parameters, one wake each way, development run). On this netlist the LOW_GAIN
+switch's time constant is 0 (doc/model.md, Mode changes on transistors), so a LOW_GAIN change alone
+does not unsettle the model, and the mode margins come from the LOW_POWER changes.
 
 The bench takes 328 us of simulated time, about 4.5 minutes of one core on this machine, nearly
 all of it in the four model copies.
