@@ -17,6 +17,7 @@ module skobal_afe_model #(
 
   // units: ns, V, uA, uS, pF, MHz; uA / pF = 1e-3 V/ns
   localparam real DT = 0.05;
+  localparam longint DT_PS = 50;
   localparam real PI = 3.141592653589793;
   localparam real BAND = 0.02;
 
@@ -46,6 +47,7 @@ module skobal_afe_model #(
   // state
   real iref, v_ib, v_nx, v_rt, v_int, v_g, v_ct;
   real x_lg;                              // LOW_GAIN switch, 0 off to 1 on
+  bit idle;                               // every enable low at the last step
   real i_rf, x_rf;                        // current and switch at the last RF update
   logic [1:0] m_rf;
   real t_ref_start;
@@ -159,6 +161,7 @@ module skobal_afe_model #(
     v_g = 0.0;
     v_ct = 0.0;
     x_lg = 0.0;
+    idle = 1'b0;
     i_rf = -1.0;
     x_rf = 0.0;
     m_rf = 2'b00;
@@ -172,10 +175,23 @@ module skobal_afe_model #(
 
   always @(posedge ref_en) t_ref_start <= $realtime;
 
+  // A step with every enable low leaves the model reset, so until one of them changes the steps
+  // are skipped, and the next one is taken on the same 0.05 ns grid as before. Long sleeps then
+  // cost nothing in the sequencer's bench.
   always begin : step
     real s_ib, s_nx, s_rt, q, e, rate, i_rt, ratio, i_target, lg;
     logic [1:0] m_off, m_on;
-    #(DT);
+    longint t_ps;
+    if (idle && ref_en !== 1'b1 && servo_en !== 1'b1 && core_en !== 1'b1) begin
+      x_lg = (low_gain === 1'b1) ? 1.0 : 0.0;
+      @(ref_en or servo_en or core_en);
+      t_ps = longint'($realtime * 1000.0);
+      // never zero: 1 to 50 ps
+      /* verilator lint_off ZERODLY */
+      #((DT_PS - t_ps % DT_PS) * 1e-3);
+      /* verilator lint_on ZERODLY */
+    end else #(DT);
+    idle = ref_en !== 1'b1 && servo_en !== 1'b1 && core_en !== 1'b1;
     ratio = (low_power === 1'b1) ? ratio_lp : 1.0;
     i_target = (low_power === 1'b1) ? i_lp : i0;
     lg = (low_gain === 1'b1) ? 1.0 : 0.0;
