@@ -154,7 +154,8 @@ constant D from a `conb_1` tie cell. It fails on a latch or a flop without reset
 `rtl/tb_skobal_seq.sv` drives the sequencer as the control wrapper does (clk = CLK and EN,
 rst_n = EN and not POR) and feeds its three enables to four copies of the real-number model
 `model/skobal_afe_model.sv`, one for each parameter file in `model/params/` (tt, ss_cold, ss_hot
-and ff_hot). The model has no mode pins yet, so it sees a mode change only through the enables.
+and ff_hot), and its two mode outputs to the model's mode inputs, so that a LOW_POWER change
+moves the model's current and a LOW_GAIN change its switch.
 EN reaches the clock gate and the reset gate 0.05 ns apart, in either order. A second copy of the
 sequencer with unequal counts (ref 1, servo 2, core 4, ready 6, gain 1) runs on the same clock,
 reset and pins, so that a swapped or shared output shows. At gate level the netlist's module is
@@ -186,22 +187,23 @@ Every check adds to `failures`, except the reset check, which has its own count.
 | known answer, wake | READY does not come T - phase + (READY_COUNT + 1) T after the release (phase after the last free clock edge), or one period sooner when a runt edge is taken; after a wake the mode outputs differ from the pins, or a high one did not rise with `ref_en` |
 | known answer, change | with READY high, READY does not fall exactly 3 T - phase after the pins (2 T or 3 T at a clock edge), the mode outputs change at another instant or to other values, or READY does not return exactly READY_COUNT - CORE_COUNT periods (LOW_POWER changed) or GAIN_COUNT periods (LOW_GAIN alone) after its fall; during a wake, READY does not come at the edge that takes the change plus those periods, that edge being the third after the pins or the edge of count 11, whichever is later; a pulse shorter than the count moves READY or the modes |
 | wake-up | READY comes more than 500 ns after the last EN rise or POR release, or after a pin change made with READY high |
-| settling | READY rises while the LNA current of any of the four models is outside its 2 % band, or sooner after the current entered it than that model's own settling error (`settle_err_ns` of its parameter file), or the current leaves the band while READY is high |
+| settling | READY rises while any of the four models is not settled (its LNA current outside its 2 % band in the present mode, or its LOW_GAIN switch outside 2 % of its final state), or sooner after the model settled than that model's own settling error (`settle_err_ns` of its parameter file after a wake, `mode_settle_err_ns` after a mode change taken with `ref_en` high), or a model leaves its settled state while READY is high |
 | reset (`reset_unknowns`) | an output is unknown just after reset |
 
 The bench prints `count_failures` (counts and known answers), `wake_failures`, `settle_failures`
 (ss_cold), `settle_failures_other` (the other three files), `ready_lag_max_ns`,
-`ready_margin_ns` (the least time from the ss_cold current entering its band to READY, less the
-model's settling error at ss_cold), `change_lag_max_ns` (READY after a pin change made with READY
+`ready_margin_ns` (the least time from the ss_cold model settling to READY after a wake, less the
+model's settling error at ss_cold), `mode_margin_ns` (the same after a mode change, less the model's
+error after a LOW_POWER change), `change_lag_max_ns` (READY after a pin change made with READY
 high), `wake_change_lag_max_ns` (READY after EN when a change waited for count 11),
 `failures` and `reset_unknowns`.
 
 ### Results
 
 Figures of `make -C rtl test` (2026-12-26), the RTL with the model and the committed parameter
-files (`make model-params` on the extracted core, as their first lines say). The bench at the
-commit before the mode pins gave the same four margins with these files. The routed netlist of the
-flow run below passed the same bench inside `flow/run.sh`.
+files (`make model-params` on the extracted core, as their first lines say), with the model's mode
+inputs connected. The routed netlist of the flow run below passed the bench before the model took
+the mode inputs, inside `flow/run.sh`.
 
 | figure | value |
 |--------|-------|
@@ -211,12 +213,18 @@ flow run below passed the same bench inside `flow/run.sh`.
 | READY after a pin change made with READY high | 343.65 ns at most (`change_lag_max_ns`) |
 | READY after EN when a change waited for count 11 | 653.25 ns at most (`wake_change_lag_max_ns`) |
 
-| parameter file | the model's settling error (`settle_err_ns`) | least time from the LNA current entering its 2 % band to READY, less that error |
-|----------------|------|------------------------------------------------------------------|
-| tt | 5.41 ns | 73.79 ns |
-| ss_cold | 18.66 ns | 15.89 ns (`ready_margin_ns`) |
-| ss_hot | 11.28 ns | 29.67 ns |
-| ff_hot | 16.66 ns | 103.04 ns |
+| parameter file | the model's errors, wake / LOW_POWER change (`settle_err_ns`, `mode_settle_err_ns`) | least time from the model settling to READY less that error, after a wake | the same after a mode change |
+|----------------|------|------|------|
+| tt | 5.55 / 4.85 ns | 71.16 ns | 164.85 ns |
+| ss_cold | 18.84 / 3.90 ns | 13.86 ns (`ready_margin_ns`) | 123.95 ns (`mode_margin_ns`) |
+| ss_hot | 11.53 / 6.35 ns | 27.97 ns | 127.85 ns |
+| ff_hot | 16.95 / 3.74 ns | 100.30 ns | 184.51 ns |
+
+The least wake margins are those of wakes with LOW_POWER held high, in which the model settles to
+the LOW_POWER current about 1.4 ns later than to the normal one (READY 32.73 against 34.12 ns after
+the model settled, ss_cold parameters, one wake each way, development run). On this netlist the LOW_GAIN
+switch's time constant is 0 (doc/model.md, Mode changes on transistors), so a LOW_GAIN change alone
+does not unsettle the model, and the mode margins come from the LOW_POWER changes.
 
 The bench takes 328 us of simulated time, about 4.5 minutes of one core on this machine, nearly
 all of it in the four model copies.
