@@ -35,22 +35,6 @@ def post_phase(d):
     _say("amp_imb_db", amp)
 
 
-def post_step(d):
-    names = ["v(rfin)", "v(outp)", "v(outn)"]
-    f, a = read_columns(os.path.join(d, "step_normal.txt"), names, complex_=True)
-    g, b = read_columns(os.path.join(d, "step_low_gain.txt"), names, complex_=True)
-    normal = rf.gain_db(at(f, a["v(outp)"], F0), at(f, a["v(outn)"], F0))
-    vp, vn = at(g, b["v(outp)"], F0), at(g, b["v(outn)"], F0)
-    low = rf.gain_db(vp, vn)
-    ph, amp = rf.imbalance(vp, vn)
-    _say("gain_db", normal)
-    _say("lg_gain_db", low)
-    _say("step_db", normal - low)
-    _say("lg_s11_db", rf.worst_s11_db(g, b["v(rfin)"], *BAND))
-    _say("lg_phase_imb_deg", ph)
-    _say("lg_amp_imb_db", amp)
-
-
 def post_rf(d):
     post_phase(d)
     fw, w = read_columns(os.path.join(d, "rf_wide.txt"), ["v(outp)", "v(outn)"], complex_=True)
@@ -205,8 +189,6 @@ def main(argv=None):
             post_rf(d)
         elif bench == "phase":
             post_phase(d)
-        elif bench == "step":
-            post_step(d)
         elif bench == "stability":
             post_stability(d)
         elif bench == "p1db":

@@ -157,23 +157,6 @@ def test_post_phase_reads_the_band_alone(tmp_path, capsys):
     assert "meas.post phase" in capsys.readouterr().err
 
 
-def test_post_step_is_normal_less_low_gain(tmp_path, capsys):
-    band = np.linspace(2.40e9, 2.48e9, 9)
-    one = np.ones(9, dtype=complex)
-    _write_ac(tmp_path / "step_normal.txt", band, {"v(rfin)": one, "v(outp)": 5 * one, "v(outn)": -5 * one})
-    _write_ac(tmp_path / "step_low_gain.txt", band,
-              {"v(rfin)": one, "v(outp)": 0.5 * one, "v(outn)": -0.25 * one})
-    assert post.main(["step", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    assert "gain_db = 20" in out                     # 10 V differential from 1 V available
-    assert "lg_gain_db = -2.49" in out               # 0.75 V
-    assert "step_db = 22.49" in out                  # normal less low gain, not the reverse
-    assert "lg_amp_imb_db = 6.02" in out
-    (tmp_path / "step_low_gain.txt").unlink()
-    assert post.main(["step", str(tmp_path)]) == 1
-    assert "cannot read" in capsys.readouterr().err
-
-
 # compression
 def _compressing(p_in, g0=25.0, p_sat=-5.0):
     """A limiter's gain, 10 log10 of 1 / (1 + (P / Psat)**2): 1 dB down at Psat + 5 log10(10**0.1 - 1)."""
