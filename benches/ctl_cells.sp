@@ -32,6 +32,8 @@ Cready ready 0 20f
 Clg low_gain_en 0 20f
 Clp low_power_en 0 20f
 
+* KLU for the kit cells: at tt the same times 1.35 times faster
+.option klu
 .tran 20p 600n 0 50p
 
 * EN to each enable

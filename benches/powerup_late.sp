@@ -34,7 +34,8 @@ Crdyb ready_b 0 20f
 * The default reltol of 1e-3 in place of the project's 1e-4: this run only times READY against the
 * LNA current, and both gave the same margin (powerup_late at ff_hot on the extracted core, 145.43
 * against 145.45 ns) with this one 2.6 times faster.
-.option reltol=1e-3
+* KLU for the sequencer's kit cells: at tt the same margin (87.983 ns) 1.7 times faster.
+.option reltol=1e-3 klu
 
 .control
 set wr_singlescale
