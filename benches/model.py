@@ -25,7 +25,6 @@ RUNS = [("model_core", "model_core", 0, 0), ("whole", "whole", 0, 0), ("mode_cha
 RUNS += [(f"{deck}_{tag}", deck, *pins) for tag, pins in model.MODES.items() for deck in ("rf", "noise")]
 POSTED = {"mode_change", "whole", "two_tone", "loop", "servo_dc", "rf", "noise"}
 MODE_LINE = ".param low_gain = 0 low_power = 0"
-RECORDED = os.path.join(ROOT, "model", "params", "recorded.txt")
 JOBS = 2
 
 
@@ -141,7 +140,6 @@ def main():
 
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     p = model.params(top)
-    p["iip3_lg_dbm"] = model.recorded(RECORDED, "iip3_lg_dbm", corner)
     params = os.path.join(top, "params.txt")
     model.write_params(p, params, f"benches/model.py at corner {corner}")
     mod = run_model(top, params)

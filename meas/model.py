@@ -24,7 +24,7 @@ PARAM_ORDER = [
     "tau_ct_ns", "v_ct", "i_lna_ma", "gm_lna_ms",
     "gain_db", "nf_db",
     "i_lna_lp_ma", "gain_lp_db", "nf_lp_db", "gain_lg_db", "nf_lg_db", "gain_lglp_db", "nf_lglp_db",
-    "iip3_dbm", "iip3_lp_dbm", "iip3_lg_dbm", "tau_lg_ns",
+    "iip3_dbm", "iip3_lp_dbm", "iip3_lg_step_db", "tau_lg_ns",
 ]
 # the rf and noise decks' runs in each mode other than the normal one: suffix, (low_gain, low_power)
 MODES = {"lp": (0, 1), "lg": (1, 0), "lglp": (1, 1)}
@@ -147,6 +147,7 @@ def params(d):
         p["iip3_dbm"] = printed(f.read(), ["iip3_dbm"])["iip3_dbm"]
     with open(os.path.join(d, "two_tone_lp", "post.log")) as f:
         p["iip3_lp_dbm"] = printed(f.read(), ["iip3_dbm"])["iip3_dbm"]
+    p["iip3_lg_step_db"] = lg_iip3_step_db(p)
     with open(os.path.join(d, "mode_change", "post.log")) as f:
         p["tau_lg_ns"] = switch_lag_ns(printed(f.read(), ["t_settle_lg_ns"])["t_settle_lg_ns"])
     return p
@@ -159,21 +160,14 @@ def switch_lag_ns(t_settle_ns):
     return t_settle_ns / math.log(1 / BAND)
 
 
-def recorded(path, name, corner):
-    """A figure recorded outside CI, a 'NAME CORNER = VALUE' line of path, or NAME's 'other'
-    line for a corner without a run of its own."""
-    with open(path) as f:
-        text = f.read()
-    for key in (corner, "other"):
-        hits = re.findall(rf"^{re.escape(name)} {re.escape(key)} = (\S+)\s*$", text, re.M)
-        if len(hits) > 1:
-            raise MeasurementError(f"{path}: {name} {key} is recorded {len(hits)} times")
-        if hits:
-            try:
-                return float(hits[0])
-            except ValueError:
-                raise MeasurementError(f"{path}: {name} {key}: '{hits[0]}' is not a number") from None
-    raise MeasurementError(f"{path}: no {name} for corner {corner}")
+def lg_iip3_step_db(p, tol_db=0.1):
+    """LOW_GAIN's shift of the IIP3: none while the rf runs show LOW_GAIN leaving the gain within
+    tol_db in both power modes (the core has no gain step); a step would need a two-tone run."""
+    for off, on in (("gain_db", "gain_lg_db"), ("gain_lp_db", "gain_lglp_db")):
+        if abs(p[on] - p[off]) > tol_db:
+            raise MeasurementError(f"LOW_GAIN moves the gain by {p[off] - p[on]:.2f} dB ({off} against {on}): "
+                                   "its IIP3 needs a two-tone run in LOW_GAIN")
+    return 0.0
 
 
 def write_params(p, path, generator, settle_err_ns=None, mode_err_ns=None):

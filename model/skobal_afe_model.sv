@@ -36,7 +36,7 @@ module skobal_afe_model #(
   // per mode, indexed {low_gain, low_power}
   real i_lp;                              // LNA current in LOW_POWER
   real gain_mode[4], nf_mode[4];          // at 2.44 GHz, settled
-  real iip3_normal, iip3_lp, iip3_lg;     // LOW_GAIN's is recorded, either power mode
+  real iip3_normal, iip3_lp, iip3_lg_step;  // LOW_GAIN's shift, either power mode
   real tau_lg;                            // LOW_GAIN switch
 
   // derived
@@ -117,7 +117,7 @@ module skobal_afe_model #(
       else if (name == "nf_lglp_db") nf_mode[3] = value;
       else if (name == "iip3_dbm") iip3_normal = value;
       else if (name == "iip3_lp_dbm") iip3_lp = value;
-      else if (name == "iip3_lg_dbm") iip3_lg = value;
+      else if (name == "iip3_lg_step_db") iip3_lg_step = value;
       else if (name == "tau_lg_ns") tau_lg = value;
       else seen--;
     end
@@ -249,7 +249,7 @@ module skobal_afe_model #(
       i_rf = i_lna_ma;
       x_rf = x_lg;
       m_rf = m_off;
-      iip3_dbm = (1.0 - x_lg) * ((low_power === 1'b1) ? iip3_lp : iip3_normal) + x_lg * iip3_lg;
+      iip3_dbm = ((low_power === 1'b1) ? iip3_lp : iip3_normal) + x_lg * iip3_lg_step;
       if (i_lna_ma > 1e-6 * i0) begin
         // the switch blends the two gain modes; gm follows the square root of the current
         gain_db = (1.0 - x_lg) * gain_mode[m_off] + x_lg * gain_mode[m_on] + 10.0 * $log10(i_lna_ma / i_target);

@@ -172,16 +172,12 @@ def test_switch_lag_of_a_known_settling():
         model.switch_lag_ns(-1.0)
 
 
-def test_recorded_figures(tmp_path):
-    path = tmp_path / "recorded.txt"
-    path.write_text("# a comment\niip3_lg_dbm tt = 9.75\niip3_lg_dbm other = 9.68\n")
-    assert model.recorded(str(path), "iip3_lg_dbm", "tt") == 9.75
-    assert model.recorded(str(path), "iip3_lg_dbm", "ff_hot") == 9.68
+def test_lg_iip3_step_only_without_a_gain_step():
+    p = {"gain_db": 25.26, "gain_lg_db": 25.25, "gain_lp_db": 23.02, "gain_lglp_db": 23.02}
+    assert model.lg_iip3_step_db(p) == 0.0
+    for key in ("gain_lg_db", "gain_lglp_db"):
+        stepped = dict(p, **{key: p[key] - 15.0})
+        with pytest.raises(MeasurementError, match="two-tone"):
+            model.lg_iip3_step_db(stepped)
     with pytest.raises(MeasurementError):
-        model.recorded(str(path), "tau_lg_ns", "tt")
-    path.write_text("iip3_lg_dbm tt = 9.75\niip3_lg_dbm tt = 9.7\n")
-    with pytest.raises(MeasurementError):
-        model.recorded(str(path), "iip3_lg_dbm", "tt")
-    path.write_text("iip3_lg_dbm tt = high\n")
-    with pytest.raises(MeasurementError):
-        model.recorded(str(path), "iip3_lg_dbm", "tt")
+        model.lg_iip3_step_db(dict(p, gain_lg_db=p["gain_lg_db"] + 0.5))

@@ -45,7 +45,7 @@ Units are ns, V, uA, uS, pF and MHz. `share(v, V, Vov) = ((v - V + Vov) / Vov)^2
 | LNA | I = I0 share(CT, CT0, 2 I0 / gm) while `core_en` is high; its final value I_m is I0, or I_lp in LOW_POWER |
 | LOW_GAIN switch | tau_lg dx/dt = LG - x, x from 0 (off) to 1 (on); x = LG when tau_lg = 0 |
 | gain, noise | gain = (1 - x) G(0, LP) + x G(1, LP) + 10 log(I / I_m) (gm follows the root of the current); F_m from NF = (1 - x) NF(0, LP) + x NF(1, LP) in dB, then F = 1 + (F_m - 1) sqrt(I_m / I) |
-| IIP3 | (1 - x) IIP3(LP) + x IIP3_lg, in dBm |
+| IIP3 | IIP3(LP) + x dIIP3_lg, in dBm |
 
 G(LG, LP) and NF(LG, LP) are the settled figures of each of the four modes. A LOW_POWER change is
 thus a step of the replica's source current that the servo settles with the wake's equations and
@@ -76,14 +76,13 @@ signoff's header and netlist (the extracted core), and writes `params.txt` in it
 | `gain_lp_db`, `nf_lp_db`, `gain_lg_db`, `nf_lg_db`, `gain_lglp_db`, `nf_lglp_db` | the same in LOW_POWER, LOW_GAIN and both | rf and noise with `.param low_gain`, `low_power` set (runs rf_lp, noise_lp and so on) |
 | `i_lna_lp_ma` | the LNA current in LOW_POWER | rf_lp (.op) |
 | `iip3_dbm`, `iip3_lp_dbm` | input IIP3, the lower of the two third-order products, normal mode and LOW_POWER | two_tone, two_tone_lp (2.43 and 2.45 GHz at -20 dBm available a tone, 100 ns after 20 ns) |
-| `iip3_lg_dbm` | input IIP3 in LOW_GAIN, either power mode | recorded, `model/params/recorded.txt` |
+| `iip3_lg_step_db` | LOW_GAIN's shift of the IIP3, either power mode | rf in each mode: 0 while LOW_GAIN leaves the gain within 0.1 dB, as it does on the core without a gain step; otherwise the bench stops |
 | `tau_lg_ns` | the LOW_GAIN switch's time constant, the LNA current's settling after LOW_GAIN rises divided by ln 50 | mode_change |
 
 The decks of the other modes are the normal mode's with their `.param low_gain = 0 low_power = 0`
-line rewritten, so a deck without that line cannot run in another mode. The LOW_GAIN IIP3 is a
-figure recorded from a two-tone run outside CI, not a run of the bench. `model/params/recorded.txt`
-holds it: a two-tone deck at -20 dBm available a tone on the schematic with the LOW_GAIN devices
-gave +9.75 dBm at tt and +9.68 dBm at ss_cold. The corners without a run take the lower figure.
+line rewritten, so a deck without that line cannot run in another mode. The core has no gain step
+(doc/core.md), so LOW_GAIN moves no RF figure; a core with one needs a two-tone run in LOW_GAIN for
+`iip3_lg_step_db`, and the bench stops rather than take 0 for it.
 
 The sequencer's counts are not parameters: the model bench runs `rtl/skobal_seq.sv` itself.
 
@@ -192,7 +191,7 @@ figures equal the normal mode's on this netlist (see Mode changes on transistors
 | ff_hot | 8.560 / 4.928 | 25.40 / 23.73 | 3.62 / 4.25 | +2.66 / -0.13 |
 
 The IIP3 is the lower of the two intercepts given by the products at 2.41 and 2.47 GHz, at -20 dBm
-available a tone, the level of the recorded LOW_GAIN figure. It was not repeated at a lower tone level.
+available a tone. It was not repeated at a lower tone level.
 
 After a wake the model settles early at ss_cold and late at the other corners, and misses 5 % at
 ss_cold and ff_hot. It was not improved here. The sequencer's bench takes each corner's error as a
@@ -229,8 +228,7 @@ element parameters. The model does not read them. The sequencer's bench widens i
 by the first after a wake and by the second after a mode change, because the model settles early at
 some corners (ss_cold after a wake in the run above), and a margin read from the model alone would
 then be larger than the transistors'. A wake with LOW_POWER held high takes the normal wake's error, because
-the model bench compares the model's wake in the normal mode only. `model/params/recorded.txt` is not generated; it holds the
-figures recorded outside CI.
+the model bench compares the model's wake in the normal mode only.
 
 `make model-sweep` wakes the model from settled sleep with EN at every phase of the clock, in
 0.25 ns steps (`model/tb_model_phase.sv`), with each corner's parameters, and writes
