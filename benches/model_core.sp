@@ -105,7 +105,7 @@ alter vnxc acmag=1
 ac lin 1 1e7 1e7
 wrdata model_ac_off_nx.txt i(vnxc)
 
-tran 0.05n 800n
+tran 0.05n 300n
 wrdata model_slew.txt v(vgb)
 .endc
 .end
