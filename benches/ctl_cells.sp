@@ -34,7 +34,8 @@ Clp low_power_en 0 20f
 
 * KLU for the kit cells: at tt the same times 1.35 times faster
 .option klu
-.tran 20p 600n 0 50p
+* a 200 ps step limit gave the counts and READY of a 50 ps one within 0.01 ns at tt
+.tran 20p 600n 0 200p
 
 * EN to each enable
 .meas tran t_ref_s TRIG v(en) VAL={vdd/2} RISE=1 TARG v(ref_en) VAL={vdd/2} RISE=1

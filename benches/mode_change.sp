@@ -39,6 +39,10 @@ Clp outp 0 200f
 Cln outn 0 200f
 Crdy ready 0 20f
 
+* The default reltol of 1e-3 in place of the project's 1e-4: READY and settling after each change
+* within 0.12 ns at ss_cold.
+.option reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -58,7 +58,8 @@ foreach pass 1 2
     let trip_hi = 0
     let tpor = 0
   else
-    tran 10n 2.3m 0 50n uic
+    * a 200 ns step limit on the 1 ms ramps gave the trip points of a 50 ns one to 0.1 mV
+    tran 10n 2.3m 0 200n uic
     let tstop = 2.3e-3
     let tquiet = 2.2e-3
     let ok = tran1.ok

@@ -16,8 +16,8 @@ module skobal_afe_model #(
 );
 
   // units: ns, V, uA, uS, pF, MHz; uA / pF = 1e-3 V/ns
-  localparam real DT = 0.05;
-  localparam longint DT_PS = 50;
+  localparam real DT = 0.1;
+  localparam longint DT_PS = 100;
   localparam real PI = 3.141592653589793;
   localparam real BAND = 0.02;
 
@@ -176,7 +176,7 @@ module skobal_afe_model #(
   always @(posedge ref_en) t_ref_start <= $realtime;
 
   // A step with every enable low leaves the model reset, so until one of them changes the steps
-  // are skipped, and the next one is taken on the same 0.05 ns grid as before. Long sleeps then
+  // are skipped, and the next one is taken on the same 0.1 ns grid as before. Long sleeps then
   // cost nothing in the sequencer's bench.
   always begin : step
     real s_ib, s_nx, s_rt, q, e, rate, i_rt, ratio, i_target, lg;
@@ -186,7 +186,7 @@ module skobal_afe_model #(
       x_lg = (low_gain === 1'b1) ? 1.0 : 0.0;
       @(ref_en or servo_en or core_en);
       t_ps = longint'($realtime * 1000.0);
-      // never zero: 1 to 50 ps
+      // never zero: 1 to 100 ps
       /* verilator lint_off ZERODLY */
       #((DT_PS - t_ps % DT_PS) * 1e-3);
       /* verilator lint_on ZERODLY */

@@ -143,7 +143,7 @@ not met yet is listed in signoff/pending, which CI prints.
 On a fresh machine, from the repository's root:
 
     make main     # set-up, build from source, every bench at the typical corner side by side, then the results table
-    make test     # set-up, build, the project's tests, then `signoff run` whole on every configuration
+    make test     # set-up, build, the Python tests, then `signoff run` whole on every configuration
 
 `make main` runs every bench of signoff/skobal.toml at tt without mismatch samples and prints the rows
 judged there (the mismatch rows are left out); the sign-off at every corner is `make test`. `make test` is what CI runs (.ci/run, which also installs make, patch

@@ -251,9 +251,8 @@ The three detectors draw 61 uA together while they watch their supplies at 1.40 
 Six copies: all three supplies together (1 us and 1 ms ramps), VDDD first (1 us; 1 ms), VDDA and
 VDDRF first (1 ms), VDDRF last (1 ms after 1 us ramps); every node at 0 V at the start. The 1 us case
 with all supplies together is judged on its own 40 us transient with a 2 ns step, the rest on a
-2.3 ms transient with a 50 ns step. Rows: por_ok (1), por_trip (at least 1.45 V), por_trip_hi (at most
-1.6 V), por_current (at most 0.1 uA, ff_hot). About 3 minutes a corner. Run:
-`signoff sim signoff/skobal.toml por --samples 0` on 2026-12-25.
+2.3 ms transient with a 200 ns step limit. Rows: por_ok (1), por_trip (at least 1.45 V), por_trip_hi
+(at most 1.6 V), por_current (at most 0.1 uA, ff_hot).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -265,10 +264,11 @@ with all supplies together is judged on its own 40 us transient with a 2 ns step
 
 A negative t_por_us is a release before the 1 us ramp has ended (the supply already past the trip).
 The por bench drives ideal ramps through 10 ohm. Inside the whole chip, with the comparator as
-above, the powerup bench gave READY margins of 97.5, 45.1, 69.4 and 137.6 ns (tt, ss_cold, ss_hot,
-ff_hot; row powerup_ready), the whole bench woke in 389.3 to 389.6 ns at the four corners, and the
-sleep bench read 0.346 uA at ff_hot (`signoff sim signoff/skobal.toml BENCH --samples 0` on
-2026-12-25, schematic).
+above, the whole bench woke in 389.3 to 389.6 ns at the four corners and the sleep bench read
+0.346 uA at ff_hot (`signoff sim signoff/skobal.toml BENCH --samples 0` on 2026-12-25, schematic).
+The powerup benches ramp all supplies together over 5 us, or VDDD over 1 to 3 us and then VDDA and
+VDDRF over 4 to 6 us, with EN high; their READY margins (rows powerup_ready and powerup_ready_late)
+are in doc/results.md.
 
 ## Mismatch
 

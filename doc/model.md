@@ -19,10 +19,11 @@ transistor runs of the whole circuit.
 
 The model reads its parameters at time 0 from a text file of `name = value` lines, given as the
 parameter `PARAMS` or the plusarg `+model_params=FILE`. A missing file, a missing parameter or an
-unparsed line stops it with `$fatal`. It steps its equations every 0.05 ns: the bias nodes, VRT and
+unparsed line stops it with `$fatal`. It steps its equations every 0.1 ns: the bias nodes, VRT and
 the op-amp by forward Euler, the step being under a tenth of the fastest of their time constants at
 any corner (VRT, about 2.5 ns), and the three lags (the loop's second pole, the centre tap and the
-LOW_GAIN switch) exactly. The RF outputs are recomputed only when the current has moved by more than
+LOW_GAIN switch) exactly. A 0.05 ns step moved the sequencer's bench's least READY margin by 0.05 ns
+and doubled its run time (development runs of the bench, both steps). The RF outputs are recomputed only when the current has moved by more than
 1 ppm of its final value or the switch or mode has changed, because their logarithms are most of a
 step's cost in the sequencer's bench.
 
@@ -113,7 +114,7 @@ pins, and the bench reads its changes with the same code as that bench (`meas.mo
 Both errors are written after the parameters (`settle_err_ns`, `mode_settle_err_ns`), where the
 sequencer's bench reads them.
 
-The bench runs two simulations at a time, each on one ngspice thread, model_core first because it
+The bench runs four simulations at a time, each on one ngspice thread, model_core first because it
 is the longest. In the `make model-params` run below (two corners at a time on a shared machine)
 model_core took 422 s at tt, a corner about 9 minutes, and the four corners 18 minutes.
 
@@ -223,7 +224,7 @@ include both.
 
 `make model-params` runs the model bench at the four corners and writes `model/params/CORNER.txt`
 (generated files, committed), which the sequencer's bench uses. `MODEL_JOBS=1` runs one corner at a
-time (two simulations in all). The bench writes `settle_err_ns` and `mode_settle_err_ns` after the
+time (four simulations in all). The bench writes `settle_err_ns` and `mode_settle_err_ns` after the
 element parameters. The model does not read them. The sequencer's bench widens its settling check
 by the first after a wake and by the second after a mode change, because the model settles early at
 some corners (ss_cold after a wake in the run above), and a margin read from the model alone would

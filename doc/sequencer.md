@@ -226,8 +226,8 @@ the model settled, ss_cold parameters, one wake each way, development run). On t
 switch's time constant is 0 (doc/model.md, Mode changes on transistors), so a LOW_GAIN change alone
 does not unsettle the model, and the mode margins come from the LOW_POWER changes.
 
-The bench takes 328 us of simulated time, about 4.5 minutes of one core on this machine, nearly
-all of it in the four model copies.
+The bench takes 328 us of simulated time, about 3 minutes of one core on this machine (a
+development run beside other simulations), nearly all of it in the four model copies.
 
 With the earlier parameter files of the extracted core, which carried no error, the ss_cold margin
 read 33.80 ns while the whole bench on transistors gave 19.2 ns, because the model settled 15.1 ns
