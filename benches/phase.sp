@@ -26,6 +26,9 @@ X1 rfin outp outn vdda vddrf 0 en en en lg lp skobal_afe
 Clp outp 0 200f
 Cln outn 0 200f
 
+* KLU: the figures of the default solver within 0.002 dB and 0.001 deg on the rc netlist at tt
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

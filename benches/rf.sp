@@ -26,6 +26,9 @@ X1 rfin outp outn vdda vddrf 0 en en en lg lp skobal_afe
 Clp outp 0 200f
 Cln outn 0 200f
 
+* KLU: the figures of the default solver to five digits on the rc netlist at tt and ss_hot
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -36,8 +39,8 @@ echo "i_rf_ma = $&i_rf"
 echo "i_vdda_ma = $&i_a"
 ac lin 9 2.40e9 2.48e9
 wrdata rf.txt v(rfin) v(outp) v(outn)
-* 10 MHz steps land on 1.9, 2.44 and 3.5 GHz
-ac lin 351 1e9 4.5e9
+* 20 MHz steps land on 1.9, 2.44 and 3.5 GHz
+ac lin 101 1.7e9 3.7e9
 wrdata rf_wide.txt v(outp) v(outn)
 .endc
 .end

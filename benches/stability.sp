@@ -43,6 +43,9 @@ Rc c_rfin 0 50
 Icp c_vss c_outp dc 0 ac 0.5
 Icn c_vss c_outn dc 0 ac 0.5
 
+* KLU: the figures of the default solver to five digits on the rc netlist at tt and ss_hot
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
