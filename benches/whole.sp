@@ -46,7 +46,8 @@ Crdy ready 0 20f
 
 * The default reltol of 1e-3 in place of the project's 1e-4: wake, settling and READY margin within
 * 0.15 ns at tt and ss_cold in either mode, the tone's gain 0.06 to 0.26 dB lower, 1.7 times faster.
-.option reltol=1e-3
+* KLU: the same figures at ss_cold, about 15% faster.
+.option reltol=1e-3 klu
 
 .control
 set wr_singlescale
