@@ -37,7 +37,8 @@ Cln outn 0 200f
 Crdy ready 0 20f
 
 * The default gmin of 1e-12 S across every junction draws more than the cells leak, so it is lowered.
-.option gmin=1e-15
+* KLU: the same current at ff_hot, about 15% faster.
+.option gmin=1e-15 klu
 
 .control
 set wr_singlescale
