@@ -40,7 +40,8 @@ Crdya ready_a 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(ready_a) i(vddrf_a)
-tran 0.2n 7u 0 2n
+* a 5 ns step limit gave the margins of a 2 ns one within 0.15 ns at tt and ss_cold
+tran 0.2n 7u 0 5n
 let i_lna = -i(vddrf_a)
 let ready = v(ready_a)
 wrdata powerup_a.txt ready i_lna

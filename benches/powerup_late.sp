@@ -40,7 +40,8 @@ Crdyb ready_b 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(ready_b) i(vddrf_b)
-tran 0.2n 8u 0 2n
+* a 5 ns step limit gave the margins of a 2 ns one within 0.15 ns at tt and ss_cold
+tran 0.2n 8u 0 5n
 let i_lna = -i(vddrf_b)
 let ready = v(ready_b)
 wrdata powerup_b.txt ready i_lna
