@@ -11,8 +11,8 @@ XM3 OUTP VCAS D1 VSS sky130_fd_pr__nfet_01v8 W=240 L=0.25 nf=48 ad=34.8 as=36.25
 XM4 OUTN VCAS D2 VSS sky130_fd_pr__nfet_01v8 W=240 L=0.25 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ long L for sleep leakage
 
 * output tanks
-XCt1 OUTP VDDRF sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5 $ centres the tank at 2.44 GHz
-XCt2 OUTN VDDRF sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5
+XCt1 OUTP VDDRF sky130_fd_pr__cap_mim_m3_1 W=13.7 L=13.7 $ centres the tank at 2.44 GHz with the output shunt's off load
+XCt2 OUTN VDDRF sky130_fd_pr__cap_mim_m3_1 W=13.7 L=13.7
 
 * tank de-q and common-mode degeneration
 XRq1 VDDRF OUTP VSS sky130_fd_pr__res_high_po_5p73 L=8 $ tank Q near 4
@@ -34,6 +34,45 @@ XCcas2 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=20
 XCcas3 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=20
 XCcas4 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=20
 
+* low-gain gate shunt
+* A native device because INP and INN sit at about 1.0 V: with its gate at VDDA a low-Vt switch
+* has under 0.1 V of overdrive at tt and none at ss_cold. Each femtofarad on the gates costs about
+* 0.002 dB of normal-mode noise figure at ss_hot, so the switch is as small as the step allows.
+XRgs1 INP GP sky130_fd_pr__res_generic_po W=2 L=2.2 $ about 55 ohm, takes half the swing off the switch for IIP3
+XRgs2 INN GN sky130_fd_pr__res_generic_po W=2 L=2.2
+XMgs GP LOW_GAIN_ENBB GN VSS sky130_fd_pr__nfet_03v3_nvt W=22 L=0.5 nf=5 ad=3.828 as=3.828 pd=28.14 ps=28.14 $ 110 to 190 ohm on, odd nf for equal sides
+
+* low-gain source capacitor
+* About 1.2 pF across SP and SN resonates with the degeneration coil near 2.9 GHz, which raises
+* the input's real part so that the gate shunt keeps S11. Load on SP costs about a thirtieth of
+* the same load on the gates, so this switch can be wide.
+XCss1 SP SCP sky130_fd_pr__cap_mim_m3_1 W=34 L=34 $ top plate on SP, bottom plate behind the switch
+XCss2 SN SCN sky130_fd_pr__cap_mim_m3_1 W=34 L=34
+XMss SCP LOW_GAIN_ENBB SCN VSS sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ 6 to 9 ohm, the resonance's Q sets the step
+XMscp SCP LOW_GAIN_ENBB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the switch's source at VSS
+XMscn SCN LOW_GAIN_ENBB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* low-gain output shunt
+* One shunt to VSS on each side, not one across the outputs: a differential shunt left the
+* common mode at full gain and tripled the phase imbalance. Steering devices on D1 and D2 cost
+* 0.023 dB of noise figure at ss_hot for each 1.7 dB of step, where the outputs cost none.
+XCos1 OUTP OCP sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 36 ohm at 2.44 GHz, keeps the shunt mostly resistive
+XCos2 OUTN OCN sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XRos1 OCP ORP sky130_fd_pr__res_generic_po W=2 L=4 $ about 100 ohm, linear part of the shunt
+XRos2 OCN ORN sky130_fd_pr__res_generic_po W=2 L=4
+XMos1 ORP LOW_GAIN_ENBB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 31 to 47 ohm on
+XMos2 ORN LOW_GAIN_ENBB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* estimated wiring of the gain step
+* The network is not drawn yet. These stand for its straps on the gates and for the MIM bottom
+* plates to substrate, about 0.025 fF/um2.
+Cwgp INP VSS 3f
+Cwgn INN VSS 3f
+Cwsp SCP VSS 34f
+Cwsn SCN VSS 34f
+Cwop OCP VSS 27.5f
+Cwon OCN VSS 27.5f
+
 * enable inverters
 XMia CORE_ENB CORE_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMib CORE_ENB CORE_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,6 +82,10 @@ XMie LOW_POWER_ENB LOW_POWER_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0
 XMif LOW_POWER_ENB LOW_POWER_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for sleep leakage
 XMig LOW_POWER_ENBB LOW_POWER_ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second stage drives MPs
 XMih LOW_POWER_ENBB LOW_POWER_ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for sleep leakage
+XMij LOW_GAIN_ENB LOW_GAIN_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long L for sleep leakage
+XMik LOW_GAIN_ENB LOW_GAIN_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for sleep leakage
+XMil LOW_GAIN_ENBB LOW_GAIN_ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage drives every switch of the gain step
+XMim LOW_GAIN_ENBB LOW_GAIN_ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L for sleep leakage
 
 * bias mirror
 XMP0 IREF IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt for the reference's headroom at 1.62 V
