@@ -63,16 +63,6 @@ XRos2 OCN ORN sky130_fd_pr__res_generic_po W=2 L=4
 XMos1 ORP LOW_GAIN_ENBB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 31 to 47 ohm on
 XMos2 ORN LOW_GAIN_ENBB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* estimated wiring of the gain step
-* The network is not drawn yet. These stand for its straps on the gates and for the MIM bottom
-* plates to substrate, about 0.025 fF/um2.
-Cwgp INP VSS 3f
-Cwgn INN VSS 3f
-Cwsp SCP VSS 34f
-Cwsn SCN VSS 34f
-Cwop OCP VSS 27.5f
-Cwon OCN VSS 27.5f
-
 * enable inverters
 XMia CORE_ENB CORE_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMib CORE_ENB CORE_EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -104,7 +104,7 @@ proc unit {device w l nf} {
     set params [list w $w l $l nf $nf guard 0 topc 1 botc $botc]
     set finish [expr {$botc && [string match n* $device] ? [list gate_bars $device $params] : ""}]
     set bbox [generate $cell sky130_fd_pr__$device $params $finish]
-    set contact [expr {[string match p* $device] ? "pdiffc" : "ndiffc"}]
+    set contact [expr {[string match p* $device] ? "pdiffc" : [string match *03v3* $device] ? "mvndiffc" : "ndiffc"}]
     set strips {}
     foreach r [lsort -real -index 0 [mag_rects $cell $contact]] {
         lappend strips [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
@@ -133,7 +133,7 @@ proc reach {y x} {
 }
 
 # RF nets get a strap for each cluster of vias and two-cut vias, to keep their resistance low
-set rf_nets {INP INN SP SN D1 D2 OUTP OUTN}
+set rf_nets {INP INN SP SN D1 D2 OUTP OUTN GP GN SCP SCN OCP OCN ORP ORN}
 
 proc clusters {xs} {
     set groups {}
@@ -189,7 +189,7 @@ proc finish_group {name pins rails row {slot 0} {strapped {}} {local {}}} {
             set x [strap_x $row $i]
 
             # a unit's own rail keeps its strap inside its strips, clear of the next unit's rail
-            if {$unit_rail && ($x < $lo + 0.2 || $x > $hi - 0.2)} { continue }
+            if {$unit_rail == 1 && ($x < $lo + 0.2 || $x > $hi - 0.2)} { continue }
             if {$best < 0 || abs($x - $middle) < abs([strap_x $row $best] - $middle)} {
                 set best $i
             }
@@ -224,6 +224,13 @@ proc guard_ring {x0 y0 x1 y1 well row {via_offset 0.6}} {
     if {$well eq "n"} {
         sky130::guard_ring_draw nsc nsd
         rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
+    } elseif {$well eq "mvp"} {
+        sky130::guard_ring_draw mvpsc mvpsd
+
+        # a thick-oxide ring's side alone makes too narrow an hvi strip, so its tap is widened
+        foreach y [list $y0 $y1] {
+            rect mvpsd [expr {$x0 - 0.15}] [expr {$y - 0.15}] [expr {$x1 + 0.15}] [expr {$y + 0.15}]
+        }
     } else {
         sky130::guard_ring_draw psc psd
     }
@@ -237,7 +244,7 @@ proc guard_ring {x0 y0 x1 y1 well row {via_offset 0.6}} {
 
 # a row of MOS units (each nf gate drain source) in one guard ring
 
-proc mos_array {name device w units bulk row {slot 0} {local 0}} {
+proc mos_array {name device w units bulk row {slot 0} {local 0} {strapped {}}} {
     global unit_info unit_gap rail_pitch ring_margin rail_vias
     set cells {}
     foreach u $units {
@@ -345,7 +352,9 @@ proc mos_array {name device w units bulk row {slot 0} {local 0}} {
         }
         dict for {key xs} $unit_vias {
             lassign $key net ry
-            lappend local_segments [list $net $ry [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $bound]
+            # a lone unit has no neighbour, so its straps may stand beyond its strips
+            set mark [expr {$bound && [llength $units] == 1 ? 2 : $bound}]
+            lappend local_segments [list $net $ry [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $mark]
         }
         if {$source eq $drain} {
             set strips [dict get $info strips]
@@ -384,13 +393,13 @@ proc mos_array {name device w units bulk row {slot 0} {local 0}} {
         }
     }
 
-    set well [expr {[string match p* $device] ? "n" : "p"}]
+    set well [expr {[string match p* $device] ? "n" : [string match *03v3* $device] ? "mvp" : "p"}]
     set high [expr {max($high, $unit_high - 0.2)}]
     set low [expr {min($low, $unit_low + 0.2)}]
     set ring_y [guard_ring [expr {1.6 - $ring_margin}] [expr {$low - 0.2 - $ring_margin}] \
         [expr {$content_x1 + $ring_margin}] [expr {$high + 0.2 + $ring_margin}] $well $row]
     lappend rails [list $bulk $ring_y]
-    return [finish_group $name {} $rails $row $slot {} $local_segments]
+    return [finish_group $name {} $rails $row $slot $strapped $local_segments]
 }
 
 # a poly resistor in its own ring; terminals from the generator's end contacts
@@ -630,21 +639,37 @@ set op4 {2 1 OD1 X1 VDDI}
 set op6 {2 1 X1 VGO VDDI}
 set opdp {2 1 VDDI VDDI VDDI}
 
-# The RF group is the first six columns of both rows, mirrored about the channel: Cex, Rcm, the pair
-# (M1r at its centre), the cascodes, Ct and Rq. INP and INN enter at the left edge, OUTP and OUTN
-# leave at the right edge of Rq.
-set aligned 6
+# an empty place in one row of an aligned column
+proc spacer {} {
+    return [dict create name "" width 0 pins {}]
+}
+
+# The RF group is the first fourteen columns of both rows, mirrored about the channel: the LOW_GAIN
+# source capacitor and its switch, the gate shunt, Cex, Rcm, the pair (M1r at its centre), the
+# cascodes, Ct, Rq and the output shunt. The gate shunt stands next to Cex, so that INP and INN
+# reach only one column further than before.
+set aligned 14
 
 set top_row [list \
+    [mim_wide css1 34 34 SP SCP top 1.8 12.0 6.8 0] \
+    [mos_array source_switch_top $nfet 5 {{10 0.15 LOW_GAIN_ENBB SCN SCP}} VSS top 0 1] \
+    [mos_array source_pulldown_top $nfet 1 {{1 0.15 LOW_GAIN_ENBB SCP VSS}} VSS top] \
+    [mos_array gate_switch nfet_03v3_nvt 4.4 {{5 0.5 LOW_GAIN_ENBB GN GP}} VSS top] \
+    [resistor rgs1 res_generic_po {w 2 l 2.2} INP GP top] \
     [mim_wide cex1 15.3 15.3 INP SP top 1.8 12.0 6.8 26] \
     [rcm_half rcm_top 4 top] \
     [mos_array pair_top $nfet 5 [list $pair_dummy $m1 $m2 $m1r $m2 $m1 $pair_dummy] VSS top 0 1] \
     [mos_array cascode_top $nfet 5 [list $cascode_dummy $m3 $m4 $m4 $m3 $cascode_dummy] VSS top 0 1] \
-    [mim_wide ct1 14.5 14.5 OUTP VDDRF top 1.8 12.0 6.8 26] \
+    [mim_wide ct1 13.7 13.7 OUTP VDDRF top 1.8 12.0 6.8 26] \
     [resistor rq1 res_high_po_5p73 {l 8} VDDRF OUTP top {-1.885 0.515}] \
+    [mim_wide cos1 30 30 OUTP OCP top 1.8 12.0 6.8 0] \
+    [resistor ros1 res_generic_po {w 2 l 4} OCP ORP top] \
+    [mos_array output_switch_top $nfet 5 {{4 0.15 LOW_GAIN_ENBB ORP VSS}} VSS top 0 1 VSS] \
     [rr_chain rr top] \
-    [mos_array low_power_inverters_n $nfet 0.5 {{1 0.5 LOW_POWER_EN LOW_POWER_ENB VSS} {1 0.5 LOW_POWER_ENB LOW_POWER_ENBB VSS}} VSS top] \
-    [mos_array low_power_inverters_p pfet_01v8 1 {{1 0.5 LOW_POWER_EN LOW_POWER_ENB VDDA} {1 0.5 LOW_POWER_ENB LOW_POWER_ENBB VDDA}} VDDA top] \
+    [mos_array low_power_inverters_n $nfet 0.5 {{1 0.5 LOW_POWER_EN LOW_POWER_ENB VSS} {1 0.5 LOW_POWER_ENB LOW_POWER_ENBB VSS} {1 0.5 LOW_GAIN_EN LOW_GAIN_ENB VSS}} VSS top] \
+    [mos_array low_power_inverters_p pfet_01v8 1 {{1 0.5 LOW_POWER_EN LOW_POWER_ENB VDDA} {1 0.5 LOW_POWER_ENB LOW_POWER_ENBB VDDA} {1 0.5 LOW_GAIN_EN LOW_GAIN_ENB VDDA}} VDDA top] \
+    [mos_array low_gain_driver_n $nfet 1 {{1 0.5 LOW_GAIN_ENB LOW_GAIN_ENBB VSS}} VSS top] \
+    [mos_array low_gain_driver_p pfet_01v8 2 {{1 0.5 LOW_GAIN_ENB LOW_GAIN_ENBB VDDA}} VDDA top] \
     [mos_array low_power_switch pfet_01v8_lvt 4 {{8 0.5 LOW_POWER_ENBB T TS}} VDDA top] \
     [mos_array low_power_switch_n nfet_01v8_lvt 4 {{8 0.15 LOW_POWER_ENB T TS}} VSS top] \
     [mos_array bias_mirror pfet_01v8_lvt 4 [list $mpd $mp0b $mp1s $mp0b $mp0b $mp0b $mp1 $mp0b $mp0b $mp0b $mp1 $mp0b $mp2 $mp0 $mp1s $mpx $mp0b $mp1 $mp0b $mp0b $mp0b $mp1 $mp0b $mp0b $mp0b $mp1s $mp0b $mpd] VDDA top] \
@@ -667,12 +692,20 @@ set top_row [list \
 ]
 
 set bottom_row [list \
+    [mim_wide css2 34 34 SN SCN bottom 4.2 17.0 6.8 0] \
+    [mos_array source_switch_bottom $nfet 5 {{10 0.15 LOW_GAIN_ENBB SCP SCN}} VSS bottom 0 1] \
+    [mos_array source_pulldown_bottom $nfet 1 {{1 0.15 LOW_GAIN_ENBB SCN VSS}} VSS bottom] \
+    [spacer] \
+    [resistor rgs2 res_generic_po {w 2 l 2.2} INN GN bottom] \
     [mim_wide cex2 15.3 15.3 INN SN bottom 4.2 17.0 6.8 26] \
     [rcm_half rcm_bottom 4 bottom] \
     [mos_array pair_bottom $nfet 5 [list $pair_dummy $m2 $m1 $pair_dummy $m1 $m2 $pair_dummy] VSS bottom 0 1] \
     [mos_array cascode_bottom $nfet 5 [list $cascode_dummy $m4 $m3 $m3 $m4 $cascode_dummy] VSS bottom 0 1] \
-    [mim_wide ct2 14.5 14.5 OUTN VDDRF bottom 4.2 17.0 6.8 26] \
+    [mim_wide ct2 13.7 13.7 OUTN VDDRF bottom 4.2 17.0 6.8 26] \
     [resistor rq2 res_high_po_5p73 {l 8} VDDRF OUTN bottom {-0.685 1.715}] \
+    [mim_wide cos2 30 30 OUTN OCN bottom 4.2 17.0 6.8 0] \
+    [resistor ros2 res_generic_po {w 2 l 4} OCN ORN bottom] \
+    [mos_array output_switch_bottom $nfet 5 {{4 0.15 LOW_GAIN_ENBB ORN VSS}} VSS bottom 0 1 VSS] \
     [mos_array replica_cascode $nfet 3.75 {{2 0.25 VCAS T DR}} VSS bottom 12] \
     [resistor rda res_generic_po {w 10 l 4} VDDA DA bottom] \
     [mim cda1 25 25 2 DA VSS bottom] \
@@ -712,14 +745,17 @@ foreach row [list $top_row $bottom_row] name {top_x bottom_x} {
         set x [expr {$x + [advance [dict get $group width]]}]
     }
 }
-set rcm_x [lindex $top_x 1]
-set pair_x [lindex $top_x 2]
-set pair_centre [expr {$pair_x + [dict get [lindex $top_row 2] width] / 2.0}]
-set tank_x [lindex $top_x 4]
+proc column {name} {
+    return [lsearch -exact [lmap group $::top_row {dict get $group name}] skobal_core_$name]
+}
+set rcm_x [lindex $top_x [column rcm_top]]
+set pair_x [lindex $top_x [column pair_top]]
+set pair_centre [expr {$pair_x + [dict get [lindex $top_row [column pair_top]] width] / 2.0}]
 
 # tracks: each net one met4 track in the channel, packed left edge first
 
-array set track_width {VSS 4.0 VDDA 2.0 VDDRF 3.0 INP 3.0 INN 3.0 SP 3.0 SN 3.0 D1 3.0 D2 3.0 OUTP 2.0 OUTN 2.0}
+array set track_width {VSS 4.0 VDDA 2.0 VDDRF 3.0 INP 3.0 INN 3.0 SP 3.0 SN 3.0 D1 3.0 D2 3.0 OUTP 2.0 OUTN 2.0
+    GP 2.0 GN 2.0 SCP 3.0 SCN 3.0 OCP 2.0 OCN 2.0 ORP 2.0 ORN 2.0}
 
 set span [dict create]
 set upper_pins [dict create]
@@ -740,10 +776,6 @@ foreach row [list $top_row $bottom_row] places [list $top_x $bottom_x] side {1 -
     }
 }
 
-# LOW_GAIN_EN has no device in the core yet; a short track beside LOW_POWER_EN's carries its port
-dict set span LOW_GAIN_EN [dict get $span LOW_POWER_EN]
-dict set upper_pins LOW_GAIN_EN 1
-
 # The RF pairs take mirrored lanes: the upper row's side from the top of the channel down, the lower
 # row's side from the bottom up, so that both sides see the same straps. Other nets pack left edge
 # first, in the RF lanes too once those have ended, each as near as it can to the row that holds
@@ -755,10 +787,20 @@ foreach net $rf_lanes {
     lappend lanes [lindex [dict get $span $net] 1]
     dict set lane_of $net [expr {[llength $lanes] - 1}]
 }
+
+# The gate shunt's and the source capacitor's nets end left of Cex, where the lanes of D1, D2, OUTP
+# and OUTN are still free, so they take those lanes and the channel keeps its height.
+set ahead {GP OUTP GN OUTN SCP D1 SCN D2}
+foreach {net host} $ahead {
+    if {[lindex [dict get $span $net] 1] + 2.0 > [lindex [dict get $span $host] 0]} {
+        error "$net runs into $host's lane"
+    }
+    dict set lane_of $net [dict get $lane_of $host]
+}
 set order [lsort -real -index 1 [lmap {net s} $span {list $net [lindex $s 0] [lindex $s 1]}]]
 foreach item $order {
     lassign $item net lo hi
-    if {$net in $rf_lanes} { continue }
+    if {$net in $rf_lanes || [dict exists $ahead $net]} { continue }
     set placed_lane -1
     set half [expr {[llength $rf_lanes] / 2}]
     set rf_count [llength $rf_lanes]
@@ -802,6 +844,7 @@ foreach h $lane_height {
     set y [expr {$y + $h + 0.6}]
 }
 set channel_top [expr {$y - 0.6}]
+puts "channel lanes [llength $lanes] height $channel_top"
 
 proc track_y {net} {
     global lane_y lane_of
@@ -827,6 +870,7 @@ set straps {}
 foreach row [list $top_row $bottom_row] side {top bottom} places [list $top_x $bottom_x] {
     foreach group $row x $places {
         set name [dict get $group name]
+        if {$name eq ""} { continue }
         if {$side eq "top"} {
             set oy [expr {$channel_top + $channel_gap - [dict get $group bottom]}]
         } else {
@@ -875,8 +919,8 @@ foreach a $straps {
 }
 
 # Rcm's LSCT plate across the channel
-set rcm_top [lindex $top_row 1]
-set rcm_bottom [lindex $bottom_row 1]
+set rcm_top [lindex $top_row [column rcm_top]]
+set rcm_bottom [lindex $bottom_row [column rcm_top]]
 lassign [dict get $rcm_top plate] px0 px1
 set plate_y0 [expr {-$channel_gap - [dict get $rcm_bottom top] - 14.0}]
 set plate_y1 [expr {$channel_top + $channel_gap - [dict get $rcm_top bottom] + 14.0}]
