@@ -3,16 +3,16 @@
 * rf pair
 XM1 D1 INP SP VSS sky130_fd_pr__nfet_01v8 W=320 L=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ moderate inversion for noise
 XM2 D2 INN SN VSS sky130_fd_pr__nfet_01v8 W=320 L=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ moderate inversion for noise
-XCex1 INP SP sky130_fd_pr__cap_mim_m3_1 W=15.3 L=15.3 $ input Q near 1.2
-XCex2 INN SN sky130_fd_pr__cap_mim_m3_1 W=15.3 L=15.3 $ input Q near 1.2
+XCex1 INP SP sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 $ input Q near 1.2, 14.8 um for the gate shunt's drawn load (noise figure with rc)
+XCex2 INN SN sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 $ input Q near 1.2
 
 * cascodes
 XM3 OUTP VCAS D1 VSS sky130_fd_pr__nfet_01v8 W=240 L=0.25 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ long L for sleep leakage
 XM4 OUTN VCAS D2 VSS sky130_fd_pr__nfet_01v8 W=240 L=0.25 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ long L for sleep leakage
 
 * output tanks
-XCt1 OUTP VDDRF sky130_fd_pr__cap_mim_m3_1 W=13.7 L=13.7 $ centres the tank at 2.44 GHz with the output shunt's off load
-XCt2 OUTN VDDRF sky130_fd_pr__cap_mim_m3_1 W=13.7 L=13.7
+XCt1 OUTP VDDRF sky130_fd_pr__cap_mim_m3_1 W=12.9 L=12.9 $ centres the tank at 2.44 GHz with the drawn output shunt's off load
+XCt2 OUTN VDDRF sky130_fd_pr__cap_mim_m3_1 W=12.9 L=12.9
 
 * tank de-q and common-mode degeneration
 XRq1 VDDRF OUTP VSS sky130_fd_pr__res_high_po_5p73 L=8 $ tank Q near 4
@@ -38,8 +38,10 @@ XCcas4 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=20
 * A native device because INP and INN sit at about 1.0 V: with its gate at VDDA a low-Vt switch
 * has under 0.1 V of overdrive at tt and none at ss_cold. Each femtofarad on the gates costs about
 * 0.002 dB of normal-mode noise figure at ss_hot, so the switch is as small as the step allows.
-XRgs1 INP GP sky130_fd_pr__res_generic_po W=2 L=2.2 $ about 55 ohm, takes half the swing off the switch for IIP3
-XRgs2 INN GN sky130_fd_pr__res_generic_po W=2 L=2.2
+XRgs1a INP GP sky130_fd_pr__res_generic_po W=5 L=4.4 $ two strips, 22 ohm of body and about 33 ohm of ends with rc, take half the swing off the switch for IIP3
+XRgs1b INP GP sky130_fd_pr__res_generic_po W=5 L=4.4
+XRgs2a INN GN sky130_fd_pr__res_generic_po W=5 L=4.4
+XRgs2b INN GN sky130_fd_pr__res_generic_po W=5 L=4.4
 XMgs GP LOW_GAIN_ENBB GN VSS sky130_fd_pr__nfet_03v3_nvt W=22 L=0.5 nf=5 ad=3.828 as=3.828 pd=28.14 ps=28.14 $ 110 to 190 ohm on, odd nf for equal sides
 
 * low-gain source capacitor
@@ -58,10 +60,12 @@ XMscn SCN LOW_GAIN_ENBB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.
 * 0.023 dB of noise figure at ss_hot for each 1.7 dB of step, where the outputs cost none.
 XCos1 OUTP OCP sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 36 ohm at 2.44 GHz, keeps the shunt mostly resistive
 XCos2 OUTN OCN sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XRos1 OCP ORP sky130_fd_pr__res_generic_po W=2 L=4 $ about 100 ohm, linear part of the shunt
-XRos2 OCN ORN sky130_fd_pr__res_generic_po W=2 L=4
-XMos1 ORP LOW_GAIN_ENBB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 31 to 47 ohm on
-XMos2 ORN LOW_GAIN_ENBB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRos1a OCP ORP sky130_fd_pr__res_generic_po W=5 L=1.7 $ two strips, about 40 ohm with their ends under rc, linear part of the shunt
+XRos1b OCP ORP sky130_fd_pr__res_generic_po W=5 L=1.7
+XRos2a OCN ORN sky130_fd_pr__res_generic_po W=5 L=1.7
+XRos2b OCN ORN sky130_fd_pr__res_generic_po W=5 L=1.7
+XMos1 ORP LOW_GAIN_ENBB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 16 to 24 ohm on, 40 um because Magic puts about 19 ohm in the strips of a 20 um switch
+XMos2 ORN LOW_GAIN_ENBB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * enable inverters
 XMia CORE_ENB CORE_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -448,6 +448,42 @@ proc resistor {name device params a b row {wide {}}} {
     return [finish_group $name $pins $rails $row 0 $strapped]
 }
 
+# A res_generic_po of nx parallel strips, its end pads joined and filled with first vias, a via on
+# the rail every 5 um. Magic lumps each strip end into one element of about 33 ohm at 5 um width,
+# so these resistors are 5 um strips and their bodies are sized with that counted.
+proc pad_resistor {name params a b row} {
+    global ring_margin rail_vias
+    set rail_vias [dict create]
+    set cell skobal_core_${name}_device
+    lassign [generate $cell sky130_fd_pr__res_generic_po [dict merge $params {guard 0}]] bx0 by0 bx1 by1
+    set pads [mag_rects $cell metal1]
+    load skobal_core_$name
+    set cx [expr {1.6 + $ring_margin - $bx0}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${cx}um 0um
+    set rails {}
+    foreach side {-1 1} net [list $a $b] {
+        set end [lmap r $pads {expr {([lindex $r 1] + [lindex $r 3]) * $side > 0 ? $r : [continue]}}]
+        set x0 [expr {$cx + [tcl::mathfunc::min {*}[lmap r $end {lindex $r 0}]]}]
+        set x1 [expr {$cx + [tcl::mathfunc::max {*}[lmap r $end {lindex $r 2}]]}]
+        set y0 [tcl::mathfunc::min {*}[lmap r $end {lindex $r 1}]]
+        set y1 [tcl::mathfunc::max {*}[lmap r $end {lindex $r 3}]]
+        set y [expr {($y0 + $y1) / 2.0}]
+        rect m1 $x0 $y0 $x1 $y1
+        rect m2 $x0 $y0 $x1 $y1
+        via_area via1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+        set count [expr {max(1, int(($x1 - $x0) / 5.0))}]
+        for {set i 0} {$i < $count} {incr i} {
+            reach $y [expr {$x0 + ($x1 - $x0) * ($i + 0.5) / $count}]
+        }
+        lappend rails [list $net $y]
+    }
+    set ring_y [guard_ring 1.6 [expr {$by0 - $ring_margin}] [expr {$cx + $bx1 + $ring_margin}] \
+        [expr {$by1 + $ring_margin}] p $row 0.3]
+    lappend rails [list VSS $ring_y]
+    return [finish_group $name {} $rails $row]
+}
+
 # a column of MIMs; top plates leave by a met4 tab to the left, bottom plates by their own met3
 
 proc mim {name w l ny top bottom row {slot 0}} {
@@ -655,16 +691,16 @@ set top_row [list \
     [mos_array source_switch_top $nfet 5 {{10 0.15 LOW_GAIN_ENBB SCN SCP}} VSS top 0 1] \
     [mos_array source_pulldown_top $nfet 1 {{1 0.15 LOW_GAIN_ENBB SCP VSS}} VSS top] \
     [mos_array gate_switch nfet_03v3_nvt 4.4 {{5 0.5 LOW_GAIN_ENBB GN GP}} VSS top] \
-    [resistor rgs1 res_generic_po {w 2 l 2.2} INP GP top] \
-    [mim_wide cex1 15.3 15.3 INP SP top 1.8 12.0 6.8 26] \
+    [pad_resistor rgs1 {w 5 l 4.4 nx 2} INP GP top] \
+    [mim_wide cex1 14.8 14.8 INP SP top 1.8 12.0 6.8 26] \
     [rcm_half rcm_top 4 top] \
     [mos_array pair_top $nfet 5 [list $pair_dummy $m1 $m2 $m1r $m2 $m1 $pair_dummy] VSS top 0 1] \
     [mos_array cascode_top $nfet 5 [list $cascode_dummy $m3 $m4 $m4 $m3 $cascode_dummy] VSS top 0 1] \
-    [mim_wide ct1 13.7 13.7 OUTP VDDRF top 1.8 12.0 6.8 26] \
+    [mim_wide ct1 12.9 12.9 OUTP VDDRF top 1.8 12.0 6.8 26] \
     [resistor rq1 res_high_po_5p73 {l 8} VDDRF OUTP top {-1.885 0.515}] \
     [mim_wide cos1 30 30 OUTP OCP top 1.8 12.0 6.8 0] \
-    [resistor ros1 res_generic_po {w 2 l 4} OCP ORP top] \
-    [mos_array output_switch_top $nfet 5 {{4 0.15 LOW_GAIN_ENBB ORP VSS}} VSS top 0 1 VSS] \
+    [pad_resistor ros1 {w 5 l 1.7 nx 2} OCP ORP top] \
+    [mos_array output_switch_top $nfet 5 {{8 0.15 LOW_GAIN_ENBB ORP VSS}} VSS top 0 1 VSS] \
     [rr_chain rr top] \
     [mos_array low_power_inverters_n $nfet 0.5 {{1 0.5 LOW_POWER_EN LOW_POWER_ENB VSS} {1 0.5 LOW_POWER_ENB LOW_POWER_ENBB VSS} {1 0.5 LOW_GAIN_EN LOW_GAIN_ENB VSS}} VSS top] \
     [mos_array low_power_inverters_p pfet_01v8 1 {{1 0.5 LOW_POWER_EN LOW_POWER_ENB VDDA} {1 0.5 LOW_POWER_ENB LOW_POWER_ENBB VDDA} {1 0.5 LOW_GAIN_EN LOW_GAIN_ENB VDDA}} VDDA top] \
@@ -696,16 +732,16 @@ set bottom_row [list \
     [mos_array source_switch_bottom $nfet 5 {{10 0.15 LOW_GAIN_ENBB SCP SCN}} VSS bottom 0 1] \
     [mos_array source_pulldown_bottom $nfet 1 {{1 0.15 LOW_GAIN_ENBB SCN VSS}} VSS bottom] \
     [spacer] \
-    [resistor rgs2 res_generic_po {w 2 l 2.2} INN GN bottom] \
-    [mim_wide cex2 15.3 15.3 INN SN bottom 4.2 17.0 6.8 26] \
+    [pad_resistor rgs2 {w 5 l 4.4 nx 2} INN GN bottom] \
+    [mim_wide cex2 14.8 14.8 INN SN bottom 4.2 17.0 6.8 26] \
     [rcm_half rcm_bottom 4 bottom] \
     [mos_array pair_bottom $nfet 5 [list $pair_dummy $m2 $m1 $pair_dummy $m1 $m2 $pair_dummy] VSS bottom 0 1] \
     [mos_array cascode_bottom $nfet 5 [list $cascode_dummy $m4 $m3 $m3 $m4 $cascode_dummy] VSS bottom 0 1] \
-    [mim_wide ct2 13.7 13.7 OUTN VDDRF bottom 4.2 17.0 6.8 26] \
+    [mim_wide ct2 12.9 12.9 OUTN VDDRF bottom 4.2 17.0 6.8 26] \
     [resistor rq2 res_high_po_5p73 {l 8} VDDRF OUTN bottom {-0.685 1.715}] \
     [mim_wide cos2 30 30 OUTN OCN bottom 4.2 17.0 6.8 0] \
-    [resistor ros2 res_generic_po {w 2 l 4} OCN ORN bottom] \
-    [mos_array output_switch_bottom $nfet 5 {{4 0.15 LOW_GAIN_ENBB ORN VSS}} VSS bottom 0 1 VSS] \
+    [pad_resistor ros2 {w 5 l 1.7 nx 2} OCN ORN bottom] \
+    [mos_array output_switch_bottom $nfet 5 {{8 0.15 LOW_GAIN_ENBB ORN VSS}} VSS bottom 0 1 VSS] \
     [mos_array replica_cascode $nfet 3.75 {{2 0.25 VCAS T DR}} VSS bottom 12] \
     [resistor rda res_generic_po {w 10 l 4} VDDA DA bottom] \
     [mim cda1 25 25 2 DA VSS bottom] \
@@ -755,7 +791,7 @@ set pair_centre [expr {$pair_x + [dict get [lindex $top_row [column pair_top]] w
 # tracks: each net one met4 track in the channel, packed left edge first
 
 array set track_width {VSS 4.0 VDDA 2.0 VDDRF 3.0 INP 3.0 INN 3.0 SP 3.0 SN 3.0 D1 3.0 D2 3.0 OUTP 2.0 OUTN 2.0
-    GP 2.0 GN 2.0 SCP 3.0 SCN 3.0 OCP 2.0 OCN 2.0 ORP 2.0 ORN 2.0}
+    SCP 3.0 SCN 3.0 OCP 2.0 OCN 2.0 ORP 2.0 ORN 2.0}
 
 set span [dict create]
 set upper_pins [dict create]
@@ -844,7 +880,6 @@ foreach h $lane_height {
     set y [expr {$y + $h + 0.6}]
 }
 set channel_top [expr {$y - 0.6}]
-puts "channel lanes [llength $lanes] height $channel_top"
 
 proc track_y {net} {
     global lane_y lane_of
