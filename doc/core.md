@@ -1,7 +1,7 @@
 # skobal_core layout
 
-The LNA pair, the cascodes, the output tank capacitors, the replica, the bias mirror, the servo op-amp
-and the supply decoupling are drawn by one Magic script, layout/skobal_core.tcl, from the kit's device
+The LNA pair, the cascodes, the output tank capacitors, the LOW_GAIN network, the replica, the bias
+mirror, the servo op-amp and the supply decoupling are drawn by one Magic script, layout/skobal_core.tcl, from the kit's device
 generators (the MOSFET, poly resistor and MIM generators of the sky130A Magic setup, and its via and
 guard-ring helpers). `make layout` runs it in batch and writes build/layout/skobal_core.gds, which
 every bench of signoff/skobal.toml simulates after extraction. The circuit is described in "Bias: the
@@ -16,28 +16,37 @@ The picture is made by `make layout-plot` (layout/plot.py, KLayout with the kit'
 
 The device groups stand in two rows, one on each side of a single routing channel. Groups in the
 upper row sit on the channel with their lower edge, groups in the lower row hang from it with their
-upper edge. The RF devices form one group of six columns at the left end, mirrored about the
-channel: the upper row holds the INP side's Cex, Ct and Rq, the lower row the INN side's, and the
-pair, the cascodes and Rcm are split evenly between the rows. Each column starts at the same x in
-both rows, so the two halves of the pair and of the cascodes line up across the channel. INP and INN
-enter at the left edge, which faces the balun, and OUTP and OUTN leave at the right edge of the Rq
-column.
+upper edge. The RF devices form one group of fourteen columns at the left end, mirrored about the
+channel: the upper row holds the INP side's Cex, Ct, Rq and output shunt, the lower row the INN
+side's, and the pair, the cascodes and Rcm are split evenly between the rows. Each column starts at
+the same x in both rows, so the two halves of the pair and of the cascodes line up across the
+channel. The LOW_GAIN source capacitor and gate shunt stand left of Cex, with the gate shunt next
+to it, so that INP and INN reach only one column further than the pair needs. INP and INN enter at
+Rgs, and OUTP and OUTN leave at the right edge of the output shunt.
 
 | column | upper row | lower row |
 |---|---|---|
-| 1 | Cex1 (INP to SP) | Cex2 (INN to SN) |
-| 2 | Rcm1 to Rcm4 | Rcm5 to Rcm8 |
-| 3 | upper half of M1/M2, M1r at its centre | lower half of M1/M2 |
-| 4 | upper half of M3/M4 | lower half of M3/M4 |
-| 5 | Ct1 (OUTP to VDDRF) | Ct2 (OUTN to VDDRF) |
-| 6 | Rq1 | Rq2 |
+| 1 | Css1 (SP to SCP) | Css2 (SN to SCN) |
+| 2 | half of Mss (SCN to SCP) | half of Mss (SCP to SCN) |
+| 3 | Mscp | Mscn |
+| 4 | Mgs (GP to GN) | |
+| 5 | Rgs1a, Rgs1b (INP to GP) | Rgs2a, Rgs2b (INN to GN) |
+| 6 | Cex1 (INP to SP) | Cex2 (INN to SN) |
+| 7 | Rcm1 to Rcm4 | Rcm5 to Rcm8 |
+| 8 | upper half of M1/M2, M1r at its centre | lower half of M1/M2 |
+| 9 | upper half of M3/M4 | lower half of M3/M4 |
+| 10 | Ct1 (OUTP to VDDRF) | Ct2 (OUTN to VDDRF) |
+| 11 | Rq1 | Rq2 |
+| 12 | Cos1 (OUTP to OCP) | Cos2 (OUTN to OCN) |
+| 13 | Ros1a, Ros1b (OCP to ORP) | Ros2a, Ros2b (OCN to ORN) |
+| 14 | Mos1 | Mos2 |
 
 The rest of each row follows from left to right:
 
 | upper row | lower row |
 |---|---|
 | Rr (eight strips) | M3r |
-| LOW_POWER inverters (Mie and Mig, Mif and Mih), MPs, MNs | Rda, Cda1 and Cda2 (two plates) |
+| LOW_POWER and LOW_GAIN inverters (Mie, Mig and Mij, Mif, Mih and Mik), LOW_GAIN drivers (Mil, Mim), MPs, MNs | Rda, Cda1 and Cda2 (two plates) |
 | bias mirror: MP0, MP1, MP1s, MP2, MPx, MP0b | Mcz, Mia, Mic, MSB |
 | MPoff, MPoffb, MIP, MSX | op-amp bias: MB, M5, M7 |
 | RT, Cpg | VRT mirror: MNx, MNy |
@@ -59,14 +68,13 @@ and VRT, which the loop bench probes, are labelled on their tracks.
 
 | port | layer | place |
 |---|---|---|
-| INP, INN | metal4 | left end of their tracks, at the left edge |
-| OUTP, OUTN | metal4 | right end of their tracks, at the right edge of the Rq column |
+| INP, INN | metal4 | left end of their tracks, at Rgs's strap |
+| OUTP, OUTN | metal4 | right end of their tracks, at Cos's strap |
 | SP, SN | metal4 | their tracks, at the pair's centre |
 | LSCT | metal5 | centre of the plate over the Rcm column |
 | VSS | metal5 | strap over the VSS track, at the pair's centre |
 | VDDRF | metal5 | strap over the VDDRF track, at its left end in the Ct column |
-| VDDA, VGO, VG, CT, IREF, SERVO_EN, CORE_EN, LOW_POWER_EN | metal4 | middle of their tracks |
-| LOW_GAIN_EN | metal4 | middle of a short track beside LOW_POWER_EN's, with no device on it |
+| VDDA, VGO, VG, CT, IREF, SERVO_EN, CORE_EN, LOW_GAIN_EN, LOW_POWER_EN | metal4 | middle of their tracks |
 
 ## Device groups and common-centroid patterns
 
@@ -84,6 +92,9 @@ and source on the group's supply, and LVS drops them as shorted devices.
 | op-amp bias (B = MB, 5 = M5, 7 = M7) | two fingers of 4 um, L 2 um | d 7 7 5 7 7 5 7 B 7 5 7 7 5 7 7 d |
 | op-amp input pair (1 = M1, 2 = M2) | four fingers of 5 um, L 1 um | d 1 2 2 1 d |
 | op-amp load (3 = M3, 4 = M4, 6 = M6) | two fingers of 5 um, L 1 um | d 6 6 6 6 6 3 4 4 3 6 6 6 6 6 d |
+| Mss | ten fingers of 5 um, L 0.15 um | one unit a row |
+| Mgs | five fingers of 4.4 um, L 0.5 um (nfet_03v3_nvt) | one unit |
+| Mos1, Mos2 | eight fingers of 5 um, L 0.15 um | one unit each |
 
 The pair is a two-dimensional common centroid: each device has two units in each row, mirrored about
 the middle of the row, and the rows are mirror images of each other. M1r, the replica of one side at
@@ -141,7 +152,7 @@ D2, OUTP, OUTN) get 0.68 um straps with via arrays at both ends, one for each un
 rail cluster, and SP and SN get three on each unit. The script stops with an error if a strap of the
 upper row and a strap of the lower row on different nets would share the channel.
 
-Cex is 15.3 x 15.3 um in the schematic and in the layout. The wiring adds about 43 fF between each
+Cex is 14.8 x 14.8 um in the schematic and in the layout. The wiring adds about 43 fF between each
 input and its source (the Cex straps, and the SP track and straps next to and under the INP track),
 which acts as part of Cex, so the plate is sized with that coupling counted.
 
@@ -160,13 +171,16 @@ ends of tracks that share a lane. Each takes the free lane nearest the row that 
 which keeps IB's straps from the op-amp's bias short. VSS and VDDRF are doubled by fifth-metal straps over their tracks,
 joined by via4 arrays along their length (the VSS strap stops short of the LSCT plate).
 The channel keeps at least 19 lanes, the height at which the RF group's wiring resistance is
-signed off, even where the other nets would pack into fewer.
+signed off, even where the other nets would pack into fewer. The LOW_GAIN network's nets left of
+Cex (GP, GN, SCP and SCN) end before OUTP, OUTN, D1 and D2 begin, so they take those four lanes
+and the channel keeps its height. Its other nets (OCP, OCN, ORP, ORN) lie right of Rq and pack in
+the RF lanes there. All eight are RF nets for their straps.
 
 | tracks | width (um) |
 |---|---|
 | VSS | 4.0 |
-| INP, INN, SP, SN, D1, D2, VDDRF | 3.0 |
-| VDDA, OUTP, OUTN | 2.0 |
+| INP, INN, SP, SN, D1, D2, SCP, SCN, VDDRF | 3.0 |
+| VDDA, OUTP, OUTN, OCP, OCN, ORP, ORN | 2.0 |
 | all others | 0.6 |
 
 ## Guard rings
@@ -175,6 +189,8 @@ Every group has its own ring, drawn on the ring's centre line with the kit's gua
 first metal along the side that faces the channel. NMOS groups and resistors have a p-tap ring tied to
 VSS. PMOS groups have an n-tap ring in their own n-well, tied to the devices' bulk: VDDA for the
 mirror, the switches and the header, VDDI for the op-amp's low-Vt load, which sits behind the header.
+Mgs, the one thick-oxide device, has a thick-oxide p-tap ring whose sides across the gate rails are
+widened to 0.3 um, because a ring of the helper's width leaves an hvi strip under the 0.6 um rule.
 
 ## Results
 
@@ -185,8 +201,9 @@ planted fault. Its verdict, the area (skobal_core.area_um2) and the extracted wi
 signoff/skobal.toml (capacitance only) and signoff/skobal_rc.toml (wiring resistance too) on this
 layout.
 
-The tables below are development runs. They were made on the layout before the VRT diode MP0b
-was doubled to sixteen units, which widened the bias mirror's row by 20 um and lowered the LNA
+The tables below are development runs. They were made on the layout before the LOW_GAIN network
+was drawn (its figures are under "LOW_GAIN network") and before the VRT diode MP0b was doubled to
+sixteen units, which widened the bias mirror's row by 20 um and lowered the LNA
 current by about 1.3% at tt (rf bench, extracted core, c: 6.469 against 6.551 mA).
 
 The extracted core inside the whole front end, from `signoff sim` of the rf bench without its
@@ -227,8 +244,9 @@ differential output voltage over the antenna's available voltage) run on the ext
 | gain at 1.9 GHz under 2.44 GHz (dB) | 5.1 | 4.2 | 4.3 | 6.0 |
 | gain at 3.5 GHz under 2.44 GHz (dB) | 12.5 | 13.5 | 13.7 | 10.0 |
 
-Ct is 14.5 x 14.5 um, which puts the peak at tt on 2.44 GHz within one 5 MHz step with the drawn
-wiring (about 108 fF on each output) and the 200 fF mixer load.
+Ct was 14.5 x 14.5 um for these runs, which put the peak at tt on 2.44 GHz within one 5 MHz step
+with the drawn wiring (about 108 fF on each output) and the 200 fF mixer load. With the output
+shunt drawn it is 12.9 x 12.9 um.
 
 Other benches of signoff/skobal.toml on the extracted core with c (`signoff sim signoff/skobal.toml
 BENCH --corner CORNER`, with a configuration in build/ that includes it):
@@ -375,6 +393,64 @@ tt, so the normal mode's LNA current is 0.10% lower with c, as on the schematic,
 with rc. With rc its gain and S11 move by less than 0.02 dB and its noise figure stays at 4.47 dB.
 The RF group's cells, straps and tracks and the channel's height are unchanged. In LOW_POWER the
 extracted S11 at tt is about 1 dB above the schematic's -12.1 dB.
+
+## LOW_GAIN network
+
+LOW_GAIN_EN takes 16 to 18 dB off the gain for strong signals. The circuit is in the core's
+schematic: a native gate shunt across INP and INN (Rgs1, Mgs, Rgs2), a switched capacitor across
+SP and SN (Css1, Mss, Css2, with Mscp and Mscn holding the switch's sides at VSS), and a shunt to
+VSS on each output (Cos, Ros, Mos). Two inverters on VDDA make LOW_GAIN_ENB and LOW_GAIN_ENBB from
+the pin. Mij and Mik stand in the LOW_POWER inverters' groups, and Mil and Mim in groups of their own
+beside them. LOW_GAIN_ENBB drives every switch of the network on one 0.6 um track.
+
+The gate shunt stands next to Cex, Rgs1 in the upper row and Rgs2 in the lower row, with Mgs in the
+upper row of the column before them. INP and INN reach it by one more column of their tracks, and GP
+and GN take the lanes of OUTP and OUTN, which start only at the cascodes. Css1 and Css2 stand at the left
+end with their top plates on SP and SN and their bottom plates on SCP and SCN, and Mss is split into
+one ten-finger unit in each row. The output shunts stand right of Rq.
+
+Magic's resistance network puts about 33 ohm between each end of a 5 um poly strip and its
+terminal, and about 90 ohm at a 2 um end. It also puts about 380 ohm um over the device's width in
+the diffusion strips of each side of a switch, 19 ohm a side for 20 um. The resistors are therefore
+5 um strips with their end pads filled with first vias (the script's pad_resistor), and the
+schematic carries the drawn sizes. Rgs is two strips of 4.4 um in parallel, 22 ohm of body and about
+56 ohm with its ends. Ros is two strips of 1.7 um, 8 ohm of body and about 40 ohm with its ends.
+Mos is 40 um wide so that it and its strips stay near the 31 to 47 ohm of the 20 um switch. Magic's
+capacitance-only extraction and the schematic have no ends, so there the shunts are stronger than
+with rc. Mgs and Mss keep the schematic's sizes.
+
+The network's drawn wiring adds about 12 fF to INP and 14 fF to INN, and GP and GN carry 16 and
+21 fF (c extraction, Cex at 15.3 um), which act on the gates through Rgs almost in full. With Cex at
+15.3 um this gave a noise figure of 4.59 dB at tt with rc (noise, dev run). Cex is 14.8 um, which moves the input match back onto the noise
+optimum and leaves S11 at tt at -12.07 dB with rc. The output shunt's off load pulled the peak to
+2.30 GHz at ss_hot with Ct at 13.7 um, so Ct is 12.9 um.
+
+The figures below are from the extracted core, `signoff sim signoff/skobal_rc.toml rf noise --corner
+CORNER --samples 0 --at low_gain=0 -j 2` (rc, normal), `signoff sim signoff/skobal_rc.toml rf
+--corner CORNER --samples 0 --at low_gain=1` (rc, LOW_GAIN) and `signoff sim signoff/skobal.toml rf
+--corner CORNER --samples 0 --at low_gain=0` (c). The step is the normal gain less the LOW_GAIN gain,
+both with rc.
+
+| figure | mode | extraction | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| gain at 2.44 GHz, rf (dB) | normal | rc | 24.26 | 23.77 | 23.75 | 24.41 |
+| gain at 2.44 GHz, rf (dB) | LOW_GAIN | rc | 6.12 | 5.61 | 7.19 | 7.10 |
+| gain step (dB) | | rc | 18.14 | 18.15 | 16.56 | 17.31 |
+| noise figure at 2.44 GHz, noise (dB) | normal | rc | 4.50 | 4.13 | 5.64 | 4.25 |
+| S11, 2.40 to 2.48 GHz, rf (dB) | normal | rc | -12.07 | -12.36 | -12.47 | -14.69 |
+| S11, 2.40 to 2.48 GHz, rf (dB) | LOW_GAIN | rc | -20.39 | -18.11 | -15.11 | -17.73 |
+| output phase imbalance, rf (deg) | normal | rc | 0.42 | 0.11 | 0.13 | 0.03 |
+| output phase imbalance, rf (deg) | LOW_GAIN | rc | 3.80 | 2.92 | 2.42 | 2.32 |
+| gain peak, rf (GHz) | normal | rc | 2.440 | 2.368 | 2.361 | 2.525 |
+| gain peak, rf (GHz) | normal | c | 2.448 | 2.375 | 2.370 | 2.536 |
+| LNA current, rf (mA) | normal | c | 6.465 | 4.802 | 6.339 | 8.562 |
+| LNA current, rf (mA) | normal | rc | 6.528 | 4.846 | 6.391 | 8.646 |
+| LNA current, rc against c (%) | normal | | +0.98 | +0.90 | +0.82 | +0.98 |
+
+Against the core without the network (the tables under Results), the noise figure with rc is
+0.05 dB higher at tt and 0.04 dB higher at ss_hot, and S11 at tt is 0.4 dB nearer its -12 dB
+budget, which is now the closest margin. LOW_GAIN's noise figure, linearity, stability and the
+mismatch samples were not run on the extracted core.
 
 ## Simulation time
 
