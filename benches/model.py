@@ -20,7 +20,8 @@ from meas.data import MeasurementError, read_columns  # noqa: E402
 CELL_FILES = {"skobal_core.spice", "skobal_opamp.spice", "skobal_ref.spice", "skobal_por.spice"}
 # (run, deck, low_gain, low_power), the longest first, four at a time
 RUNS = [("model_core", "model_core", 0, 0), ("whole", "whole", 0, 0), ("mode_change", "mode_change", 0, 0),
-        ("two_tone_lp", "two_tone", 0, 1), ("two_tone", "two_tone", 0, 0), ("servo_dc", "servo_dc", 0, 0),
+        ("two_tone_lp", "two_tone", 0, 1), ("two_tone_lg", "two_tone", 1, 0), ("two_tone", "two_tone", 0, 0),
+        ("servo_dc", "servo_dc", 0, 0),
         ("startup", "startup", 0, 0), ("loop", "loop", 0, 0), ("rf", "rf", 0, 0), ("noise", "noise", 0, 0)]
 RUNS += [(f"{deck}_{tag}", deck, *pins) for tag, pins in model.MODES.items() for deck in ("rf", "noise")]
 POSTED = {"mode_change", "whole", "two_tone", "loop", "servo_dc", "rf", "noise"}

@@ -42,5 +42,14 @@ wrdata rf.txt v(rfin) v(outp) v(outn)
 * 20 MHz steps land on 1.9, 2.44 and 3.5 GHz
 ac lin 101 1.7e9 3.7e9
 wrdata rf_wide.txt v(outp) v(outn)
+
+* LOW_GAIN raised in the same run, for the gain step
+let vsup = op1.v(vdda)
+alter vlg dc = $&vsup
+op
+let i_rf_lg = -i(vddrf)*1e3
+echo "i_rf_lg_ma = $&i_rf_lg"
+ac lin 9 2.40e9 2.48e9
+wrdata rf_lg.txt v(rfin) v(outp) v(outn)
 .endc
 .end

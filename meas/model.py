@@ -147,7 +147,8 @@ def params(d):
         p["iip3_dbm"] = printed(f.read(), ["iip3_dbm"])["iip3_dbm"]
     with open(os.path.join(d, "two_tone_lp", "post.log")) as f:
         p["iip3_lp_dbm"] = printed(f.read(), ["iip3_dbm"])["iip3_dbm"]
-    p["iip3_lg_step_db"] = lg_iip3_step_db(p)
+    with open(os.path.join(d, "two_tone_lg", "post.log")) as f:
+        p["iip3_lg_step_db"] = lg_iip3_step_db(p["iip3_dbm"], printed(f.read(), ["iip3_dbm"])["iip3_dbm"])
     with open(os.path.join(d, "mode_change", "post.log")) as f:
         p["tau_lg_ns"] = switch_lag_ns(printed(f.read(), ["t_settle_lg_ns"])["t_settle_lg_ns"])
     return p
@@ -160,14 +161,15 @@ def switch_lag_ns(t_settle_ns):
     return t_settle_ns / math.log(1 / BAND)
 
 
-def lg_iip3_step_db(p, tol_db=0.1):
-    """LOW_GAIN's shift of the IIP3: none while the rf runs show LOW_GAIN leaving the gain within
-    tol_db in both power modes (the core has no gain step); a step would need a two-tone run."""
-    for off, on in (("gain_db", "gain_lg_db"), ("gain_lp_db", "gain_lglp_db")):
-        if abs(p[on] - p[off]) > tol_db:
-            raise MeasurementError(f"LOW_GAIN moves the gain by {p[off] - p[on]:.2f} dB ({off} against {on}): "
-                                   "its IIP3 needs a two-tone run in LOW_GAIN")
-    return 0.0
+def lg_iip3_step_db(iip3_dbm, iip3_lg_dbm):
+    """LOW_GAIN's shift of the IIP3, from two-tone runs in the normal mode and in LOW_GAIN. The
+    step ahead of the input pair must raise it, so a shift below zero fails."""
+    if not (math.isfinite(iip3_dbm) and math.isfinite(iip3_lg_dbm)):
+        raise MeasurementError(f"an IIP3 of {iip3_dbm:g} or {iip3_lg_dbm:g} dBm")
+    step = iip3_lg_dbm - iip3_dbm
+    if step < 0:
+        raise MeasurementError(f"LOW_GAIN lowers the IIP3 by {-step:.2f} dB")
+    return step
 
 
 def write_params(p, path, generator, settle_err_ns=None, mode_err_ns=None):

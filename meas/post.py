@@ -43,6 +43,16 @@ def post_rf(d):
     _say("gain_3g5_below_db", rf.gain_below_db(fw, g, F0, F_ABOVE))
     _say("f_peak_ghz", rf.peak_frequency(fw, g) / 1e9)
 
+    # the same run with LOW_GAIN high
+    f, v = read_columns(os.path.join(d, "rf.txt"), ["v(outp)", "v(outn)"], complex_=True)
+    fl, vl = read_columns(os.path.join(d, "rf_lg.txt"), ["v(rfin)", "v(outp)", "v(outn)"], complex_=True)
+    vp, vn = at(fl, vl["v(outp)"], F0), at(fl, vl["v(outn)"], F0)
+    gain_lg = rf.gain_db(vp, vn)
+    _say("gain_lg_db", gain_lg)
+    _say("step_lg_db", rf.gain_db(at(f, v["v(outp)"], F0), at(f, v["v(outn)"], F0)) - gain_lg)
+    _say("s11_lg_db", rf.worst_s11_db(fl, vl["v(rfin)"], *BAND))
+    _say("phase_lg_deg", rf.imbalance(vp, vn)[0])
+
 
 def post_stability(d):
     names = ["v(a_rfin)", "v(a_outp)", "v(a_outn)", "v(b_rfin)", "v(b_outp)", "v(b_outn)",

@@ -129,11 +129,26 @@ def test_post_rf_band_figures_and_garbled_sweep(tmp_path, capsys):
     _write_ac(tmp_path / "rf.txt", band, {"v(rfin)": one, "v(outp)": 5 * one, "v(outn)": -5 * one})
     vd = 10 ** (_bandpass_db(WIDE, 2.44e9) / 20) * (1 + 0j)
     _write_ac(tmp_path / "rf_wide.txt", WIDE, {"v(outp)": vd / 2, "v(outn)": -vd / 2})
+    lag = np.exp(1j * np.radians(-175.0))
+    _write_ac(tmp_path / "rf_lg.txt", band, {"v(rfin)": 0.2 * one, "v(outp)": 0.5 * one, "v(outn)": 0.5 * lag * one})
     assert post.main(["rf", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "gain_db = 20" in out
     assert f"gain_1g9_below_db = {_below(1.9e9, 2.44e9):.6g}" in out
     assert "f_peak_ghz = 2.44" in out
+    assert "gain_lg_db = -0.008" in out
+    assert "step_lg_db = 20.008" in out
+    assert f"s11_lg_db = {20 * np.log10(0.8):.6g}" in out
+    assert "phase_lg_deg = 5" in out
+
+    # LOW_GAIN louder than the normal mode gives a negative step
+    _write_ac(tmp_path / "rf_lg.txt", band, {"v(rfin)": one, "v(outp)": 50 * one, "v(outn)": -50 * one})
+    assert post.main(["rf", str(tmp_path)]) == 0
+    assert "step_lg_db = -20" in capsys.readouterr().out
+    (tmp_path / "rf_lg.txt").unlink()
+    assert post.main(["rf", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
     (tmp_path / "rf_wide.txt").write_text("frequency v(outp) v(outp)\n1e9 1 0\n2e9 x 0\n")
     assert post.main(["rf", str(tmp_path)]) == 1
     assert "unparsed" in capsys.readouterr().err

@@ -172,12 +172,10 @@ def test_switch_lag_of_a_known_settling():
         model.switch_lag_ns(-1.0)
 
 
-def test_lg_iip3_step_only_without_a_gain_step():
-    p = {"gain_db": 25.26, "gain_lg_db": 25.25, "gain_lp_db": 23.02, "gain_lglp_db": 23.02}
-    assert model.lg_iip3_step_db(p) == 0.0
-    for key in ("gain_lg_db", "gain_lglp_db"):
-        stepped = dict(p, **{key: p[key] - 15.0})
-        with pytest.raises(MeasurementError, match="two-tone"):
-            model.lg_iip3_step_db(stepped)
+def test_lg_iip3_step_from_two_tone_runs():
+    assert model.lg_iip3_step_db(1.62, 9.70) == pytest.approx(8.08)
+    assert model.lg_iip3_step_db(1.62, 1.62) == 0.0
+    with pytest.raises(MeasurementError, match="lowers"):
+        model.lg_iip3_step_db(9.70, 1.62)
     with pytest.raises(MeasurementError):
-        model.lg_iip3_step_db(dict(p, gain_lg_db=p["gain_lg_db"] + 0.5))
+        model.lg_iip3_step_db(float("nan"), 9.70)
