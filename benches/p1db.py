@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Input P1dB at 2.44 GHz, outside CI.
 
-    python3 benches/p1db.py [--corner tt,ss_cold] [--extracted]
+    python3 benches/p1db.py [--corner tt,ss_cold] [--extracted] [--low-gain]
 """
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -25,8 +26,8 @@ def run(cmd, cwd, log, env=None):
     return proc
 
 
-def corner_figures(corner, schematic):
-    out = OUT / corner
+def corner_figures(corner, schematic, low_gain):
+    out = OUT / (f"{corner}_low_gain" if low_gain else corner)
     out.mkdir(parents=True, exist_ok=True)
 
     # the rf bench gives the corner header, the cells and signoff's ngspice start-up file
@@ -34,8 +35,10 @@ def corner_figures(corner, schematic):
            "-j", "1", "--out", str(out / "rf")]
     if schematic:
         cmd.append("--schematic")
+    if low_gain:
+        cmd += ["--at", "low_gain=1"]
     run(cmd, ROOT, out / "rf.log")
-    rf_run = out / "rf" / "spec" / "rf" / corner
+    rf_run = out / "rf" / "spec" / "rf" / (f"{corner}_low_gain_1" if low_gain else corner)
     init = out / "rf" / "spice"
     if not (rf_run / "run.sp").is_file() or not (init / ".spiceinit").is_file():
         raise MeasurementError(f"signoff sim rf left no run in {rf_run}")
@@ -44,7 +47,11 @@ def corner_figures(corner, schematic):
     deck.mkdir(exist_ok=True)
     for old in deck.glob("p1db_*"):
         old.unlink()
-    (deck / "p1db.sp").write_text(assemble(rf_run / "run.sp", ROOT / "benches" / "p1db.sp"))
+    text = assemble(rf_run / "run.sp", ROOT / "benches" / "p1db.sp")
+    if low_gain:
+        # the deck's own .param low_gain = 0 would otherwise hold
+        text = re.sub(r"^\.end\s*$", ".param low_gain=1\n.end", text, flags=re.M)
+    (deck / "p1db.sp").write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(init))
     proc = run(["ngspice", "-b", "p1db.sp"], deck, deck / "p1db.log", env)
     if proc.returncode != 0:
@@ -61,18 +68,22 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt,ss_cold")
     ap.add_argument("--extracted", action="store_true", help="the drawn core as extracted, not its schematic")
+    ap.add_argument("--low-gain", action="store_true", help="LOW_GAIN_EN high")
     args = ap.parse_args()
     view = "extracted" if args.extracted else "schematic"
+    if args.low_gain:
+        view += ", low gain"
     lines = []
     try:
         for corner in args.corner.split(","):
-            for line in corner_figures(corner, not args.extracted).splitlines():
+            for line in corner_figures(corner, not args.extracted, args.low_gain).splitlines():
                 lines.append(f"{corner} {view}: {line}")
                 print(lines[-1], flush=True)
     except MeasurementError as e:
         print(f"p1db: {e}", file=sys.stderr)
         return 1
-    (OUT / f"figures_{view}.txt").write_text("\n".join(lines) + "\n")
+    name = ("extracted" if args.extracted else "schematic") + ("_low_gain" if args.low_gain else "")
+    (OUT / f"figures_{name}.txt").write_text("\n".join(lines) + "\n")
     return 0
 
 

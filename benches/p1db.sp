@@ -32,7 +32,8 @@ Cln outn 0 200f
 .control
 set wr_singlescale
 set wr_vecnames
-foreach p -40 -30 -20 -16 -14 -12 -11 -10 -9 -8 -7 -6 -5 -4 -2 0
+* the steps above 0 dBm are for LOW_GAIN
+foreach p -40 -30 -20 -16 -14 -12 -11 -10 -9 -8 -7 -6 -5 -4 -2 0 2 4 6 8
   alterparam pin=$p
   reset
   tran 10p 30n 0 10p
