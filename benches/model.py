@@ -23,7 +23,9 @@ RUNS = [("model_core", "model_core", 0, 0), ("whole", "whole", 0, 0), ("mode_cha
         ("two_tone_lp", "two_tone", 0, 1), ("two_tone_lg", "two_tone", 1, 0), ("two_tone", "two_tone", 0, 0),
         ("servo_dc", "servo_dc", 0, 0),
         ("startup", "startup", 0, 0), ("loop", "loop", 0, 0), ("rf", "rf", 0, 0), ("noise", "noise", 0, 0)]
-RUNS += [(f"{deck}_{tag}", deck, *pins) for tag, pins in model.MODES.items() for deck in ("rf", "noise")]
+# the rf bench raises LOW_GAIN in each of its runs, so it runs once more, in LOW_POWER
+RUNS += [("rf_lp", "rf", *model.MODES["lp"])]
+RUNS += [(f"noise_{tag}", "noise", *pins) for tag, pins in model.MODES.items()]
 POSTED = {"mode_change", "whole", "two_tone", "loop", "servo_dc", "rf", "noise"}
 MODE_LINE = ".param low_gain = 0 low_power = 0"
 JOBS = 4

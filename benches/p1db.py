@@ -35,10 +35,8 @@ def corner_figures(corner, schematic, low_gain):
            "-j", "1", "--out", str(out / "rf")]
     if schematic:
         cmd.append("--schematic")
-    if low_gain:
-        cmd += ["--at", "low_gain=1"]
     run(cmd, ROOT, out / "rf.log")
-    rf_run = out / "rf" / "spec" / "rf" / (f"{corner}_low_gain_1" if low_gain else corner)
+    rf_run = out / "rf" / "spec" / "rf" / corner
     init = out / "rf" / "spice"
     if not (rf_run / "run.sp").is_file() or not (init / ".spiceinit").is_file():
         raise MeasurementError(f"signoff sim rf left no run in {rf_run}")

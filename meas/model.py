@@ -136,9 +136,12 @@ def params(d):
         p["nf_db"] = printed(f.read(), ["nf_db"])["nf_db"]
 
     # the other modes
+    with open(os.path.join(d, "rf", "post.log")) as f:
+        p["gain_lg_db"] = printed(f.read(), ["gain_lg_db"])["gain_lg_db"]
+    with open(os.path.join(d, "rf_lp", "post.log")) as f:
+        lp = printed(f.read(), ["gain_db", "gain_lg_db"])
+    p["gain_lp_db"], p["gain_lglp_db"] = lp["gain_db"], lp["gain_lg_db"]
     for tag in MODES:
-        with open(os.path.join(d, f"rf_{tag}", "post.log")) as f:
-            p[f"gain_{tag}_db"] = printed(f.read(), ["gain_db"])["gain_db"]
         with open(os.path.join(d, f"noise_{tag}", "post.log")) as f:
             p[f"nf_{tag}_db"] = printed(f.read(), ["nf_db"])["nf_db"]
     with open(os.path.join(d, "rf_lp", "run.log")) as f:
