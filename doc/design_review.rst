@@ -179,8 +179,9 @@ medium where a check could pass on a broken design. The results name the run tha
      - M5/M6 about 120 um a side at most, M3/M4's gate lowered in the gain step, and a normal-mode
        NF row with the mode devices drawn.
      - noise bench with rc at four corners, with the mode devices drawn (signoff/skobal_rc.toml)
-     - open: the gain step, drawn, cost the normal mode's NF budget with rc, so it is not in the core
-       (signoff/pending, low-gain; doc/failures.md)
+     - rows nf, nf_budget and nf_budget_tt of signoff/skobal_rc.toml with the LOW_GAIN network drawn
+       (doc/results.md, final CI run). The step needs no steering pair: a switched R-C shunt on each
+       output takes what the input network leaves, and the cascodes stay whole (doc/core.md)
    * - DR18
      - An IIP3 of +8 dBm in the gain step is out of reach by steering: the input pair and its network
        set the compression, and steering behind them leaves the IIP3 near +1.7 dBm.
@@ -188,8 +189,10 @@ medium where a check could pass on a broken design. The results name the run tha
      - At least 6.5 dB of the step ahead of M1/M2, by a switched network that keeps S11 at most
        -10 dB in that mode.
      - two-tone transient at tt and ss_cold outside CI, whose figure the model's gain-step IIP3 takes
-     - open: the gain step, drawn, cost the normal mode's NF budget with rc, so it is not in the core
-       (signoff/pending, low-gain; doc/failures.md)
+     - a switched resistor across the balun's secondary and a switched capacitor between the sources
+       ahead of M1/M2; rows lg_step and lg_s11 of signoff/skobal_rc.toml and signoff/skobal.toml
+       (doc/results.md, final CI run); two-tone in LOW_GAIN by the model bench (run two_tone_lg) and
+       P1dB by benches/p1db.py --low-gain (doc/datasheet.md, Modes)
    * - DR19
      - The low-power state cannot meet 7 mW, an NF of 6.0 dB with rc and S11 of -10 dB together:
        the VDDA bias does not scale, and half the current raises the NF by 1.43 dB at ss_hot.

@@ -20,8 +20,9 @@ MODES = ["normal", "LOW_GAIN", "LOW_POWER"]
 
 # each figure of the modes table: configuration, then the row that judges it in each mode
 MODE_ROWS = [
-    ("gain at 2.44 GHz, worst (c)", "skobal", {"normal": "gain", "LOW_GAIN": "lg_gain", "LOW_POWER": "lp_gain"}),
+    ("gain at 2.44 GHz, worst (c)", "skobal", {"normal": "gain", "LOW_POWER": "lp_gain"}),
     ("gain step, least (c)", "skobal", {"LOW_GAIN": "lg_step"}),
+    ("gain step, least (rc)", "skobal_rc", {"LOW_GAIN": "lg_step"}),
     ("noise figure, worst (rc)", "skobal_rc", {"normal": "nf", "LOW_GAIN": "lg_nf", "LOW_POWER": "lp_nf"}),
     ("S11, 2.40 to 2.48 GHz, worst (c)", "skobal", {"normal": "s11", "LOW_GAIN": "lg_s11", "LOW_POWER": "lp_s11"}),
     ("S11, worst (rc)", "skobal_rc", {"normal": "s11", "LOW_GAIN": "lg_s11", "LOW_POWER": "lp_s11"}),

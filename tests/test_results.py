@@ -141,6 +141,8 @@ def test_modes_table_worst_per_mode_and_unbuilt_rows():
               "lp_gain": [("ss_hot", "low_power=1.0", 21.3), ("tt", "low_power=1.0", 23.0)]}
     lines = results.modes_table([("signoff/skobal.toml", config, {}, values)])
     gain = next(line for line in lines if line.startswith("| gain at 2.44 GHz"))
-    assert gain == "| gain at 2.44 GHz, worst (c) | 24 dB (ss_cold) | not built | 21.3 dB (ss_hot low_power=1.0) |"
+    assert gain == "| gain at 2.44 GHz, worst (c) | 24 dB (ss_cold) | - | 21.3 dB (ss_hot low_power=1.0) |"
+    step = next(line for line in lines if line.startswith("| gain step, least (c)"))
+    assert step == "| gain step, least (c) | - | not built | - |"
     nf = next(line for line in lines if line.startswith("| noise figure"))
     assert nf.count("not built") == 3

@@ -14,9 +14,8 @@ locked configuration and with its wiring resistance too in the project's own. A 
 from the same geometry that its model is computed from. A real-number SystemVerilog model of the
 front end takes its parameters from block simulations of that core and predicts its wake-up, and the
 sequencer goes through the kit's OpenROAD flow. Two pins select the modes: LOW_POWER runs the LNA at 4/7 of its
-current, and LOW_GAIN is taken by the sequencer for a gain step that the core does not have yet
-(signoff/pending). doc/datasheet.md is the
-datasheet.
+current, and LOW_GAIN steps the gain down by at least 15 dB for strong signals, mostly ahead of the
+input pair (row lg_step). doc/datasheet.md is the datasheet.
 
 ```
  RFIN ─┬─ P1 skobal_balun S1 ── INP ─┐ skobal_core: M1/M2 (+Cex), M3/M4 cascodes, Ld || Rq || Ct to VDDRF

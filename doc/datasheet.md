@@ -27,7 +27,7 @@ The balun as drawn by its KLayout script from the geometry that its model is com
 | RFIN | RF input | balun primary, from the 50 ohm antenna (the primary's other end is tied to VSS on chip) |
 | OUTP, OUTN | RF output | cascode drains, DC at VDDRF, each loaded by the mixer (200 fF) |
 | EN | digital input | high to wake, low for sleep, asynchronous to CLK. Low stops the clock at its root and resets the sequencer |
-| LOW_GAIN | digital input | the gain step's pin. The sequencer takes it as a mode, but the core has no device on it yet (Limitations) |
+| LOW_GAIN | digital input | high for the gain step, for strong signals. Static, or changed while awake |
 | LOW_POWER | digital input | high for about 4/7 of the LNA current. Static, or changed while awake |
 | CLK | digital input | 32 MHz. It may run in sleep, where it reaches one kit gate only |
 | READY | digital output | asserted only once the LNA current and the gain state are settled, the current within 2 % of its final value |
@@ -107,9 +107,12 @@ counts (READY returns 8 clock periods later), and a change of LOW_GAIN alone hol
 periods (doc/sequencer.md).
 
 In LOW_POWER, three of the seven mirror units that feed the replica are switched off, so the servo
-sets the LNA current to 4/7 of the normal mode's. The VDDA bias does not scale (doc/core.md). The
-gain step is not in the core: drawn, it cost the normal mode its noise figure budget with the wiring
-resistance, so LOW_GAIN changes only the sequencer's counts and its rows read not built.
+sets the LNA current to 4/7 of the normal mode's. The VDDA bias does not scale (doc/core.md).
+In LOW_GAIN, a switched resistor across the balun's secondary and a switched capacitor between the
+sources take most of the step ahead of the input pair while the input stays matched, and a switched
+R-C shunt on each output takes the rest (doc/core.md, LOW_GAIN network). The LNA current does not
+change. The rf bench raises LOW_GAIN in each of its runs, so the step is the difference of two
+figures of the same run.
 
 The table gives each mode's worst figure over the four corners from the last run of each
 configuration (doc/results.md). A row that is not built yet reads so.
@@ -218,11 +221,6 @@ schematic).
 
 ## Limitations
 
-- LOW_GAIN has no gain step behind it. The sequencer samples the pin and drops READY for 3 periods
-  on a change, and the core's LOW_GAIN_EN port carries no device. The step designed for it met its
-  budgets on the schematic, but drawn and extracted it raised the normal mode's noise figure with
-  the wiring resistance to 4.76 dB at tt and 5.97 dB at ss_hot, over the 4.6 and 5.7 dB budgets
-  (doc/failures.md).
 - No brown-out is detected after release. Each POR detector latches and switches its bias off once
   every supply has come up, so a supply sag after release neither resets the sequencer nor drops
   READY (doc/bias.md).

@@ -74,16 +74,14 @@ signoff's header and netlist (the extracted core), and writes `params.txt` in it
 | `f_unity_mhz`, `pm_deg` | the servo loop's crossover and phase margin | loop (Tian's probe) |
 | `t_ref_ns` | the reference's start delay, EN to IREF within 2 % | startup |
 | `gain_db`, `nf_db` | gain and noise figure at 2.44 GHz, settled | rf, noise |
-| `gain_lp_db`, `nf_lp_db`, `gain_lg_db`, `nf_lg_db`, `gain_lglp_db`, `nf_lglp_db` | the same in LOW_POWER, LOW_GAIN and both | rf and noise with `.param low_gain`, `low_power` set (runs rf_lp, noise_lp and so on) |
+| `gain_lp_db`, `nf_lp_db`, `gain_lg_db`, `nf_lg_db`, `gain_lglp_db`, `nf_lglp_db` | the same in LOW_POWER, LOW_GAIN and both | rf_lp and noise with `.param low_gain`, `low_power` set (runs noise_lp and so on); the LOW_GAIN gains from the LOW_GAIN pass of rf and rf_lp |
 | `i_lna_lp_ma` | the LNA current in LOW_POWER | rf_lp (.op) |
 | `iip3_dbm`, `iip3_lp_dbm` | input IIP3, the lower of the two third-order products, normal mode and LOW_POWER | two_tone, two_tone_lp (2.43 and 2.45 GHz at -20 dBm available a tone, 100 ns after 20 ns) |
-| `iip3_lg_step_db` | LOW_GAIN's shift of the IIP3, either power mode | rf in each mode: 0 while LOW_GAIN leaves the gain within 0.1 dB, as it does on the core without a gain step; otherwise the bench stops |
+| `iip3_lg_step_db` | LOW_GAIN's shift of the IIP3, either power mode | two_tone_lg less two_tone; a shift below 0 stops the bench |
 | `tau_lg_ns` | the LOW_GAIN switch's time constant, the LNA current's settling after LOW_GAIN rises divided by ln 50 | mode_change |
 
 The decks of the other modes are the normal mode's with their `.param low_gain = 0 low_power = 0`
-line rewritten, so a deck without that line cannot run in another mode. The core has no gain step
-(doc/core.md), so LOW_GAIN moves no RF figure; a core with one needs a two-tone run in LOW_GAIN for
-`iip3_lg_step_db`, and the bench stops rather than take 0 for it.
+line rewritten, so a deck without that line cannot run in another mode.
 
 The sequencer's counts are not parameters: the model bench runs `rtl/skobal_seq.sv` itself.
 
@@ -138,61 +136,21 @@ does not return, fails.
 | `ready_margin_X_ns` | READY's return less the settling; it must not be negative |
 | `t_mode_ready_ns`, `t_mode_settle_ns`, `ready_margin_mode_ns` | the longest, the longest and the least over the three changes |
 
-`signoff sim signoff/skobal.toml mode_change --corner tt,ss_cold -j 2`, extracted core (capacitance
-only), 124 s at tt and 109 s at ss_cold:
-
-| figure | tt | ss_cold |
-|---|---|---|
-| LNA current, normal / LOW_POWER (mA) | 6.463 / 3.701 | 4.776 / 2.748 |
-| LOW_POWER rises: READY / settling / margin (ns) | 326.90 / 155.07 / 171.83 | 327.13 / 170.78 / 156.36 |
-| LOW_POWER falls: READY / settling / margin (ns) | 326.90 / 145.31 / 181.59 | 327.14 / 160.46 / 166.67 |
-| LOW_GAIN rises: READY / settling / margin (ns) | 170.65 / 0 / 170.65 | 170.88 / 0 / 170.88 |
-
-READY falls at the third rising clock edge after the pin, about 77 ns after it here, and returns
-8 periods later after a LOW_POWER change and 3 after a LOW_GAIN change. The core on this netlist has no device on
-LOW_GAIN_EN, so the LOW_GAIN row is the normal mode's: the current does not move, its settling
-reads 0, and the model bench derives `tau_lg_ns` = 0 and LOW_GAIN gain and NF equal to the normal
-mode's. Once the LOW_GAIN devices are in the core, the same bench, model bench and model give that
-mode's figures with no change to any of them.
+READY falls at the third rising clock edge after the pin and returns 8 periods later after a
+LOW_POWER change and 3 after a LOW_GAIN change. A LOW_GAIN change moves the LNA current for a few
+tens of nanoseconds, while the output shunts' capacitors charge through their switches, and the model
+bench takes `tau_lg_ns` from that settling. The bench's figures at tt and ss_cold are in
+doc/results.md (rows lp_change, lp_change_ready, lg_change and lg_change_ready).
 
 ## Results
 
-Extracted core (capacitance only), `make model-params MODEL_JOBS=2`, which runs
-`signoff sim signoff/skobal.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`. Wakes:
-
-| corner | model t_settle (ns) | transistors t_settle (ns) | settle_err_ns | wake_err_pct | model READY margin (ns) | model gain / NF at READY (dB) |
-|---|---|---|---|---|---|---|
-| tt | 310.41 | 304.86 | 5.54 | 1.82 | 78.69 | 25.26 / 3.91 |
-| ss_cold | 355.03 | 373.87 | 18.84 | 5.04 | 34.07 | 24.56 / 3.63 |
-| ss_hot | 348.69 | 337.16 | 11.53 | 3.42 | 40.41 | 24.63 / 5.05 |
-| ff_hot | 269.78 | 252.83 | 16.95 | 6.71 | 119.32 | 25.40 / 3.62 |
-
-LOW_POWER changes, the model against the mode_change bench on transistors (settling from the pin's
-edge, READY margin of the model):
-
-| corner | LOW_POWER rises: model / transistors (ns) | falls: model / transistors (ns) | mode_err_pct | mode_settle_err_ns | model READY margin, rise / fall (ns) |
-|---|---|---|---|---|---|
-| tt | 156.92 / 155.07 | 150.16 / 145.31 | 3.34 | 4.85 | 169.68 / 176.44 |
-| ss_cold | 172.39 / 170.78 | 164.36 / 160.46 | 2.43 | 3.90 | 154.21 / 162.24 |
-| ss_hot | 180.23 / 177.07 | 171.29 / 164.95 | 3.85 | 6.35 | 146.37 / 155.31 |
-| ff_hot | 138.40 / 137.82 | 133.26 / 129.52 | 2.89 | 3.74 | 188.20 / 193.34 |
-
-The model settles a little late after both LOW_POWER changes at every corner, by at most 6.4 ns.
-The same element parameters and equations that predict the wake predict these steps, and only
-the replica's ratio moves.
-
-Per-mode figures at 2.44 GHz from the same run (settled, block decks, extracted core). LOW_GAIN
-figures equal the normal mode's on this netlist (see Mode changes on transistors):
-
-| corner | LNA current, normal / LOW_POWER (mA) | gain, normal / LOW_POWER (dB) | NF, normal / LOW_POWER (dB) | IIP3, normal / LOW_POWER (dBm) |
-|---|---|---|---|---|
-| tt | 6.463 / 3.701 | 25.26 / 23.02 | 3.91 / 4.81 | +1.18 / -1.21 |
-| ss_cold | 4.776 / 2.748 | 24.58 / 22.17 | 3.62 / 4.56 | -1.04 / -3.25 |
-| ss_hot | 6.334 / 3.628 | 24.65 / 22.18 | 5.04 / 6.25 | +0.77 / -1.11 |
-| ff_hot | 8.560 / 4.928 | 25.40 / 23.73 | 3.62 / 4.25 | +2.66 / -0.13 |
-
-The IIP3 is the lower of the two intercepts given by the products at 2.41 and 2.47 GHz, at -20 dBm
-available a tone. It was not repeated at a lower tone level.
+`make model-params MODEL_JOBS=2` runs `signoff sim signoff/skobal.toml model --corner
+tt,ss_cold,ss_hot,ff_hot -j 2` on the extracted core (capacitance only) and writes each corner's
+parameters, with the model's settling errors after a wake and after a LOW_POWER change, to
+model/params/CORNER.txt. Those files are the record of the last run. The IIP3 is the lower of the
+two intercepts given by the products at 2.41 and 2.47 GHz, at -20 dBm available a tone. In LOW_GAIN
+it depends on the tone level, mostly through the native gate-shunt switch, so `iip3_lg_step_db`
+holds only near -20 dBm a tone.
 
 After a wake the model settles early at ss_cold and late at the other corners, and misses 5 % at
 ss_cold and ff_hot. It was not improved here. The sequencer's bench takes each corner's error as a
@@ -217,7 +175,7 @@ in 351 ns and the model predicted 528 ns.
 
 After a LOW_POWER change the model keeps the normal mode's loop parameters (crossover, phase
 margin, the replica's slope and the LNA's gm), although the loop runs at the LOW_POWER bias, and it
-leaves out the switch MPs and the LOW_POWER inverters' delay. The settling errors in the table above
+leaves out the switch MPs and the LOW_POWER inverters' delay. The settling errors in the parameter files
 include both.
 
 ## Records on the model (make targets, outside CI)
