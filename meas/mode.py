@@ -35,6 +35,7 @@ def change(t, ready, i_lna, vdd, t_pin, t_next, i_min=1e-3):
     settle = wake.settle_time(t, i_lna, t_pin, t_next, final)
     return {
         "i_final": final,
+        "t_fall_ns": (falls[0] - t_pin) * 1e9,
         "t_ready_ns": (back - t_pin) * 1e9,
         "t_settle_ns": (settle - t_pin) * 1e9,
         "ready_margin_ns": (back - settle) * 1e9,

@@ -153,7 +153,9 @@ def params(d):
     with open(os.path.join(d, "two_tone_lg", "post.log")) as f:
         p["iip3_lg_step_db"] = lg_iip3_step_db(p["iip3_dbm"], printed(f.read(), ["iip3_dbm"])["iip3_dbm"])
     with open(os.path.join(d, "mode_change", "post.log")) as f:
-        p["tau_lg_ns"] = switch_lag_ns(printed(f.read(), ["t_settle_lg_ns"])["t_settle_lg_ns"])
+        lg = printed(f.read(), ["t_settle_lg_ns", "t_fall_lg_ns"])
+    # the switch moves when the sequencer's output changes, at READY's fall
+    p["tau_lg_ns"] = switch_lag_ns(max(lg["t_settle_lg_ns"] - lg["t_fall_lg_ns"], 0.0))
     return p
 
 

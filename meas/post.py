@@ -159,6 +159,7 @@ def post_mode_change(d, vdd):
     _say("i_lna_ma", wake.mean_over(t, v["i_lna"], first - mode.FINAL_WINDOW, first) * 1e3)
     for name in ("lp", "normal", "lg"):
         _say(f"i_lna_{name}_ma", each[name]["i_final"] * 1e3)
+        _say(f"t_fall_{name}_ns", each[name]["t_fall_ns"])
         _say(f"t_ready_{name}_ns", each[name]["t_ready_ns"])
         _say(f"t_settle_{name}_ns", each[name]["t_settle_ns"])
         _say(f"ready_margin_{name}_ns", each[name]["ready_margin_ns"])

@@ -42,6 +42,8 @@ def test_known_changes():
     want_lp = _settle_ns(20e-9, 20e-9, 2.5e-3, 3.5e-3)
     assert got["lp"]["t_settle_ns"] == pytest.approx(want_lp, abs=0.2)
     assert got["lp"]["t_ready_ns"] == pytest.approx(300, abs=0.2)
+    assert got["lp"]["t_fall_ns"] == pytest.approx(100, abs=0.2)
+    assert got["lg"]["t_fall_ns"] == pytest.approx(100, abs=0.2)
     assert got["lp"]["ready_margin_ns"] == pytest.approx(300 - want_lp, abs=0.2)
     assert got["lp"]["i_final"] == pytest.approx(3.5e-3, rel=1e-4)
     want_back = _settle_ns(10e-9, 30e-9, 2.5e-3, 6e-3)
