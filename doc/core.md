@@ -449,8 +449,10 @@ both with rc.
 
 Against the core without the network (the tables under Results), the noise figure with rc is
 0.05 dB higher at tt and 0.04 dB higher at ss_hot, and S11 at tt is 0.4 dB nearer its -12 dB
-budget, which is now the closest margin. LOW_GAIN's noise figure, linearity, stability and the
-mismatch samples were not run on the extracted core.
+budget, which is now the closest margin. On the extracted core LOW_GAIN's stability is judged in
+CI (rows lg_stability_*), its noise figure and IIP3 come from the model bench (model/params) and its
+compression from benches/p1db.py (doc/datasheet.md, Limitations). The mismatch samples were not run
+in LOW_GAIN.
 
 ## Simulation time
 

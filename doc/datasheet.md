@@ -235,9 +235,13 @@ schematic).
   so it overstates the cost of a slow op-amp (doc/model.md).
 - Each balun winding self-resonates near 3.2 GHz, under the 4.5 GHz design target (signoff/pending,
   balun-srf).
-- The input compression was simulated outside CI by benches/p1db.py (one tone stepped in power):
-  input P1dB -8.85 dBm at tt and -10.46 dBm at ss_cold on the extracted core (`python3
-  benches/p1db.py --extracted`), -9.00 and -10.36 dBm on the schematic (`make p1db`). The plan's
-  budget of -10 dBm is missed at ss_cold. The input pair and its network set it.
+- The input compression was simulated outside CI by benches/p1db.py (one tone stepped in power,
+  extracted core, c, 2026-12-26): input P1dB -8.52 dBm at tt and -10.23 dBm at ss_cold in the normal
+  mode (`python3 benches/p1db.py --extracted`), which misses the plan's budget of -10 dBm at ss_cold.
+  The input pair and its network set it. In LOW_GAIN the gain falls only 0.38 dB at tt and 0.62 dB
+  at ss_cold at +8 dBm, the deck's last step (`--low-gain`), so the P1dB there is above +8 dBm.
+- LOW_GAIN's IIP3 is +5.83 dBm at tt and +4.60 dBm at ss_cold, under the +8 dBm budget
+  (model/params, `iip3_dbm` plus `iip3_lg_step_db`, from the model bench's two-tone runs at -20 dBm a
+  tone on the extracted core with c; signoff/pending, low-gain-iip3).
 - READY rises 16.4 ns after the LNA current has settled at ss_cold on the extracted core (whole
   bench, development run), which meets the limit of 0 ns but not the plan's 20 ns budget.

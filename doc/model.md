@@ -78,7 +78,7 @@ signoff's header and netlist (the extracted core), and writes `params.txt` in it
 | `i_lna_lp_ma` | the LNA current in LOW_POWER | rf_lp (.op) |
 | `iip3_dbm`, `iip3_lp_dbm` | input IIP3, the lower of the two third-order products, normal mode and LOW_POWER | two_tone, two_tone_lp (2.43 and 2.45 GHz at -20 dBm available a tone, 100 ns after 20 ns) |
 | `iip3_lg_step_db` | LOW_GAIN's shift of the IIP3, either power mode | two_tone_lg less two_tone; a shift below 0 stops the bench |
-| `tau_lg_ns` | the LOW_GAIN switch's time constant, the LNA current's settling after LOW_GAIN rises divided by ln 50 | mode_change |
+| `tau_lg_ns` | the LOW_GAIN switch's time constant, the LNA current's settling after READY falls on a LOW_GAIN rise (where `low_gain_en` changes) divided by ln 50 | mode_change (`t_settle_lg_ns` less `t_fall_lg_ns`) |
 
 The decks of the other modes are the normal mode's with their `.param low_gain = 0 low_power = 0`
 line rewritten, so a deck without that line cannot run in another mode.
@@ -113,8 +113,9 @@ Both errors are written after the parameters (`settle_err_ns`, `mode_settle_err_
 sequencer's bench reads them.
 
 The bench runs four simulations at a time, each on one ngspice thread, model_core first because it
-is the longest. In the `make model-params` run below (two corners at a time on a shared machine)
-model_core took 422 s at tt, a corner about 9 minutes, and the four corners 18 minutes.
+is the longest. In the last `make model-params` (two corners at a time, beside two other
+simulations) model_core took about 3 minutes a corner and the four corners about 10 minutes with
+the build.
 
 ## Mode changes on transistors
 
@@ -131,6 +132,7 @@ does not return, fails.
 | figure | meaning |
 |---|---|
 | `i_lna_ma`, `i_lna_lp_ma`, `i_lna_normal_ma`, `i_lna_lg_ma` | LNA current before the first change and after each change |
+| `t_fall_X_ns` | the pin's edge to READY's fall, X as below |
 | `t_ready_X_ns` | the pin's edge to READY's return, X = lp (LOW_POWER rises), normal (it falls), lg (LOW_GAIN rises) |
 | `t_settle_X_ns` | the pin's edge to the LNA current within 2 % of its new final value |
 | `ready_margin_X_ns` | READY's return less the settling; it must not be negative |
