@@ -62,3 +62,4 @@ were not kept.
 | 54 | skobal_core layout | with the LOW_GAIN network first drawn at the schematic's sizes (Rgs 2 x 2.2 um, Ros 2 x 4 um, Mos 20 um, Cex 15.3 um, Ct 13.7 um): LOW_GAIN step with rc 9.5 dB at tt against 15, against 19.4 dB with c; normal-mode NF with rc 5.75 dB at ss_hot against 5.7 (rf, noise, extracted core, c and rc, low_gain 0 and 1) | Magic's network put about 90 ohm between each end of a 2 um poly resistor and its terminal, so with rc Rgs and Ros were about 230 and 280 ohm; the network's drawn load on the gates (12 to 14 fF on INP and INN, 16 and 21 fF on GP and GN) cost about 0.1 dB of NF beyond the schematic's estimate (dev runs on copies of the extracted netlist with some of its elements removed) | resistors of 5 um strips with filled end pads, sized with their ends counted (Rgs two strips of 4.4 um, Ros two of 1.7 um), Mos 40 um, Cex 14.8 um and Ct 12.9 um in the schematic and the layout: step with rc 16.6 to 18.2 dB, NF with rc 4.50 dB at tt and 5.64 dB at ss_hot, S11 with rc -12.07 dB at tt |
 | 55 | rf bench | with LOW_GAIN high through a whole rf run (`--at low_gain=1`), meas.post rf failed: "the gain's peak lies on the sweep's edge (1.7e+09 Hz)" (benches/p1db.py --low-gain's header run, extracted core, tt) | in LOW_GAIN the gate shunt and the output shunts leave a response that rises toward low frequencies, 7.7 dB at 1.7 GHz against -0.2 dB at 2.44 GHz (rf_wide.txt of that run), so it has no peak in the band sweep | the rf bench raises LOW_GAIN after the normal mode's sweeps in the same run and reports the step, S11 and phase from that pass; the model bench and p1db.py take LOW_GAIN from it or from their own deck's parameter |
 | 56 | skobal_core | LOW_GAIN IIP3 +5.83 dBm at tt and +4.60 dBm at ss_cold against the +8 dBm budget, the normal mode's +1.04 and -0.86 dBm (model bench runs two_tone and two_tone_lg, -20 dBm a tone, extracted core, c; `make model-params`) | on the schematic the same network gave +9.70 and +8.87 dBm at -20 dBm a tone and +6.0 and +5.1 dBm at -26 dBm, so LOW_GAIN's IIP3 depends on the tone level, mostly through the native gate-shunt switch (schematic dev runs); drawn, the shunts are stronger with c (step 25.7 to 29.9 dB, against 16.6 to 18.2 dB with rc). The cause of the lower figure on the drawn core was not isolated, and no two-tone run was made with rc | not mended; open (signoff/pending, low-gain-iip3). The first recorded attempt on the drawn network |
+| 57 | CI | `.ci/run` took 46 minutes on 8 cores on the RF floorplan (its final CI run), over the 30 minute aim, and 62 minutes once LOW_POWER was in, with a development run beside it (skobal's spec check 41 and its faults 14 minutes) | the sequencer's bench ran twice, once alone before the sign-off (5 minutes); the whole-chip transients (whole, mode_change, powerup) ran at reltol 1e-4 with the default solver and the power-up ramps took 10 us; the rf bench swept 351 points, and rf, stability and phase ran on the rc netlist with the default solver (stability 331 s a corner under load); the model stepped every 0.05 ns | the sequencer's bench once (bench logic), the model at 0.1 ns, reltol 1e-3 and KLU where a run only times READY, power-up ramps over 5 us on a 5 ns step limit, KLU on rf, stability, phase and sleep, the wide sweep from 1.7 to 3.7 GHz, coarser step limits on por and ctl_cells, the model bench four runs at a time: 20 minutes (final CI run). A 0.5 ns step limit on the startup bench moved t_ref by 7 to 32 ns and KLU slowed the .dc sweeps of linereg and servo_dc, so neither was kept |

@@ -2,7 +2,7 @@
 
 # Results
 
-Runs: the CI run of `bash .ci/run` on a clean clone of commit cb8bdf3 with an empty HOME, 2026-12-26, 46 minutes on 8 cores (the five configurations side by side).
+Runs: the CI run of 2026-12-26 08:19 UTC on a clean clone (.ci/run, 20 minutes on 8 cores).
 
 Each configuration's figures from its last `signoff run`, every row at its corners. A dash means
 that the row is judged at other corners, and a figure with a count in parentheses is the worst of
@@ -16,70 +16,91 @@ not a transistor simulation of the configuration's netlist.
 | check | status | items |
 |---|---|---|
 | lock | pass | 2 of 2 items passed |
-| faults | pass | 4 of 4 items passed |
+| faults | pass | 5 of 5 items passed |
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| gain | at least 12 dB | 25.3 | 24.6 | 24.7 | 25.4 | met |
-| nf | at most 6 dB | 3.91 | 3.62 | 5.04 | 3.62 | met |
-| s11 | at most -8 dB | -12.8 | -13.1 | -13.2 | -15 | met |
-| phase | at most 7 deg | 0.479 | 0.179 | 0.13 | 0.245 | met |
-| phase_mc | at most 7 deg | 0.84 (30) | - | - | - | met |
+| gain | at least 12 dB | 25.1 | 24.6 | 24.7 | 25.2 | met |
+| nf | at most 6 dB | 3.92 | 3.61 | 5.04 | 3.64 | met |
+| s11 | at most -8 dB | -12.2 | -12.6 | -12.7 | -14.4 | met |
+| phase | at most 7 deg | 0.301 | 0.687 | 0.764 | 0.399 | met |
+| phase_mc | at most 7 deg | 0.706 (30) | - | - | - | met |
 | wake | at most 500 ns | 389 | 390 | 390 | 389 | met |
-| ready | at least 0 ns | 84.9 | 16.4 | 52.7 | 137 | met |
+| ready | at least 0 ns | 82.9 | 13.8 | 50.7 | 136 | met |
 | power | at most 14 mW | 12.6 | - | - | - | met |
-| sleep | at most 2 uA | - | - | - | 0.365 | met |
-| amp_imb | at most 0.5 dB | 0.0323 | 0.00621 | 0.00758 | 0.0653 | stretch, met |
-| s11_stretch | at most -10 dB | -12.8 | -13.1 | -13.2 | -15 | stretch, met |
-| main_tt | at least 12 dB | 25.3 | - | - | - | met |
-| main | at least 12 dB | 25.3 | 24.5 | 24.6 | 25.4 | met |
-| servo_pm | at least 45 deg | 73 | 76.9 | 75.9 | 69.6 | met |
+| sleep | at most 2 uA | - | - | - | 0.362 | met |
+| amp_imb | at most 0.5 dB | 0.0359 | 0.0274 | 0.0342 | 0.0917 | stretch, met |
+| s11_stretch | at most -10 dB | -12.2 | -12.6 | -12.7 | -14.4 | stretch, met |
+| main_tt | at least 12 dB | 25.1 | - | - | - | met |
+| main | at least 12 dB | 25.1 | 24.5 | 24.6 | 25.3 | met |
+| servo_pm | at least 45 deg | 65.3 | 72.6 | 69.1 | 62.2 | met |
 | ref_start | at least 1 uA | 14.5 | 10.7 | 14.2 | 19.4 | met |
-| model_agree (model) | at most 10 % | 1.78 | - | - | - | met |
+| model_agree (model) | at most 10 % | 1.61 | - | - | - | met |
 | logic_bench (RTL and model) | at most 0 | 0 | - | - | - | met |
 | logic_reset (RTL and model) | at most 0 | 0 | - | - | - | met |
 | flow_drc (routed sequencer) | at most 0 | 0 | - | - | - | met |
 | flow_antenna (routed sequencer) | at most 0 | 0 | - | - | - | met |
-| flow_setup_slow (routed sequencer) | at least 0 ns | 24.9 | - | - | - | met |
-| flow_hold_slow (routed sequencer) | at least 0 ns | 0.75 | - | - | - | met |
-| flow_setup_fast (routed sequencer) | at least 0 ns | 25.7 | - | - | - | met |
-| flow_hold_fast (routed sequencer) | at least 0 ns | 0.201 | - | - | - | met |
+| flow_setup_slow (routed sequencer) | at least 0 ns | 24.7 | - | - | - | met |
+| flow_hold_slow (routed sequencer) | at least 0 ns | 0.67 | - | - | - | met |
+| flow_setup_fast (routed sequencer) | at least 0 ns | 25.6 | - | - | - | met |
+| flow_hold_fast (routed sequencer) | at least 0 ns | 0.172 | - | - | - | met |
 | servo_crossings | exactly 1 | 1 | 1 | 1 | 1 | met |
-| i_lna_tt | 5.52 to 7.47 mA | 6.47 | - | - | - | met |
+| i_lna_tt | 5.52 to 7.47 mA | 6.46 | - | - | - | met |
 | i_lna_ss_cold | 4.09 to 5.53 mA | - | 4.8 | - | - | met |
-| i_lna_ss_hot | 5.4 to 7.31 mA | - | - | 6.35 | - | met |
-| i_lna_ff_hot | 7.38 to 9.98 mA | - | - | - | 8.57 | met |
+| i_lna_ss_hot | 5.4 to 7.31 mA | - | - | 6.34 | - | met |
+| i_lna_ff_hot | 7.38 to 9.98 mA | - | - | - | 8.56 | met |
 | iref_err | at most 2 % | 2.76e-05 | 7.83e-05 | 2.58e-05 | 2.35e-07 | met |
 | startup_leak | at most 1 % | 0.462 | 0.361 | 0.265 | 0.533 | met |
-| powerup_ready | at least 0 ns | 88.9 | 27.3 | 56.4 | 137 | met |
-| powerup_ready_late | at least 0 ns | 90.5 | 27.3 | 56.3 | 145 | met |
-| lna_supply | at most 1.45 V | 1.26 | 1.36 | 1.24 | 1.39 | met |
+| powerup_ready | at least 0 ns | 95.4 | 26.1 | 55.7 | 204 | met |
+| powerup_ready_late | at least 0 ns | 90.1 | 26.1 | 55.6 | 146 | met |
+| lna_supply | at most 1.45 V | 1.27 | 1.36 | 1.25 | 1.4 | met |
 | por_ok | at least 1 | 1 | 1 | 1 | 1 | met |
 | por_trip | at least 1.45 V | 1.54 | 1.54 | 1.54 | 1.53 | met |
 | por_trip_hi | at most 1.6 V | 1.54 | 1.54 | 1.54 | 1.53 | met |
 | por_current | at most 0.1 uA | - | - | - | 0.000175 | met |
-| gain_band | at least 20 dB | 25.3 | 24.6 | 24.7 | 25.4 | met |
-| gain_1g9 | at least 3 dB | 5.1 | 4.21 | 4.29 | 6.01 | met |
-| gain_3g5 | at least 6 dB | 12.5 | 13.5 | 13.7 | 10 | met |
-| f_peak | 2.3 to 2.6 GHz | 2.43 | 2.35 | 2.35 | 2.53 | met |
-| stability_k | at least 1 | 42.2 | 39.5 | 36.5 | 25.2 | met |
-| stability_delta | at most 1 | 0.904 | 0.908 | 0.909 | 0.895 | met |
-| stability_zcm | at least 0 ohm | 1.84 | 1.84 | 1.76 | 1.79 | met |
+| gain_band | at least 20 dB | 25.1 | 24.6 | 24.7 | 25.2 | met |
+| gain_1g9 | at least 3 dB | 5.11 | 4.54 | 4.61 | 5.92 | met |
+| gain_3g5 | at least 6 dB | 12.5 | 13.6 | 13.9 | 10.2 | met |
+| f_peak | 2.3 to 2.6 GHz | 2.45 | 2.37 | 2.37 | 2.54 | met |
+| stability_k | at least 1 | 52.6 | 52.3 | 49.2 | 34.9 | met |
+| stability_delta | at most 1 | 0.836 | 0.84 | 0.841 | 0.82 | met |
+| stability_zcm | at least 0 ohm | 1.14 | 1.16 | 1.11 | 1.1 | met |
 | ctl_ref_to_core | 2.95 to 3.05 | 3 | 3 | 3 | 3 | met |
 | ctl_core_to_ready | 7.95 to 8.05 | 8 | 8 | 8 | 8 | met |
 | ctl_ready | at most 500 ns | 391 | 391 | 391 | 391 | met |
-| model_settle (model) | at most 370 ns | 310 | - | - | - | met |
+| model_settle (model) | at most 370 ns | 311 | - | - | - | met |
 | model_wake (model) | at most 500 ns | 389 | - | - | - | met |
-| model_gain (model) | at least 12 dB | 25.3 | - | - | - | met |
-| model_nf (model) | at most 6 dB | 3.91 | - | - | - | met |
+| model_gain (model) | at least 12 dB | 25.1 | - | - | - | met |
+| model_nf (model) | at most 6 dB | 3.92 | - | - | - | met |
 | por_trip_mc | at least 1.45 V | - | 1.5 (30) | - | - | met |
 | por_trip_hi_mc | at most 1.6 V | - | - | 1.57 (30) | - | met |
-| servo_ready_mc | at least 15 ns | - | 26.4 (30) | - | - | met |
-| servo_ratio_mc | at most 15 % | 6.39 (30) | 9.45 (30) | - | - | met |
-| servo_power_mc | at most 14 mW | 13.5 (30) | - | - | - | met |
+| servo_ready_mc | at least 15 ns | - | 26.7 (30) | - | - | met |
+| servo_ratio_mc | at most 15 % | 7.28 (30) | 9.43 (30) | - | - | met |
+| servo_power_mc | at most 14 mW | 13.9 (30) | - | - | - | met |
 | ref_start_mc | at least 1 uA | 13.3 (30) | 9.67 (30) | - | - | met |
 | iref_err_mc | at most 2 % | 0.00302 (30) | 0.01 (30) | - | - | met |
 | startup_leak_hv | at most 1 % | - | 0.897 (vdd=1.98) | - | - | met |
+| lp_gain | at least 15 dB | 22.9 (low_power=1) | 22.3 (low_power=1) | 22.3 (low_power=1) | 23.6 (low_power=1) | met |
+| lp_s11 | at most -10 dB | -11 (low_power=1) | -11 (low_power=1) | -10.9 (low_power=1) | -16.3 (low_power=1) | met |
+| lp_phase | at most 7 deg | 0.29 (low_power=1) | 0.656 (low_power=1) | 0.734 (low_power=1) | 0.418 (low_power=1) | met |
+| lp_nf | at most 7 dB | 4.81 (low_power=1) | 4.55 (low_power=1) | 6.24 (low_power=1) | 4.27 (low_power=1) | met |
+| lp_stability_k | at least 1 | 50.7 (low_power=1) | 49.3 (low_power=1) | 48.1 (low_power=1) | 35 (low_power=1) | met |
+| lp_stability_delta | at most 1 | 0.835 (low_power=1) | 0.839 (low_power=1) | 0.84 (low_power=1) | 0.82 (low_power=1) | met |
+| lp_stability_zcm | at least 0 ohm | 1.16 (low_power=1) | 1.18 (low_power=1) | 1.13 (low_power=1) | 1.11 (low_power=1) | met |
+| lp_power | at most 8 mW | 7.52 (low_power=1) | - | - | - | met |
+| lp_wake | at most 500 ns | 389 (low_power=1) | 390 (low_power=1) | 390 (low_power=1) | 389 (low_power=1) | met |
+| lp_ready | at least 0 ns | 73.9 (low_power=1) | 2.01 (low_power=1) | 41.4 (low_power=1) | 131 (low_power=1) | met |
+| lg_step | at least 15 dB | 28.2 | 29.9 | 26.5 | 25.7 | met |
+| lg_s11 | at most -10 dB | -19 | -21.2 | -21.5 | -12.9 | met |
+| lg_phase | at most 7 deg | 3.73 | 2.89 | 2.07 | 2.19 | met |
+| lg_stability_k | at least 1 | 981 (low_gain=1) | 1035 (low_gain=1) | 772 (low_gain=1) | 622 (low_gain=1) | met |
+| lg_stability_delta | at most 1 | 0.749 (low_gain=1) | 0.76 (low_gain=1) | 0.774 (low_gain=1) | 0.736 (low_gain=1) | met |
+| lg_stability_zcm | at least 0 ohm | 2.88 (low_gain=1) | 2.89 (low_gain=1) | 2.69 (low_gain=1) | 2.79 (low_gain=1) | met |
+| lp_change | at most 500 ns | 327 | 327 | - | - | met |
+| lp_change_ready | at least 20 ns | 81.5 | 76.4 | - | - | met |
+| lg_change | at most 500 ns | 171 | 171 | - | - | met |
+| lg_change_ready | at least 20 ns | 81.5 | 76.4 | - | - | met |
+| model_mode_agree (model) | at most 10 % | 3.33 | - | - | - | met |
 
 ## skobal_balun
 
@@ -110,8 +131,8 @@ not a transistor simulation of the configuration's netlist.
 
 | figure | value |
 |---|---|
-| skobal_core.area_um2 | 109639 |
-| skobal_core.wiring_fF | 3603 |
+| skobal_core.area_um2 | 153168 |
+| skobal_core.wiring_fF | 4632 |
 
 | check | status | items |
 |---|---|---|
@@ -123,7 +144,7 @@ not a transistor simulation of the configuration's netlist.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| servo_pm | at least 45 deg | 73 | 76.9 | 75.9 | 69.6 | met |
+| servo_pm | at least 45 deg | 65.3 | 72.6 | 69.1 | 62.2 | met |
 
 ## skobal_cross
 
@@ -139,11 +160,11 @@ not a transistor simulation of the configuration's netlist.
 | por_trip | at least 1.45 V | - | - | - | - | 1.55 | - | 1.52 | met |
 | por_trip_hi | at most 1.6 V | - | - | - | - | 1.55 | - | 1.52 | met |
 | gain | at least 12 dB | - | - | - | - | - | - | 23.9 | met |
-| s11 | at most -8 dB | - | - | - | - | - | - | -11.8 | met |
-| phase | at most 7 deg | - | - | - | - | - | - | 0.095 | met |
-| nf | at most 6 dB | - | - | - | - | - | - | 5.1 | met |
-| amp_imb | at most 0.5 dB | - | - | - | - | - | - | 0.0109 | stretch, met |
-| s11_stretch | at most -10 dB | - | - | - | - | - | - | -11.8 | stretch, met |
+| s11 | at most -8 dB | - | - | - | - | - | - | -11.5 | met |
+| phase | at most 7 deg | - | - | - | - | - | - | 0.817 | met |
+| nf | at most 6 dB | - | - | - | - | - | - | 5.09 | met |
+| amp_imb | at most 0.5 dB | - | - | - | - | - | - | 0.00338 | stretch, met |
+| s11_stretch | at most -10 dB | - | - | - | - | - | - | -11.5 | stretch, met |
 
 ## skobal_rc
 
@@ -155,28 +176,35 @@ not a transistor simulation of the configuration's netlist.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| gain | at least 12 dB | 24.4 | 23.7 | 23.7 | 24.6 | met |
-| nf | at most 6 dB | 4.47 | 4.12 | 5.62 | 4.21 | met |
-| s11 | at most -8 dB | -12.5 | -12.7 | -12.8 | -15.3 | met |
-| phase | at most 7 deg | 1.05 | 0.531 | 0.459 | 0.593 | met |
-| phase_mc | at most 7 deg | 1.43 (30) | - | - | - | met |
-| amp_imb | at most 0.5 dB | 0.00325 | 0.00678 | 0.000764 | 0.0556 | stretch, met |
-| s11_stretch | at most -10 dB | -12.5 | -12.7 | -12.8 | -15.3 | stretch, met |
-| gain_budget | at least 20 dB | 24.4 | 23.7 | 23.7 | 24.6 | met |
-| gain_1g9 | at least 3 dB | 4.89 | 3.92 | 3.99 | 5.92 | met |
-| gain_3g5 | at least 6 dB | 12.3 | 13.2 | 13.4 | 9.97 | met |
-| f_peak | 2.3 to 2.6 GHz | 2.42 | 2.34 | 2.34 | 2.52 | met |
-| nf_budget | at most 5.7 dB | 4.47 | 4.12 | 5.62 | 4.21 | met |
-| nf_budget_tt | at most 4.6 dB | 4.47 | - | - | - | met |
-| s11_budget | at most -12 dB | -12.5 | -12.7 | -12.8 | -15.3 | met |
-| phase_budget | at most 3 deg | 1.05 | 0.531 | 0.459 | 0.593 | met |
-| phase_mc_budget | at most 3 deg | 1.43 (30) | - | - | - | met |
+| gain | at least 12 dB | 24.3 | 23.8 | 23.7 | 24.4 | met |
+| nf | at most 6 dB | 4.5 | 4.13 | 5.64 | 4.25 | met |
+| s11 | at most -8 dB | -12.1 | -12.4 | -12.5 | -14.7 | met |
+| phase | at most 7 deg | 0.419 | 0.116 | 0.131 | 0.025 | met |
+| phase_mc | at most 7 deg | 0.659 (30) | - | - | - | met |
+| amp_imb | at most 0.5 dB | 0.0578 | 0.0835 | 0.117 | 0.0196 | stretch, met |
+| s11_stretch | at most -10 dB | -12.1 | -12.4 | -12.5 | -14.7 | stretch, met |
+| gain_budget | at least 20 dB | 24.3 | 23.8 | 23.7 | 24.4 | met |
+| gain_1g9 | at least 3 dB | 4.95 | 4.33 | 4.33 | 5.85 | met |
+| gain_3g5 | at least 6 dB | 12.3 | 13.3 | 13.5 | 10.2 | met |
+| f_peak | 2.3 to 2.6 GHz | 2.44 | 2.37 | 2.36 | 2.53 | met |
+| nf_budget | at most 5.7 dB | 4.5 | 4.13 | 5.64 | 4.25 | met |
+| nf_budget_tt | at most 4.6 dB | 4.5 | - | - | - | met |
+| s11_budget | at most -12 dB | -12.1 | -12.4 | -12.5 | -14.7 | met |
+| phase_budget | at most 3 deg | 0.419 | 0.116 | 0.131 | 0.025 | met |
+| phase_mc_budget | at most 3 deg | 0.659 (30) | - | - | - | met |
 | i_rf_tt | 6.28 to 6.66 mA | 6.53 | - | - | - | met |
-| i_rf_ss_cold | 4.66 to 4.95 mA | - | 4.84 | - | - | met |
+| i_rf_ss_cold | 4.66 to 4.95 mA | - | 4.85 | - | - | met |
 | i_rf_ss_hot | 6.16 to 6.54 mA | - | - | 6.39 | - | met |
 | i_rf_ff_hot | 8.31 to 8.83 mA | - | - | - | 8.65 | met |
-| stab_k | at least 1 | 37.9 | 39.8 | 38.1 | 23.3 | met |
-| stab_delta | at most 1 | 0.872 | 0.875 | 0.875 | 0.869 | met |
-| stab_mu | at least 1 | 1.04 | 1.04 | 1.05 | 1.04 | met |
-| stab_zcm | at least 0 ohm | 2.1 | 2.14 | 2.13 | 2.07 | met |
+| stab_k | at least 1 | 48.4 | 51.2 | 49.7 | 33 | met |
+| stab_delta | at most 1 | 0.816 | 0.819 | 0.82 | 0.805 | met |
+| stab_mu | at least 1 | 1.04 | 1.04 | 1.04 | 1.04 | met |
+| stab_zcm | at least 0 ohm | 1.65 | 1.69 | 1.71 | 1.62 | met |
+| lp_gain | at least 15 dB | 22.2 (low_power=1) | 21.5 (low_power=1) | 21.4 (low_power=1) | 22.9 (low_power=1) | met |
+| lp_s11 | at most -10 dB | -11.1 (low_power=1) | -11.1 (low_power=1) | -11 (low_power=1) | -16.2 (low_power=1) | met |
+| lp_phase | at most 7 deg | 0.594 (low_power=1) | 0.0638 (low_power=1) | 0.0333 (low_power=1) | 0.0716 (low_power=1) | met |
+| lp_nf | at most 7 dB | 5.36 (low_power=1) | 5.06 (low_power=1) | 6.8 (low_power=1) | 4.84 (low_power=1) | met |
+| lg_step | at least 15 dB | 18.1 | 18.2 | 16.6 | 17.3 | met |
+| lg_s11 | at most -10 dB | -20.4 | -18.1 | -15.1 | -17.7 | met |
+| lg_phase | at most 7 deg | 3.79 | 2.9 | 2.4 | 2.32 | met |
 
