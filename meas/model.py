@@ -131,13 +131,11 @@ def params(d):
     with open(os.path.join(d, "startup", "run.log")) as f:
         p["t_ref_ns"] = printed(f.read(), ["t_ref_ns"])["t_ref_ns"]
     with open(os.path.join(d, "rf", "post.log")) as f:
-        p["gain_db"] = printed(f.read(), ["gain_db"])["gain_db"]
+        p.update(printed(f.read(), ["gain_db", "gain_lg_db"]))
     with open(os.path.join(d, "noise", "post.log")) as f:
         p["nf_db"] = printed(f.read(), ["nf_db"])["nf_db"]
 
     # the other modes
-    with open(os.path.join(d, "rf", "post.log")) as f:
-        p["gain_lg_db"] = printed(f.read(), ["gain_lg_db"])["gain_lg_db"]
     with open(os.path.join(d, "rf_lp", "post.log")) as f:
         lp = printed(f.read(), ["gain_db", "gain_lg_db"])
     p["gain_lp_db"], p["gain_lglp_db"] = lp["gain_db"], lp["gain_lg_db"]

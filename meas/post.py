@@ -25,18 +25,24 @@ def _say(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def post_phase(d):
-    f, v = read_columns(os.path.join(d, "rf.txt"), ["v(rfin)", "v(outp)", "v(outn)"], complex_=True)
+def band_figures(path):
+    """Gain, phase and amplitude imbalance at 2.44 GHz and the worst S11 of one band sweep."""
+    f, v = read_columns(path, ["v(rfin)", "v(outp)", "v(outn)"], complex_=True)
     vp, vn = at(f, v["v(outp)"], F0), at(f, v["v(outn)"], F0)
     ph, amp = rf.imbalance(vp, vn)
-    _say("gain_db", rf.gain_db(vp, vn))
-    _say("s11_db", rf.worst_s11_db(f, v["v(rfin)"], *BAND))
-    _say("phase_imb_deg", ph)
-    _say("amp_imb_db", amp)
+    return {"gain_db": rf.gain_db(vp, vn), "s11_db": rf.worst_s11_db(f, v["v(rfin)"], *BAND),
+            "phase_imb_deg": ph, "amp_imb_db": amp}
+
+
+def post_phase(d):
+    band = band_figures(os.path.join(d, "rf.txt"))
+    for name, value in band.items():
+        _say(name, value)
+    return band
 
 
 def post_rf(d):
-    post_phase(d)
+    normal = post_phase(d)
     fw, w = read_columns(os.path.join(d, "rf_wide.txt"), ["v(outp)", "v(outn)"], complex_=True)
     g = rf.gain_db(w["v(outp)"], w["v(outn)"])
     _say("gain_1g9_below_db", rf.gain_below_db(fw, g, F0, F_BELOW))
@@ -44,14 +50,11 @@ def post_rf(d):
     _say("f_peak_ghz", rf.peak_frequency(fw, g) / 1e9)
 
     # the same run with LOW_GAIN high
-    f, v = read_columns(os.path.join(d, "rf.txt"), ["v(outp)", "v(outn)"], complex_=True)
-    fl, vl = read_columns(os.path.join(d, "rf_lg.txt"), ["v(rfin)", "v(outp)", "v(outn)"], complex_=True)
-    vp, vn = at(fl, vl["v(outp)"], F0), at(fl, vl["v(outn)"], F0)
-    gain_lg = rf.gain_db(vp, vn)
-    _say("gain_lg_db", gain_lg)
-    _say("step_lg_db", rf.gain_db(at(f, v["v(outp)"], F0), at(f, v["v(outn)"], F0)) - gain_lg)
-    _say("s11_lg_db", rf.worst_s11_db(fl, vl["v(rfin)"], *BAND))
-    _say("phase_lg_deg", rf.imbalance(vp, vn)[0])
+    lg = band_figures(os.path.join(d, "rf_lg.txt"))
+    _say("gain_lg_db", lg["gain_db"])
+    _say("step_lg_db", normal["gain_db"] - lg["gain_db"])
+    _say("s11_lg_db", lg["s11_db"])
+    _say("phase_lg_deg", lg["phase_imb_deg"])
 
 
 def post_stability(d):
