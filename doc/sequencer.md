@@ -84,7 +84,7 @@ earlier.
 | `SERVO_COUNT` | 3     | 93.75 ns           | time for the reference current to start before the servo and core take it |
 | `CORE_COUNT`  | 3     | 93.75 ns           | the core is biased by the servo, so they start together; a LOW_POWER change reloads it |
 | `READY_COUNT` | 11    | 343.75 ns          | 8 periods (250 ns) for the servo and LNA bias to settle |
-| `GAIN_COUNT`  | 3     | 93.75 ns after a LOW_GAIN change | the gain switch's settling, 12 to 18 ns after READY falls at tt and ss_cold (mode_change bench, extracted core, c) |
+| `GAIN_COUNT`  | 3     | 93.75 ns after a LOW_GAIN change | the gain switch's settling, 12 to 18 ns after READY falls at tt and ss_cold (mode_change bench in the last `make model-params`, extracted core, c) |
 
 These are first-cut values: they are parameters so that the analog settling, once simulated,
 can move them. Elaboration stops unless `REF_COUNT` and `SERVO_COUNT` are at most `CORE_COUNT`,
@@ -219,8 +219,9 @@ them. The bench prints the least time from the model settling to READY, less tha
 wake (`ready_margin_ns`) and after a mode change (`mode_margin_ns`). The least wake margins are those
 of wakes with LOW_POWER held high, in which the model settles to the LOW_POWER current a little
 later than to the normal one. After a LOW_GAIN change the model's switch settles within about
-20 ns of the enable at every corner, so the 3 periods of `GAIN_COUNT` leave the mode margins to the
-LOW_POWER changes.
+20 ns of the enable at every corner (`tau_lg_ns` of 2.5 to 4.4 ns in model/params, from the last
+`make model-params` on the extracted core, c), so the 3 periods of `GAIN_COUNT` leave the mode
+margins to the LOW_POWER changes.
 
 The bench takes 328 us of simulated time, about 3 minutes of one core on this machine (a
 development run beside other simulations), nearly all of it in the four model copies.
