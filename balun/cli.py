@@ -232,9 +232,9 @@ def generate(args) -> str:
               f"{q_model['P']:.3f}, secondary {q_model['S']:.3f} (before RQ: {q_phys['P']:.3f}, {q_phys['S']:.3f})",
               "  before RQ at each RC corner (same geometry): "
               + "; ".join(f"{c} primary {q['P']:.3f}, secondary {q['S']:.3f}" for c, q in q_corners.items()),
-              f"Q at {f0 / 1e9:g} GHz, one-port with oxide, substrate and coupling capacitors (other winding "
-              f"open): primary {q1p['P']:.3f}, secondary {q1p['S']:.3f}",
-              f"Self-resonance (one-port, other winding open): primary "
+              f"Q at {f0 / 1e9:g} GHz, one-port with oxide, substrate and coupling capacitors (primary: P2, "
+              f"CT, SUB grounded; secondary: S2, P2, SUB grounded, P1 and CT open): primary {q1p['P']:.3f}, secondary {q1p['S']:.3f}",
+              f"Self-resonance (one-port, grounded as for the one-port Q): primary "
               + (f"{srf_p / 1e9:.3f} GHz" if srf_p else "none below 100 GHz")
               + ", secondary " + (f"{srf_s / 1e9:.3f} GHz" if srf_s else "none below 100 GHz"),
               ""]

@@ -409,8 +409,9 @@ def series_network(circuit: Circuit) -> Circuit:
 
 
 def winding_impedance(circuit: Circuit, f, which, series=False):
-    """One-port impedance of the primary ("P") or the secondary ("S", end to end), the other
-    winding open; with series=True, of the winding alone (capacitors removed)."""
+    """One-port impedance of the primary ("P", at P1 with P2, CT and SUB grounded) or the
+    secondary ("S", end to end at S1 with S2, P2 and SUB grounded, P1 and CT open); with
+    series=True, of the winding alone (capacitors removed)."""
     port, grounded = PRIMARY if which == "P" else SECONDARY
     net = series_network(circuit) if series else circuit
     return one_port(net, f, port, grounded)

@@ -101,8 +101,8 @@ def balun_circuit():
 
 def coil_figures(circuit):
     rows = []
-    for which, name in (("P", "balun primary (P1 to P2, secondary open)"),
-                        ("S", "balun secondary (S1 to S2, CT and primary open)")):
+    for which, name in (("P", "balun primary (P1 to P2, P2 and CT grounded)"),
+                        ("S", "balun secondary (S1 to S2, S2 and P2 grounded, P1 and CT open)")):
         series = float(winding_q(circuit, F0, which, series=True)[0])
         whole = float(winding_q(circuit, F0, which)[0])
         rows.append((name, series, whole))

@@ -181,13 +181,13 @@ S1, S2 each 100 ohm, CT grounded.
 | R1, L1, R11, L11 | primary 2.930 ohm, 2.643 nH, 8.976 ohm, 2.739 nH; half A 4.173 ohm, 2.818 nH, 12.454 ohm, 2.997 nH |
 | network at 2.44 GHz, before RQ | primary 2.876 ohm, 2.656 nH; half A 4.052 ohm, 2.840 nH |
 | mutuals by equation (5), 100 MHz (from the elements at DC) | M12 2.037 (2.045), M13 2.033 (2.045), M23 1.756 (1.768) nH |
-| one-port Q at 2.44 GHz, capacitors in, other winding open | primary 4.93, secondary 2.40 |
+| one-port Q at 2.44 GHz, capacitors in; primary with P2, CT and SUB grounded, secondary with S2, P2 and SUB grounded, P1 and CT open | primary 4.93, secondary 2.40 |
 | insertion loss (transducer); input impedance at P1 | 2.280 dB (0.846 dB mismatch at P1); 35.44 + j36.21 ohm, S11 -7.52 dB |
 | amplitude / phase imbalance | 0.740 dB / 1.614 deg |
 | maximum available gain, P1 to S1-S2, CT open | -1.344 dB (K 1.048); source 47.16 - j30.47 ohm, load 188.04 - j84.26 ohm differential |
 | ngspice against numpy, V(P1), V(S1), V(S2) | 5.4e-7 relative |
 
-| RC corner | series Q before RQ, P / S | RQ, P / each half | series Q after RQ | self-resonance, P / S (one-port) |
+| RC corner | series Q before RQ, P / S | RQ, P / each half | series Q after RQ | self-resonance, P / S (one-port, grounded as for the one-port Q) |
 |---|---|---|---|---|
 | nom | 15.126 / 17.530 | 1.382 / 2.961 ohm | 10.000 / 10.000 | 3.239 / 3.133 GHz |
 | high | 12.825 / 14.705 | 0.907 / 2.221 ohm | 10.000 / 10.000 | 3.379 / 3.280 GHz |

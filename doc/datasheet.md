@@ -147,15 +147,15 @@ end is Im Z / w from `python3 -m balun coilcheck`.
 
 | coil | inductance | series Q | one-port Q at 2.44 GHz |
 |---|---|---|---|
-| balun primary, P1 to P2, secondary open | 2.809 nH | 10.00 | 4.93 |
-| balun secondary, S1 to S2, centre tap and primary open | 9.549 nH | 10.00 | 2.40 |
+| balun primary, P1 to P2, P2 and the secondary's centre tap grounded | 2.809 nH | 10.00 | 4.93 |
+| balun secondary, S1 to S2, S2 and P2 grounded, P1 and centre tap open | 9.549 nH | 10.00 | 2.40 |
 | load coil Ld (each side), VDDRF end grounded | 5 nH | 10.00 | 7.83 |
 | source coil Ls, one half, centre tap grounded | 0.8 nH | 10.00 | 9.84 |
 | source coil Ls, end to end, centre tap open | 2.53 nH | 15.8 | 14.45 |
 
-The balun's one-port Q is low because each winding self-resonates near 3.2 GHz (primary 3.24 GHz,
-secondary 3.13 GHz at the nominal wiring corner). The load coil loses most to its substrate
-network, whose loss grows with the square of the inductance. The coupled halves of Ls give 1 + K
+The balun's one-port Q is low because each winding self-resonates near 3.2 GHz under the same
+conditions (primary 3.24 GHz, secondary 3.13 GHz at the nominal wiring corner). The load coil loses
+most to its substrate network, whose loss grows with the square of the inductance. The coupled halves of Ls give 1 + K
 (K = 0.58) times the inductance of two halves for the same resistance, so their series Q end to
 end is 15.8.
 
