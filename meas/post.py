@@ -183,6 +183,15 @@ def post_powerup(d, vdd, tag):
     _say("ready_margin_ns", w["ready_margin_ns"])
 
 
+def post_powercycle(d, vdd):
+    t, v = read_columns(os.path.join(d, "powercycle.txt"), ["vddd", "por", "ready", "i_lna"])
+    w = wake.power_cycle(t, v["vddd"], v["por"], v["ready"], v["i_lna"], vdd, float(t[-1]))
+    _say("por_hold", w["por_hold"])
+    _say("ready_margin_ns", w["ready_margin_ns"])
+    _say("t_ready_ns", w["t_ready_ns"])
+    _say("i_lna_ma", w["i_final"] * 1e3)
+
+
 def post_servo_step(d, vdd):
     names = ["v(servo_en)", "v(ready)", "i_lna", "iref", "p_afe"]
     t, v = read_columns(os.path.join(d, "servo_step.txt"), names)
@@ -225,6 +234,8 @@ def main(argv=None):
             post_powerup(d, vdd, "a")
         elif bench == "powerup_late":
             post_powerup(d, vdd, "b")
+        elif bench == "powercycle":
+            post_powercycle(d, vdd)
         elif bench == "servo_step":
             post_servo_step(d, vdd)
         else:

@@ -96,6 +96,33 @@ def two_wakes(t, en, ready, i_lna, vdd, t_end, i_min=1e-3):
     return w1, w2
 
 
+def power_cycle(t, vddd, por, ready, i_lna, vdd, t_end, i_min=1e-3):
+    """Figures of the supplies' second ramp after a power cycle: the second ramp starts where VDDD
+    last sat under 1% of vdd before its second rise. por_hold is the least POR/VDDD while VDDD is
+    from 1.0 to 1.3 V on that ramp; the wake is judged from the ramp's start to t_end."""
+    t = np.asarray(t, dtype=float)
+    vddd = np.asarray(vddd, dtype=float)
+    por = np.asarray(por, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    rises = edges(t, vddd, vdd / 2, True)
+    falls = edges(t, vddd, vdd / 2, False)
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1] < t_end:
+        raise MeasurementError(f"expected VDDD up, down and up again, saw {len(rises)} rises and "
+                               f"{len(falls)} falls through {vdd / 2:g} V")
+    first = (t > rises[0]) & (t < falls[0])
+    if not np.any(ready[first] > vdd / 2):
+        raise MeasurementError("READY never rose before the supplies fell: the first wake did not complete")
+    off = np.nonzero((t < rises[1]) & (vddd < 0.01 * vdd))[0]
+    if off.size == 0 or t[off[-1]] < falls[0]:
+        raise MeasurementError("VDDD never reached 0 V between the two ramps")
+    t_ramp = float(t[off[-1]])
+    window = (t >= t_ramp) & (vddd >= 1.0) & (vddd <= 1.3)
+    if np.count_nonzero(window) < 10:
+        raise MeasurementError("too few samples with VDDD from 1.0 to 1.3 V on the second ramp")
+    w = wake(t, i_lna, ready, t_ramp, t_end, (t_end - 200e-9, t_end), vdd, i_min)
+    return {"por_hold": float(np.min(por[window] / vddd[window])), "t_ramp": t_ramp, **w}
+
+
 def tone_amplitude(t, v, freq, t0, t1):
     """Amplitude of the component of v at freq over [t0, t1] (a whole number of periods), by
     projection on a uniform grid of 64 points a period."""

@@ -475,6 +475,68 @@ def test_tone_amplitude_known():
     assert wake.tone_amplitude(t, v, 2.44e9, t[0], t[-1]) == pytest.approx(0.3, rel=1e-3)
 
 
+# power cycle: up in 1 us, down at 3 to 4 us, off to 24 us, up again by 29 us
+TC = np.arange(0, 31e-6, 1e-9)
+VDDD_CYCLE = np.interp(TC, [0, 1e-6, 3e-6, 4e-6, 24e-6, 29e-6, 31e-6], [0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+
+
+def _cycle(rearm=True, first_ready=True, t_ready2=29.4e-6):
+    release = (TC > 24e-6) & (VDDD_CYCLE >= 1.53)
+    if rearm:
+        por = np.where((TC < 1e-6) | ((TC >= 24e-6) & ~release), VDDD_CYCLE, 0.0)
+    else:
+        por = np.where((TC >= 24e-6) & (VDDD_CYCLE < 0.58), VDDD_CYCLE, 0.0)
+    ready = np.where((TC >= 1.5e-6) & (TC < 3e-6), 1.8, 0.0) if first_ready else np.zeros_like(TC)
+    ready = np.where(TC >= t_ready2, 1.8, ready)
+    t_rel = TC[release][0]
+    i = np.where(TC < t_rel, 0.0, 6e-3 * (1 - np.exp(-(TC - t_rel) / 50e-9)))   # 2% at 50 ln 50 = 195.6 ns
+    return TC, VDDD_CYCLE, por, ready, i
+
+
+def test_power_cycle_known_hold_and_margin():
+    t, vddd, por, ready, i = _cycle()
+    w = wake.power_cycle(t, vddd, por, ready, i, 1.8, t[-1])
+    t_rel = 24e-6 + 5e-6 * 1.53 / 1.8
+    assert w["por_hold"] == pytest.approx(1.0, abs=1e-9)
+    assert w["t_ramp"] == pytest.approx(24e-6 + 5e-6 * 0.01, abs=2e-9)    # last sample under 1% of VDD
+    assert w["ready_margin_ns"] == pytest.approx((29.4e-6 - t_rel) * 1e9 - 50 * math.log(50), abs=2)
+    assert w["i_final"] == pytest.approx(6e-3, rel=1e-6)
+
+
+def test_power_cycle_catches_a_por_that_does_not_rearm():
+    t, vddd, por, ready, i = _cycle(rearm=False, t_ready2=24e-6 + 5e-6 * 0.9 / 1.8)
+    w = wake.power_cycle(t, vddd, por, ready, i, 1.8, t[-1])
+    assert w["por_hold"] == pytest.approx(0.0, abs=1e-9)
+    assert w["ready_margin_ns"] < -1500
+
+
+@pytest.mark.parametrize("dip_at", [1.05, 1.25])
+def test_power_cycle_hold_is_the_least_wherever_it_dips(dip_at):
+    t, vddd, por, ready, i = _cycle()
+    dip = (t > 24e-6) & (np.abs(vddd - dip_at) < 0.01)
+    por = np.where(dip, 0.5 * vddd, por)
+    assert wake.power_cycle(t, vddd, por, ready, i, 1.8, t[-1])["por_hold"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_power_cycle_bad_runs_fail():
+    t, vddd, por, ready, i = _cycle(first_ready=False)
+    with pytest.raises(MeasurementError, match="first wake"):
+        wake.power_cycle(t, vddd, por, ready, i, 1.8, t[-1])
+    t, vddd, por, ready, i = _cycle()
+    with pytest.raises(MeasurementError, match="up, down and up"):
+        wake.power_cycle(t, np.where(t > 3e-6, 1.8, vddd), por, ready, i, 1.8, t[-1])
+    with pytest.raises(MeasurementError, match="0 V"):
+        wake.power_cycle(t, np.maximum(vddd, 0.3), por, ready, i, 1.8, t[-1])
+    with pytest.raises(MeasurementError, match="dead"):
+        wake.power_cycle(t, vddd, por, ready, i * 1e-3, 1.8, t[-1])
+
+
+def test_post_powercycle_fails_on_garbled_run(tmp_path, capsys):
+    (tmp_path / "powercycle.txt").write_text("time ready i_lna vddd por\n0 0 0 0 0\n1e-9 0 x 0 0\n")
+    assert post.main(["powercycle", str(tmp_path)]) == 1
+    assert "unparsed" in capsys.readouterr().err
+
+
 # servo step
 def _servo_run(ratio, t_ready):
     t0 = 200e-9
