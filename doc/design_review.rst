@@ -242,3 +242,9 @@ medium where a check could pass on a broken design. The results name the run tha
      - a logic bench case with the pin high through sleep at every EN phase, with exact counts
      - logic bench cases with each pin held high through sleep at every EN phase (row logic_bench);
        fault mode_sample_late, which loads the modes from the second synchroniser flops
+   * - R3-1
+     - After 20 us at 0 V every POR latch came back set, so READY rose before the LNA current.
+     - high
+     - Supply-loss clear in each latch; MH driven apart from G.
+     - powercycle, por_cycle benches
+     - rows powercycle_por, powercycle_ready, por_rearm (final CI run)

@@ -209,7 +209,9 @@ In its place in the servo (loop bench; rows servo_pm at least 45 deg, servo_cros
 
 Topology: one detector per supply, each powered by the supply it watches alone, so the supplies may
 come up in any order; POR is the NAND of the three detectors' GOOD outputs, on VDDD, so an absent or
-low supply holds reset. In each detector:
+low supply holds reset. The NAND's pull-ups are low-Vt, because XCP drags POR below VSS when VDDD
+falls, and POR must follow VDDD again early on the next ramp at ss_cold. They are 2 um long, since
+at L = 0.5 um their leakage after release was 0.2 uA at ff_hot. In each detector:
 
 - Threshold, a bandgap comparison: Q1 (one pnp unit) and Q2 (eight units) behind equal resistors RA
   carry equal currents where X = E1, that is where I RB = VT ln 8; then
@@ -223,8 +225,22 @@ low supply holds reset. In each detector:
 - Latch, skewed (strong and weak inverters, 50 fF MIM to S on GB and to VSS on G) to come up with
   GOOD low on any ramp; set once through two inverters on S.
 - The latch switches the detector's bias off (header MH, pfet_01v8 W = 40 L = 0.5): after release
-  only leakage flows. The latch forgets only when its supply collapses; a sag after release is not
-  watched.
+  only leakage flows. MH's gate (about 170 fF) has an inverter of its own on GN. On G it would
+  couple G up with S on a ramp and set the latch from any charge that G kept, and on GOOD it would
+  lift GOOD on a late supply's ramp and release POR early.
+- Clear. While S is at 0 V, G has no path to VSS but subthreshold and junction leakage, and keeps a
+  few hundred mV for milliseconds. XMR, a diode-connected PMOS, charges VR (a 50 fF MIM) to about a
+  threshold under S. When S falls, the low-Vt XZP raises Z from VR, and XCLR and XCLRO pull G and
+  GOOD to VSS. While S is up, the long XZN holds Z at VSS. On a slow fall VR follows S down and the
+  clear may not fire, but G then follows S down through XLAP, and the skew resets the latch on the
+  next ramp.
+
+The latch forgets whenever its supply has been at 0 V. The por_cycle bench takes all three supplies
+up in 1 us and then down and up again, and judges POR on the second ramp, as the por bench does on
+the first (row por_rearm): a 1 us fall, 20 us off and a 1 us ramp; a 100 us fall, 200 us off and a
+20 us ramp; a 1 us fall, 2 ms off and a 20 us ramp; a 1 ms fall, 20 us off and a 20 us ramp. The
+powercycle bench does the same to the whole chip (rows powercycle_por and powercycle_ready). A sag
+after release that does not reach 0 V is not watched, and no bench runs one.
 
 Sizing reasons for the trip. The LNA current is within 2 % of its value at the full supply from
 1.305 V (tt), 1.425 V (ss_cold), 1.215 V (ss_hot) and 1.36 V (ff_hot) up (linereg bench, schematic;

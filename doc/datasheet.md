@@ -39,10 +39,11 @@ The balun as drawn by its KLayout script from the geometry that its model is com
 ## Operating conditions
 
 Every supply (VDDA, VDDD, VDDRF) runs from 1.62 to 1.98 V, and the temperature from -40 to 85 C. The
-supplies may ramp in any order (the POR bench runs every order with
-1 us and 1 ms ramps). The
-specification's rows are judged at four locked corners, each with the wiring corner of the balun and
-coil models (parameter metal_rc) following the kit's resistor and capacitor corner.
+supplies may ramp in any order (the POR bench runs every order with 1 us and 1 ms ramps), and may
+come up again after they have been at 0 V (20 us to 2 ms in the por_cycle bench, 20 us on the whole
+chip in the powercycle bench). The specification's rows are judged at four locked corners, each
+with the wiring corner of the balun and coil models (parameter metal_rc) following the kit's
+resistor and capacitor corner.
 
 | corner | devices | supply | temperature | resistors and capacitors | metal_rc |
 |---|---|---|---|---|---|
@@ -236,8 +237,9 @@ schematic).
 ## Limitations
 
 - No brown-out is detected after release. Each POR detector latches and switches its bias off once
-  every supply has come up, so a supply sag after release neither resets the sequencer nor drops
-  READY (doc/bias.md).
+  every supply has come up, and forgets only when its supply falls to 0 V, so a supply sag after
+  release that does not reach 0 V neither resets the sequencer nor drops READY. No bench runs such a
+  sag (doc/bias.md).
 - ngspice has no periodic noise analysis, and its devices are silent in transient. The noise figure
   is from .noise of the awake front end with its enables held high, so the noise of the clocked
   parts (sequencer, clock gate and enable buffers) is left out, and the figure is an estimate.
