@@ -13,8 +13,11 @@ skobal powercycle bench: supplies up, READY high, down to 0 V for 20 us and up a
 * up in 1 us, on 2 us, down in 1 us, off 20 us, up in 5 us
 .param t_up=1u t_fall=3u t_off=4u t_on2=24u t_top2=29u
 
-* clock
-Vclk clk_s 0 PULSE(0 {vdd} 10n 1n 1n 14.625n 31.25n)
+* clock, stopped from 4.1 us to 24 us
+* With every supply at 0 V the clock can change nothing on chip, and its edges would cost the run
+* most of its time.
+Vclk1 clk_s clk_m PULSE(0 {vdd} 10n 1n 1n 14.625n 31.25n 131)
+Vclk2 clk_m 0 PULSE(0 {vdd} {t_on2+10n} 1n 1n 14.625n 31.25n)
 Rclk clk_s clk 50
 
 * supplies together; EN on VDDD, the mode pins low
@@ -31,9 +34,8 @@ Clp outp 0 200f
 Cln outn 0 200f
 Crdy ready 0 20f
 
-* The default reltol of 1e-3 and KLU as in the powerup benches: this run times READY and POR
-* against the supplies and the LNA current.
-.option reltol=1e-3 klu
+* KLU at the project's reltol, as in the powerup benches
+.option klu
 
 .control
 set wr_singlescale

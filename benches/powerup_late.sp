@@ -31,10 +31,9 @@ Clpb outp_b 0 200f
 Clnb outn_b 0 200f
 Crdyb ready_b 0 20f
 
-* The default reltol of 1e-3 and KLU in place of the project's 1e-4: this run only times READY
-* against the LNA current, and both gave the same margin within 0.02 ns (extracted core, tt and
-* ff_hot) in under a quarter of the time.
-.option reltol=1e-3 klu
+* KLU, at the project's reltol of 1e-4: at 1e-3 five of the sequencer's flops once flipped
+* together on a falling clock edge at ff_hot, with the trapezoidal rule and with Gear's.
+.option klu
 
 .control
 set wr_singlescale
