@@ -45,7 +45,6 @@ foreach pass 1 2
     echo "ERROR: transient $pass stopped early"
     quit 1
   end
-  let idx = vector(n)
   foreach k 1 2 3 4
     if (($pass eq 1) and ($k eq 1)) or (($pass eq 2) and ($k ne 1))
       * second ramp's start, and the release deadline 19 us after its end
