@@ -49,16 +49,16 @@ with high R and C, fast with low). Each figure is in the unit of its limit.
 
 | row | limit | extracted core (c), worst | with wiring resistance (rc), worst |
 |---|---|---|---|
-| gain | at least 12 dB | 24.6 dB (ss_cold) | 23.8 dB (ss_hot) |
+| gain | at least 12 dB | 24.6 dB (ss_cold) | 23.7 dB (ss_hot) |
 | nf | at most 6 dB | 5.04 dB (ss_hot) | 5.64 dB (ss_hot) |
 | s11 | at most -8 dB | -12.2 dB (tt) | -12.1 dB (tt) |
-| phase | at most 7 deg | 0.764 deg (ss_hot) | 0.42 deg (tt) |
+| phase | at most 7 deg | 0.764 deg (ss_hot) | 0.419 deg (tt) |
 | phase_mc | at most 7 deg | 0.706 deg (tt sample 25) | - |
 | wake | at most 500 ns | 390 ns (ss_cold) | - |
 | ready | at least 0 ns | 13.8 ns (ss_cold) | - |
 | power | at most 14 mW | 12.6 mW (tt) | - |
-| sleep | at most 2 uA | 0.362 uA (ff_hot) | - |
-| amp_imb | at most 0.5 dB | 0.0917 dB (ff_hot) | 0.114 dB (ss_hot) |
+| sleep | at most 2 uA | 0.368 uA (ff_hot) | - |
+| amp_imb | at most 0.5 dB | 0.0917 dB (ff_hot) | 0.117 dB (ss_hot) |
 | s11_stretch | at most -10 dB | -12.2 dB (tt) | -12.1 dB (tt) |
 | main_tt | at least 12 dB | 25.1 dB (tt) | - |
 | main | at least 12 dB | 24.5 dB (ss_cold) | - |
@@ -80,18 +80,21 @@ with high R and C, fast with low). Each figure is in the unit of its limit.
 | i_lna_ff_hot | 7.38 to 9.98 mA | 8.56 mA (ff_hot) | - |
 | iref_err | at most 2 % | 7.83e-05 % (ss_cold) | - |
 | startup_leak | at most 1 % | 0.533 % (ff_hot) | - |
-| powerup_ready | at least 0 ns | 26.1 ns (ss_cold) | - |
-| powerup_ready_late | at least 0 ns | 26.1 ns (ss_cold) | - |
+| powerup_ready | at least 0 ns | 26.2 ns (ss_cold) | - |
+| powerup_ready_late | at least 0 ns | 26.2 ns (ss_cold) | - |
+| powercycle_por | at least 0.8 | 1 (ss_cold) | - |
+| powercycle_ready | at least 0 ns | 32.8 ns (ss_cold) | - |
 | lna_supply | at most 1.45 V | 1.4 V (ff_hot) | - |
 | por_ok | at least 1 | 1 (tt) | - |
+| por_rearm | at least 1 | 1 (tt) | - |
 | por_trip | at least 1.45 V | 1.53 V (ff_hot) | - |
 | por_trip_hi | at most 1.6 V | 1.54 V (ss_cold) | - |
-| por_current | at most 0.1 uA | 0.000175 uA (ff_hot) | - |
-| gain_band | at least 20 dB | 24.6 dB (ss_cold) | 23.8 dB (ss_hot) |
+| por_current | at most 0.1 uA | 0.00439 uA (ff_hot) | - |
+| gain_band | at least 20 dB | 24.6 dB (ss_cold) | 23.7 dB (ss_hot) |
 | gain_1g9 | at least 3 dB | 4.54 dB (ss_cold) | 4.33 dB (ss_cold) |
 | gain_3g5 | at least 6 dB | 10.2 dB (ff_hot) | 10.2 dB (ff_hot) |
 | f_peak | 2.3 to 2.6 GHz | 2.54 GHz (ff_hot) | 2.36 GHz (ss_hot) |
-| stability_k | at least 1 | 34.9 (ff_hot) | 32.3 (ff_hot) |
+| stability_k | at least 1 | 34.9 (ff_hot) | 33 (ff_hot) |
 | stability_delta | at most 1 | 0.841 (ss_hot) | 0.82 (ss_hot) |
 | stability_zcm | at least 0 ohm | 1.1 ohm (ff_hot) | 1.62 ohm (ff_hot) |
 | ctl_ref_to_core | 2.95 to 3.05 | 3 (ss_hot) | - |
@@ -101,19 +104,19 @@ with high R and C, fast with low). Each figure is in the unit of its limit.
 | model_wake (model) | at most 500 ns | 389 ns (tt) | - |
 | model_gain (model) | at least 12 dB | 25.1 dB (tt) | - |
 | model_nf (model) | at most 6 dB | 3.92 dB (tt) | - |
-| por_trip_mc | at least 1.45 V | 1.5 V (ss_cold sample 19) | - |
-| por_trip_hi_mc | at most 1.6 V | 1.57 V (ss_hot sample 5) | - |
+| por_trip_mc | at least 1.45 V | 1.51 V (ss_cold sample 26) | - |
+| por_trip_hi_mc | at most 1.6 V | 1.57 V (ss_hot sample 24) | - |
 | servo_ready_mc | at least 15 ns | 26.7 ns (ss_cold sample 11) | - |
 | servo_ratio_mc | at most 15 % | 9.43 % (ss_cold sample 2) | - |
 | servo_power_mc | at most 14 mW | 13.9 mW (tt sample 12) | - |
 | ref_start_mc | at least 1 uA | 9.67 uA (ss_cold sample 9) | - |
 | iref_err_mc | at most 2 % | 0.01 % (ss_cold sample 15) | - |
 | startup_leak_hv | at most 1 % | 0.897 % (ss_cold vdd=1.98) | - |
-| lp_gain | at least 15 dB | 22.3 dB (ss_cold low_power=1) | 21.5 dB (ss_hot low_power=1) |
+| lp_gain | at least 15 dB | 22.3 dB (ss_cold low_power=1) | 21.4 dB (ss_hot low_power=1) |
 | lp_s11 | at most -10 dB | -10.9 dB (ss_hot low_power=1) | -12.1 dB (tt) |
-| lp_phase | at most 7 deg | 0.734 deg (ss_hot low_power=1) | 0.42 deg (tt) |
+| lp_phase | at most 7 deg | 0.734 deg (ss_hot low_power=1) | 0.419 deg (tt) |
 | lp_nf | at most 7 dB | 6.24 dB (ss_hot low_power=1) | 6.8 dB (ss_hot low_power=1) |
-| lp_stability_k | at least 1 | 35 (ff_hot low_power=1) | 32.3 (ff_hot) |
+| lp_stability_k | at least 1 | 35 (ff_hot low_power=1) | 33 (ff_hot) |
 | lp_stability_delta | at most 1 | 0.84 (ss_hot low_power=1) | 0.82 (ss_hot) |
 | lp_stability_zcm | at least 0 ohm | 1.11 ohm (ff_hot low_power=1) | 1.62 ohm (ff_hot) |
 | lp_power | at most 8 mW | 7.52 mW (tt low_power=1) | - |
@@ -121,8 +124,8 @@ with high R and C, fast with low). Each figure is in the unit of its limit.
 | lp_ready | at least 0 ns | 2.01 ns (ss_cold low_power=1) | - |
 | lg_step | at least 15 dB | 25.7 dB (ff_hot) | 16.6 dB (ss_hot) |
 | lg_s11 | at most -10 dB | -12.9 dB (ff_hot) | -15.1 dB (ss_hot) |
-| lg_phase | at most 7 deg | 3.73 deg (tt) | 3.8 deg (tt) |
-| lg_stability_k | at least 1 | 622 (ff_hot low_gain=1) | 32.3 (ff_hot) |
+| lg_phase | at most 7 deg | 3.73 deg (tt) | 3.79 deg (tt) |
+| lg_stability_k | at least 1 | 622 (ff_hot low_gain=1) | 33 (ff_hot) |
 | lg_stability_delta | at most 1 | 0.774 (ss_hot low_gain=1) | 0.82 (ss_hot) |
 | lg_stability_zcm | at least 0 ohm | 2.69 ohm (ss_hot low_gain=1) | 1.62 ohm (ff_hot) |
 | lp_change | at most 500 ns | 327 ns (ss_cold) | - |
@@ -168,8 +171,9 @@ On a fresh machine, from the repository's root:
 `make main` runs every bench of signoff/skobal.toml at tt without mismatch samples and prints the rows
 judged there (the mismatch rows are left out); the sign-off at every corner is `make test`. `make test` is what CI runs (.ci/run, which also installs make, patch
 and time with apt where it can).
-The final CI run took 21 minutes on 8 cores (as `nproc` reported them; `.ci/run` prints both), with
-the five configurations side by side (doc/results.md names the run).
+The final CI run took 34 minutes on 8 cores (as `nproc` reported them; `.ci/run` prints both), with
+the five configurations side by side (doc/results.md names the run), over the 30 minute aim: the
+power-up and power-cycle benches take 6 to 12 minutes a corner.
 
 ## Where things are
 

@@ -268,20 +268,23 @@ Six copies: all three supplies together (1 us and 1 ms ramps), VDDD first (1 us;
 VDDRF first (1 ms), VDDRF last (1 ms after 1 us ramps); every node at 0 V at the start. The 1 us case
 with all supplies together is judged on its own 40 us transient with a 2 ns step, the rest on a
 2.3 ms transient with a 200 ns step limit. Rows: por_ok (1), por_trip (at least 1.45 V), por_trip_hi
-(at most 1.6 V), por_current (at most 0.1 uA, ff_hot).
+(at most 1.6 V), por_current (at most 0.1 uA, ff_hot). The figures below are the por bench's lines
+in the final CI run (doc/results.md names it).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | por_ok | 1 | 1 | 1 | 1 |
-| por_trip_v, least lowest supply at release (V) | 1.5354 | 1.5381 | 1.5356 | 1.5338 |
-| por_trip_hi_v, greatest over the 1 ms cases (V) | 1.5359 | 1.5387 | 1.5359 | 1.5343 |
-| t_por_us, 1 us ramp end to release (us) | 0.060 | 0.187 | 0.363 | -0.003 |
-| i_por_ua, all supplies after release (uA) | 6.6e-5 | 4.4e-5 | 7.2e-5 | 1.75e-4 |
+| por_trip_v, least lowest supply at release (V) | 1.5351 | 1.5379 | 1.5354 | 1.5336 |
+| por_trip_hi_v, greatest over the 1 ms cases (V) | 1.5357 | 1.5385 | 1.5357 | 1.5341 |
+| t_por_us, 1 us ramp end to release (us) | 0.040 | 0.158 | 0.330 | -0.018 |
+| i_por_ua, all supplies after release (uA) | 1.0e-4 | 6.4e-5 | 2.2e-4 | 4.4e-3 |
+
+Most of the leakage at ff_hot is the NAND's low-Vt pull-ups.
 
 A negative t_por_us is a release before the 1 us ramp has ended (the supply already past the trip).
-The por bench drives ideal ramps through 10 ohm. Inside the whole chip, with the comparator as
-above, the whole bench woke in 389.3 to 389.6 ns at the four corners and the sleep bench read
-0.346 uA at ff_hot (`signoff sim signoff/skobal.toml BENCH --samples 0` on 2026-12-25, schematic).
+The por bench drives ideal ramps through 10 ohm. Inside the whole chip, in the same CI run, the
+whole bench woke in 389.4 to 389.7 ns at the four corners and the sleep bench read 0.368 uA at
+ff_hot.
 The powerup benches ramp all supplies together over 5 us, or VDDD over 1 to 3 us and then VDDA and
 VDDRF over 4 to 6 us, with EN high; their READY margins (rows powerup_ready and powerup_ready_late)
 are in doc/results.md.
@@ -307,10 +310,12 @@ can follow any one detector.
 
 | row | corner | limit | nominal | over 30 samples | sigma of one detector |
 |---|---|---|---|---|---|
-| por_trip_mc (trip_v) | ss_cold | at least 1.45 V | 1.539 V | 1.498 V least (sample 19) | 13 mV |
-| por_trip_hi_mc (trip_hi_v) | ss_hot | at most 1.6 V | 1.536 V | 1.566 V greatest (sample 5) | 16 mV |
+| por_trip_mc (trip_v) | ss_cold | at least 1.45 V | 1.539 V | 1.510 V least (sample 26) | 13 mV |
+| por_trip_hi_mc (trip_hi_v) | ss_hot | at most 1.6 V | 1.536 V | 1.566 V greatest (sample 24) | 16 mV |
 
-60 runs took 72 s (2.2 s of CPU each).
+The least and greatest over 30 samples are from the final CI run, with the clear in each detector,
+which changes every sample's draw; the nominal and sigma columns are from the 2026-12-25 run
+before it. 60 runs took 72 s (2.2 s of CPU each) in that run.
 
 ### Servo offset (servo_step bench)
 

@@ -67,16 +67,16 @@ doc/results.md.
 
 | row | limit | extracted core (c), worst | with wiring resistance (rc), worst |
 |---|---|---|---|
-| gain | at least 12 dB | 24.6 dB (ss_cold) | 23.8 dB (ss_hot) |
+| gain | at least 12 dB | 24.6 dB (ss_cold) | 23.7 dB (ss_hot) |
 | nf | at most 6 dB | 5.04 dB (ss_hot) | 5.64 dB (ss_hot) |
 | s11 | at most -8 dB | -12.2 dB (tt) | -12.1 dB (tt) |
-| phase | at most 7 deg | 0.764 deg (ss_hot) | 0.42 deg (tt) |
+| phase | at most 7 deg | 0.764 deg (ss_hot) | 0.419 deg (tt) |
 | phase_mc | at most 7 deg | 0.706 deg (tt sample 25) | - |
 | wake | at most 500 ns | 390 ns (ss_cold) | - |
 | ready | at least 0 ns | 13.8 ns (ss_cold) | - |
 | power | at most 14 mW | 12.6 mW (tt) | - |
-| sleep | at most 2 uA | 0.362 uA (ff_hot) | - |
-| amp_imb | at most 0.5 dB | 0.0917 dB (ff_hot) | 0.114 dB (ss_hot) |
+| sleep | at most 2 uA | 0.368 uA (ff_hot) | - |
+| amp_imb | at most 0.5 dB | 0.0917 dB (ff_hot) | 0.117 dB (ss_hot) |
 | s11_stretch | at most -10 dB | -12.2 dB (tt) | -12.1 dB (tt) |
 | main_tt | at least 12 dB | 25.1 dB (tt) | - |
 | main | at least 12 dB | 24.5 dB (ss_cold) | - |

@@ -64,4 +64,4 @@ were not kept.
 | 56 | skobal_core | LOW_GAIN IIP3 +5.83 dBm at tt and +4.60 dBm at ss_cold against the +8 dBm budget, the normal mode's +1.04 and -0.86 dBm (model bench runs two_tone and two_tone_lg, -20 dBm a tone, extracted core, c; `make model-params`) | on the schematic the same network gave +9.70 and +8.87 dBm at -20 dBm a tone and +6.0 and +5.1 dBm at -26 dBm, so LOW_GAIN's IIP3 depends on the tone level, mostly through the native gate-shunt switch (schematic dev runs); drawn, the shunts are stronger with c (step 25.7 to 29.9 dB, against 16.6 to 18.2 dB with rc). The cause of the lower figure on the drawn core was not isolated, and no two-tone run was made with rc | not mended; open (signoff/pending, low-gain-iip3). The first recorded attempt on the drawn network |
 | 57 | CI | `.ci/run` took 46 minutes on 8 cores on the RF floorplan (its final CI run), over the 30 minute aim, and 62 minutes once LOW_POWER was in, with a development run beside it (skobal's spec check 41 and its faults 14 minutes) | the sequencer's bench ran twice, once alone before the sign-off (5 minutes); the whole-chip transients (whole, mode_change, powerup) ran at reltol 1e-4 with the default solver and the power-up ramps took 10 us; the rf bench swept 351 points, and rf, stability and phase ran on the rc netlist with the default solver (stability 331 s a corner under load); the model stepped every 0.05 ns | the sequencer's bench once (bench logic), the model at 0.1 ns, reltol 1e-3 and KLU where a run only times READY, power-up ramps over 5 us on a 5 ns step limit, KLU on rf, stability, phase and sleep, the wide sweep from 1.7 to 3.7 GHz, coarser step limits on por and ctl_cells, the model bench four runs at a time: 20 minutes (final CI run). A 0.5 ns step limit on the startup bench moved t_ref by 7 to 32 ns and KLU slowed the .dc sweeps of linereg and servo_dc, so neither was kept |
 | 58 | skobal_por | POR not asserted on the second ramp after all three supplies had been at 0 V for 20 us: it fell at VDDD 0.58 V (least POR/VDDD 0.00017), so READY rose 1546 ns before the LNA current settled (powercycle bench, tt, extracted core c) | each detector's latch kept its state with its supply at 0 V. G had no path to VSS but leakage and sat at about 0.37 V, and on the next ramp MH's 170 fF gate, then on G, coupled G up with S until the latch regenerated set | a supply-loss clear in each detector (XMR, XCR, XZP, XZN; XCLR on G and XCLRO on GOOD), MH's gate on an inverter of its own, and low-Vt NAND pull-ups of L 2 um (rows por_rearm, powercycle_por and powercycle_ready). Tried on the way with POR-alone dev decks at four corners (not kept): the clear on G alone left GOOD at 0.3 V and POR under 0.8 VDDD on a 1 us ramp at ss_cold; clearing GOOD too still left POR under 0.8 VDDD there, dragged to -0.33 V by XCP as VDDD fell; low-Vt pull-ups of L 0.5 um mended that, but with G still on MH a 1 ms fall and a 20 us ramp came back set at tt (por_cycle bench), because VR followed S down and the clear did not fire, and those pull-ups leaked 0.2 uA at ff_hot (por bench, row por_current); with MH on GOOD, standard-Vt pull-ups left POR at 0.65 VDDD on a 1 us ramp at ss_cold, and low-Vt ones of L 2 um at 0.98 VDDD with 4.4 nA of leakage at ff_hot, but POR fell while VDDA and VDDRF were still ramping after VDDD at ss_cold (por bench, case 3), which MH's gate on an inverter of its own mended; XZN at L 20 um stopped the ss_cold and ss_hot runs at their first time point |
-| 59 | powerup and powercycle benches | READY 458 ns before the LNA current settled at ff_hot (powerup, row powerup_ready; powercycle -267 ns), after the POR change of row 58 had moved the release 19 ns earlier against the clock (CI run on a clean clone) | five of the sequencer's flops (count, synchroniser, run, core enable) fell together within 0.2 ns of a falling edge of the gated clock with RST_N steady, and the count restarted in LOW_POWER. The decks ran at reltol 1e-3: the same powerup run at reltol 1e-4 kept every flop. Gear integration at 1e-3 kept them in that run but not in powerup_late at ff_hot, where core_en toggled and READY never rose (debug copies of the decks at ff_hot, not kept) | the powerup, powerup_late and powercycle benches at the project's reltol of 1e-4 with KLU; the powercycle bench stops its clock while the supplies are at 0 V: powerup 140.9 ns, powerup_late 145.6 ns and powercycle 140.8 ns at ff_hot (signoff sim) |
+| 59 | powerup and powercycle benches | READY 458 ns before the LNA current settled at ff_hot (powerup, row powerup_ready; powercycle -267 ns), after the POR change of row 58 had moved the release 19 ns earlier against the clock (CI run on a clean clone) | five of the sequencer's flops (count, synchroniser, run, core enable) fell together within 0.2 ns of a falling edge of the gated clock with RST_N steady, and the count restarted in LOW_POWER. The decks ran at reltol 1e-3: the same powerup run at reltol 1e-4 kept every flop. Gear integration at 1e-3 kept them in that run but not in powerup_late at ff_hot, where core_en toggled and READY never rose (debug copies of the decks at ff_hot, not kept) | the powerup, powerup_late and powercycle benches at the project's reltol of 1e-4 with KLU; the powercycle bench stops its clock while the supplies are at 0 V: powerup 140.9 ns, powerup_late 145.6 ns and powercycle 140.8 ns at ff_hot (final CI run), with 6 to 12 minutes a corner for these three benches |

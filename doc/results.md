@@ -2,7 +2,7 @@
 
 # Results
 
-Runs: the CI run of 2026-12-26 09:03 UTC on a clean clone of 246cc41 (.ci/run, 21 minutes on 8 cores).
+Runs: the CI run of 2026-12-26 20:56 UTC on a clean clone of b7464e7 (.ci/run, 34 minutes on 8 cores).
 
 Each configuration's figures from its last `signoff run`, every row at its corners. A dash means
 that the row is judged at other corners, and a figure with a count in parentheses is the worst of
@@ -27,7 +27,7 @@ not a transistor simulation of the configuration's netlist.
 | wake | at most 500 ns | 389 | 390 | 390 | 389 | met |
 | ready | at least 0 ns | 82.9 | 13.8 | 50.7 | 136 | met |
 | power | at most 14 mW | 12.6 | - | - | - | met |
-| sleep | at most 2 uA | - | - | - | 0.362 | met |
+| sleep | at most 2 uA | - | - | - | 0.368 | met |
 | amp_imb | at most 0.5 dB | 0.0359 | 0.0274 | 0.0342 | 0.0917 | stretch, met |
 | s11_stretch | at most -10 dB | -12.2 | -12.6 | -12.7 | -14.4 | stretch, met |
 | main_tt | at least 12 dB | 25.1 | - | - | - | met |
@@ -50,13 +50,16 @@ not a transistor simulation of the configuration's netlist.
 | i_lna_ff_hot | 7.38 to 9.98 mA | - | - | - | 8.56 | met |
 | iref_err | at most 2 % | 2.76e-05 | 7.83e-05 | 2.58e-05 | 2.35e-07 | met |
 | startup_leak | at most 1 % | 0.462 | 0.361 | 0.265 | 0.533 | met |
-| powerup_ready | at least 0 ns | 95.4 | 26.1 | 55.7 | 204 | met |
-| powerup_ready_late | at least 0 ns | 90.1 | 26.1 | 55.6 | 146 | met |
+| powerup_ready | at least 0 ns | 95 | 26.2 | 55.7 | 141 | met |
+| powerup_ready_late | at least 0 ns | 90 | 26.2 | 55.7 | 146 | met |
+| powercycle_por | at least 0.8 | 1 | 1 | 1 | 1 | met |
+| powercycle_ready | at least 0 ns | 96.5 | 32.8 | 60.8 | 141 | met |
 | lna_supply | at most 1.45 V | 1.27 | 1.36 | 1.25 | 1.4 | met |
 | por_ok | at least 1 | 1 | 1 | 1 | 1 | met |
+| por_rearm | at least 1 | 1 | 1 | 1 | 1 | met |
 | por_trip | at least 1.45 V | 1.54 | 1.54 | 1.54 | 1.53 | met |
 | por_trip_hi | at most 1.6 V | 1.54 | 1.54 | 1.54 | 1.53 | met |
-| por_current | at most 0.1 uA | - | - | - | 0.000175 | met |
+| por_current | at most 0.1 uA | - | - | - | 0.00439 | met |
 | gain_band | at least 20 dB | 25.1 | 24.6 | 24.7 | 25.2 | met |
 | gain_1g9 | at least 3 dB | 5.11 | 4.54 | 4.61 | 5.92 | met |
 | gain_3g5 | at least 6 dB | 12.5 | 13.6 | 13.9 | 10.2 | met |
@@ -71,7 +74,7 @@ not a transistor simulation of the configuration's netlist.
 | model_wake (model) | at most 500 ns | 389 | - | - | - | met |
 | model_gain (model) | at least 12 dB | 25.1 | - | - | - | met |
 | model_nf (model) | at most 6 dB | 3.92 | - | - | - | met |
-| por_trip_mc | at least 1.45 V | - | 1.5 (30) | - | - | met |
+| por_trip_mc | at least 1.45 V | - | 1.51 (30) | - | - | met |
 | por_trip_hi_mc | at most 1.6 V | - | - | 1.57 (30) | - | met |
 | servo_ready_mc | at least 15 ns | - | 26.7 (30) | - | - | met |
 | servo_ratio_mc | at most 15 % | 7.28 (30) | 9.43 (30) | - | - | met |
@@ -165,35 +168,35 @@ not a transistor simulation of the configuration's netlist.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| gain | at least 12 dB | 24.3 | 23.8 | 23.8 | 24.4 | met |
+| gain | at least 12 dB | 24.3 | 23.8 | 23.7 | 24.4 | met |
 | nf | at most 6 dB | 4.5 | 4.13 | 5.64 | 4.25 | met |
 | s11 | at most -8 dB | -12.1 | -12.4 | -12.5 | -14.7 | met |
-| phase | at most 7 deg | 0.42 | 0.122 | 0.138 | 0.0289 | met |
+| phase | at most 7 deg | 0.419 | 0.116 | 0.131 | 0.025 | met |
 | phase_mc | at most 7 deg | 0.659 (30) | - | - | - | met |
-| amp_imb | at most 0.5 dB | 0.0547 | 0.0801 | 0.114 | 0.022 | stretch, met |
+| amp_imb | at most 0.5 dB | 0.0578 | 0.0835 | 0.117 | 0.0196 | stretch, met |
 | s11_stretch | at most -10 dB | -12.1 | -12.4 | -12.5 | -14.7 | stretch, met |
-| gain_budget | at least 20 dB | 24.3 | 23.8 | 23.8 | 24.4 | met |
+| gain_budget | at least 20 dB | 24.3 | 23.8 | 23.7 | 24.4 | met |
 | gain_1g9 | at least 3 dB | 4.95 | 4.33 | 4.33 | 5.85 | met |
 | gain_3g5 | at least 6 dB | 12.3 | 13.3 | 13.5 | 10.2 | met |
 | f_peak | 2.3 to 2.6 GHz | 2.44 | 2.37 | 2.36 | 2.53 | met |
 | nf_budget | at most 5.7 dB | 4.5 | 4.13 | 5.64 | 4.25 | met |
 | nf_budget_tt | at most 4.6 dB | 4.5 | - | - | - | met |
 | s11_budget | at most -12 dB | -12.1 | -12.4 | -12.5 | -14.7 | met |
-| phase_budget | at most 3 deg | 0.42 | 0.122 | 0.138 | 0.0289 | met |
+| phase_budget | at most 3 deg | 0.419 | 0.116 | 0.131 | 0.025 | met |
 | phase_mc_budget | at most 3 deg | 0.659 (30) | - | - | - | met |
 | i_rf_tt | 6.28 to 6.66 mA | 6.53 | - | - | - | met |
 | i_rf_ss_cold | 4.66 to 4.95 mA | - | 4.85 | - | - | met |
 | i_rf_ss_hot | 6.16 to 6.54 mA | - | - | 6.39 | - | met |
 | i_rf_ff_hot | 8.31 to 8.83 mA | - | - | - | 8.65 | met |
-| stab_k | at least 1 | 46.7 | 49.1 | 48 | 32.3 | met |
-| stab_delta | at most 1 | 0.815 | 0.819 | 0.82 | 0.805 | met |
+| stab_k | at least 1 | 48.4 | 51.2 | 49.7 | 33 | met |
+| stab_delta | at most 1 | 0.816 | 0.819 | 0.82 | 0.805 | met |
 | stab_mu | at least 1 | 1.04 | 1.04 | 1.04 | 1.04 | met |
-| stab_zcm | at least 0 ohm | 1.65 | 1.69 | 1.7 | 1.62 | met |
-| lp_gain | at least 15 dB | 22.2 (low_power=1) | 21.5 (low_power=1) | 21.5 (low_power=1) | 22.9 (low_power=1) | met |
+| stab_zcm | at least 0 ohm | 1.65 | 1.69 | 1.71 | 1.62 | met |
+| lp_gain | at least 15 dB | 22.2 (low_power=1) | 21.5 (low_power=1) | 21.4 (low_power=1) | 22.9 (low_power=1) | met |
 | lp_s11 | at most -10 dB | -11.1 (low_power=1) | -11.1 (low_power=1) | -11 (low_power=1) | -16.2 (low_power=1) | met |
-| lp_phase | at most 7 deg | 0.595 (low_power=1) | 0.0577 (low_power=1) | 0.0263 (low_power=1) | 0.0756 (low_power=1) | met |
+| lp_phase | at most 7 deg | 0.594 (low_power=1) | 0.0638 (low_power=1) | 0.0333 (low_power=1) | 0.0716 (low_power=1) | met |
 | lp_nf | at most 7 dB | 5.36 (low_power=1) | 5.06 (low_power=1) | 6.8 (low_power=1) | 4.84 (low_power=1) | met |
 | lg_step | at least 15 dB | 18.1 | 18.2 | 16.6 | 17.3 | met |
 | lg_s11 | at most -10 dB | -20.4 | -18.1 | -15.1 | -17.7 | met |
-| lg_phase | at most 7 deg | 3.8 | 2.9 | 2.4 | 2.32 | met |
+| lg_phase | at most 7 deg | 3.79 | 2.9 | 2.4 | 2.32 | met |
 
