@@ -31,8 +31,9 @@ Clpb outp_b 0 200f
 Clnb outn_b 0 200f
 Crdyb ready_b 0 20f
 
-* KLU, at the project's reltol of 1e-4: at 1e-3 five of the sequencer's flops once flipped
-* together on a falling clock edge at ff_hot, with the trapezoidal rule and with Gear's.
+* KLU, at the project's reltol of 1e-4: at 1e-3 the sequencer misbehaved at ff_hot, five of its
+* flops falling together on a falling clock edge with the trapezoidal rule, and READY never rising
+* in powerup_late with Gear's.
 .option klu
 
 .control

@@ -313,9 +313,9 @@ can follow any one detector.
 | por_trip_mc (trip_v) | ss_cold | at least 1.45 V | 1.539 V | 1.510 V least (sample 26) | 13 mV |
 | por_trip_hi_mc (trip_hi_v) | ss_hot | at most 1.6 V | 1.536 V | 1.566 V greatest (sample 24) | 16 mV |
 
-The least and greatest over 30 samples are from the final CI run, with the clear in each detector,
-which changes every sample's draw; the nominal and sigma columns are from the 2026-12-25 run
-before it. 60 runs took 72 s (2.2 s of CPU each) in that run.
+The least and greatest over 30 samples are from the final CI run. The nominal and sigma columns
+are from the 2026-12-25 run, made before the clear was added, and were not run again; 60 runs took
+72 s (2.2 s of CPU each) in that run.
 
 ### Servo offset (servo_step bench)
 

@@ -156,7 +156,8 @@ end is Im Z / w from `python3 -m balun coilcheck`.
 
 The balun's one-port Q is low because each winding self-resonates near 3.2 GHz under the same
 conditions (primary 3.24 GHz, secondary 3.13 GHz at the nominal wiring corner). The load coil loses
-most to its substrate network, whose loss grows with the square of the inductance. The coupled halves of Ls give 1 + K
+most to its substrate network, whose loss grows with the square of the inductance. The coupled
+halves of Ls give 1 + K
 (K = 0.58) times the inductance of two halves for the same resistance, so their series Q end to
 end is 15.8.
 
@@ -237,9 +238,8 @@ schematic).
 ## Limitations
 
 - No brown-out is detected after release. Each POR detector latches and switches its bias off once
-  every supply has come up, and forgets only when its supply falls to 0 V, so a supply sag after
-  release that does not reach 0 V neither resets the sequencer nor drops READY. No bench runs such a
-  sag (doc/bias.md).
+  every supply has come up, and forgets when its supply falls to 0 V. A supply sag after release
+  that does not reach 0 V is not watched, and no bench runs one (doc/bias.md).
 - ngspice has no periodic noise analysis, and its devices are silent in transient. The noise figure
   is from .noise of the awake front end with its enables held high, so the noise of the clocked
   parts (sequencer, clock gate and enable buffers) is left out, and the figure is an estimate.
