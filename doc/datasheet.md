@@ -157,9 +157,8 @@ end is Im Z / w from `python3 -m balun coilcheck`.
 The balun's one-port Q is low because each winding self-resonates near 3.2 GHz under the same
 conditions (primary 3.24 GHz, secondary 3.13 GHz at the nominal wiring corner). The load coil loses
 most to its substrate network, whose loss grows with the square of the inductance. The coupled
-halves of Ls give 1 + K
-(K = 0.58) times the inductance of two halves for the same resistance, so their series Q end to
-end is 15.8.
+halves of Ls give 1 + K (K = 0.58) times the inductance of two halves for the same resistance, so
+their series Q end to end is 15.8.
 
 ## Balun loss
 
