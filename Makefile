@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := rf stability noise loop servo_dc startup por por_cycle linereg whole mode_change sleep powerup powerup_late powercycle logic flow model por_trip servo_step ref_start ctl_cells
+BENCHES := rf stability noise loop servo_dc startup por por_cycle linereg whole mode_change sleep powerup powerup_late powercycle short_wake logic flow model por_trip servo_step ref_start ctl_cells
 
 .PHONY: all setup build balun balun-check layout layout-core layout-plot rtl main results test pytest rtl-test signoff crossings p1db flow plots model-params model-sweep clean
 

@@ -192,6 +192,14 @@ def post_powercycle(d, vdd):
     _say("i_lna_ma", w["i_final"] * 1e3)
 
 
+def post_short_wake(d, vdd):
+    t, v = read_columns(os.path.join(d, "short_wake.txt"), ["v(en)", "v(ready)", "i_lna"])
+    w = wake.after_short_wake(t, v["v(en)"], v["v(ready)"], v["i_lna"], vdd, float(t[-1]))
+    for name in ("ready_margin_ns", "t_ready_ns", "t_settle_ns", "t_sleep_ns"):
+        _say(name, w[name])
+    _say("i_lna_ma", w["i_final"] * 1e3)
+
+
 def post_servo_step(d, vdd):
     names = ["v(servo_en)", "v(ready)", "i_lna", "iref", "p_afe"]
     t, v = read_columns(os.path.join(d, "servo_step.txt"), names)
@@ -236,6 +244,8 @@ def main(argv=None):
             post_powerup(d, vdd, "b")
         elif bench == "powercycle":
             post_powercycle(d, vdd)
+        elif bench == "short_wake":
+            post_short_wake(d, vdd)
         elif bench == "servo_step":
             post_servo_step(d, vdd)
         else:

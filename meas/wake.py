@@ -96,6 +96,22 @@ def two_wakes(t, en, ready, i_lna, vdd, t_end, i_min=1e-3):
     return w1, w2
 
 
+def after_short_wake(t, en, ready, i_lna, vdd, t_end, i_min=1e-3):
+    """The short-wake bench's second wake: EN rises, falls before READY has risen, and rises again
+    after a sleep; the second wake is judged from its EN rise to t_end."""
+    rises = edges(t, en, vdd / 2, True)
+    falls = edges(t, en, vdd / 2, False)
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1] < t_end:
+        raise MeasurementError(f"expected EN to rise, fall and rise again, saw {len(rises)} rises and "
+                               f"{len(falls)} falls")
+    t = np.asarray(t, dtype=float)
+    ready = np.asarray(ready, dtype=float)
+    if np.any(ready[t < rises[1]] > vdd / 2):
+        raise MeasurementError("READY rose before the second wake: the first wake was not cut short")
+    w = wake(t, i_lna, ready, rises[1], t_end, (t_end - 200e-9, t_end), vdd, i_min)
+    return {"t_sleep_ns": (rises[1] - falls[0]) * 1e9, **w}
+
+
 def power_cycle(t, vddd, por, ready, i_lna, vdd, t_end, i_min=1e-3):
     """Figures of the supplies' second ramp after a power cycle: the second ramp starts where VDDD
     last sat under 1% of vdd before its second rise. por_hold is the least POR/VDDD while VDDD is

@@ -537,6 +537,51 @@ def test_post_powercycle_fails_on_garbled_run(tmp_path, capsys):
     assert "unparsed" in capsys.readouterr().err
 
 
+# short wake: EN up at 1 us, down at 1.2 us, up again at 11 us, run to 12 us
+TS = np.arange(0, 12e-6, 1e-9)
+
+
+def _short(t_ready2=11.3e-6, first_ready=False, tau=50e-9):
+    en = np.where(((TS >= 1e-6) & (TS < 1.2e-6)) | (TS >= 11e-6), 1.8, 0.0)
+    ready = np.where(TS >= t_ready2, 1.8, 0.0)
+    if first_ready:
+        ready = np.where((TS >= 1.15e-6) & (TS < 1.2e-6), 1.8, ready)
+    i = np.where(TS < 11e-6, 0.0, 3e-3 * (1 - np.exp(-(TS - 11e-6) / tau)))   # 2% at tau ln 50
+    return TS, en, ready, i
+
+
+def test_short_wake_known_margin_and_sleep():
+    w = wake.after_short_wake(*_short(), 1.8, TS[-1])
+    assert w["t_settle_ns"] == pytest.approx(50 * math.log(50), abs=1.5)
+    assert w["ready_margin_ns"] == pytest.approx(300 - 50 * math.log(50), abs=1.5)
+    assert w["t_sleep_ns"] == pytest.approx(9800, abs=1)
+    assert w["i_final"] == pytest.approx(3e-3, rel=1e-4)
+
+
+def test_short_wake_early_ready_is_negative():
+    w = wake.after_short_wake(*_short(t_ready2=11.15e-6, tau=60e-9), 1.8, TS[-1])
+    assert w["ready_margin_ns"] == pytest.approx(150 - 60 * math.log(50), abs=1.5)
+    assert w["ready_margin_ns"] < 0
+
+
+def test_short_wake_bad_runs_fail():
+    with pytest.raises(MeasurementError, match="not cut short"):
+        wake.after_short_wake(*_short(first_ready=True), 1.8, TS[-1])
+    t, en, ready, i = _short()
+    with pytest.raises(MeasurementError, match="rise, fall and rise"):
+        wake.after_short_wake(t, np.where(t >= 1e-6, 1.8, 0.0), ready, i, 1.8, t[-1])
+    with pytest.raises(MeasurementError, match="dead"):
+        wake.after_short_wake(t, en, ready, i * 1e-3, 1.8, t[-1])
+
+
+def test_post_short_wake_fails_on_garbled_run(tmp_path, capsys):
+    (tmp_path / "short_wake.txt").write_text("time v(en) v(ready) i_lna\n0 0 0 0\n1e-9 0 x 0\n")
+    assert post.main(["short_wake", str(tmp_path)]) == 1
+    assert "unparsed" in capsys.readouterr().err
+    (tmp_path / "short_wake.txt").unlink()
+    assert post.main(["short_wake", str(tmp_path)]) == 1
+
+
 # servo step
 def _servo_run(ratio, t_ready):
     t0 = 200e-9

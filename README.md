@@ -185,7 +185,7 @@ power-up and power-cycle benches take 6 to 12 minutes a corner.
 | rtl/ | the sequencer in SystemVerilog, its Icarus bench, the d_cosim library and the kit-cell netlist (doc/sequencer.md) |
 | flow/ | the sequencer's OpenROAD flow on sky130_fd_sc_hd and its timing at the slow and fast corners (`make flow`, bench flow; doc/sequencer.md, Flow) |
 | model/ | the real-number SystemVerilog model of the front end and its wake bench (bench model; doc/model.md) |
-| benches/ | plain ngspice decks: rf, stability, noise, loop, startup, por, por_cycle, linereg, whole, mode_change, sleep, powerup, powerup_late, powercycle, and the short mismatch benches por_trip, servo_step, ref_start; model_core.sp, two_tone.sp and model.py, the model bench; crossings.py (`make crossings`, outside CI); band.sp, the datasheet's band sweep (`make plots`, outside CI); p1db.sp and p1db.py, the input compression (`make p1db`, outside CI) |
+| benches/ | plain ngspice decks: rf, stability, noise, loop, startup, por, por_cycle, linereg, whole, mode_change, sleep, powerup, powerup_late, powercycle, short_wake, and the short mismatch benches por_trip, servo_step, ref_start; model_core.sp, two_tone.sp and model.py, the model bench; crossings.py (`make crossings`, outside CI); band.sp, the datasheet's band sweep (`make plots`, outside CI); p1db.sp and p1db.py, the input compression (`make p1db`, outside CI) |
 | meas/ | the measurements the benches' post scripts run (settling, S11, NF, imbalance, phase margin, the servo step, the model's parameters), the drawn balun's capacitance against its model (drawn.py) and the plot decks' assembly under a signoff run's header (deck.py) |
 | tests/ | pytest tests of the balun tool, its layout script, the measurements, the flow's report reader, the model and the results tables; tests/faults/ holds planted faults |
 | signoff/ | the sign-off configurations (skobal.toml for every row; skobal_rc.toml for the RF rows with wiring resistance; skobal_cross.toml for the crossings; skobal_core.toml and skobal_balun.toml for the drawn blocks), the copied locked limits and the pending list |
