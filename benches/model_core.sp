@@ -6,6 +6,8 @@ skobal model parameters: the servo's bias nodes, replica, op-amp and centre tap 
 * Copy c holds ib and nx at 0.3 V; 1 V of ac on each (10 MHz) gives the gates' capacitance below threshold.
 * Copy b, the op-amp in place with its inputs forced: t steps from vrt - 0.1 V to vrt + 0.1 V at
 * 50 ns, and the output's slew through 0.5 V to 0.9 V is read with its real load (Riso, Cct, replica).
+* Copy d wakes from sleep with the reference on: SERVO_EN and CORE_EN rise at 50 ns, and VG is read
+* 20 ns later, where the op-amp's second stage, started with its inner nodes at VSS, has put it.
 .include ../ip/skobal_balun.spice
 .include ../ip/skobal_coil.spice
 .include ../ip/skobal_opamp.spice
@@ -61,6 +63,23 @@ Xrefc vddc 0 irefc en skobal_ref
 Vibc xcorec.ib 0 dc 0.3 ac 0
 Vnxc xcorec.nx 0 dc 0.3 ac 0
 
+* copy d
+Vddw vddw 0 {vdd}
+Vddrfw vddrfw 0 {vdd}
+Venw enw_s 0 pwl(0 0 50n 0 51n {vdd})
+Renw enw_s enw 1k
+Rsw rfinw 0 50
+Cwrfw rfinw 0 50f
+XCpw rfinw 0 sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+Xbalw rfinw 0 inpw innw ctw 0 skobal_balun
+Xlsw spw snw lsctw 0 skobal_coil_ct L=0.8n
+Xld1w vddrfw outpw 0 skobal_coil L=5n
+Xld2w vddrfw outnw 0 skobal_coil L=5n
+Xcorew vddw vddrfw 0 inpw innw spw snw lsctw outpw outnw vgw vgw ctw irefw enw enw 0 0 skobal_core
+Xrefw vddw 0 irefw en skobal_ref
+Clpw outpw 0 200f
+Clnw outnw 0 200f
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -107,5 +126,6 @@ wrdata model_ac_off_nx.txt i(vnxc)
 
 tran 0.05n 300n
 wrdata model_slew.txt v(vgb)
+wrdata model_wake.txt v(enw) v(vgw)
 .endc
 .end

@@ -248,3 +248,10 @@ medium where a check could pass on a broken design. The results name the run tha
      - Supply-loss clear in each latch; MH driven apart from G.
      - powercycle, por_cycle benches
      - rows powercycle_por, powercycle_ready, por_rearm (final CI run)
+   * - R3-2
+     - After a wake cut before READY and 10 us of sleep, READY rose 3.7 ns early at ss_cold: the
+       op-amp's inner nodes floated.
+     - high
+     - Sleep switches hold them at VSS.
+     - short_wake bench
+     - row short_wake_ready (final CI run)

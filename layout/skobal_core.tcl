@@ -709,7 +709,7 @@ set top_row [list \
     [mos_array low_power_switch pfet_01v8_lvt 4 {{8 0.5 LOW_POWER_ENBB T TS}} VDDA top] \
     [mos_array low_power_switch_n nfet_01v8_lvt 4 {{8 0.15 LOW_POWER_ENB T TS}} VSS top] \
     [mos_array bias_mirror pfet_01v8_lvt 4 [list $mpd $mp0b $mp1s $mp0b $mp0b $mp0b $mp1 $mp0b $mp0b $mp0b $mp1 $mp0b $mp2 $mp0 $mp1s $mpx $mp0b $mp1 $mp0b $mp0b $mp0b $mp1 $mp0b $mp0b $mp0b $mp1s $mp0b $mpd] VDDA top] \
-    [mos_array mirror_switches pfet_01v8 1 {{1 0.15 SERVO_EN IREF VDDA} {1 0.15 SERVO_EN VRT VDDA} {1 0.5 SERVO_EN ENB VDDA} {1 0.5 SERVO_EN X1 VDDI}} VDDA top] \
+    [mos_array mirror_switches pfet_01v8 1 {{1 0.15 SERVO_EN IREF VDDA} {1 0.15 SERVO_EN VRT VDDA} {1 0.5 SERVO_EN ENB VDDA}} VDDA top] \
     [resistor rt res_high_po_1p41 {l 8} T VRT top] \
     [mim cpg 20 25 1 VRT VDDA top] \
     [mos_array enable_inverters_p pfet_01v8 2 {{1 0.15 CORE_EN CORE_ENB VDDA} {1 0.15 SERVO_EN SERVO_ENB VDDA}} VDDA top] \
@@ -748,6 +748,7 @@ set bottom_row [list \
     [mos_array switches $nfet 1 {{1 0.15 CORE_ENB VCAS VSS} {1 0.15 CORE_EN CORE_ENB VSS} {1 0.15 SERVO_EN SERVO_ENB VSS} {1 0.5 ENB IB VSS}} VSS bottom] \
     [mos_array opamp_bias $nfet 4 [list $mnd $m7 $m7 $m5 $m7 $m7 $m5 $m7 $mb $m7 $m5 $m7 $m7 $m5 $m7 $m7 $mnd] VSS bottom] \
     [mos_array vrt_mirror $nfet 4 [list $mnd $mny $mny $mny $mny $mnx $mny $mny $mny $mny $mnd] VSS bottom] \
+    [mos_array opamp_sleep $nfet 2 {{1 0.15 ENB VDDI VSS} {1 0.15 ENB TAIL VSS} {1 0.15 ENB X1 VSS}} VSS bottom] \
     [mos_array opamp_input_pair nfet_01v8_lvt 5 [list $opd $op1 $op2 $op2 $op1 $opd] VSS bottom] \
     [mos_array opamp_load pfet_01v8_lvt 5 [list $opdp $op6 $op6 $op6 $op6 $op6 $op3 $op4 $op4 $op3 $op6 $op6 $op6 $op6 $op6 $opdp] VDDI bottom] \
     [resistor rz res_high_po_0p35 {l 1} X1 CZ bottom] \

@@ -20,7 +20,7 @@ PARAM_ORDER = [
     "v_nx", "g_nx_us", "c_nx_pf", "c_nx_off_pf",
     "v_rt", "g_rt_us", "c_rt_pf",
     "err_off_v", "k_rep", "v_g",
-    "gbw_mhz", "slew_v_us", "f_unity_mhz", "pm_deg",
+    "gbw_mhz", "slew_v_us", "v_g_wake", "f_unity_mhz", "pm_deg",
     "tau_ct_ns", "v_ct", "i_lna_ma", "gm_lna_ms",
     "gain_db", "nf_db",
     "i_lna_lp_ma", "gain_lp_db", "nf_lp_db", "gain_lg_db", "nf_lg_db", "gain_lglp_db", "nf_lglp_db",
@@ -29,6 +29,7 @@ PARAM_ORDER = [
 # the rf and noise decks' runs in each mode other than the normal one: suffix, (low_gain, low_power)
 MODES = {"lp": (0, 1), "lg": (1, 0), "lglp": (1, 1)}
 BAND = 0.02
+WAKE_READ = 20e-9           # VG read this long after the servo's enable, copy d of model_core
 
 
 def printed(text, names):
@@ -93,6 +94,15 @@ def slew_v_us(t, v, lo, hi):
     return (hi - lo) / (t_hi - t_lo) * 1e-6
 
 
+def wake_level(t, en, vg, vdd, delay=WAKE_READ):
+    """VG `delay` after the enable's first rise through vdd/2."""
+    t_en = wake.rise_time(t, en, vdd / 2, t[0])
+    if t_en + delay > t[-1]:
+        raise MeasurementError(f"the run ends {(t[-1] - t_en) * 1e9:.1f} ns after the enable, "
+                               f"before VG is read")
+    return float(np.interp(t_en + delay, t, vg))
+
+
 def params(d):
     """Every model parameter from the block benches' outputs in d/BENCH."""
     p = {}
@@ -123,6 +133,8 @@ def params(d):
         raise MeasurementError("the LNA's current falls as its gate rises")
     t, v = read_columns(os.path.join(d, "model_core", "model_slew.txt"), ["v(vgb)"])
     p["slew_v_us"] = slew_v_us(t, v["v(vgb)"], 0.5, 0.9)
+    t, v = read_columns(os.path.join(d, "model_core", "model_wake.txt"), ["v(enw)", "v(vgw)"])
+    p["v_g_wake"] = wake_level(t, v["v(enw)"], v["v(vgw)"], p["v_dda"])
 
     vg, e = read_columns(os.path.join(d, "servo_dc", "loop_dc.txt"), ["err"])
     p["err_off_v"], p["k_rep"] = replica(vg, e["err"], p["v_g"])

@@ -29,6 +29,7 @@ module skobal_afe_model #(
   real v_rt0, g_rt, c_rt;                 // servo reference: VRT, diode MP0b at 8 IREF
   real err_off, k_rep, v_g0;              // replica: T - VRT with it off, its gain at VG0, VG0
   real gbw, slew;                         // op-amp in place
+  real v_g_wake;                          // op-amp output 20 ns into a wake from sleep
   real f_unity, pm;                       // servo loop
   real tau_ct, v_ct0, i0, gm_lna;         // Riso.Cct, LNA bias and gm from the centre tap
   real gain0_db, nf0_db;                  // at 2.44 GHz, settled
@@ -48,6 +49,7 @@ module skobal_afe_model #(
   real iref, v_ib, v_nx, v_rt, v_int, v_g, v_ct;
   real x_lg;                              // LOW_GAIN switch, 0 off to 1 on
   bit idle;                               // every enable low at the last step
+  bit servo_on;                           // servo_en high at the last step
   real i_rf, x_rf;                        // current and switch at the last RF update
   logic [1:0] m_rf;
   real t_ref_start;
@@ -100,6 +102,7 @@ module skobal_afe_model #(
       else if (name == "v_g") v_g0 = value;
       else if (name == "gbw_mhz") gbw = value;
       else if (name == "slew_v_us") slew = value;
+      else if (name == "v_g_wake") v_g_wake = value;
       else if (name == "f_unity_mhz") f_unity = value;
       else if (name == "pm_deg") pm = value;
       else if (name == "tau_ct_ns") tau_ct = value;
@@ -122,7 +125,7 @@ module skobal_afe_model #(
       else seen--;
     end
     $fclose(fd);
-    if (seen != 38) $fatal(1, "skobal_afe_model: %s gives %0d of the 38 parameters", file, seen);
+    if (seen != 39) $fatal(1, "skobal_afe_model: %s gives %0d of the 39 parameters", file, seen);
   endtask
 
   initial begin
@@ -162,6 +165,7 @@ module skobal_afe_model #(
     v_ct = 0.0;
     x_lg = 0.0;
     idle = 1'b0;
+    servo_on = 1'b0;
     i_rf = -1.0;
     x_rf = 0.0;
     m_rf = 2'b00;
@@ -205,7 +209,15 @@ module skobal_afe_model #(
       v_rt = vdda;
       v_int = 0.0;
       v_g = 0.0;
+      servo_on = 1'b0;
     end else begin
+      // the op-amp's second stage, its inner nodes at VSS in sleep, lifts VG before the bias is up
+      if (!servo_on) begin
+        v_int = v_g_wake;
+        v_g = v_g_wake;
+        servo_on = 1'b1;
+      end
+
       // bias diodes charged by IREF
       s_ib = share(v_ib, v_ib0, vov_ib);
       s_nx = share(v_nx, v_nx0, vov_nx);

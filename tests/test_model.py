@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from meas import mode, model
+from meas import mode, model, wake
 from meas.data import MeasurementError, read_columns
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -55,6 +55,23 @@ def test_slew_of_a_ramp():
     t = np.linspace(0, 100e-9, 1001)
     v = np.clip(0.2 + 40e6 * (t - 20e-9), 0.2, 1.7)
     assert model.slew_v_us(t, v, 0.5, 0.9) == pytest.approx(40, rel=1e-3)
+
+
+def test_wake_level_read_after_the_enable():
+    t = np.linspace(0, 100e-9, 1001)
+    en = np.where(t >= 50e-9, 1.8, 0.0)
+    vg = np.where(t >= 50e-9, 0.03e9 * (t - 50e-9), 0.0)      # 0.03 V/ns from the enable
+    assert model.wake_level(t, en, vg, 1.8) == pytest.approx(0.6, abs=2e-3)
+    assert model.wake_level(t, en, vg, 1.8, 40e-9) == pytest.approx(1.2, abs=2e-3)
+
+
+def test_wake_level_needs_an_enable_and_the_read_time():
+    t = np.linspace(0, 100e-9, 1001)
+    vg = np.full_like(t, 0.5)
+    with pytest.raises(MeasurementError, match="never rises"):
+        model.wake_level(t, np.zeros_like(t), vg, 1.8)
+    with pytest.raises(MeasurementError, match="before VG is read"):
+        model.wake_level(t, np.where(t >= 90e-9, 1.8, 0.0), vg, 1.8)
 
 
 def test_printed_wants_each_name_once():
@@ -139,13 +156,29 @@ def test_model_low_power_step_settles_as_one_lag_when_the_servo_is_fast(tmp_path
     assert gains == pytest.approx([18, 15, 18, 8], abs=0.05)
 
 
+@pytest.mark.parametrize("v_g_wake, i_ma", [(0.9, 3.2), (1.0, 5.0)])
+def test_model_wake_starts_the_op_amp_at_its_wake_level(tmp_path, v_g_wake, i_ma):
+    # an op-amp too slow to move in a wake: VG stays where the wake started it, and the LNA's
+    # square law (0.5 V of overdrive at VG = 1.0 V, 5 mA) gives the current there
+    with open(os.path.join(CASES, "model_fast_servo.txt")) as f:
+        text = f.read()
+    for name, value in (("gbw_mhz", "1e-6"), ("slew_v_us", "1e-6"), ("v_g_wake", str(v_g_wake))):
+        text = re.sub(rf"^{name} = .*$", f"{name} = {value}", text, flags=re.M)
+    frozen = tmp_path / "frozen.txt"
+    frozen.write_text(text)
+    res, wave = run_model(tmp_path, frozen)
+    assert res.returncode == 0, res.stdout + res.stderr
+    t, v = read_columns(str(wave), ["v(en)", "v(ready)", "i_lna"])
+    assert wake.mean_over(t, v["i_lna"], 2.3e-6, 2.5e-6) == pytest.approx(i_ma * 1e-3, rel=1e-3)
+
+
 def test_model_fails_on_a_garbled_or_short_parameter_file(tmp_path):
     with open(os.path.join(CASES, "model_fast_servo.txt")) as f:
         lines = f.read().splitlines()
     short = tmp_path / "short.txt"
     short.write_text("\n".join(ln for ln in lines if not ln.startswith("tau_ct_ns")) + "\n")
     res, _ = run_model(tmp_path, short)
-    assert res.returncode != 0 and "37 of the 38" in res.stdout + res.stderr
+    assert res.returncode != 0 and "38 of the 39" in res.stdout + res.stderr
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("\n".join(lines + ["tau_ct_ns twenty"]) + "\n")
     res, _ = run_model(tmp_path, garbled)

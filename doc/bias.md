@@ -156,7 +156,7 @@ above it, inside the op-amp's input range (Design failures, rows 8 and 9).
 ## skobal_opamp: the servo's two-stage Miller op-amp
 
 `.subckt skobal_opamp VDDA VSS INP INN OUT IBIAS EN`. IBIAS: 10 uA into the pin from the outside PMOS
-mirror. EN low: no current, OUT at VSS (the LNA gate bias is then 0 V).
+mirror. EN low: no current, OUT at VSS (the LNA gate bias is then 0 V), and every inner node at VSS.
 
 Topology: low-Vt NMOS input pair M1/M2 with a low-Vt PMOS mirror load M3/M4, tail M5; second stage
 M6 (low-Vt PMOS) with M7 (NMOS) as its current source; Miller capacitor with a series resistor; one
@@ -178,29 +178,36 @@ Sizing reasons:
   1/gm6, moves the zero into the left half plane.
 - Header MH (pfet_01v8, W = 80 L = 0.35): the low-Vt PMOS leak about 1 uA at ff_hot with VSG = 0, so
   they must not see VDDA while EN is low; it drops 12 to 16 mV at 150 uA.
+- Sleep switches MSV, MSD and MSX (nfet_01v8 W = 2 L = 0.15) hold VDDI, TAIL and X1 at VSS while EN
+  is low; D1 follows TAIL through M1, whose gate VRT is at VDDA in sleep, and CZ follows X1. Each
+  wake then starts from the same state whatever the last one left (Design failures, row 60); VDDI is
+  down about 10 ns after EN falls at ss_cold. The switch sits on TAIL rather than on D1, so it adds
+  nothing to the mirror pole at D1.
 
 ### Figures: op-amp bench (benches/opamp.sp) and loop bench, schematic
 
 The op-amp bench is not one of the configuration's benches and no row judges it: it was run through a
-development configuration that includes signoff/skobal.toml and adds it as a bench. Open loop, the
+development configuration that includes signoff/skobal.toml and adds it as a bench (run of 2026-12-26,
+`--schematic`). Open loop, the
 worst of five (common mode, output) points; IBIAS 10 uA ideal; load 100 fF plus 2 kohm and 6 pF.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | a0_db, open-loop gain at 1 Hz (dB) | 63.95 | 60.81 | 61.87 | 61.62 |
-| gbw_mhz (MHz) | 32.83 | 37.66 | 26.42 | 30.24 |
-| pm_deg, unity-gain feedback (deg) | 72.3 | 82.5 | 72.9 | 65.5 |
+| gbw_mhz (MHz) | 32.82 | 37.64 | 26.41 | 30.23 |
+| pm_deg, unity-gain feedback (deg) | 72.3 | 82.5 | 72.8 | 65.5 |
 | i_opamp_ua, supply plus IBIAS (uA) | 162.7 | 163.4 | 163.2 | 162.2 |
 | t_settle_ns, 0.2 V follower step to 2 % (ns) | 38.0 | 36.2 | 44.1 | 38.6 |
-| i_off_na, EN low (nA) | 0.0079 | 0.0051 | 0.0107 | 0.0178 |
+| i_off_na, EN low (nA) | 0.0043 | 0.0034 | 0.0066 | 0.0130 |
 
-In its place in the servo (loop bench; rows servo_pm at least 45 deg, servo_crossings exactly 1):
+In its place in the servo (loop and servo_dc benches, `--schematic`, runs of 2026-12-26; rows servo_pm
+at least 45 deg, servo_crossings exactly 1):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| pm_deg (deg) | 78.41 | 80.35 | 80.20 | 75.02 |
-| gm_db (dB) | 19.71 | 19.56 | 20.07 | 19.60 |
-| f_unity_mhz (MHz) | 33.47 | 25.04 | 24.89 | 39.72 |
+| pm_deg (deg) | 71.90 | 79.47 | 75.27 | 68.53 |
+| gm_db (dB) | 22.81 | 20.99 | 23.12 | 22.60 |
+| f_unity_mhz (MHz) | 32.48 | 26.67 | 24.84 | 37.20 |
 | crossings | 1 | 1 | 1 | 1 |
 
 ## skobal_por: power-on reset on three supplies

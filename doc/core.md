@@ -48,14 +48,14 @@ The rest of each row follows from left to right:
 | Rr (eight strips) | M3r |
 | LOW_POWER and LOW_GAIN inverters (Mie, Mig and Mij, Mif, Mih and Mik), LOW_GAIN drivers (Mil, Mim), MPs, MNs | Rda, Cda1 and Cda2 (two plates) |
 | bias mirror: MP0, MP1, MP1s, MP2, MPx, MP0b | Mcz, Mia, Mic, MSB |
-| MPoff, MPoffb, MIP, MSX | op-amp bias: MB, M5, M7 |
+| MPoff, MPoffb, MIP | op-amp bias: MB, M5, M7 |
 | RT, Cpg | VRT mirror: MNx, MNy |
-| Mib and Mid, Mcs, header MH | op-amp input pair M1, M2 |
-| Riso | op-amp load M3, M4, M6 |
-| Cct (eight plates in four columns) | RZ, CC |
-| Ccas (four plates in two columns) | Mct and MSO, MIN |
-| Rdrf | Cda3 and Cda4, Cdrf5 to Cdrf8 (three columns) |
-| Cdrf1 to Cdrf4 (two columns) | |
+| Mib and Mid, Mcs, header MH | op-amp sleep switches: MSV, MSD, MSX |
+| Riso | op-amp input pair M1, M2 |
+| Cct (eight plates in four columns) | op-amp load M3, M4, M6 |
+| Ccas (four plates in two columns) | RZ, CC |
+| Rdrf | Mct and MSO, MIN |
+| Cdrf1 to Cdrf4 (two columns) | Cda3 and Cda4, Cdrf5 to Cdrf8 (three columns) |
 
 The op-amp's bias and the VRT mirror sit under the bias mirror because the op-amp's bias node IB
 (about 2 pF of gates, charged by one IREF after SERVO_EN) sets much of the wake-up time, and every

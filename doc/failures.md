@@ -65,3 +65,5 @@ were not kept.
 | 57 | CI | `.ci/run` took 46 minutes on 8 cores on the RF floorplan (its final CI run), over the 30 minute aim, and 62 minutes once LOW_POWER was in, with a development run beside it (skobal's spec check 41 and its faults 14 minutes) | the sequencer's bench ran twice, once alone before the sign-off (5 minutes); the whole-chip transients (whole, mode_change, powerup) ran at reltol 1e-4 with the default solver and the power-up ramps took 10 us; the rf bench swept 351 points, and rf, stability and phase ran on the rc netlist with the default solver (stability 331 s a corner under load); the model stepped every 0.05 ns | the sequencer's bench once (bench logic), the model at 0.1 ns, reltol 1e-3 and KLU where a run only times READY, power-up ramps over 5 us on a 5 ns step limit, KLU on rf, stability, phase and sleep, the wide sweep from 1.7 to 3.7 GHz, coarser step limits on por and ctl_cells, the model bench four runs at a time: 20 minutes (final CI run). A 0.5 ns step limit on the startup bench moved t_ref by 7 to 32 ns and KLU slowed the .dc sweeps of linereg and servo_dc, so neither was kept |
 | 58 | skobal_por | POR not asserted on the second ramp after all three supplies had been at 0 V for 20 us: it fell at VDDD 0.58 V (least POR/VDDD 0.00017), so READY rose 1546 ns before the LNA current settled (powercycle bench, tt, extracted core c) | each detector's latch kept its state with its supply at 0 V. G had no path to VSS but leakage and sat at about 0.37 V, and on the next ramp MH's 170 fF gate, then on G, coupled G up with S until the latch regenerated set | a supply-loss clear in each detector (XMR, XCR, XZP, XZN; XCLR on G and XCLRO on GOOD), MH's gate on an inverter of its own, and low-Vt NAND pull-ups of L 2 um (rows por_rearm, powercycle_por and powercycle_ready). Tried on the way with POR-alone dev decks at four corners (not kept): the clear on G alone left GOOD at 0.3 V and POR under 0.8 VDDD on a 1 us ramp at ss_cold; clearing GOOD too still left POR under 0.8 VDDD there, dragged to -0.33 V by XCP as VDDD fell; low-Vt pull-ups of L 0.5 um mended that, but with G still on MH a 1 ms fall and a 20 us ramp came back set at tt (por_cycle bench), because VR followed S down and the clear did not fire, and those pull-ups leaked 0.2 uA at ff_hot (por bench, row por_current); with MH on GOOD, standard-Vt pull-ups left POR at 0.65 VDDD on a 1 us ramp at ss_cold, and low-Vt ones of L 2 um at 0.98 VDDD with 4.4 nA of leakage at ff_hot, but POR fell while VDDA and VDDRF were still ramping after VDDD at ss_cold (por bench, case 3), which MH's gate on an inverter of its own mended; XZN at L 20 um stopped the ss_cold and ss_hot runs at their first time point |
 | 59 | powerup and powercycle benches | READY 458 ns before the LNA current settled at ff_hot (powerup, row powerup_ready; powercycle -267 ns), after the POR change of row 58 had moved the release 19 ns earlier against the clock (CI run on a clean clone) | five of the sequencer's flops (count, synchroniser, run, core enable) fell together within 0.2 ns of a falling edge of the gated clock with RST_N steady, and the count restarted in LOW_POWER. The decks ran at reltol 1e-3: the same powerup run at reltol 1e-4 kept every flop. Gear integration at 1e-3 kept them in that run but not in powerup_late at ff_hot, where core_en toggled and READY never rose (debug copies of the decks at ff_hot, not kept) | the powerup, powerup_late and powercycle benches at the project's reltol of 1e-4 with KLU; the powercycle bench stops its clock while the supplies are at 0 V: powerup 140.9 ns, powerup_late 145.6 ns and powercycle 140.8 ns at ff_hot (final CI run), with 6 to 12 minutes a corner for these three benches |
+| 60 | skobal_opamp | READY 3.7 ns before the LNA current settled in LOW_POWER at ss_cold on a wake that followed a wake cut 189 ns after EN and 10 us of sleep with the clock running (short_wake bench, extracted core c, row short_wake_ready) | in sleep nothing defined VDDI, X1, D1, CZ or TAIL. A wake cut 48 ns into the servo's run left them near 0.9 V, and at -40 C they were still there 10 us later, against about 0.4 V after a long sleep, so the next wake's servo started elsewhere. The front end alone at ss_cold settled 226.5 ns after SERVO_EN after such a wake and 213.2 ns after a long sleep (front-end deck on the schematic, not kept) | sleep switches MSV on VDDI, MSD on TAIL and MSX on X1 (nfet_01v8 W 2 L 0.15, gate ENB; the PMOS that tied X1 to VDDI removed), which hold every inner node at VSS: 200.9 and 202.4 ns in the same deck; the switches drawn beside the input pair so that D1's wiring stays as it was |
+| 61 | real-number model | after the sleep switches of row 60 the model settled 27.5 ns late at tt (9.7 %) and 56.4 ns late at ff_hot (26.3 %, row model_agree's figure) against the whole bench (make model-params, extracted core c) | the whole bench takes the later of its two wakes. Before the switches the restart after the 50 ns EN-low pulse began with X1 high and VG rose with the op-amp's bias, as the model's op-amp does. Now both wakes begin with X1 at VSS, and the second stage lifts VG before the bias is up | the model starts its op-amp output at v_g_wake, VG 20 ns after SERVO_EN in a transistor wake from sleep (model_core, copy d): 1.7 % at tt, 5.9 % at ss_cold, 1.5 % at ss_hot and 0.4 % at ff_hot (make model-params) |

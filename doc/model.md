@@ -40,7 +40,7 @@ Units are ns, V, uA, uS, pF and MHz. `share(v, V, Vov) = ((v - V + Vov) / Vov)^2
 | replica | e = T - VRT = err_off (r IREF/IREF0 - share(VG, VG0, 2 err_off/k)), no more than VDDA - VRT |
 | replica's ratio | r = 1 in the normal mode; in LOW_POWER r = share(VG_lp, VG0, 2 err_off/k), with VG_lp = VG0 - Vov_lna (1 - sqrt(I_lp / I0)) the gate voltage at which the LNA's law gives I_lp (CT = VG at DC) |
 | VRT | C_rt dVRT/dt = 8 IREF0 (share_p(VRT) - share(NX)) + e / RT, with RT = err_off / (7 IREF0) and MP0b's square law from VDDA |
-| op-amp | dVint/dt = 2 pi GBW s_ib e, limited to +-SR s_ib, where s_ib = share(IB) scales the tail current |
+| op-amp | Vint = VG = VG_wake at the step `servo_en` rises, then dVint/dt = 2 pi GBW s_ib e, limited to +-SR s_ib, where s_ib = share(IB) scales the tail current |
 | loop's second pole | tau_2 dVG/dt = Vint - VG, tau_2 = tan(90 deg - PM) / (2 pi f_unity); none (VG = Vint) at 90 degrees of margin or more |
 | centre tap | tau_ct dCT/dt = VG - CT while `core_en` is high, CT = 0 otherwise |
 | LNA | I = I0 share(CT, CT0, 2 I0 / gm) while `core_en` is high; its final value I_m is I0, or I_lp in LOW_POWER |
@@ -54,7 +54,12 @@ element parameters. A LOW_GAIN change moves the switch alone.
 
 Sleep resets the servo's nodes at once (IB and NX to 0, VRT to VDDA, VG and CT to 0). In the
 circuit the sleep switches do this in a few nanoseconds, well inside the shortest EN-low pulse of the
-whole bench (50 ns).
+whole bench (50 ns); the op-amp's own switches hold its inner nodes at VSS too, so each wake starts
+from one state. From that state the op-amp's second stage lifts VG before the op-amp's bias has
+come up: its gate X1 is at VSS and its current sink M7 is still off. The model takes this as a start
+level, VG_wake, the transistors' VG 20 ns after SERVO_EN, and from there IB's charging and the loop
+take over. At 20 ns IB is still under its threshold at every corner (0.20 to 0.41 V against 0.51 to
+0.62 V, development runs of the front end on the schematic).
 
 ## Parameters and where they come from
 
@@ -68,6 +73,7 @@ signoff's header and netlist (the extracted core), and writes `params.txt` in it
 | `c_ib_off_pf`, `c_nx_off_pf` | the bias gates' capacitance below threshold | model_core, copy c (the nodes held at 0.3 V, 1 V of ac) |
 | `gbw_mhz` | the op-amp's gain-bandwidth in place, v(VG)/(v(T) - v(VRT)) times 10 MHz | model_core (.ac) |
 | `slew_v_us` | the op-amp's slew in place, VG from 0.5 V to 0.9 V after a 0.2 V input step | model_core, copy b (transient) |
+| `v_g_wake` | VG 20 ns after SERVO_EN and CORE_EN rise from sleep, with the reference on | model_core, copy d (transient) |
 | `tau_ct_ns` | Riso.Cct with the gates' load, from v(CT)/v(VG) at 10 MHz | model_core (.ac) |
 | `gm_lna_ms` | the LNA's gm from CT | model_core (.ac, 1 A into CT) |
 | `err_off_v`, `k_rep` | the replica stage: T - VRT at VG = 0, and its slope at VG0 | loop (.dc sweep of VG) |
@@ -113,9 +119,8 @@ Both errors are written after the parameters (`settle_err_ns`, `mode_settle_err_
 sequencer's bench reads them.
 
 The bench runs four simulations at a time, each on one ngspice thread, model_core first because it
-is the longest. In the last `make model-params` (two corners at a time, beside two other
-simulations) model_core took about 3 minutes a corner and the four corners about 10 minutes with
-the build.
+is the longest. The last `make model-params` (`MODEL_JOBS=4`, the four corners at once) took 8
+minutes with the build.
 
 ## Mode changes on transistors
 
@@ -154,13 +159,12 @@ two intercepts given by the products at 2.41 and 2.47 GHz, at -20 dBm available 
 it depends on the tone level, mostly through the native gate-shunt switch, so `iip3_lg_step_db`
 holds only near -20 dBm a tone.
 
-After a wake the model settles early at ss_cold and late at the other corners, and misses 5 % at
-ss_cold and ff_hot. It was not improved here. The sequencer's bench takes each corner's error as a
-guard band instead (doc/sequencer.md, The bench around the model).
+After a wake the model settles early at every corner: 4.9 ns at tt (1.7 %), 20.9 ns at ss_cold
+(5.9 %), 4.8 ns at ss_hot and 0.9 ns at ff_hot (model/params, `settle_err_ns`). The sequencer's
+bench takes each corner's error as a guard band (doc/sequencer.md, The bench around the model).
 
-Row model_agree is judged at tt only. The model's wake settling is within 19 ns of the transistors'
-at every corner, early at ss_cold and late at the others. Its wake is READY's time at every corner,
-as the transistors' is, so the settling time carries the agreement.
+Row model_agree is judged at tt only. The model's wake is READY's time at every corner, as the
+transistors' is, so the settling time carries the agreement.
 
 The first cut of the model took one capacitance for each bias node, the node's capacitance at the
 operating point, and predicted 334 ns against 304 ns at tt (9.8 %). Below threshold the gates'
@@ -168,12 +172,10 @@ capacitance is about half of it (0.80 against 1.43 pF at IB, 0.50 against 0.91 p
 nodes charge about twice as fast at first. With the capacitance below threshold as a parameter of its
 own the error fell to 1.9 %.
 
-What the model leaves out: the op-amp's output jumps to about 0.8 V as it is enabled, before its bias
-has come up, and precharges CT a little; the T node's own capacitance; the cascode gate's charge
-(VCAS, a few nanoseconds); the reference as a step at its 2 % time rather than its overshoot. Because
-VG starts from 0 V in the model, a slow op-amp costs more in the model than in the circuit: with the
-Miller capacitor ten times too large (layout script, development run at tt) the transistors settled
-in 351 ns and the model predicted 528 ns.
+What the model leaves out: the shape of the op-amp's first 20 ns, which it replaces by the step to
+VG_wake (the transistors' VG peaks at about 0.9 V within 3 ns at tt and falls back to 0.65 V as M7
+comes up, in a development run of the front end on the schematic); the T node's own capacitance; the cascode gate's charge (VCAS, a few nanoseconds); the
+reference as a step at its 2 % time rather than its overshoot.
 
 After a LOW_POWER change the model keeps the normal mode's loop parameters (crossover, phase
 margin, the replica's slope and the LNA's gm), although the loop runs at the LOW_POWER bias, and it
@@ -187,7 +189,7 @@ include both.
 time (four simulations in all). The bench writes `settle_err_ns` and `mode_settle_err_ns` after the
 element parameters. The model does not read them. The sequencer's bench widens its settling check
 by the first after a wake and by the second after a mode change, because the model settles early at
-some corners (ss_cold after a wake in the run above), and a margin read from the model alone would
+some corners (every corner after a wake in the run above), and a margin read from the model alone would
 then be larger than the transistors'. A wake with LOW_POWER held high takes the normal wake's error, because
 the model bench compares the model's wake in the normal mode only.
 
