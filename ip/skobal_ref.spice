@@ -11,7 +11,10 @@ XMP2c PG VBP A2 VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=4 ad=5.8 as=8.7 pd=
 XMN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one unit, L = 2 for matching
 XMN2 N2 NG RS VSS sky130_fd_pr__nfet_01v8 W=128 L=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ sixteen units
 XMC2 PG NG N2 VSS sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ holds MN2 drain near NG - 0.5 V
-XRS RS VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8 $ about 14 uA at tt
+XRSa RS RSA VSS sky130_fd_pr__res_high_po_0p35 l=8 $ two in series and two in parallel, a quarter of one's mismatch variance
+XRSb RSA VSS VSS sky130_fd_pr__res_high_po_0p35 l=8
+XRSc RS RSC VSS sky130_fd_pr__res_high_po_0p35 l=8
+XRSd RSC VSS VSS sky130_fd_pr__res_high_po_0p35 l=8
 
 * cascode bias
 XMNB VBP NG VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

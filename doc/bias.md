@@ -19,7 +19,9 @@ equal currents set by the low-Vt PMOS 1:1 mirror MP1/MP2, and RS in MN2's source
 
     I = 2 / (beta1 RS^2) (1 - 1/sqrt(K))^2
 
-RS is res_high_po_0p35 with l = 7.8 (about 9.6 kohm at tt), for about 14 uA at tt. EN is a logic
+RS is four res_high_po_0p35 of l = 8, two in series and two in parallel (one element's value,
+about 9.8 kohm at tt), for about 14 uA at tt; four elements carry a quarter of one's mismatch
+variance. EN is a logic
 level on VDDD = VDDA. EN low pulls PG to VDDA and NG (with IREF's mirror) to VSS, so every branch
 is off.
 
@@ -50,19 +52,19 @@ sleep.
 
 ### Figures: startup bench, schematic
 
-Three starts into the core's load from every node at 0 V (ramp, long sleep, 20 ns and 50 ns EN-low
+Runs of 2026-12-26. Three starts into the core's load from every node at 0 V (ramp, long sleep, 20 ns and 50 ns EN-low
 pulses); rows ref_start (iref_ua at least 1 uA), iref_err (at most 2 %) and startup_leak (at most 1 %).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| iref_ua (uA) | 14.498 | 10.741 | 14.190 | 19.375 |
-| iref_err_pct (%) | 2.8e-5 | 7.8e-5 | 2.6e-5 | 2.3e-7 |
-| startup_pct (%) | 0.462 | 0.361 | 0.265 | 0.533 |
-| t_ref_ns, EN rise to IREF within 2 % (ns) | 87.0 | 94.1 | 93.8 | 71.0 |
-| t_ramp_ns, supply ramp end to IREF within 2 % (ns) | 143.6 | 1424.6 | 1363.4 | 0 |
+| iref_ua (uA) | 14.065 | 10.429 | 13.780 | 18.778 |
+| iref_err_pct (%) | 2.4e-5 | 6.4e-5 | 1.3e-4 | 7.8e-6 |
+| startup_pct (%) | 0.476 | 0.372 | 0.273 | 0.550 |
+| t_ref_ns, EN rise to IREF within 2 % (ns) | 87.9 | 95.1 | 94.8 | 72.5 |
+| t_ramp_ns, supply ramp end to IREF within 2 % (ns) | 144.9 | 1425.6 | 1364.4 | 0 |
 | i_sleep_na, EN low (nA) | 2.89 | 2.64 | 3.32 | 9.18 |
 
-All three rows are met at every corner. t_ref_ns at ss_cold (94.1 ns) is 0.35 ns longer than the
+All three rows are met at every corner. t_ref_ns at ss_cold (95.1 ns) is 1.35 ns longer than the
 sequencer's 93.75 ns from ref_en to servo_en and core_en; no row judges that gap on its own.
 
 ### Planted fault ref_start_dead

@@ -245,17 +245,22 @@ schematic).
 - Magic extracts no inductance, so the balun and every coil are lumped models in every simulation.
   With its substrate network, each single coil's one-port Q at 2.44 GHz is below its series Q of 10
   (Coils).
-- The real-number model holds gain and noise figure at 2.44 GHz and the wake-up alone. It starts
-  the servo's output at 0 V at enable, where the circuit's op-amp output jumps near its final value,
-  so it overstates the cost of a slow op-amp (doc/model.md).
+- The real-number model holds gain and noise figure at 2.44 GHz and the wake-up alone. It replaces
+  the op-amp's first 20 ns after enable by a step to the transistors' VG at 20 ns (`v_g_wake`), so
+  it does not follow a change in how the op-amp starts until the parameters are made again
+  (doc/model.md).
+- Active power after a wake under mismatch has little room: 13.96 mW at most over the 30 samples of
+  row servo_power_mc against 14 mW (final CI run). The power's spread is about 4 % (one sigma) at
+  tt, most of it IREF's (a DC deck of the servo with 200 mismatch samples, development run); a
+  reference with a smaller spread costs start-up time (Design failures, row 62).
 - Each balun winding self-resonates near 3.2 GHz, under the 4.5 GHz design target (signoff/pending,
   balun-srf).
 - The input compression was simulated outside CI by benches/p1db.py (one tone stepped in power,
-  extracted core, c, 2026-12-26): input P1dB -8.52 dBm at tt and -10.23 dBm at ss_cold in the normal
+  extracted core, c, 2026-12-26, with IREF 3 % higher than now): input P1dB -8.52 dBm at tt and -10.23 dBm at ss_cold in the normal
   mode (`python3 benches/p1db.py --extracted`), which misses the plan's budget of -10 dBm at ss_cold.
   The input pair and its network set it. In LOW_GAIN the gain falls only 0.38 dB at tt and 0.62 dB
   at ss_cold at +8 dBm, the deck's last step (`--low-gain`), so the P1dB there is above +8 dBm.
-- LOW_GAIN's IIP3 is +5.83 dBm at tt and +4.60 dBm at ss_cold, under the +8 dBm budget
+- LOW_GAIN's IIP3 is +5.91 dBm at tt and +4.68 dBm at ss_cold, under the +8 dBm budget
   (model/params, `iip3_dbm` plus `iip3_lg_step_db`, from the model bench's two-tone runs at -20 dBm a
   tone on the extracted core with c; signoff/pending, low-gain-iip3).
 - READY rises 13.8 ns after the LNA current has settled at ss_cold on the extracted core (whole

@@ -119,8 +119,8 @@ Both errors are written after the parameters (`settle_err_ns`, `mode_settle_err_
 sequencer's bench reads them.
 
 The bench runs four simulations at a time, each on one ngspice thread, model_core first because it
-is the longest. The last `make model-params` (`MODEL_JOBS=4`, the four corners at once) took 8
-minutes with the build.
+is the longest. The last `make model-params` (`MODEL_JOBS=4`, the four corners at once, beside
+other simulations) took 15 minutes with the build.
 
 ## Mode changes on transistors
 
@@ -159,8 +159,8 @@ two intercepts given by the products at 2.41 and 2.47 GHz, at -20 dBm available 
 it depends on the tone level, mostly through the native gate-shunt switch, so `iip3_lg_step_db`
 holds only near -20 dBm a tone.
 
-After a wake the model settles early at every corner: 4.9 ns at tt (1.7 %), 20.9 ns at ss_cold
-(5.9 %), 4.8 ns at ss_hot and 0.9 ns at ff_hot (model/params, `settle_err_ns`). The sequencer's
+After a wake the model settles early at every corner: 4.7 ns at tt (1.6 %), 20.3 ns at ss_cold
+(5.7 %), 3.8 ns at ss_hot and 1.6 ns at ff_hot (model/params, `settle_err_ns`). The sequencer's
 bench takes each corner's error as a guard band (doc/sequencer.md, The bench around the model).
 
 Row model_agree is judged at tt only. The model's wake is READY's time at every corner, as the

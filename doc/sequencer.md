@@ -219,7 +219,7 @@ them. The bench prints the least time from the model settling to READY, less tha
 wake (`ready_margin_ns`) and after a mode change (`mode_margin_ns`). The least wake margins are those
 of wakes with LOW_POWER held high, in which the model settles to the LOW_POWER current a little
 later than to the normal one. After a LOW_GAIN change the model's switch settles within about
-20 ns of the enable at every corner (`tau_lg_ns` of 2.5 to 4.4 ns in model/params, from the last
+20 ns of the enable at every corner (`tau_lg_ns` of 2.6 to 4.5 ns in model/params, from the last
 `make model-params` on the extracted core, c), so the 3 periods of `GAIN_COUNT` leave the mode
 margins to the LOW_POWER changes.
 
