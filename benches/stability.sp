@@ -43,8 +43,10 @@ Rc c_rfin 0 50
 Icp c_vss c_outp dc 0 ac 0.5
 Icn c_vss c_outn dc 0 ac 0.5
 
-* KLU: the figures of the default solver to five digits on the rc netlist at tt and ss_hot
-.option klu
+* KLU: the figures of the default solver to five digits on the rc netlist at tt and ss_hot.
+* rshunt: 1 Tohm from every node to ground, a few pA at 1.98 V. Without it the operating point of
+* three rc copies failed gmin and source stepping at ss_cold in one extraction of the layout.
+.option klu rshunt=1e12
 
 .control
 set wr_singlescale

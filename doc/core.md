@@ -469,14 +469,7 @@ signoff/skobal_core.toml rebuilds the GDS with `make layout` and expects lvs to 
 
 ## Open items
 
-- READY's margin at ss_cold is 13.8 ns on the extracted core with the LOW_GAIN network drawn
-  (whole bench, final CI run, doc/results.md), under the 20 ns budget for the drawn core. The whole bench with the schematic gives 40.1 ns, so about 23 ns is lost to extraction.
-  The whole bench at ss_cold on copies of the extracted netlist with the wiring capacitors of some
-  nets removed gives 27.8 ns without those of IB and IREF (81 and 31 fF), 21.2 ns without CT and
-  VCAS, 18.6 ns without T, VRT and NX, and 17.9 ns without VG and VGO (dev runs with the copy as the
-  cell's extracted netlist). IB's wiring is mostly its coupling to VSS (55 fF) in the op-amp's bias
-  group.
-- The noise figure with rc is 4.50 dB at tt and 5.64 dB at ss_hot with the LOW_GAIN network drawn, 0.10 and 0.06 dB under its budgets (final CI run, doc/results.md).
+- The noise figure with rc is 4.53 dB at tt and 5.69 dB at ss_hot, 0.07 and 0.01 dB under its budgets (final CI run, doc/results.md).
   Most of the rest of the wiring's cost is capacitance: with c alone it is 0.47 dB over the schematic
   at ss_hot. The 5 um fingers leave about 6 ohm of gate resistance in Magic's network.
 - The rc rows run in signoff/skobal_rc.toml (rf, noise and stability). The loop, whole and powerup

@@ -263,6 +263,3 @@ schematic).
 - LOW_GAIN's IIP3 is +5.91 dBm at tt and +4.68 dBm at ss_cold, under the +8 dBm budget
   (model/params, `iip3_dbm` plus `iip3_lg_step_db`, from the model bench's two-tone runs at -20 dBm a
   tone on the extracted core with c; signoff/pending, low-gain-iip3).
-- READY rises 13.8 ns after the LNA current has settled at ss_cold on the extracted core (whole
-  bench, final CI run, doc/results.md), which meets the limit of 0 ns but not the plan's 20 ns budget
-  (signoff/pending, ready-budget-ss-cold).

@@ -68,3 +68,4 @@ were not kept.
 | 60 | skobal_opamp | READY 3.7 ns before the LNA current settled in LOW_POWER at ss_cold on a wake that followed a wake cut 189 ns after EN and 10 us of sleep with the clock running (short_wake bench, extracted core c, row short_wake_ready) | in sleep nothing defined VDDI, X1, D1, CZ or TAIL. A wake cut 48 ns into the servo's run left them near 0.9 V, and at -40 C they were still there 10 us later, against about 0.4 V after a long sleep, so the next wake's servo started elsewhere. The front end alone at ss_cold settled 226.5 ns after SERVO_EN after such a wake and 213.2 ns after a long sleep (front-end deck on the schematic, not kept) | sleep switches MSV on VDDI, MSD on TAIL and MSX on X1 (nfet_01v8 W 2 L 0.15, gate ENB; the PMOS that tied X1 to VDDI removed), which hold every inner node at VSS: 200.9 and 202.4 ns in the same deck; the switches drawn beside the input pair so that D1's wiring stays as it was |
 | 61 | real-number model | after the sleep switches of row 60 the model settled 27.5 ns late at tt (9.7 %) and 56.4 ns late at ff_hot (26.3 %, row model_agree's figure) against the whole bench (make model-params, extracted core c) | the whole bench takes the later of its two wakes. Before the switches the restart after the 50 ns EN-low pulse began with X1 high and VG rose with the op-amp's bias, as the model's op-amp does. Now both wakes begin with X1 at VSS, and the second stage lifts VG before the bias is up | the model starts its op-amp output at v_g_wake, VG 20 ns after SERVO_EN in a transistor wake from sleep (model_core, copy d): 1.7 % at tt, 5.9 % at ss_cold, 1.5 % at ss_hot and 0.4 % at ff_hot (make model-params) |
 | 62 | skobal_ref | row servo_power_mc missed: 14.368 mW at tt sample 20 against at most 14 mW, two of 30 samples over (CI run on a clean clone of d216f82) | the sleep switches of row 60 added devices ahead of the reference in the netlist, so each mismatch sample drew new values. The row had 13.9 mW before; the power's spread is 4.4 % (one sigma) against 12.58 mW, 2.55 sigma under the limit (DC deck of the servo at tt, 200 samples, dev run). IREF's spread is 3.7 %: MP1/MP2 hold about 45 % of its variance, MNO 33 % and RS 19 % (same deck, one group at a time at four times the area) | RS as four elements, two in series and two in parallel, and IREF 3 % lower (l = 8): servo_power_mc 13.96 mW (servo_step bench, 30 samples, tt), nf_budget with rc 5.687 dB at ss_hot against 5.7 dB. Tried on the way (servo_step bench, 30 samples): MP1/MP2 at L = 4 with RS in four cut IREF's spread to 2.2 % but slowed t_ref at ss_cold from 94 ns to 134 ns (W 10) and 140 ns (W 20), and still left 14.18 and 14.19 mW; MNO as four of MN1's units with RS in four cost 11 ns of t_ref and left 14.20 mW; IREF 2.2 % lower with RS in four left 14.10 mW; 5 % lower passed with 13.66 mW but put nf_budget at 5.72 dB |
+| 63 | stability bench | the operating point at ss_cold failed dynamic and true gmin stepping and source stepping, and the transient op did not end within signoff's time-out (skobal_rc, CI run on a clean clone of 5b419ff) | Magic's resistance extraction numbers its nodes differently from run to run, and in that run's netlist of three rc copies Newton's method found no path; another extraction of the same layout converged (development run) | `.option rshunt=1e12` in the stability deck: that run's netlist converged, and on the other netlist k_min moved from 51.160 to 51.132 and delta_max from 0.82008 to 0.82012 (copies of both run folders, ngspice alone) |
