@@ -161,7 +161,7 @@ medium where a check could pass on a broken design. The results name the run tha
      - Mismatch runs on short benches (one POR detector on a slow ramp, a servo step, the reference's
        start). The configurations run in parallel, and .ci/run prints its time.
      - CI time printed by .ci/run
-     - the final CI run took 34 minutes on 8 cores with five configurations side by side, over
+     - the final CI run took 53 minutes on 8 cores with five configurations side by side, over
        the 30 minute aim; doc/results.md names the run
    * - DR16
      - The balun has no device, so P1 and P2 extract as one net and S1, CT and S2 as another, and
@@ -231,7 +231,7 @@ medium where a check could pass on a broken design. The results name the run tha
        capacitance-only extraction, every rc bench timed before the budget was set.
      - the time that .ci/run prints
      - the rc rows run nominal at four corners and the phase samples at tt alone, the rf, stability
-       and phase benches with KLU; skobal_rc took 287 s of the final CI run's 34 minutes
+       and phase benches with KLU; skobal_rc took 321 s of the final CI run's 53 minutes
        (doc/results.md names the run)
    * - DR23
      - A wake with the low-power pin held high reads as a mode change, so READY would come 62.5 ns

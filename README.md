@@ -49,22 +49,22 @@ with high R and C, fast with low). Each figure is in the unit of its limit.
 
 | row | limit | extracted core (c), worst | with wiring resistance (rc), worst |
 |---|---|---|---|
-| gain | at least 12 dB | 24.6 dB (ss_cold) | 23.7 dB (ss_hot) |
-| nf | at most 6 dB | 5.04 dB (ss_hot) | 5.64 dB (ss_hot) |
-| s11 | at most -8 dB | -12.2 dB (tt) | -12.1 dB (tt) |
-| phase | at most 7 deg | 0.764 deg (ss_hot) | 0.419 deg (tt) |
-| phase_mc | at most 7 deg | 0.706 deg (tt sample 25) | - |
+| gain | at least 12 dB | 24.5 dB (ss_cold) | 23.7 dB (ss_hot) |
+| nf | at most 6 dB | 5.09 dB (ss_hot) | 5.69 dB (ss_hot) |
+| s11 | at most -8 dB | -12.2 dB (tt) | -12 dB (tt) |
+| phase | at most 7 deg | 0.763 deg (ss_hot) | 0.416 deg (tt) |
+| phase_mc | at most 7 deg | 0.678 deg (tt sample 8) | - |
 | wake | at most 500 ns | 390 ns (ss_cold) | - |
-| ready | at least 0 ns | 13.8 ns (ss_cold) | - |
-| power | at most 14 mW | 12.6 mW (tt) | - |
-| sleep | at most 2 uA | 0.368 uA (ff_hot) | - |
-| amp_imb | at most 0.5 dB | 0.0917 dB (ff_hot) | 0.117 dB (ss_hot) |
-| s11_stretch | at most -10 dB | -12.2 dB (tt) | -12.1 dB (tt) |
-| main_tt | at least 12 dB | 25.1 dB (tt) | - |
-| main | at least 12 dB | 24.5 dB (ss_cold) | - |
-| servo_pm | at least 45 deg | 62.2 deg (ff_hot) | - |
-| ref_start | at least 1 uA | 10.7 uA (ss_cold) | - |
-| model_agree (model) | at most 10 % | 1.61 % (tt) | - |
+| ready | at least 0 ns | 34.6 ns (ss_cold) | - |
+| power | at most 14 mW | 12.2 mW (tt) | - |
+| sleep | at most 2 uA | 0.356 uA (ff_hot) | - |
+| amp_imb | at most 0.5 dB | 0.0926 dB (ff_hot) | 0.117 dB (ss_hot) |
+| s11_stretch | at most -10 dB | -12.2 dB (tt) | -12 dB (tt) |
+| main_tt | at least 12 dB | 25 dB (tt) | - |
+| main | at least 12 dB | 24.4 dB (ss_cold) | - |
+| servo_pm | at least 45 deg | 62 deg (ff_hot) | - |
+| ref_start | at least 1 uA | 10.4 uA (ss_cold) | - |
+| model_agree (model) | at most 10 % | 1.65 % (tt) | - |
 | logic_bench (RTL and model) | at most 0 | 0 (tt) | - |
 | logic_reset (RTL and model) | at most 0 | 0 (tt) | - |
 | flow_drc (routed sequencer) | at most 0 | 0 (tt) | - |
@@ -74,65 +74,66 @@ with high R and C, fast with low). Each figure is in the unit of its limit.
 | flow_setup_fast (routed sequencer) | at least 0 ns | 25.6 ns (tt) | - |
 | flow_hold_fast (routed sequencer) | at least 0 ns | 0.172 ns (tt) | - |
 | servo_crossings | exactly 1 | 1 (tt) | - |
-| i_lna_tt | 5.52 to 7.47 mA | 6.46 mA (tt) | - |
-| i_lna_ss_cold | 4.09 to 5.53 mA | 4.8 mA (ss_cold) | - |
-| i_lna_ss_hot | 5.4 to 7.31 mA | 6.34 mA (ss_hot) | - |
-| i_lna_ff_hot | 7.38 to 9.98 mA | 8.56 mA (ff_hot) | - |
-| iref_err | at most 2 % | 7.83e-05 % (ss_cold) | - |
-| startup_leak | at most 1 % | 0.533 % (ff_hot) | - |
-| powerup_ready | at least 0 ns | 26.2 ns (ss_cold) | - |
-| powerup_ready_late | at least 0 ns | 26.2 ns (ss_cold) | - |
+| i_lna_tt | 5.52 to 7.47 mA | 6.27 mA (tt) | - |
+| i_lna_ss_cold | 4.09 to 5.53 mA | 4.66 mA (ss_cold) | - |
+| i_lna_ss_hot | 5.4 to 7.31 mA | 6.15 mA (ss_hot) | - |
+| i_lna_ff_hot | 7.38 to 9.98 mA | 8.3 mA (ff_hot) | - |
+| iref_err | at most 2 % | 0.000132 % (ss_hot) | - |
+| startup_leak | at most 1 % | 0.55 % (ff_hot) | - |
+| powerup_ready | at least 0 ns | 34.7 ns (ss_cold) | - |
+| powerup_ready_late | at least 0 ns | 34.7 ns (ss_cold) | - |
 | powercycle_por | at least 0.8 | 1 (ss_cold) | - |
-| powercycle_ready | at least 0 ns | 32.8 ns (ss_cold) | - |
-| lna_supply | at most 1.45 V | 1.4 V (ff_hot) | - |
+| powercycle_ready | at least 0 ns | 36.3 ns (ss_cold) | - |
+| short_wake_ready | at least 0 ns | 28.8 ns (ss_cold) | - |
+| lna_supply | at most 1.45 V | 1.39 V (ff_hot) | - |
 | por_ok | at least 1 | 1 (tt) | - |
 | por_rearm | at least 1 | 1 (tt) | - |
 | por_trip | at least 1.45 V | 1.53 V (ff_hot) | - |
 | por_trip_hi | at most 1.6 V | 1.54 V (ss_cold) | - |
 | por_current | at most 0.1 uA | 0.00439 uA (ff_hot) | - |
-| gain_band | at least 20 dB | 24.6 dB (ss_cold) | 23.7 dB (ss_hot) |
-| gain_1g9 | at least 3 dB | 4.54 dB (ss_cold) | 4.33 dB (ss_cold) |
+| gain_band | at least 20 dB | 24.5 dB (ss_cold) | 23.7 dB (ss_hot) |
+| gain_1g9 | at least 3 dB | 4.53 dB (ss_cold) | 4.32 dB (ss_cold) |
 | gain_3g5 | at least 6 dB | 10.2 dB (ff_hot) | 10.2 dB (ff_hot) |
 | f_peak | 2.3 to 2.6 GHz | 2.54 GHz (ff_hot) | 2.36 GHz (ss_hot) |
-| stability_k | at least 1 | 34.9 (ff_hot) | 33 (ff_hot) |
+| stability_k | at least 1 | 35 (ff_hot) | 32 (ff_hot) |
 | stability_delta | at most 1 | 0.841 (ss_hot) | 0.82 (ss_hot) |
-| stability_zcm | at least 0 ohm | 1.1 ohm (ff_hot) | 1.62 ohm (ff_hot) |
+| stability_zcm | at least 0 ohm | 1.1 ohm (ff_hot) | 1.69 ohm (ff_hot) |
 | ctl_ref_to_core | 2.95 to 3.05 | 3 (ss_hot) | - |
 | ctl_core_to_ready | 7.95 to 8.05 | 8 (ss_cold) | - |
 | ctl_ready | at most 500 ns | 391 ns (ss_cold) | - |
-| model_settle (model) | at most 370 ns | 311 ns (tt) | - |
+| model_settle (model) | at most 370 ns | 280 ns (tt) | - |
 | model_wake (model) | at most 500 ns | 389 ns (tt) | - |
-| model_gain (model) | at least 12 dB | 25.1 dB (tt) | - |
-| model_nf (model) | at most 6 dB | 3.92 dB (tt) | - |
+| model_gain (model) | at least 12 dB | 25 dB (tt) | - |
+| model_nf (model) | at most 6 dB | 3.95 dB (tt) | - |
 | por_trip_mc | at least 1.45 V | 1.51 V (ss_cold sample 26) | - |
 | por_trip_hi_mc | at most 1.6 V | 1.57 V (ss_hot sample 24) | - |
-| servo_ready_mc | at least 15 ns | 26.7 ns (ss_cold sample 11) | - |
-| servo_ratio_mc | at most 15 % | 9.43 % (ss_cold sample 2) | - |
-| servo_power_mc | at most 14 mW | 13.9 mW (tt sample 12) | - |
-| ref_start_mc | at least 1 uA | 9.67 uA (ss_cold sample 9) | - |
-| iref_err_mc | at most 2 % | 0.01 % (ss_cold sample 15) | - |
-| startup_leak_hv | at most 1 % | 0.897 % (ss_cold vdd=1.98) | - |
-| lp_gain | at least 15 dB | 22.3 dB (ss_cold low_power=1) | 21.4 dB (ss_hot low_power=1) |
-| lp_s11 | at most -10 dB | -10.9 dB (ss_hot low_power=1) | -12.1 dB (tt) |
-| lp_phase | at most 7 deg | 0.734 deg (ss_hot low_power=1) | 0.419 deg (tt) |
-| lp_nf | at most 7 dB | 6.24 dB (ss_hot low_power=1) | 6.8 dB (ss_hot low_power=1) |
-| lp_stability_k | at least 1 | 35 (ff_hot low_power=1) | 33 (ff_hot) |
+| servo_ready_mc | at least 15 ns | 25 ns (ss_cold sample 30) | - |
+| servo_ratio_mc | at most 15 % | 8.14 % (ss_cold sample 20) | - |
+| servo_power_mc | at most 14 mW | 14 mW (tt sample 21) | - |
+| ref_start_mc | at least 1 uA | 9.43 uA (ss_cold sample 25) | - |
+| iref_err_mc | at most 2 % | 0.00982 % (ss_cold sample 13) | - |
+| startup_leak_hv | at most 1 % | 0.924 % (ss_cold vdd=1.98) | - |
+| lp_gain | at least 15 dB | 22.1 dB (ss_hot low_power=1) | 21.3 dB (ss_hot low_power=1) |
+| lp_s11 | at most -10 dB | -10.8 dB (ss_hot low_power=1) | -12 dB (tt) |
+| lp_phase | at most 7 deg | 0.733 deg (ss_hot low_power=1) | 0.416 deg (tt) |
+| lp_nf | at most 7 dB | 6.32 dB (ss_hot low_power=1) | 6.88 dB (ss_hot low_power=1) |
+| lp_stability_k | at least 1 | 35.1 (ff_hot low_power=1) | 32 (ff_hot) |
 | lp_stability_delta | at most 1 | 0.84 (ss_hot low_power=1) | 0.82 (ss_hot) |
-| lp_stability_zcm | at least 0 ohm | 1.11 ohm (ff_hot low_power=1) | 1.62 ohm (ff_hot) |
-| lp_power | at most 8 mW | 7.52 mW (tt low_power=1) | - |
+| lp_stability_zcm | at least 0 ohm | 1.11 ohm (ff_hot low_power=1) | 1.69 ohm (ff_hot) |
+| lp_power | at most 8 mW | 7.3 mW (tt low_power=1) | - |
 | lp_wake | at most 500 ns | 390 ns (ss_cold low_power=1) | - |
-| lp_ready | at least 0 ns | 2.01 ns (ss_cold low_power=1) | - |
+| lp_ready | at least 0 ns | 26.5 ns (ss_cold low_power=1) | - |
 | lg_step | at least 15 dB | 25.7 dB (ff_hot) | 16.6 dB (ss_hot) |
-| lg_s11 | at most -10 dB | -12.9 dB (ff_hot) | -15.1 dB (ss_hot) |
-| lg_phase | at most 7 deg | 3.73 deg (tt) | 3.79 deg (tt) |
-| lg_stability_k | at least 1 | 622 (ff_hot low_gain=1) | 33 (ff_hot) |
+| lg_s11 | at most -10 dB | -12.8 dB (ff_hot) | -15.2 dB (ss_hot) |
+| lg_phase | at most 7 deg | 3.73 deg (tt) | 3.75 deg (tt) |
+| lg_stability_k | at least 1 | 635 (ff_hot low_gain=1) | 32 (ff_hot) |
 | lg_stability_delta | at most 1 | 0.774 (ss_hot low_gain=1) | 0.82 (ss_hot) |
-| lg_stability_zcm | at least 0 ohm | 2.69 ohm (ss_hot low_gain=1) | 1.62 ohm (ff_hot) |
+| lg_stability_zcm | at least 0 ohm | 2.72 ohm (ss_hot low_gain=1) | 1.69 ohm (ff_hot) |
 | lp_change | at most 500 ns | 327 ns (ss_cold) | - |
-| lp_change_ready | at least 20 ns | 76.4 ns (ss_cold) | - |
+| lp_change_ready | at least 20 ns | 76.3 ns (ss_cold) | - |
 | lg_change | at most 500 ns | 171 ns (ss_cold) | - |
-| lg_change_ready | at least 20 ns | 76.4 ns (ss_cold) | - |
-| model_mode_agree (model) | at most 10 % | 3.33 % (tt) | - |
+| lg_change_ready | at least 20 ns | 76.3 ns (ss_cold) | - |
+| model_mode_agree (model) | at most 10 % | 3.51 % (tt) | - |
 
 <!-- end of generated table -->
 
@@ -171,7 +172,7 @@ On a fresh machine, from the repository's root:
 `make main` runs every bench of signoff/skobal.toml at tt without mismatch samples and prints the rows
 judged there (the mismatch rows are left out); the sign-off at every corner is `make test`. `make test` is what CI runs (.ci/run, which also installs make, patch
 and time with apt where it can).
-The final CI run took 34 minutes on 8 cores (as `nproc` reported them; `.ci/run` prints both), with
+The final CI run took 53 minutes on 8 cores (as `nproc` reported them; `.ci/run` prints both), with
 the five configurations side by side (doc/results.md names the run), over the 30 minute aim: the
 power-up and power-cycle benches take 6 to 12 minutes a corner.
 

@@ -67,22 +67,22 @@ doc/results.md.
 
 | row | limit | extracted core (c), worst | with wiring resistance (rc), worst |
 |---|---|---|---|
-| gain | at least 12 dB | 24.6 dB (ss_cold) | 23.7 dB (ss_hot) |
-| nf | at most 6 dB | 5.04 dB (ss_hot) | 5.64 dB (ss_hot) |
-| s11 | at most -8 dB | -12.2 dB (tt) | -12.1 dB (tt) |
-| phase | at most 7 deg | 0.764 deg (ss_hot) | 0.419 deg (tt) |
-| phase_mc | at most 7 deg | 0.706 deg (tt sample 25) | - |
+| gain | at least 12 dB | 24.5 dB (ss_cold) | 23.7 dB (ss_hot) |
+| nf | at most 6 dB | 5.09 dB (ss_hot) | 5.69 dB (ss_hot) |
+| s11 | at most -8 dB | -12.2 dB (tt) | -12 dB (tt) |
+| phase | at most 7 deg | 0.763 deg (ss_hot) | 0.416 deg (tt) |
+| phase_mc | at most 7 deg | 0.678 deg (tt sample 8) | - |
 | wake | at most 500 ns | 390 ns (ss_cold) | - |
-| ready | at least 0 ns | 13.8 ns (ss_cold) | - |
-| power | at most 14 mW | 12.6 mW (tt) | - |
-| sleep | at most 2 uA | 0.368 uA (ff_hot) | - |
-| amp_imb | at most 0.5 dB | 0.0917 dB (ff_hot) | 0.117 dB (ss_hot) |
-| s11_stretch | at most -10 dB | -12.2 dB (tt) | -12.1 dB (tt) |
-| main_tt | at least 12 dB | 25.1 dB (tt) | - |
-| main | at least 12 dB | 24.5 dB (ss_cold) | - |
-| servo_pm | at least 45 deg | 62.2 deg (ff_hot) | - |
-| ref_start | at least 1 uA | 10.7 uA (ss_cold) | - |
-| model_agree (model) | at most 10 % | 1.61 % (tt) | - |
+| ready | at least 0 ns | 34.6 ns (ss_cold) | - |
+| power | at most 14 mW | 12.2 mW (tt) | - |
+| sleep | at most 2 uA | 0.356 uA (ff_hot) | - |
+| amp_imb | at most 0.5 dB | 0.0926 dB (ff_hot) | 0.117 dB (ss_hot) |
+| s11_stretch | at most -10 dB | -12.2 dB (tt) | -12 dB (tt) |
+| main_tt | at least 12 dB | 25 dB (tt) | - |
+| main | at least 12 dB | 24.4 dB (ss_cold) | - |
+| servo_pm | at least 45 deg | 62 deg (ff_hot) | - |
+| ref_start | at least 1 uA | 10.4 uA (ss_cold) | - |
+| model_agree (model) | at most 10 % | 1.65 % (tt) | - |
 | logic_bench (RTL and model) | at most 0 | 0 (tt) | - |
 | logic_reset (RTL and model) | at most 0 | 0 (tt) | - |
 | flow_drc (routed sequencer) | at most 0 | 0 (tt) | - |
@@ -122,17 +122,17 @@ configuration (doc/results.md). A row that is not built yet reads so.
 
 | figure | normal | LOW_GAIN | LOW_POWER |
 |---|---|---|---|
-| gain at 2.44 GHz, worst (c) | 24.6 dB (ss_cold) | - | 22.3 dB (ss_cold low_power=1) |
+| gain at 2.44 GHz, worst (c) | 24.5 dB (ss_cold) | - | 22.1 dB (ss_hot low_power=1) |
 | gain step, least (c) | - | 25.7 dB (ff_hot) | - |
 | gain step, least (rc) | - | 16.6 dB (ss_hot) | - |
-| noise figure, worst (rc) | 5.64 dB (ss_hot) | not built | 6.8 dB (ss_hot low_power=1) |
-| S11, 2.40 to 2.48 GHz, worst (c) | -12.2 dB (tt) | -12.9 dB (ff_hot) | -10.9 dB (ss_hot low_power=1) |
-| S11, worst (rc) | -12.1 dB (tt) | -15.1 dB (ss_hot) | -11 dB (ss_hot low_power=1) |
-| phase imbalance, worst (c) | 0.764 deg (ss_hot) | 3.73 deg (tt) | 0.734 deg (ss_hot low_power=1) |
-| active power, tt (c) | 12.6 mW (tt) | - | 7.52 mW (tt low_power=1) |
+| noise figure, worst (rc) | 5.69 dB (ss_hot) | not built | 6.88 dB (ss_hot low_power=1) |
+| S11, 2.40 to 2.48 GHz, worst (c) | -12.2 dB (tt) | -12.8 dB (ff_hot) | -10.8 dB (ss_hot low_power=1) |
+| S11, worst (rc) | -12 dB (tt) | -15.2 dB (ss_hot) | -10.9 dB (ss_hot low_power=1) |
+| phase imbalance, worst (c) | 0.763 deg (ss_hot) | 3.73 deg (tt) | 0.733 deg (ss_hot low_power=1) |
+| active power, tt (c) | 12.2 mW (tt) | - | 7.3 mW (tt low_power=1) |
 | wake-up, worst (c) | 390 ns (ss_cold) | - | 390 ns (ss_cold low_power=1) |
 | mode change to READY, worst (c) | - | 171 ns (ss_cold) | 327 ns (ss_cold) |
-| READY after settling, least (c) | 13.8 ns (ss_cold) | 76.4 ns (ss_cold) | 76.4 ns (ss_cold) |
+| READY after settling, least (c) | 34.6 ns (ss_cold) | 76.3 ns (ss_cold) | 76.3 ns (ss_cold) |
 
 <!-- end of generated table -->
 

@@ -2,7 +2,7 @@
 
 # Results
 
-Runs: the CI run of 2026-12-26 20:56 UTC on a clean clone of b7464e7 (.ci/run, 34 minutes on 8 cores).
+Runs: the CI run of 2026-12-27 02:50 UTC on a clean clone of 283fd38 (.ci/run, 53 minutes on 8 cores).
 
 Each configuration's figures from its last `signoff run`, every row at its corners. A dash means
 that the row is judged at other corners, and a figure with a count in parentheses is the worst of
@@ -19,22 +19,22 @@ not a transistor simulation of the configuration's netlist.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| gain | at least 12 dB | 25.1 | 24.6 | 24.7 | 25.2 | met |
-| nf | at most 6 dB | 3.92 | 3.61 | 5.04 | 3.64 | met |
-| s11 | at most -8 dB | -12.2 | -12.6 | -12.7 | -14.4 | met |
-| phase | at most 7 deg | 0.301 | 0.687 | 0.764 | 0.399 | met |
-| phase_mc | at most 7 deg | 0.706 (30) | - | - | - | met |
+| gain | at least 12 dB | 25 | 24.5 | 24.6 | 25.1 | met |
+| nf | at most 6 dB | 3.95 | 3.65 | 5.09 | 3.66 | met |
+| s11 | at most -8 dB | -12.2 | -12.5 | -12.7 | -14.5 | met |
+| phase | at most 7 deg | 0.3 | 0.685 | 0.763 | 0.399 | met |
+| phase_mc | at most 7 deg | 0.678 (30) | - | - | - | met |
 | wake | at most 500 ns | 389 | 390 | 390 | 389 | met |
-| ready | at least 0 ns | 82.9 | 13.8 | 50.7 | 136 | met |
-| power | at most 14 mW | 12.6 | - | - | - | met |
-| sleep | at most 2 uA | - | - | - | 0.368 | met |
-| amp_imb | at most 0.5 dB | 0.0359 | 0.0274 | 0.0342 | 0.0917 | stretch, met |
-| s11_stretch | at most -10 dB | -12.2 | -12.6 | -12.7 | -14.4 | stretch, met |
-| main_tt | at least 12 dB | 25.1 | - | - | - | met |
-| main | at least 12 dB | 25.1 | 24.5 | 24.6 | 25.3 | met |
-| servo_pm | at least 45 deg | 65.3 | 72.6 | 69.1 | 62.2 | met |
-| ref_start | at least 1 uA | 14.5 | 10.7 | 14.2 | 19.4 | met |
-| model_agree (model) | at most 10 % | 1.61 | - | - | - | met |
+| ready | at least 0 ns | 105 | 34.6 | 66.2 | 169 | met |
+| power | at most 14 mW | 12.2 | - | - | - | met |
+| sleep | at most 2 uA | - | - | - | 0.356 | met |
+| amp_imb | at most 0.5 dB | 0.0373 | 0.0265 | 0.0333 | 0.0926 | stretch, met |
+| s11_stretch | at most -10 dB | -12.2 | -12.5 | -12.7 | -14.5 | stretch, met |
+| main_tt | at least 12 dB | 25 | - | - | - | met |
+| main | at least 12 dB | 25 | 24.4 | 24.5 | 25.2 | met |
+| servo_pm | at least 45 deg | 65.2 | 72.4 | 68.9 | 62 | met |
+| ref_start | at least 1 uA | 14.1 | 10.4 | 13.8 | 18.8 | met |
+| model_agree (model) | at most 10 % | 1.65 | - | - | - | met |
 | logic_bench (RTL and model) | at most 0 | 0 | - | - | - | met |
 | logic_reset (RTL and model) | at most 0 | 0 | - | - | - | met |
 | flow_drc (routed sequencer) | at most 0 | 0 | - | - | - | met |
@@ -44,65 +44,66 @@ not a transistor simulation of the configuration's netlist.
 | flow_setup_fast (routed sequencer) | at least 0 ns | 25.6 | - | - | - | met |
 | flow_hold_fast (routed sequencer) | at least 0 ns | 0.172 | - | - | - | met |
 | servo_crossings | exactly 1 | 1 | 1 | 1 | 1 | met |
-| i_lna_tt | 5.52 to 7.47 mA | 6.46 | - | - | - | met |
-| i_lna_ss_cold | 4.09 to 5.53 mA | - | 4.8 | - | - | met |
-| i_lna_ss_hot | 5.4 to 7.31 mA | - | - | 6.34 | - | met |
-| i_lna_ff_hot | 7.38 to 9.98 mA | - | - | - | 8.56 | met |
-| iref_err | at most 2 % | 2.76e-05 | 7.83e-05 | 2.58e-05 | 2.35e-07 | met |
-| startup_leak | at most 1 % | 0.462 | 0.361 | 0.265 | 0.533 | met |
-| powerup_ready | at least 0 ns | 95 | 26.2 | 55.7 | 141 | met |
-| powerup_ready_late | at least 0 ns | 90 | 26.2 | 55.7 | 146 | met |
+| i_lna_tt | 5.52 to 7.47 mA | 6.27 | - | - | - | met |
+| i_lna_ss_cold | 4.09 to 5.53 mA | - | 4.66 | - | - | met |
+| i_lna_ss_hot | 5.4 to 7.31 mA | - | - | 6.15 | - | met |
+| i_lna_ff_hot | 7.38 to 9.98 mA | - | - | - | 8.3 | met |
+| iref_err | at most 2 % | 2.37e-05 | 6.43e-05 | 0.000132 | 7.84e-06 | met |
+| startup_leak | at most 1 % | 0.476 | 0.372 | 0.273 | 0.55 | met |
+| powerup_ready | at least 0 ns | 106 | 34.7 | 66.3 | 157 | met |
+| powerup_ready_late | at least 0 ns | 105 | 34.7 | 66.3 | 174 | met |
 | powercycle_por | at least 0.8 | 1 | 1 | 1 | 1 | met |
-| powercycle_ready | at least 0 ns | 96.5 | 32.8 | 60.8 | 141 | met |
-| lna_supply | at most 1.45 V | 1.27 | 1.36 | 1.25 | 1.4 | met |
+| powercycle_ready | at least 0 ns | 107 | 36.3 | 66.8 | 156 | met |
+| short_wake_ready | at least 0 ns | 104 | 28.8 | 63.3 | 141 | met |
+| lna_supply | at most 1.45 V | 1.26 | 1.36 | 1.25 | 1.39 | met |
 | por_ok | at least 1 | 1 | 1 | 1 | 1 | met |
 | por_rearm | at least 1 | 1 | 1 | 1 | 1 | met |
 | por_trip | at least 1.45 V | 1.54 | 1.54 | 1.54 | 1.53 | met |
 | por_trip_hi | at most 1.6 V | 1.54 | 1.54 | 1.54 | 1.53 | met |
 | por_current | at most 0.1 uA | - | - | - | 0.00439 | met |
-| gain_band | at least 20 dB | 25.1 | 24.6 | 24.7 | 25.2 | met |
-| gain_1g9 | at least 3 dB | 5.11 | 4.54 | 4.61 | 5.92 | met |
-| gain_3g5 | at least 6 dB | 12.5 | 13.6 | 13.9 | 10.2 | met |
+| gain_band | at least 20 dB | 25 | 24.5 | 24.6 | 25.1 | met |
+| gain_1g9 | at least 3 dB | 5.1 | 4.53 | 4.6 | 5.91 | met |
+| gain_3g5 | at least 6 dB | 12.5 | 13.6 | 13.8 | 10.2 | met |
 | f_peak | 2.3 to 2.6 GHz | 2.45 | 2.37 | 2.37 | 2.54 | met |
-| stability_k | at least 1 | 52.6 | 52.3 | 49.2 | 34.9 | met |
+| stability_k | at least 1 | 52.7 | 52.1 | 48.8 | 35 | met |
 | stability_delta | at most 1 | 0.836 | 0.84 | 0.841 | 0.82 | met |
-| stability_zcm | at least 0 ohm | 1.14 | 1.16 | 1.11 | 1.1 | met |
+| stability_zcm | at least 0 ohm | 1.14 | 1.16 | 1.12 | 1.1 | met |
 | ctl_ref_to_core | 2.95 to 3.05 | 3 | 3 | 3 | 3 | met |
 | ctl_core_to_ready | 7.95 to 8.05 | 8 | 8 | 8 | 8 | met |
 | ctl_ready | at most 500 ns | 391 | 391 | 391 | 391 | met |
-| model_settle (model) | at most 370 ns | 311 | - | - | - | met |
+| model_settle (model) | at most 370 ns | 280 | - | - | - | met |
 | model_wake (model) | at most 500 ns | 389 | - | - | - | met |
-| model_gain (model) | at least 12 dB | 25.1 | - | - | - | met |
-| model_nf (model) | at most 6 dB | 3.92 | - | - | - | met |
+| model_gain (model) | at least 12 dB | 25 | - | - | - | met |
+| model_nf (model) | at most 6 dB | 3.95 | - | - | - | met |
 | por_trip_mc | at least 1.45 V | - | 1.51 (30) | - | - | met |
 | por_trip_hi_mc | at most 1.6 V | - | - | 1.57 (30) | - | met |
-| servo_ready_mc | at least 15 ns | - | 26.7 (30) | - | - | met |
-| servo_ratio_mc | at most 15 % | 7.28 (30) | 9.43 (30) | - | - | met |
-| servo_power_mc | at most 14 mW | 13.9 (30) | - | - | - | met |
-| ref_start_mc | at least 1 uA | 13.3 (30) | 9.67 (30) | - | - | met |
-| iref_err_mc | at most 2 % | 0.00302 (30) | 0.01 (30) | - | - | met |
-| startup_leak_hv | at most 1 % | - | 0.897 (vdd=1.98) | - | - | met |
-| lp_gain | at least 15 dB | 22.9 (low_power=1) | 22.3 (low_power=1) | 22.3 (low_power=1) | 23.6 (low_power=1) | met |
-| lp_s11 | at most -10 dB | -11 (low_power=1) | -11 (low_power=1) | -10.9 (low_power=1) | -16.3 (low_power=1) | met |
-| lp_phase | at most 7 deg | 0.29 (low_power=1) | 0.656 (low_power=1) | 0.734 (low_power=1) | 0.418 (low_power=1) | met |
-| lp_nf | at most 7 dB | 4.81 (low_power=1) | 4.55 (low_power=1) | 6.24 (low_power=1) | 4.27 (low_power=1) | met |
-| lp_stability_k | at least 1 | 50.7 (low_power=1) | 49.3 (low_power=1) | 48.1 (low_power=1) | 35 (low_power=1) | met |
+| servo_ready_mc | at least 15 ns | - | 25 (30) | - | - | met |
+| servo_ratio_mc | at most 15 % | 5.7 (30) | 8.14 (30) | - | - | met |
+| servo_power_mc | at most 14 mW | 14 (30) | - | - | - | met |
+| ref_start_mc | at least 1 uA | 13 (30) | 9.43 (30) | - | - | met |
+| iref_err_mc | at most 2 % | 0.00649 (30) | 0.00982 (30) | - | - | met |
+| startup_leak_hv | at most 1 % | - | 0.924 (vdd=1.98) | - | - | met |
+| lp_gain | at least 15 dB | 22.8 (low_power=1) | 22.1 (low_power=1) | 22.1 (low_power=1) | 23.5 (low_power=1) | met |
+| lp_s11 | at most -10 dB | -10.9 (low_power=1) | -10.9 (low_power=1) | -10.8 (low_power=1) | -16.3 (low_power=1) | met |
+| lp_phase | at most 7 deg | 0.29 (low_power=1) | 0.655 (low_power=1) | 0.733 (low_power=1) | 0.42 (low_power=1) | met |
+| lp_nf | at most 7 dB | 4.88 (low_power=1) | 4.62 (low_power=1) | 6.32 (low_power=1) | 4.32 (low_power=1) | met |
+| lp_stability_k | at least 1 | 50.6 (low_power=1) | 49.2 (low_power=1) | 47.8 (low_power=1) | 35.1 (low_power=1) | met |
 | lp_stability_delta | at most 1 | 0.835 (low_power=1) | 0.839 (low_power=1) | 0.84 (low_power=1) | 0.82 (low_power=1) | met |
-| lp_stability_zcm | at least 0 ohm | 1.16 (low_power=1) | 1.18 (low_power=1) | 1.13 (low_power=1) | 1.11 (low_power=1) | met |
-| lp_power | at most 8 mW | 7.52 (low_power=1) | - | - | - | met |
+| lp_stability_zcm | at least 0 ohm | 1.16 (low_power=1) | 1.18 (low_power=1) | 1.14 (low_power=1) | 1.11 (low_power=1) | met |
+| lp_power | at most 8 mW | 7.3 (low_power=1) | - | - | - | met |
 | lp_wake | at most 500 ns | 389 (low_power=1) | 390 (low_power=1) | 390 (low_power=1) | 389 (low_power=1) | met |
-| lp_ready | at least 0 ns | 73.9 (low_power=1) | 2.01 (low_power=1) | 41.4 (low_power=1) | 131 (low_power=1) | met |
+| lp_ready | at least 0 ns | 104 (low_power=1) | 26.5 (low_power=1) | 62.6 (low_power=1) | 141 (low_power=1) | met |
 | lg_step | at least 15 dB | 28.2 | 29.9 | 26.5 | 25.7 | met |
-| lg_s11 | at most -10 dB | -19 | -21.2 | -21.5 | -12.9 | met |
-| lg_phase | at most 7 deg | 3.73 | 2.89 | 2.07 | 2.19 | met |
-| lg_stability_k | at least 1 | 981 (low_gain=1) | 1035 (low_gain=1) | 772 (low_gain=1) | 622 (low_gain=1) | met |
-| lg_stability_delta | at most 1 | 0.749 (low_gain=1) | 0.76 (low_gain=1) | 0.774 (low_gain=1) | 0.736 (low_gain=1) | met |
-| lg_stability_zcm | at least 0 ohm | 2.88 (low_gain=1) | 2.89 (low_gain=1) | 2.69 (low_gain=1) | 2.79 (low_gain=1) | met |
+| lg_s11 | at most -10 dB | -18.9 | -20.9 | -21.8 | -12.8 | met |
+| lg_phase | at most 7 deg | 3.73 | 2.9 | 2.08 | 2.19 | met |
+| lg_stability_k | at least 1 | 1004 (low_gain=1) | 1060 (low_gain=1) | 791 (low_gain=1) | 635 (low_gain=1) | met |
+| lg_stability_delta | at most 1 | 0.748 (low_gain=1) | 0.759 (low_gain=1) | 0.774 (low_gain=1) | 0.736 (low_gain=1) | met |
+| lg_stability_zcm | at least 0 ohm | 2.91 (low_gain=1) | 2.91 (low_gain=1) | 2.72 (low_gain=1) | 2.82 (low_gain=1) | met |
 | lp_change | at most 500 ns | 327 | 327 | - | - | met |
-| lp_change_ready | at least 20 ns | 81.5 | 76.4 | - | - | met |
+| lp_change_ready | at least 20 ns | 81.4 | 76.3 | - | - | met |
 | lg_change | at most 500 ns | 171 | 171 | - | - | met |
-| lg_change_ready | at least 20 ns | 81.5 | 76.4 | - | - | met |
-| model_mode_agree (model) | at most 10 % | 3.33 | - | - | - | met |
+| lg_change_ready | at least 20 ns | 81.4 | 76.3 | - | - | met |
+| model_mode_agree (model) | at most 10 % | 3.51 | - | - | - | met |
 
 ## skobal_balun
 
@@ -132,8 +133,8 @@ not a transistor simulation of the configuration's netlist.
 
 | figure | value |
 |---|---|
-| skobal_core.area_um2 | 153168 |
-| skobal_core.wiring_fF | 4632 |
+| skobal_core.area_um2 | 152559 |
+| skobal_core.wiring_fF | 4640 |
 
 | check | status | items |
 |---|---|---|
@@ -144,7 +145,7 @@ not a transistor simulation of the configuration's netlist.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| servo_pm | at least 45 deg | 65.3 | 72.6 | 69.1 | 62.2 | met |
+| servo_pm | at least 45 deg | 65.2 | 72.4 | 68.9 | 62 | met |
 
 ## skobal_cross
 
@@ -155,11 +156,11 @@ not a transistor simulation of the configuration's netlist.
 | lna_supply | at most 1.45 V | - | - | - | - | 1.41 | 1.4 | - | met |
 | por_trip | at least 1.45 V | - | - | - | - | 1.55 | - | 1.52 | met |
 | por_trip_hi | at most 1.6 V | - | - | - | - | 1.55 | - | 1.52 | met |
-| gain | at least 12 dB | - | - | - | - | - | - | 23.9 | met |
+| gain | at least 12 dB | - | - | - | - | - | - | 23.8 | met |
 | s11 | at most -8 dB | - | - | - | - | - | - | -11.5 | met |
-| phase | at most 7 deg | - | - | - | - | - | - | 0.817 | met |
-| nf | at most 6 dB | - | - | - | - | - | - | 5.09 | met |
-| amp_imb | at most 0.5 dB | - | - | - | - | - | - | 0.00338 | stretch, met |
+| phase | at most 7 deg | - | - | - | - | - | - | 0.816 | met |
+| nf | at most 6 dB | - | - | - | - | - | - | 5.14 | met |
+| amp_imb | at most 0.5 dB | - | - | - | - | - | - | 0.00416 | stretch, met |
 | s11_stretch | at most -10 dB | - | - | - | - | - | - | -11.5 | stretch, met |
 
 ## skobal_rc
@@ -168,35 +169,35 @@ not a transistor simulation of the configuration's netlist.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| gain | at least 12 dB | 24.3 | 23.8 | 23.7 | 24.4 | met |
-| nf | at most 6 dB | 4.5 | 4.13 | 5.64 | 4.25 | met |
-| s11 | at most -8 dB | -12.1 | -12.4 | -12.5 | -14.7 | met |
-| phase | at most 7 deg | 0.419 | 0.116 | 0.131 | 0.025 | met |
-| phase_mc | at most 7 deg | 0.659 (30) | - | - | - | met |
-| amp_imb | at most 0.5 dB | 0.0578 | 0.0835 | 0.117 | 0.0196 | stretch, met |
-| s11_stretch | at most -10 dB | -12.1 | -12.4 | -12.5 | -14.7 | stretch, met |
-| gain_budget | at least 20 dB | 24.3 | 23.8 | 23.7 | 24.4 | met |
-| gain_1g9 | at least 3 dB | 4.95 | 4.33 | 4.33 | 5.85 | met |
+| gain | at least 12 dB | 24.2 | 23.7 | 23.7 | 24.3 | met |
+| nf | at most 6 dB | 4.53 | 4.17 | 5.69 | 4.27 | met |
+| s11 | at most -8 dB | -12 | -12.3 | -12.4 | -14.8 | met |
+| phase | at most 7 deg | 0.416 | 0.117 | 0.132 | 0.0147 | met |
+| phase_mc | at most 7 deg | 0.72 (30) | - | - | - | met |
+| amp_imb | at most 0.5 dB | 0.0566 | 0.0831 | 0.117 | 0.02 | stretch, met |
+| s11_stretch | at most -10 dB | -12 | -12.3 | -12.4 | -14.8 | stretch, met |
+| gain_budget | at least 20 dB | 24.2 | 23.7 | 23.7 | 24.3 | met |
+| gain_1g9 | at least 3 dB | 4.95 | 4.32 | 4.33 | 5.85 | met |
 | gain_3g5 | at least 6 dB | 12.3 | 13.3 | 13.5 | 10.2 | met |
 | f_peak | 2.3 to 2.6 GHz | 2.44 | 2.37 | 2.36 | 2.53 | met |
-| nf_budget | at most 5.7 dB | 4.5 | 4.13 | 5.64 | 4.25 | met |
-| nf_budget_tt | at most 4.6 dB | 4.5 | - | - | - | met |
-| s11_budget | at most -12 dB | -12.1 | -12.4 | -12.5 | -14.7 | met |
-| phase_budget | at most 3 deg | 0.419 | 0.116 | 0.131 | 0.025 | met |
-| phase_mc_budget | at most 3 deg | 0.659 (30) | - | - | - | met |
-| i_rf_tt | 6.28 to 6.66 mA | 6.53 | - | - | - | met |
-| i_rf_ss_cold | 4.66 to 4.95 mA | - | 4.85 | - | - | met |
-| i_rf_ss_hot | 6.16 to 6.54 mA | - | - | 6.39 | - | met |
-| i_rf_ff_hot | 8.31 to 8.83 mA | - | - | - | 8.65 | met |
-| stab_k | at least 1 | 48.4 | 51.2 | 49.7 | 33 | met |
-| stab_delta | at most 1 | 0.816 | 0.819 | 0.82 | 0.805 | met |
+| nf_budget | at most 5.7 dB | 4.53 | 4.17 | 5.69 | 4.27 | met |
+| nf_budget_tt | at most 4.6 dB | 4.53 | - | - | - | met |
+| s11_budget | at most -12 dB | -12 | -12.3 | -12.4 | -14.8 | met |
+| phase_budget | at most 3 deg | 0.416 | 0.117 | 0.132 | 0.0147 | met |
+| phase_mc_budget | at most 3 deg | 0.72 (30) | - | - | - | met |
+| i_rf_tt | 6.28 to 6.66 mA | 6.33 | - | - | - | met |
+| i_rf_ss_cold | 4.66 to 4.95 mA | - | 4.7 | - | - | met |
+| i_rf_ss_hot | 6.16 to 6.54 mA | - | - | 6.21 | - | met |
+| i_rf_ff_hot | 8.31 to 8.83 mA | - | - | - | 8.38 | met |
+| stab_k | at least 1 | 47.3 | 50.1 | 48.4 | 32 | met |
+| stab_delta | at most 1 | 0.815 | 0.819 | 0.82 | 0.805 | met |
 | stab_mu | at least 1 | 1.04 | 1.04 | 1.04 | 1.04 | met |
-| stab_zcm | at least 0 ohm | 1.65 | 1.69 | 1.71 | 1.62 | met |
-| lp_gain | at least 15 dB | 22.2 (low_power=1) | 21.5 (low_power=1) | 21.4 (low_power=1) | 22.9 (low_power=1) | met |
-| lp_s11 | at most -10 dB | -11.1 (low_power=1) | -11.1 (low_power=1) | -11 (low_power=1) | -16.2 (low_power=1) | met |
-| lp_phase | at most 7 deg | 0.594 (low_power=1) | 0.0638 (low_power=1) | 0.0333 (low_power=1) | 0.0716 (low_power=1) | met |
-| lp_nf | at most 7 dB | 5.36 (low_power=1) | 5.06 (low_power=1) | 6.8 (low_power=1) | 4.84 (low_power=1) | met |
+| stab_zcm | at least 0 ohm | 1.73 | 1.78 | 1.77 | 1.69 | met |
+| lp_gain | at least 15 dB | 22 (low_power=1) | 21.3 (low_power=1) | 21.3 (low_power=1) | 22.8 (low_power=1) | met |
+| lp_s11 | at most -10 dB | -11 (low_power=1) | -11 (low_power=1) | -10.9 (low_power=1) | -16.2 (low_power=1) | met |
+| lp_phase | at most 7 deg | 0.593 (low_power=1) | 0.0661 (low_power=1) | 0.0352 (low_power=1) | 0.0617 (low_power=1) | met |
+| lp_nf | at most 7 dB | 5.42 (low_power=1) | 5.12 (low_power=1) | 6.88 (low_power=1) | 4.89 (low_power=1) | met |
 | lg_step | at least 15 dB | 18.1 | 18.2 | 16.6 | 17.3 | met |
-| lg_s11 | at most -10 dB | -20.4 | -18.1 | -15.1 | -17.7 | met |
-| lg_phase | at most 7 deg | 3.79 | 2.9 | 2.4 | 2.32 | met |
+| lg_s11 | at most -10 dB | -20.4 | -18.2 | -15.2 | -17.8 | met |
+| lg_phase | at most 7 deg | 3.75 | 2.91 | 2.49 | 2.22 | met |
 
